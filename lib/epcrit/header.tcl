@@ -1,0 +1,134 @@
+namespace eval epcrit::header {}
+
+proc epcrit::header::library {kit} {
+    if {$kit ne "sky130"} {
+        epcrit::fail "unknown kit $kit (only sky130 is on this machine)"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        epcrit::fail "PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file isfile $path]} {
+        epcrit::fail "$path: no such file"
+    }
+    return $path
+}
+
+# The cards of one section of the combined library, with whole include paths.
+# ".lib FILE SECTION" would make ngspice read every section (6 s a run against 0.3 s),
+# so the section is always written out as .include lines.
+proc epcrit::header::section {library name} {
+    set directory [file dirname $library]
+    set cards {}
+    set inside 0
+    set found 0
+    foreach line [split [epcrit::read_file $library] \n] {
+        set line [string trim $line]
+        if {!$inside} {
+            if {[regexp -nocase "^\\.lib\\s+[regsub -all {\W} $name {\\&}]\$" $line]} {
+                set inside 1
+                set found 1
+            }
+            continue
+        }
+        if {[regexp -nocase {^\.endl} $line]} {
+            break
+        }
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?$} $line -> file]} {
+            set line ".include [file join $directory $file]"
+        } elseif {[regexp -nocase {^\.lib\s} $line]} {
+            epcrit::fail "$library: section $name holds a .lib line: $line"
+        }
+        lappend cards $line
+    }
+    if {!$found} {
+        epcrit::fail "$library: no section $name"
+    }
+    return $cards
+}
+
+# Corner header: section cards, options, temperature and supplies
+proc epcrit::header::text {kit corner_name corner options {section ""}} {
+    if {$section eq ""} {
+        set section [dict get $corner process]
+    }
+    set lines [list "* $corner_name"]
+    lappend lines {*}[section [library $kit] $section]
+    lappend lines [string trim ".option seed=[dict get $options seed] [dict get $options options]"]
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".param vdd=[dict get $corner vdd]"
+    lappend lines ".param vdd_hv=[dict get $corner vdd_hv]"
+    return "[join $lines \n]\n"
+}
+
+proc epcrit::header::category {card} {
+    switch -regexp -- [string tolower $card] {
+        {^\.include} {return "model files"}
+        {^\.temp} {return "temperature"}
+        {^\.param\s+vdd(_hv)?\s*=} {return "supply"}
+        {^\.option} {return "options"}
+        default {return "section parameters"}
+    }
+}
+
+proc epcrit::header::cards {text} {
+    set cards {}
+    foreach line [split $text \n] {
+        set line [regsub -all {\s+} [string trim $line] " "]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        lappend cards [regsub -all {\s*=\s*} $line =]
+    }
+    return $cards
+}
+
+# Differences between two headers, each "CATEGORY: ours 'X', theirs 'Y'"
+proc epcrit::header::compare {ours theirs} {
+    set a [cards $ours]
+    set b [cards $theirs]
+    set differences {}
+    set count [expr {max([llength $a], [llength $b])}]
+    for {set index 0} {$index < $count} {incr index} {
+        set mine [lindex $a $index]
+        set other [lindex $b $index]
+        if {$mine ne $other} {
+            set card [expr {$mine ne "" ? $mine : $other}]
+            lappend differences "[category $card]: ours '$mine', signoff's '$other'"
+        }
+    }
+    return $differences
+}
+
+# The .spiceinit of every run folder
+proc epcrit::header::init_text {options} {
+    return "[join [dict get $options init] \n]\n"
+}
+
+# Signoff's .spiceinit against ours; its sourcepath line names its own folder
+proc epcrit::header::compare_init {options theirs} {
+    set mine [dict get $options init]
+    set other {}
+    foreach line [split $theirs \n] {
+        set line [string trim $line]
+        if {$line eq "" || [regexp {^setcs\s+sourcepath} $line]} {
+            continue
+        }
+        lappend other $line
+    }
+    set differences {}
+    foreach line $mine {
+        if {$line ni $other} {
+            lappend differences "init: '$line' is missing from signoff's .spiceinit"
+        }
+    }
+    foreach line $other {
+        if {$line ni $mine} {
+            lappend differences "init: signoff's .spiceinit has '$line'"
+        }
+    }
+    return $differences
+}

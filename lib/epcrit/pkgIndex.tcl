@@ -1,0 +1,6 @@
+package ifneeded epcrit 0.1 [list apply {dir {
+    foreach name {util spec header deck runlog ledger pool report qcrit bench} {
+        source [file join $dir $name.tcl]
+    }
+    package provide epcrit 0.1
+}} $dir]

@@ -1,0 +1,72 @@
+namespace eval epcrit::report {}
+
+proc epcrit::report::commit {} {
+    if {[catch {exec git -C [epcrit::root] rev-parse --short=10 HEAD} commit]} {
+        return "no commit"
+    }
+    if {![catch {exec git -C [epcrit::root] status --porcelain --untracked-files=no} changes] && $changes ne ""} {
+        append commit " with uncommitted changes"
+    }
+    return $commit
+}
+
+# The first line of every report names the run
+proc epcrit::report::title {command configuration jobs} {
+    set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+    return "epcrit $command run of $date, commit [commit], configuration $configuration, --jobs $jobs"
+}
+
+proc epcrit::report::table {columns rows} {
+    set widths {}
+    foreach column $columns {
+        lappend widths [string length $column]
+    }
+    foreach row $rows {
+        set index 0
+        foreach cell $row {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set lines {}
+    foreach row [list $columns {*}$rows] {
+        set cells {}
+        foreach cell $row width $widths {
+            lappend cells [format "%-*s" $width $cell]
+        }
+        lappend lines [string trimright [join $cells "  "]]
+    }
+    return [join $lines \n]
+}
+
+# Text histogram over equal bins between the least and greatest value
+proc epcrit::report::histogram {title values {bins 10} {format %.4g}} {
+    set lines [list "$title ([llength $values] values)"]
+    if {[llength $values] == 0} {
+        lappend lines "  no values"
+        return [join $lines \n]
+    }
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    if {$high == $low} {
+        lappend lines "  [format $format $low]: [string repeat # [llength $values]] [llength $values]"
+        return [join $lines \n]
+    }
+    set width [expr {($high - $low) / double($bins)}]
+    set counts [lrepeat $bins 0]
+    foreach value $values {
+        set bin [expr {min($bins - 1, int(($value - $low) / $width))}]
+        lset counts $bin [expr {[lindex $counts $bin] + 1}]
+    }
+    for {set bin 0} {$bin < $bins} {incr bin} {
+        set from [format $format [expr {$low + $bin * $width}]]
+        set to [format $format [expr {$low + ($bin + 1) * $width}]]
+        set count [lindex $counts $bin]
+        lappend lines [format "  %10s to %-10s %s %d" $from $to [string repeat # $count] $count]
+    }
+    return [join $lines \n]
+}
+
+proc epcrit::report::write {path text} {
+    epcrit::write_atomic $path "$text\n"
+}

@@ -1,0 +1,189 @@
+namespace eval epcrit::spec {}
+
+# Reads "key = value" lines, optionally grouped under "[name]" headings.
+# Returns a list of entries {section key value line}; section is "" before the first heading.
+proc epcrit::spec::parse {path} {
+    set text [epcrit::read_file $path]
+    set entries {}
+    set section ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^\[([A-Za-z0-9_]+)\]$} $line -> name]} {
+            set section $name
+            lappend entries [list $section "" "" $number]
+            continue
+        }
+        if {![regexp {^([A-Za-z0-9_]+)\s*=\s*(.*)$} $line -> key value]} {
+            epcrit::fail "$path:$number: not a 'key = value' line"
+        }
+        lappend entries [list $section $key [string trim $value] $number]
+    }
+    return [list $entries $number]
+}
+
+proc epcrit::spec::number {path line key value} {
+    if {![epcrit::is_number $value]} {
+        epcrit::fail "$path:$line: $key is not a number: $value"
+    }
+    return $value
+}
+
+proc epcrit::spec::pulse {path} {
+    lassign [parse $path] entries last
+    set keys {source time_constants tau_rise tau_fall delay polarity_1to0 polarity_0to1}
+    set pulse [dict create]
+    set lines [dict create]
+    foreach entry $entries {
+        lassign $entry section key value line
+        if {$section ne "" || $key eq ""} {
+            epcrit::fail "$path:$line: sections are not used in a pulse spec"
+        }
+        if {$key ni $keys} {
+            epcrit::fail "$path:$line: unknown key $key"
+        }
+        if {[dict exists $pulse $key]} {
+            epcrit::fail "$path:$line: $key given twice"
+        }
+        switch -glob -- $key {
+            tau_* - delay {
+                number $path $line $key $value
+                if {$value <= 0} {
+                    epcrit::fail "$path:$line: $key must be above zero"
+                }
+            }
+            polarity_* {
+                if {$value ni {sink source}} {
+                    epcrit::fail "$path:$line: $key must be sink or source, not $value"
+                }
+            }
+        }
+        dict set pulse $key $value
+        dict set lines $key $line
+    }
+    foreach key $keys {
+        if {![dict exists $pulse $key] || [dict get $pulse $key] eq ""} {
+            epcrit::fail "$path:$last: no $key"
+        }
+    }
+    if {[dict get $pulse tau_rise] >= [dict get $pulse tau_fall]} {
+        set line [expr {max([dict get $lines tau_rise], [dict get $lines tau_fall])}]
+        epcrit::fail "$path:$line: tau_rise must be below tau_fall"
+    }
+    dict set pulse file $path
+    return $pulse
+}
+
+# Sections with a fixed key set; keys listed in repeated may occur more than once
+proc epcrit::spec::sections {path globals keys required repeated} {
+    lassign [parse $path] entries last
+    set top [dict create]
+    set table [dict create]
+    foreach entry $entries {
+        lassign $entry section key value line
+        if {$key eq ""} {
+            if {[dict exists $table $section]} {
+                epcrit::fail "$path:$line: \[$section\] given twice"
+            }
+            dict set table $section [dict create line $line]
+            continue
+        }
+        if {$section eq ""} {
+            if {$key ni $globals} {
+                epcrit::fail "$path:$line: unknown key $key"
+            }
+            dict set top $key $value
+            continue
+        }
+        if {$key ni $keys} {
+            epcrit::fail "$path:$line: unknown key $key in \[$section\]"
+        }
+        if {$key in $repeated} {
+            set values {}
+            if {[dict exists $table $section $key]} {
+                set values [dict get $table $section $key]
+            }
+            dict set table $section $key [linsert $values end $value]
+            continue
+        }
+        if {[dict exists $table $section $key]} {
+            epcrit::fail "$path:$line: $key given twice in \[$section\]"
+        }
+        dict set table $section $key $value
+    }
+    foreach key $globals {
+        if {![dict exists $top $key]} {
+            epcrit::fail "$path:$last: no $key"
+        }
+    }
+    dict for {section fields} $table {
+        foreach key $required {
+            if {![dict exists $fields $key]} {
+                epcrit::fail "$path:[dict get $fields line]: \[$section\] has no $key"
+            }
+        }
+        foreach key $repeated {
+            if {![dict exists $fields $key]} {
+                dict set table $section $key {}
+            }
+        }
+    }
+    return [list $top $table]
+}
+
+proc epcrit::spec::corners {path} {
+    lassign [sections $path {vdd vdd_hv} {process temp} {process temp} {}] top table
+    dict for {key value} $top {
+        number $path 0 $key $value
+    }
+    dict for {name fields} $table {
+        set line [dict get $fields line]
+        set process [dict get $fields process]
+        set temp [number $path $line temp [dict get $fields temp]]
+        if {$process ni {tt ff ss sf fs}} {
+            epcrit::fail "$path:$line: unknown process $process"
+        }
+        set tag [expr {$temp < 0 ? "m[expr {-$temp}]" : $temp}]
+        if {$name ne "${process}_$tag"} {
+            epcrit::fail "$path:$line: corner $name should be named ${process}_$tag"
+        }
+        dict set table $name vdd [dict get $top vdd]
+        dict set table $name vdd_hv [dict get $top vdd_hv]
+    }
+    return $table
+}
+
+proc epcrit::spec::circuits {path} {
+    set keys {built netlist subckt instance node complement supply bias bias_at_1 bias_at_0 devices}
+    set required {built netlist subckt instance node complement supply devices}
+    lassign [sections $path {} $keys $required {bias bias_at_1 bias_at_0}] top table
+    dict for {name fields} $table {
+        set line [dict get $fields line]
+        if {[dict get $fields built] ni {yes no}} {
+            epcrit::fail "$path:$line: built must be yes or no"
+        }
+        if {[dict get $fields supply] ni {vdd vdd_hv}} {
+            epcrit::fail "$path:$line: supply must be vdd or vdd_hv"
+        }
+    }
+    return $table
+}
+
+proc epcrit::spec::options {path} {
+    lassign [sections $path {seed options max_step init} {} {} {}] top table
+    set file [dict create]
+    foreach entry [lindex [parse $path] 0] {
+        lassign $entry section key value line
+        if {$key eq "init"} {
+            dict lappend file init $value
+        } elseif {$key in {max_step seed}} {
+            number $path $line $key $value
+        }
+    }
+    dict set top init [dict get $file init]
+    return $top
+}

@@ -1,0 +1,9 @@
+* DELIVERED CHARGE AT ONE POINT
+let q_try = @Q_PULSE@
+@TRIAL@
+let epcrit_qdel = q_del
+let epcrit_qrequest = q_try
+print epcrit_qdel
+print epcrit_qrequest
+echo "epcrit_done = 1"
+quit
