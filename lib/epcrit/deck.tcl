@@ -3,7 +3,11 @@ namespace eval epcrit::deck {
     variable version ""
 }
 
+# A name is looked up in templates/, a path is read as it is
 proc epcrit::deck::template {name} {
+    if {[file pathtype $name] ne "relative" || [string first / $name] >= 0} {
+        return [epcrit::read_file [file join [epcrit::root] $name]]
+    }
     return [epcrit::read_file [file join [epcrit::root] templates $name]]
 }
 

@@ -28,6 +28,7 @@ proc epcrit::qcrit::context {args} {
         kit sky130 \
         mode plain \
         jobs 1 \
+        trial trial.sp \
         corners [epcrit::spec::corners [spec_path corners]] \
         circuits [epcrit::spec::circuits [spec_path circuits]] \
         options [epcrit::spec::options [spec_path options]] \
@@ -112,7 +113,7 @@ proc epcrit::qcrit::trial {ctx circuit upset} {
         set node_share {1 - v_node_@EDGE@ / vsupply}
         set comp_share {v_comp_@EDGE@ / vsupply}
     }
-    set text [epcrit::deck::template trial.sp]
+    set text [epcrit::deck::template [dict get $ctx trial]]
     set lines {}
     foreach line [split [string trimright $text \n] \n] {
         lappend lines [expr {$line eq "" ? "" : "  $line"}]
