@@ -1,0 +1,252 @@
+Design review findings
+======================
+
+This is our table of the fifteen findings of the design review of the Epcrit
+architecture (O1 to O5, L1 to L5, B1 to B5) and of the three cases from a
+second reading of the plan in issue 4 (R1 to R3). Each row gives the failing
+case, the fix now in the architecture and what covers it. The part built so
+far is the critical-charge search with playback and the pulse check on
+pair_svt_min and dfxtp_2 at fifteen corners, the run reading, the header and
+netlist handling under signoff, and the ledger with its claims and slots.
+Extraction, sensitivity, Monte Carlo, regression with baselines, the worst
+case, the other six circuits and six of the seven faults are not built. A
+"pending" entry names the group of rows in ``signoff/pending`` that stands for
+such a part until it is built (keys such as ``epcrit:spec:extract_*`` or
+``epcrit:faults:sqrt2_dropped``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 35 32 20
+
+   * - finding
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - O1
+     - high
+     - With delvto and mulu0 raised together on one nfet_01v8 at 0.42/0.15,
+       VT by maximum gm in saturation came out near 0.85 V and the fit
+       returned the two shifts with errors of 39% and 73%. mulu0 alone also
+       showed up as a false threshold shift of a few millivolts.
+     - Each known shift runs alone, VT is taken at 50 mV drain and the pair
+       mean is the reference. Pure gate-referred and pure current-factor
+       shifts test the extractor at every geometry. The kit-parameter shifts
+       are gated per flavour and geometry (see R1).
+     - pending: extraction
+   * - O2
+     - high
+     - special_nfet_01v8 has model bins only for W 0.36 to 0.42 um and L 0.15
+       to 0.18 um, so a larger area-law geometry stops ngspice and the whole
+       extraction with it. Its mismatch is drawn on toxe and voff as well as
+       vth0.
+     - It is characterised at 0.36/0.15 only, where the kit cells use it,
+       with no area-law fit, and its mismatch parameters are stated as the
+       kit draws them.
+     - pending: extraction
+   * - O3
+     - high
+     - Bisection from 1 fC down to the 2% bound leaves the brackets on a fixed
+       grid. For dfxtp_2 1 to 0 at tt_27 (6.58 fC) a drift of 2.5% changes
+       the reported figure by 1.9%, and drifts up to 3.8% pass a 2% gate.
+     - Every critical charge is bisected to max(0.25%, 0.005 fC), eight times
+       finer than the specification's bound, and the 2% tolerance is kept.
+     - tests: bisection rules, the CI run of signoff/epcrit.toml
+       (``bracket_over_bound``), pending: regression and baselines
+   * - O4
+     - medium
+     - Sigmas from 200 pairs and a 200-sample Monte Carlo each carry about 5%
+       sampling error, so their ratio spreads by about 7%. A linear circuit
+       then misses the 0.85 to 1.15 band in about two campaigns out of five,
+       and the fixed seeds make a miss permanent.
+     - Every circuit geometry is extracted from 2,000 pairs, which brings the
+       sampling error of each sigma down to 1.6%.
+     - pending: extraction, pending: sensitivity and Monte Carlo
+   * - O5
+     - medium
+     - With the 1 to 0 polarity set to source, the pulse check compared a
+       source deck with a source request and read 1.00. The search then added
+       charge to a node at 1 and ended with no upset and no figure for any row
+       to judge. A VCCS with swapped terminals also passes when the charge is
+       read from the source itself.
+     - The charge enters the node through a zero-volt probe, the ratio is
+       signed by what each upset physically needs, and ``unflipped`` is a
+       figure with limit 0.
+     - tests: charge ratio, tests: bisection rules (unflipped), fault pulse
+       polarity reversed in the CI run of signoff/epcrit.toml
+   * - L1
+     - high
+     - signoff voids a bench whose command never reads ``$SIGNOFF_NETLIST``,
+       and the header check left out the option line. A corner drift planted
+       in the corner spec would only make the headers differ and stop the run,
+       which is an error and not a catch.
+     - Under signoff every deck takes its subcircuit from
+       ``$SIGNOFF_NETLIST``, and the header check also compares the option and
+       init lines. The corner-drift fault moves one corner's rows of the
+       committed baseline instead.
+     - tests: header, tests: signoff key, the CI run of signoff/epcrit.toml,
+       pending: fault corner drift
+   * - L2
+     - high
+     - On pair_svt_min at tt_27 a measure past the window left no vector, the
+       next ``if`` took its else branch and ngspice still exited 0, so the
+       search would store a wrong critical charge.
+     - Each measured value is set to a sentinel before its measure and tested
+       after it. The deck prints ``epcrit_error`` on a failure and
+       ``epcrit_done`` at its end, the log is scanned for failure lines, and a
+       failed run writes no ledger record.
+     - tests: run reading
+   * - L3
+     - medium
+     - One sigma run at tt_27 needed about 6,400 core-seconds, 53 minutes on
+       two cores, which is beyond signoff's 30-minute run limit, and no
+       ``minutes`` was set.
+     - Each circuit gets its own sigma bench, and every bench sets
+       ``minutes`` from its budget with a margin of two. The CI circuit list
+       is sized by the per-run limit as well as the total.
+     - the CI run of signoff/epcrit.toml (``minutes`` on qcrit and pulse),
+       pending: sensitivity and Monte Carlo
+   * - L4
+     - medium
+     - ``signoff run`` ran a ``no_corners`` bench at every corner, so a
+       single-corner worst-case bench would repeat all 240 bisections fifteen
+       times. A claim left by a killed process made every later run and every
+       fault copy wait out its bound and fail.
+     - Single-corner rows carry ``corners = ["tt_27"]``. A claim holds the
+       process id and host and is taken over when that process is gone, a
+       live claim is waited for without a count, and all Epcrit processes
+       share one set of ngspice slots.
+     - tests: ledger, the CI run of signoff/epcrit.toml (pulse rows at
+       tt_27), pending: worst case
+   * - L5
+     - medium
+     - A polarity typo in the pulse spec adds 1,000 to 16,384 fC to a node at
+       1. ngspice runs cleanly and the node ends at 1.8 V, so the typo shows
+       only as a missing figure.
+     - As for O5.
+     - tests: charge ratio, tests: bisection rules (unflipped), fault pulse
+       polarity reversed in the CI run of signoff/epcrit.toml
+   * - B1
+     - high
+     - In these BSIM4 cards delvto is not a pure gate shift. On pfet_01v8 at
+       0.42/0.15, 10 mV of delvto moves the saturation current by 1.47%
+       against 1.26% for a 10 mV gate step, so the extractor returned 0.79 of
+       the applied spread and the sigma ratio of pair_svt_min 1 to 0 fell to
+       0.73. With sqrt(2) dropped the same ratio read 1.03 and hid that fault.
+     - The chapter's gate-referred definitions are kept from extraction to
+       sensitivity. Sensitivities come from pure gate and current-factor
+       shifts on an instrumented copy of the netlist, the measured correlation
+       of dVT0 and dbeta/beta enters the sum, and the delvto readback is a
+       study figure, not a gate.
+     - pending: extraction, pending: sensitivity and Monte Carlo, pending:
+       fault sqrt2_dropped
+   * - B2
+     - high
+     - Through kit parameters a known shift misses 5% on most flavours.
+       delvto alone came back 20% low on pfet_01v8, 22% on pfet_01v8_hvt and
+       10% on nfet_01v8_lvt, and with mulu0 added even the 4.2/1.5 devices
+       missed by 17% and 30%.
+     - As for O1. The error table per flavour and geometry is the first
+       result of the extraction work, and R1 sets how its rows gate.
+     - pending: extraction
+   * - B3
+     - high
+     - Once extraction sampling is counted, the sigma ratio has a standard
+       error of 7.1%, which gives a false fail at 3.6% per comparison and 25%
+       to 44% over the campaign. The first-order sum itself was close (0.93
+       and 1.04 on pair_svt_min).
+     - As for O4.
+     - pending: extraction, pending: sensitivity and Monte Carlo
+   * - B4
+     - medium
+     - dfxtp_2 needs 208 fine bisections, about 1,000 s in one
+       single-threaded deck, and the stages came to about 10,000
+       core-seconds. Sensitivity steps tied to the extracted sigma made the
+       sqrt(2) fault rerun every sensitivity deck.
+     - Sensitivity steps are fixed, a kit cell gets one deck per transistor,
+       every bench sets ``minutes``, and the budget was recomputed at 11,300
+       core-seconds. CI's sigma rows were cut to three pairs, which R2
+       overrules.
+     - pending: sensitivity and Monte Carlo
+   * - B5
+     - medium
+     - With a tolerance equal to the bracket, 25.01 fC and 26.00 fC report a
+       change of 1.98% for a drift of 3.96%, while 6.249 fC and 6.251 fC
+       report 2.02% for 0.03%. The gate resolves only about 4%.
+     - As for O3.
+     - tests: bisection rules, pending: regression and baselines
+   * - R1
+     - high
+     - The architecture gates the kit-parameter known shifts at 5%, expects a
+       pfet delvto step to come back at about 0.8 of its size, and puts that
+       miss on ``signoff/pending``. An accuracy gate may not stand there, no
+       release is cut while the list holds a row, and no later work clears
+       it, because the cause is the card together with the fit.
+     - The case holds for the plan. Every known-shift row, the kit-parameter
+       shifts included, must be a 5% gate from the day it is built and never
+       pending, so extraction is not built until its fit can meet them. The
+       fit and the sensitivities must then use the same two quantities, so
+       the sigma comparison keeps one definition. Fitting each device's own
+       simulated response to small delvto and mulu0 steps is one way.
+     - pending: extraction
+   * - R2
+     - medium
+     - CI holds sigma rows only for pair_svt_min, pair_lvt_hvt_min and
+       pair_5v_min. A model change that moves only special_nfet_01v8 can push
+       the dfxtp_2 sigma ratio out of its band while CI still ends in SIGNOFF
+       PASS, and the miss shows only in the release configuration.
+     - The case holds for the plan. The sigma rows of every circuit must be
+       in the configuration that CI runs, and a row leaves it only for the
+       pending list, by name. The CI time target follows from those rows and
+       is no reason to move one to the release configuration.
+     - pending: sensitivity and Monte Carlo
+   * - R3
+     - high
+     - A model change that raises every mismatch term by 40% leaves the
+       nominal corners alone, so no critical charge moves. The sensitivity
+       and Monte Carlo sigmas rise together, so their ratio still passes.
+       Only critical charge has a baseline and a tolerance, so the run passes
+       with no moved figure.
+     - The case holds for the plan. Both sigmas of every circuit and upset
+       must be stored in the baseline with a stated tolerance, and every
+       sigma bench must print a regression count with limit 0. The seeds are
+       fixed, so unchanged inputs repeat each value exactly. The extracted
+       single-device sigmas per geometry get baseline rows in the same way.
+     - pending: regression and baselines, pending: sensitivity and Monte
+       Carlo
+
+The two notes that the design review of the Epcrit architecture left to the
+designers are handled in the built part. dfxtp_2 holds D high while its master
+node holds 1, as the inverter X5/X23 requires, and the qcrit and pulse reports
+print histograms of the playback margin and the pulse ratio. The histograms of
+the known-shift error and the sigma ratio come with their benches.
+
+Cases for the part built here
+-----------------------------
+
+One case of the built part is not covered by the findings above. It comes from
+reading the pool and the ledger, and nothing was simulated for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 35 32 20
+
+   * - finding
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - C1
+     - medium
+     - Slot files and deck claims hold the id of the Epcrit process, while
+       ngspice runs as its child and writes only to ``run.log``, so nothing
+       ends it when the Epcrit process is stopped alone (for example by a kill
+       of that one process id). The next Epcrit process finds a claim and
+       slots whose process is gone, takes them over and starts a second
+       ngspice in the same run folder while the first still runs. More than
+       ``--jobs`` ngspice processes then run at once, and two runs write one
+       ``run.log``, so what the log scan reads is not defined.
+     - A slot and a claim must also hold the id of the ngspice process once
+       it starts, as the architecture already says for slots, and are taken
+       over only when both processes are gone.
+     - not fixed, no test yet
