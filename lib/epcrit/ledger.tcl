@@ -20,34 +20,52 @@ proc epcrit::ledger::put {key record} {
     epcrit::write_atomic [file join [dir] $key.result] $record
 }
 
+# An owner line is "PID HOST ?PID ...?": the Epcrit process, its host and the ngspice it started.
+# It is alive while any of its processes is.
 proc epcrit::ledger::alive {owner} {
-    lassign $owner pid host
+    set host [lindex $owner 1]
     if {$host ne [info hostname]} {
         return 1
     }
-    return [file exists /proc/$pid]
+    foreach pid [lreplace $owner 1 1] {
+        if {[file exists /proc/$pid]} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # Creates PATH holding our process id and host unless a live process holds it.
 # A file left by a process that is gone is taken over. Returns 1 when ours.
+# The owner line is written to a private file first and linked into place, so
+# PATH never exists without its owner.
 proc epcrit::ledger::take {path} {
     file mkdir [file dirname $path]
-    for {set attempt 0} {$attempt < 2} {incr attempt} {
-        if {![catch {open $path {WRONLY CREAT EXCL}} channel]} {
-            puts $channel "[pid] [info hostname]"
-            close $channel
-            return 1
+    set private $path.[pid].new
+    epcrit::write_atomic $private "[pid] [info hostname]\n"
+    try {
+        for {set attempt 0} {$attempt < 2} {incr attempt} {
+            if {![catch {file link -hard $path $private}]} {
+                return 1
+            }
+            if {[catch {epcrit::read_file $path} owner]} {
+                continue
+            }
+            if {[llength $owner] >= 2 && [alive $owner]} {
+                return 0
+            }
+            file delete -- $path
         }
-        if {[catch {epcrit::read_file $path} owner]} {
-            continue
-        }
-        if {[llength $owner] == 2 && [alive $owner]} {
-            return 0
-        }
-        # a claim half written or left by a process that is gone
-        file delete -- $path
+        return 0
+    } finally {
+        file delete -- $private
     }
-    return 0
+}
+
+# Adds a process to the owner line of a file we hold
+proc epcrit::ledger::add_owner {path pid} {
+    set owner [string trim [epcrit::read_file $path]]
+    epcrit::write_atomic $path "$owner $pid\n"
 }
 
 proc epcrit::ledger::claim {key} {

@@ -117,6 +117,12 @@ proc epcrit::pool::start {deck slot} {
     set script {cd "$1" && SPICE_USERINIT_DIR="$1" exec ngspice -b deck.sp > run.log 2>&1}
     set channel [open |[list sh -c $script sh $dir] r]
     fconfigure $channel -blocking 0
+
+    # sh execs ngspice, so this is the simulator's own id; a claim or slot
+    # stays live while ngspice runs even if this process is killed
+    set simulator [pid $channel]
+    epcrit::ledger::add_owner [file join [slot_dir] $slot] $simulator
+    epcrit::ledger::add_owner [file join [epcrit::ledger::dir] [dict get $deck key].claim] $simulator
     dict set running $channel [list deck $deck slot $slot]
     fileevent $channel readable [list epcrit::pool::done $channel]
     incr started

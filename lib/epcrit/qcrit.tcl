@@ -284,12 +284,17 @@ proc epcrit::qcrit::campaign {ctx circuits corners} {
             lappend points $point
             continue
         }
+        set missing {}
         foreach name {qlo qhi steps doublings qlast qdel} {
             if {![dict exists $figures $name]} {
-                lappend failures "$circuit $corner $upset search: no figure $name"
+                lappend missing $name
                 continue
             }
             dict set point $name [dict get $figures $name]
+        }
+        if {[llength $missing] > 0} {
+            lappend failures "$circuit $corner $upset search: no figure [join $missing {, }]"
+            continue
         }
         set lo [dict get $figures qlo]
         set hi [dict get $figures qhi]
@@ -308,8 +313,14 @@ proc epcrit::qcrit::campaign {ctx circuits corners} {
         set index [dict get $deck index]
         set point [lindex $points $index]
         lassign [dict get $results [dict get $deck key]] status figures
+        set name "[dict get $point circuit] [dict get $point corner] [dict get $point upset] playback"
         if {$status ne "ok"} {
-            lappend failures "[dict get $point circuit] [dict get $point corner] [dict get $point upset] playback: $figures"
+            lappend failures "$name: $figures"
+            continue
+        }
+        if {![dict exists $figures low_verdict] || ![dict exists $figures high_verdict]
+                || ![dict exists $figures low_margin] || ![dict exists $figures high_margin]} {
+            lappend failures "$name: a verdict or margin is missing"
             continue
         }
         dict set point playback_hold [expr {[dict get $figures low_verdict] == 0}]
@@ -335,6 +346,10 @@ proc epcrit::qcrit::pulse_check {ctx circuit corner} {
         lassign [dict get $results [dict get $deck key]] status figures
         if {$status ne "ok"} {
             lappend failures "$circuit $corner $upset pulse: $figures"
+            continue
+        }
+        if {![dict exists $figures qdel] || ![dict exists $figures qrequest]} {
+            lappend failures "$circuit $corner $upset pulse: no delivered or requested charge"
             continue
         }
         set ratio [charge_ratio $upset [dict get $figures qdel] [dict get $figures qrequest]]

@@ -2,6 +2,7 @@ namespace eval epcrit::runlog {
     # ngspice goes on after these and still exits 0
     variable failure_patterns {
         {Error}
+        {ERROR}
         {error:}
         {failed}
         {aborted}

@@ -43,6 +43,10 @@ proc epcrit::sha256 {text} {
     return [lindex $digest 0]
 }
 
+# Finite numbers only; ngspice prints nan or inf for a broken figure
 proc epcrit::is_number {value} {
-    return [string is double -strict $value]
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    return [expr {$value == $value && abs($value) < 1e300}]
 }

@@ -1,0 +1,20 @@
+# Two entry points: `make qcrit` runs the critical-charge campaign, `make test` the tests.
+# Both install what they need first.
+
+JOBS ?= $(shell nproc)
+
+.PHONY: qcrit test setup
+
+qcrit: setup
+	bin/epcrit qcrit --jobs $(JOBS)
+
+test: setup
+	tclsh tests/all.tcl
+
+# Debian's tcl and tcllib; ngspice 45 and signoff are tools of the machine and are only checked
+setup:
+	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH" >&2; exit 1; }
+	@command -v sha256sum >/dev/null || { echo "sha256sum is not on PATH" >&2; exit 1; }
+	@if ! echo 'package require cmdline; package require tcltest 2' | tclsh >/dev/null 2>&1; then \
+		apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y tcl tcllib; \
+	fi
