@@ -1,0 +1,204 @@
+# Critical-charge method
+
+The critical charge of a storage node is the least charge of an injected current
+pulse that flips the node and its complement. Each (circuit, corner, upset) gets one
+ngspice deck that runs the whole search in its `.control` block, and a second deck
+that plays the result back in a fresh process. The 1 to 0 upset strikes the node
+while it holds 1, and the 0 to 1 upset while it holds 0.
+
+## The injected pulse
+
+The waveform is the double exponential of G. C. Messenger, "Collection of charge on
+junction nodes from ion tracks", IEEE Transactions on Nuclear Science, 1982.
+
+    I(t) = Q / (tau_fall - tau_rise) * (exp(-t/tau_fall) - exp(-t/tau_rise))
+
+Its integral is Q. The time constants are our own assumption, not the paper's. No
+document at hand gives collection time constants for sky130 junctions. We use a
+short pulse that the 1 ps time step resolves and that ends well inside the window.
+
+| key of spec/pulse.spec | value |
+| --- | --- |
+| tau_rise, tau_fall | 5 ps, 50 ps |
+| delay | 100 ps from the start of the transient |
+| polarity_1to0, polarity_0to1 | sink, source |
+
+A unit-shape source (`vshape`, `exp(0 1 delay tau_rise delay tau_fall)`) gives
+exp(-t/tau_fall) - exp(-t/tau_rise) after the delay, with an integral of
+`tau_fall - tau_rise`. It drives the voltage-controlled current source `ginj`, whose
+gain is `Q / (tau_fall - tau_rise)` with Q turned from fC into coulombs. A run of
+the search changes only that gain (`alter ginj gain`) and the circuit is parsed once
+per deck. The current reaches the node through the zero-volt probe `vprobe`.
+
+Sign convention. A positive `i(vprobe)` is charge entering the node, which `sink`
+draws out and `source` pushes in. A 1 to 0 upset needs charge removed and a 0 to 1
+upset needs charge added, and the bench takes this sign from the upset, not from the
+spec file.
+
+Pulse check. For each upset, Q = 10 fC is injected into pair_svt_min at tt_27 (the
+`pulse` bench). The deck integrates `i(vprobe)` up to the window end and prints it
+in fC through a unit constant of its own, separate from the one that sets the gain.
+The bench divides it by the requested charge, signed by what the upset needs, and
+the ratio must lie within 0.99 and 1.01. A polarity reversed in the spec or the
+template delivers the charge in the wrong direction and reads -1. A charge-to-gain
+constant written for pC makes the gain 1000 times too large and reads 1000. Signoff
+plants both faults (`pulse_polarity_reversed`, `charge_unit_pc`). Every search also
+checks the ratio of its last run.
+
+## Circuits and holds
+
+The bench adds `vsup vdd 0 {vdd}` (1.8 V at every corner) and the holds of
+`spec/circuits.spec`. The injection source and `.ic` are tied to the flattened node
+name (`xdut.a_466_413#`).
+
+| circuit | struck node | complement | hold | D, node at 1 | D, node at 0 |
+| --- | --- | --- | --- | --- | --- |
+| pair_svt_min | q | qb | none needed | no input | no input |
+| dfxtp_2 | xdut.a_466_413# | xdut.a_634_159# | CLK high | high | low |
+
+pair_svt_min is our cross-coupled pair of nfet_01v8 and pfet_01v8 at 0.42/0.15 um.
+dfxtp_2 is the kit cell sky130_fd_sc_hd__dfxtp_2, unedited, and CLK high holds its
+master. D sits at the level that would write the opposite value through an open
+master, to keep the input path from helping the stored state. Because D passes the
+inverter X5/X23 before the master node, a master node at 1 needs D high. The
+complement is the output of the inverter X6/X7. The other six circuits (five pairs
+and dlxtp_1) are not built and stand in `signoff/pending`.
+
+## Initial state and the decision
+
+`.ic` sets the stored value and its opposite. Each run measures the node and its
+complement at the pulse start and the window end, as their share of the way to their
+stored rail (1 at that rail, 0 at the other).
+
+- A first run at zero charge checks the initial state. All four shares must be at
+  least 0.95 (within 5% of the rails), or the deck stops with an error.
+- A run is a flip when both shares at the window end are below 0.1 (10%), and a hold
+  when both are above 0.9 (90%).
+- Anything else is undecided. The window is doubled, up to three times, with the
+  stop time and every measure moved together. A run still undecided is an error,
+  never a hold.
+
+The window is max(2 ns, 40 tau_fall) from the pulse start, 2 ns for our pulse. The
+tail that the charge integral leaves out is of order exp(-40) of Q.
+
+## The search
+
+| limit | value |
+| --- | --- |
+| first upper bound | 1 fC, doubled at most 14 times |
+| bisection | at most 40 steps |
+| bisection bound on hi - lo | max(0.25% of hi, 0.005 fC) |
+| specification's bound | max(2% of Q, 0.05 fC) |
+
+The upper bound doubles until a run flips. A point that holds at 16384 fC counts in
+`unflipped`, and a missing critical charge fails by value. Bisection then halves the
+bracket until it meets its bound, and a search stopped by its step count counts in
+`count_limits`. The bound is eight times finer than the specification's. The 2%
+tolerance of the planned regression then spans many bracket widths, and the grid
+cannot hide a drift. We report Q = (lo + hi) / 2 and the bracket hi - lo.
+
+## Playback
+
+The playback deck carries the reported Q and runs in its own ngspice process. It
+runs 0.95 Q, which must hold, and 1.05 Q, which must flip, and a miss of either
+counts in `playback_misses`. Its margin is the smaller distance of the two runs
+beyond their decision levels at the window end, as a share of the supply. A node
+settled at its rail gives 0.1, so the margin says that the end states are clean. It
+does not say how near 0.95 Q and 1.05 Q come to the critical charge.
+
+## Figures and limits
+
+The counts and the pulse ratios gate signoff, and the critical charges are stretch
+rows for the datasheet.
+
+| figure | counts | limit |
+| --- | --- | --- |
+| `unflipped` | points with no upset up to 16384 fC | 0 |
+| `playback_misses` | points where 0.95 Q flips or 1.05 Q holds | 0 |
+| `bracket_over_bound` | brackets wider than max(2%, 0.05 fC) | 0 |
+| `count_limits` | searches stopped by their step count | 0 |
+| `delivery_misses` | searches whose last run has a pulse ratio outside 0.99 to 1.01 | 0 |
+| `pulse_ratio_1to0`, `pulse_ratio_0to1` | pulse check, tt_27 only | 0.99 to 1.01 |
+
+## Model loading
+
+Each run folder has a `header.spice` for its corner. It holds the cards of the
+corner's section of `libs.tech/combined/sky130.lib.spice` in order, each file as an
+`.include` line with its whole path, then `.option seed=1 reltol=1e-4`, `.temp`,
+`.param vdd=` and `.param vdd_hv=`. We write the section out because a
+`.lib FILE SECTION` line makes ngspice read every section, which costs about 6 s a
+run on this machine against 0.3 s (Kit and simulator notes, section ngspice).
+
+Under signoff the bench compares its header with `$SIGNOFF_HEADER` card by card and
+stops on any difference, naming the model files, temperature, supply or options. It
+also compares its `.spiceinit` with signoff's, apart from signoff's `sourcepath`
+line. Each run folder gets the `.spiceinit` lines of `spec/options.spec`, with
+`SPICE_USERINIT_DIR` pointing there. The subcircuit text is copied from
+`$SIGNOFF_NETLIST` under signoff and from `cells/` or the kit's library otherwise.
+
+## Reading a run
+
+ngspice goes on after many failures and exits 0. A `.measure` outside its window
+leaves no vector and a later `if` on it takes its else branch, so each deck sets
+every measured value to a sentinel before its measure and tests it afterwards. It
+prints its figures as `epcrit_NAME = VALUE` and ends with `epcrit_done = 1`. The
+bench takes a run as failed on any of these:
+
+- a line `epcrit_error = REASON` (sentinel, initial state, undecided),
+- a line with `Error`, `error:`, `failed`, `aborted`, `Timestep too small`,
+  `no such vector` or `not available`,
+- no `epcrit_done = 1`, a figure that is not a finite number or is printed twice, or
+  a non-zero exit status.
+
+A failed run gives no figure and writes no ledger record, and the command that asked
+for it exits non-zero.
+
+## Deck keys and the ledger
+
+A deck's key is the SHA-256 of its canonical text. Title, comment and blank lines
+are dropped, white space is folded, `.ends NAME` is read as `.ends`, and each
+`.include` or `.lib` line is replaced by the key of the file it names, computed the
+same way. The canonical `.spiceinit` and the ngspice version are added. A moved PDK
+keeps its keys and an edited model file changes them. The run folder is
+`build/epcrit/runs/KEY`.
+
+`build/epcrit/ledger/KEY.result` holds the figures of one deck and its provenance
+(model files relative to `$PDK_ROOT` with their keys, option line, corner, netlist
+key, pulse spec hash, ngspice version). It is written under a temporary name and
+renamed. The ledger is a cache and is not committed.
+
+A deck being run is claimed by `KEY.claim` with the process id and host. A claim
+whose process is gone from this host is taken over, and a live one is waited for
+without a count. All Epcrit processes share the ngspice slots `build/epcrit/slots/1`
+to `N`, with N from `--jobs`. Note that claims and slots hold the Epcrit process id,
+not that of its ngspice. An Epcrit process stopped alone leaves its ngspice running,
+and a later process can start a second run in the same folder. A claim from another
+host always counts as live, and a build folder must not be shared between hosts.
+
+## Results
+
+The figures are quoted from the qcrit report of the run of 2026-12-19 21:06 UTC at
+commit 96b5381bc8, `bin/epcrit qcrit --circuits pair_svt_min,dfxtp_2 --jobs 6`. Its
+full table of 60 points is in `build/epcrit/reports/qcrit.txt` of such a run, which
+is not committed.
+
+| circuit | corner | 1 to 0 (fC) | bracket (fC) | 0 to 1 (fC) | bracket (fC) |
+| --- | --- | --- | --- | --- | --- |
+| pair_svt_min | tt_27 | 7.0703 | 0.0156 | 15.3906 | 0.0312 |
+| pair_svt_min | ss_m40 | 6.6641 | 0.0156 | 15.1094 | 0.0312 |
+| pair_svt_min | ff_125 | 8.0703 | 0.0156 | 15.0781 | 0.0312 |
+| dfxtp_2 | tt_27 | 6.5859 | 0.0156 | 11.6953 | 0.0156 |
+| dfxtp_2 | ss_m40 | 5.9727 | 0.0078 | 10.1797 | 0.0156 |
+| dfxtp_2 | ff_125 | 7.3984 | 0.0156 | 12.8906 | 0.0312 |
+
+All five counts of that run were 0 and no run failed. Every playback held at 0.95 Q
+and flipped at 1.05 Q with a margin of 0.0998 to 0.1000, and the pulse ratio of the
+last search run was 1.00025 at every point. The 0 to 1 figure is the larger at every
+corner for both circuits. We have not separated its cause and make no claim about
+it.
+
+## Not built yet
+
+Mismatch extraction, the sensitivity sum, the Monte Carlo, baselines, regression,
+the worst-case report and six of the eight circuits are not built. Each stands in
+`signoff/pending` by name, and none of them is behind a figure quoted here.
