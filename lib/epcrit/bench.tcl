@@ -17,7 +17,7 @@ proc epcrit::bench::qcrit_report {title points failures} {
         set playback -
         set margin -
         if {[dict exists $point playback_hold]} {
-            set playback [expr {[dict get $point playback_hold] && [dict get $point playback_flip] ? "holds" : "MISS"}]
+            set playback [expr {[dict get $point playback_hold] && [dict get $point playback_flip] ? "pass" : "MISS"}]
             set margin [fmt [dict get $point playback_margin] 4]
             lappend margins [dict get $point playback_margin]
         }

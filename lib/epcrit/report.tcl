@@ -48,8 +48,10 @@ proc epcrit::report::histogram {title values {bins 10} {format %.4g}} {
     }
     set low [tcl::mathfunc::min {*}$values]
     set high [tcl::mathfunc::max {*}$values]
-    if {$high == $low} {
-        lappend lines "  [format $format $low]: [string repeat # [llength $values]] [llength $values]"
+    # a spread below a millionth of the values reads as one bin
+    if {$high - $low <= 1e-6 * max(abs($high), abs($low))} {
+        set label [expr {$high == $low ? [format $format $low] : "[format $format $low] to [format $format $high]"}]
+        lappend lines "  $label: [string repeat # [llength $values]] [llength $values]"
         return [join $lines \n]
     }
     set width [expr {($high - $low) / double($bins)}]

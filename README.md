@@ -7,11 +7,11 @@ Every figure comes from ngspice runs of decks that the bench writes, and every
 result is kept in a ledger keyed by the deck that produced it.
 
 This release measures critical charge by bisection of a double-exponential pulse,
-with a playback check in a fresh process and a check of the injected charge, on
-`pair_svt_min` (our cross-coupled inverters) and the kit's
-`sky130_fd_sc_hd__dfxtp_2`, at fifteen corners. Mismatch extraction, the sensitivity
-sum, the Monte Carlo, baselines and regression are not built yet. `signoff/pending`
-lists each of them and every other unmet item.
+with a playback check in a fresh process and a check of the injected charge, at
+fifteen corners. The circuits are our six cross-coupled pairs in `cells/` and the
+kit's `sky130_fd_sc_hd__dlxtp_1` and `sky130_fd_sc_hd__dfxtp_2`. Mismatch
+extraction, the sensitivity sum, the Monte Carlo, baselines and regression are not
+built yet. `signoff/pending` lists each of them and every other unmet item.
 
 ## Commands
 
