@@ -1,0 +1,3 @@
+* Nominal values
+.param rload=10k
+.param cload=2f

@@ -1,0 +1,11 @@
+* run reading, no end marker
+v1 in 0 1
+r1 in out 1k
+r2 out 0 1k
+.control
+op
+let epcrit_vout = v(out)
+print epcrit_vout
+quit
+.endc
+.end

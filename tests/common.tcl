@@ -1,0 +1,151 @@
+set tests_dir [file dirname [file normalize [info script]]]
+set repo_root [file dirname $tests_dir]
+
+package require tcltest
+namespace import -force tcltest::*
+
+# A file run alone gets its own build folder, removed when all its tests pass
+if {![info exists ::test_build]} {
+    set ::test_build [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] epcrit-tests-[pid]]
+    file delete -force $::test_build
+    file mkdir $::test_build
+    set ::env(EPCRIT_BUILD) $::test_build
+    proc tcltest::cleanupTestsHook {} {
+        variable numTests
+        if {$numTests(Failed) == 0} {
+            file delete -force $::test_build
+        }
+    }
+}
+
+lappend auto_path [file join $repo_root lib]
+package require epcrit
+
+file mkdir [file join $::test_build tcltest]
+configure -tmpdir [file join $::test_build tcltest] {*}$::argv
+
+# Tests of known product faults are kept but run only with -constraints knownMiss
+if {"knownMiss" ni [configure -constraints]} {
+    testConstraint knownMiss 0
+}
+
+# Lists compared element by element, so expected lists can be laid out on lines
+proc list_match {expected actual} {
+    return [expr {[list {*}$expected] eq [list {*}$actual]}]
+}
+customMatch list list_match
+
+proc case_path {name} {
+    return [file join $::tests_dir cases $name]
+}
+
+if {![info exists ::scratch_count]} {
+    set ::scratch_count 0
+}
+
+# A fresh folder under the build folder
+proc scratch {name} {
+    set path [file join [epcrit::build_dir] scratch [incr ::scratch_count]-$name]
+    file delete -force $path
+    file mkdir $path
+    return $path
+}
+
+proc spec_options {} {
+    return [epcrit::spec::options [file join $::repo_root spec options.spec]]
+}
+
+# Error message of a script that must fail
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message]} {
+        return "no error"
+    }
+    return $message
+}
+
+# RUN FOLDERS
+
+# Writes deck text into its own run folder and returns the pool's deck dict
+proc run_folder {text name} {
+    set dir [scratch $name]
+    epcrit::write_atomic [file join $dir deck.sp] $text
+    epcrit::write_atomic [file join $dir .spiceinit] [epcrit::header::init_text [spec_options]]
+    set key [epcrit::deck::key [file join $dir deck.sp]]
+    return [dict create key $key dir $dir record [dict create kind test name $name]]
+}
+
+# Runs one deck through the pool; returns {ok FIGURES} or {failed REASON}
+proc resolve_one {deck} {
+    set results [epcrit::pool::resolve [list $deck] 1]
+    return [dict get $results [dict get $deck key]]
+}
+
+proc run_case {name} {
+    set deck [run_folder [epcrit::read_file [case_path $name]] [file rootname $name]]
+    return [list [dict get $deck key] [resolve_one $deck]]
+}
+
+# A copy of a staged run folder with its deck text changed by a string map
+proc edited_copy {deck mapping} {
+    set dir [scratch edited]
+    foreach name {header.spice circuit.spice .spiceinit} {
+        file copy [file join [dict get $deck dir] $name] [file join $dir $name]
+    }
+    set text [epcrit::read_file [file join [dict get $deck dir] deck.sp]]
+    set edited [string map $mapping $text]
+    if {$edited eq $text} {
+        error "edited_copy: no text changed by $mapping"
+    }
+    epcrit::write_atomic [file join $dir deck.sp] $edited
+    set key [epcrit::deck::key [file join $dir deck.sp]]
+    return [dict create key $key dir $dir record [dict create kind test name edited]]
+}
+
+# SYNTHETIC CIRCUITS
+
+# Levels and threshold of tests/cases/trial_synthetic.sp, given to the deck by .csparam
+proc synthetic_context {threshold args} {
+    set levels [dict merge {hold_node 1 hold_comp 1 flip_node 0 flip_comp 0} $args]
+    set bias [list ".csparam q_threshold=$threshold"]
+    dict for {name value} $levels {
+        lappend bias ".csparam $name=$value"
+    }
+    set circuit [dict create built yes devices "resistive stand-in" \
+        netlist tests/cases/synthetic.spice subckt synthetic instance "xdut q qb 0 synthetic" \
+        node q complement qb supply vdd \
+        bias $bias bias_at_1 {{.csparam stored=1}} bias_at_0 {{.csparam stored=0}}]
+    set ctx [epcrit::qcrit::context trial tests/cases/trial_synthetic.sp jobs 2]
+    dict set ctx circuits synthetic $circuit
+    return $ctx
+}
+
+proc search {ctx {upset 1to0}} {
+    set deck [epcrit::qcrit::stage $ctx search synthetic tt_27 $upset [epcrit::qcrit::search_values]]
+    return [resolve_one $deck]
+}
+
+# Runs a script with some search limits changed, restoring them afterwards
+proc with_limits {changes script} {
+    set saved $epcrit::qcrit::limits
+    set epcrit::qcrit::limits [dict merge $saved $changes]
+    try {
+        uplevel 1 $script
+    } finally {
+        set epcrit::qcrit::limits $saved
+    }
+}
+
+proc figure {result name} {
+    lassign $result status figures
+    if {$status ne "ok"} {
+        error "run failed: $figures"
+    }
+    if {![dict exists $figures $name]} {
+        return "none"
+    }
+    return [expr {double([dict get $figures $name])}]
+}
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}

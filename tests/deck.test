@@ -1,0 +1,59 @@
+source [file join [file dirname [info script]] common.tcl]
+
+# A copy of tests/cases/keytree at a new path, with an optional edit of one of its files
+proc kit_copy {name {file ""} {mapping {}}} {
+    set kit [file join [scratch $name] models]
+    file copy [case_path keytree] $kit
+    if {$file ne ""} {
+        set path [file join $kit $file]
+        set text [epcrit::read_file $path]
+        set edited [string map $mapping $text]
+        if {$edited eq $text} {
+            error "kit_copy: $mapping changed nothing in $file"
+        }
+        epcrit::write_atomic $path $edited
+    }
+    return $kit
+}
+
+# Key of the key test deck loading the models of one kit copy
+proc deck_key {kit {mapping {}}} {
+    set text [string map [list @MODELS@ [file join $kit models.spice]] [epcrit::read_file [case_path key_deck.sp]]]
+    set deck [run_folder [string map $mapping $text] key]
+    return [dict get $deck key]
+}
+
+test deck-key-kit-path {the key does not depend on where the kit lies} -body {
+    set first [kit_copy first]
+    set second [kit_copy second]
+    list [expr {$first ne $second}] [expr {[deck_key $first] eq [deck_key $second]}]
+} -result {1 1}
+
+test deck-key-model-line {one changed model line in a nested file changes the key} -body {
+    set plain [kit_copy plain]
+    set changed [kit_copy changed corner/values.spice {rload=10k rload=11k}]
+    expr {[deck_key $plain] eq [deck_key $changed]}
+} -result 0
+
+test deck-key-model-comment {a changed comment in a model file keeps the key} -body {
+    set plain [kit_copy plain]
+    set commented [kit_copy commented corner/values.spice {{* Nominal values} {* Nominal values, as measured}}]
+    expr {[deck_key $plain] eq [deck_key $commented]}
+} -result 1
+
+test deck-key-deck-comment {a changed comment and spacing in the deck keep the key} -body {
+    set kit [kit_copy plain]
+    set edited [deck_key $kit {{* deck key test} {* deck key test, second title} {r1 in out} "r1   in\tout" {.control} "* OPERATING POINT\n.control"}]
+    expr {[deck_key $kit] eq $edited}
+} -result 1
+
+test deck-key-init {a changed .spiceinit line changes the key} -body {
+    set kit [kit_copy plain]
+    set deck [run_folder [string map [list @MODELS@ [file join $kit models.spice]] [epcrit::read_file [case_path key_deck.sp]]] key]
+    set before [dict get $deck key]
+    set init [file join [dict get $deck dir] .spiceinit]
+    epcrit::write_atomic $init [string map {numdgt=10 numdgt=6} [epcrit::read_file $init]]
+    expr {$before eq [epcrit::deck::key [file join [dict get $deck dir] deck.sp]]}
+} -result 0
+
+cleanupTests
