@@ -98,7 +98,7 @@ test ledger-claim-twice {a key we hold is not claimed a second time} -body {
 
 # Two processes that find one stale claim: the other one takes it over between our
 # read of the owner and our delete, and our delete then removes its live claim
-test ledger-claim-race {a stale claim taken over by another process meanwhile is left to it} -constraints knownMiss -setup {
+test ledger-claim-race {a stale claim taken over by another process meanwhile is left to it} -setup {
     set child [exec sleep 30 &]
     rename ::epcrit::ledger::alive ::stale_alive
     proc ::epcrit::ledger::alive {owner} {

@@ -21,7 +21,7 @@ test spec-no-source {a spec without source is an error naming the file and a lin
 } -match regexp -result "^[case_path pulse_no_source.spec]:\[0-9\]+: no source\$"
 
 # The file has 7 lines; the reader counts the empty string after the last newline
-test spec-no-source-line {a missing key is reported at the last line of the file} -constraints knownMiss -body {
+test spec-no-source-line {a missing key is reported at the last line of the file} -body {
     failure {epcrit::spec::pulse [case_path pulse_no_source.spec]}
 } -result "[case_path pulse_no_source.spec]:7: no source"
 
@@ -40,7 +40,7 @@ test spec-errorcode {spec errors carry the bench's error code} -body {
 
 # CORNERS SPEC
 
-test spec-corner-supply-line {a supply that is not a number names its line} -constraints knownMiss -body {
+test spec-corner-supply-line {a supply that is not a number names its line} -body {
     failure {epcrit::spec::corners [case_path corners_bad_supply.spec]}
 } -result "[case_path corners_bad_supply.spec]:2: vdd is not a number: 1.8V"
 

@@ -54,7 +54,20 @@ proc epcrit::ledger::take {path} {
             if {[llength $owner] >= 2 && [alive $owner]} {
                 return 0
             }
-            file delete -- $path
+
+            # Moving the stale file aside is atomic, so of two processes taking it
+            # over only one moves it; a live owner moved by mistake is put back.
+            set stale $path.[pid].stale
+            if {[catch {file rename -- $path $stale}]} {
+                continue
+            }
+            set moved [epcrit::read_file $stale]
+            if {$moved ne $owner && [llength $moved] >= 2 && [alive $moved]} {
+                catch {file link -hard $path $stale}
+                file delete -- $stale
+                return 0
+            }
+            file delete -- $stale
         }
         return 0
     } finally {

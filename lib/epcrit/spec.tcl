@@ -7,7 +7,7 @@ proc epcrit::spec::parse {path} {
     set entries {}
     set section ""
     set number 0
-    foreach line [split $text \n] {
+    foreach line [split [string trimright $text \n] \n] {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
@@ -49,6 +49,9 @@ proc epcrit::spec::pulse {path} {
         if {[dict exists $pulse $key]} {
             epcrit::fail "$path:$line: $key given twice"
         }
+        if {$value eq ""} {
+            epcrit::fail "$path:$line: $key has no value"
+        }
         switch -glob -- $key {
             tau_* - delay {
                 number $path $line $key $value
@@ -82,6 +85,7 @@ proc epcrit::spec::pulse {path} {
 proc epcrit::spec::sections {path globals keys required repeated} {
     lassign [parse $path] entries last
     set top [dict create]
+    set top_lines [dict create]
     set table [dict create]
     foreach entry $entries {
         lassign $entry section key value line
@@ -97,6 +101,7 @@ proc epcrit::spec::sections {path globals keys required repeated} {
                 epcrit::fail "$path:$line: unknown key $key"
             }
             dict set top $key $value
+            dict set top_lines $key $line
             continue
         }
         if {$key ni $keys} {
@@ -132,13 +137,13 @@ proc epcrit::spec::sections {path globals keys required repeated} {
             }
         }
     }
-    return [list $top $table]
+    return [list $top $table $top_lines]
 }
 
 proc epcrit::spec::corners {path} {
-    lassign [sections $path {vdd vdd_hv} {process temp} {process temp} {}] top table
+    lassign [sections $path {vdd vdd_hv} {process temp} {process temp} {}] top table lines
     dict for {key value} $top {
-        number $path 0 $key $value
+        number $path [dict get $lines $key] $key $value
     }
     dict for {name fields} $table {
         set line [dict get $fields line]
