@@ -2,17 +2,17 @@ Design review findings
 ======================
 
 This is our table of the fifteen findings of the design review of the Epcrit
-architecture (O1 to O5, L1 to L5, B1 to B5) and of the three cases from a
-second reading of the plan in issue 4 (R1 to R3). Each row gives the failing
-case, the fix now in the architecture and what covers it. The part built so
-far is the critical-charge search with playback and the pulse check on
-pair_svt_min and dfxtp_2 at fifteen corners, the run reading, the header and
-netlist handling under signoff, and the ledger with its claims and slots.
-Extraction, sensitivity, Monte Carlo, regression with baselines, the worst
-case, the other six circuits and six of the seven faults are not built. A
-"pending" entry names the group of rows in ``signoff/pending`` that stands for
-such a part until it is built (keys such as ``epcrit:spec:extract_*`` or
-``epcrit:faults:sqrt2_dropped``).
+architecture (O1 to O5, L1 to L5, B1 to B5) and of three cases from a second
+reading of the plan (R1 to R3). Each row gives the failing case, the fix now in
+the architecture and what covers it. The part built so far is the
+critical-charge search with playback and the pulse check on all eight circuits
+at fifteen corners, the run reading, the header and netlist handling under
+signoff, and the ledger with its claims and slots. Extraction, sensitivity,
+Monte Carlo, regression with baselines, the worst case and five of the seven
+faults are not built. A "pending" entry names the row of ``signoff/pending``
+that stands for such a part until it is built (``architecture:extract``,
+``architecture:sigma``, ``architecture:regress``, ``architecture:worst`` and
+``architecture:fault:NAME``).
 
 .. list-table::
    :header-rows: 1
@@ -224,8 +224,8 @@ the known-shift error and the sigma ratio come with their benches.
 Cases for the part built here
 -----------------------------
 
-One case of the built part is not covered by the findings above. It comes from
-reading the pool and the ledger, and nothing was simulated for it.
+Two cases of the built part are not covered by the findings above. Both come
+from reading the pool and the ledger, and the second was forced in a test.
 
 .. list-table::
    :header-rows: 1
@@ -238,15 +238,20 @@ reading the pool and the ledger, and nothing was simulated for it.
      - covered by
    * - C1
      - medium
-     - Slot files and deck claims hold the id of the Epcrit process, while
-       ngspice runs as its child and writes only to ``run.log``, so nothing
-       ends it when the Epcrit process is stopped alone (for example by a kill
-       of that one process id). The next Epcrit process finds a claim and
-       slots whose process is gone, takes them over and starts a second
-       ngspice in the same run folder while the first still runs. More than
-       ``--jobs`` ngspice processes then run at once, and two runs write one
-       ``run.log``, so what the log scan reads is not defined.
-     - A slot and a claim must also hold the id of the ngspice process once
-       it starts, as the architecture already says for slots, and are taken
-       over only when both processes are gone.
-     - not fixed, no test yet
+     - Slot files and deck claims held only the id of the Epcrit process,
+       while ngspice runs as its child and writes only to ``run.log``, so
+       nothing ends it when the Epcrit process is stopped alone. The next
+       Epcrit process would take over the claim and the slot and start a
+       second ngspice in the same run folder while the first still ran.
+     - A slot and a claim also hold the id of the ngspice process once it
+       starts, and are taken over only when every process they name is gone.
+     - tests: ledger (a claim whose Epcrit process is gone but whose ngspice
+       still runs is not taken)
+   * - C2
+     - medium
+     - Two processes that found one stale claim at the same time could both
+       delete it and both end up holding it, because the second deleted the
+       claim that the first had just put in place.
+     - A stale claim is moved aside before it is replaced. Only one process
+       can move it, and a live claim moved by mistake is put back.
+     - tests: ledger (claim race)

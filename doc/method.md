@@ -47,22 +47,31 @@ checks the ratio of its last run.
 
 ## Circuits and holds
 
-The bench adds `vsup vdd 0 {vdd}` (1.8 V at every corner) and the holds of
-`spec/circuits.spec`. The injection source and `.ic` are tied to the flattened node
-name (`xdut.a_466_413#`).
+The bench adds `vsup vdd 0 {vdd}` (1.8 V at every corner) or `vsup vdd 0 {vdd_hv}`
+(5.0 V) for the 5 V pairs, and the holds of `spec/circuits.spec`. The injection
+source and `.ic` of a kit cell are tied to the flattened node name
+(`xdut.a_466_413#`).
 
-| circuit | struck node | complement | hold | D, node at 1 | D, node at 0 |
+| circuit | devices | W/L (um) | supply | struck node | complement |
 | --- | --- | --- | --- | --- | --- |
-| pair_svt_min | q | qb | none needed | no input | no input |
-| dfxtp_2 | xdut.a_466_413# | xdut.a_634_159# | CLK high | high | low |
+| pair_svt_min | nfet_01v8, pfet_01v8 | 0.42/0.15 | 1.8 V | q | qb |
+| pair_svt_double | nfet_01v8, pfet_01v8 | 0.84/0.15 | 1.8 V | q | qb |
+| pair_lvt_hvt_min | nfet_01v8_lvt, pfet_01v8_hvt | 0.42/0.15 | 1.8 V | q | qb |
+| pair_lvt_hvt_double | nfet_01v8_lvt, pfet_01v8_hvt | 0.84/0.15 | 1.8 V | q | qb |
+| pair_5v_min | nfet_g5v0d10v5, pfet_g5v0d10v5 | 0.42/0.50 | 5.0 V | q | qb |
+| pair_5v_double | nfet_g5v0d10v5, pfet_g5v0d10v5 | 0.84/0.50 | 5.0 V | q | qb |
+| dlxtp_1 | kit cell sky130_fd_sc_hd__dlxtp_1 | kit | 1.8 V | xdut.a_560_47# | xdut.a_713_21# |
+| dfxtp_2 | kit cell sky130_fd_sc_hd__dfxtp_2 | kit | 1.8 V | xdut.a_466_413# | xdut.a_634_159# |
 
-pair_svt_min is our cross-coupled pair of nfet_01v8 and pfet_01v8 at 0.42/0.15 um.
-dfxtp_2 is the kit cell sky130_fd_sc_hd__dfxtp_2, unedited, and CLK high holds its
-master. D sits at the level that would write the opposite value through an open
-master, to keep the input path from helping the stored state. Because D passes the
-inverter X5/X23 before the master node, a master node at 1 needs D high. The
-complement is the output of the inverter X6/X7. The other six circuits (five pairs
-and dlxtp_1) are not built and stand in `signoff/pending`.
+The pairs are our cross-coupled inverters in `cells/`, and doubled area doubles the
+width of every device. The kit cells are used unedited. A kit cell's latch is held
+opaque and its D input sits at the level that would write the opposite value if the
+latch were open, to keep the input path from helping the stored state.
+
+| kit cell | hold | path from D to the node | D, node at 1 | D, node at 0 |
+| --- | --- | --- | --- | --- |
+| dlxtp_1 | GATE low | two inversions | low | high |
+| dfxtp_2 | CLK high (master) | the inverter X5/X23 | high | low |
 
 ## Initial state and the decision
 
@@ -167,13 +176,14 @@ keeps its keys and an edited model file changes them. The run folder is
 key, pulse spec hash, ngspice version). It is written under a temporary name and
 renamed. The ledger is a cache and is not committed.
 
-A deck being run is claimed by `KEY.claim` with the process id and host. A claim
-whose process is gone from this host is taken over, and a live one is waited for
-without a count. All Epcrit processes share the ngspice slots `build/epcrit/slots/1`
-to `N`, with N from `--jobs`. Note that claims and slots hold the Epcrit process id,
-not that of its ngspice. An Epcrit process stopped alone leaves its ngspice running,
-and a later process can start a second run in the same folder. A claim from another
-host always counts as live, and a build folder must not be shared between hosts.
+A deck being run is claimed by `KEY.claim`, which holds the process id and host of
+the Epcrit process and, once the run starts, the id of its ngspice. All Epcrit
+processes share the ngspice slots `build/epcrit/slots/1` to `N`, with N from
+`--jobs`, and a slot holds the same ids. A claim or slot is taken over only when
+every process it names is gone from this host, and a stale one is moved aside before
+it is replaced, so two processes never both take it. A live claim is waited for
+without a count. A claim from another host always counts as live, so a build folder
+must not be shared between hosts.
 
 ## Results
 
@@ -199,6 +209,6 @@ it.
 
 ## Not built yet
 
-Mismatch extraction, the sensitivity sum, the Monte Carlo, baselines, regression,
-the worst-case report and six of the eight circuits are not built. Each stands in
-`signoff/pending` by name, and none of them is behind a figure quoted here.
+Mismatch extraction, the sensitivity sum, the Monte Carlo, baselines, regression
+and the worst-case report are not built. Each stands in `signoff/pending` by name,
+and none of them is behind a figure quoted here.
