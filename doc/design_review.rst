@@ -11,7 +11,8 @@ signoff, and the ledger with its claims and slots. Extraction, sensitivity,
 Monte Carlo, regression with baselines, the worst case and five of the seven
 faults are not built. A "pending" entry names the row of ``signoff/pending``
 that stands for such a part until it is built (``architecture:extract``,
-``architecture:sigma``, ``architecture:regress``, ``architecture:worst`` and
+``architecture:sensitivity``, ``architecture:montecarlo``,
+``architecture:regress``, ``architecture:worst`` and
 ``architecture:fault:NAME``).
 
 .. list-table::
