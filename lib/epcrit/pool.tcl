@@ -5,7 +5,6 @@ namespace eval epcrit::pool {
     variable results [dict create]
     variable jobs 1
     variable finished 0
-    variable started 0
     variable timer ""
 }
 
@@ -39,26 +38,14 @@ proc epcrit::pool::resolve {decks job_count} {
     variable results [dict create]
     variable jobs $job_count
     variable finished 0
-    variable started 0
     variable timer ""
     set seen [dict create]
     foreach deck $decks {
         set key [dict get $deck key]
-        if {[dict exists $seen $key]} {
-            continue
-        }
-        dict set seen $key 1
-        set record [epcrit::ledger::get $key]
-        if {$record ne ""} {
-            dict set results $key [list ok [dict get $record figures]]
-        } elseif {[epcrit::ledger::claim $key]} {
-            lappend queue $deck
-        } else {
+        if {![dict exists $seen $key]} {
+            dict set seen $key 1
             lappend waiting $deck
         }
-    }
-    if {[llength $queue] == 0 && [llength $waiting] == 0} {
-        return $results
     }
     pump
     if {!$finished} {
@@ -76,7 +63,8 @@ proc epcrit::pool::pump {} {
     variable results
     variable finished
 
-    # decks claimed by another live process are waited for, without a count
+    # a deck is taken from the ledger, claimed and queued, or, while another live
+    # process holds its claim, waited for without a count
     set still {}
     foreach deck $waiting {
         set key [dict get $deck key]
@@ -112,7 +100,6 @@ proc epcrit::pool::pump {} {
 
 proc epcrit::pool::start {deck slot} {
     variable running
-    variable started
     set dir [dict get $deck dir]
     set script {cd "$1" && SPICE_USERINIT_DIR="$1" exec ngspice -b deck.sp > run.log 2>&1}
     set channel [open |[list sh -c $script sh $dir] r]
@@ -125,7 +112,6 @@ proc epcrit::pool::start {deck slot} {
     epcrit::ledger::add_owner [file join [epcrit::ledger::dir] [dict get $deck key].claim] $simulator
     dict set running $channel [list deck $deck slot $slot]
     fileevent $channel readable [list epcrit::pool::done $channel]
-    incr started
 }
 
 proc epcrit::pool::done {channel} {
