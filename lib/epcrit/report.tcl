@@ -51,7 +51,7 @@ proc epcrit::report::histogram {title values {bins 10} {format %.4g}} {
     # a spread below a millionth of the values reads as one bin
     if {$high - $low <= 1e-6 * max(abs($high), abs($low))} {
         set label [expr {$high == $low ? [format $format $low] : "[format $format $low] to [format $format $high]"}]
-        lappend lines "  $label: [string repeat # [llength $values]] [llength $values]"
+        lappend lines "  $label: [string repeat # [expr {min(50, [llength $values])}]] [llength $values]"
         return [join $lines \n]
     }
     set width [expr {($high - $low) / double($bins)}]
@@ -60,11 +60,14 @@ proc epcrit::report::histogram {title values {bins 10} {format %.4g}} {
         set bin [expr {min($bins - 1, int(($value - $low) / $width))}]
         lset counts $bin [expr {[lindex $counts $bin] + 1}]
     }
+    # bars of at most 50 marks, each bin with its count
+    set scale [expr {min(1.0, 50.0 / [tcl::mathfunc::max {*}$counts])}]
     for {set bin 0} {$bin < $bins} {incr bin} {
         set from [format $format [expr {$low + $bin * $width}]]
         set to [format $format [expr {$low + ($bin + 1) * $width}]]
         set count [lindex $counts $bin]
-        lappend lines [format "  %10s to %-10s %s %d" $from $to [string repeat # $count] $count]
+        set bar [string repeat # [expr {int(ceil($count * $scale))}]]
+        lappend lines [format "  %10s to %-10s %s %d" $from $to $bar $count]
     }
     return [join $lines \n]
 }
