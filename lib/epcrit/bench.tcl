@@ -36,6 +36,7 @@ proc epcrit::bench::qcrit_report {title points failures} {
     foreach failure $failures {
         lappend text "  FAILED $failure"
     }
+    lappend text [run_counts]
     lappend text ""
     lappend text [epcrit::report::histogram "Playback margin, share of supply beyond the decision level" $margins 10 %.5f]
     lappend text ""
@@ -58,9 +59,15 @@ proc epcrit::bench::pulse_report {title checks failures} {
     foreach failure $failures {
         lappend text "  FAILED $failure"
     }
+    lappend text [run_counts]
     lappend text ""
     lappend text [epcrit::report::histogram "Pulse ratio" $ratios 10 %.5f]
     return [join $text \n]
+}
+
+proc epcrit::bench::run_counts {} {
+    set counts $epcrit::pool::counts
+    return "decks simulated in this run: [dict get $counts simulated], taken from the ledger: [dict get $counts ledger]"
 }
 
 proc epcrit::bench::emit {text path} {

@@ -6,6 +6,8 @@ namespace eval epcrit::pool {
     variable jobs 1
     variable finished 0
     variable timer ""
+    # runs of this process, simulated and taken from the ledger
+    variable counts [dict create simulated 0 ledger 0]
 }
 
 proc epcrit::pool::slot_dir {} {
@@ -55,6 +57,7 @@ proc epcrit::pool::resolve {decks job_count} {
 }
 
 proc epcrit::pool::pump {} {
+    variable counts
     variable timer
     set timer ""
     variable queue
@@ -71,6 +74,7 @@ proc epcrit::pool::pump {} {
         set record [epcrit::ledger::get $key]
         if {$record ne ""} {
             dict set results $key [list ok [dict get $record figures]]
+            dict incr counts ledger
         } elseif {[epcrit::ledger::claim $key]} {
             lappend queue $deck
         } else {
@@ -115,6 +119,7 @@ proc epcrit::pool::start {deck slot} {
 }
 
 proc epcrit::pool::done {channel} {
+    variable counts
     variable timer
     variable running
     variable results
@@ -144,6 +149,7 @@ proc epcrit::pool::done {channel} {
     }
     epcrit::ledger::release $key
     dict set results $key $result
+    dict incr counts simulated
     if {$timer ne ""} {
         after cancel $timer
     }
