@@ -187,25 +187,45 @@ must not be shared between hosts.
 
 ## Results
 
-The figures are quoted from the qcrit report of the run of 2026-12-19 21:06 UTC at
-commit 96b5381bc8, `bin/epcrit qcrit --circuits pair_svt_min,dfxtp_2 --jobs 6`. Its
-full table of 60 points is in `build/epcrit/reports/qcrit.txt` of such a run, which
-is not committed.
+The figures are quoted from `doc/results/qcrit.txt`, the report of the run of
+2026-12-19 21:23 UTC at commit 14f381c4df (`bin/epcrit qcrit --jobs 8` from an
+empty ledger, 480 decks simulated). It holds all 240 points, and this table shows
+three corners of each circuit.
 
 | circuit | corner | 1 to 0 (fC) | bracket (fC) | 0 to 1 (fC) | bracket (fC) |
 | --- | --- | --- | --- | --- | --- |
 | pair_svt_min | tt_27 | 7.0703 | 0.0156 | 15.3906 | 0.0312 |
 | pair_svt_min | ss_m40 | 6.6641 | 0.0156 | 15.1094 | 0.0312 |
 | pair_svt_min | ff_125 | 8.0703 | 0.0156 | 15.0781 | 0.0312 |
+| pair_svt_double | tt_27 | 13.7656 | 0.0312 | 32.7188 | 0.0625 |
+| pair_svt_double | ss_m40 | 12.9219 | 0.0312 | 34.0312 | 0.0625 |
+| pair_svt_double | ff_125 | 14.9844 | 0.0312 | 31.2812 | 0.0625 |
+| pair_lvt_hvt_min | tt_27 | 6.0664 | 0.0078 | 16.5781 | 0.0312 |
+| pair_lvt_hvt_min | ss_m40 | 5.6914 | 0.0078 | 16.0781 | 0.0312 |
+| pair_lvt_hvt_min | ff_125 | 6.9609 | 0.0156 | 16.4844 | 0.0312 |
+| pair_lvt_hvt_double | tt_27 | 12.1797 | 0.0156 | 34.4688 | 0.0625 |
+| pair_lvt_hvt_double | ss_m40 | 11.2891 | 0.0156 | 35.7812 | 0.0625 |
+| pair_lvt_hvt_double | ff_125 | 12.8281 | 0.0312 | 31.9688 | 0.0625 |
+| pair_5v_min | tt_27 | 18.8906 | 0.0312 | 27.3438 | 0.0625 |
+| pair_5v_min | ss_m40 | 18.8281 | 0.0312 | 27.5312 | 0.0625 |
+| pair_5v_min | ff_125 | 18.8281 | 0.0312 | 26.0312 | 0.0625 |
+| pair_5v_double | tt_27 | 36.9688 | 0.0625 | 53.5625 | 0.1250 |
+| pair_5v_double | ss_m40 | 36.8438 | 0.0625 | 55.0625 | 0.1250 |
+| pair_5v_double | ff_125 | 36.6562 | 0.0625 | 50.0625 | 0.1250 |
+| dlxtp_1 | tt_27 | 6.4453 | 0.0156 | 12.6094 | 0.0312 |
+| dlxtp_1 | ss_m40 | 5.9336 | 0.0078 | 10.6016 | 0.0156 |
+| dlxtp_1 | ff_125 | 7.1641 | 0.0156 | 14.2344 | 0.0312 |
 | dfxtp_2 | tt_27 | 6.5859 | 0.0156 | 11.6953 | 0.0156 |
 | dfxtp_2 | ss_m40 | 5.9727 | 0.0078 | 10.1797 | 0.0156 |
 | dfxtp_2 | ff_125 | 7.3984 | 0.0156 | 12.8906 | 0.0312 |
 
 All five counts of that run were 0 and no run failed. Every playback held at 0.95 Q
-and flipped at 1.05 Q with a margin of 0.0998 to 0.1000, and the pulse ratio of the
-last search run was 1.00025 at every point. The 0 to 1 figure is the larger at every
-corner for both circuits. We have not separated its cause and make no claim about
-it.
+and flipped at 1.05 Q with an end-state margin of 0.09985 to 0.1000, and the pulse
+ratio of the last search run was 1.00025 at every point. The probe carries exactly
+the current of the controlled source, so the ratio does not depend on the circuit.
+We have not separated the cause of its offset of 2.5e-4, which lies well inside the
+band. The 0 to 1 figure is the larger at every corner for every
+circuit. We have not separated its cause and make no claim about it.
 
 ## Not built yet
 
