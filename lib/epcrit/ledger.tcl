@@ -88,7 +88,3 @@ proc epcrit::ledger::claim {key} {
 proc epcrit::ledger::release {key} {
     file delete -- [file join [dir] $key.claim]
 }
-
-proc epcrit::ledger::claimed {key} {
-    return [file exists [file join [dir] $key.claim]]
-}
