@@ -100,7 +100,11 @@ proc epcrit::spec::sections {path globals keys required repeated} {
             if {$key ni $globals} {
                 epcrit::fail "$path:$line: unknown key $key"
             }
-            dict set top $key $value
+            if {$key in $repeated} {
+                dict lappend top $key $value
+            } else {
+                dict set top $key $value
+            }
             dict set top_lines $key $line
             continue
         }
@@ -179,16 +183,9 @@ proc epcrit::spec::circuits {path} {
 }
 
 proc epcrit::spec::options {path} {
-    lassign [sections $path {seed options max_step init} {} {} {}] top table
-    set file [dict create]
-    foreach entry [lindex [parse $path] 0] {
-        lassign $entry section key value line
-        if {$key eq "init"} {
-            dict lappend file init $value
-        } elseif {$key in {max_step seed}} {
-            number $path $line $key $value
-        }
+    lassign [sections $path {seed options max_step init} {} {} {init}] top table lines
+    foreach key {seed max_step} {
+        number $path [dict get $lines $key] $key [dict get $top $key]
     }
-    dict set top init [dict get $file init]
     return $top
 }
