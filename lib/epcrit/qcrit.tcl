@@ -251,6 +251,20 @@ proc epcrit::qcrit::ratio_ok {ratio} {
     return [expr {$ratio >= $ratio_low && $ratio <= $ratio_high}]
 }
 
+# "no figure A, B" for the names a run did not print, or ""
+proc epcrit::qcrit::missing {figures names} {
+    set absent {}
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            lappend absent $name
+        }
+    }
+    if {[llength $absent] == 0} {
+        return ""
+    }
+    return "no figure [join $absent {, }]"
+}
+
 # Critical charge, bracket and playback of every (circuit, corner, upset).
 # Returns {points FAILURES}; each point is a dict, each failure a line.
 proc epcrit::qcrit::campaign {ctx circuits corners} {
@@ -284,17 +298,14 @@ proc epcrit::qcrit::campaign {ctx circuits corners} {
             lappend points $point
             continue
         }
-        set missing {}
-        foreach name {qlo qhi steps doublings qlast qdel} {
-            if {![dict exists $figures $name]} {
-                lappend missing $name
-                continue
-            }
-            dict set point $name [dict get $figures $name]
-        }
-        if {[llength $missing] > 0} {
-            lappend failures "$circuit $corner $upset search: no figure [join $missing {, }]"
+        set names {qlo qhi steps doublings qlast qdel}
+        set lack [missing $figures $names]
+        if {$lack ne ""} {
+            lappend failures "$circuit $corner $upset search: $lack"
             continue
+        }
+        foreach name $names {
+            dict set point $name [dict get $figures $name]
         }
         set lo [dict get $figures qlo]
         set hi [dict get $figures qhi]
@@ -318,9 +329,9 @@ proc epcrit::qcrit::campaign {ctx circuits corners} {
             lappend failures "$name: $figures"
             continue
         }
-        if {![dict exists $figures low_verdict] || ![dict exists $figures high_verdict]
-                || ![dict exists $figures low_margin] || ![dict exists $figures high_margin]} {
-            lappend failures "$name: a verdict or margin is missing"
+        set lack [missing $figures {low_verdict high_verdict low_margin high_margin}]
+        if {$lack ne ""} {
+            lappend failures "$name: $lack"
             continue
         }
         dict set point playback_hold [expr {[dict get $figures low_verdict] == 0}]
@@ -348,8 +359,9 @@ proc epcrit::qcrit::pulse_check {ctx circuit corner} {
             lappend failures "$circuit $corner $upset pulse: $figures"
             continue
         }
-        if {![dict exists $figures qdel] || ![dict exists $figures qrequest]} {
-            lappend failures "$circuit $corner $upset pulse: no delivered or requested charge"
+        set lack [missing $figures {qdel qrequest}]
+        if {$lack ne ""} {
+            lappend failures "$circuit $corner $upset pulse: $lack"
             continue
         }
         set ratio [charge_ratio $upset [dict get $figures qdel] [dict get $figures qrequest]]
