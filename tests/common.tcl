@@ -70,7 +70,7 @@ proc run_folder {text name} {
     set dir [scratch $name]
     epcrit::write_atomic [file join $dir deck.sp] $text
     epcrit::write_atomic [file join $dir .spiceinit] [epcrit::header::init_text [spec_options]]
-    set key [epcrit::deck::key [file join $dir deck.sp]]
+    set key [epcrit::deck::folder_key $dir]
     return [dict create key $key dir $dir record [dict create kind test name $name]]
 }
 
@@ -97,7 +97,7 @@ proc edited_copy {deck mapping} {
         error "edited_copy: no text changed by $mapping"
     }
     epcrit::write_atomic [file join $dir deck.sp] $edited
-    set key [epcrit::deck::key [file join $dir deck.sp]]
+    set key [epcrit::deck::folder_key $dir]
     return [dict create key $key dir $dir record [dict create kind test name edited]]
 }
 
@@ -113,14 +113,15 @@ proc synthetic_context {threshold args} {
     set circuit [dict create built yes devices "resistive stand-in" \
         netlist tests/cases/synthetic.spice subckt synthetic instance "xdut q qb 0 synthetic" \
         node q complement qb supply vdd \
-        bias $bias bias_at_1 {{.csparam stored=1}} bias_at_0 {{.csparam stored=0}}]
+        bias $bias bias_at_1 {{.csparam stored=1}} bias_at_0 {{.csparam stored=0}} \
+        lines {netlist 0 subckt 0 node 0 complement 0}]
     set ctx [epcrit::qcrit::context trial tests/cases/trial_synthetic.sp jobs 2]
     dict set ctx circuits synthetic $circuit
     return $ctx
 }
 
 proc search {ctx {upset 1to0}} {
-    set deck [epcrit::qcrit::stage $ctx search synthetic tt_27 $upset [epcrit::qcrit::search_values]]
+    set deck [epcrit::deck::stage $ctx search synthetic tt_27 $upset [epcrit::qcrit::search_values]]
     return [resolve_one $deck]
 }
 
@@ -132,6 +133,17 @@ proc with_limits {changes script} {
         uplevel 1 $script
     } finally {
         set epcrit::qcrit::limits $saved
+    }
+}
+
+# Runs a script with some pool limits changed, restoring them afterwards
+proc with_pool_limits {changes script} {
+    set saved $epcrit::pool::limits
+    set epcrit::pool::limits [dict merge $saved $changes]
+    try {
+        uplevel 1 $script
+    } finally {
+        set epcrit::pool::limits $saved
     }
 }
 

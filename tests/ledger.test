@@ -1,23 +1,16 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# A process id with no process on this host
-proc dead_pid {} {
-    set pid [string trim [epcrit::read_file /proc/sys/kernel/pid_max]]
-    while {[file exists /proc/[incr pid -1]]} {}
-    return $pid
+proc record_path {key} {
+    epcrit::ledger::path $key
 }
 
-proc claim_path {key} {
-    return [file join [epcrit::ledger::dir] $key.claim]
+proc damaged_path {key} {
+    file join [epcrit::ledger::dir] damaged $key.result
 }
 
-proc write_claim {key owner} {
-    file mkdir [epcrit::ledger::dir]
-    epcrit::write_atomic [claim_path $key] "$owner\n"
-}
-
-proc owner {key} {
-    string trim [epcrit::read_file [claim_path $key]]
+# Moved-aside names this process noted since the mark
+proc moved_since {mark} {
+    lrange [epcrit::ledger::moved] $mark end
 }
 
 # INTERRUPTED WRITE
@@ -39,8 +32,7 @@ test ledger-interrupted-put {a record write stopped before its rename leaves no 
     }
     catch {exec [info nameofexecutable] $script [file join $repo_root lib] interrupted-put}
     set leftovers [glob -nocomplain -directory [epcrit::ledger::dir] interrupted-put.result.*.tmp]
-    list [llength $leftovers] [file exists [file join [epcrit::ledger::dir] interrupted-put.result]] \
-        [epcrit::ledger::get interrupted-put]
+    list [llength $leftovers] [file exists [record_path interrupted-put]] [epcrit::ledger::get interrupted-put]
 } -result {1 0 {}}
 
 test ledger-put-get {a record written whole is read back} -body {
@@ -48,75 +40,60 @@ test ledger-put-get {a record written whole is read back} -body {
     dict get [epcrit::ledger::get whole-put] figures
 } -result {qlo 1.0 qhi 1.1}
 
-# CLAIMS
+# DAMAGED RECORDS
+# Each is moved to damaged/ with its reason and reads as no record
 
-test ledger-claim-free {a free key is claimed with our process and host} -body {
-    list [epcrit::ledger::claim free-claim] [owner free-claim]
-} -cleanup {
-    epcrit::ledger::release free-claim
-} -result [list 1 "[pid] [info hostname]"]
+proc damaged {key text} {
+    set mark [llength [epcrit::ledger::moved]]
+    file mkdir [epcrit::ledger::dir]
+    epcrit::write_atomic [record_path $key] $text
+    list [epcrit::ledger::get $key] [file exists [record_path $key]] [file exists [damaged_path $key]] \
+        [moved_since $mark]
+}
 
-test ledger-claim-dead {a claim whose process is gone is taken over} -body {
-    write_claim dead-claim "[dead_pid] [info hostname]"
-    list [epcrit::ledger::claim dead-claim] [owner dead-claim]
-} -cleanup {
-    epcrit::ledger::release dead-claim
-} -result [list 1 "[pid] [info hostname]"]
+test ledger-truncated {a record cut in half is moved aside} -body {
+    epcrit::ledger::put cut [dict create figures {qlo 7.0625 qhi 7.078125} kind test \
+        provenance [string repeat "model files and their keys " 20]]
+    set text [epcrit::read_file [record_path cut]]
+    damaged cut [string range $text 0 [expr {[string length $text] / 2}]]
+} -result {{} 0 1 {{damaged/cut.result {content does not match its hash}}}}
 
-test ledger-claim-live {a claim held by a live process is not taken} -setup {
-    set child [exec sleep 30 &]
-} -body {
-    write_claim live-claim "$child [info hostname]"
-    list [epcrit::ledger::claim live-claim] [expr {[owner live-claim] eq "$child [info hostname]"}]
-} -cleanup {
-    exec kill $child
-    epcrit::ledger::release live-claim
-} -result {0 1}
+test ledger-garbled {a record of garbage is moved aside} -body {
+    damaged garbled "\x01\x02 \{\{\{ not a record\n"
+} -result {{} 0 1 {{damaged/garbled.result {no record line}}}}
 
-test ledger-claim-simulator {a claim whose bench is gone but whose ngspice runs is not taken} -setup {
-    set child [exec sleep 30 &]
-} -body {
-    write_claim simulator-claim "[dead_pid] [info hostname] $child"
-    epcrit::ledger::claim simulator-claim
-} -cleanup {
-    exec kill $child
-    epcrit::ledger::release simulator-claim
-} -result 0
+test ledger-edited {a figure edited to a believable value fails the hash} -body {
+    epcrit::ledger::put edited {figures {qlo 7.06 qhi 7.07} kind test}
+    set text [epcrit::read_file [record_path edited]]
+    damaged edited [string map {7.06 6.06 7.07 6.07} $text]
+} -result {{} 0 1 {{damaged/edited.result {content does not match its hash}}}}
 
-test ledger-claim-other-host {a claim from another host is taken as live} -body {
-    write_claim host-claim "[dead_pid] [info hostname].elsewhere"
-    epcrit::ledger::claim host-claim
-} -cleanup {
-    epcrit::ledger::release host-claim
-} -result 0
+test ledger-not-number {a record whose hash holds but whose figure is no number is moved aside} -body {
+    set body "figures {qlo abc qhi 7.07} kind test\n"
+    damaged word "epcrit-record [epcrit::sha256 $body]\n$body"
+} -result {{} 0 1 {{damaged/word.result {figure qlo is not a number}}}}
 
-test ledger-claim-twice {a key we hold is not claimed a second time} -body {
-    list [epcrit::ledger::claim twice-claim] [epcrit::ledger::claim twice-claim]
-} -cleanup {
-    epcrit::ledger::release twice-claim
-} -result {1 0}
+test ledger-no-figures {a record without figures is moved aside} -body {
+    set body "kind test\n"
+    damaged bare "epcrit-record [epcrit::sha256 $body]\n$body"
+} -result {{} 0 1 {{damaged/bare.result {not a record}}}}
 
-# Two processes that find one stale claim: the other one takes it over between our
-# read of the owner and our delete, and our delete then removes its live claim
-test ledger-claim-race {a stale claim taken over by another process meanwhile is left to it} -setup {
-    set child [exec sleep 30 &]
-    rename ::epcrit::ledger::alive ::stale_alive
-    proc ::epcrit::ledger::alive {owner} {
-        rename ::epcrit::ledger::alive {}
-        rename ::stale_alive ::epcrit::ledger::alive
-        epcrit::write_atomic [claim_path race-claim] "$::child [info hostname]\n"
-        return 0
+# A damaged record's deck runs again, and the bench report names the record
+test ledger-rerun {the deck of a damaged record runs again and the report names it} -body {
+    set deck [run_folder [epcrit::read_file [case_path run_good.sp]] rerun]
+    set key [dict get $deck key]
+    resolve_one $deck
+    set text [epcrit::read_file [record_path $key]]
+    set edited [string map {5.0000000000e-01 4.0000000000e-01} $text]
+    if {$edited eq $text} {
+        error "no figure edited in $text"
     }
-} -body {
-    write_claim race-claim "[dead_pid] [info hostname]"
-    list [epcrit::ledger::claim race-claim] [expr {[owner race-claim] eq "$child [info hostname]"}]
-} -cleanup {
-    if {[llength [info commands ::stale_alive]] > 0} {
-        rename ::epcrit::ledger::alive {}
-        rename ::stale_alive ::epcrit::ledger::alive
-    }
-    exec kill $child
-    epcrit::ledger::release race-claim
-} -result {0 1}
+    epcrit::write_atomic [record_path $key] $edited
+    set before [dict get [epcrit::pool::counts] simulated]
+    lassign [resolve_one $deck] status figures
+    list $status [near [dict get $figures vout] 0.5 1e-9] \
+        [expr {[dict get [epcrit::pool::counts] simulated] - $before}] \
+        [expr {[lsearch -glob [epcrit::bench::run_counts] "*damaged/$key.result: content does not match its hash"] >= 0}]
+} -result {ok 1 1 1}
 
 cleanupTests

@@ -1,90 +1,82 @@
-namespace eval epcrit::ledger {}
+namespace eval epcrit::ledger {
+    # records of this process moved to damaged/, each {NAME REASON}
+    variable moved {}
+}
 
 proc epcrit::ledger::dir {} {
     return [file join [epcrit::build_dir] ledger]
 }
 
-proc epcrit::ledger::get {key} {
-    set path [file join [dir] $key.result]
-    if {![file isfile $path]} {
-        return ""
-    }
-    set record [epcrit::read_file $path]
-    if {[catch {dict size $record}] || ![dict exists $record figures]} {
-        epcrit::fail "$path: not a ledger record"
-    }
-    return $record
+proc epcrit::ledger::path {key} {
+    return [file join [dir] $key.result]
 }
 
+proc epcrit::ledger::claim_path {key} {
+    return [file join [dir] $key.claim]
+}
+
+# A record is the line "epcrit-record HASH" followed by the dict text that HASH covers
 proc epcrit::ledger::put {key record} {
-    epcrit::write_atomic [file join [dir] $key.result] $record
+    set body "[string trim $record]\n"
+    epcrit::write_atomic [path $key] "epcrit-record [epcrit::sha256 $body]\n$body"
 }
 
-# An owner line is "PID HOST ?PID ...?": the Epcrit process, its host and the ngspice it started.
-# It is alive while any of its processes is.
-proc epcrit::ledger::alive {owner} {
-    set host [lindex $owner 1]
-    if {$host ne [info hostname]} {
-        return 1
+# The record of a key, or "" when there is none. A damaged record is moved aside.
+proc epcrit::ledger::get {key} {
+    set path [path $key]
+    if {[catch {epcrit::read_file $path} text]} {
+        if {![file exists $path]} {
+            return ""
+        }
+        epcrit::fail "$path: not readable: $text"
     }
-    foreach pid [lreplace $owner 1 1] {
-        if {[file exists /proc/$pid]} {
-            return 1
+    set reason [damage $text]
+    if {$reason eq ""} {
+        regexp {^[^\n]*\n(.*)$} $text -> body
+        return $body
+    }
+    set_aside $key $reason
+    return ""
+}
+
+proc epcrit::ledger::damage {text} {
+    if {![regexp {^epcrit-record ([0-9a-f]{64})\n(.*)$} $text -> hash body]} {
+        return "no record line"
+    }
+    if {[epcrit::sha256 $body] ne $hash} {
+        return "content does not match its hash"
+    }
+    if {[catch {dict size $body}] || ![dict exists $body figures] || [catch {dict size [dict get $body figures]}]} {
+        return "not a record"
+    }
+    dict for {name value} [dict get $body figures] {
+        if {![epcrit::is_number $value]} {
+            return "figure $name is not a number"
         }
     }
-    return 0
+    return ""
 }
 
-# Creates PATH holding our process id and host unless a live process holds it.
-# A file left by a process that is gone is taken over. Returns 1 when ours.
-# The owner line is written to a private file first and linked into place, so
-# PATH never exists without its owner.
-proc epcrit::ledger::take {path} {
-    file mkdir [file dirname $path]
-    set private $path.[pid].new
-    epcrit::write_atomic $private "[pid] [info hostname]\n"
-    try {
-        for {set attempt 0} {$attempt < 2} {incr attempt} {
-            if {![catch {file link -hard $path $private}]} {
-                return 1
-            }
-            if {[catch {epcrit::read_file $path} owner]} {
-                continue
-            }
-            if {[llength $owner] >= 2 && [alive $owner]} {
-                return 0
-            }
-
-            # Moving the stale file aside is atomic, so of two processes taking it
-            # over only one moves it; a live owner moved by mistake is put back.
-            set stale $path.[pid].stale
-            if {[catch {file rename -- $path $stale}]} {
-                continue
-            }
-            set moved [epcrit::read_file $stale]
-            if {$moved ne $owner && [llength $moved] >= 2 && [alive $moved]} {
-                catch {file link -hard $path $stale}
-                file delete -- $stale
-                return 0
-            }
-            file delete -- $stale
+# Another process may move the same record first; that is no error
+proc epcrit::ledger::set_aside {key reason} {
+    variable moved
+    set target [file join [dir] damaged $key.result]
+    file mkdir [file dirname $target]
+    if {[catch {file rename -force -- [path $key] $target} message]} {
+        if {[file exists [path $key]]} {
+            epcrit::fail "[path $key]: damaged ($reason) and not moved: $message"
         }
-        return 0
-    } finally {
-        file delete -- $private
+        return
     }
+    note_moved "damaged/$key.result" $reason
 }
 
-# Adds a process to the owner line of a file we hold
-proc epcrit::ledger::add_owner {path pid} {
-    set owner [string trim [epcrit::read_file $path]]
-    epcrit::write_atomic $path "$owner $pid\n"
+proc epcrit::ledger::note_moved {name reason} {
+    variable moved
+    lappend moved [list $name $reason]
 }
 
-proc epcrit::ledger::claim {key} {
-    return [take [file join [dir] $key.claim]]
-}
-
-proc epcrit::ledger::release {key} {
-    file delete -- [file join [dir] $key.claim]
+proc epcrit::ledger::moved {} {
+    variable moved
+    return $moved
 }

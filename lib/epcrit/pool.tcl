@@ -1,157 +1,182 @@
 namespace eval epcrit::pool {
-    variable queue {}
-    variable running [dict create]
-    variable waiting {}
-    variable results [dict create]
-    variable jobs 1
-    variable finished 0
-    variable timer ""
-    # runs of this process, simulated and taken from the ledger
-    variable counts [dict create simulated 0 ledger 0]
+    # A wait on a lock held by another process is bounded by a count of polls,
+    # 0.5 s apart: an hour, many times the longest deck
+    variable limits {polls 7200 interval 500}
+    variable counts [dict create simulated 0 ledger 0 failed 0]
+    variable shown 0
 }
 
 proc epcrit::pool::slot_dir {} {
     return [file join [epcrit::build_dir] slots]
 }
 
-# Shared by every Epcrit process of the project, so the number of ngspice runs
-# stays at --jobs however many benches signoff starts
-proc epcrit::pool::acquire_slot {} {
-    variable jobs
-    for {set slot 1} {$slot <= $jobs} {incr slot} {
-        if {[epcrit::ledger::take [file join [slot_dir] $slot]]} {
-            return $slot
-        }
-    }
-    return ""
+proc epcrit::pool::counts {} {
+    variable counts
+    return $counts
 }
 
-proc epcrit::pool::release_slot {slot} {
-    file delete -- [file join [slot_dir] $slot]
+proc epcrit::pool::limit {name} {
+    variable limits
+    return [dict get $limits $name]
 }
 
-# Runs every deck that the ledger does not hold yet. Each deck is a dict with key, dir
-# (its own run folder holding deck.sp and .spiceinit) and record (provenance).
-# Returns a dict key -> {ok FIGURES} or {failed REASON}.
+# Every deck the ledger does not hold yet is run, at most JOBS at a time. A deck is a
+# dict with key, dir (its run folder) and record (provenance). Returns a dict
+# key -> {ok FIGURES} or {failed REASON}.
 proc epcrit::pool::resolve {decks job_count} {
-    variable queue {}
-    variable running [dict create]
-    variable waiting {}
-    variable results [dict create]
-    variable jobs $job_count
-    variable finished 0
-    variable timer ""
-    set seen [dict create]
+    variable state [dict create ready {} running {} polls {} results {} jobs $job_count]
     foreach deck $decks {
-        set key [dict get $deck key]
-        if {![dict exists $seen $key]} {
-            dict set seen $key 1
-            lappend waiting $deck
+        if {![dict exists $state polls [dict get $deck key]]} {
+            dict set state polls [dict get $deck key] 0
+            dict lappend state ready $deck
         }
     }
     pump
-    if {!$finished} {
-        vwait epcrit::pool::finished
+    while {[dict size [dict get $state polls]] > [dict size [dict get $state results]]} {
+        vwait epcrit::pool::state
     }
-    return $results
+    progress 1
+    return [dict get $state results]
 }
 
 proc epcrit::pool::pump {} {
-    variable counts
-    variable timer
-    set timer ""
-    variable queue
-    variable running
-    variable waiting
-    variable results
-    variable finished
-
-    # a deck is taken from the ledger, claimed and queued, or, while another live
-    # process holds its claim, waited for without a count
-    set still {}
-    foreach deck $waiting {
-        set key [dict get $deck key]
-        set record [epcrit::ledger::get $key]
+    variable state
+    while {[llength [dict get $state ready]] > 0 && [dict size [dict get $state running]] < [dict get $state jobs]} {
+        set deck [lindex [dict get $state ready] 0]
+        dict set state ready [lrange [dict get $state ready] 1 end]
+        set record [epcrit::ledger::get [dict get $deck key]]
         if {$record ne ""} {
-            dict set results $key [list ok [dict get $record figures]]
-            dict incr counts ledger
-        } elseif {[epcrit::ledger::claim $key]} {
-            lappend queue $deck
+            finish [dict get $deck key] [list ok [dict get $record figures]] ledger
         } else {
-            lappend still $deck
+            start $deck
         }
-    }
-    set waiting $still
-
-    while {[llength $queue] > 0} {
-        set slot [acquire_slot]
-        if {$slot eq ""} {
-            break
-        }
-        set deck [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-        start $deck $slot
-    }
-
-    if {[llength $queue] == 0 && [llength $waiting] == 0 && [dict size $running] == 0} {
-        set finished 1
-        return
-    }
-    if {([llength $waiting] > 0 || [llength $queue] > 0) && $timer eq ""} {
-        set timer [after 200 epcrit::pool::pump]
     }
 }
 
-proc epcrit::pool::start {deck slot} {
-    variable running
-    set dir [dict get $deck dir]
-    set script {cd "$1" && SPICE_USERINIT_DIR="$1" exec ngspice -b deck.sp > run.log 2>&1}
-    set channel [open |[list sh -c $script sh $dir] r]
+# The wrapper runs under flock on the deck's claim, and flock gives up at once
+# with status 75 while another process holds it
+proc epcrit::pool::start {deck} {
+    variable state
+    set key [dict get $deck key]
+    set record [file join [dict get $deck dir] record.[pid]]
+    epcrit::write_atomic $record [dict get $deck record]
+    file mkdir [epcrit::ledger::dir]
+    set channel [open |[list flock -n -E 75 [epcrit::ledger::claim_path $key] [info nameofexecutable] \
+        [file join [epcrit::root] lib epcrit rundeck.tcl] $key [dict get $deck dir] $record \
+        [dict get $state jobs] [limit polls] [limit interval] 2>@1] r]
     fconfigure $channel -blocking 0
-
-    # sh execs ngspice, so this is the simulator's own id; a claim or slot
-    # stays live while ngspice runs even if this process is killed
-    set simulator [pid $channel]
-    epcrit::ledger::add_owner [file join [slot_dir] $slot] $simulator
-    epcrit::ledger::add_owner [file join [epcrit::ledger::dir] [dict get $deck key].claim] $simulator
-    dict set running $channel [list deck $deck slot $slot]
-    fileevent $channel readable [list epcrit::pool::done $channel]
+    dict set state running $channel $deck
+    fileevent $channel readable [list epcrit::pool::done $channel $record]
 }
 
-proc epcrit::pool::done {channel} {
-    variable counts
-    variable timer
-    variable running
-    variable results
-    read $channel
+proc epcrit::pool::done {channel record} {
+    variable state
+    append ::epcrit::pool::output($channel) [read $channel]
     if {![eof $channel]} {
         return
     }
-    set entry [dict get $running $channel]
-    dict unset running $channel
-    set deck [dict get $entry deck]
+    set lines [split [string trim $::epcrit::pool::output($channel)] \n]
+    unset ::epcrit::pool::output($channel)
+    set deck [dict get $state running $channel]
     set key [dict get $deck key]
+    dict unset state running $channel
+    file delete -- $record
     fconfigure $channel -blocking 1
-    set status ok
-    if {[catch {close $channel} message]} {
-        set status "ngspice exited abnormally: [lindex [split $message \n] 0]"
+    set status 0
+    if {[catch {close $channel} message options] && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        set status [lindex [dict get $options -errorcode] 2]
     }
-    release_slot [dict get $entry slot]
 
-    set result [epcrit::runlog::read [file join [dict get $deck dir] run.log]]
-    if {$status ne "ok"} {
-        set result [list failed $status]
+    foreach line [lrange $lines 0 end-1] {
+        if {[regexp {^moved (\S+) (.*)$} $line -> name reason]} {
+            epcrit::ledger::note_moved $name $reason
+        }
     }
-    if {[lindex $result 0] eq "ok"} {
-        set record [dict get $deck record]
-        dict set record figures [lindex $result 1]
-        epcrit::ledger::put $key $record
-    }
-    epcrit::ledger::release $key
-    dict set results $key $result
-    dict incr counts simulated
-    if {$timer ne ""} {
-        after cancel $timer
+    set last [lindex $lines end]
+    if {$status == 75 && [llength $lines] == 0} {
+        dict set state polls $key [expr {[dict get $state polls $key] + 1}]
+        if {[dict get $state polls $key] > [limit polls]} {
+            finish $key [list failed "deck $key: claim [epcrit::ledger::claim_path $key] held by another process through [limit polls] polls"] failed
+        } else {
+            after [limit interval] [list epcrit::pool::requeue $deck]
+        }
+    } elseif {$status == 0 && $last in {ok ledger} && [set found [epcrit::ledger::get $key]] ne ""} {
+        finish $key [list ok [dict get $found figures]] [expr {$last eq "ok" ? "simulated" : "ledger"}]
+    } elseif {$status == 0 && [regexp {^failed (.*)$} $last -> reason]} {
+        finish $key [list failed $reason] failed
+    } else {
+        finish $key [list failed "deck $key: run wrapper ended with status $status and no record: [join $lines { / }]"] failed
     }
     pump
+}
+
+proc epcrit::pool::requeue {deck} {
+    variable state
+    dict lappend state ready $deck
+    pump
+}
+
+proc epcrit::pool::finish {key result source} {
+    variable state
+    variable counts
+    dict incr counts $source
+    dict set state results $key $result
+    progress 0
+}
+
+# One line on a terminal, at most twice a second
+proc epcrit::pool::progress {final} {
+    variable shown
+    variable state
+    set now [clock milliseconds]
+    if {![dict exists [fconfigure stderr] -mode] || ($final ? $shown == 0 : $now - $shown < 500)} {
+        return
+    }
+    set shown [expr {$final ? 0 : $now}]
+    puts -nonewline stderr [format "\rdecks: %d simulated, %d running, %d from the ledger, %d failed  %s" \
+        [dict get [counts] simulated] [dict size [dict get $state running]] [dict get [counts] ledger] \
+        [dict get [counts] failed] [expr {$final ? "\n" : ""}]]
+}
+
+# THE RUN WRAPPER
+# The flock process around the wrapper and every child of it hold the claim, so the
+# claim is freed only once the record exists, or when all of them are gone.
+proc epcrit::pool::run_claimed {key dir record jobs polls interval} {
+    set status [expr {[epcrit::ledger::get $key] ne "" ? "ledger" : [simulate $key $dir $record $jobs $polls $interval]}]
+    return [join [list {*}[lmap entry [epcrit::ledger::moved] {string cat "moved " [join $entry]}] $status] \n]
+}
+
+# ngspice runs under flock on the first free slot; status 75 with no log means the slot is busy
+proc epcrit::pool::simulate {key dir record jobs polls interval} {
+    set log [file join $dir run.log]
+    set script {cd "$1" && SPICE_USERINIT_DIR="$1" exec ngspice -b deck.sp > run.log 2>&1}
+    file mkdir [slot_dir]
+    for {set poll 0} {$poll <= $polls} {incr poll} {
+        for {set slot 1} {$slot <= $jobs} {incr slot} {
+            file delete -- $log
+            set path [file join [slot_dir] $slot]
+            set status 0
+            if {[catch {exec flock -n -E 75 $path sh -c $script sh $dir 2>@1} output options]} {
+                set code [dict get $options -errorcode]
+                set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+            }
+            if {$status == 75 && ![file exists $log]} {
+                continue
+            }
+            if {![file exists $log]} {
+                return "failed slot $path: [string trim $output]"
+            }
+            set result [epcrit::runlog::read $log]
+            if {[lindex $result 0] ne "ok"} {
+                return "failed [lindex $result 1]"
+            }
+            if {$status != 0} {
+                return "failed ngspice exited with status $status"
+            }
+            epcrit::ledger::put $key [dict replace $record figures [lindex $result 1]]
+            return ok
+        }
+        after $interval
+    }
+    return "failed no ngspice slot free in [slot_dir] through $polls polls"
 }

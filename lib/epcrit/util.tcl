@@ -1,3 +1,5 @@
+package require sha256
+
 namespace eval epcrit {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
@@ -39,8 +41,7 @@ proc epcrit::write_atomic {path text} {
 }
 
 proc epcrit::sha256 {text} {
-    set digest [exec sha256sum << $text]
-    return [lindex $digest 0]
+    return [sha2::sha256 -hex -- [encoding convertto utf-8 $text]]
 }
 
 # Finite numbers only; ngspice prints nan or inf for a broken figure
