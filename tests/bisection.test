@@ -63,7 +63,7 @@ test bisection-doubling {doubling from q_start brackets the threshold between po
     set result [search [synthetic_context 5.5]]
     lassign [bracket $result] lo hi steps
     list [expr {int([figure $result doublings])}] [expr {$lo < 5.5 && 5.5 <= $hi}] \
-        [expr {$hi - $lo <= [epcrit::qcrit::search_bound $hi]}]
+        [expr {$hi - $lo <= max(0.0025 * $hi, 0.005)}]
 } -result {3 1 1}
 
 # LIMITS
@@ -74,6 +74,21 @@ test bisection-count-limit {the step count limit is printed when it ends the sea
     }
     list [figure $result count_limit] [figure $result steps] [figure $result qlo] [figure $result qhi]
 } -result {3.0 3.0 3.0 3.5}
+
+# From [0, 4] a threshold of 3.13 meets the bound on step 9
+test bisection-last-step {a search that meets its bound on its last allowed step prints no count limit} -body {
+    with_limits {q_start 4 max_steps 9} {
+        set result [search [synthetic_context 3.13]]
+    }
+    list [figure $result count_limit] {*}[bracket $result]
+} -result {none 3.125 3.1328125 9}
+
+test bisection-one-step-short {the same search allowed one step fewer stops on its count} -body {
+    with_limits {q_start 4 max_steps 8} {
+        set result [search [synthetic_context 3.13]]
+    }
+    list [figure $result count_limit] {*}[bracket $result]
+} -result {8.0 3.125 3.140625 8}
 
 test bisection-no-count-limit {a search that converges prints no count limit} -body {
     with_limits {q_start 4} {
@@ -92,9 +107,20 @@ test bisection-last-doubling {a flip at the last doubling is still bisected} -bo
     list [figure $result unflipped] [figure $result doublings] [figure $result qhi]
 } -result {none 14.0 16384.0}
 
-test bisection-initial-state {a node off its rail at zero charge stops the search} -body {
-    lassign [search [synthetic_context 3.13 hold_comp 0.94]] status reason
-    list $status $reason
-} -match glob -result {failed {deck error: initial state *}}
+# The state is checked as the share of the way to each node's stored rail, so a
+# share of 0.94 is 6% off that rail in either upset
+foreach upset {1to0 0to1} {
+    foreach {role level} {node hold_node complement hold_comp} {
+        test bisection-initial-state-$role-$upset "$upset: the $role just over 5% off its rail at zero charge stops the search" -body {
+            lassign [search [synthetic_context 3.13 $level 0.94] $upset] status reason
+            list $status $reason
+        } -match glob -result {failed {deck error: initial state *}}
+    }
+}
+
+test bisection-initial-state-inside {both nodes just within 5% of their rails start the search} -body {
+    lassign [search [synthetic_context 3.13 hold_node 0.951 hold_comp 0.951]] status figures
+    list $status [dict exists $figures qlo]
+} -result {ok 1}
 
 cleanupTests

@@ -9,7 +9,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 proc search_point {upset} {
     set ctx [epcrit::qcrit::context jobs 2]
-    set deck [epcrit::qcrit::stage $ctx search pair_svt_min tt_27 $upset [epcrit::qcrit::search_values]]
+    set deck [epcrit::deck::stage $ctx search pair_svt_min tt_27 $upset [epcrit::qcrit::search_values]]
     set result [resolve_one $deck]
     return [list $deck [expr {([figure $result qlo] + [figure $result qhi]) / 2.0}]]
 }
@@ -27,7 +27,7 @@ proc independent_run {search_deck upset charge} {
         file copy [file join [dict get $search_deck dir] $name] [file join $dir $name]
     }
     epcrit::write_atomic [file join $dir deck.sp] [string map $values [epcrit::read_file [case_path crosscheck_pair.sp]]]
-    set deck [dict create key [epcrit::deck::key [file join $dir deck.sp]] dir $dir record {kind test}]
+    set deck [dict create key [epcrit::deck::folder_key $dir] dir $dir record {kind test}]
     set result [resolve_one $deck]
     return [list [figure $result q_end] [figure $result qb_end]]
 }

@@ -53,7 +53,7 @@ test deck-key-init {a changed .spiceinit line changes the key} -body {
     set before [dict get $deck key]
     set init [file join [dict get $deck dir] .spiceinit]
     epcrit::write_atomic $init [string map {numdgt=10 numdgt=6} [epcrit::read_file $init]]
-    expr {$before eq [epcrit::deck::key [file join [dict get $deck dir] deck.sp]]}
+    expr {$before eq [epcrit::deck::folder_key [dict get $deck dir]]}
 } -result 0
 
 cleanupTests

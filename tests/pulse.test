@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] common.tcl]
 
 proc pulse_deck {upset} {
     set ctx [epcrit::qcrit::context jobs 2]
-    return [epcrit::qcrit::stage $ctx pulse pair_svt_min tt_27 $upset {Q_PULSE 10}]
+    return [epcrit::deck::stage $ctx pulse pair_svt_min tt_27 $upset {Q_PULSE 10}]
 }
 
 test pulse-delivered-1to0 {10 fC leave a node at 1 within 1%} -body {

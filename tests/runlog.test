@@ -33,6 +33,10 @@ test runlog-nan-figure {a figure printed as nan fails the run} -body {
     run_checked run_nan_figure.sp
 } -match glob -result {{failed {log line *: figure vout is not a number: -nan}} 0}
 
+test runlog-cause {a failure quotes the earlier ngspice line that names its cause} -body {
+    run_checked run_singular.sp
+} -match glob -result {{failed {log line *: Warning: Dynamic gmin stepping failed; ngspice line 1: Warning: singular matrix: check node float}} 0}
+
 # LOG LINES
 # Hand-written logs that are clean but for one line
 
@@ -60,6 +64,14 @@ test runlog-patterns {every failure line of ngspice fails the run} -body {
 test runlog-deck-error {an epcrit_error line gives its reason} -body {
     read_log {{epcrit_error = initial state 1 0.5 1 1}}
 } -result {failed {deck error: initial state 1 0.5 1 1 (line 2)}}
+
+test runlog-cause-none {a failure with no cause line quotes nothing more} -body {
+    read_log {{Warning: no such vector v_end}}
+} -result {failed {log line 2: Warning: no such vector v_end}}
+
+test runlog-cause-later {a cause line after the failure is not quoted} -body {
+    read_log {{simulation aborted} {Warning: singular matrix:  check node q}}
+} -result {failed {log line 2: simulation aborted}}
 
 test runlog-twice {a figure printed twice fails the run} -body {
     read_log {{epcrit_qlo = 1.5}}

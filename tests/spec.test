@@ -44,4 +44,48 @@ test spec-corner-supply-line {a supply that is not a number names its line} -bod
     failure {epcrit::spec::corners [case_path corners_bad_supply.spec]}
 } -result "[case_path corners_bad_supply.spec]:2: vdd is not a number: 1.8V"
 
+
+# LIMITS FILE
+
+proc limits_case {text} {
+    set path [file join [scratch limits] epcrit.limits.toml]
+    epcrit::write_atomic $path $text
+    return $path
+}
+
+test spec-limits-locked {the locked limits file gives the pulse band and the counts' limit} -body {
+    set rows [epcrit::spec::limits [file join $repo_root signoff epcrit.limits.toml]]
+    list [dict get $rows pulse_ratio_1to0 min] [dict get $rows pulse_ratio_0to1 max] [dict get $rows unflipped max] \
+        [dict get $rows unflipped min]
+} -result {0.99 1.01 0 {}}
+
+test spec-limits-missing {a missing limits file is named} -body {
+    failure {epcrit::spec::limits [file join [scratch limits] absent.toml]}
+} -match glob -result {*/absent.toml: no such file}
+
+test spec-limits-garbled {a line the reader cannot read names its line} -body {
+    set path [limits_case "kind = \"models\"\n\[\[spec\]\]\nname = \"unflipped\"\nmax == 0\n"]
+    string map [list $path FILE] [failure {epcrit::spec::limits $path}]
+} -result {FILE:4: not read: max == 0}
+
+test spec-limits-bad-number {a bound that is not a number names its line} -body {
+    set path [limits_case "\[\[spec\]\]\nname = \"pulse\"\nmin = 0.99.1\n"]
+    string map [list $path FILE] [failure {epcrit::spec::limits $path}]
+} -result {FILE:3: min is not a number: 0.99.1}
+
+test spec-limits-twice {a row given twice names the second} -body {
+    set path [limits_case "\[\[spec\]\]\nname = \"a\"\nmax = 0\n\n\[\[spec\]\]\nname = \"a\"\nmax = 1\n"]
+    string map [list $path FILE] [failure {epcrit::spec::limits $path}]
+} -result {FILE:5: row a given twice}
+
+test spec-limits-unnamed {a row without a name is an error} -body {
+    set path [limits_case "\[\[spec\]\]\nmax = 0\n"]
+    string map [list $path FILE] [failure {epcrit::spec::limits $path}]
+} -result {FILE:1: [[spec]] row without a name}
+
+test spec-limits-no-rows {a file without spec rows is an error} -body {
+    set path [limits_case "kind = \"models\"\n"]
+    string map [list $path FILE] [failure {epcrit::spec::limits $path}]
+} -result {FILE: no [[spec]] rows}
+
 cleanupTests

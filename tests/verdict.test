@@ -4,8 +4,9 @@ source [file join [file dirname [info script]] common.tcl]
 # fixed fractions of the supply. A flip needs both beyond 10% of the way to the
 # other rail, a hold both within 10% of the stored rail, and anything else is undecided.
 
-# Node and complement driven from their stored levels to fractions of the supply
-proc level_context {upset node_fraction comp_fraction} {
+# Node and complement driven from their stored levels to fractions of the supply at 1 ns,
+# or to MIDDLE at 1 ns and on to those fractions at SETTLE seconds
+proc level_context {upset node_fraction comp_fraction {middle ""} {settle ""}} {
     set ctx [epcrit::qcrit::context jobs 2]
     set supply [dict get $ctx corners tt_27 vdd]
     set stored [expr {$upset eq "1to0" ? 1 : 0}]
@@ -13,20 +14,28 @@ proc level_context {upset node_fraction comp_fraction} {
     set comp_start [expr {(1 - $stored) * $supply}]
     set node_end [expr {$node_fraction * $supply}]
     set comp_end [expr {$comp_fraction * $supply}]
-    set sources [list "vnode q 0 pwl(0 $node_start 200p $node_start 1n $node_end)" \
-        "vcomp qb 0 pwl(0 $comp_start 200p $comp_start 1n $comp_end)"]
+    if {$middle eq ""} {
+        set node_path "1n $node_end"
+        set comp_path "1n $comp_end"
+    } else {
+        set node_path "1n [expr {$middle * $supply}] $settle $node_end"
+        set comp_path "1n [expr {$middle * $supply}] $settle $comp_end"
+    }
+    set sources [list "vnode q 0 pwl(0 $node_start 200p $node_start $node_path)" \
+        "vcomp qb 0 pwl(0 $comp_start 200p $comp_start $comp_path)"]
     set circuit [dict create built yes devices "voltage sources" \
         netlist tests/cases/synthetic.spice subckt synthetic instance "xdut q qb 0 synthetic" \
-        node q complement qb supply vdd bias {} bias_at_1 {} bias_at_0 {}]
+        node q complement qb supply vdd bias {} bias_at_1 {} bias_at_0 {} \
+        lines {netlist 0 subckt 0 node 0 complement 0}]
     dict set circuit bias_at_$stored $sources
     dict set ctx circuits levels $circuit
     return $ctx
 }
 
 # One pulse deck at 10 fC of the level circuit
-proc verdict {upset node_fraction comp_fraction} {
-    set ctx [level_context $upset $node_fraction $comp_fraction]
-    set deck [epcrit::qcrit::stage $ctx pulse levels tt_27 $upset {Q_PULSE 10}]
+proc verdict {upset node_fraction comp_fraction args} {
+    set ctx [level_context $upset $node_fraction $comp_fraction {*}$args]
+    set deck [epcrit::deck::stage $ctx pulse levels tt_27 $upset {Q_PULSE 10}]
     set result [resolve_one $deck]
     if {[lindex $result 0] ne "ok"} {
         return $result
@@ -67,10 +76,37 @@ test verdict-hold-comp-outside {a complement just over 10% is undecided} -body {
 # UNDECIDED
 test verdict-middle {nodes halfway are undecided after three longer windows} -body {
     set ctx [level_context 1to0 0.5 0.5]
-    set deck [epcrit::qcrit::stage $ctx pulse levels tt_27 1to0 {Q_PULSE 10}]
+    set deck [epcrit::deck::stage $ctx pulse levels tt_27 1to0 {Q_PULSE 10}]
     set result [resolve_one $deck]
     set log [epcrit::read_file [file join [dict get $deck dir] run.log]]
     list $result [regexp -all {No. of Data Rows} $log] [epcrit::ledger::get [dict get $deck key]]
 } -match glob -result {{failed {deck error: undecided at 10 fC*}} 4 {}}
+
+# LAST WINDOW
+# The window doubles at most three times, so the last run ends 8 windows after the
+# pulse start. Both nodes fall to half the supply at 1 ns and settle later: after
+# 6 windows they are decided in the last run, after 12 they are still between the
+# decision levels at its end.
+
+proc settle_after {windows} {
+    set ctx [epcrit::qcrit::context]
+    expr {[dict get $ctx pulse delay] + $windows * [epcrit::deck::window $ctx]}
+}
+
+test verdict-last-window-flip {a flip reached within the last extended window is decided in the fourth run} -body {
+    set ctx [level_context 1to0 0.0 1.0 0.5 [settle_after 6]]
+    set deck [epcrit::deck::stage $ctx pulse levels tt_27 1to0 {Q_PULSE 10}]
+    set result [resolve_one $deck]
+    set log [epcrit::read_file [file join [dict get $deck dir] run.log]]
+    list [figure $result verdict] [regexp -all {No. of Data Rows} $log]
+} -result {1.0 4}
+
+test verdict-last-window-hold {a dip that recovers within the last extended window is a hold} -body {
+    verdict 1to0 1.0 0.0 0.5 [settle_after 6]
+} -result 0.0
+
+test verdict-past-last-window {a flip reached only after the last window is undecided} -body {
+    verdict 1to0 0.0 1.0 0.5 [settle_after 12]
+} -match glob -result {failed {deck error: undecided at 10 fC*}}
 
 cleanupTests

@@ -1,7 +1,14 @@
 namespace eval epcrit::deck {
     variable file_keys [dict create]
+    variable text_keys [dict create]
+    variable model_lists [dict create]
     variable version ""
+    # parsed netlist files, path -> {stat STAT subckts {NAME TEXT ...}}
+    variable netlists [dict create]
+    variable staged 0
 }
+
+# TEMPLATES
 
 # A name is looked up in templates/, a path is read as it is
 proc epcrit::deck::template {name} {
@@ -25,9 +32,12 @@ proc epcrit::deck::fill {text values} {
     return $text
 }
 
-# The title line, comment and blank lines dropped, white space folded, ".ends NAME" taken as ".ends",
-# and each .include or .lib line replaced by the key of the file it names
-proc epcrit::deck::canonical {text directory} {
+# KEYS
+
+# The title line, comment and blank lines dropped, white space folded, ".ends NAME" taken as
+# ".ends", and each .include or .lib line replaced by the key of what it names: a text of
+# the run folder given in TEXTS, or else a file relative to DIRECTORY
+proc epcrit::deck::canonical {text directory {texts {}}} {
     set lines {}
     set first 1
     foreach line [split $text \n] {
@@ -42,8 +52,12 @@ proc epcrit::deck::canonical {text directory} {
         set section ""
         if {[regexp -nocase {^\.(include|inc)\s+"?([^"\s]+)"?$} $line -> card file]
                 || [regexp -nocase {^\.(lib)\s+"?([^"\s]+)"?\s+(\S+)$} $line -> card file section]} {
-            set path [file join $directory $file]
-            lappend lines [string trim ".[string tolower $card] [file_key $path] [string tolower $section]"]
+            if {[dict exists $texts $file]} {
+                set key [text_key [dict get $texts $file] $directory]
+            } else {
+                set key [file_key [file join $directory $file]]
+            }
+            lappend lines [string trim ".[string tolower $card] $key [string tolower $section]"]
             continue
         }
         if {[regexp -nocase {^\.ends\M} $line]} {
@@ -54,17 +68,26 @@ proc epcrit::deck::canonical {text directory} {
     return [join $lines \n]
 }
 
-# A model file keeps no title line, so its first line is kept like any other
+# An included file has no title line, so its first line is kept like any other.
+# Headers repeat from deck to deck, so keys are kept by text.
+proc epcrit::deck::text_key {text directory} {
+    variable text_keys
+    set memo [list $directory $text]
+    if {![dict exists $text_keys $memo]} {
+        dict set text_keys $memo [epcrit::sha256 [canonical "*\n$text" $directory]]
+    }
+    return [dict get $text_keys $memo]
+}
+
+# Model files are large, so each is hashed once a process by sha256sum
 proc epcrit::deck::file_key {path} {
     variable file_keys
     set path [file normalize $path]
-    if {[dict exists $file_keys $path]} {
-        return [dict get $file_keys $path]
+    if {![dict exists $file_keys $path]} {
+        set text [canonical "*\n[epcrit::read_file $path]" [file dirname $path]]
+        dict set file_keys $path [lindex [exec sha256sum << $text] 0]
     }
-    set text "*\n[epcrit::read_file $path]"
-    set key [epcrit::sha256 [canonical $text [file dirname $path]]]
-    dict set file_keys $path $key
-    return $key
+    return [dict get $file_keys $path]
 }
 
 proc epcrit::deck::ngspice_version {} {
@@ -80,35 +103,293 @@ proc epcrit::deck::ngspice_version {} {
     return $version
 }
 
-# Key of a deck file with its folder's .spiceinit and the simulator version
-proc epcrit::deck::key {path} {
-    set directory [file dirname $path]
-    set init [file join $directory .spiceinit]
-    set text [canonical [epcrit::read_file $path] $directory]
-    append text "\n[canonical "*\n[epcrit::read_file $init]" $directory]"
+# deck.sp with what it includes, .spiceinit and the simulator version
+proc epcrit::deck::key {texts {directory .}} {
+    set text [canonical [dict get $texts deck.sp] $directory $texts]
+    append text "\n[canonical "*\n[dict get $texts .spiceinit]" $directory $texts]"
     append text "\nsimulator [ngspice_version]"
     return [epcrit::sha256 $text]
 }
 
-# The exact text of one subcircuit of a netlist file
-proc epcrit::deck::subckt {path name} {
-    set lines {}
-    set inside 0
+proc epcrit::deck::folder_key {directory} {
+    set texts [dict create]
+    foreach path [glob -nocomplain -types f -directory $directory *.sp *.spice .spiceinit] {
+        dict set texts [file tail $path] [epcrit::read_file $path]
+    }
+    return [key $texts $directory]
+}
+
+# NETLISTS
+
+# Subcircuits of a netlist file by name, parsed once while the file is unchanged
+proc epcrit::deck::subckts {path} {
+    variable netlists
+    if {![file isfile $path]} {
+        epcrit::fail "$path: no such file"
+    }
+    file stat $path stat
+    set signature [list $stat(size) $stat(mtime) $stat(ino)]
+    if {[dict exists $netlists $path] && [dict get $netlists $path stat] eq $signature} {
+        return [dict get $netlists $path subckts]
+    }
+    set subckts [dict create]
+    set name ""
     foreach line [split [epcrit::read_file $path] \n] {
-        if {!$inside} {
-            if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> found] && [string equal -nocase $found $name]} {
-                set inside 1
-                lappend lines $line
+        if {$name eq ""} {
+            if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+                set name [string tolower $name]
+                set lines [list $line]
             }
             continue
         }
         lappend lines $line
         if {[regexp -nocase {^\s*\.ends\M} $line]} {
-            return "[join $lines \n]\n"
+            dict set subckts $name "[join $lines \n]\n"
+            set name ""
         }
     }
-    if {$inside} {
+    if {$name ne ""} {
         epcrit::fail "$path: subcircuit $name has no .ends"
     }
-    epcrit::fail "$path: no subcircuit $name"
+    dict set netlists $path [dict create stat $signature subckts $subckts]
+    return $subckts
+}
+
+proc epcrit::deck::subckt {path name} {
+    set subckts [subckts $path]
+    if {![dict exists $subckts [string tolower $name]]} {
+        epcrit::fail "$path: no subcircuit $name"
+    }
+    return [dict get $subckts [string tolower $name]]
+}
+
+proc epcrit::deck::nets {text} {
+    set cards {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+" && [llength $cards] > 0} {
+            lset cards end "[lindex $cards end] [string range $line 1 end]"
+        } else {
+            lappend cards $line
+        }
+    }
+    set ports {}
+    set inner {}
+    foreach card $cards {
+        set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $card =]]
+        set positional [lsearch -all -inline -not $words *=*]
+        switch -regexp -- [string tolower [lindex $words 0]] {
+            {^\.subckt$} {
+                set ports [lrange $positional 2 end]
+                continue
+            }
+            {^\.} {
+                continue
+            }
+            {^x} {set nodes [lrange $positional 1 end-1]}
+            {^m} {set nodes [lrange $positional 1 4]}
+            {^[eg]} {set nodes [lrange $positional 1 4]}
+            {^q} {set nodes [lrange $positional 1 3]}
+            {^[rcldvib]} {set nodes [lrange $positional 1 2]}
+            default {
+                epcrit::fail "cannot read the nodes of: $card"
+            }
+        }
+        foreach node $nodes {
+            if {$node ni $ports && $node ni $inner} {
+                lappend inner $node
+            }
+        }
+    }
+    return [list $ports $inner]
+}
+
+# The struck node and its complement must be nets of the deck: a node of the
+# instance or bias lines, or INSTANCE.NET for an inner net of the subcircuit
+proc epcrit::deck::check_circuit {ctx circuit} {
+    set spec [dict get $ctx circuits $circuit]
+    set where [dict get $ctx circuits_file]
+    set lines [dict get $spec lines]
+    set path [netlist_file $ctx $circuit]
+    set source [expr {[dict get $ctx mode] eq "signoff" ? "\$SIGNOFF_NETLIST" : "netlist"}]
+    if {![file isfile $path]} {
+        epcrit::fail "$where:[dict get $lines netlist]: $circuit: $source $path: no such file"
+    }
+    if {![dict exists [subckts $path] [string tolower [dict get $spec subckt]]]} {
+        epcrit::fail "$where:[dict get $lines subckt]: $circuit: no subcircuit [dict get $spec subckt] in $path"
+    }
+    lassign [nets [subckt $path [dict get $spec subckt]]] ports inner
+    set instance [regexp -all -inline {\S+} [dict get $spec instance]]
+    set outer [lrange $instance 1 end-1]
+    foreach line [list {*}[dict get $spec bias] {*}[dict get $spec bias_at_1] {*}[dict get $spec bias_at_0]] {
+        lassign [nets ".subckt top\n$line\n.ends"] - found
+        lappend outer {*}$found
+    }
+    foreach role {node complement} {
+        set net [dict get $spec $role]
+        if {[regexp {^([^.]+)\.(.+)$} $net -> name inside]} {
+            set known [expr {[string equal -nocase $name [lindex $instance 0]] && $inside in $inner}]
+        } else {
+            set known [expr {$net in $outer}]
+        }
+        if {!$known} {
+            epcrit::fail "$where:[dict get $lines $role]: $circuit: $role $net is not a net of the deck (instance [lindex $instance 0] of [dict get $spec subckt])"
+        }
+    }
+}
+
+# DECK TEXT
+
+proc epcrit::deck::netlist_file {ctx circuit} {
+    if {[dict get $ctx mode] eq "signoff"} {
+        return [dict get $ctx netlist_file]
+    }
+    set source [dict get $ctx circuits $circuit netlist]
+    if {[regexp {^kit:(\S+)$} $source -> library]} {
+        return [epcrit::header::kit_netlist [dict get $ctx kit] $library]
+    }
+    return [file join [epcrit::root] $source]
+}
+
+proc epcrit::deck::supply_value {ctx circuit corner} {
+    return [dict get $ctx corners $corner [dict get $ctx circuits $circuit supply]]
+}
+
+proc epcrit::deck::window {ctx} {
+    set tau_fall [dict get $ctx pulse tau_fall]
+    return [expr {max(2e-9, 40 * $tau_fall)}]
+}
+
+proc epcrit::deck::fixture {ctx circuit upset} {
+    set spec [dict get $ctx circuits $circuit]
+    set supply [dict get $spec supply]
+    set stored [expr {$upset eq "1to0" ? 1 : 0}]
+    set lines [list "vsup vdd 0 {$supply}"]
+    lappend lines {*}[dict get $spec bias] {*}[dict get $spec bias_at_$stored]
+    lappend lines [dict get $spec instance]
+    set node_level [expr {$stored ? "{$supply}" : 0}]
+    set comp_level [expr {$stored ? 0 : "{$supply}"}]
+    lappend lines ".ic v([dict get $spec node])=$node_level v([dict get $spec complement])=$comp_level"
+    return [join $lines \n]
+}
+
+proc epcrit::deck::inject {polarity} {
+    switch -- $polarity {
+        sink {return "pin 0"}
+        source {return "0 pin"}
+    }
+    epcrit::fail "polarity must be sink or source, not $polarity"
+}
+
+# The trial fragment for one upset; the node share is 1 at the stored rail
+proc epcrit::deck::trial {ctx circuit upset} {
+    set spec [dict get $ctx circuits $circuit]
+    if {$upset eq "1to0"} {
+        set node_share {v_node_@EDGE@ / vsupply}
+        set comp_share {1 - v_comp_@EDGE@ / vsupply}
+    } else {
+        set node_share {1 - v_node_@EDGE@ / vsupply}
+        set comp_share {v_comp_@EDGE@ / vsupply}
+    }
+    set text [template [dict get $ctx trial]]
+    set lines {}
+    foreach line [split [string trimright $text \n] \n] {
+        lappend lines [expr {$line eq "" ? "" : "  $line"}]
+    }
+    return [fill [join $lines \n] [dict create \
+        NODE [dict get $spec node] \
+        COMPLEMENT [dict get $spec complement] \
+        NODE_SHARE_START [string map {@EDGE@ start} $node_share] \
+        COMP_SHARE_START [string map {@EDGE@ start} $comp_share] \
+        NODE_SHARE_END [string map {@EDGE@ end} $node_share] \
+        COMP_SHARE_END [string map {@EDGE@ end} $comp_share]]]
+}
+
+proc epcrit::deck::text {ctx kind circuit corner upset control_values} {
+    set spec [dict get $ctx circuits $circuit]
+    set pulse [dict get $ctx pulse]
+    set options [dict get $ctx options]
+    set control [template $kind.sp]
+    set control [string map [list @TRIAL@ [trial $ctx $circuit $upset]] $control]
+    set control [fill $control $control_values]
+    return [fill [template circuit.sp] [dict create \
+        KIND $kind \
+        CIRCUIT $circuit \
+        CORNER $corner \
+        UPSET $upset \
+        FIXTURE [fixture $ctx $circuit $upset] \
+        DELAY [dict get $pulse delay] \
+        TAU_RISE [dict get $pulse tau_rise] \
+        TAU_FALL [dict get $pulse tau_fall] \
+        INJECT [inject [dict get $pulse polarity_$upset]] \
+        NODE [dict get $spec node] \
+        WINDOW [window $ctx] \
+        TSTEP [dict get $options max_step] \
+        TMAX [dict get $options max_step] \
+        VSUPPLY [supply_value $ctx $circuit $corner] \
+        MAX_EXTENSIONS [dict get $ctx max_extensions] \
+        CONTROL $control]]
+}
+
+# STAGING
+
+# Keys a deck from its texts and writes its run folder, named by the key, unless
+# the folder exists. Returns {key dir record}.
+proc epcrit::deck::stage {ctx kind circuit corner upset control_values} {
+    variable staged
+    set spec [dict get $ctx circuits $circuit]
+    set texts [dict create \
+        deck.sp [text $ctx $kind $circuit $corner $upset $control_values] \
+        header.spice [epcrit::header::for_corner $ctx $corner] \
+        circuit.spice [subckt [netlist_file $ctx $circuit] [dict get $spec subckt]] \
+        .spiceinit [epcrit::header::init_text [dict get $ctx options]]]
+    set key [key $texts]
+    set dir [file join [epcrit::build_dir] runs $key]
+    if {![file isdirectory $dir]} {
+        set staging $dir.[pid]-[incr staged]
+        file mkdir $staging
+        dict for {name content} $texts {
+            epcrit::write_atomic [file join $staging $name] $content
+        }
+        if {[catch {file rename $staging $dir}]} {
+            file delete -force $staging
+        }
+    }
+    set record [dict create \
+        key $key kind $kind circuit $circuit corner $corner upset $upset \
+        provenance [provenance $ctx $circuit $corner $texts]]
+    return [dict create key $key dir $dir record $record]
+}
+
+proc epcrit::deck::header_inputs {header} {
+    variable model_lists
+    if {![dict exists $model_lists $header]} {
+        set models {}
+        set option_line ""
+        foreach card [epcrit::header::cards $header] {
+            if {[regexp {^\.include (\S+)$} $card -> path]} {
+                lappend models [epcrit::header::kit_relative $path] [file_key $path]
+            } elseif {[string match .option* $card]} {
+                set option_line $card
+            }
+        }
+        dict set model_lists $header [list $models $option_line]
+    }
+    return [dict get $model_lists $header]
+}
+
+proc epcrit::deck::provenance {ctx circuit corner texts} {
+    lassign [header_inputs [dict get $texts header.spice]] models option_line
+    set corner_spec [dict get $ctx corners $corner]
+    return [dict create \
+        models $models \
+        options $option_line \
+        corner [list $corner process [dict get $corner_spec process] temp [dict get $corner_spec temp] \
+            supply [supply_value $ctx $circuit $corner]] \
+        netlist [text_key [dict get $texts circuit.spice] .] \
+        pulse [dict get $ctx pulse_hash] \
+        simulator [ngspice_version]]
 }

@@ -1,15 +1,44 @@
-namespace eval epcrit::header {}
+namespace eval epcrit::header {
+    # section cards by library path and section name
+    variable sections [dict create]
+}
+
+proc epcrit::header::pdk_root {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        epcrit::fail "PDK_ROOT is not set"
+    }
+    return $::env(PDK_ROOT)
+}
 
 proc epcrit::header::library {kit} {
     if {$kit ne "sky130"} {
         epcrit::fail "unknown kit $kit (only sky130 is on this machine)"
     }
-    if {![info exists ::env(PDK_ROOT)]} {
-        epcrit::fail "PDK_ROOT is not set"
-    }
-    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set path [file join [pdk_root] sky130A libs.tech combined sky130.lib.spice]
     if {![file isfile $path]} {
         epcrit::fail "$path: no such file"
+    }
+    return $path
+}
+
+proc epcrit::header::kit_netlist {kit library} {
+    library $kit
+    set path [file join [pdk_root] sky130A libs.ref $library spice $library.spice]
+    if {![file isfile $path]} {
+        epcrit::fail "$path: no such file"
+    }
+    return $path
+}
+
+# A path under $PDK_ROOT relative to it, any other path as it is
+proc epcrit::header::kit_relative {path} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        return $path
+    }
+    set root [file normalize $::env(PDK_ROOT)]/
+    set path [file normalize $path]
+    if {[string first $root $path] == 0} {
+        return [string range $path [string length $root] end]
     }
     return $path
 }
@@ -18,6 +47,14 @@ proc epcrit::header::library {kit} {
 # ".lib FILE SECTION" would make ngspice read every section (6 s a run against 0.3 s),
 # so the section is always written out as .include lines.
 proc epcrit::header::section {library name} {
+    variable sections
+    if {![dict exists $sections $library $name]} {
+        dict set sections $library $name [read_section $library $name]
+    }
+    return [dict get $sections $library $name]
+}
+
+proc epcrit::header::read_section {library name} {
     set directory [file dirname $library]
     set cards {}
     set inside 0
@@ -50,7 +87,6 @@ proc epcrit::header::section {library name} {
     return $cards
 }
 
-# Corner header: section cards, options, temperature and supplies
 proc epcrit::header::text {kit corner_name corner options {section ""}} {
     if {$section eq ""} {
         set section [dict get $corner process]
@@ -86,7 +122,6 @@ proc epcrit::header::cards {text} {
     return $cards
 }
 
-# Differences between two headers, each "CATEGORY: ours 'X', theirs 'Y'"
 proc epcrit::header::compare {ours theirs} {
     set a [cards $ours]
     set b [cards $theirs]
@@ -103,7 +138,6 @@ proc epcrit::header::compare {ours theirs} {
     return $differences
 }
 
-# The .spiceinit of every run folder
 proc epcrit::header::init_text {options} {
     return "[join [dict get $options init] \n]\n"
 }
@@ -131,4 +165,20 @@ proc epcrit::header::compare_init {options theirs} {
         }
     }
     return $differences
+}
+
+# The header of a corner. Under signoff it is signoff's own, once it has been compared with ours.
+proc epcrit::header::for_corner {ctx corner} {
+    set ours [text [dict get $ctx kit] $corner [dict get $ctx corners $corner] [dict get $ctx options]]
+    if {[dict get $ctx mode] ne "signoff"} {
+        return $ours
+    }
+    set theirs [epcrit::read_file [dict get $ctx header_file]]
+    set differences [compare $ours $theirs]
+    set init [file join [dict get $ctx init_dir] .spiceinit]
+    lappend differences {*}[compare_init [dict get $ctx options] [epcrit::read_file $init]]
+    if {[llength $differences] > 0} {
+        epcrit::fail "signoff's header for $corner differs from ours:\n  [join $differences "\n  "]"
+    }
+    return $theirs
 }

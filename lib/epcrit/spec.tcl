@@ -81,7 +81,8 @@ proc epcrit::spec::pulse {path} {
     return $pulse
 }
 
-# Sections with a fixed key set; keys listed in repeated may occur more than once
+# Sections with a fixed key set; keys listed in repeated may occur more than once.
+# Each section keeps the line of its heading and, under "lines", the first line of each key.
 proc epcrit::spec::sections {path globals keys required repeated} {
     lassign [parse $path] entries last
     set top [dict create]
@@ -93,7 +94,7 @@ proc epcrit::spec::sections {path globals keys required repeated} {
             if {[dict exists $table $section]} {
                 epcrit::fail "$path:$line: \[$section\] given twice"
             }
-            dict set table $section [dict create line $line]
+            dict set table $section [dict create line $line lines {}]
             continue
         }
         if {$section eq ""} {
@@ -110,6 +111,9 @@ proc epcrit::spec::sections {path globals keys required repeated} {
         }
         if {$key ni $keys} {
             epcrit::fail "$path:$line: unknown key $key in \[$section\]"
+        }
+        if {![dict exists $table $section lines $key]} {
+            dict set table $section lines $key $line
         }
         if {$key in $repeated} {
             set values {}
@@ -188,4 +192,62 @@ proc epcrit::spec::options {path} {
         number $path [dict get $lines $key] $key [dict get $top $key]
     }
     return $top
+}
+
+# LIMITS FILE
+# The [[spec]] rows of a signoff limits file, name -> {min max line}. Only the
+# forms that file uses are read: headings, key = string, number, list or inline table.
+proc epcrit::spec::limits {path} {
+    set rows [dict create]
+    set table ""
+    set row {}
+    set number 0
+    foreach line [split [epcrit::read_file $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^\[\[([a-z_]+)\]\]$} $line -> name]} {
+            set rows [limits_row $path $rows $table $row]
+            set table $name
+            set row [dict create line $number]
+            continue
+        }
+        if {![regexp {^([a-z_]+)\s*=\s*("[^"]*"|\[.*\]|\{.*\}|[-+0-9.eE]+)$} $line -> key value]} {
+            epcrit::fail "$path:$number: not read: $line"
+        }
+        if {$table eq ""} {
+            continue
+        }
+        if {[string index $value 0] eq "\""} {
+            set value [string range $value 1 end-1]
+        } elseif {$key in {min max} && ![epcrit::is_number $value]} {
+            epcrit::fail "$path:$number: $key is not a number: $value"
+        }
+        dict set row $key $value
+    }
+    set rows [limits_row $path $rows $table $row]
+    if {[dict size $rows] == 0} {
+        epcrit::fail "$path: no \[\[spec\]\] rows"
+    }
+    return $rows
+}
+
+proc epcrit::spec::limits_row {path rows table row} {
+    if {$table ne "spec"} {
+        return $rows
+    }
+    if {![dict exists $row name]} {
+        epcrit::fail "$path:[dict get $row line]: \[\[spec\]\] row without a name"
+    }
+    set name [dict get $row name]
+    if {[dict exists $rows $name]} {
+        epcrit::fail "$path:[dict get $row line]: row $name given twice"
+    }
+    dict set rows $name [dict create \
+        min [expr {[dict exists $row min] ? [dict get $row min] : ""}] \
+        max [expr {[dict exists $row max] ? [dict get $row max] : ""}] \
+        line [dict get $row line]]
+    return $rows
 }
