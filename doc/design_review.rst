@@ -1,20 +1,6 @@
 Design review findings
 ======================
 
-This is our table of the fifteen findings of the design review of the Epcrit
-architecture (O1 to O5, L1 to L5, B1 to B5) and of three cases from a second
-reading of the plan (R1 to R3). Each row gives the failing case, the fix now in
-the architecture and what covers it. The part built so far is the
-critical-charge search with playback and the pulse check on all eight circuits
-at fifteen corners, the run reading, the header and netlist handling under
-signoff, and the ledger with its claims and slots. Extraction, sensitivity,
-Monte Carlo, regression with baselines, the worst case and five of the seven
-faults are not built. A "pending" entry names the row of ``signoff/pending``
-that stands for such a part until it is built (``architecture:extract``,
-``architecture:sensitivity``, ``architecture:montecarlo``,
-``architecture:regress``, ``architecture:worst`` and
-``architecture:fault:NAME``).
-
 .. list-table::
    :header-rows: 1
    :widths: 6 7 35 32 20
@@ -113,12 +99,14 @@ that stands for such a part until it is built (``architecture:extract``,
        single-corner worst-case bench would repeat all 240 bisections fifteen
        times. A claim left by a killed process made every later run and every
        fault copy wait out its bound and fail.
-     - Single-corner rows carry ``corners = ["tt_27"]``. A claim holds the
-       process id and host and is taken over when that process is gone, a
-       live claim is waited for without a count, and all Epcrit processes
+     - Single-corner rows carry ``corners = ["tt_27"]``. Claims and slots
+       are ``flock`` locks, which the kernel frees when every process that
+       holds them is gone, so nothing is left to take over. A lock held by a
+       live process is polled by a bounded count, and all Epcrit processes
        share one set of ngspice slots.
-     - tests: ledger, the CI run of signoff/epcrit.toml (pulse rows at
-       tt_27), pending: worst case
+     - tests: pool (a claim of a killed bench, a claim held elsewhere), the
+       CI run of signoff/epcrit.toml (pulse rows at tt_27), pending: worst
+       case
    * - L5
      - medium
      - A polarity typo in the pulse spec adds 1,000 to 16,384 fC to a node at
@@ -215,6 +203,29 @@ that stands for such a part until it is built (``architecture:extract``,
        single-device sigmas per geometry get baseline rows in the same way.
      - pending: regression and baselines, pending: sensitivity and Monte
        Carlo
+   * - S5
+     - medium
+     - ngspice held the claim and exited, and the record was renamed into
+       the ledger later, so a second bench could take the claim in between,
+       find no record and run the deck again in the same run folder.
+     - The claim is a ``flock`` lock held by a wrapper that runs ngspice,
+       reads its log and renames the record before it exits. A process that
+       takes a claim looks in the ledger again before it runs the deck.
+     - tests: pool (a deck asked for between ngspice's exit and the
+       record's rename, a killed bench's deck while its ngspice runs)
+
+The rows are the fifteen findings of the design review of the Epcrit
+architecture (O1 to O5, L1 to L5, B1 to B5), three cases of a second reading of
+the plan (R1 to R3) and the findings of the second review round that the built
+part answers (S5). The part built so far is the critical-charge search with
+playback and the pulse check on all eight circuits at fifteen corners, the run
+reading, the circuit check, the header and netlist handling under signoff, and the
+ledger with its claims and slots. Extraction, sensitivity, Monte Carlo, regression
+with baselines, the worst case and five of the seven faults are not built. A
+"pending" entry names the row of ``signoff/pending`` that stands for such a part
+until it is built (``architecture:extract``, ``architecture:sensitivity``,
+``architecture:montecarlo``, ``architecture:regress``, ``architecture:worst`` and
+``architecture:fault:NAME``).
 
 The two notes that the design review of the Epcrit architecture left to the
 designers are handled in the built part. dfxtp_2 holds D high while its master
@@ -225,8 +236,10 @@ the known-shift error and the sigma ratio come with their benches.
 Cases for the part built here
 -----------------------------
 
-Two cases of the built part are not covered by the findings above. Both come
-from reading the pool and the ledger, and the second was forced in a test.
+C1 and C2 came from reading the first pool and ledger, and the second was forced
+in a test. C3 to C12 came from a probe of the bench as a new user would try it and
+from a reading of its code. Each is covered by a test that failed on the code it
+was found in.
 
 .. list-table::
    :header-rows: 1
@@ -240,19 +253,89 @@ from reading the pool and the ledger, and the second was forced in a test.
    * - C1
      - medium
      - Slot files and deck claims held only the id of the Epcrit process,
-       while ngspice runs as its child and writes only to ``run.log``, so
-       nothing ends it when the Epcrit process is stopped alone. The next
-       Epcrit process would take over the claim and the slot and start a
-       second ngspice in the same run folder while the first still ran.
-     - A slot and a claim also hold the id of the ngspice process once it
-       starts, and are taken over only when every process they name is gone.
-     - tests: ledger (a claim whose Epcrit process is gone but whose ngspice
-       still runs is not taken)
+       while ngspice runs as its child, so the next Epcrit process would take
+       over the claim and start a second ngspice in the same run folder while
+       the first still ran.
+     - Claims and slots are ``flock`` locks inherited by the run wrapper and
+       ngspice, so they stay held while any of them runs.
+     - tests: pool (a killed bench's deck while its ngspice runs)
    * - C2
      - medium
      - Two processes that found one stale claim at the same time could both
-       delete it and both end up holding it, because the second deleted the
-       claim that the first had just put in place.
-     - A stale claim is moved aside before it is replaced. Only one process
-       can move it, and a live claim moved by mistake is put back.
-     - tests: ledger (claim race)
+       end up holding it.
+     - No claim is taken over any more: the kernel frees a lock when its
+       holders are gone.
+     - tests: pool (a claim of a killed bench)
+   * - C3
+     - high
+     - A claim naming a live but unrelated process id, or one from another
+       host, was waited for without a count, silently.
+     - A lock held elsewhere is polled by a bounded count, and running out
+       is a failure that names the deck and the lock.
+     - tests: pool (a claim held by a live unrelated process)
+   * - C4
+     - high
+     - Every error in the claim take-over read as "held by another process",
+       so a permission or disk fault became an endless poll, and a filesystem
+       without hard links never gave a slot.
+     - Only flock's own status 75 means held; any other error fails the deck
+       at once with flock's message. No hard link is used.
+     - tests: pool (a claim that cannot be opened)
+   * - C5
+     - medium
+     - After SIGTERM the running ngspice processes went on with parent 1, a
+       resumed run started its own decks beside them, and slot files and
+       claims were left behind.
+     - The orphaned wrappers keep their claims and slots until their records
+       exist, so a resumed run waits for them and the slot count holds.
+     - tests: pool (a killed bench's deck while its ngspice runs)
+   * - C6
+     - medium
+     - A ledger record cut in half or filled with garbage stopped every later
+       run until it was deleted by hand.
+     - Each record carries the hash of its content. A record that fails to
+       parse or to match is moved to ``ledger/damaged/``, named in the report
+       and run again.
+     - tests: ledger (truncated, garbled, rerun)
+   * - C7
+     - high
+     - A record edited to a believable wrong value was trusted, the report
+       showed a playback MISS, and ``bin/epcrit qcrit`` still exited 0.
+     - The hash catches the edit, and both commands exit with status 1 when a
+       count is above the limit of the locked limits file.
+     - tests: ledger (edited), summary (each count past its limit), cli
+       (exit status)
+   * - C8
+     - medium
+     - A struck node that is no net of the circuit failed as "Timestep too
+       small" with no spec line, while ngspice had named the node.
+     - Nodes are checked against the netlist before any deck is written, and
+       a failure quotes ngspice's line that names its cause.
+     - tests: circuit, run reading (cause)
+   * - C9
+     - medium
+     - The bisection bound was written twice, once in the template and once
+       in a procedure that only tests called.
+     - The procedure is gone; the tests check the bound that the deck runs,
+       including a search that ends on its last allowed step.
+     - tests: bisection rules
+   * - C10
+     - low
+     - The complement branches of the playback margin could be deleted with
+       no test failing.
+     - The margin tests make the node and then the complement the one that
+       sets it, for both the hold and the flip run.
+     - tests: summary (playback margin)
+   * - C11
+     - low
+     - Options were parsed by hand, one job was used when the core count
+       could not be read, and ``--help`` named nothing.
+     - Options go through ``cmdline``. ``--help`` lists each subcommand's
+       options and defaults, an unknown subcommand or option is named, and
+       an unreadable core count is an error.
+     - tests: cli
+   * - C12
+     - low
+     - A circuit given twice in ``--circuits`` printed every row twice.
+     - A name given twice in ``--circuits`` or ``--corners`` is an error.
+     - tests: cli

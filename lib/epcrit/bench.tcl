@@ -4,7 +4,9 @@ proc epcrit::bench::fmt {value {digits 4}} {
     return [format "%.${digits}f" $value]
 }
 
-proc epcrit::bench::qcrit_report {title points failures} {
+# REPORTS
+
+proc epcrit::bench::qcrit_report {ctx title points failures} {
     set rows {}
     set margins {}
     set ratios {}
@@ -25,66 +27,92 @@ proc epcrit::bench::qcrit_report {title points failures} {
         lappend rows [list {*}$name [fmt [dict get $point qcrit]] [fmt [dict get $point bracket]] \
             [format %d [expr {int([dict get $point steps])}]] $playback $margin [fmt [dict get $point delivered_ratio] 5]]
     }
+    set summary [epcrit::qcrit::summary $ctx $points]
     set text [list $title ""]
     lappend text [epcrit::report::table \
         {circuit corner upset "qcrit fC" "bracket fC" steps playback margin "pulse ratio"} $rows]
     lappend text ""
-    dict for {name count} [epcrit::qcrit::summary $points] {
+    dict for {name count} $summary {
         lappend text "$name = $count"
     }
     lappend text "failed runs = [llength $failures]"
     foreach failure $failures {
         lappend text "  FAILED $failure"
     }
-    lappend text [run_counts]
+    set over [epcrit::qcrit::over_limits $ctx $summary]
+    lappend text "counts above their limits: [expr {[llength $over] ? [join $over {; }] : {none}}]"
+    lappend text {*}[run_counts]
     lappend text ""
     lappend text [epcrit::report::histogram "Playback margin, share of supply beyond the decision level" $margins 10 %.5f]
     lappend text ""
     lappend text [epcrit::report::histogram "Pulse ratio of the last search run at each point" $ratios 10 %.5f]
-    return [join $text \n]
+    return [list [join $text \n] [expr {[llength $failures] == 0 && [llength $over] == 0}]]
 }
 
 proc epcrit::bench::pulse_report {title checks failures} {
     set rows {}
     set ratios {}
+    set misses 0
     foreach check $checks {
+        set verdict [expr {[dict get $check ok] ? "pass" : "MISS"}]
+        incr misses [expr {![dict get $check ok]}]
         lappend rows [list [dict get $check circuit] [dict get $check corner] [dict get $check upset] \
-            [fmt [dict get $check requested]] [fmt [dict get $check delivered]] [fmt [dict get $check ratio] 5]]
+            [fmt [dict get $check requested]] [fmt [dict get $check delivered]] [fmt [dict get $check ratio] 5] $verdict]
         lappend ratios [dict get $check ratio]
     }
     set text [list $title ""]
-    lappend text [epcrit::report::table {circuit corner upset "requested fC" "delivered fC" ratio} $rows]
+    lappend text [epcrit::report::table {circuit corner upset "requested fC" "delivered fC" ratio band} $rows]
     lappend text ""
+    lappend text "ratios outside their band = $misses"
     lappend text "failed runs = [llength $failures]"
     foreach failure $failures {
         lappend text "  FAILED $failure"
     }
-    lappend text [run_counts]
+    lappend text {*}[run_counts]
     lappend text ""
     lappend text [epcrit::report::histogram "Pulse ratio" $ratios 10 %.5f]
-    return [join $text \n]
+    return [list [join $text \n] [expr {[llength $failures] == 0 && $misses == 0 && [llength $checks] == 2}]]
 }
 
 proc epcrit::bench::run_counts {} {
-    set counts $epcrit::pool::counts
-    return "decks simulated in this run: [dict get $counts simulated], taken from the ledger: [dict get $counts ledger]"
+    set counts [epcrit::pool::counts]
+    set lines [list "decks simulated in this run: [dict get $counts simulated], taken from the ledger: [dict get $counts ledger], failed: [dict get $counts failed]"]
+    set moved [epcrit::ledger::moved]
+    lappend lines "damaged ledger records moved aside and run again: [llength $moved]"
+    foreach entry $moved {
+        lappend lines "  [lindex $entry 0]: [lindex $entry 1]"
+    }
+    return $lines
 }
 
-proc epcrit::bench::emit {text path} {
-    epcrit::report::write $path $text
+proc epcrit::bench::emit {name text} {
+    set path [epcrit::report::save $name $text]
     puts $text
     puts "report: $path"
 }
 
-# Standalone campaign over the chosen circuits and corners
+# STANDALONE COMMANDS
+
 proc epcrit::bench::qcrit {circuits corners jobs} {
     set ctx [epcrit::qcrit::context jobs $jobs]
     set circuits [pick circuits $circuits [built $ctx]]
     set corners [pick corners $corners [dict keys [dict get $ctx corners]]]
     lassign [epcrit::qcrit::campaign $ctx $circuits $corners] points failures
     set title [epcrit::report::title qcrit "plain, circuits [join $circuits ,], corners [join $corners ,]" $jobs]
-    emit [qcrit_report $title $points $failures] [file join [epcrit::build_dir] reports qcrit.txt]
-    return [expr {[llength $failures] == 0}]
+    lassign [qcrit_report $ctx $title $points $failures] text ok
+    emit qcrit.txt $text
+    return $ok
+}
+
+proc epcrit::bench::pulse {circuit corner jobs} {
+    set ctx [epcrit::qcrit::context jobs $jobs]
+    set circuit [pick circuits $circuit [built $ctx]]
+    set corner [pick corners $corner [dict keys [dict get $ctx corners]]]
+    lassign [epcrit::qcrit::pulse_check $ctx $circuit $corner] checks failures
+    set title [epcrit::report::title pulse "plain, circuit $circuit, corner $corner" $jobs]
+    lassign [pulse_report $title $checks $failures] text ok
+    emit pulse.txt $text
+    return $ok
 }
 
 proc epcrit::bench::built {ctx} {
@@ -97,20 +125,26 @@ proc epcrit::bench::built {ctx} {
     return $names
 }
 
+# Names from a comma-separated option, each known and given once; all known when empty
 proc epcrit::bench::pick {what chosen known} {
     if {$chosen eq ""} {
         return $known
     }
-    set names [split $chosen ,]
-    foreach name $names {
+    set names {}
+    foreach name [split $chosen ,] {
         if {$name ni $known} {
-            epcrit::fail "unknown $what entry $name (known: [join $known {, }])"
+            epcrit::fail "unknown entry '$name' in --$what (known: [join $known {, }])"
         }
+        if {$name in $names} {
+            epcrit::fail "$name is given twice in --$what"
+        }
+        lappend names $name
     }
     return $names
 }
 
-# Context of a signoff run: its corner, header, netlist and .spiceinit
+# BENCHES UNDER SIGNOFF
+
 proc epcrit::bench::signoff_context {jobs} {
     foreach name {SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SPICE_USERINIT_DIR} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -133,12 +167,12 @@ proc epcrit::bench::signoff_context {jobs} {
     return [list $ctx $corner]
 }
 
-# Circuits whose subcircuit signoff gave in $SIGNOFF_NETLIST
+# Circuits whose subcircuit signoff gave
 proc epcrit::bench::signoff_circuits {ctx} {
-    set text [epcrit::read_file [dict get $ctx netlist_file]]
+    set subckts [epcrit::deck::subckts [dict get $ctx netlist_file]]
     set names {}
     dict for {name spec} [dict get $ctx circuits] {
-        if {[regexp -nocase -line "^\\s*\\.subckt\\s+[dict get $spec subckt]\\M" $text]} {
+        if {[dict exists $subckts [string tolower [dict get $spec subckt]]]} {
             lappend names $name
         }
     }
@@ -148,15 +182,18 @@ proc epcrit::bench::signoff_circuits {ctx} {
     return $names
 }
 
+proc epcrit::bench::signoff_report {name text} {
+    epcrit::report::write [file join $::env(SIGNOFF_DIR) epcrit-$name.txt] $text
+    epcrit::report::save bench-$name-$::env(SIGNOFF_CORNER).txt $text
+    puts stderr $text
+}
+
 proc epcrit::bench::signoff_qcrit {jobs} {
     lassign [signoff_context $jobs] ctx corner
     set circuits [signoff_circuits $ctx]
     lassign [epcrit::qcrit::campaign $ctx $circuits [list $corner]] points failures
     set title [epcrit::report::title "bench qcrit" "signoff, corner $corner" $jobs]
-    set text [qcrit_report $title $points $failures]
-    epcrit::report::write [file join $::env(SIGNOFF_DIR) epcrit-qcrit.txt] $text
-    epcrit::report::write [file join [epcrit::build_dir] reports bench-qcrit-$corner.txt] $text
-    puts stderr $text
+    signoff_report qcrit [lindex [qcrit_report $ctx $title $points $failures] 0]
     foreach point $points {
         set name [dict get $point circuit]_[dict get $point upset]
         if {[dict exists $point qcrit]} {
@@ -170,7 +207,7 @@ proc epcrit::bench::signoff_qcrit {jobs} {
     if {[llength $failures] > 0} {
         return 0
     }
-    dict for {name count} [epcrit::qcrit::summary $points] {
+    dict for {name count} [epcrit::qcrit::summary $ctx $points] {
         puts "$name = $count"
     }
     return 1
@@ -181,10 +218,7 @@ proc epcrit::bench::signoff_pulse {jobs} {
     set circuit [lindex [signoff_circuits $ctx] 0]
     lassign [epcrit::qcrit::pulse_check $ctx $circuit $corner] checks failures
     set title [epcrit::report::title "bench pulse" "signoff, corner $corner, circuit $circuit" $jobs]
-    set text [pulse_report $title $checks $failures]
-    epcrit::report::write [file join $::env(SIGNOFF_DIR) epcrit-pulse.txt] $text
-    epcrit::report::write [file join [epcrit::build_dir] reports bench-pulse-$corner.txt] $text
-    puts stderr $text
+    signoff_report pulse [lindex [pulse_report $title $checks $failures] 0]
     if {[llength $failures] > 0} {
         return 0
     }
@@ -192,12 +226,4 @@ proc epcrit::bench::signoff_pulse {jobs} {
         puts "pulse_ratio_[dict get $check upset] = [dict get $check ratio]"
     }
     return 1
-}
-
-proc epcrit::bench::pulse {circuit corner jobs} {
-    set ctx [epcrit::qcrit::context jobs $jobs]
-    lassign [epcrit::qcrit::pulse_check $ctx $circuit $corner] checks failures
-    set title [epcrit::report::title pulse "plain, circuit $circuit, corner $corner" $jobs]
-    emit [pulse_report $title $checks $failures] [file join [epcrit::build_dir] reports pulse.txt]
-    return [expr {[llength $failures] == 0 && [llength $checks] == 2}]
 }

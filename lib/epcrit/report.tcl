@@ -1,10 +1,16 @@
-namespace eval epcrit::report {}
+namespace eval epcrit::report {
+    # time of this run, the same in its title and folder name
+    variable started [clock seconds]
+}
 
 proc epcrit::report::commit {} {
-    if {[catch {exec git -C [epcrit::root] rev-parse --short=10 HEAD} commit]} {
-        return "no commit"
+    variable commit
+    if {[info exists commit]} {
+        return $commit
     }
-    if {![catch {exec git -C [epcrit::root] status --porcelain --untracked-files=no} changes] && $changes ne ""} {
+    if {[catch {exec git -C [epcrit::root] rev-parse --short=10 HEAD} commit]} {
+        set commit "no commit"
+    } elseif {![catch {exec git -C [epcrit::root] status --porcelain --untracked-files=no} changes] && $changes ne ""} {
         append commit " with uncommitted changes"
     }
     return $commit
@@ -12,8 +18,31 @@ proc epcrit::report::commit {} {
 
 # The first line of every report names the run
 proc epcrit::report::title {command configuration jobs} {
-    set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+    variable started
+    set date [clock format $started -format "%Y-%m-%d %H:%M:%S UTC" -gmt 1]
     return "epcrit $command run of $date, commit [commit], configuration $configuration, --jobs $jobs"
+}
+
+# Reports of one run go in reports/TIME-COMMIT, and reports/latest.txt links the newest
+proc epcrit::report::run_dir {} {
+    variable started
+    set tag [expr {[commit] eq "no commit" ? "nocommit" : [lindex [commit] 0]}]
+    if {[string match "*uncommitted*" [commit]]} {
+        append tag -modified
+    }
+    set name "[clock format $started -format %Y%m%d-%H%M%S -gmt 1]-$tag"
+    return [file join [epcrit::build_dir] reports $name]
+}
+
+proc epcrit::report::save {name text} {
+    set path [file join [run_dir] $name]
+    write $path $text
+    set latest [file join [epcrit::build_dir] reports latest.txt]
+    set link $latest.[pid]
+    file delete -- $link
+    file link -symbolic $link [file join [file tail [run_dir]] $name]
+    file rename -force -- $link $latest
+    return $path
 }
 
 proc epcrit::report::table {columns rows} {
@@ -39,7 +68,6 @@ proc epcrit::report::table {columns rows} {
     return [join $lines \n]
 }
 
-# Text histogram over equal bins between the least and greatest value
 proc epcrit::report::histogram {title values {bins 10} {format %.4g}} {
     set lines [list "$title ([llength $values] values)"]
     if {[llength $values] == 0} {

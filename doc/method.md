@@ -39,7 +39,7 @@ Pulse check. For each upset, Q = 10 fC is injected into pair_svt_min at tt_27 (t
 `pulse` bench). The deck integrates `i(vprobe)` up to the window end and prints it
 in fC through a unit constant of its own, separate from the one that sets the gain.
 The bench divides it by the requested charge, signed by what the upset needs, and
-the ratio must lie within 0.99 and 1.01. A polarity reversed in the spec or the
+the ratio must lie within 0.99 and 1.01, the band of the locked limits file. A polarity reversed in the spec or the
 template delivers the charge in the wrong direction and reads -1. A charge-to-gain
 constant written for pC makes the gain 1000 times too large and reads 1000. Signoff
 plants both faults (`pulse_polarity_reversed`, `charge_unit_pc`). Every search also
@@ -159,8 +159,16 @@ bench takes a run as failed on any of these:
 - no `epcrit_done = 1`, a figure that is not a finite number or is printed twice, or
   a non-zero exit status.
 
-A failed run gives no figure and writes no ledger record, and the command that asked
-for it exits non-zero.
+The failure is reported with its log line and, where ngspice named the cause on an
+earlier line (`singular matrix: check node ...`, `could not find a valid
+modelname`), that line as well. A failed run gives no figure and writes no ledger
+record, and the command that asked for it exits with status 1.
+
+Before any deck is written, each circuit is checked against its netlist. The
+netlist file and the subcircuit must exist, and the struck node and its complement
+must be nets of the deck: a node of the instance or bias lines, or `xdut.NET` for an
+inner net of the subcircuit (a port written this way is refused, because ngspice
+has no such node). A miss names the line of `spec/circuits.spec`.
 
 ## Deck keys and the ledger
 
@@ -168,22 +176,46 @@ A deck's key is the SHA-256 of its canonical text. Title, comment and blank line
 are dropped, white space is folded, `.ends NAME` is read as `.ends`, and each
 `.include` or `.lib` line is replaced by the key of the file it names, computed the
 same way. The canonical `.spiceinit` and the ngspice version are added. A moved PDK
-keeps its keys and an edited model file changes them. The run folder is
-`build/epcrit/runs/KEY`.
+keeps its keys and an edited model file changes them. Keys are computed in the
+process from the texts of the run folder before it is written, with tcllib's
+compiled SHA-256. Model files are hashed by `sha256sum`, once per file and process.
+The run folder is `build/epcrit/runs/KEY`.
 
 `build/epcrit/ledger/KEY.result` holds the figures of one deck and its provenance
 (model files relative to `$PDK_ROOT` with their keys, option line, corner, netlist
-key, pulse spec hash, ngspice version). It is written under a temporary name and
-renamed. The ledger is a cache and is not committed.
+key, pulse spec hash, ngspice version). Its first line, `epcrit-record HASH`, holds
+the SHA-256 of the rest. A record that fails to parse, fails its hash or holds a
+figure that is not a number is moved to `ledger/damaged/`, named in the report, and
+its deck runs again. Records are written under a temporary name and renamed. The
+ledger is a cache and is not committed.
 
-A deck being run is claimed by `KEY.claim`, which holds the process id and host of
-the Epcrit process and, once the run starts, the id of its ngspice. All Epcrit
-processes share the ngspice slots `build/epcrit/slots/1` to `N`, with N from
-`--jobs`, and a slot holds the same ids. A claim or slot is taken over only when
-every process it names is gone from this host, and a stale one is moved aside before
-it is replaced, so two processes never both take it. A live claim is waited for
-without a count. A claim from another host always counts as live, so a build folder
-must not be shared between hosts.
+## Job control
+
+A deck is claimed by an exclusive `flock` lock on `ledger/KEY.claim`, and an ngspice
+run holds one of the shared slots `build/epcrit/slots/1` to `N`, with N from
+`--jobs`. The pool starts a small wrapper (`lib/epcrit/rundeck.tcl`) under `flock`
+on the claim. The wrapper looks in the ledger again, takes the first free slot with
+`flock` around ngspice, reads the log and renames the record into place. The wrapper
+and ngspice inherit the lock, so a claim is freed only once its record exists, and
+the kernel frees it when every process that holds it is gone. If the bench alone is
+killed, the decks it had started run to their end and leave their records, and a
+second bench waits for them instead of running them again.
+
+A claim or slot held by another process is polled, at most 7200 times 0.5 s apart,
+which is many times the longest deck. Running out of polls is a failure that names
+the deck and the lock. Any other error of `flock`, such as a lock file that cannot
+be opened, fails the deck at once. Every Epcrit process of the project shares the
+slots, so the number of ngspice processes stays at `--jobs` however many benches
+signoff starts, as long as they are given the same `--jobs`.
+
+## Exit status
+
+`bin/epcrit qcrit` and `bin/epcrit pulse` print their report and then exit with
+status 1 when a run failed or a count is above its limit. The limits are read from
+the rows of `signoff/epcrit.limits.toml`: 0 for each count and the band of
+`pulse_ratio_1to0` and `pulse_ratio_0to1` for the pulse ratios, so the bench and
+signoff hold the figures to one set of limits. Under signoff the benches print
+their figures and leave the judgement to signoff.
 
 ## Results
 
