@@ -1,9 +1,12 @@
-# Two entry points: `make qcrit` runs the critical-charge campaign, `make test` the tests.
+# Two entry points: `make campaign` runs every built stage, `make test` the tests.
 # Both install what they need first.
 
 JOBS ?= $(shell nproc)
 
-.PHONY: qcrit test setup
+.PHONY: campaign qcrit test setup
+
+campaign: setup
+	bin/epcrit campaign --jobs $(JOBS)
 
 qcrit: setup
 	bin/epcrit qcrit --jobs $(JOBS)

@@ -40,8 +40,8 @@ test cli-jobs-zero {--jobs 0 is refused} -body {
 } -result {2 {epcrit: qcrit: --jobs must be a whole number above zero, not '0'}}
 
 test cli-unknown-bench {an unknown bench is named} -body {
-    first_line [epcrit_command bench worst]
-} -result {2 {epcrit: bench: unknown bench 'worst'}}
+    first_line [epcrit_command bench nosuch]
+} -result {2 {epcrit: bench: unknown bench 'nosuch'}}
 
 test cli-duplicate-circuit {a circuit given twice is an error} -body {
     epcrit_command qcrit --circuits pair_svt_min,pair_svt_min --jobs 1

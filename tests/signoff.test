@@ -7,7 +7,7 @@ proc signoff_context {{header signoff-header-tt_27.spice}} {
     if {[file pathtype $header] eq "relative"} {
         set header [file join $::tests_dir fixtures $header]
     }
-    return [epcrit::qcrit::context mode signoff header_file $header \
+    return [epcrit::qcrit::context mode signoff signoff_corner tt_27 header_file $header \
         netlist_file [file join $::tests_dir fixtures signoff-cells.spice] init_dir $init]
 }
 

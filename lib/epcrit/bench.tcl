@@ -32,6 +32,14 @@ proc epcrit::bench::qcrit_report {ctx title points failures} {
     lappend text [epcrit::report::table \
         {circuit corner upset "qcrit fC" "bracket fC" steps playback margin "pulse ratio"} $rows]
     lappend text ""
+    set worst [epcrit::qcrit::worst_cases $ctx [epcrit::qcrit::complete_groups $ctx $points]]
+    if {[llength $worst] > 0} {
+        lappend text "Worst case over the fifteen corners"
+        lappend text [epcrit::report::table {circuit upset "qcrit fC" corner} [lmap case $worst {
+            list [dict get $case circuit] [dict get $case upset] [dict get $case printed] [dict get $case corner]
+        }]]
+        lappend text ""
+    }
     dict for {name count} $summary {
         lappend text "$name = $count"
     }
@@ -93,6 +101,7 @@ proc epcrit::bench::emit {name text} {
 
 # STANDALONE COMMANDS
 
+# The report and, beside it, the results file
 proc epcrit::bench::qcrit {circuits corners jobs} {
     set ctx [epcrit::qcrit::context jobs $jobs]
     set circuits [pick circuits $circuits [built $ctx]]
@@ -101,6 +110,74 @@ proc epcrit::bench::qcrit {circuits corners jobs} {
     set title [epcrit::report::title qcrit "plain, circuits [join $circuits ,], corners [join $corners ,]" $jobs]
     lassign [qcrit_report $ctx $title $points $failures] text ok
     emit qcrit.txt $text
+    set path [epcrit::report::save results.tsv \
+        [epcrit::results::text "results of the $title" [epcrit::results::rows $ctx $points]] latest-results.tsv]
+    puts "results: $path"
+    return $ok
+}
+
+proc epcrit::bench::baseline_path {} {
+    return [file join [epcrit::root] baselines qcrit.tsv]
+}
+
+proc epcrit::bench::latest_results {} {
+    set path [file join [epcrit::build_dir] reports latest-results.tsv]
+    if {![file exists $path]} {
+        epcrit::fail "no results file yet: run bin/epcrit qcrit, or name one"
+    }
+    return [file normalize $path]
+}
+
+# A baseline holds every point of every built circuit and corner, and each worst case
+proc epcrit::bench::baseline_write {results_path} {
+    set ctx [epcrit::qcrit::context]
+    if {$results_path eq ""} {
+        set results_path [latest_results]
+    }
+    lassign [epcrit::results::read $results_path $ctx] title figures
+    set missing {}
+    foreach circuit [built $ctx] {
+        foreach upset [epcrit::qcrit::upsets] {
+            foreach corner [dict keys [dict get $ctx corners]] {
+                if {![dict exists $figures qcrit/$circuit/$corner/$upset]} {
+                    lappend missing qcrit/$circuit/$corner/$upset
+                }
+            }
+            if {![dict exists $figures worst/$circuit/$upset]} {
+                lappend missing worst/$circuit/$upset
+            }
+        }
+    }
+    if {[llength $missing] > 0} {
+        epcrit::fail "$results_path is not a complete run; it lacks [llength $missing] figures: [join [lrange $missing 0 4] {, }]"
+    }
+    set lines [split [epcrit::read_file $results_path] \n]
+    set head "baseline written by bin/epcrit baseline write from the $title"
+    epcrit::write_atomic [baseline_path] [join [list "# $head" {*}[lrange $lines 1 end]] \n]
+    puts "[baseline_path]: [dict size $figures] figures from $results_path"
+    return 1
+}
+
+proc epcrit::bench::regress {baseline_path results_path} {
+    set ctx [epcrit::qcrit::context]
+    if {$results_path eq ""} {
+        set results_path [latest_results]
+    }
+    set baseline [epcrit::results::read $baseline_path $ctx]
+    set results [epcrit::results::read $results_path $ctx]
+    set title [epcrit::report::title regress "baseline $baseline_path, results $results_path" 1]
+    lassign [epcrit::regress::report $ctx $title $baseline_path $baseline $results_path $results] text ok
+    emit regress.txt $text
+    return $ok
+}
+
+# Every built stage: critical charge at every corner, the pulse check, and the
+# comparison with the committed baseline
+proc epcrit::bench::campaign {jobs} {
+    set ok [qcrit "" "" $jobs]
+    set ok [expr {[pulse pair_svt_min tt_27 $jobs] && $ok}]
+    set ok [expr {[regress [baseline_path] [file normalize [file join [epcrit::report::run_dir] results.tsv]]] && $ok}]
+    puts "campaign: [expr {$ok ? "every stage passed" : "a stage failed, see its report above"}]"
     return $ok
 }
 
@@ -151,10 +228,10 @@ proc epcrit::bench::signoff_context {jobs} {
             epcrit::fail "$name is not set; bench runs under signoff"
         }
     }
-    set ctx [epcrit::qcrit::context jobs $jobs mode signoff \
+    set corner $::env(SIGNOFF_CORNER)
+    set ctx [epcrit::qcrit::context jobs $jobs mode signoff signoff_corner $corner \
         header_file $::env(SIGNOFF_HEADER) netlist_file $::env(SIGNOFF_NETLIST) \
         init_dir $::env(SPICE_USERINIT_DIR)]
-    set corner $::env(SIGNOFF_CORNER)
     if {![dict exists $ctx corners $corner]} {
         epcrit::fail "signoff corner $corner is not in spec/corners.spec"
     }
@@ -210,6 +287,50 @@ proc epcrit::bench::signoff_qcrit {jobs} {
     dict for {name count} [epcrit::qcrit::summary $ctx $points] {
         puts "$name = $count"
     }
+
+    # REGRESSION AT THIS CORNER
+    set baseline [epcrit::results::read [baseline_path] $ctx]
+    set results [epcrit::results::parse [epcrit::results::text bench [epcrit::results::rows $ctx $points]] bench $ctx]
+    set entries {}
+    foreach entry [epcrit::regress::compare $baseline $results] {
+        if {[dict get $entry corner] eq $corner && [string match qcrit/* [dict get $entry figure]]} {
+            lappend entries $entry
+        }
+    }
+    puts "moved = [epcrit::regress::count $entries {} 1]"
+    puts "unbaselined = [epcrit::regress::count $entries no_baseline]"
+    return 1
+}
+
+# Worst case over every corner of the circuits signoff gave; its own corner takes
+# signoff's header and the others ours, which the qcrit bench compares at each corner
+proc epcrit::bench::signoff_worst {jobs} {
+    lassign [signoff_context $jobs] ctx corner
+    set circuits [signoff_circuits $ctx]
+    lassign [epcrit::qcrit::campaign $ctx $circuits [dict keys [dict get $ctx corners]]] points failures
+    set title [epcrit::report::title "bench worst" "signoff, corner $corner, every corner" $jobs]
+    signoff_report worst [lindex [qcrit_report $ctx $title $points $failures] 0]
+    if {[llength $failures] > 0} {
+        return 0
+    }
+    set results [epcrit::results::parse [epcrit::results::text bench [epcrit::results::rows $ctx $points]] bench $ctx]
+    set baseline [epcrit::results::read [baseline_path] $ctx]
+    set moved 0
+    foreach entry [epcrit::regress::compare $baseline $results] {
+        if {![string match worst/* [dict get $entry figure]]} {
+            continue
+        }
+        lassign [split [dict get $entry figure] /] - circuit upset
+        if {$circuit ni $circuits} {
+            continue
+        }
+        if {[dict get $entry status] in {no_result no_baseline}} {
+            epcrit::fail "worst case [dict get $entry figure]: [dict get $entry status]"
+        }
+        puts "worst_${circuit}_$upset = [dict get $entry new]"
+        incr moved [dict get $entry moved]
+    }
+    puts "worst_moved = $moved"
     return 1
 }
 

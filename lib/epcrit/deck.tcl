@@ -90,6 +90,28 @@ proc epcrit::deck::file_key {path} {
     return [dict get $file_keys $path]
 }
 
+# Every file a model file reaches through .include and .lib, itself first, each with
+# the hash of its own text, so an edit is named by the file that holds it
+proc epcrit::deck::reached {path} {
+    variable reach
+    set path [file normalize $path]
+    if {[info exists reach($path)]} {
+        return $reach($path)
+    }
+    set files [list $path [lindex [exec sha256sum $path] 0]]
+    foreach line [split [epcrit::read_file $path] \n] {
+        if {[regexp -nocase {^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?} $line -> file]} {
+            foreach {name hash} [reached [file join [file dirname $path] $file]] {
+                if {[lsearch -exact $files $name] < 0} {
+                    lappend files $name $hash
+                }
+            }
+        }
+    }
+    set reach($path) $files
+    return $files
+}
+
 proc epcrit::deck::ngspice_version {} {
     variable version
     if {$version eq ""} {
@@ -258,9 +280,10 @@ proc epcrit::deck::supply_value {ctx circuit corner} {
     return [dict get $ctx corners $corner [dict get $ctx circuits $circuit supply]]
 }
 
+# At least a least length and a number of tau_fall after the pulse start
 proc epcrit::deck::window {ctx} {
-    set tau_fall [dict get $ctx pulse tau_fall]
-    return [expr {max(2e-9, 40 * $tau_fall)}]
+    lassign [dict get $ctx window] least taus
+    return [expr {max($least, $taus * [dict get $ctx pulse tau_fall])}]
 }
 
 proc epcrit::deck::fixture {ctx circuit upset} {
@@ -371,7 +394,12 @@ proc epcrit::deck::header_inputs {header} {
         set option_line ""
         foreach card [epcrit::header::cards $header] {
             if {[regexp {^\.include (\S+)$} $card -> path]} {
-                lappend models [epcrit::header::kit_relative $path] [file_key $path]
+                foreach {name hash} [reached $path] {
+                    set name [epcrit::header::kit_relative $name]
+                    if {![dict exists $models $name]} {
+                        dict set models $name $hash
+                    }
+                }
             } elseif {[string match .option* $card]} {
                 set option_line $card
             }
@@ -381,15 +409,17 @@ proc epcrit::deck::header_inputs {header} {
     return [dict get $model_lists $header]
 }
 
+# What a figure depends on besides the deck text, for the regression report
 proc epcrit::deck::provenance {ctx circuit corner texts} {
     lassign [header_inputs [dict get $texts header.spice]] models option_line
     set corner_spec [dict get $ctx corners $corner]
     return [dict create \
         models $models \
         options $option_line \
-        corner [list $corner process [dict get $corner_spec process] temp [dict get $corner_spec temp] \
+        corner [dict create name $corner process [dict get $corner_spec process] temp [dict get $corner_spec temp] \
             supply [supply_value $ctx $circuit $corner]] \
-        netlist [text_key [dict get $texts circuit.spice] .] \
+        netlist [epcrit::sha256 [dict get $texts circuit.spice]] \
         pulse [dict get $ctx pulse_hash] \
-        simulator [ngspice_version]]
+        simulator [ngspice_version] \
+        init [split [string trim [dict get $texts .spiceinit]] \n]]
 }

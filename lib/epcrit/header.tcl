@@ -167,10 +167,11 @@ proc epcrit::header::compare_init {options theirs} {
     return $differences
 }
 
-# The header of a corner. Under signoff it is signoff's own, once it has been compared with ours.
+# The header of a corner. At signoff's corner it is signoff's own, once it has been
+# compared with ours; the worst bench takes ours at the other corners.
 proc epcrit::header::for_corner {ctx corner} {
     set ours [text [dict get $ctx kit] $corner [dict get $ctx corners $corner] [dict get $ctx options]]
-    if {[dict get $ctx mode] ne "signoff"} {
+    if {[dict get $ctx mode] ne "signoff" || $corner ne [dict get $ctx signoff_corner]} {
         return $ours
     }
     set theirs [epcrit::read_file [dict get $ctx header_file]]

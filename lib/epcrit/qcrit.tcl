@@ -7,6 +7,8 @@ namespace eval epcrit::qcrit {
         rel_bound 0.0025
         abs_bound 0.005
         max_extensions 3
+        window_least 1e-9
+        window_taus 20
     }
     # the specification's bound on a bracket, max(2% of Q, 0.05 fC)
     variable spec_rel_bound 0.02
@@ -39,6 +41,7 @@ proc epcrit::qcrit::context {args} {
         jobs 1 \
         trial trial.sp \
         max_extensions [dict get $limits max_extensions] \
+        window [list [dict get $limits window_least] [dict get $limits window_taus]] \
         circuits_file [spec_path circuits] \
         corners [epcrit::spec::corners [spec_path corners]] \
         circuits [epcrit::spec::circuits [spec_path circuits]] \
@@ -133,7 +136,8 @@ proc epcrit::qcrit::campaign {ctx circuits corners} {
     set playbacks {}
     foreach deck $searches {
         lassign [dict get $deck point] circuit corner upset
-        set point [dict create circuit $circuit corner $corner upset $upset search [dict get $deck key]]
+        set point [dict create circuit $circuit corner $corner upset $upset search [dict get $deck key] \
+            provenance [dict get $deck record provenance]]
         lassign [dict get $results [dict get $deck key]] status figures
         if {$status ne "ok"} {
             lappend failures "$circuit $corner $upset search: $figures"
@@ -261,4 +265,57 @@ proc epcrit::qcrit::over_limits {ctx summary} {
         }
     }
     return $over
+}
+
+# WORST CASE
+# The least critical charge over every corner, per circuit and upset, as the report
+# prints it. Equal values go to the corner listed first in spec/corners.spec. A group
+# without a figure at some corner is an error, never a smaller set.
+proc epcrit::qcrit::worst_cases {ctx points} {
+    set corners [dict keys [dict get $ctx corners]]
+    set groups [dict create]
+    foreach point $points {
+        dict lappend groups [list [dict get $point circuit] [dict get $point upset]] $point
+    }
+    set cases {}
+    dict for {group members} $groups {
+        lassign $group circuit upset
+        set by_corner [dict create]
+        foreach point $members {
+            if {[dict exists $point qcrit]} {
+                dict set by_corner [dict get $point corner] $point
+            }
+        }
+        set worst ""
+        foreach corner $corners {
+            if {![dict exists $by_corner $corner]} {
+                epcrit::fail "worst case of $circuit $upset: no critical charge at $corner"
+            }
+            set point [dict get $by_corner $corner]
+            if {$worst eq "" || [dict get $point qcrit] < [dict get $worst qcrit]} {
+                set worst $point
+            }
+        }
+        dict set worst printed [format %.4f [dict get $worst qcrit]]
+        lappend cases $worst
+    }
+    return $cases
+}
+
+# Points of the circuits and upsets that have a critical charge at every corner
+proc epcrit::qcrit::complete_groups {ctx points} {
+    set corners [dict keys [dict get $ctx corners]]
+    set found [dict create]
+    foreach point $points {
+        if {[dict exists $point qcrit]} {
+            dict set found [list [dict get $point circuit] [dict get $point upset]] [dict get $point corner] 1
+        }
+    }
+    lmap point $points {
+        set group [list [dict get $point circuit] [dict get $point upset]]
+        if {![dict exists $found $group] || [dict size [dict get $found $group]] != [llength $corners]} {
+            continue
+        }
+        set point
+    }
 }

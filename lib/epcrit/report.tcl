@@ -34,10 +34,10 @@ proc epcrit::report::run_dir {} {
     return [file join [epcrit::build_dir] reports $name]
 }
 
-proc epcrit::report::save {name text} {
+proc epcrit::report::save {name text {latest latest.txt}} {
     set path [file join [run_dir] $name]
     write $path $text
-    set latest [file join [epcrit::build_dir] reports latest.txt]
+    set latest [file join [epcrit::build_dir] reports $latest]
     set link $latest.[pid]
     file delete -- $link
     file link -symbolic $link [file join [file tail [run_dir]] $name]

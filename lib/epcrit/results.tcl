@@ -1,0 +1,251 @@
+namespace eval epcrit::results {
+    variable sections {figures provenance {model sets} {model files} end}
+    variable columns {
+        figures {figure value unit resolution corner key provenance}
+        provenance {id models options corner netlist pulse simulator init}
+        {model sets} {id files}
+        {model files} {index path hash}
+    }
+}
+
+proc epcrit::results::short {text} {
+    return [string range [epcrit::sha256 $text] 0 11]
+}
+
+# Figure rows of a campaign: every point with a critical charge, then the worst case
+# of each circuit and upset whose fifteen corners are all there
+proc epcrit::results::rows {ctx points} {
+    set rows {}
+    foreach point $points {
+        if {![dict exists $point qcrit]} {
+            continue
+        }
+        lappend rows [dict create \
+            figure qcrit/[dict get $point circuit]/[dict get $point corner]/[dict get $point upset] \
+            value [format %.10g [dict get $point qcrit]] unit fC \
+            resolution [format %.10g [dict get $point bracket]] corner [dict get $point corner] \
+            key [dict get $point search] provenance [dict get $point provenance]]
+    }
+    foreach worst [epcrit::qcrit::worst_cases $ctx [epcrit::qcrit::complete_groups $ctx $points]] {
+        lappend rows [dict create \
+            figure worst/[dict get $worst circuit]/[dict get $worst upset] \
+            value [dict get $worst printed] unit fC \
+            resolution [format %.10g [dict get $worst bracket]] corner [dict get $worst corner] \
+            key [dict get $worst search] provenance [dict get $worst provenance]]
+    }
+    return $rows
+}
+
+# TSV text of figure rows; each row's provenance is a dict, stored once under a short id
+proc epcrit::results::text {title rows} {
+    set lines [list "# $title" {[figures]} [join [dict get $::epcrit::results::columns figures] \t]]
+    set records [dict create]
+    set sets [dict create]
+    set files [dict create]
+    foreach row $rows {
+        set provenance [dict get $row provenance]
+        set models [dict get $provenance models]
+        set indices {}
+        dict for {path hash} $models {
+            if {![dict exists $files [list $path $hash]]} {
+                dict set files [list $path $hash] [expr {[dict size $files] + 1}]
+            }
+            lappend indices [dict get $files [list $path $hash]]
+        }
+        set set_id m[short $indices]
+        dict set sets $set_id $indices
+        set corner [dict get $provenance corner]
+        set record [list $set_id [dict get $provenance options] \
+            [join [list [dict get $corner name] [dict get $corner process] [dict get $corner temp] [dict get $corner supply]]] \
+            [dict get $provenance netlist] [dict get $provenance pulse] [dict get $provenance simulator] \
+            [join [dict get $provenance init] {; }]]
+        set id p[short $record]
+        dict set records $id $record
+        lappend lines [join [list [dict get $row figure] [dict get $row value] [dict get $row unit] \
+            [dict get $row resolution] [dict get $row corner] [dict get $row key] $id] \t]
+    }
+    lappend lines {[provenance]} [join [dict get $::epcrit::results::columns provenance] \t]
+    dict for {id record} $records {
+        lappend lines [join [list $id {*}$record] \t]
+    }
+    lappend lines {[model sets]} [join [dict get $::epcrit::results::columns {model sets}] \t]
+    dict for {id indices} $sets {
+        lappend lines "$id\t$indices"
+    }
+    lappend lines {[model files]} [join [dict get $::epcrit::results::columns {model files}] \t]
+    dict for {file index} $files {
+        lappend lines [join [list $index {*}$file] \t]
+    }
+    lappend lines {[end]} "figures [llength $rows], provenance records [dict size $records], model sets [dict size $sets], model files [dict size $files]"
+    return [join $lines \n]
+}
+
+# READING
+# Returns {title FIGURES PROVENANCE}: figure -> row dict with its line, and id -> provenance
+# dict as the deck recorded it. Anything short of a whole, well-formed file is an error.
+proc epcrit::results::read {path ctx} {
+    return [parse [epcrit::read_file $path] $path $ctx]
+}
+
+proc epcrit::results::parse {text path ctx} {
+    variable sections
+    variable columns
+    set lines [split [string trimright $text \n] \n]
+    if {![regexp {^# (.+)$} [lindex $lines 0] -> title]} {
+        epcrit::fail "$path:1: no title line"
+    }
+    set tables [dict create]
+    set section ""
+    set expected $sections
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[regexp {^\[(.+)\]$} $line -> name]} {
+            if {$name ne [lindex $expected 0]} {
+                epcrit::fail "$path:$number: section \[$name\] where \[[lindex $expected 0]\] was expected"
+            }
+            set expected [lrange $expected 1 end]
+            set section $name
+            set header 1
+            continue
+        }
+        if {$section eq ""} {
+            epcrit::fail "$path:$number: line before the first section"
+        }
+        if {$section eq "end"} {
+            dict lappend tables end [list $number $line]
+            continue
+        }
+        set fields [split $line \t]
+        if {$header} {
+            if {$fields ne [dict get $columns $section]} {
+                epcrit::fail "$path:$number: columns of \[$section\] are not [join [dict get $columns $section] {, }]"
+            }
+            set header 0
+            continue
+        }
+        if {[llength $fields] != [llength [dict get $columns $section]]} {
+            epcrit::fail "$path:$number: [llength $fields] fields where \[$section\] has [llength [dict get $columns $section]]"
+        }
+        dict lappend tables $section [list $number $fields]
+    }
+    if {[llength $expected] > 0 || ![dict exists $tables end]} {
+        epcrit::fail "$path:$number: cut short, no \[end\] section"
+    }
+
+    # MODEL FILES AND SETS
+    set files [dict create]
+    foreach entry [table $tables {model files}] {
+        lassign $entry number fields
+        lassign $fields index file hash
+        if {![string is integer -strict $index] || ![regexp {^[0-9a-f]{64}$} $hash]} {
+            epcrit::fail "$path:$number: not a model file row"
+        }
+        unique $path $number $files $index "model file $index"
+        dict set files $index [list $file $hash]
+    }
+    set sets [dict create]
+    foreach entry [table $tables {model sets}] {
+        lassign $entry number fields
+        lassign $fields id indices
+        unique $path $number $sets $id "model set $id"
+        set models [dict create]
+        foreach index $indices {
+            if {![dict exists $files $index]} {
+                epcrit::fail "$path:$number: model set $id names model file $index, which has no row"
+            }
+            dict set models {*}[dict get $files $index]
+        }
+        dict set sets $id $models
+    }
+
+    # PROVENANCE
+    set records [dict create]
+    foreach entry [table $tables provenance] {
+        lassign $entry number fields
+        lassign $fields id set_id options corner netlist pulse simulator init
+        unique $path $number $records $id "provenance $id"
+        if {![dict exists $sets $set_id]} {
+            epcrit::fail "$path:$number: provenance $id names model set $set_id, which has no row"
+        }
+        if {[llength $corner] != 4} {
+            epcrit::fail "$path:$number: corner is not 'name process temp supply': $corner"
+        }
+        lassign $corner name process temp supply
+        dict set records $id [dict create models [dict get $sets $set_id] options $options \
+            corner [dict create name $name process $process temp $temp supply $supply] \
+            netlist $netlist pulse $pulse simulator $simulator \
+            init [lmap line [split $init ";"] {string trim $line}]]
+    }
+
+    # FIGURES
+    set figures [dict create]
+    foreach entry [table $tables figures] {
+        lassign $entry number fields
+        lassign $fields figure value unit resolution corner key provenance
+        unique $path $number $figures $figure "figure $figure"
+        check_figure $path $number $ctx $figure $corner
+        foreach {name number_value} [list value $value resolution $resolution] {
+            if {![epcrit::is_number $number_value]} {
+                epcrit::fail "$path:$number: $name of $figure is not a number: $number_value"
+            }
+        }
+        if {$unit ne "fC"} {
+            epcrit::fail "$path:$number: unit of $figure is not fC: $unit"
+        }
+        if {![dict exists $records $provenance]} {
+            epcrit::fail "$path:$number: provenance id $provenance of $figure has no record"
+        }
+        dict set figures $figure [dict create value $value resolution $resolution corner $corner key $key \
+            provenance $provenance line $number]
+    }
+
+    # COUNTS
+    set counts "figures [dict size $figures], provenance records [dict size $records], model sets [dict size $sets], model files [dict size $files]"
+    lassign [lindex [dict get $tables end] 0] number line
+    if {[llength [dict get $tables end]] != 1 || $line ne $counts} {
+        epcrit::fail "$path:$number: the end line does not match the file ($counts)"
+    }
+    return [list $title $figures $records]
+}
+
+proc epcrit::results::table {tables name} {
+    return [expr {[dict exists $tables $name] ? [dict get $tables $name] : {}}]
+}
+
+proc epcrit::results::unique {path number table key what} {
+    if {[dict exists $table $key]} {
+        epcrit::fail "$path:$number: $what given twice"
+    }
+}
+
+# qcrit/CIRCUIT/CORNER/UPSET or worst/CIRCUIT/UPSET, each name known to the spec files
+proc epcrit::results::check_figure {path number ctx figure corner} {
+    set parts [split $figure /]
+    switch -- [lindex $parts 0] {
+        qcrit {
+            if {[llength $parts] != 4 || [lindex $parts 2] ne $corner} {
+                epcrit::fail "$path:$number: not a figure key qcrit/CIRCUIT/CORNER/UPSET: $figure"
+            }
+            lassign $parts - circuit - upset
+        }
+        worst {
+            if {[llength $parts] != 3} {
+                epcrit::fail "$path:$number: not a figure key worst/CIRCUIT/UPSET: $figure"
+            }
+            lassign $parts - circuit upset
+        }
+        default {
+            epcrit::fail "$path:$number: unknown figure $figure"
+        }
+    }
+    if {![dict exists $ctx circuits $circuit]} {
+        epcrit::fail "$path:$number: unknown circuit $circuit"
+    }
+    if {![dict exists $ctx corners $corner]} {
+        epcrit::fail "$path:$number: unknown corner $corner"
+    }
+    if {$upset ni [epcrit::qcrit::upsets]} {
+        epcrit::fail "$path:$number: unknown upset $upset"
+    }
+}
