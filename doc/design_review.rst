@@ -38,8 +38,10 @@ Design review findings
        the reported figure by 1.9%, and drifts up to 3.8% pass a 2% gate.
      - Every critical charge is bisected to max(0.25%, 0.005 fC), eight times
        finer than the specification's bound, and the 2% tolerance is kept.
-     - tests: bisection rules, the CI run of signoff/epcrit.toml
-       (``bracket_over_bound``), pending: regression and baselines
+     - tests: bisection rules, tests: regress (1.99% and 2.01% on 25 fC,
+       0.049 and 0.051 fC on 1 fC), the CI run of signoff/epcrit.toml
+       (``bracket_over_bound``, ``moved`` with the fault corner_drift), the
+       reltol regression run of doc/regression.md
    * - O4
      - medium
      - Sigmas from 200 pairs and a 200-sample Monte Carlo each carry about 5%
@@ -105,8 +107,8 @@ Design review findings
        live process is polled by a bounded count, and all Epcrit processes
        share one set of ngspice slots.
      - tests: pool (a claim of a killed bench, a claim held elsewhere), the
-       CI run of signoff/epcrit.toml (pulse rows at tt_27), pending: worst
-       case
+       CI run of signoff/epcrit.toml (pulse and worst rows at tt_27, the
+       worst bench running once)
    * - L5
      - medium
      - A polarity typo in the pulse spec adds 1,000 to 16,384 fC to a node at
@@ -163,7 +165,7 @@ Design review findings
        change of 1.98% for a drift of 3.96%, while 6.249 fC and 6.251 fC
        report 2.02% for 0.03%. The gate resolves only about 4%.
      - As for O3.
-     - tests: bisection rules, pending: regression and baselines
+     - As for O3
    * - R1
      - high
      - The architecture gates the kit-parameter known shifts at 5%, expects a
@@ -201,8 +203,31 @@ Design review findings
        sigma bench must print a regression count with limit 0. The seeds are
        fixed, so unchanged inputs repeat each value exactly. The extracted
        single-device sigmas per geometry get baseline rows in the same way.
-     - pending: regression and baselines, pending: sensitivity and Monte
-       Carlo
+     - baselines/qcrit.tsv holds the critical charges only; pending:
+       sensitivity and Monte Carlo (sigma baselines)
+   * - S2
+     - high
+     - corners/tt.spice includes the special_nfet_01v8 card and seven more
+       files. The deck key followed includes, but provenance listed only the
+       files the header names, so a drop that edits that card would be
+       reported as a change of corners/tt.spice.
+     - Provenance lists every file reached through ``.include`` and
+       ``.lib``, each by its path under ``$PDK_ROOT`` with the hash of its own
+       text, and regress names each file whose hash changed.
+     - tests: regress (a parameter changed in a card reached only through
+       another file of a stand-in kit)
+   * - S4
+     - high
+     - If signoff starts the sigma benches together with qcrit and extract, a
+       bench gets a small share of the ngspice slots and overruns its
+       ``minutes``.
+     - CI runs the campaign first. The benches under signoff build the same
+       decks and find their results in the ledger by deck key, and each
+       bench's ``minutes`` covers a warm ledger plus the decks that a fault
+       run changes, with a margin of two.
+     - the CI run (``.ci/run`` runs ``make campaign`` before ``signoff
+       run``); the sigma benches are not built yet (pending: sensitivity and
+       Monte Carlo)
    * - S5
      - medium
      - ngspice held the claim and exited, and the record was renamed into
@@ -217,14 +242,14 @@ Design review findings
 The rows are the fifteen findings of the design review of the Epcrit
 architecture (O1 to O5, L1 to L5, B1 to B5), three cases of a second reading of
 the plan (R1 to R3) and the findings of the second review round that the built
-part answers (S5). The part built so far is the critical-charge search with
+part answers (S2, S4 and S5). The part built so far is the critical-charge search with
 playback and the pulse check on all eight circuits at fifteen corners, the run
-reading, the circuit check, the header and netlist handling under signoff, and the
-ledger with its claims and slots. Extraction, sensitivity, Monte Carlo, regression
-with baselines, the worst case and five of the seven faults are not built. A
-"pending" entry names the row of ``signoff/pending`` that stands for such a part
-until it is built (``architecture:extract``, ``architecture:sensitivity``,
-``architecture:montecarlo``, ``architecture:regress``, ``architecture:worst`` and
+reading, the circuit check, the header and netlist handling under signoff, the
+ledger with its claims and slots, and the baseline, regression report and worst
+case with their three faults. Extraction, sensitivity and Monte Carlo and two of the
+seven faults are not built. A "pending" entry names the row of ``signoff/pending``
+that stands for such a part until it is built (``architecture:extract``,
+``architecture:sensitivity``, ``architecture:montecarlo`` and
 ``architecture:fault:NAME``).
 
 The two notes that the design review of the Epcrit architecture left to the

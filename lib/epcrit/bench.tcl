@@ -165,7 +165,7 @@ proc epcrit::bench::regress {baseline_path results_path} {
     }
     set baseline [epcrit::results::read $baseline_path $ctx]
     set results [epcrit::results::read $results_path $ctx]
-    set title [epcrit::report::title regress "baseline $baseline_path, results $results_path" 1]
+    set title [epcrit::report::title regress "baseline $baseline_path, results $results_path" ""]
     lassign [epcrit::regress::report $ctx $title $baseline_path $baseline $results_path $results] text ok
     emit regress.txt $text
     return $ok

@@ -162,6 +162,13 @@ proc epcrit::regress::report {ctx title baseline_path baseline results_path resu
         lappend text "$name = [count $entries $status]"
     }
     set moved [count $entries {} 1]
+    set within 0
+    foreach entry $entries {
+        if {[dict get $entry change] ne "" && [dict get $entry change] != 0 && ![dict get $entry moved]} {
+            incr within
+        }
+    }
+    lappend text "changed within the tolerance = $within"
     lappend text "moved = $moved"
     foreach {name status} {"missing in the results" no_result "missing in the baseline" no_baseline} {
         set missing {}

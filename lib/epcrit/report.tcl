@@ -20,7 +20,8 @@ proc epcrit::report::commit {} {
 proc epcrit::report::title {command configuration jobs} {
     variable started
     set date [clock format $started -format "%Y-%m-%d %H:%M:%S UTC" -gmt 1]
-    return "epcrit $command run of $date, commit [commit], configuration $configuration, --jobs $jobs"
+    set title "epcrit $command run of $date, commit [commit], configuration $configuration"
+    return [expr {$jobs eq "" ? $title : "$title, --jobs $jobs"}]
 }
 
 # Reports of one run go in reports/TIME-COMMIT, and reports/latest.txt links the newest

@@ -8,11 +8,13 @@ result is kept in a ledger keyed by the deck that produced it.
 
 This release measures critical charge by bisection of a double-exponential pulse,
 with a playback check in a fresh process and a check of the injected charge, at
-fifteen corners. The circuits are our six cross-coupled pairs in `cells/` and the
-kit's `sky130_fd_sc_hd__dlxtp_1` and `sky130_fd_sc_hd__dfxtp_2`. Mismatch
-extraction, the sensitivity sum, the Monte Carlo, baselines and regression are not
-built yet. `signoff/pending` lists each of them and every other unmet item. The
-method is described in `doc/method.md`.
+fifteen corners, and compares every figure and worst case with the committed
+baseline `baselines/qcrit.tsv`. The circuits are our six cross-coupled pairs in
+`cells/` and the kit's `sky130_fd_sc_hd__dlxtp_1` and `sky130_fd_sc_hd__dfxtp_2`.
+Mismatch extraction, the sensitivity sum and the Monte Carlo are not built yet.
+`signoff/pending` lists each of them and every other unmet item. The method is
+described in `doc/method.md`, and `doc/regression.md` says how a model drop or a
+simulator upgrade is taken.
 
 ## Commands
 
@@ -22,18 +24,27 @@ The kit must be reachable first:
 
 | command | what it does |
 | --- | --- |
-| `make qcrit` | installs what is missing, then runs the critical-charge campaign on every circuit and corner (`bin/epcrit qcrit`) and prints its report; `make qcrit JOBS=4` limits it to four ngspice processes |
+| `make campaign` | installs what is missing, then runs every built stage (`bin/epcrit campaign`): critical charge of every circuit and corner, the pulse check, and the comparison with `baselines/qcrit.tsv`; `make campaign JOBS=4` limits it to four ngspice processes |
 | `make test` | installs what is missing, then runs the tests (`tclsh tests/all.tcl`) |
 
-`bin/epcrit qcrit` takes `--circuits A,B`, `--corners C,D` and `--jobs N` (default:
-the number of cores). `bin/epcrit pulse` runs the pulse check alone. Each subcommand
-lists its options and defaults with `--help`. A command exits with status 1 when a
-run failed or a count is above its limit, after it has printed its report.
+The stages can be run alone:
 
-Each run writes its reports to `build/epcrit/reports/TIME-COMMIT/`, and
-`build/epcrit/reports/latest.txt` links the newest. The first line of a report
-names the run. Results are kept in `build/epcrit/ledger/`, so a second run of the
-same decks takes a few seconds.
+| command | what it does |
+| --- | --- |
+| `bin/epcrit qcrit` | critical charge with `--circuits A,B`, `--corners C,D` and `--jobs N` (default: the number of cores), its report and its results file |
+| `bin/epcrit pulse` | the pulse check |
+| `bin/epcrit regress BASELINE ?RESULTS?` | compares a results file (default: the newest) with a baseline |
+| `bin/epcrit baseline write ?RESULTS?` | writes `baselines/qcrit.tsv` from the results of a complete run |
+
+Each subcommand lists its options and defaults with `--help`. A command exits with
+status 1 when a run failed, a count is above its limit or a figure moved, after it
+has printed its report.
+
+Each run writes its reports and its `results.tsv` to
+`build/epcrit/reports/TIME-COMMIT/`. `build/epcrit/reports/latest.txt` links the
+newest report and `latest-results.tsv` the newest results file. The first line of a
+report names the run. Results are kept in `build/epcrit/ledger/`, so a second run of
+the same decks takes a few seconds.
 
 ## Reading the qcrit report
 
@@ -55,6 +66,13 @@ same decks takes a few seconds.
 | counts above their limits | the counts above the limits of `signoff/epcrit.limits.toml` |
 | decks simulated, taken from the ledger | where this run's figures came from |
 | damaged ledger records | records that failed to parse or to match their hash, moved to `ledger/damaged/` and run again |
+| worst case | for each circuit and upset, the least critical charge over the fifteen corners and its corner |
+
+The regression report lists the figures that moved beyond max(2%, 0.05 fC) with
+their old and new values, counts the figures that are unchanged, have the same deck
+key but another value, have another deck key, changed within the tolerance, moved,
+or are missing on either side, and groups the changed figures by the inputs that
+differ (`doc/regression.md`).
 
 ## Tools
 
@@ -66,12 +84,12 @@ same decks takes a few seconds.
 | flock (util-linux) | claims on decks and the shared ngspice slots |
 | `signoff` | the project's sign-off, `signoff run signoff/epcrit.toml` |
 
-`signoff run` runs the benches `qcrit` and `pulse` through `bin/epcrit bench`, holds
+`signoff run` runs the benches `qcrit`, `worst` and `pulse` through `bin/epcrit bench`, holds
 their figures to the specification's limits in the locked
 `signoff/epcrit.limits.toml`, and plants the faults listed in
 `signoff/epcrit.toml`. Only a last line of `SIGNOFF PASS` is signed off. CI
-(`.ci/run`) runs the tests, then the whole configuration, and prints
-`signoff/pending`.
+(`.ci/run`) runs the tests, then the campaign, whose ledger the benches find their
+decks in, then the whole configuration, and prints `signoff/pending`.
 
 ## Layout
 
@@ -82,6 +100,7 @@ their figures to the specification's limits in the locked
 | `templates/` | SPICE deck templates with `@NAME@` placeholders |
 | `cells/` | our pair subcircuits |
 | `spec/` | pulse, corners, circuits and simulator options |
+| `baselines/` | `qcrit.tsv`, the committed baseline, written by `bin/epcrit baseline write` |
 | `signoff/` | `epcrit.toml`, the locked `epcrit.limits.toml` and `pending` |
 | `tests/` | tcltest files, `cases/` (inputs we wrote), `fixtures/` (files from signoff), `faults/` (patches) |
-| `doc/` | `method.md` and `design_review.rst` |
+| `doc/` | `method.md`, `regression.md`, `design_review.rst` and `results/` (short reports of named runs) |

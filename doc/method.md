@@ -87,8 +87,12 @@ stored rail (1 at that rail, 0 at the other).
   stop time and every measure moved together. A run still undecided is an error,
   never a hold.
 
-The window is max(2 ns, 40 tau_fall) from the pulse start, 2 ns for our pulse. The
-tail that the charge integral leaves out is of order exp(-40) of Q.
+The window is max(1 ns, 20 tau_fall) from the pulse start, 1 ns for our pulse. The
+tail that the charge integral leaves out is of order exp(-20) of Q, about 2e-9.
+We ran all 240 points with max(2 ns, 40 tau_fall) and with the shorter window
+(`doc/results/window.txt`, written by `doc/results/window.tcl`, runs of 2026-12-19
+23:46 and 23:51 UTC). Every point ended with the same bracket, and the shorter
+window took 154 s instead of 217 s on four jobs (584 against 834 core-seconds).
 
 ## The search
 
@@ -220,9 +224,12 @@ their figures and leave the judgement to signoff.
 ## Results
 
 The figures are quoted from `doc/results/qcrit.txt`, the report of the run of
-2026-12-19 21:23 UTC at commit 14f381c4df (`bin/epcrit qcrit --jobs 8` from an
-empty ledger, 480 decks simulated). It holds all 240 points, and this table shows
-three corners of each circuit.
+2026-12-19 23:55 UTC at commit a081171ccd (`bin/epcrit qcrit --jobs 4`), which is
+also the run that `baselines/qcrit.tsv` was written from. It took all 480 decks from
+the ledger that the short-window run of 23:51 UTC had filled with the same deck
+texts. It holds all 240 points, and this table shows three corners of each
+circuit. The same figures came out of the 2 ns window and of the earlier run of
+21:23 UTC at commit 14f381c4df.
 
 | circuit | corner | 1 to 0 (fC) | bracket (fC) | 0 to 1 (fC) | bracket (fC) |
 | --- | --- | --- | --- | --- | --- |
@@ -252,15 +259,52 @@ three corners of each circuit.
 | dfxtp_2 | ff_125 | 7.3984 | 0.0156 | 12.8906 | 0.0312 |
 
 All five counts of that run were 0 and no run failed. Every playback held at 0.95 Q
-and flipped at 1.05 Q with an end-state margin of 0.09985 to 0.1000, and the pulse
+and flipped at 1.05 Q with an end-state margin of 0.0996 to 0.1000, and the pulse
 ratio of the last search run was 1.00025 at every point. The probe carries exactly
 the current of the controlled source, so the ratio does not depend on the circuit.
 We have not separated the cause of its offset of 2.5e-4, which lies well inside the
 band. The 0 to 1 figure is the larger at every corner for every
 circuit. We have not separated its cause and make no claim about it.
 
+Worst case over the fifteen corners, from the same report:
+
+| circuit | 1 to 0 (fC) | corner | 0 to 1 (fC) | corner |
+| --- | --- | --- | --- | --- |
+| pair_svt_min | 6.0977 | sf_m40 | 11.5547 | ss_125 |
+| pair_svt_double | 12.3516 | sf_m40 | 25.8438 | ss_125 |
+| pair_lvt_hvt_min | 5.1836 | sf_m40 | 12.2891 | ss_125 |
+| pair_lvt_hvt_double | 10.6953 | sf_m40 | 27.1562 | ss_125 |
+| pair_5v_min | 16.9531 | ss_125 | 23.2969 | ss_125 |
+| pair_5v_double | 33.4688 | ss_125 | 46.0312 | ss_125 |
+| dlxtp_1 | 5.8633 | ss_125 | 8.7422 | ss_125 |
+| dfxtp_2 | 5.9492 | ss_27 | 8.5703 | ss_125 |
+
+## Results files, worst case and regression
+
+Every `bin/epcrit qcrit` run writes `results.tsv` beside its report. It holds a row
+per critical charge (figure key such as `qcrit/pair_svt_min/tt_27/1to0`, value,
+unit, bracket as the resolution, corner, deck key and provenance id), a row per
+worst case (`worst/pair_svt_min/1to0`, with the corner where it occurs), and the
+provenance records those ids stand for: the model set, option line, corner (name,
+process, temperature, supply), netlist hash, pulse spec hash, ngspice version and
+`.spiceinit` lines. A model set lists every file the corner's header reaches,
+following `.include` and `.lib` lines through the files themselves, each by its
+path under `$PDK_ROOT` with the SHA-256 of its own text. A tt header reaches 118
+files. The file ends with a count line, so a file cut short is refused.
+
+The worst case of a circuit and upset is the least critical charge over the fifteen
+corners, taken by one procedure for the report, the results file and the worst
+bench. Of equal values the corner listed first in `spec/corners.spec` is named. It is
+stored as the report prints it (four decimals), and a circuit and upset with a
+corner missing has no worst case, never one over fewer corners.
+
+`bin/epcrit baseline write` copies a complete results file to `baselines/qcrit.tsv`
+with a first line that names the command and the run. `bin/epcrit regress` compares
+figure by figure with a tolerance of max(2%, 0.05 fC), many bracket widths. How a
+model drop is taken is described in `doc/regression.md`.
+
 ## Not built yet
 
-Mismatch extraction, the sensitivity sum, the Monte Carlo, baselines, regression
-and the worst-case report are not built. Each stands in `signoff/pending` by name,
-and none of them is behind a figure quoted here.
+Mismatch extraction, the sensitivity sum and the Monte Carlo are not built. Each
+stands in `signoff/pending` by name, and none of them is behind a figure quoted
+here.
