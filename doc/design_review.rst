@@ -317,7 +317,7 @@ was found in.
    * - C6
      - medium
      - A ledger record cut in half or filled with garbage stopped every later
-       run until it was deleted by hand.
+       run until the file was deleted.
      - Each record carries the hash of its content. A record that fails to
        parse or to match is moved to ``ledger/damaged/``, named in the report
        and run again.
@@ -353,7 +353,7 @@ was found in.
      - tests: summary (playback margin)
    * - C11
      - low
-     - Options were parsed by hand, one job was used when the core count
+     - Options were parsed by a loop of our own, one job was used when the core count
        could not be read, and ``--help`` named nothing.
      - Options go through ``cmdline``. ``--help`` lists each subcommand's
        options and defaults, an unknown subcommand or option is named, and

@@ -125,26 +125,24 @@ proc search {ctx {upset 1to0}} {
     return [resolve_one $deck]
 }
 
-# Runs a script with some search limits changed, restoring them afterwards
-proc with_limits {changes script} {
-    set saved $epcrit::qcrit::limits
-    set epcrit::qcrit::limits [dict merge $saved $changes]
+# Runs a script with some entries of a limits dict changed, restoring them afterwards
+proc with_dict {variable changes script} {
+    upvar #0 $variable limits
+    set saved $limits
+    set limits [dict merge $saved $changes]
     try {
         uplevel 1 $script
     } finally {
-        set epcrit::qcrit::limits $saved
+        set limits $saved
     }
 }
 
-# Runs a script with some pool limits changed, restoring them afterwards
+proc with_limits {changes script} {
+    uplevel 1 [list with_dict epcrit::qcrit::limits $changes $script]
+}
+
 proc with_pool_limits {changes script} {
-    set saved $epcrit::pool::limits
-    set epcrit::pool::limits [dict merge $saved $changes]
-    try {
-        uplevel 1 $script
-    } finally {
-        set epcrit::pool::limits $saved
-    }
+    uplevel 1 [list with_dict epcrit::pool::limits $changes $script]
 }
 
 proc figure {result name} {

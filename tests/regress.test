@@ -56,8 +56,8 @@ test regress-moved-entry {a moved figure keeps its old and new value and its cha
     list [dict get $moved status] [dict get $moved moved] [format %.4f [dict get $moved change]]
 } -result {value 1 0.0201}
 
-# By hand: 7.0703125 fC to 7.2617188 fC is (7.2617188 - 7.0703125) / 7.0703125 = +2.707%
-test regress-change-by-hand {the printed relative change equals a hand calculation} -body {
+# 7.0703125 fC to 7.2617188 fC is (7.2617188 - 7.0703125) / 7.0703125 = +2.707%
+test regress-change-printed {the printed relative change equals the one worked out above} -body {
     set baseline [parsed {{qcrit/pair_svt_min/tt_27/1to0 7.0703125 k1}}]
     set results [parsed {{qcrit/pair_svt_min/tt_27/1to0 7.2617188 k2}}]
     set text [lindex [epcrit::regress::report [epcrit::qcrit::context] title base $baseline new $results] 0]
