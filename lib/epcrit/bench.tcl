@@ -290,7 +290,7 @@ proc epcrit::bench::signoff_qcrit {jobs} {
 
     # REGRESSION AT THIS CORNER
     set baseline [epcrit::results::read [baseline_path] $ctx]
-    set results [epcrit::results::parse [epcrit::results::text bench [epcrit::results::rows $ctx $points]] bench $ctx]
+    set results [epcrit::results::of_points $ctx $points]
     set entries {}
     foreach entry [epcrit::regress::compare $baseline $results] {
         if {[dict get $entry corner] eq $corner && [string match qcrit/* [dict get $entry figure]]} {
@@ -313,7 +313,7 @@ proc epcrit::bench::signoff_worst {jobs} {
     if {[llength $failures] > 0} {
         return 0
     }
-    set results [epcrit::results::parse [epcrit::results::text bench [epcrit::results::rows $ctx $points]] bench $ctx]
+    set results [epcrit::results::of_points $ctx $points]
     set baseline [epcrit::results::read [baseline_path] $ctx]
     set moved 0
     foreach entry [epcrit::regress::compare $baseline $results] {

@@ -80,6 +80,11 @@ proc epcrit::results::text {title rows} {
     return [join $lines \n]
 }
 
+# The results of a campaign as read back from their text, for the benches
+proc epcrit::results::of_points {ctx points} {
+    return [parse [text bench [rows $ctx $points]] bench $ctx]
+}
+
 # READING
 # Returns {title FIGURES PROVENANCE}: figure -> row dict with its line, and id -> provenance
 # dict as the deck recorded it. Anything short of a whole, well-formed file is an error.
