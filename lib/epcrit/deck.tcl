@@ -163,7 +163,8 @@ proc epcrit::deck::subckt {path name} {
     return [dict get $subckts [string tolower $name]]
 }
 
-proc epcrit::deck::nets {text} {
+# Cards of a netlist text, continuation lines joined, comments dropped
+proc epcrit::deck::cards {text} {
     set cards {}
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -176,10 +177,19 @@ proc epcrit::deck::nets {text} {
             lappend cards $line
         }
     }
+    return $cards
+}
+
+# Words of a card, with "name = value" folded to "name=value"
+proc epcrit::deck::words {card} {
+    return [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $card =]]
+}
+
+proc epcrit::deck::nets {text} {
     set ports {}
     set inner {}
-    foreach card $cards {
-        set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $card =]]
+    foreach card [cards $text] {
+        set words [words $card]
         set positional [lsearch -all -inline -not $words *=*]
         switch -regexp -- [string tolower [lindex $words 0]] {
             {^\.subckt$} {
@@ -339,13 +349,22 @@ proc epcrit::deck::text {ctx kind circuit corner upset control_values} {
 # Keys a deck from its texts and writes its run folder, named by the key, unless
 # the folder exists. Returns {key dir record}.
 proc epcrit::deck::stage {ctx kind circuit corner upset control_values} {
-    variable staged
     set spec [dict get $ctx circuits $circuit]
     set texts [dict create \
         deck.sp [text $ctx $kind $circuit $corner $upset $control_values] \
         header.spice [epcrit::header::for_corner $ctx $corner] \
         circuit.spice [subckt [netlist_file $ctx $circuit] [dict get $spec subckt]] \
         .spiceinit [epcrit::header::init_text [dict get $ctx options]]]
+    lassign [write_folder $texts] key dir
+    set record [dict create \
+        key $key kind $kind circuit $circuit corner $corner upset $upset \
+        provenance [provenance $ctx $circuit $corner $texts]]
+    return [dict create key $key dir $dir record $record]
+}
+
+# The run folder of a deck's texts, written unless it exists. Returns {key dir}.
+proc epcrit::deck::write_folder {texts} {
+    variable staged
     set key [key $texts]
     set dir [file join [epcrit::build_dir] runs $key]
     if {![file isdirectory $dir]} {
@@ -358,10 +377,7 @@ proc epcrit::deck::stage {ctx kind circuit corner upset control_values} {
             file delete -force $staging
         }
     }
-    set record [dict create \
-        key $key kind $kind circuit $circuit corner $corner upset $upset \
-        provenance [provenance $ctx $circuit $corner $texts]]
-    return [dict create key $key dir $dir record $record]
+    return [list $key $dir]
 }
 
 proc epcrit::deck::header_inputs {header} {

@@ -48,6 +48,19 @@ proc epcrit::runlog::read {path} {
             set done 1
             continue
         }
+        if {[regexp {^\s*epcrit_table\s*=\s*(\S*)\s*$} $line -> table]} {
+            lassign [read_table [file dirname $path] $table] status cells
+            if {$status ne "ok"} {
+                return [list failed "log line $number: $cells"]
+            }
+            dict for {name value} $cells {
+                if {[dict exists $figures $name]} {
+                    return [list failed "log line $number: figure $name printed twice"]
+                }
+                dict set figures $name $value
+            }
+            continue
+        }
         if {[regexp {^\s*epcrit_(\w+)\s*=(.*)$} $line -> name value]} {
             set value [string trim $value]
             if {![epcrit::is_number $value]} {
@@ -78,4 +91,38 @@ proc epcrit::runlog::cause {lines failure} {
         }
     }
     return ""
+}
+
+# A table written by wrdata with wr_singlescale and wr_vecnames as NAME.txt in the
+# run folder: a line of vector names, then one line of numbers per point. Each cell
+# becomes the figure NAME:VECTOR:ROW, rows counted from 0.
+proc epcrit::runlog::read_table {dir name} {
+    if {![regexp {^\w+$} $name]} {
+        return [list failed "table name '$name' is not a word"]
+    }
+    set path [file join $dir $name.txt]
+    if {![file isfile $path]} {
+        return [list failed "table $name: no file $path"]
+    }
+    set lines [split [string trim [epcrit::read_file $path]] \n]
+    set vectors [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $vectors] == 0 || [llength $lines] < 2} {
+        return [list failed "table $name: no vector names or no rows in $path"]
+    }
+    set cells [dict create]
+    set row 0
+    foreach line [lrange $lines 1 end] {
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $vectors]} {
+            return [list failed "table $name: row $row has [llength $values] values for [llength $vectors] vectors"]
+        }
+        foreach vector $vectors value $values {
+            if {![epcrit::is_number $value]} {
+                return [list failed "table $name: $vector at row $row is not a number: $value"]
+            }
+            dict set cells $name:$vector:$row $value
+        }
+        incr row
+    }
+    return [list ok $cells]
 }

@@ -82,7 +82,8 @@ proc epcrit::spec::pulse {path} {
 }
 
 # Sections with a fixed key set; keys listed in repeated may occur more than once.
-# Each section keeps the line of its heading and, under "lines", the first line of each key.
+# Each section keeps the line of its heading, under "lines" the first line of each key,
+# and under "value_lines" the line of every value of a repeated key.
 proc epcrit::spec::sections {path globals keys required repeated} {
     lassign [parse $path] entries last
     set top [dict create]
@@ -121,6 +122,11 @@ proc epcrit::spec::sections {path globals keys required repeated} {
                 set values [dict get $table $section $key]
             }
             dict set table $section $key [linsert $values end $value]
+            set value_lines {}
+            if {[dict exists $table $section value_lines $key]} {
+                set value_lines [dict get $table $section value_lines $key]
+            }
+            dict set table $section value_lines $key [linsert $value_lines end $line]
             continue
         }
         if {[dict exists $table $section $key]} {
@@ -250,4 +256,82 @@ proc epcrit::spec::limits_row {path rows table row} {
         max [expr {[dict exists $row max] ? [dict get $row max] : ""}] \
         line [dict get $row line]]
     return $rows
+}
+
+# GEOMETRY SET
+# The top keys and, per flavour, supply, bins, readback, seed and law geometries, each
+# with the line that gave it
+proc epcrit::spec::geometries {path} {
+    set keys {supply w_bins l_bins readback seed law}
+    lassign [sections $path {pairs circuit_decks law_decks} $keys {supply w_bins l_bins readback seed} {law}] \
+        top table lines
+    dict for {key value} $top {
+        set line [dict get $lines $key]
+        if {![string is integer -strict $value] || $value < 1} {
+            epcrit::fail "$path:$line: $key must be a whole number above zero, not $value"
+        }
+        if {$key ne "pairs" && $value > 10} {
+            epcrit::fail "$path:$line: $key must be at most 10, the decks a seed rule leaves room for"
+        }
+    }
+    set flavours [dict create]
+    dict for {name fields} $table {
+        set line [dict get $fields line]
+        set key_lines [dict get $fields lines]
+        if {[dict get $fields supply] ni {vdd vdd_hv}} {
+            epcrit::fail "$path:[dict get $key_lines supply]: supply must be vdd or vdd_hv"
+        }
+        if {[dict get $fields readback] ni {yes no}} {
+            epcrit::fail "$path:[dict get $key_lines readback]: readback must be yes or no"
+        }
+        set seed [dict get $fields seed]
+        if {![string is wideinteger -strict $seed] || $seed < 1} {
+            epcrit::fail "$path:[dict get $key_lines seed]: seed must be a whole number above zero, not $seed"
+        }
+        set flavour [dict create line $line supply [dict get $fields supply] \
+            readback [expr {[dict get $fields readback] eq "yes"}] seed $seed seed_line [dict get $key_lines seed]]
+        foreach key {w_bins l_bins} {
+            set span [dict get $fields $key]
+            set key_line [dict get $key_lines $key]
+            if {[llength $span] != 2} {
+                epcrit::fail "$path:$key_line: $key must give a lower and an upper end in um"
+            }
+            lassign $span low high
+            number $path $key_line $key $low
+            number $path $key_line $key $high
+            if {$low <= 0 || $high <= $low} {
+                epcrit::fail "$path:$key_line: $key must rise from above zero"
+            }
+            dict set flavour $key $span
+        }
+        set law {}
+        if {[dict exists $fields value_lines law]} {
+            foreach text [dict get $fields law] law_line [dict get $fields value_lines law] {
+                lassign [size $path $law_line $text] w l
+                lappend law [dict create w $w l $l line $law_line]
+            }
+        }
+        dict set flavour law $law
+        dict set flavours $name $flavour
+    }
+    if {[dict size $flavours] == 0} {
+        epcrit::fail "$path: no flavour"
+    }
+    return [dict create file $path pairs [dict get $top pairs] \
+        circuit_decks [dict get $top circuit_decks] law_decks [dict get $top law_decks] \
+        flavours $flavours]
+}
+
+# "W/L" in um, each above zero
+proc epcrit::spec::size {path line text} {
+    if {![regexp {^([^/\s]+)/([^/\s]+)$} $text -> w l]} {
+        epcrit::fail "$path:$line: geometry must be written W/L in um, not '$text'"
+    }
+    foreach name {W L} value [list $w $l] {
+        number $path $line $name $value
+        if {$value <= 0} {
+            epcrit::fail "$path:$line: $name of $text must be above zero"
+        }
+    }
+    return [list $w $l]
 }
