@@ -1,20 +1,24 @@
-# Two entry points: `make qcrit` runs the critical-charge campaign, `make test` the tests.
-# Both install what they need first.
+# `make qcrit` runs the critical-charge campaign, `make extract` the mismatch extraction and
+# `make test` the tests. Each installs what it needs first.
 
 JOBS ?= $(shell nproc)
 
-.PHONY: qcrit test setup
+.PHONY: qcrit extract test setup
 
 qcrit: setup
 	bin/epcrit qcrit --jobs $(JOBS)
 
+extract: setup
+	bin/epcrit extract --jobs $(JOBS)
+
 test: setup
 	tclsh tests/all.tcl
 
-# Debian's tcl, tcllib with its compiled sha256, and flock; ngspice 45 and signoff are tools of the machine and are only checked
+# Debian's tcl, tcllib with its compiled sha256, flock and gnuplot for the Pelgrom plot;
+# ngspice 45 and signoff are tools of the machine and are only checked
 setup:
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH" >&2; exit 1; }
 	@command -v sha256sum >/dev/null || { echo "sha256sum is not on PATH" >&2; exit 1; }
-	@if ! command -v flock >/dev/null || ! echo 'package require cmdline; package require tcltest 2; package require sha256; exit [expr {!$$::sha2::accel(critcl)}]' | tclsh >/dev/null 2>&1; then \
-		apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y tcl tcllib tcllib-critcl util-linux; \
+	@if ! command -v flock >/dev/null || ! command -v gnuplot >/dev/null || ! echo 'package require cmdline; package require tcltest 2; package require sha256; exit [expr {!$$::sha2::accel(critcl)}]' | tclsh >/dev/null 2>&1; then \
+		apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y tcl tcllib tcllib-critcl util-linux gnuplot-nox; \
 	fi

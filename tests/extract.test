@@ -461,4 +461,26 @@ test extract-run-seed {the chip deck's header carries the geometry's first seed 
     list [regexp {\.option seed=203360300 } $header] [regexp {MC_MM_SWITCH=1} $header]
 } -result {1 1}
 
+test extract-run-report {the report of the small run holds the gates and the bench prints its rows} -body {
+    set ctx [epcrit::extract::context geometries_file [case_path geometries_small.spec]]
+    set geometry [dict get [small_run] geometry]
+    lassign [epcrit::bench::extract_report $ctx title [list $geometry] {} {wall 1 core 2}] text ok published laws
+    set lines [epcrit::bench::signoff_extract_lines $ctx [list $geometry] $published $laws]
+    list [regexp -line {^known_shift_worst_pct = [0-9.]+ \(pfet_01v8 0.42/0.15 .*\), at most 5: pass$} $text] \
+        [expr {$ok == ([llength [epcrit::extract::misses $ctx $geometry]] == 0)}] \
+        [lrange [dict keys $lines] 0 4] [lindex [dict keys $lines] end]
+} -result {1 1 {known_shift_worst_pct readback_ratio_min readback_ratio_max known_shift_dvt0_pct_pfet_01v8 known_shift_dlnbeta_pct_pfet_01v8} extract_left_out}
+
+test extract-cli-help {extract and bench extract list their options with defaults} -body {
+    lmap command {extract {bench extract}} {
+        set output [exec [file join $::repo_root bin epcrit] {*}$command --help]
+        regexp -all {\(default: [^)]+\)} $output
+    }
+} -result {2 1}
+
+test extract-cli-flavour {an unknown flavour in --flavours is named before any deck runs} -body {
+    catch {exec [file join $repo_root bin epcrit] extract --flavours nokit_nfet --jobs 1 2>@1} output
+    lindex [split $output \n] 0
+} -result {epcrit: unknown entry 'nokit_nfet' in --flavours (known: nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_hvt, nfet_g5v0d10v5, pfet_g5v0d10v5, special_nfet_01v8)}
+
 cleanupTests

@@ -1,0 +1,414 @@
+namespace eval epcrit::bench {}
+
+# CPU seconds of this process and of every child it has waited for, ngspice included
+proc epcrit::bench::core_seconds {} {
+    set stat [epcrit::read_file /proc/self/stat]
+    set fields [split [string trim [string range $stat [string last ) $stat]+2 end]]]
+    # utime, stime, cutime and cstime are fields 14 to 17 of the whole line
+    set ticks [tcl::mathop::+ {*}[lrange $fields 11 14]]
+    if {[catch {exec getconf CLK_TCK} rate] || ![string is integer -strict $rate]} {
+        epcrit::fail "clock ticks per second cannot be read: $rate"
+    }
+    return [expr {double($ticks) / $rate}]
+}
+
+proc epcrit::bench::pct {value {digits 2}} {
+    return [format "%+.${digits}f" $value]
+}
+
+proc epcrit::bench::name_of {geometry} {
+    return "[dict get $geometry flavour] [dict get $geometry label]"
+}
+
+# Published geometries meet both gates; the rest are left out with their misses
+proc epcrit::bench::split_published {ctx geometries} {
+    set published {}
+    set left_out {}
+    foreach geometry $geometries {
+        if {[dict get $geometry status] ne "ok"} {
+            continue
+        }
+        set misses [epcrit::extract::misses $ctx $geometry]
+        if {[llength $misses] == 0} {
+            lappend published $geometry
+        } else {
+            lappend left_out [list $geometry $misses]
+        }
+    }
+    return [list $published $left_out]
+}
+
+# Area laws of each flavour over its published geometries, flavour -> {vt0 LAW beta LAW}
+proc epcrit::bench::area_laws {published} {
+    set laws [dict create]
+    set flavours {}
+    foreach geometry $published {
+        if {[dict get $geometry flavour] ni $flavours} {
+            lappend flavours [dict get $geometry flavour]
+        }
+    }
+    foreach flavour $flavours {
+        set mine [lmap geometry $published {expr {[dict get $geometry flavour] eq $flavour ? $geometry : [continue]}}]
+        if {[llength $mine] < 2} {
+            continue
+        }
+        foreach quantity {dvt0 dlnbeta} scale {1e3 1e2} {
+            set points {}
+            foreach geometry $mine {
+                set stats [dict get $geometry stats $quantity]
+                lappend points [list [dict get $geometry label] [expr {[dict get $geometry w] * [dict get $geometry l]}] \
+                    [expr {$scale * [dict get $stats sigma]}] [expr {$scale * ([dict get $stats high] - [dict get $stats low])}]]
+            }
+            dict set laws $flavour $quantity [epcrit::extract::area_law $points]
+        }
+    }
+    return $laws
+}
+
+# REPORT
+
+proc epcrit::bench::extract_report {ctx title geometries failures timing} {
+    set points $::epcrit::extract::points
+    lassign [split_published $ctx $geometries] published left_out
+    set laws [area_laws $published]
+    set fitted [lmap geometry $geometries {expr {[dict get $geometry status] eq "ok" ? $geometry : [continue]}}]
+    set gates [epcrit::extract::gate_figures $geometries]
+    set text [list $title ""]
+
+    set circuit_count [llength [lmap geometry $geometries {expr {[dict get $geometry role] eq "circuit" ? 1 : [continue]}}]]
+    lappend text "The geometry set holds [llength $geometries] geometries: $circuit_count circuit geometries with\
+        [dict get $ctx geometries circuit_decks] decks of [dict get $ctx geometries pairs] pairs each and\
+        [expr {[llength $geometries] - $circuit_count}] area-law geometries with [dict get $ctx geometries law_decks] deck of\
+        [dict get $ctx geometries pairs] pairs. Test chips use tt_mm at tt_27, the threshold, basis and known-shift decks tt."
+    lappend text "Wall time [format %.0f [dict get $timing wall]] s, [format %.0f [dict get $timing core]] core-seconds\
+        (this process and every process it started, ngspice included)."
+    lappend text ""
+
+    # GEOMETRIES
+    set rows {}
+    foreach geometry $geometries {
+        set row [list [dict get $geometry flavour] [dict get $geometry label] [dict get $geometry role] \
+            [expr {[dict get $geometry decks] * [dict get $geometry pairs]}] \
+            [lindex [dict get $geometry seeds] 0]]
+        if {[dict exists $geometry sweep]} {
+            lassign [dict get $geometry sweep] start stop step
+            lappend row [format %.4f [dict get $geometry vt]] "[format %.3f $start] to [format %.3f $stop]"
+        } else {
+            lappend row - -
+        }
+        if {[dict exists $geometry basis]} {
+            set s_vt [dict get $geometry basis s_vt]
+            set s_beta [dict get $geometry basis s_beta]
+            lappend row "[format %.2f [lindex $s_vt 0]] to [format %.2f [lindex $s_vt end]]" \
+                "[format %.3f [lindex $s_beta 0]] to [format %.3f [lindex $s_beta end]]" \
+                [format %.3f [expr {1e3 * [dict get $geometry nominal_delvto]}]]
+        } else {
+            lappend row - - -
+        }
+        lappend row [expr {[dict get $geometry status] eq "ok" ? "" : "FAILED"}]
+        lappend rows $row
+    }
+    lappend text "GEOMETRIES, VT at 50 mV drain by maximum-gm extrapolation, sweep of $points points with the drain at the supply"
+    lappend text [epcrit::report::table {flavour W/L role pairs "first seed" "VT V" "sweep V" "s_VT 1/V" s_beta "nominal delvto mV" ""} $rows]
+    lappend text ""
+
+    # KNOWN SHIFTS
+    set rows {}
+    foreach geometry $fitted {
+        foreach result [dict get $geometry shifts] {
+            set row [list [dict get $geometry flavour] [dict get $geometry label] [dict get $result shift] [dict get $result device]]
+            foreach form {"" chapter_} {
+                foreach quantity {dvt0 dlnbeta} scale {1e3 1} digits {3 5} {
+                    lappend row [format %.${digits}f [expr {$scale * [dict get $result $form$quantity]}]]
+                    set error [dict get $result ${form}error_$quantity]
+                    lappend row [if {$error eq ""} {string cat (0)} else {pct $error}]
+                }
+            }
+            lappend rows $row
+        }
+    }
+    lappend text "KNOWN SHIFTS on a pair without mismatch (tt): delvto +10 mV, mulu0 1.05 (dlnbeta ln 1.05 = 0.04879), both, on device a or b"
+    lappend text "Errors in % of the expected value; (0) marks a value expected to stay at zero. The chapter's form is a study and is not gated."
+    lappend text [epcrit::report::table {flavour W/L shift on "dVT0 mV" "error %" dlnbeta "error %" \
+        "chapter dVT0 mV" "error %" "chapter dbeta/beta" "error %"} $rows]
+    lappend text ""
+    set rows {}
+    foreach flavour [dict keys [dict get $ctx geometries flavours]] {
+        set mine [lmap geometry $fitted {expr {[dict get $geometry flavour] eq $flavour ? $geometry : [continue]}}]
+        if {[llength $mine] == 0} {
+            continue
+        }
+        set row [list $flavour]
+        foreach form {"" chapter_} {
+            foreach quantity {dvt0 dlnbeta} {
+                set entries {}
+                foreach geometry $mine {
+                    lappend entries {*}[epcrit::extract::shift_errors $geometry $form $quantity]
+                }
+                lassign [epcrit::stats::worst $entries] label value
+                lappend row "[pct $value] ([lindex [split $label ,] 0])"
+            }
+        }
+        lappend rows $row
+    }
+    lappend text "Worst known-shift error per flavour, signed, over its geometries, shifts and devices"
+    lappend text [epcrit::report::table {flavour "dVT0 %" "dlnbeta %" "chapter dVT0 %" "chapter dbeta/beta %"} $rows]
+    lappend text ""
+
+    # SIGMAS
+    set rows {}
+    set singles {}
+    foreach geometry $published {
+        set stats [dict get $geometry stats]
+        set row [list [dict get $geometry flavour] [dict get $geometry label] [dict get $stats pairs]]
+        foreach quantity {dvt0 dlnbeta} scale {1e3 1e2} {
+            set figure [dict get $stats $quantity]
+            lappend row [format %.3f [expr {$scale * [dict get $figure sigma]}]] \
+                "[format %.3f [expr {$scale * [dict get $figure low]}]] to [format %.3f [expr {$scale * [dict get $figure high]}]]" \
+                [format %.3f [expr {$scale * [dict get $figure mad]}]]
+        }
+        lappend row [format %+.3f [dict get $stats rho]]
+        lappend rows $row
+        set single [list [dict get $geometry flavour] [dict get $geometry label]]
+        foreach quantity {vt0 lnbeta} scale {1e3 1e2} {
+            set figure [dict get $stats $quantity]
+            lappend single [format %.3f [expr {$scale * [dict get $figure sigma]}]] \
+                "[format %.3f [expr {$scale * [dict get $figure low]}]] to [format %.3f [expr {$scale * [dict get $figure high]}]]"
+        }
+        if {[dict exists $stats readback]} {
+            lappend single [format %.4f [dict get $stats readback ratio]] [format %.4f [dict get $stats readback ratio_pairs]]
+        } else {
+            lappend single - -
+        }
+        lappend single [format %.3f [expr {1e3 * [dict get $stats chapter_vt0]}]]
+        if {[dict exists $stats readback]} {
+            lappend single [format %.4f [dict get $stats readback chapter_ratio]]
+        } else {
+            lappend single -
+        }
+        lappend singles $single
+    }
+    lappend text "PAIR SIGMAS of the published geometries, with 99.7% chi-squared intervals and the MAD-based estimate"
+    lappend text [epcrit::report::table {flavour W/L pairs "sigma(dVT0) mV" "99.7%" "MAD mV" "sigma(dlnbeta) %" "99.7%" "MAD %" rho} $rows]
+    lappend text ""
+    lappend text "SINGLE-DEVICE SIGMAS, pair sigmas / sqrt(2), and readback ratios (extracted sigma(VT0) over the sigma of the applied delvto)"
+    lappend text "\"vs pairs\" divides by the sigma of the applied pair differences instead and carries no sampling noise. The chapter columns are a study."
+    lappend text [epcrit::report::table {flavour W/L "sigma(VT0) mV" "99.7%" "sigma(lnbeta) %" "99.7%" "readback ratio" "vs pairs" \
+        "chapter sigma(VT0) mV" "chapter ratio"} $singles]
+    lappend text ""
+    if {[llength $left_out] == 0} {
+        lappend text "Every fitted geometry meets both gates and is published."
+    } else {
+        lappend text "LEFT OUT: these geometries miss a gate. They are not in the sigma tables above, the area law or the plot."
+        foreach entry $left_out {
+            lassign $entry geometry misses
+            foreach miss $misses {
+                lappend text "  [name_of $geometry]: [lindex $miss 1]"
+            }
+        }
+    }
+    lappend text ""
+
+    # AREA LAW
+    set rows {}
+    set residuals {}
+    dict for {flavour law} $laws {
+        set vt0 [dict get $law dvt0 a]
+        set beta [dict get $law dlnbeta a]
+        lappend rows [list $flavour [llength [dict get $law dvt0 residuals]] [format %.3f $vt0] \
+            [format %.3f [expr {$vt0 / sqrt(2.0)}]] [format %.4f $beta] [format %.4f [expr {$beta / sqrt(2.0)}]]]
+        foreach vt0_point [dict get $law dvt0 residuals] beta_point [dict get $law dlnbeta residuals] {
+            lappend residuals [list $flavour [dict get $vt0_point label] [format %.3f [dict get $vt0_point x]] \
+                [format %.3f [dict get $vt0_point sigma]] [format %.3f [dict get $vt0_point law]] [pct [dict get $vt0_point residual_pct] 1] \
+                [format %.4f [dict get $beta_point sigma]] [format %.4f [dict get $beta_point law]] [pct [dict get $beta_point residual_pct] 1]]
+        }
+    }
+    lappend text "AREA LAW sigma = A / sqrt(W L) over each flavour's published geometries, weighted by the inverse square of the interval width"
+    lappend text "A_VT0 and A_beta are pair figures as in equations 3.1 and 3.3; the single-device columns divide by sqrt(2)."
+    lappend text [epcrit::report::table {flavour geometries "A_VT0 mV um" "single mV um" "A_beta % um" "single % um"} $rows]
+    lappend text ""
+    lappend text "PELGROM TABLE, pair sigmas against 1/sqrt(W L) with the fitted law and each geometry's residual"
+    lappend text [epcrit::report::table {flavour W/L "1/sqrt(WL) 1/um" "sigma(dVT0) mV" "law mV" "residual %" \
+        "sigma(dlnbeta) %" "law %" "residual %"} $residuals]
+    lappend text ""
+
+    # READBACK PER PAIR
+    set rows {}
+    foreach geometry $fitted {
+        if {![dict exists $geometry stats readback]} {
+            continue
+        }
+        set figure [dict get $geometry stats readback]
+        lappend rows [list [dict get $geometry flavour] [dict get $geometry label] \
+            [format %.3f [expr {1e3 * [dict get $figure applied_sigma]}]] [format %+.3f [expr {1e3 * [dict get $figure applied_mean]}]] \
+            [format %+.3f [expr {1e3 * [dict get $figure error_mean]}]] [format %.3f [expr {1e3 * [dict get $figure error_sigma]}]] \
+            [format %+.2f [expr {1e3 * [dict get $figure error_worst]}]] [format %.4f [dict get $figure ratio]] \
+            [format %.4f [dict get $figure ratio_pairs]]]
+    }
+    lappend text "READBACK, every fitted geometry: applied single-device delvto less the nominal value of the tt deck, and the per-pair error fitted dVT0 - applied dVT0"
+    lappend text [epcrit::report::table {flavour W/L "applied sigma mV" "applied mean mV" "error mean mV" "error sigma mV" \
+        "worst error mV" ratio "vs pairs"} $rows]
+    lappend text ""
+
+    # HISTOGRAMS
+    set errors [lmap entry [concat {*}[lmap geometry $fitted {epcrit::extract::shift_errors $geometry}]] {lindex $entry 1}]
+    lappend text [epcrit::report::histogram "Known-shift error, model-referred fit, % of the expected value" $errors 10 %.3f]
+    lappend text ""
+    set seen {}
+    foreach geometry $fitted {
+        set flavour [dict get $geometry flavour]
+        if {$flavour in $seen || ![dict exists $geometry stats readback] || [dict get $geometry role] ne "circuit"} {
+            continue
+        }
+        lappend seen $flavour
+        set errors [lmap error [dict get $geometry stats readback errors] {expr {1e3 * $error}}]
+        lappend text [epcrit::report::histogram "Per-pair readback error, [name_of $geometry], mV" $errors 10 %.3f]
+        lappend text ""
+    }
+
+    # GATES
+    set ok [expr {[llength $failures] == 0}]
+    lappend text "GATES over every fitted geometry"
+    foreach name {known_shift_worst_pct readback_ratio_min readback_ratio_max} {
+        lassign [epcrit::extract::gate $ctx $name] low high
+        set bound [expr {$low ne "" ? "at least $low" : "at most $high"}]
+        if {![dict exists $gates $name]} {
+            lappend text "$name: no value ($bound), MISS"
+            set ok 0
+            continue
+        }
+        lassign [dict get $gates $name] label value
+        set pass [epcrit::extract::within $ctx $name $value]
+        set ok [expr {$ok && $pass}]
+        lappend text "$name = [format %.4f $value] ($label), $bound: [expr {$pass ? "pass" : "MISS"}]"
+    }
+    lappend text "geometries left out = [llength $left_out]"
+    lappend text "failed runs = [llength $failures]"
+    foreach failure $failures {
+        lappend text "  FAILED $failure"
+    }
+    lappend text {*}[run_counts]
+    return [list [join $text \n] $ok $published $laws]
+}
+
+# PELGROM PLOT
+
+# Written by gnuplot when it is installed; the report says where it went or why not
+proc epcrit::bench::pelgrom_plot {dir published laws} {
+    if {[auto_execok gnuplot] eq ""} {
+        return "Pelgrom plot: not written, gnuplot is not installed (Debian package gnuplot-nox)"
+    }
+    set data {}
+    set plots {}
+    set index 0
+    dict for {flavour law} $laws {
+        set block [list "# $flavour"]
+        foreach point [lsort -real -index 0 [lmap point [dict get $law dvt0 residuals] {
+            list [dict get $point x] [dict get $point sigma] [dict get $point law]
+        }]] {
+            lappend block [join $point]
+        }
+        lappend data [join $block \n]
+        lappend plots "'pelgrom.dat' index $index using 1:2 with points pointtype 7 linecolor $index title '$flavour'"
+        lappend plots "'pelgrom.dat' index $index using 1:3 with lines linecolor $index notitle"
+        incr index
+    }
+    if {$index == 0} {
+        return "Pelgrom plot: not written, no flavour has an area law"
+    }
+    epcrit::write_atomic [file join $dir pelgrom.dat] "[join $data \n\n\n]\n"
+    epcrit::write_atomic [file join $dir pelgrom.gp] [join [list \
+        "set terminal pngcairo size 900,650 noenhanced" \
+        "set output 'pelgrom.png'" \
+        "set xlabel '1/sqrt(W L) (1/um)'" \
+        "set ylabel 'sigma(dVT0) of a pair (mV)'" \
+        "set key top left" \
+        "set offsets 0, graph 0.05, graph 0.05, 0" \
+        "set xrange \[0:*\]" \
+        "set yrange \[0:*\]" \
+        "plot [join $plots {, }]" ""] \n]
+    if {[catch {exec sh -c {cd "$1" && gnuplot pelgrom.gp} sh $dir 2>@1} message]} {
+        return "Pelgrom plot: gnuplot failed: [string trim $message]"
+    }
+    return "Pelgrom plot: [file join $dir pelgrom.png]"
+}
+
+# COMMANDS
+
+proc epcrit::bench::extract {flavours jobs} {
+    set ctx [epcrit::extract::context jobs $jobs]
+    set chosen [pick flavours $flavours [dict keys [dict get $ctx geometries flavours]]]
+    set circuits [built $ctx]
+    set wall [clock milliseconds]
+    set core [core_seconds]
+    lassign [epcrit::extract::campaign $ctx $circuits $chosen] geometries failures
+    set timing [dict create wall [expr {([clock milliseconds] - $wall) / 1000.0}] core [expr {[core_seconds] - $core}]]
+    set title [epcrit::report::title extract "plain, flavours [join $chosen ,], circuits [join $circuits ,]" $jobs]
+    lassign [extract_report $ctx $title $geometries $failures $timing] text ok published laws
+    file mkdir [epcrit::report::run_dir]
+    append text "\n[pelgrom_plot [epcrit::report::run_dir] $published $laws]"
+    emit extract.txt $text
+    return $ok
+}
+
+# Under signoff at tt_27: the gated figures, the signed known-shift errors, the
+# single-device sigmas of each published circuit geometry and the A values
+proc epcrit::bench::signoff_extract {jobs} {
+    lassign [signoff_context $jobs] ctx corner
+    if {$corner ne $::epcrit::extract::corner} {
+        epcrit::fail "the extraction runs at $::epcrit::extract::corner only, not at $corner"
+    }
+    set ctx [epcrit::extract::with_geometries $ctx]
+    epcrit::header::for_corner $ctx $corner
+    set circuits [signoff_circuits $ctx]
+    set wall [clock milliseconds]
+    set core [core_seconds]
+    lassign [epcrit::extract::campaign $ctx $circuits] geometries failures
+    set timing [dict create wall [expr {([clock milliseconds] - $wall) / 1000.0}] core [expr {[core_seconds] - $core}]]
+    set title [epcrit::report::title "bench extract" "signoff, corner $corner, circuits [join $circuits ,]" $jobs]
+    lassign [extract_report $ctx $title $geometries $failures $timing] text ok published laws
+    signoff_report extract $text
+    if {[llength $failures] > 0} {
+        return 0
+    }
+    foreach {name lines} [signoff_extract_lines $ctx $geometries $published $laws] {
+        puts "$name = $lines"
+    }
+    return 1
+}
+
+# name value pairs of the extract bench
+proc epcrit::bench::signoff_extract_lines {ctx geometries published laws} {
+    set lines {}
+    dict for {name entry} [epcrit::extract::gate_figures $geometries] {
+        lappend lines $name [lindex $entry 1]
+    }
+    foreach flavour [dict keys [dict get $ctx geometries flavours]] {
+        set mine [lmap geometry $geometries {expr {[dict get $geometry flavour] eq $flavour && [dict get $geometry status] eq "ok" ? $geometry : [continue]}}]
+        if {[llength $mine] == 0} {
+            continue
+        }
+        foreach quantity {dvt0 dlnbeta} {
+            set entries {}
+            foreach geometry $mine {
+                lappend entries {*}[epcrit::extract::shift_errors $geometry "" $quantity]
+            }
+            lappend lines known_shift_${quantity}_pct_$flavour [lindex [epcrit::stats::worst $entries] 1]
+        }
+    }
+    foreach geometry $published {
+        if {[dict get $geometry role] ne "circuit"} {
+            continue
+        }
+        set name [dict get $geometry flavour]_[epcrit::extract::token $geometry]
+        lappend lines sigma_vt0_$name [expr {1e3 * [dict get $geometry stats vt0 sigma]}]
+        lappend lines sigma_lnbeta_$name [expr {1e2 * [dict get $geometry stats lnbeta sigma]}]
+        lappend lines rho_$name [dict get $geometry stats rho]
+    }
+    dict for {flavour law} $laws {
+        lappend lines a_vt0_$flavour [dict get $law dvt0 a]
+        lappend lines a_beta_$flavour [dict get $law dlnbeta a]
+    }
+    lappend lines extract_left_out [expr {[llength $geometries] - [llength $published]}]
+    return $lines
+}
