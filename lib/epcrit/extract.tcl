@@ -647,8 +647,9 @@ proc epcrit::extract::fit_matrix {columns name} {
     }
     set matrix [math::linearalgebra::transpose $columns]
     lassign [math::linearalgebra::determineSVD $matrix] u values v
-    set greatest [tcl::mathfunc::max {*}$values]
-    set least [tcl::mathfunc::min {*}$values]
+    set entries [lmap value $values {list singular $value}]
+    set greatest [lindex [epcrit::stats::greatest $entries] 1]
+    set least [lindex [epcrit::stats::least $entries] 1]
     if {!($greatest > 0) || $least <= $singular * $greatest} {
         epcrit::fail "$name: singular fit, the basis has singular values [join [lmap value $values {format %.3g $value}] { and }]"
     }

@@ -38,7 +38,7 @@ proc epcrit::bench::split_published {ctx geometries} {
     return [list $published $left_out]
 }
 
-# Area laws of each flavour over its published geometries, flavour -> {vt0 LAW beta LAW}
+# Area laws of each flavour over its published geometries, flavour -> {dvt0 LAW dlnbeta LAW}
 proc epcrit::bench::area_laws {published} {
     set laws [dict create]
     set flavours {}
