@@ -259,8 +259,233 @@ We have not separated the cause of its offset of 2.5e-4, which lies well inside 
 band. The 0 to 1 figure is the larger at every corner for every
 circuit. We have not separated its cause and make no claim about it.
 
+## Mismatch extraction
+
+We measure mismatch the way the chapter *Implications of transistor mismatch on
+analog circuit design and system performance* does it on silicon (sections 3.2.2,
+3.2.3 and 3.3.2): device pairs on a test chip, the drain current of each device in
+saturation over a gate sweep, and a least-squares fit per pair. Here the test chip
+is an ngspice deck with the kit's mismatch switched on (`tt_mm`, tt_27), so every
+figure is a property of the kit's cards and of our extractor.
+
+### Decks
+
+Each flavour and geometry gets four kinds of deck. Every device is a kit
+subcircuit, sources and bulks are common, and each drain is fed through its own
+zero-volt source. The gate source gives the magnitude of VGS for both polarities,
+so a pfet deck is the nfet deck mirrored about the supply.
+
+| deck | header | devices | prints |
+| --- | --- | --- | --- |
+| threshold | tt | one, \|VDS\| = 50 mV, gate 0 V to the supply in 1 mV steps | the sweep |
+| basis | tt | five: nominal, delvto +2 mV and -2 mV, mulu0 1.01 and 0.99 | the saturation sweep, delvto and mulu0 of each device |
+| shift | tt | six pairs, one known shift on device a or b of each | the saturation sweep, delvto and mulu0 of each device |
+| chip | tt_mm, seed of the deck | 200 pairs | the saturation sweep, delvto of each device |
+
+The 1.8 V flavours run at 1.8 V and the g5v0d10v5 devices at 5.0 V (`vdd_hv`). VT is
+taken from the threshold deck by maximum-gm extrapolation: gm by central
+differences on the 1 mV grid, VT = VGS - ID/gm at the greatest gm, less half the
+drain voltage. The saturation sweep of the other three decks has 26 points from
+VT + 0.2 V, rounded to 1 mV, to the supply, with the drain at the supply. ngspice
+drops the last point of a sweep whose start plus 25 steps overshoots the stop, so
+the start sits on a 1 mV grid, the step is written with six digits, and the deck
+stops with `epcrit_error` unless it has exactly 26 points. The bench checks the
+swept voltages again when it reads the table.
+
+Steps and known shifts are added to the value the kit's subcircuit sets, after an
+`op`, as `alter @m.xvp.msky130_fd_pr__FLAVOUR[delvto] = nominal_vp + 0.002`. The
+expression keeps full precision, where `$&` would round the value to six digits.
+Every instance name is written out, because ngspice reads a name built from a
+`foreach` variable as another variable and crashed on it in an `alter`. The bench
+then checks that each step and shift reads back within 1e-9 of what was asked.
+
+Currents are written by `wrdata` with 11 significant digits into `sweep.txt`, and
+the deck prints `epcrit_table = sweep` after it. The run wrapper reads the table
+into the ledger record as figures `sweep:VECTOR:ROW`, so a table that is missing,
+short of a value or holds one that is not a number fails the run like any other
+unparsed figure.
+
+### Geometry set
+
+`spec/geometries.spec` gives, per flavour, the supply, the span of the kit's model
+bins, whether `delvto` can be read back, a seed and the area-law geometries. Every
+(W, L) of a device in the eight circuits is read from their netlists (`cells/` and
+the kit's `sky130_fd_sc_hd` library), so a new circuit brings its geometries with
+it. The kit writes `w=420000u`, which under the models' `scale=1u` is 0.42 um like
+our own `w=0.42`.
+
+| geometries | decks | pairs each |
+| --- | --- | --- |
+| 18 circuit geometries of 7 flavours | 10 test chips of 200 pairs | 2,000 |
+| 4 larger geometries for each flavour but special_nfet_01v8, a decade of area above the minimum | 1 test chip | 200 |
+
+special_nfet_01v8 has bins only for 0.36 <= W < 0.42 um and 0.15 <= L < 0.18 um.
+It is characterised at 0.36/0.15, its one geometry in the kit cells, and has no
+area law. Its mismatch is drawn on vth0, toxe and voff in a model card copied per
+instance, and `delvto` reads back as 0, so it has no readback.
+
+A deck's seed is the flavour's seed + 10 (4000 W/5 nm + L/5 nm) + the deck number,
+so a new geometry moves no other deck's seed. The kit draws the same normalised
+sample for the same seed in every flavour, so the bench refuses two decks with one
+seed anywhere in the set.
+
+### Fits
+
+For each pair the model-referred form of equation 3.20 is fitted over the 26
+points by least squares (SVD from tcllib's math::linearalgebra):
+
+    ln(Ib / Ia) = s_VT dVT0 + s_beta dlnbeta
+
+with the device's own responses from the basis deck, s_VT = d ln I / d delvto
+(2 mV central difference) and s_beta = d ln I / d ln mulu0 (1%). dVT0 is in the
+kit's delvto units, positive when device b has the higher delvto, and dlnbeta is
+the log current-factor difference. A basis whose least singular value is below
+1e-6 of its greatest is refused as singular.
+
+The chapter's own form, dI/I = dbeta/beta - (gm/ID) dVT0 with gm/ID from the pair's
+mean current over the sweep and dI over that mean, is fitted beside it as a study.
+In these cards a delvto step is not a gate step, and the study table shows how far
+apart the two forms are. It is not gated and not propagated.
+
+Per geometry we report the sample sigmas of dVT0 and dlnbeta over all pairs with
+their 99.7% chi-squared intervals, the MAD-based estimates (1.4826 times the median
+absolute deviation) and the correlation of the two. The single-device figures are
+the pair figures divided by sqrt(2), from sigma^2(X - Y) = sigma^2(X) + sigma^2(Y)
+in section 3.2.2 and equation 3.15. Our copy of the chapter prints equation 3.5 with
+the factor on the other side. The area law sigma = A / sqrt(W L) is fitted per
+flavour through the origin, each geometry weighted by the inverse square of its
+interval width, and each geometry's residual is printed. A_VT0 and A_beta are pair
+figures as in equations 3.1 and 3.3.
+
+### Checks
+
+Known shifts. A pair without mismatch gets delvto +10 mV, mulu0 1.05 or both, on
+device b and again on device a. The error of each nonzero expected value is taken
+against it (mulu0 against ln 1.05 = 0.04879), so a shift on device a must come
+back negative. `known_shift_worst_pct` is the greatest absolute error over every
+geometry, shift and device, and must be at most 5. The report prints the signed
+errors and, beside them, the quantity expected to stay at zero.
+
+Readback. The chip decks print every instance's applied delvto, and the bench
+subtracts the nominal value of the basis deck at the same geometry (pfet_01v8_hvt
+sets -10.3 mV at 0.42/0.15 without mismatch). The readback ratio is the extracted
+single-device sigma(VT0) over the sample sigma of the applied single-device values,
+and must lie within 0.95 and 1.05 for every continuous flavour.
+`readback_ratio_min` and `readback_ratio_max` are the least and greatest ratio.
+The report also prints the ratio against the sigma of the applied pair
+differences ("vs pairs"), which carries no sampling noise, and the per-pair error
+of the fitted dVT0 against the applied one.
+
+Publication. A geometry that misses either band is left out of the sigma tables,
+the area law and the plot, and is listed by name with its measured figure. The
+gated figures are taken over every fitted geometry, published or not, and
+`bin/epcrit extract` exits with status 1 when one of them is out of its band or a
+run failed. A geometry with a failed deck gets no sigma at all.
+
+Bad input stops the command before any sigma is computed.
+
+| case | message names |
+| --- | --- |
+| geometry outside its flavour's bins (special_nfet_01v8 at 1.0/0.15) | the law line, or the flavour's line and the circuit and device |
+| flavour the kit does not have, or a circuit device of a flavour with no section | the spec line, or the circuit's line of spec/circuits.spec and the device |
+| W or L of zero | the law line, or the circuit's line and the device |
+| sweep that leaves saturation (VGS - VT above VDS) | the geometry's spec line |
+| two decks with one seed | the seed line |
+| singular fit | the deck and pair |
+| fewer pairs in a deck than asked, or fewer fitted than the geometry asks | the deck and pair, or the geometry |
+
+### Results
+
+The figures are quoted from `doc/results/extract.txt`, the report of the run of
+2026-12-20 00:04 UTC at commit aea9f428a8 (`bin/epcrit extract --jobs 4` from an
+empty ledger, 330 decks simulated). It took 202 s and 619 core-seconds while other
+work shared the machine. An earlier run of the same decks from an empty ledger gave
+the same figures.
+
+Known shifts, model-referred fit, worst signed error per flavour over all its
+geometries (every error of the run lies within 5%):
+
+| flavour | threshold | current factor | chapter's form, threshold | chapter's form, current factor |
+| --- | --- | --- | --- | --- |
+| nfet_01v8 | +3.04% | -2.45% | -38.2% | -71.7% |
+| pfet_01v8 | -2.29% | -1.54% | -31.5% | -47.8% |
+| nfet_01v8_lvt | +4.19% | -2.89% | -50.0% | -84.2% |
+| pfet_01v8_hvt | -2.47% | -1.71% | -26.0% | -40.1% |
+| nfet_g5v0d10v5 | +2.71% | -3.63% | -66.9% | -83.8% |
+| pfet_g5v0d10v5 | -2.20% | -1.47% | +31.1% | -41.0% |
+| special_nfet_01v8 | +3.07% | -2.42% | -33.3% | -72.2% |
+
+`known_shift_worst_pct` is 4.19 (nfet_01v8_lvt 0.42/0.15, delvto on device b).
+
+Single-device sigmas and readback ratios at the circuit geometries:
+
+| flavour | W/L (um) | sigma(VT0) mV | sigma(lnbeta) % | rho | readback ratio | vs pairs |
+| --- | --- | --- | --- | --- | --- | --- |
+| nfet_01v8 | 0.42/0.15 | left out | | | 1.0701 | 1.0778 |
+| nfet_01v8 | 0.64/0.15 | left out | | | 1.0536 | 1.0347 |
+| nfet_01v8 | 0.65/0.15 | 32.54 | 1.260 | +0.291 | 1.0093 | 1.0281 |
+| nfet_01v8 | 0.84/0.15 | 25.25 | 0.811 | +0.272 | 1.0189 | 1.0223 |
+| pfet_01v8 | 0.42/0.15 | 23.87 | 0.262 | -0.179 | 1.0098 | 1.0083 |
+| pfet_01v8 | 0.84/0.15 | 16.59 | 0.098 | -0.138 | 1.0161 | 1.0041 |
+| nfet_01v8_lvt | 0.42/0.15 | 22.52 | 1.008 | +0.289 | 1.0437 | 1.0270 |
+| nfet_01v8_lvt | 0.84/0.15 | 15.93 | 0.514 | +0.133 | 1.0215 | 1.0065 |
+| pfet_01v8_hvt | 0.42/0.15 | 22.63 | 0.287 | -0.234 | 1.0217 | 1.0126 |
+| pfet_01v8_hvt | 0.64/0.15 | 17.97 | 0.181 | -0.127 | 1.0142 | 1.0043 |
+| pfet_01v8_hvt | 0.75/0.15 | 16.70 | 0.155 | -0.097 | 1.0263 | 1.0025 |
+| pfet_01v8_hvt | 0.84/0.15 | 15.57 | 0.149 | -0.108 | 0.9846 | 1.0033 |
+| pfet_01v8_hvt | 1.00/0.15 | 14.14 | 0.125 | -0.152 | 1.0000 | 1.0055 |
+| nfet_g5v0d10v5 | 0.42/0.50 | 17.79 | 0.277 | +0.199 | 1.0083 | 1.0107 |
+| nfet_g5v0d10v5 | 0.84/0.50 | 12.93 | 0.126 | +0.135 | 1.0331 | 1.0047 |
+| pfet_g5v0d10v5 | 0.42/0.50 | 25.72 | 0.230 | -0.213 | 0.9930 | 1.0131 |
+| pfet_g5v0d10v5 | 0.84/0.50 | 18.24 | 0.099 | -0.171 | 0.9982 | 1.0064 |
+| special_nfet_01v8 | 0.36/0.15 | 21.15 | 3.314 | +0.017 | none | none |
+
+Area law over the published geometries, with the single-device figure beside the
+kit's own constant (Kit and simulator notes, section sky130 mismatch models):
+
+| flavour | geometries | A_VT0 mV um | single mV um | kit mV um | A_beta % um |
+| --- | --- | --- | --- | --- | --- |
+| nfet_01v8 | 6 | 11.46 | 8.10 | 3.356 with geometry factors | 0.078 |
+| pfet_01v8 | 6 | 8.33 | 5.89 | 5.856 | 0.056 |
+| nfet_01v8_lvt | 6 | 7.94 | 5.61 | 5.456 | 0.097 |
+| pfet_01v8_hvt | 8 | 7.87 | 5.56 | 5.5 | 0.076 |
+| nfet_g5v0d10v5 | 5 | 11.63 | 8.22 | 8.2 | 0.046 |
+| pfet_g5v0d10v5 | 6 | 16.74 | 11.84 | 12.0 | 0.090 |
+
+For the continuous flavours other than nfet_01v8 the law passes inside the 99.7%
+interval of every geometry, and the single-device constants land within 3% of the
+kit's. nfet_01v8 does not follow the law, because
+the kit multiplies its mismatch term by geometry factors, and its residuals run
+from +25% at 0.65/0.15 to -41% at 1.26/0.50. The sensitivity sum must take each
+transistor's sigmas from its own geometry, never from the law. The kit draws no
+current-factor mismatch in these cards, so sigma(lnbeta) and A_beta of the
+continuous flavours measure what the two-parameter fit cannot separate from the
+threshold draw. They are largest where the draw is widest (1.26% on nfet_01v8 at
+0.65/0.15), and they come with a correlation of up to +0.29.
+
+What misses:
+
+- nfet_01v8 0.42/0.15 reads back 1.0701 against the band's 1.05, and 1.0778 against
+  the applied pair differences. Its single-device delvto spreads 55.5 mV, pairs
+  differ by -268 mV to +320 mV, and the linear fit over a sweep that starts 0.2 V
+  above VT returns the wide pairs too wide (worst per-pair error -153 mV). This is
+  the most used device of the kit cells (11 transistors in three circuits), and
+  it is left out of the published tables.
+- nfet_01v8 0.64/0.15 reads back 1.0536. Against the pairs it reads 1.0347, so the
+  same nonlinearity and about 1.9 points of sampling noise put it over the band.
+  0.65/0.15, with other seeds, reads 1.0093.
+- pfet_01v8_hvt 1.26/0.50 (0.9473) and nfet_g5v0d10v5 0.63/0.67 (0.8943) are
+  area-law geometries of 200 pairs. Against their pairs they read 1.0047 and
+  1.0028, so the extractor holds and the miss is sampling. The ratio of the sigma of
+  200 differences to the sigma of the 400 single values spreads by about 3.5% from
+  one draw to the next, so a 200-pair geometry cannot be held to 5% reliably.
+
+So `readback_ratio_max` = 1.0701 and `readback_ratio_min` = 0.8943, both out of
+their band, and the run exits with status 1. The Pelgrom plot and its table are in
+the report's folder and in the PELGROM TABLE of the report.
+
 ## Not built yet
 
-Mismatch extraction, the sensitivity sum, the Monte Carlo, baselines, regression
-and the worst-case report are not built. Each stands in `signoff/pending` by name,
-and none of them is behind a figure quoted here.
+The sensitivity sum, the Monte Carlo, baselines, regression and the worst-case
+report are not built, and the extraction's rows are not in signoff yet. Each stands
+in `signoff/pending` by name, and none of them is behind a figure quoted here.
