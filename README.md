@@ -74,6 +74,24 @@ key but another value, have another deck key, changed within the tolerance, move
 or are missing on either side, and groups the changed figures by the inputs that
 differ (`doc/regression.md`).
 
+## Reading the extract report
+
+| section or line | meaning |
+| --- | --- |
+| GEOMETRIES | every flavour and W/L, `circuit` when a characterised circuit uses it (2,000 pairs), `law` for the larger area-law geometries (200 pairs); VT of the nominal device, the saturation sweep and the ends of the fit basis |
+| KNOWN SHIFTS | what the extractor returns for delvto +10 mV, mulu0 1.05 and both, on device a and on device b of a pair without mismatch, with the error of each nonzero expected value; `(0)` marks the value that should stay at zero |
+| PAIR SIGMAS | sigma(dVT0) and sigma(dlnbeta) over the pairs, their 99.7% chi-squared intervals, the MAD-based estimates and the correlation |
+| SINGLE-DEVICE SIGMAS | the pair sigmas divided by sqrt(2), and the readback ratio: extracted sigma(VT0) over the sigma of the delvto values that the kit applied |
+| LEFT OUT | geometries that miss the known-shift or the readback band, each with its measured figure; they are in no published table |
+| AREA LAW, PELGROM TABLE | A_VT0 and A_beta per flavour and each geometry's residual against the law |
+| READBACK | per geometry, the spread of the applied delvto and of the per-pair error of the fitted dVT0 |
+| GATES | `known_shift_worst_pct` (at most 5), `readback_ratio_min` and `readback_ratio_max` (0.95 to 1.05), over every fitted geometry |
+| Pelgrom plot | `pelgrom.png` in the run's report folder, pair sigma(dVT0) against 1/sqrt(W L) with the fitted law; the PELGROM TABLE holds the same numbers |
+
+The plot is written by gnuplot from the Debian package gnuplot-nox, which `make`
+installs. Without gnuplot the report says that no plot was written and keeps the
+table.
+
 ## Tools
 
 | tool | used for |
@@ -82,6 +100,7 @@ differ (`doc/regression.md`).
 | sky130A in `$PDK_ROOT` | device models of `libs.tech/combined` and the kit's standard-cell netlists |
 | tcl 8.6, tcllib and tcllib-critcl (Debian packages) | the bench and its tests; tcllib-critcl gives the compiled SHA-256 of the deck keys |
 | flock (util-linux) | claims on decks and the shared ngspice slots |
+| gnuplot (Debian package gnuplot-nox) | the Pelgrom plot of the extract report |
 | `signoff` | the project's sign-off, `signoff run signoff/epcrit.toml` |
 
 `signoff run` runs the benches `qcrit`, `worst` and `pulse` through `bin/epcrit bench`, holds
@@ -96,7 +115,7 @@ decks in, then the whole configuration, and prints `signoff/pending`.
 | path | contents |
 | --- | --- |
 | `bin/epcrit` | command line |
-| `lib/epcrit/` | Tcl package: spec files, headers, decks and keys, run logs, ledger, pool and its run wrapper, critical charge, reports |
+| `lib/epcrit/` | Tcl package: spec files, headers, decks and keys, run logs, ledger, pool and its run wrapper, critical charge, statistics, mismatch extraction, reports |
 | `templates/` | SPICE deck templates with `@NAME@` placeholders |
 | `cells/` | our pair subcircuits |
 | `spec/` | pulse, corners, circuits and simulator options |
