@@ -213,7 +213,7 @@ test extract-known-shift-gate {5.01% misses the known-shift gate and 4.99% meets
 
 test extract-known-shift-worst {the gated figure is the greatest magnitude, in either order} -body {
     lmap errors {{4.2 -4.7} {-4.7 4.2}} {
-        lindex [dict get [epcrit::extract::gate_figures [list [shifted_geometry $errors]]] known_shift_worst_pct] 1
+        lindex [dict get [epcrit::extract::gate_figures [list [shifted_geometry $errors]] {}] known_shift_worst_pct] 1
     }
 } -result {4.7 4.7}
 
@@ -468,8 +468,8 @@ test extract-run-report {the report of the small run holds the gates and the ben
     set lines [epcrit::bench::signoff_extract_lines $ctx [list $geometry] $published $laws]
     list [regexp -line {^known_shift_worst_pct = [0-9.]+ \(pfet_01v8 0.42/0.15 .*\), at most 5: pass$} $text] \
         [expr {$ok == ([llength [epcrit::extract::misses $ctx $geometry]] == 0)}] \
-        [lrange [dict keys $lines] 0 4] [lindex [dict keys $lines] end]
-} -result {1 1 {known_shift_worst_pct readback_ratio_min readback_ratio_max known_shift_dvt0_pct_pfet_01v8 known_shift_dlnbeta_pct_pfet_01v8} extract_left_out}
+        [lrange [dict keys $lines] 0 4] [lrange [dict keys $lines] end-1 end]
+} -result {1 1 {known_shift_worst_pct readback_ratio_min readback_ratio_max known_shift_dvt0_pct_pfet_01v8 known_shift_dlnbeta_pct_pfet_01v8} {extract_left_out extract_unlisted}}
 
 test extract-cli-help {extract and bench extract list their options with defaults} -body {
     lmap command {extract {bench extract}} {

@@ -110,73 +110,109 @@ proc epcrit::bench::qcrit {circuits corners jobs} {
     set title [epcrit::report::title qcrit "plain, circuits [join $circuits ,], corners [join $corners ,]" $jobs]
     lassign [qcrit_report $ctx $title $points $failures] text ok
     emit qcrit.txt $text
-    set path [epcrit::report::save results.tsv \
-        [epcrit::results::text "results of the $title" [epcrit::results::rows $ctx $points]] latest-results.tsv]
+    set path [epcrit::report::save qcrit.tsv \
+        [epcrit::results::text "results of the $title" [epcrit::results::rows $ctx $points]] latest-qcrit.tsv]
     puts "results: $path"
     return $ok
 }
 
-proc epcrit::bench::baseline_path {} {
-    return [file join [epcrit::root] baselines qcrit.tsv]
+# KIND is qcrit (critical charges and worst cases) or sigma (extracted mismatch)
+proc epcrit::bench::baseline_path {kind} {
+    return [file join [epcrit::root] baselines $kind.tsv]
 }
 
-proc epcrit::bench::latest_results {} {
-    set path [file join [epcrit::build_dir] reports latest-results.tsv]
+proc epcrit::bench::latest_results {kind} {
+    set path [file join [epcrit::build_dir] reports latest-$kind.tsv]
     if {![file exists $path]} {
-        epcrit::fail "no results file yet: run bin/epcrit qcrit, or name one"
+        epcrit::fail "no $kind results file yet: run bin/epcrit [dict get {qcrit qcrit sigma extract} $kind], or name one"
     }
     return [file normalize $path]
 }
 
-# A baseline holds every point of every built circuit and corner, and each worst case
+# The kind of a results file, from its figures, which must all be of one kind
+proc epcrit::bench::results_kind {path figures} {
+    set kinds {}
+    foreach figure [dict keys $figures] {
+        set kind [expr {[lindex [split $figure /] 0] in {qcrit worst} ? "qcrit" : "sigma"}]
+        if {$kind ni $kinds} {
+            lappend kinds $kind
+        }
+    }
+    if {[llength $kinds] != 1} {
+        epcrit::fail "$path: figures of [expr {[llength $kinds] ? [join $kinds { and }] : {no}}] kind"
+    }
+    return [lindex $kinds 0]
+}
+
+# Every figure a complete run gives: each point of every built circuit and corner with
+# each worst case, or the three mismatch figures of every geometry of the set
+proc epcrit::bench::expected_figures {kind} {
+    set ctx [epcrit::extract::context]
+    set expected {}
+    if {$kind eq "qcrit"} {
+        foreach circuit [built $ctx] {
+            foreach upset [epcrit::qcrit::upsets] {
+                foreach corner [dict keys [dict get $ctx corners]] {
+                    lappend expected qcrit/$circuit/$corner/$upset
+                }
+                lappend expected worst/$circuit/$upset
+            }
+        }
+        return $expected
+    }
+    foreach geometry [epcrit::extract::geometry_set $ctx [built $ctx]] {
+        foreach figure {sigma_vt0 sigma_lnbeta rho} {
+            lappend expected $figure/[dict get $geometry flavour]/[epcrit::extract::token $geometry]
+        }
+    }
+    return $expected
+}
+
 proc epcrit::bench::baseline_write {results_path} {
     set ctx [epcrit::qcrit::context]
     if {$results_path eq ""} {
-        set results_path [latest_results]
+        set results_path [latest_results qcrit]
     }
     lassign [epcrit::results::read $results_path $ctx] title figures
-    set missing {}
-    foreach circuit [built $ctx] {
-        foreach upset [epcrit::qcrit::upsets] {
-            foreach corner [dict keys [dict get $ctx corners]] {
-                if {![dict exists $figures qcrit/$circuit/$corner/$upset]} {
-                    lappend missing qcrit/$circuit/$corner/$upset
-                }
-            }
-            if {![dict exists $figures worst/$circuit/$upset]} {
-                lappend missing worst/$circuit/$upset
-            }
-        }
-    }
+    set kind [results_kind $results_path $figures]
+    set missing [lmap figure [expected_figures $kind] {expr {[dict exists $figures $figure] ? [continue] : $figure}}]
     if {[llength $missing] > 0} {
         epcrit::fail "$results_path is not a complete run; it lacks [llength $missing] figures: [join [lrange $missing 0 4] {, }]"
     }
     set lines [split [epcrit::read_file $results_path] \n]
     set head "baseline written by bin/epcrit baseline write from the $title"
-    epcrit::write_atomic [baseline_path] [join [list "# $head" {*}[lrange $lines 1 end]] \n]
-    puts "[baseline_path]: [dict size $figures] figures from $results_path"
+    epcrit::write_atomic [baseline_path $kind] [join [list "# $head" {*}[lrange $lines 1 end]] \n]
+    puts "[baseline_path $kind]: [dict size $figures] figures from $results_path"
     return 1
 }
 
 proc epcrit::bench::regress {baseline_path results_path} {
     set ctx [epcrit::qcrit::context]
-    if {$results_path eq ""} {
-        set results_path [latest_results]
-    }
     set baseline [epcrit::results::read $baseline_path $ctx]
+    set kind [results_kind $baseline_path [lindex $baseline 1]]
+    if {$results_path eq ""} {
+        set results_path [latest_results $kind]
+    }
     set results [epcrit::results::read $results_path $ctx]
+    if {[results_kind $results_path [lindex $results 1]] ne $kind} {
+        epcrit::fail "$results_path does not hold $kind figures like $baseline_path"
+    }
     set title [epcrit::report::title regress "baseline $baseline_path, results $results_path" ""]
     lassign [epcrit::regress::report $ctx $title $baseline_path $baseline $results_path $results] text ok
     emit regress.txt $text
     return $ok
 }
 
-# Every built stage: critical charge at every corner, the pulse check, and the
-# comparison with the committed baseline
+# Every built stage: critical charge at every corner, the pulse check, the mismatch
+# extraction, and the comparison of both with their committed baselines
 proc epcrit::bench::campaign {jobs} {
     set ok [qcrit "" "" $jobs]
     set ok [expr {[pulse pair_svt_min tt_27 $jobs] && $ok}]
-    set ok [expr {[regress [baseline_path] [file normalize [file join [epcrit::report::run_dir] results.tsv]]] && $ok}]
+    set ok [expr {[extract "" $jobs] && $ok}]
+    foreach kind {qcrit sigma} {
+        set results [file normalize [file join [epcrit::report::run_dir] $kind.tsv]]
+        set ok [expr {[regress [baseline_path $kind] $results] && $ok}]
+    }
     puts "campaign: [expr {$ok ? "every stage passed" : "a stage failed, see its report above"}]"
     return $ok
 }
@@ -289,7 +325,7 @@ proc epcrit::bench::signoff_qcrit {jobs} {
     }
 
     # REGRESSION AT THIS CORNER
-    set baseline [epcrit::results::read [baseline_path] $ctx]
+    set baseline [epcrit::results::read [baseline_path qcrit] $ctx]
     set results [epcrit::results::of_points $ctx $points]
     set entries {}
     foreach entry [epcrit::regress::compare $baseline $results] {
@@ -314,7 +350,7 @@ proc epcrit::bench::signoff_worst {jobs} {
         return 0
     }
     set results [epcrit::results::of_points $ctx $points]
-    set baseline [epcrit::results::read [baseline_path] $ctx]
+    set baseline [epcrit::results::read [baseline_path qcrit] $ctx]
     set moved 0
     foreach entry [epcrit::regress::compare $baseline $results] {
         if {![string match worst/* [dict get $entry figure]]} {

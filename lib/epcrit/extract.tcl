@@ -21,12 +21,6 @@ namespace eval epcrit::extract {
     variable readback_tolerance 1e-9
     # known shifts: pair, shift, device that carries it
     variable shifts {1 delvto b 2 delvto a 3 mulu0 b 4 mulu0 a 5 both b 6 both a}
-    # accuracy gates {min max} of the architecture; a row of the locked limits file must agree
-    variable gates {
-        known_shift_worst_pct {{} 5}
-        readback_ratio_min {0.95 {}}
-        readback_ratio_max {{} 1.05}
-    }
     # subcircuits of the kit by header text
     variable kit_names [dict create]
 }
@@ -45,19 +39,9 @@ proc epcrit::extract::with_geometries {ctx} {
     return $ctx
 }
 
+# An accuracy gate {min max}, from its row of signoff/epcrit.toml
 proc epcrit::extract::gate {ctx name} {
-    variable gates
-    set ours [dict get $gates $name]
-    set rows [dict get $ctx spec_limits]
-    if {[dict exists $rows $name]} {
-        foreach bound {min max} mine $ours {
-            set theirs [dict get $rows $name $bound]
-            if {($theirs eq "") != ($mine eq "") || ($mine ne "" && $theirs != $mine)} {
-                epcrit::fail "[epcrit::qcrit::limits_path]: row $name has $bound '$theirs', the extraction holds '$mine'"
-            }
-        }
-    }
-    return $ours
+    return [epcrit::qcrit::spec_row $ctx $name]
 }
 
 proc epcrit::extract::supply {ctx flavour} {
@@ -492,11 +476,16 @@ proc epcrit::extract::stage {ctx kind geometry {deck 0}} {
         .spiceinit [epcrit::header::init_text [dict get $ctx options]]]
     lassign [epcrit::deck::write_folder $texts] key dir
     lassign [epcrit::deck::header_inputs $header] models option_line
+
+    # The seed is left out of the option line because every deck has its own; the
+    # deck keys hold it. The device lines stand for the netlist.
     set record [dict create key $key kind $kind flavour $flavour geometry [dict get $geometry label] \
         deck $deck seed $seed provenance [dict create \
-            models $models options $option_line \
-            corner [list $corner section $section temp [dict get $ctx corners $corner temp] supply $supply] \
-            simulator [epcrit::deck::ngspice_version]]]
+            models $models options [string trim [regsub {seed=\S+\s*} $option_line ""]] \
+            corner [dict create name $corner process $section temp [dict get $ctx corners $corner temp] supply $supply] \
+            netlist [epcrit::sha256 [device_lines $geometry [pair_names 1]]] pulse none \
+            simulator [epcrit::deck::ngspice_version] \
+            init [split [string trim [dict get $texts .spiceinit]] \n]]]
     return [dict create key $key dir $dir record $record kind $kind label [dict get $geometry label] \
         flavour $flavour deck $deck seed $seed names $names start $start step $step points $count]
 }
@@ -887,6 +876,7 @@ proc epcrit::extract::campaign {ctx circuits {flavours {}}} {
             lappend failures "[deck_name $deck]: $figures"
         } else {
             lassign [sweep_table $deck $figures] voltages currents
+            dict set geometry deck_keys [list [dict get $deck key]]
             dict set geometry vt [threshold $voltages [dict get $currents a] $threshold_drain [deck_name $deck]]
             dict set geometry sweep [sweep $ctx $geometry [dict get $geometry vt]]
             dict set geometry status ok
@@ -947,8 +937,14 @@ proc epcrit::extract::fit_geometry {ctx geometry decks results} {
     set readback [dict get $ctx geometries flavours $flavour readback]
     set name "$flavour [dict get $geometry label]"
     foreach deck $decks {
-        if {[dict get $deck kind] eq "basis"} {
-            set basis [basis $deck [lindex [dict get $results [dict get $deck key]] 1]]
+        dict lappend geometry deck_keys [dict get $deck key]
+        switch -- [dict get $deck kind] {
+            basis {
+                set basis [basis $deck [lindex [dict get $results [dict get $deck key]] 1]]
+            }
+            chip {
+                dict set geometry provenance [dict get $deck record provenance]
+            }
         }
     }
     set rows [fit_matrix [list [dict get $basis s_vt] [dict get $basis s_beta]] "$name basis"]
@@ -991,15 +987,17 @@ proc epcrit::extract::misses {ctx geometry} {
     return $found
 }
 
-# The gated figures over every geometry that was fitted, each {LABEL VALUE}
-proc epcrit::extract::gate_figures {geometries} {
+# The gated figures, each {LABEL VALUE}: the known-shift error over every fitted
+# geometry, the readback ratio over the published ones
+proc epcrit::extract::gate_figures {geometries published} {
     set errors {}
-    set ratios {}
     foreach geometry $geometries {
-        if {[dict get $geometry status] ne "ok"} {
-            continue
+        if {[dict get $geometry status] eq "ok"} {
+            lappend errors {*}[shift_errors $geometry]
         }
-        lappend errors {*}[shift_errors $geometry]
+    }
+    set ratios {}
+    foreach geometry $published {
         if {[dict exists $geometry stats readback]} {
             lappend ratios [list "[dict get $geometry flavour] [dict get $geometry label]" [dict get $geometry stats readback ratio]]
         }
@@ -1014,6 +1012,57 @@ proc epcrit::extract::gate_figures {geometries} {
         dict set figures readback_ratio_max [epcrit::stats::greatest $ratios]
     }
     return $figures
+}
+
+# The pending row that must name a geometry left out of the published tables
+proc epcrit::extract::pending_key {geometry} {
+    return "architecture:extract:[dict get $geometry flavour]_[token $geometry]"
+}
+
+# Left-out geometries with no row of their own in signoff/pending, by name
+proc epcrit::extract::unlisted {left_out} {
+    set path [file join [epcrit::root] signoff pending]
+    set keys {}
+    foreach line [split [epcrit::read_file $path] \n] {
+        if {[regexp {^\s*(\S+)\s+\S} $line -> key] && [string index $key 0] ne "#"} {
+            lappend keys $key
+        }
+    }
+    set missing {}
+    foreach entry $left_out {
+        set geometry [lindex $entry 0]
+        if {[pending_key $geometry] ni $keys} {
+            lappend missing "[dict get $geometry flavour] [dict get $geometry label]"
+        }
+    }
+    return $missing
+}
+
+# RESULTS
+# Single-device sigmas in mV and %, and their correlation, of every fitted geometry.
+# A figure's key is the hash of the keys of every deck of its geometry.
+proc epcrit::extract::results_rows {geometries} {
+    set rows {}
+    foreach geometry $geometries {
+        if {[dict get $geometry status] ne "ok"} {
+            continue
+        }
+        set stats [dict get $geometry stats]
+        set name [dict get $geometry flavour]/[token $geometry]
+        set key [epcrit::sha256 [join [lsort [dict get $geometry deck_keys]]]]
+        set pairs [dict get $stats pairs]
+        set rho [dict get $stats rho]
+        foreach figure [list sigma_vt0 sigma_lnbeta rho] unit {mV % 1} \
+                value [list [expr {1e3 * [dict get $stats vt0 sigma]}] [expr {1e2 * [dict get $stats lnbeta sigma]}] $rho] \
+                resolution [list [expr {1e3 * ([dict get $stats vt0 high] - [dict get $stats vt0 low]) / 2}] \
+                    [expr {1e2 * ([dict get $stats lnbeta high] - [dict get $stats lnbeta low]) / 2}] \
+                    [expr {(1 - $rho * $rho) / sqrt($pairs - 1)}]] {
+            lappend rows [dict create figure $figure/$name value [format %.10g $value] unit $unit \
+                resolution [format %.6g $resolution] corner [dict get [dict get $geometry provenance] corner name] \
+                key $key provenance [dict get $geometry provenance]]
+        }
+    }
+    return $rows
 }
 
 proc epcrit::extract::within {ctx name value} {

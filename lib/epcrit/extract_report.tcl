@@ -72,7 +72,8 @@ proc epcrit::bench::extract_report {ctx title geometries failures timing} {
     lassign [split_published $ctx $geometries] published left_out
     set laws [area_laws $published]
     set fitted [lmap geometry $geometries {expr {[dict get $geometry status] eq "ok" ? $geometry : [continue]}}]
-    set gates [epcrit::extract::gate_figures $geometries]
+    set gates [epcrit::extract::gate_figures $geometries $published]
+    set unlisted [epcrit::extract::unlisted $left_out]
     set text [list $title ""]
 
     set circuit_count [llength [lmap geometry $geometries {expr {[dict get $geometry role] eq "circuit" ? 1 : [continue]}}]]
@@ -268,7 +269,7 @@ proc epcrit::bench::extract_report {ctx title geometries failures timing} {
 
     # GATES
     set ok [expr {[llength $failures] == 0}]
-    lappend text "GATES over every fitted geometry"
+    lappend text "GATES: the known-shift error over every fitted geometry, the readback ratio over the published ones"
     foreach name {known_shift_worst_pct readback_ratio_min readback_ratio_max} {
         lassign [epcrit::extract::gate $ctx $name] low high
         set bound [expr {$low ne "" ? "at least $low" : "at most $high"}]
@@ -283,6 +284,8 @@ proc epcrit::bench::extract_report {ctx title geometries failures timing} {
         lappend text "$name = [format %.4f $value] ($label), $bound: [expr {$pass ? "pass" : "MISS"}]"
     }
     lappend text "geometries left out = [llength $left_out]"
+    lappend text "left out with no row in signoff/pending = [llength $unlisted][expr {[llength $unlisted] ? ": [join $unlisted {, }]" : ""}]"
+    set ok [expr {$ok && [llength $unlisted] == 0}]
     lappend text "failed runs = [llength $failures]"
     foreach failure $failures {
         lappend text "  FAILED $failure"
@@ -348,6 +351,11 @@ proc epcrit::bench::extract {flavours jobs} {
     file mkdir [epcrit::report::run_dir]
     append text "\n[pelgrom_plot [epcrit::report::run_dir] $published $laws]"
     emit extract.txt $text
+    if {[llength $failures] == 0} {
+        set path [epcrit::report::save sigma.tsv \
+            [epcrit::results::text "results of the $title" [epcrit::extract::results_rows $geometries]] latest-sigma.tsv]
+        puts "results: $path"
+    }
     return $ok
 }
 
@@ -374,13 +382,19 @@ proc epcrit::bench::signoff_extract {jobs} {
     foreach {name lines} [signoff_extract_lines $ctx $geometries $published $laws] {
         puts "$name = $lines"
     }
+
+    # REGRESSION of the sigmas and correlations
+    set results [epcrit::results::parse [epcrit::results::text bench [epcrit::extract::results_rows $geometries]] bench $ctx]
+    set entries [epcrit::regress::compare [epcrit::results::read [baseline_path sigma] $ctx] $results]
+    puts "sigma_moved = [epcrit::regress::count $entries {} 1]"
+    puts "sigma_unbaselined = [epcrit::regress::count $entries no_baseline]"
     return 1
 }
 
 # name value pairs of the extract bench
 proc epcrit::bench::signoff_extract_lines {ctx geometries published laws} {
     set lines {}
-    dict for {name entry} [epcrit::extract::gate_figures $geometries] {
+    dict for {name entry} [epcrit::extract::gate_figures $geometries $published] {
         lappend lines $name [lindex $entry 1]
     }
     foreach flavour [dict keys [dict get $ctx geometries flavours]] {
@@ -409,6 +423,8 @@ proc epcrit::bench::signoff_extract_lines {ctx geometries published laws} {
         lappend lines a_vt0_$flavour [dict get $law dvt0 a]
         lappend lines a_beta_$flavour [dict get $law dlnbeta a]
     }
-    lappend lines extract_left_out [expr {[llength $geometries] - [llength $published]}]
+    lassign [split_published $ctx $geometries] - left_out
+    lappend lines extract_left_out [llength $left_out]
+    lappend lines extract_unlisted [llength [epcrit::extract::unlisted $left_out]]
     return $lines
 }

@@ -26,6 +26,22 @@ proc epcrit::qcrit::limits_path {} {
     return [file join [epcrit::root] signoff epcrit.limits.toml]
 }
 
+proc epcrit::qcrit::config_path {} {
+    return [file join [epcrit::root] signoff epcrit.toml]
+}
+
+# The rows of the locked limits file and of our configuration, which signoff adds up
+proc epcrit::qcrit::spec_rows {} {
+    set rows [epcrit::spec::limits [limits_path]]
+    dict for {name row} [epcrit::spec::limits [config_path]] {
+        if {[dict exists $rows $name]} {
+            epcrit::fail "[config_path]:[dict get $row line]: row $name is also in [limits_path]"
+        }
+        dict set rows $name $row
+    }
+    return $rows
+}
+
 proc epcrit::qcrit::upsets {} {
     variable upsets
     return $upsets
@@ -47,7 +63,7 @@ proc epcrit::qcrit::context {args} {
         circuits [epcrit::spec::circuits [spec_path circuits]] \
         options [epcrit::spec::options [spec_path options]] \
         pulse [epcrit::spec::pulse [spec_path pulse]] \
-        spec_limits [epcrit::spec::limits [limits_path]]]
+        spec_limits [spec_rows]]
     dict set ctx pulse_hash [epcrit::sha256 [epcrit::read_file [spec_path pulse]]]
     foreach {name value} $args {
         dict set ctx $name $value
@@ -87,7 +103,7 @@ proc epcrit::qcrit::charge_ratio {upset delivered requested} {
 proc epcrit::qcrit::spec_row {ctx name} {
     set rows [dict get $ctx spec_limits]
     if {![dict exists $rows $name]} {
-        epcrit::fail "[limits_path]: no row $name"
+        epcrit::fail "no row $name in [limits_path] or [config_path]"
     }
     return [list [dict get $rows $name min] [dict get $rows $name max]]
 }

@@ -1,17 +1,22 @@
 namespace eval epcrit::regress {
-    # critical charge tolerance, max(2% of the baseline, 0.05 fC)
-    variable rel_tolerance 0.02
-    variable abs_tolerance 0.05
+    # TOLERANCES by kind of figure, {share of the baseline, floor in its unit}
+    variable tolerances {
+        qcrit {0.02 0.05}
+        worst {0.02 0.05}
+        sigma_vt0 {0.02 0}
+        sigma_lnbeta {0.02 0}
+        rho {0 0.02}
+    }
 }
 
-proc epcrit::regress::tolerance {old} {
-    variable rel_tolerance
-    variable abs_tolerance
-    return [expr {max($rel_tolerance * abs($old), $abs_tolerance)}]
+proc epcrit::regress::tolerance {old {figure qcrit}} {
+    variable tolerances
+    lassign [dict get $tolerances [lindex [split $figure /] 0]] share floor
+    return [expr {max($share * abs($old), $floor)}]
 }
 
-proc epcrit::regress::beyond {old new} {
-    return [expr {abs($new - $old) > [tolerance $old]}]
+proc epcrit::regress::beyond {old new {figure qcrit}} {
+    return [expr {abs($new - $old) > [tolerance $old $figure]}]
 }
 
 # Inputs that differ between two provenance records, each a short phrase
@@ -75,8 +80,8 @@ proc epcrit::regress::compare {baseline results} {
         set from [dict get $old value]
         set to [dict get $new value]
         dict set entry new $to
-        dict set entry change [expr {($to - $from) / $from}]
-        dict set entry moved [beyond $from $to]
+        dict set entry change [expr {$from == 0 ? ($to - $from) : ($to - $from) / $from}]
+        dict set entry moved [beyond $from $to $figure]
         if {[dict get $old key] eq [dict get $new key]} {
             if {$from == $to} {
                 dict set entry status unchanged
@@ -155,8 +160,8 @@ proc epcrit::regress::report {ctx title baseline_path baseline results_path resu
         }
     }
     set text [list $title "baseline: $baseline_path ([lindex $baseline 0])" "results: $results_path ([lindex $results 0])" ""]
-    lappend text "Moved beyond max(2%, 0.05 fC)"
-    lappend text [epcrit::report::table {figure "old fC" "new fC" change "what changed"} $rows]
+    lappend text "Moved beyond the tolerance: critical charge max(2%, 0.05 fC), sigmas 2%, correlations 0.02"
+    lappend text [epcrit::report::table {figure old new change "what changed"} $rows]
     lappend text ""
     foreach {name status} {unchanged unchanged "same deck key, another value" value "another deck key" key} {
         lappend text "$name = [count $entries $status]"

@@ -195,8 +195,9 @@ proc epcrit::results::parse {text path ctx} {
                 epcrit::fail "$path:$number: $name of $figure is not a number: $number_value"
             }
         }
-        if {$unit ne "fC"} {
-            epcrit::fail "$path:$number: unit of $figure is not fC: $unit"
+        set expected [dict get {qcrit fC worst fC sigma_vt0 mV sigma_lnbeta % rho 1} [lindex [split $figure /] 0]]
+        if {$unit ne $expected} {
+            epcrit::fail "$path:$number: unit of $figure is not $expected: $unit"
         }
         if {![dict exists $records $provenance]} {
             epcrit::fail "$path:$number: provenance id $provenance of $figure has no record"
@@ -224,10 +225,20 @@ proc epcrit::results::unique {path number table key what} {
     }
 }
 
-# qcrit/CIRCUIT/CORNER/UPSET or worst/CIRCUIT/UPSET, each name known to the spec files
+# qcrit/CIRCUIT/CORNER/UPSET, worst/CIRCUIT/UPSET, or a mismatch figure KIND/FLAVOUR/W_L
+# such as sigma_vt0/nfet_01v8/0p42_0p15, each name known to the spec files
 proc epcrit::results::check_figure {path number ctx figure corner} {
     set parts [split $figure /]
     switch -- [lindex $parts 0] {
+        sigma_vt0 - sigma_lnbeta - rho {
+            if {[llength $parts] != 3 || ![regexp {^\w+$} [lindex $parts 1]] || ![regexp {^\d+p\d+_\d+p\d+$} [lindex $parts 2]]} {
+                epcrit::fail "$path:$number: not a figure key KIND/FLAVOUR/W_L: $figure"
+            }
+            if {![dict exists $ctx corners $corner]} {
+                epcrit::fail "$path:$number: unknown corner $corner"
+            }
+            return
+        }
         qcrit {
             if {[llength $parts] != 4 || [lindex $parts 2] ne $corner} {
                 epcrit::fail "$path:$number: not a figure key qcrit/CIRCUIT/CORNER/UPSET: $figure"

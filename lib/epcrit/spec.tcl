@@ -201,8 +201,9 @@ proc epcrit::spec::options {path} {
 }
 
 # LIMITS FILE
-# The [[spec]] rows of a signoff limits file, name -> {min max line}. Only the
-# forms that file uses are read: headings, key = string, number, list or inline table.
+# The [[spec]] rows of a signoff configuration or limits file, name -> {min max line}.
+# Only the forms those files use are read: headings, key = string, number, list or
+# inline table.
 proc epcrit::spec::limits {path} {
     set rows [dict create]
     set table ""
@@ -214,13 +215,13 @@ proc epcrit::spec::limits {path} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[regexp {^\[\[([a-z_]+)\]\]$} $line -> name]} {
+        if {[regexp {^\[\[([a-z_]+)\]\]$} $line -> name] || [regexp {^\[([a-z_]+)\]$} $line -> name]} {
             set rows [limits_row $path $rows $table $row]
             set table $name
             set row [dict create line $number]
             continue
         }
-        if {![regexp {^([a-z_]+)\s*=\s*("[^"]*"|\[.*\]|\{.*\}|[-+0-9.eE]+)$} $line -> key value]} {
+        if {![regexp {^([a-z_]+)\s*=\s*("[^"]*"|\[.*\]|\{.*\}|[-+0-9.eE]+|true|false)$} $line -> key value]} {
             epcrit::fail "$path:$number: not read: $line"
         }
         if {$table eq ""} {
