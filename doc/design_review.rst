@@ -16,11 +16,13 @@ Design review findings
        VT by maximum gm in saturation came out near 0.85 V and the fit
        returned the two shifts with errors of 39% and 73%. mulu0 alone also
        showed up as a false threshold shift of a few millivolts.
-     - Each known shift runs alone, VT is taken at 50 mV drain and the pair
-       mean is the reference. Pure gate-referred and pure current-factor
-       shifts test the extractor at every geometry. The kit-parameter shifts
-       are gated per flavour and geometry (see R1).
-     - pending: extraction
+     - VT is taken at 50 mV drain by maximum gm, and the sweep starts 0.2 V
+       above it. The fit is the model-referred form of R1: ln(Ib/Ia) onto the
+       device's own responses to delvto and mulu0 steps. Each known shift
+       runs alone and on both devices, at every geometry.
+     - tests: extract (known shifts of a real pfet_01v8 deck), the extract
+       run of doc/results/extract.txt (worst error 4.19% over 42 geometries),
+       the CI run (``known_shift_worst_pct``)
    * - O2
      - high
      - special_nfet_01v8 has model bins only for W 0.36 to 0.42 um and L 0.15
@@ -28,9 +30,11 @@ Design review findings
        extraction with it. Its mismatch is drawn on toxe and voff as well as
        vth0.
      - It is characterised at 0.36/0.15 only, where the kit cells use it,
-       with no area-law fit, and its mismatch parameters are stated as the
-       kit draws them.
-     - pending: extraction
+       with no area-law fit and no readback, because its draw is not in
+       delvto. The spec file states its bins, and a geometry outside them
+       stops before any deck is run.
+     - tests: extract (special_nfet_01v8 at 1.0/0.15 names its spec line),
+       the extract run of doc/results/extract.txt
    * - O3
      - high
      - Bisection from 1 fC down to the 2% bound leaves the brackets on a fixed
@@ -49,8 +53,12 @@ Design review findings
        then misses the 0.85 to 1.15 band in about two campaigns out of five,
        and the fixed seeds make a miss permanent.
      - Every circuit geometry is extracted from 2,000 pairs, which brings the
-       sampling error of each sigma down to 1.6%.
-     - pending: extraction, pending: sensitivity and Monte Carlo
+       sampling error of each sigma down to 1.6%. The 200-pair area-law
+       geometries keep about 5%, which is enough for the law but not for a
+       5% readback band: two of them miss it by sampling alone.
+     - tests: extract (geometry set: 18 circuit geometries of 2,000 pairs),
+       the extract run of doc/results/extract.txt; pending: sensitivity and
+       Monte Carlo
    * - O5
      - medium
      - With the 1 to 0 polarity set to source, the pulse check compared a
@@ -124,12 +132,13 @@ Design review findings
        against 1.26% for a 10 mV gate step, so the extractor returned 0.79 of
        the applied spread and the sigma ratio of pair_svt_min 1 to 0 fell to
        0.73. With sqrt(2) dropped the same ratio read 1.03 and hid that fault.
-     - The chapter's gate-referred definitions are kept from extraction to
-       sensitivity. Sensitivities come from pure gate and current-factor
-       shifts on an instrumented copy of the netlist, the measured correlation
-       of dVT0 and dbeta/beta enters the sum, and the delvto readback is a
-       study figure, not a gate.
-     - pending: extraction, pending: sensitivity and Monte Carlo, pending:
+     - Superseded by R1: extraction and sensitivity both use the kit's own
+       quantities, delvto and ln mulu0, and the measured correlation enters
+       the sum. The readback of the applied delvto is an accuracy row held
+       within 0.95 and 1.05 over the published geometries.
+     - the extract run of doc/results/extract.txt, the CI run
+       (``readback_ratio_min``, ``readback_ratio_max``); pending: the four
+       geometries that miss the readback band, sensitivity and Monte Carlo,
        fault sqrt2_dropped
    * - B2
      - high
@@ -137,9 +146,11 @@ Design review findings
        delvto alone came back 20% low on pfet_01v8, 22% on pfet_01v8_hvt and
        10% on nfet_01v8_lvt, and with mulu0 added even the 4.2/1.5 devices
        missed by 17% and 30%.
-     - As for O1. The error table per flavour and geometry is the first
-       result of the extraction work, and R1 sets how its rows gate.
-     - pending: extraction
+     - As for O1. With the model-referred fit every kit-parameter shift comes
+       back within 5% at every geometry, and the chapter's own form is printed
+       beside it as a study (26% to 84% off).
+     - the extract run of doc/results/extract.txt, the CI run
+       (``known_shift_worst_pct``, fault extract_pair_length)
    * - B3
      - high
      - Once extraction sampling is counted, the sigma ratio has a standard
@@ -147,7 +158,7 @@ Design review findings
        to 44% over the campaign. The first-order sum itself was close (0.93
        and 1.04 on pair_svt_min).
      - As for O4.
-     - pending: extraction, pending: sensitivity and Monte Carlo
+     - As for O4
    * - B4
      - medium
      - dfxtp_2 needs 208 fine bisections, about 1,000 s in one
@@ -173,13 +184,13 @@ Design review findings
        miss on ``signoff/pending``. An accuracy gate may not stand there, no
        release is cut while the list holds a row, and no later work clears
        it, because the cause is the card together with the fit.
-     - The case holds for the plan. Every known-shift row, the kit-parameter
-       shifts included, must be a 5% gate from the day it is built and never
-       pending, so extraction is not built until its fit can meet them. The
-       fit and the sensitivities must then use the same two quantities, so
-       the sigma comparison keeps one definition. Fitting each device's own
-       simulated response to small delvto and mulu0 steps is one way.
-     - pending: extraction
+     - The fit takes ln(Ib/Ia) onto the device's own responses to delvto
+       (+-2 mV) and mulu0 (1 +- 0.01) from a nominal deck, by least squares
+       over the sweep. Every known shift is a 5% gate from the day it was
+       built and never pending. The chapter's form is a printed study.
+     - tests: extract (fits on synthetic currents, known shifts on a real
+       deck), the extract run of doc/results/extract.txt, the CI run
+       (``known_shift_worst_pct``)
    * - R2
      - medium
      - CI holds sigma rows only for pair_svt_min, pair_lvt_hvt_min and
@@ -205,6 +216,14 @@ Design review findings
        single-device sigmas per geometry get baseline rows in the same way.
      - baselines/qcrit.tsv holds the critical charges only; pending:
        sensitivity and Monte Carlo (sigma baselines)
+   * - S1
+     - high
+     - Doubling device b's length in the shared pair template asks for
+       special_nfet_01v8 at 0.36/0.30, which has no model bin, so ngspice
+       stops and the fault is caught by a simulator error.
+     - The patch doubles the length of device b in the nfet_01v8 pairs only.
+     - the CI run (fault extract_pair_length, caught by
+       ``known_shift_worst_pct`` by value)
    * - S2
      - high
      - corners/tt.spice includes the special_nfet_01v8 card and seven more
@@ -216,6 +235,15 @@ Design review findings
        text, and regress names each file whose hash changed.
      - tests: regress (a parameter changed in a card reached only through
        another file of a stand-in kit)
+   * - S3
+     - high
+     - The pfet known shifts come back with negative errors, and signoff
+       fails a figure that meets a lone max only by being negative.
+     - The gated figure is the absolute error; the signed errors per flavour
+       are stretch rows.
+     - tests: extract (the worst picked by magnitude in either order, 5.01%
+       and 4.99% of either sign), the CI run (``known_shift_worst_pct`` and
+       the ``known_shift_*_pct_*`` stretch rows)
    * - S4
      - high
      - If signoff starts the sigma benches together with qcrit and extract, a
@@ -242,15 +270,16 @@ Design review findings
 The rows are the fifteen findings of the design review of the Epcrit
 architecture (O1 to O5, L1 to L5, B1 to B5), three cases of a second reading of
 the plan (R1 to R3) and the findings of the second review round that the built
-part answers (S2, S4 and S5). The part built so far is the critical-charge search with
+part answers (S1 to S5). The part built so far is the critical-charge search with
 playback and the pulse check on all eight circuits at fifteen corners, the run
 reading, the circuit check, the header and netlist handling under signoff, the
-ledger with its claims and slots, and the baseline, regression report and worst
-case with their three faults. Extraction, sensitivity and Monte Carlo and two of the
-seven faults are not built. A "pending" entry names the row of ``signoff/pending``
-that stands for such a part until it is built (``architecture:extract``,
-``architecture:sensitivity``, ``architecture:montecarlo`` and
-``architecture:fault:NAME``).
+ledger with its claims and slots, the baselines, regression report and worst case,
+and the mismatch extraction, with six of the seven faults. Sensitivity, Monte Carlo
+and the fault sqrt2_dropped are not built. A "pending" entry names the row of
+``signoff/pending`` that stands for such a part until it is built
+(``architecture:sensitivity``, ``architecture:montecarlo`` and
+``architecture:fault:NAME``), or for a figure that misses
+(``architecture:extract:GEOMETRY``).
 
 The two notes that the design review of the Epcrit architecture left to the
 designers are handled in the built part. dfxtp_2 holds D high while its master

@@ -8,11 +8,15 @@ result is kept in a ledger keyed by the deck that produced it.
 
 This release measures critical charge by bisection of a double-exponential pulse,
 with a playback check in a fresh process and a check of the injected charge, at
-fifteen corners, and compares every figure and worst case with the committed
-baseline `baselines/qcrit.tsv`. The circuits are our six cross-coupled pairs in
-`cells/` and the kit's `sky130_fd_sc_hd__dlxtp_1` and `sky130_fd_sc_hd__dfxtp_2`.
-Mismatch extraction, the sensitivity sum and the Monte Carlo are not built yet.
-`signoff/pending` lists each of them and every other unmet item. The method is
+fifteen corners. It also extracts the mismatch of every device flavour and geometry
+of the circuits from simulated test chips of device pairs, with known-shift and
+readback checks of the extractor. Every critical charge, worst case and extracted
+sigma is compared with the committed baselines `baselines/qcrit.tsv` and
+`baselines/sigma.tsv`. The circuits are our six cross-coupled pairs in `cells/` and
+the kit's `sky130_fd_sc_hd__dlxtp_1` and `sky130_fd_sc_hd__dfxtp_2`. The sensitivity
+sum and the Monte Carlo are not built yet. `signoff/pending` lists each of them, the
+four geometries whose extraction misses its readback band, and every other unmet
+item. The method is
 described in `doc/method.md`, and `doc/regression.md` says how a model drop or a
 simulator upgrade is taken.
 
@@ -24,7 +28,7 @@ The kit must be reachable first:
 
 | command | what it does |
 | --- | --- |
-| `make campaign` | installs what is missing, then runs every built stage (`bin/epcrit campaign`): critical charge of every circuit and corner, the pulse check, and the comparison with `baselines/qcrit.tsv`; `make campaign JOBS=4` limits it to four ngspice processes |
+| `make campaign` | installs what is missing, then runs every built stage (`bin/epcrit campaign`): critical charge of every circuit and corner, the pulse check, the mismatch extraction, and the comparison of both with their baselines; `make campaign JOBS=4` limits it to four ngspice processes |
 | `make test` | installs what is missing, then runs the tests (`tclsh tests/all.tcl`) |
 
 The stages can be run alone:
@@ -33,16 +37,18 @@ The stages can be run alone:
 | --- | --- |
 | `bin/epcrit qcrit` | critical charge with `--circuits A,B`, `--corners C,D` and `--jobs N` (default: the number of cores), its report and its results file |
 | `bin/epcrit pulse` | the pulse check |
-| `bin/epcrit regress BASELINE ?RESULTS?` | compares a results file (default: the newest) with a baseline |
-| `bin/epcrit baseline write ?RESULTS?` | writes `baselines/qcrit.tsv` from the results of a complete run |
+| `bin/epcrit extract` | mismatch extraction with `--flavours A,B` and `--jobs N`, its report, Pelgrom plot and results file |
+| `bin/epcrit regress BASELINE ?RESULTS?` | compares a results file (default: the newest of the baseline's kind) with a baseline |
+| `bin/epcrit baseline write ?RESULTS?` | writes `baselines/qcrit.tsv` or `baselines/sigma.tsv`, by the figures it holds, from the results of a complete run (default: the newest critical-charge results) |
 
 Each subcommand lists its options and defaults with `--help`. A command exits with
-status 1 when a run failed, a count is above its limit or a figure moved, after it
-has printed its report.
+status 1 when a run failed, a count or an accuracy figure is outside its limit, or a
+figure moved, after it has printed its report.
 
-Each run writes its reports and its `results.tsv` to
+Each run writes its reports and its results files (`qcrit.tsv`, `sigma.tsv`) to
 `build/epcrit/reports/TIME-COMMIT/`. `build/epcrit/reports/latest.txt` links the
-newest report and `latest-results.tsv` the newest results file. The first line of a
+newest report, and `latest-qcrit.tsv` and `latest-sigma.tsv` the newest results
+files. The first line of a
 report names the run. Results are kept in `build/epcrit/ledger/`, so a second run of
 the same decks takes a few seconds.
 
@@ -68,7 +74,8 @@ the same decks takes a few seconds.
 | damaged ledger records | records that failed to parse or to match their hash, moved to `ledger/damaged/` and run again |
 | worst case | for each circuit and upset, the least critical charge over the fifteen corners and its corner |
 
-The regression report lists the figures that moved beyond max(2%, 0.05 fC) with
+The regression report lists the figures that moved beyond their tolerance
+(critical charge max(2%, 0.05 fC), sigmas 2%, correlations 0.02) with
 their old and new values, counts the figures that are unchanged, have the same deck
 key but another value, have another deck key, changed within the tolerance, moved,
 or are missing on either side, and groups the changed figures by the inputs that
@@ -82,15 +89,15 @@ differ (`doc/regression.md`).
 | KNOWN SHIFTS | what the extractor returns for delvto +10 mV, mulu0 1.05 and both, on device a and on device b of a pair without mismatch, with the error of each nonzero expected value; `(0)` marks the value that should stay at zero |
 | PAIR SIGMAS | sigma(dVT0) and sigma(dlnbeta) over the pairs, their 99.7% chi-squared intervals, the MAD-based estimates and the correlation |
 | SINGLE-DEVICE SIGMAS | the pair sigmas divided by sqrt(2), and the readback ratio: extracted sigma(VT0) over the sigma of the delvto values that the kit applied |
-| LEFT OUT | geometries that miss the known-shift or the readback band, each with its measured figure; they are in no published table |
+| LEFT OUT | geometries that miss the known-shift or the readback band, each with its measured figure; they are in no published table and each must have its row in `signoff/pending` |
 | AREA LAW, PELGROM TABLE | A_VT0 and A_beta per flavour and each geometry's residual against the law |
 | READBACK | per geometry, the spread of the applied delvto and of the per-pair error of the fitted dVT0 |
-| GATES | `known_shift_worst_pct` (at most 5), `readback_ratio_min` and `readback_ratio_max` (0.95 to 1.05), over every fitted geometry |
+| GATES | `known_shift_worst_pct` (at most 5) over every fitted geometry, `readback_ratio_min` and `readback_ratio_max` (0.95 to 1.05) over the published ones, and the left-out geometries with no row in `signoff/pending` (must be none) |
 | Pelgrom plot | `pelgrom.png` in the run's report folder, pair sigma(dVT0) against 1/sqrt(W L) with the fitted law; the PELGROM TABLE holds the same numbers |
 
-The plot is written by gnuplot from the Debian package gnuplot-nox, which `make`
-installs. Without gnuplot the report says that no plot was written and keeps the
-table.
+The Pelgrom plot is a PNG written by gnuplot from the Debian package gnuplot-nox,
+which `make` installs, beside a text table in the report. Without gnuplot the report
+says that no plot was written and keeps the table.
 
 ## Tools
 
@@ -103,9 +110,10 @@ table.
 | gnuplot (Debian package gnuplot-nox) | the Pelgrom plot of the extract report |
 | `signoff` | the project's sign-off, `signoff run signoff/epcrit.toml` |
 
-`signoff run` runs the benches `qcrit`, `worst` and `pulse` through `bin/epcrit bench`, holds
-their figures to the specification's limits in the locked
-`signoff/epcrit.limits.toml`, and plants the faults listed in
+`signoff run` runs the benches `qcrit`, `worst`, `extract` and `pulse` through
+`bin/epcrit bench`, holds their figures to the specification's limits in the locked
+`signoff/epcrit.limits.toml` and to the rows of `signoff/epcrit.toml`, and plants
+the faults listed in
 `signoff/epcrit.toml`. Only a last line of `SIGNOFF PASS` is signed off. CI
 (`.ci/run`) runs the tests, then the campaign, whose ledger the benches find their
 decks in, then the whole configuration, and prints `signoff/pending`.
@@ -118,8 +126,8 @@ decks in, then the whole configuration, and prints `signoff/pending`.
 | `lib/epcrit/` | Tcl package: spec files, headers, decks and keys, run logs, ledger, pool and its run wrapper, critical charge, statistics, mismatch extraction, reports |
 | `templates/` | SPICE deck templates with `@NAME@` placeholders |
 | `cells/` | our pair subcircuits |
-| `spec/` | pulse, corners, circuits and simulator options |
-| `baselines/` | `qcrit.tsv`, the committed baseline, written by `bin/epcrit baseline write` |
+| `spec/` | pulse, corners, circuits, extraction geometries and simulator options |
+| `baselines/` | `qcrit.tsv` and `sigma.tsv`, the committed baselines, written by `bin/epcrit baseline write` |
 | `signoff/` | `epcrit.toml`, the locked `epcrit.limits.toml` and `pending` |
 | `tests/` | tcltest files, `cases/` (inputs we wrote), `fixtures/` (files from signoff), `faults/` (patches) |
 | `doc/` | `method.md`, `regression.md`, `design_review.rst` and `results/` (short reports of named runs) |

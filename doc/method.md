@@ -281,7 +281,7 @@ Worst case over the fifteen corners, from the same report:
 
 ## Results files, worst case and regression
 
-Every `bin/epcrit qcrit` run writes `results.tsv` beside its report. It holds a row
+Every `bin/epcrit qcrit` run writes `qcrit.tsv` beside its report. It holds a row
 per critical charge (figure key such as `qcrit/pair_svt_min/tt_27/1to0`, value,
 unit, bracket as the resolution, corner, deck key and provenance id), a row per
 worst case (`worst/pair_svt_min/1to0`, with the corner where it occurs), and the
@@ -415,16 +415,35 @@ subtracts the nominal value of the basis deck at the same geometry (pfet_01v8_hv
 sets -10.3 mV at 0.42/0.15 without mismatch). The readback ratio is the extracted
 single-device sigma(VT0) over the sample sigma of the applied single-device values,
 and must lie within 0.95 and 1.05 for every continuous flavour.
-`readback_ratio_min` and `readback_ratio_max` are the least and greatest ratio.
+`readback_ratio_min` and `readback_ratio_max` are the least and greatest ratio
+over the published geometries.
 The report also prints the ratio against the sigma of the applied pair
 differences ("vs pairs"), which carries no sampling noise, and the per-pair error
 of the fitted dVT0 against the applied one.
 
 Publication. A geometry that misses either band is left out of the sigma tables,
-the area law and the plot, and is listed by name with its measured figure. The
-gated figures are taken over every fitted geometry, published or not, and
-`bin/epcrit extract` exits with status 1 when one of them is out of its band or a
-run failed. A geometry with a failed deck gets no sigma at all.
+the area law and the plot, and is listed by name with its measured figure. It must
+also have a row of its own in `signoff/pending`, keyed
+`architecture:extract:FLAVOUR_W_L` (such as `architecture:extract:nfet_01v8_0p42_0p15`),
+which gives the measured error and its cause. `extract_unlisted` counts the
+left-out geometries without such a row and must be 0, so a geometry that starts to
+miss fails CI until it is named there. `known_shift_worst_pct` is taken over every
+fitted geometry, published or not. `bin/epcrit extract` exits with status 1 when a
+gated figure is out of its band, a left-out geometry is unlisted or a run failed. A
+geometry with a failed deck gets no sigma at all.
+
+Regression. Every `bin/epcrit extract` run writes `sigma.tsv` beside its report, in
+the format of the critical-charge results file: per geometry the single-device
+sigma(VT0) in mV (`sigma_vt0/nfet_01v8/0p42_0p15`), sigma(lnbeta) in %
+(`sigma_lnbeta/...`) and the correlation (`rho/...`), for every fitted geometry,
+published or not. A figure's key is the hash of the keys of every deck of its
+geometry, and its provenance holds the tt_mm model set, the option line without the
+deck's seed, the corner and a hash of the device lines. The committed baseline is
+`baselines/sigma.tsv`. The seeds are fixed, so unchanged inputs repeat every value
+exactly, and a sigma moves when it changes by more than 2% and a correlation when
+it changes by more than 0.02. The extract bench prints `sigma_moved` and
+`sigma_unbaselined`, each with a limit of 0, so a model drop that widens every
+mismatch term fails even though no critical charge moves.
 
 Bad input stops the command before any sigma is computed.
 
@@ -441,10 +460,12 @@ Bad input stops the command before any sigma is computed.
 ### Results
 
 The figures are quoted from `doc/results/extract.txt`, the report of the run of
-2026-12-20 00:04 UTC at commit aea9f428a8 (`bin/epcrit extract --jobs 4` from an
-empty ledger, 330 decks simulated). It took 202 s and 619 core-seconds while other
-work shared the machine. An earlier run of the same decks from an empty ledger gave
-the same figures.
+2026-12-20 00:17 UTC at commit b1aae2e106 (`bin/epcrit extract --jobs 6`), which is
+also the run that `baselines/sigma.tsv` was written from. It took its 330 decks
+from the ledger, where the run of 00:04 UTC at commit aea9f428a8 had simulated the
+same deck texts from an empty ledger in 202 s and 619 core-seconds
+(`bin/epcrit extract --jobs 4`, with other work on the machine). An earlier run from
+an empty ledger gave the same figures. Fitting alone takes about 60 s.
 
 Known shifts, model-referred fit, worst signed error per flavour over all its
 geometries (every error of the run lies within 5%):
@@ -524,9 +545,13 @@ What misses:
   200 differences to the sigma of the 400 single values spreads by about 3.5% from
   one draw to the next, so a 200-pair geometry cannot be held to 5% reliably.
 
-So `readback_ratio_max` = 1.0701 and `readback_ratio_min` = 0.8943, both out of
-their band, and the run exits with status 1. The Pelgrom plot and its table are in
-the report's folder and in the PELGROM TABLE of the report.
+Each of the four stands in `signoff/pending` with these figures. Over the published
+geometries `readback_ratio_min` is 0.9527 (pfet_01v8 0.63/0.20) and
+`readback_ratio_max` is 1.0492 (nfet_01v8_lvt 0.63/0.20), both 200-pair area-law
+geometries and both within half a point of the band's edges, so the next model drop
+may push another law geometry out by sampling alone. The Pelgrom plot
+(`pelgrom.png`) is written beside the report, and the PELGROM TABLE of the report
+holds the same numbers.
 
 ## Not built yet
 

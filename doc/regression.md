@@ -1,24 +1,29 @@
 # Taking a model drop or a simulator upgrade
 
 The committed baseline `baselines/qcrit.tsv` holds the 240 critical charges of the
-eight circuits at fifteen corners and the 16 worst cases, each with the deck key
-that produced it and the provenance of that deck. After a model drop, a simulator
-upgrade or an edit to a cell we run the campaign, read the regression report, and
-only then write and commit a new baseline.
+eight circuits at fifteen corners and the 16 worst cases, and `baselines/sigma.tsv`
+the single-device sigmas and correlations of the 42 extraction geometries. Each
+figure carries the deck key that produced it and the provenance of that deck. After
+a model drop, a simulator upgrade or an edit to a cell we run the campaign, read the
+regression reports, and only then write and commit new baselines.
 
 ## Steps
 
 1. Run `make campaign` (or `bin/epcrit campaign --jobs N`). It runs every deck
-   whose key is not in the ledger, writes the qcrit report and its results file,
-   runs the pulse check, and compares the results with the baseline. It exits with
-   status 1 when a figure moved or is missing on either side.
-2. Read `regress.txt` in the run's report folder (`build/epcrit/reports/TIME-COMMIT/`).
-   Every figure falls in one of the classes below, and the section "What changed"
-   groups the figures by the inputs that differ.
-3. When every move is explained and wanted, write the new baseline from that run
-   with `bin/epcrit baseline write`, regenerate the corner-drift fault with
-   `tclsh tests/faults/corner_drift.tcl`, and commit both together with the
-   regression report under `doc/results/`.
+   whose key is not in the ledger, writes the qcrit and extract reports with their
+   results files (`qcrit.tsv`, `sigma.tsv`), runs the pulse check, and compares both
+   results files with their baselines. It exits with status 1 when a figure moved
+   or is missing on either side.
+2. Read the two regression reports in the run's report folder
+   (`build/epcrit/reports/TIME-COMMIT/`; the campaign prints both). Every figure
+   falls in one of the classes below, and the section "What changed" groups the
+   figures by the inputs that differ.
+3. When every move is explained and wanted, write the new baselines from that run
+   with `bin/epcrit baseline write FOLDER/qcrit.tsv` and
+   `bin/epcrit baseline write FOLDER/sigma.tsv`, regenerate the corner-drift fault
+   with `tclsh tests/faults/corner_drift.tcl`, and commit them together with the
+   regression reports under `doc/results/`. A geometry that now misses its readback
+   band needs its row in `signoff/pending` before the extract bench passes.
 
 | class | meaning |
 | --- | --- |
@@ -26,7 +31,7 @@ only then write and commit a new baseline.
 | same deck key, another value | nothing we record changed, so the simulator binary or the machine did; this is always worth a look |
 | another deck key | the deck or an input changed; the inputs that differ are named: each model file by its path under `$PDK_ROOT`, the option line, a field of the corner, the netlist, the pulse spec, the simulator version or `.spiceinit` |
 | changed within the tolerance | the value moved by no more than max(2%, 0.05 fC) |
-| moved | the value moved beyond max(2%, 0.05 fC); a worst case also moves when its corner changes |
+| moved | a critical charge moved beyond max(2%, 0.05 fC), a sigma beyond 2% or a correlation beyond 0.02; a worst case also moves when its corner changes |
 | missing | a figure of one file has no row in the other |
 
 Model files are followed through their own `.include` and `.lib` lines, and each is
@@ -34,9 +39,10 @@ named by the file that holds the edit. A change to a device card that
 `corners/tt.spice` pulls in is reported as that card, not as the corner file.
 
 Under signoff the same comparison gates each corner. The qcrit bench prints `moved`
-and `unbaselined` for its corner, and the worst bench prints `worst_moved` at
-tt_27, each with a limit of 0, so one drifting corner fails at that corner while
-the other fourteen hold.
+and `unbaselined` for its corner, the worst bench prints `worst_moved` at tt_27, and
+the extract bench prints `sigma_moved` and `sigma_unbaselined` at tt_27, each with a
+limit of 0, so one drifting corner fails at that corner while the other fourteen
+hold.
 
 ## Example: reltol from 1e-4 to 1e-3
 
