@@ -4,6 +4,21 @@ proc claim_held {key} {
     expr {[catch {exec flock -n [epcrit::ledger::claim_path $key] true}] != 0}
 }
 
+# A process that holds an exclusive lock on PATH for 30 s; returns once the lock is held
+proc hold {path} {
+    file mkdir [file dirname $path]
+    set holder [exec flock $path sleep 30 &]
+    for {set poll 0} {$poll < 200 && ![catch {exec flock -n $path true}]} {incr poll} {
+        after 10
+    }
+    return $holder
+}
+
+proc release {holder} {
+    catch {exec pkill -P $holder}
+    catch {exec kill $holder}
+}
+
 proc simulated {} {
     dict get [epcrit::pool::counts] simulated
 }
@@ -46,8 +61,7 @@ proc slow_deck {name} {
 
 test pool-claim-held {a claim held by a live unrelated process is waited for by count, then named} -setup {
     set deck [case_deck run_good.sp held]
-    file mkdir [epcrit::ledger::dir]
-    set holder [exec flock [epcrit::ledger::claim_path [dict get $deck key]] sleep 30 &]
+    set holder [hold [epcrit::ledger::claim_path [dict get $deck key]]]
 } -body {
     with_pool_limits {polls 3 interval 50} {
         lassign [resolve_one $deck] status reason
@@ -55,8 +69,7 @@ test pool-claim-held {a claim held by a live unrelated process is waited for by 
     set key [dict get $deck key]
     list $status [string map [list $key KEY] $reason] [file exists [epcrit::ledger::path $key]]
 } -cleanup {
-    catch {exec pkill -P $holder}
-    catch {exec kill $holder}
+    release $holder
 } -match glob -result {failed {deck KEY: claim */ledger/KEY.claim held by another process through 3 polls} 0}
 
 test pool-claim-killed {a claim whose bench, wrapper and ngspice were killed is free, and the deck runs} -body {
@@ -122,26 +135,22 @@ test pool-claim-unopenable {a claim that cannot be opened is an error, not a wai
 
 test pool-slot-busy {with every slot held elsewhere the wait is bounded and named} -setup {
     set deck [case_deck run_good.sp busy]
-    file mkdir [epcrit::pool::slot_dir]
-    set holder [exec flock [file join [epcrit::pool::slot_dir] 1] sleep 30 &]
+    set holder [hold [file join [epcrit::pool::slot_dir] 1]]
 } -body {
     with_pool_limits {polls 2 interval 50} {
         resolve_one $deck
     }
 } -cleanup {
-    catch {exec pkill -P $holder}
-    catch {exec kill $holder}
+    release $holder
 } -match glob -result {failed {no ngspice slot free in */slots through 2 polls}}
 
 test pool-slot-next {a deck takes the next slot when the first is held} -setup {
     set deck [case_deck run_good.sp next]
-    file mkdir [epcrit::pool::slot_dir]
-    set holder [exec flock [file join [epcrit::pool::slot_dir] 1] sleep 30 &]
+    set holder [hold [file join [epcrit::pool::slot_dir] 1]]
 } -body {
     lindex [dict get [epcrit::pool::resolve [list $deck] 2] [dict get $deck key]] 0
 } -cleanup {
-    catch {exec pkill -P $holder}
-    catch {exec kill $holder}
+    release $holder
 } -result ok
 
 # ONE DECK TWICE
