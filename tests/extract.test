@@ -164,20 +164,26 @@ test extract-chi-squared {99.7% interval of a sigma of 10 from 200 samples} -bod
     rounded [epcrit::stats::sigma_interval 10.0 200 0.997] 6
 } -result {8.691409 11.716558}
 
-test extract-mad {the MAD-based sigma of a list with an outlier, by hand} -body {
+# Median 3, absolute deviations {2 1 0 1 97} with median 1, times 1.482602
+test extract-mad {the MAD-based sigma of a list with an outlier, against the arithmetic above} -body {
     format %.6f [epcrit::stats::mad_sigma {1 2 3 4 100}]
 } -result 1.482602
 
-test extract-correlation {correlation of two short lists, by hand} -body {
+# Deviations {-1 0 1} and {-4/3 -1/3 5/3}: 3 / sqrt(2 * 42/9) = 0.981981
+test extract-correlation {correlation of two short lists, against the arithmetic above} -body {
     format %.6f [epcrit::stats::correlation {1 2 3} {1 2 4}]
 } -result 0.981981
 
-test extract-readback-ratio {readback ratio of short lists, by hand} -body {
+# Sample sigmas 10.144785 mV of the four fitted pairs and 4.440077 mV of the eight
+# applied values: 10.144785 / sqrt(2) / 4.440077 = 1.615613
+test extract-readback-ratio {readback ratio of short lists, against the arithmetic above} -body {
     format %.6f [epcrit::extract::readback_ratio {0.010 -0.004 0.007 -0.012} \
         {0.004 -0.003 0.006 0.001 -0.002 0.005 -0.007 0.000}]
 } -result 1.615613
 
-test extract-area-law {the weighted area law and its residuals, by hand} -body {
+# Weights 1 and 1/4, 1/sqrt(WL) 1 and 1/2: A = (10 + 6/8) / (1 + 1/16) = 10.117647, and
+# the residuals are 10 / 10.117647 - 1 and 6 / 5.058824 - 1
+test extract-area-law {the weighted area law and its residuals, against the arithmetic above} -body {
     set law [epcrit::extract::area_law {{first 1.0 10.0 1.0} {second 4.0 6.0 2.0}}]
     list [format %.6f [dict get $law a]] {*}[lmap point [dict get $law residuals] {format %.4f [dict get $point residual_pct]}]
 } -result {10.117647 -1.1628 18.6047}

@@ -333,7 +333,7 @@ proc epcrit::bench::pelgrom_plot {dir published laws} {
     if {[catch {exec sh -c {cd "$1" && gnuplot pelgrom.gp} sh $dir 2>@1} message]} {
         return "Pelgrom plot: gnuplot failed: [string trim $message]"
     }
-    return "Pelgrom plot: [file join $dir pelgrom.png]"
+    return "Pelgrom plot: pelgrom.png beside this report"
 }
 
 # COMMANDS
