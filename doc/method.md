@@ -460,12 +460,13 @@ Bad input stops the command before any sigma is computed.
 ### Results
 
 The figures are quoted from `doc/results/extract.txt`, the report of the run of
-2026-12-20 00:17 UTC at commit b1aae2e106 (`bin/epcrit extract --jobs 6`), which is
-also the run that `baselines/sigma.tsv` was written from. It took its 330 decks
-from the ledger, where the run of 00:04 UTC at commit aea9f428a8 had simulated the
-same deck texts from an empty ledger in 202 s and 619 core-seconds
-(`bin/epcrit extract --jobs 4`, with other work on the machine). An earlier run from
-an empty ledger gave the same figures. Fitting alone takes about 60 s.
+2026-12-20 00:29 UTC at commit 5f3d6e6c5a (`bin/epcrit extract --jobs 4`).
+`baselines/sigma.tsv` was written from the run of 00:17 UTC at commit b1aae2e106,
+whose report holds the same figures. Both took their 330 decks from the ledger,
+where the run of 00:04 UTC at commit aea9f428a8 had simulated the same deck texts
+from an empty ledger in 202 s and 619 core-seconds (`bin/epcrit extract --jobs 4`,
+with other work on the machine). An earlier run from an empty ledger gave the same
+figures. Fitting alone takes about 60 s.
 
 Known shifts, model-referred fit, worst signed error per flavour over all its
 geometries (every error of the run lies within 5%):
