@@ -56,4 +56,18 @@ test deck-key-init {a changed .spiceinit line changes the key} -body {
     expr {$before eq [epcrit::deck::folder_key [dict get $deck dir]]}
 } -result 0
 
+test deck-reached-nested {a file reached through another's include is listed with its own hash} -body {
+    set kit [kit_copy reached]
+    set files [epcrit::deck::reached [file join $kit models.spice]]
+    list [llength $files] [string equal [lindex $files 2] [file normalize [file join $kit corner values.spice]]] \
+        [string equal [lindex $files 3] [lindex [exec sha256sum [file join $kit corner values.spice]] 0]]
+} -result {4 1 1}
+
+test deck-reached-cycle {two files that include each other are an error, not an endless walk} -body {
+    set dir [scratch cycle]
+    epcrit::write_atomic [file join $dir first.spice] ".include second.spice\n"
+    epcrit::write_atomic [file join $dir second.spice] ".include first.spice\n"
+    string map [list $dir DIR] [failure {epcrit::deck::reached [file join $dir first.spice]}]
+} -result {DIR/first.spice includes itself through the files it includes}
+
 cleanupTests

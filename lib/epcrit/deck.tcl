@@ -94,19 +94,28 @@ proc epcrit::deck::file_key {path} {
 # the hash of its own text, so an edit is named by the file that holds it
 proc epcrit::deck::reached {path} {
     variable reach
+    variable reaching
     set path [file normalize $path]
     if {[info exists reach($path)]} {
         return $reach($path)
     }
-    set files [list $path [lindex [exec sha256sum $path] 0]]
-    foreach line [split [epcrit::read_file $path] \n] {
-        if {[regexp -nocase {^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?} $line -> file]} {
-            foreach {name hash} [reached [file join [file dirname $path] $file]] {
-                if {[lsearch -exact $files $name] < 0} {
-                    lappend files $name $hash
+    if {[info exists reaching($path)]} {
+        epcrit::fail "$path includes itself through the files it includes"
+    }
+    set reaching($path) 1
+    try {
+        set files [list $path [lindex [exec sha256sum $path] 0]]
+        foreach line [split [epcrit::read_file $path] \n] {
+            if {[regexp -nocase {^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?} $line -> file]} {
+                foreach {name hash} [reached [file join [file dirname $path] $file]] {
+                    if {[lsearch -exact $files $name] < 0} {
+                        lappend files $name $hash
+                    }
                 }
             }
         }
+    } finally {
+        unset reaching($path)
     }
     set reach($path) $files
     return $files

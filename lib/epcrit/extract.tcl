@@ -159,37 +159,26 @@ proc epcrit::extract::devices {ctx circuit} {
 # Device subcircuits of the kit, from every file the header reaches
 proc epcrit::extract::kit_names {header} {
     variable kit_names
-    if {[dict exists $kit_names $header]} {
-        return [dict get $kit_names $header]
-    }
-    set queue {}
-    foreach card [epcrit::header::cards $header] {
-        if {[regexp {^\.include (\S+)$} $card -> path]} {
-            lappend queue [file normalize $path]
+    if {![dict exists $kit_names $header]} {
+        set seen [dict create]
+        set names [dict create]
+        foreach card [epcrit::header::cards $header] {
+            if {![regexp {^\.include (\S+)$} $card -> path]} {
+                continue
+            }
+            foreach {file -} [epcrit::deck::reached $path] {
+                if {[dict exists $seen $file]} {
+                    continue
+                }
+                dict set seen $file 1
+                foreach {- name} [regexp -all -inline -nocase {(?:^|\n)\s*\.subckt\s+sky130_fd_pr__(\S+)} [epcrit::read_file $file]] {
+                    dict set names [string tolower $name] 1
+                }
+            }
         }
+        dict set kit_names $header [dict keys $names]
     }
-    set seen [dict create]
-    set names [dict create]
-    # bounded by count; the kit's tt section reaches about 120 files
-    for {set visit 0} {$visit < 5000 && [llength $queue] > 0} {incr visit} {
-        set queue [lassign $queue path]
-        if {[dict exists $seen $path]} {
-            continue
-        }
-        dict set seen $path 1
-        set text [epcrit::read_file $path]
-        foreach {- name} [regexp -all -inline -nocase {(?:^|\n)\s*\.subckt\s+sky130_fd_pr__(\S+)} $text] {
-            dict set names [string tolower $name] 1
-        }
-        foreach {- file} [regexp -all -inline -nocase {(?:^|\n)\s*\.include\s+"?([^"\s]+)"?} $text] {
-            lappend queue [file normalize [file join [file dirname $path] $file]]
-        }
-    }
-    if {[llength $queue] > 0} {
-        epcrit::fail "the kit's model files include more than 5000 files"
-    }
-    dict set kit_names $header [dict keys $names]
-    return [dict keys $names]
+    return [dict get $kit_names $header]
 }
 
 # GEOMETRY SET
