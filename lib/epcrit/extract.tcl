@@ -545,10 +545,9 @@ proc epcrit::extract::readback {deck figures parameter device} {
 proc epcrit::extract::threshold {voltages currents drain {name ""}} {
     set entries {}
     set last [expr {[llength $voltages] - 2}]
+    set slopes [gm $voltages $currents]
     for {set point 1} {$point <= $last} {incr point} {
-        set gm [expr {([lindex $currents $point+1] - [lindex $currents $point-1]) /
-            ([lindex $voltages $point+1] - [lindex $voltages $point-1])}]
-        lappend entries [list $point $gm]
+        lappend entries [list $point [lindex $slopes $point]]
     }
     lassign [epcrit::stats::greatest $entries] point gm
     if {$gm <= 0 || $point == 1 || $point == $last} {
@@ -655,17 +654,20 @@ proc epcrit::extract::model_fit {rows first second} {
     return [apply $rows [lmap a $first b $second {expr {log($b / $a)}}]]
 }
 
-# dI/I over the sweep; central differences inside, one-sided at the ends
-proc epcrit::extract::gm_over_id {voltages currents} {
+# dI/dV over a sweep; central differences inside, one-sided at the ends
+proc epcrit::extract::gm {voltages currents} {
     set last [expr {[llength $voltages] - 1}]
     set result {}
     for {set point 0} {$point <= $last} {incr point} {
         set low [expr {max($point - 1, 0)}]
         set high [expr {min($point + 1, $last)}]
-        set gm [expr {([lindex $currents $high] - [lindex $currents $low]) / ([lindex $voltages $high] - [lindex $voltages $low])}]
-        lappend result [expr {$gm / [lindex $currents $point]}]
+        lappend result [expr {([lindex $currents $high] - [lindex $currents $low]) / ([lindex $voltages $high] - [lindex $voltages $low])}]
     }
     return $result
+}
+
+proc epcrit::extract::gm_over_id {voltages currents} {
+    return [lmap slope [gm $voltages $currents] current $currents {expr {$slope / $current}}]
 }
 
 # The chapter's equation 3.20, dI/I = dbeta/beta - (gm/ID) dVT0, with gm/ID from the
