@@ -47,6 +47,13 @@ test deck-key-deck-comment {a changed comment and spacing in the deck keep the k
     expr {[deck_key $kit] eq $edited}
 } -result 1
 
+# Tabs, carriage returns and runs of spaces fold to one space; comment lines, indented
+# ones too, and blank lines go; the title goes; ".ENDS name" reads ".ends"
+test deck-canonical {the canonical text of a deck with odd white space and cards} -body {
+    set text "* title\r\n  r1   in\tout  1k \r\n\t* indented comment\n\n \v\f\nc1 out 0 1p\n.SUBCKT cell a b\n.ENDS cell\n.control\n  op\n.endc"
+    split [epcrit::deck::canonical $text .] \n
+} -match list -result {{r1 in out 1k} {c1 out 0 1p} {.SUBCKT cell a b} .ends .control op .endc}
+
 test deck-key-init {a changed .spiceinit line changes the key} -body {
     set kit [kit_copy plain]
     set deck [run_folder [string map [list @MODELS@ [file join $kit models.spice]] [epcrit::read_file [case_path key_deck.sp]]] key]

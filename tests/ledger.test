@@ -73,6 +73,15 @@ test ledger-not-number {a record whose hash holds but whose figure is no number 
     damaged word "epcrit-record [epcrit::sha256 $body]\n$body"
 } -result {{} 0 1 {{damaged/word.result {figure qlo is not a number}}}}
 
+# Numbers of plain form pass one pattern and the rest are tested one by one, so a long
+# mantissa still reads as a number while an overflow and a nan do not
+test ledger-number-forms {numbers past the plain pattern are tested one by one} -body {
+    lmap {name value} {long 123456789012345678901234.5 overflow 1e400 nan nan small -4.5e-120} {
+        set body "figures {qlo 7.06 $name $value} kind test\n"
+        lindex [epcrit::ledger::parse "epcrit-record [epcrit::sha256 $body]\n$body"] 0
+    }
+} -result {{} {figure overflow is not a number} {figure nan is not a number} {}}
+
 test ledger-no-figures {a record without figures is moved aside} -body {
     set body "kind test\n"
     damaged bare "epcrit-record [epcrit::sha256 $body]\n$body"

@@ -38,17 +38,12 @@ proc epcrit::deck::fill {text values} {
 # ".ends", and each .include or .lib line replaced by the key of what it names: a text of
 # the run folder given in TEXTS, or else a file relative to DIRECTORY
 proc epcrit::deck::canonical {text directory {texts {}}} {
-    set lines {}
-    set first 1
-    foreach line [split $text \n] {
-        set line [regsub -all {\s+} [string trim $line] " "]
-        if {$first} {
-            set first 0
-            continue
-        }
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
+    set text [string map [list \t " " \r " " \v " " \f " "] $text]
+    regsub -all { {2,}} $text " " text
+    regsub -all -line {^ | $} $text "" text
+    set lines [lsearch -all -inline -not -regexp [lrange [split $text \n] 1 end] {^(\*|$)}]
+    foreach index [lsearch -all $lines .*] {
+        set line [lindex $lines $index]
         set section ""
         if {[regexp -nocase {^\.(include|inc)\s+"?([^"\s]+)"?$} $line -> card file]
                 || [regexp -nocase {^\.(lib)\s+"?([^"\s]+)"?\s+(\S+)$} $line -> card file section]} {
@@ -57,13 +52,10 @@ proc epcrit::deck::canonical {text directory {texts {}}} {
             } else {
                 set key [file_key [file join $directory $file]]
             }
-            lappend lines [string trim ".[string tolower $card] $key [string tolower $section]"]
-            continue
+            lset lines $index [string trim ".[string tolower $card] $key [string tolower $section]"]
+        } elseif {[regexp -nocase {^\.ends\M} $line]} {
+            lset lines $index .ends
         }
-        if {[regexp -nocase {^\.ends\M} $line]} {
-            set line .ends
-        }
-        lappend lines $line
     }
     return [join $lines \n]
 }
@@ -394,10 +386,13 @@ proc epcrit::deck::stage {ctx kind circuit corner upset control_values} {
     return [dict create key $key dir $dir record $record]
 }
 
-# The run folder of a deck's texts, written unless it exists. Returns {key dir}.
-proc epcrit::deck::write_folder {texts} {
+# The run folder of a deck's texts, written unless it exists, keyed as a deck unless
+# KEY is given. Returns {key dir}.
+proc epcrit::deck::write_folder {texts {key ""}} {
     variable staged
-    set key [key $texts]
+    if {$key eq ""} {
+        set key [key $texts]
+    }
     set dir [file join [epcrit::build_dir] runs $key]
     if {![file isdirectory $dir]} {
         set staging $dir.[pid]-[incr staged]

@@ -30,31 +30,34 @@ proc epcrit::ledger::get {key} {
         }
         epcrit::fail "$path: not readable: $text"
     }
-    set reason [damage $text]
+    lassign [parse $text] reason body
     if {$reason eq ""} {
-        regexp {^[^\n]*\n(.*)$} $text -> body
         return $body
     }
     set_aside $key $reason
     return ""
 }
 
-proc epcrit::ledger::damage {text} {
+# {REASON ""} for a damaged record, else {"" BODY}
+proc epcrit::ledger::parse {text} {
     if {![regexp {^epcrit-record ([0-9a-f]{64})\n(.*)$} $text -> hash body]} {
-        return "no record line"
+        return [list "no record line" ""]
     }
     if {[epcrit::sha256 $body] ne $hash} {
-        return "content does not match its hash"
+        return [list "content does not match its hash" ""]
     }
     if {[catch {dict size $body}] || ![dict exists $body figures] || [catch {dict size [dict get $body figures]}]} {
-        return "not a record"
+        return [list "not a record" ""]
     }
-    dict for {name value} [dict get $body figures] {
-        if {![epcrit::is_number $value]} {
-            return "figure $name is not a number"
+    # plain numbers pass by one pattern; the rest get the full test
+    set figures [dict get $body figures]
+    set values [dict values $figures]
+    foreach index [lsearch -all -not -regexp $values {^[-+]?(?:[0-9]{1,20}\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]{1,2})?$}] {
+        if {![epcrit::is_number [lindex $values $index]]} {
+            return [list "figure [lindex [dict keys $figures] $index] is not a number" ""]
         }
     }
-    return ""
+    return [list "" $body]
 }
 
 # Another process may move the same record first; that is no error

@@ -47,8 +47,12 @@ proc epcrit::stats::correlation {first second} {
 # P-quantile of the chi-squared distribution by bisection of its cdf
 proc epcrit::stats::chi2_quantile {df p} {
     variable quantile_steps
+    variable quantiles
     if {$df < 1 || $p <= 0 || $p >= 1} {
         epcrit::fail "chi-squared quantile needs df >= 1 and 0 < p < 1, got $df and $p"
+    }
+    if {[info exists quantiles($df,$p)]} {
+        return $quantiles($df,$p)
     }
     set low 0.0
     set high [expr {$df + 20.0 * sqrt(2.0 * $df) + 50.0}]
@@ -60,7 +64,8 @@ proc epcrit::stats::chi2_quantile {df p} {
             set high $middle
         }
     }
-    return [expr {($low + $high) / 2.0}]
+    set quantiles($df,$p) [expr {($low + $high) / 2.0}]
+    return $quantiles($df,$p)
 }
 
 # Two-sided confidence interval of a sigma estimated from n samples: (n-1) s^2 / sigma^2
