@@ -1,122 +1,8 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# SYNTHETIC SWEEPS
-
-# 26 gate voltages from 0.942 V in steps of 34.32 mV, as the nfet_01v8 0.42/0.15 sweep
-proc gate_voltages {} {
-    lmap point [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25} 0 end] {
-        expr {0.942 + $point * 0.03432}
-    }
-}
-
-# A square-law current with mobility degradation, positive over the sweep
-proc nominal_current {voltages} {
-    lmap v $voltages {expr {2e-4 * ($v - 0.7) ** 2 / (1 + 0.8 * ($v - 0.7))}}
-}
-
-# Columns that look like a device's own responses: s_VT falls in magnitude, s_beta below 1
-proc synthetic_basis {voltages} {
-    set s_vt [lmap v $voltages {expr {-2.0 / ($v - 0.62)}}]
-    set s_beta [lmap v $voltages {expr {0.9 - 0.3 * ($v - 0.942)}}]
-    return [list $s_vt $s_beta]
-}
-
-# Ib for a pair whose log ratio is exactly s_VT dVT0 + s_beta dlnbeta
-proc model_pair {voltages dvt beta} {
-    lassign [synthetic_basis $voltages] s_vt s_beta
-    set first [nominal_current $voltages]
-    set second [lmap a $first s $s_vt b $s_beta {expr {$a * exp($s * $dvt + $b * $beta)}}]
-    return [list $first $second]
-}
-
-# Ia and Ib around the nominal current, with (Ib - Ia) / mean exactly the chapter's
-# -sign (gm/ID) dVT0 + dbeta/beta, gm/ID taken from the mean as the fit takes it
-proc chapter_pair {voltages dvt beta sign} {
-    set mean [nominal_current $voltages]
-    set ratio [epcrit::extract::gm_over_id $voltages $mean]
-    set first {}
-    set second {}
-    foreach current $mean g $ratio {
-        set relative [expr {-$sign * $g * $dvt + $beta}]
-        lappend first [expr {$current * (1 - $relative / 2)}]
-        lappend second [expr {$current * (1 + $relative / 2)}]
-    }
-    return [list $first $second]
-}
-
-proc model_rows {} {
-    epcrit::extract::fit_matrix [synthetic_basis [gate_voltages]] synthetic
-}
-
 proc rounded {values {digits 12}} {
     lmap value $values {format %.${digits}f $value}
 }
-
-# FITS
-
-test extract-model-fit {the model-referred fit recovers a chosen dVT0 and dlnbeta} -body {
-    lassign [model_pair [gate_voltages] 0.0123 -0.0315] first second
-    rounded [epcrit::extract::model_fit [model_rows] $first $second]
-} -result {0.012300000000 -0.031500000000}
-
-test extract-chapter-fit {the chapter's form recovers a chosen dVT0 and dbeta/beta for both polarities} -body {
-    set voltages [gate_voltages]
-    lmap sign {1 -1} {
-        lassign [chapter_pair $voltages 0.0123 -0.0315 $sign] first second
-        rounded [epcrit::extract::chapter_fit $voltages $first $second $sign synthetic]
-    }
-} -result {{0.012300000000 -0.031500000000} {0.012300000000 -0.031500000000}}
-
-test extract-swapped-pair {a swapped pair reverses both signs in both forms} -body {
-    set voltages [gate_voltages]
-    lassign [model_pair $voltages 0.0123 -0.0315] first second
-    set model [epcrit::extract::model_fit [model_rows] $second $first]
-    lassign [chapter_pair $voltages 0.0123 -0.0315 1] first second
-    set chapter [epcrit::extract::chapter_fit $voltages $second $first 1 synthetic]
-    list [rounded $model 6] [rounded $chapter 6]
-} -result {{-0.012300 0.031500} {-0.012300 0.031500}}
-
-test extract-singular-basis {a basis whose columns are proportional is an error} -body {
-    lassign [synthetic_basis [gate_voltages]] s_vt
-    failure {epcrit::extract::fit_matrix [list $s_vt [lmap s $s_vt {expr {-0.5 * $s}}]] "nfet_01v8 0.42/0.15 basis"}
-} -match glob -result {nfet_01v8 0.42/0.15 basis: singular fit, the basis has singular values *}
-
-test extract-basis-columns {central differences of ln I give the responses to delvto and ln mulu0} -body {
-    set voltages [gate_voltages]
-    set figures [dict create]
-    set steps {nom 0 1 vp 0.002 1 vm -0.002 1 up 0 1.01 um 0 0.99}
-    foreach {device delvto mulu0} $steps {
-        dict set figures delvto_$device [expr {-0.0103 + $delvto}]
-        dict set figures mulu0_$device $mulu0
-        foreach v $voltages current [nominal_current $voltages] row [lsearch -all $voltages *] {
-            dict set figures sweep:v-sweep:$row $v
-            dict set figures sweep:i(vd$device):$row [expr {$current * exp(-4.5 * $delvto) * $mulu0 ** 0.7}]
-        }
-    }
-    set deck [dict create kind basis flavour nfet_01v8 label 0.42/0.15 deck 0 seed 1 \
-        names {nom vp vm up um} start 0.942 step 0.03432 points 26]
-    set basis [epcrit::extract::basis $deck $figures]
-    list [lsort -unique [rounded [dict get $basis s_vt] 9]] [lsort -unique [rounded [dict get $basis s_beta] 9]] \
-        [dict get $basis nominal_delvto]
-} -result {-4.500000000 0.700000000 -0.0103}
-
-test extract-basis-readback {a step that did not take is an error naming the device} -body {
-    set figures [dict create]
-    foreach device {nom vp vm up um} {
-        dict set figures delvto_$device 0
-        dict set figures mulu0_$device 1
-        foreach v [gate_voltages] row [lsearch -all [gate_voltages] *] {
-            dict set figures sweep:v-sweep:$row $v
-            dict set figures sweep:i(vd$device):$row 1e-5
-        }
-    }
-    dict set figures delvto_vp 0.002
-    dict set figures delvto_vm -0.002
-    dict set figures mulu0_up 1.01
-    set deck [dict create kind basis flavour nfet_01v8 label 0.42/0.15 deck 0 seed 1 \
-        names {nom vp vm up um} start 0.942 step 0.03432 points 26]
-    failure {epcrit::extract::basis $deck $figures}
-} -result {nfet_01v8 0.42/0.15 basis: device um reads back delvto +0 V and mulu0 1, not 0 V and 0.99}
 
 # THRESHOLD AND SWEEP
 
@@ -152,7 +38,7 @@ test extract-root-2 {a pair sigma of 10 mV gives a single-device sigma of 7.071 
     set pairs {}
     for {set pair 0} {$pair < $count} {incr pair} {
         lappend pairs [dict create dvt0 [expr {$pair % 2 ? $step : -$step}] dlnbeta [expr {0.001 * ($pair % 3)}] \
-            chapter_dvt0 0 chapter_dlnbeta [expr {0.001 * ($pair % 5)}]]
+            chapter_dvt0 0 chapter_dlnbeta [expr {0.001 * ($pair % 5)}] fits_a 1 fits_b 1]
     }
     set stats [epcrit::extract::pair_stats [dict create flavour x label y decks 1 pairs $count] $pairs 0]
     list [format %.4f [expr {1e3 * [dict get $stats dvt0 sigma]}]] [format %.4f [expr {1e3 * [dict get $stats vt0 sigma]}]]
@@ -174,12 +60,11 @@ test extract-correlation {correlation of two short lists, against the arithmetic
     format %.6f [epcrit::stats::correlation {1 2 3} {1 2 4}]
 } -result 0.981981
 
-# Sample sigmas 10.144785 mV of the four fitted pairs and 4.440077 mV of the eight
-# applied values: 10.144785 / sqrt(2) / 4.440077 = 1.615613
-test extract-readback-ratio {readback ratio of short lists, against the arithmetic above} -body {
-    format %.6f [epcrit::extract::readback_ratio {0.010 -0.004 0.007 -0.012} \
-        {0.004 -0.003 0.006 0.001 -0.002 0.005 -0.007 0.000}]
-} -result 1.615613
+test extract-readback-unapplied {a readback geometry whose pair has no applied delvto is an error} -body {
+    set pairs [lrepeat 4 [dict create dvt0 0.001 dlnbeta 0 chapter_dvt0 0 chapter_dlnbeta 0 fits_a 1 fits_b 1]]
+    lset pairs 0 [dict replace [lindex $pairs 0] dvt0 0.002 delvto {0 0.002}]
+    failure {epcrit::extract::pair_stats [dict create flavour x label y decks 1 pairs 4] $pairs 1}
+} -result {a pair of a readback geometry has no applied delvto}
 
 # Weights 1 and 1/4, 1/sqrt(WL) 1 and 1/2: A = (10 + 6/8) / (1 + 1/16) = 10.117647, and
 # the residuals are 10 / 10.117647 - 1 and 6 / 5.058824 - 1
@@ -187,6 +72,11 @@ test extract-area-law {the weighted area law and its residuals, against the arit
     set law [epcrit::extract::area_law {{first 1.0 10.0 1.0} {second 4.0 6.0 2.0}}]
     list [format %.6f [dict get $law a]] {*}[lmap point [dict get $law residuals] {format %.4f [dict get $point residual_pct]}]
 } -result {10.117647 -1.1628 18.6047}
+
+test extract-partial-set {no sigma is computed from fewer pairs than the geometry asks} -body {
+    set pairs [lrepeat 199 [dict create dvt0 0.01 dlnbeta 0 chapter_dvt0 0 chapter_dlnbeta 0 fits_a 1 fits_b 1]]
+    failure {epcrit::extract::pair_stats [dict create flavour nfet_01v8 label 0.42/0.15 decks 1 pairs 200] $pairs 0}
+} -result {nfet_01v8 0.42/0.15: 199 pairs fitted, 200 asked, so no sigma}
 
 # PICKS AND GATES
 
@@ -222,6 +112,12 @@ test extract-known-shift-worst {the gated figure is the greatest magnitude, in e
         lindex [dict get [epcrit::extract::gate_figures [list [shifted_geometry $errors]] {}] known_shift_worst_pct] 1
     }
 } -result {4.7 4.7}
+
+test extract-shift-error {a known-shift error is taken against the expected value, mulu0 against ln 1.05} -body {
+    set ln105 [expr {log(1.05)}]
+    list [format %.2f [epcrit::extract::error_pct 0.010297 0.010]] [format %.2f [epcrit::extract::error_pct -0.010297 -0.010]] \
+        [format %.2f [epcrit::extract::error_pct 0.04767 $ln105]] [format %.5f $ln105]
+} -result {2.97 2.97 -2.30 0.04879}
 
 # GEOMETRY SET
 
@@ -302,62 +198,6 @@ test extract-seed-clash {two decks with one seed name the seed line} -body {
     failure {epcrit::extract::geometry_set $ctx {pair_svt_min}}
 } -result "[case_path geometries_seed_clash.spec]:18: seed 103360305 of pfet_01v8 0.42/0.15 deck 0 is also a seed of nfet_01v8 0.42/0.15"
 
-# A chip deck's figures for pairs of the given currents, with readback
-proc chip_figures {pairs} {
-    set figures [dict create]
-    set voltages [gate_voltages]
-    set index 1
-    foreach pair $pairs {
-        lassign $pair first second
-        foreach v $voltages a $first b $second row [lsearch -all $voltages *] {
-            dict set figures sweep:v-sweep:$row $v
-            dict set figures sweep:i(vda$index):$row $a
-            dict set figures sweep:i(vdb$index):$row $b
-        }
-        dict set figures delvto_a$index 0.001
-        dict set figures delvto_b$index -0.002
-        incr index
-    }
-    return $figures
-}
-
-proc chip_deck {count} {
-    dict create kind chip flavour nfet_01v8 label 0.42/0.15 deck 3 seed 103360303 \
-        names [epcrit::extract::pair_names $count] start 0.942 step 0.03432 points 26
-}
-
-proc chip_basis {} {
-    lassign [synthetic_basis [gate_voltages]] s_vt s_beta
-    dict create voltages [gate_voltages] s_vt $s_vt s_beta $s_beta nominal_delvto 0
-}
-
-test extract-singular-pair {a pair whose chapter fit is singular is named} -body {
-    set voltages [gate_voltages]
-    # currents that do not move with the gate leave gm/ID at zero
-    set flat [lrepeat 26 1e-6]
-    set good [model_pair $voltages 0.01 0.0]
-    set figures [chip_figures [list $good [list $flat [lmap i $flat {expr {1.01 * $i}}]]]]
-    failure {epcrit::extract::chip_pairs [chip_deck 2] $figures [chip_basis] [model_rows] 1 1}
-} -match glob -result {nfet_01v8 0.42/0.15 chip deck 3 (seed 103360303) pair 2: singular fit, *}
-
-test extract-fewer-pairs {a deck with fewer pairs than asked names the first pair missing} -body {
-    set pair [model_pair [gate_voltages] 0.01 0.0]
-    set figures [chip_figures [list $pair $pair]]
-    failure {epcrit::extract::chip_pairs [chip_deck 3] $figures [chip_basis] [model_rows] 1 1}
-} -result {nfet_01v8 0.42/0.15 chip deck 3 (seed 103360303): pair 3 has no current, so the deck holds fewer pairs than asked}
-
-test extract-short-sweep {a sweep with a point missing is an error naming the deck} -body {
-    set pair [model_pair [gate_voltages] 0.01 0.0]
-    set figures [chip_figures [list $pair]]
-    dict unset figures sweep:v-sweep:25
-    failure {epcrit::extract::chip_pairs [chip_deck 1] $figures [chip_basis] [model_rows] 1 1}
-} -result {nfet_01v8 0.42/0.15 chip deck 3 (seed 103360303): the sweep has 25 points, not 26}
-
-test extract-partial-set {no sigma is computed from fewer pairs than the geometry asks} -body {
-    set pairs [lrepeat 199 [dict create dvt0 0.01 dlnbeta 0 chapter_dvt0 0 chapter_dlnbeta 0]]
-    failure {epcrit::extract::pair_stats [dict create flavour nfet_01v8 label 0.42/0.15 decks 1 pairs 200] $pairs 0}
-} -result {nfet_01v8 0.42/0.15: 199 pairs fitted, 200 asked, so no sigma}
-
 # RUN TABLES
 
 test extract-table {a wrdata table becomes figures TABLE:VECTOR:ROW} -body {
@@ -380,32 +220,132 @@ test extract-table-missing {a table named in the log but not written fails the r
 } -match glob -result {failed {log line 1: table sweep: no file *sweep.txt}}
 
 # SIMULATION
-# pfet_01v8 0.42/0.15 of pair_svt_min with one chip deck of 20 pairs
+# pfet_01v8 0.42/0.15 of pair_svt_min with one chip deck of 20 pairs, and nfet_01v8
+# 0.42/0.15 with one chip deck of 200 pairs and a deck of large single steps
+
+# A run is made once; a failed one is kept as its error so later tests do not repeat it
+proc memo {name script} {
+    if {![info exists ::memo($name)]} {
+        set ::memo($name) [list [catch {uplevel 1 $script} result] $result]
+    }
+    lassign $::memo($name) code result
+    if {$code} {
+        error $result
+    }
+    return $result
+}
+
+# Results of every deck or fit job, or an error naming the first that failed
+proc run_decks {decks} {
+    set results [epcrit::pool::resolve $decks 2]
+    foreach deck $decks {
+        lassign [dict get $results [dict get $deck key]] status figures
+        if {$status ne "ok"} {
+            error "[dict get $deck name][expr {[dict get $deck kind] eq "fit" ? " fit" : ""}]: $figures"
+        }
+    }
+    return $results
+}
+
+# The flavour's geometry of pair_svt_min with its VT and sweep
+proc swept_geometry {ctx flavour} {
+    set geometry [lindex [epcrit::extract::geometry_set $ctx {pair_svt_min} [list $flavour]] 0]
+    set deck [epcrit::extract::stage $ctx threshold $geometry]
+    set figures [lindex [dict get [run_decks [list $deck]] [dict get $deck key]] 1]
+    lassign [epcrit::fit::sweep_table $deck $figures] voltages currents
+    dict set geometry vt [epcrit::extract::threshold $voltages [dict get $currents a] \
+        $epcrit::extract::threshold_drain [dict get $deck name]]
+    dict set geometry sweep [epcrit::extract::sweep $ctx $geometry [dict get $geometry vt]]
+    return [dict replace $geometry status ok]
+}
+
+# The shift deck of the geometry with its steps replaced by STEPS, {NAME DELVTO MULU0 ...}
+proc step_deck {ctx geometry steps} {
+    set shift [epcrit::extract::stage $ctx shift $geometry]
+    set text [epcrit::read_file [file join [dict get $shift dir] deck.sp]]
+    set first [string first "* STEPS" $text]
+    set last [string first "* SWEEP" $text]
+    if {$first < 0 || $last < $first} {
+        error "step_deck: no steps before the sweep in [dict get $shift dir]"
+    }
+    set dir [scratch steps]
+    foreach file_name {header.spice .spiceinit} {
+        file copy [file join [dict get $shift dir] $file_name] [file join $dir $file_name]
+    }
+    set flavour [dict get $geometry flavour]
+    set title "* epcrit steps $flavour [dict get $geometry label] $epcrit::extract::corner single delvto steps about the nominal value"
+    set lines [epcrit::extract::step_lines $flavour $steps]
+    set body [string range $text [string first \n $text] $first-1]
+    epcrit::write_atomic [file join $dir deck.sp] "$title$body$lines\n\n[string range $text $last end]"
+    set key [epcrit::deck::folder_key $dir]
+    return [dict replace $shift key $key dir $dir name "$flavour [dict get $geometry label] steps" \
+        record [dict replace [dict get $shift record] key $key]]
+}
+
+# The table deck and the given pairs decks, a fit job for each pairs deck, and the
+# geometry fitted from its shift and chip fits
+proc fitted_run {ctx geometry pairs} {
+    set decks [dict create table [epcrit::extract::stage $ctx table $geometry]]
+    foreach kind {shift chip} {
+        dict set decks $kind [epcrit::extract::stage $ctx $kind $geometry]
+    }
+    set decks [dict merge $decks $pairs]
+    set results [run_decks [dict values $decks]]
+
+    set fits [dict create]
+    foreach kind [lrange [dict keys $decks] 1 end] {
+        dict set fits $kind [dict replace [epcrit::extract::stage_fit [dict get $decks table] [dict get $decks $kind]] \
+            table_key [dict get $decks table key]]
+    }
+    set fit_results [run_decks [dict values $fits]]
+    set fitted [epcrit::extract::fit_geometry $ctx $geometry [list [dict get $fits shift] [dict get $fits chip]] $fit_results]
+    return [dict create ctx $ctx geometry $fitted decks $decks results $results fits $fits fit_results $fit_results]
+}
 
 proc small_run {} {
-    if {![info exists ::small_run]} {
+    memo small {
         set ctx [epcrit::extract::context jobs 2 geometries_file [case_path geometries_small.spec]]
-        set geometries [epcrit::extract::geometry_set $ctx {pair_svt_min} {pfet_01v8}]
-        set geometry [lindex $geometries 0]
-        set decks [dict create threshold [epcrit::extract::stage $ctx threshold $geometry]]
-        set results [epcrit::pool::resolve [dict values $decks] 2]
-        set figures [lindex [dict get $results [dict get $decks threshold key]] 1]
-        lassign [epcrit::extract::sweep_table [dict get $decks threshold] $figures] voltages currents
-        dict set geometry vt [epcrit::extract::threshold $voltages [dict get $currents a] 0.05]
-        dict set geometry sweep [epcrit::extract::sweep $ctx $geometry [dict get $geometry vt]]
-        foreach kind {basis shift chip} {
-            dict set decks $kind [epcrit::extract::stage $ctx $kind $geometry]
-        }
-        set results [epcrit::pool::resolve [lrange [dict values $decks] 1 end] 2]
-        dict for {kind deck} $decks {
-            if {$kind ne "threshold" && [lindex [dict get $results [dict get $deck key]] 0] ne "ok"} {
-                error "$kind deck failed: [dict get $results [dict get $deck key]]"
-            }
-        }
-        set fitted [epcrit::extract::fit_geometry $ctx [dict replace $geometry status ok] [lrange [dict values $decks] 1 end] $results]
-        set ::small_run [dict create geometry $fitted decks $decks results $results]
+        fitted_run $ctx [swept_geometry $ctx pfet_01v8] {}
     }
-    return $::small_run
+}
+
+# Single steps of +250, -350 and +208 mV about the nominal delvto, and +252.3 and
+# -347.6 mV; +250 and -350 mV lie on table points, the others between two
+proc nfet_run {} {
+    memo nfet {
+        set ctx [epcrit::extract::context jobs 2 geometries_file [case_path extract_nfet_200.spec]]
+        set geometry [swept_geometry $ctx nfet_01v8]
+        fitted_run $ctx $geometry [dict create steps [step_deck $ctx $geometry {a1 0.250 1 b1 -0.350 1 a2 0.208 1 b2 0.2523 1 a3 -0.3476 1}]]
+    }
+}
+
+proc deck_figures {run kind} {
+    return [lindex [dict get $run results [dict get $run decks $kind key]] 1]
+}
+
+proc fit_figures {run kind} {
+    return [lindex [dict get $run fit_results [dict get $run fits $kind key]] 1]
+}
+
+# Figures "epcrit_PREFIXNAME = VALUE" of a run log, as NAME -> VALUE
+proc printed {dir prefix} {
+    set values [dict create]
+    set pattern "^epcrit_$prefix\(\\w+\) = (\\S+)$"
+    foreach {- name value} [regexp -all -inline -line $pattern [epcrit::read_file [file join $dir run.log]]] {
+        dict set values $name $value
+    }
+    return $values
+}
+
+# Runs a script with the fitter's code key set to CODE, which gives every fit job a new key
+proc with_code_key {code script} {
+    set saved [epcrit::fit::code_key]
+    set epcrit::fit::code_key $code
+    try {
+        uplevel 1 $script
+    } finally {
+        set epcrit::fit::code_key $saved
+    }
 }
 
 test extract-run-threshold {VT of pfet_01v8 0.42/0.15 at 50 mV drain lies in its expected range} -body {
@@ -413,16 +353,20 @@ test extract-run-threshold {VT of pfet_01v8 0.42/0.15 at 50 mV drain lies in its
     expr {$vt > 0.6 && $vt < 0.8}
 } -result 1
 
-test extract-run-basis {s_VT is positive for a pfet and within 0.8 to 1.4 times gm/ID of the nominal sweep} -body {
-    set geometry [dict get [small_run] geometry]
-    set basis [dict get $geometry basis]
-    set deck [dict get [small_run] decks basis]
-    set figures [lindex [dict get [small_run] results [dict get $deck key]] 1]
-    lassign [epcrit::extract::sweep_table $deck $figures] voltages currents
-    set ratios [lmap s [dict get $basis s_vt] g [epcrit::extract::gm_over_id $voltages [dict get $currents nom]] {expr {$s / $g}}]
-    list [expr {[tcl::mathfunc::min {*}$ratios] > 0.8}] [expr {[tcl::mathfunc::max {*}$ratios] < 1.4}] \
-        [expr {[lindex [dict get $basis s_beta] 0] > 0.5 && [lindex [dict get $basis s_beta] 0] < 1.5}]
-} -result {1 1 1}
+test extract-run-table {s_VT of a pfet is positive and within 0.8 to 1.4 times gm/ID of the nominal table row at both ends of the sweep} -body {
+    set run [small_run]
+    set table [dict get $run geometry table]
+    set centre [epcrit::fit::centre]
+    set figures [deck_figures $run table]
+    lassign [epcrit::fit::sweep_table [dict get $run decks table] $figures] voltages currents
+    set ratio [epcrit::fit::gm_over_id $voltages [dict get $currents r$centre]]
+    set first [expr {[dict get $table s_vt_first] / [lindex $ratio 0]}]
+    set last [expr {[dict get $table s_vt_last] / [lindex $ratio end]}]
+    list [expr {[dict get $table s_vt_first] > 0 && [dict get $table s_vt_last] > 0}] \
+        [expr {$first > 0.8 && $first < 1.4}] [expr {$last > 0.8 && $last < 1.4}] \
+        [expr {[dict get $table s_beta_first] > 0.5 && [dict get $table s_beta_first] < 1.5}] \
+        [near [dict get $table nominal_delvto] [dict get $figures delvto_r$centre] 1e-12]
+} -result {1 1 1 1 1}
 
 test extract-run-known-shift {each shift comes back within 5% with the sign of the device that carries it} -body {
     lmap result [dict get [small_run] geometry shifts] {
@@ -437,45 +381,234 @@ test extract-run-known-shift {each shift comes back within 5% with the sign of t
     }
 } -result {{delvto b 1 +} {delvto a 1 -} {mulu0 b 1 +} {mulu0 a 1 -} {both b 1 + 1 +} {both a 1 - 1 -}}
 
-test extract-shift-error {a known-shift error is taken against the expected value, mulu0 against ln 1.05} -body {
-    set ln105 [expr {log(1.05)}]
-    list [format %.2f [epcrit::extract::error_pct 0.010297 0.010]] [format %.2f [epcrit::extract::error_pct -0.010297 -0.010]] \
-        [format %.2f [epcrit::extract::error_pct 0.04767 $ln105]] [format %.5f $ln105]
-} -result {2.97 2.97 -2.30 0.04879}
-
-test extract-run-readback {the readback ratio agrees with one computed from the printed delvto lines} -body {
-    set geometry [dict get [small_run] geometry]
-    set printed [dict create]
-    foreach kind {basis chip} {
-        set log [epcrit::read_file [file join [dict get [small_run] decks $kind dir] run.log]]
-        dict set printed $kind {}
-        foreach {- device value} [regexp -all -inline -line {^epcrit_delvto_(\w+) = (\S+)$} $log] {
-            dict set printed $kind $device $value
+# The table's mulu0 column is a central difference over 1 +- 1%, and the current bends
+# below it as mulu0 rises, so mulu0 1.05 reads back short. Measured dlnbeta errors:
+# pfet_01v8 -1.23% (mulu0) and -1.24% (both), nfet_01v8 -2.29% and -2.27%. A delvto
+# step of +10 mV lands on a table point and comes back within 1e-9 %.
+test extract-run-shift-sizes {delvto shifts come back within 0.5% and mulu0 shifts between 0.5% and 3% short, in both flavours} -body {
+    lmap run [list [small_run] [nfet_run]] {
+        set row [dict get $run geometry flavour]
+        foreach result [dict get $run geometry shifts] {
+            if {[dict get $result shift] eq "delvto"} {
+                lappend row [expr {abs([dict get $result error_dvt0]) < 0.5}]
+            } else {
+                set error [dict get $result error_dlnbeta]
+                lappend row [expr {$error > -3 && $error < -0.5}]
+            }
         }
+        set row
     }
-    set nominal [dict get $printed basis nom]
-    set applied [lmap {device value} [dict get $printed chip] {expr {$value - $nominal}}]
-    set stats [dict get $geometry stats]
-    set by_hand [expr {[dict get $stats dvt0 sigma] / sqrt(2.0) / [math::statistics::stdev $applied]}]
-    list [llength $applied] [expr {abs([dict get $stats readback ratio] - $by_hand) < 1e-12}] \
-        [expr {abs([dict get $stats readback ratio] - 1) < 0.15}]
-} -result {40 1 1}
+} -result {{pfet_01v8 1 1 1 1 1 1} {nfet_01v8 1 1 1 1 1 1}}
 
-test extract-run-seed {the chip deck's header carries the geometry's first seed and tt_mm} -body {
-    set dir [dict get [small_run] decks chip dir]
-    set header [epcrit::read_file [file join $dir header.spice]]
-    list [regexp {\.option seed=203360300 } $header] [regexp {MC_MM_SWITCH=1} $header]
-} -result {1 1}
+test extract-run-shift-not-taken {a known shift that the deck does not read back is named with its pair} -body {
+    set run [small_run]
+    failure {epcrit::extract::known_shifts [dict get $run fits shift] [dict replace [fit_figures $run shift] delvto_b1 0]}
+} -result {pfet_01v8 0.42/0.15 shift: pair 1 reads back a shift of +0 V and ln mulu0 +0, not 0.01 and 0.0}
 
-test extract-run-report {the report of the small run holds the gates and the bench prints its rows} -body {
-    set ctx [epcrit::extract::context geometries_file [case_path geometries_small.spec]]
-    set geometry [dict get [small_run] geometry]
+test extract-run-readback {the readback figures agree with ones computed from the printed delvto lines of the chip run} -body {
+    set run [small_run]
+    set nominal [dict get [printed [dict get $run decks table dir] delvto_] r[epcrit::fit::centre]]
+    set applied [printed [dict get $run decks chip dir] delvto_]
+    set fitted [printed [dict get $run fits chip dir] v_]
+    set beta [printed [dict get $run fits chip dir] b_]
+    set singles {}
+    set truth {}
+    set dvt0 {}
+    set errors {}
+    set dlnbeta {}
+    for {set pair 1} {$pair <= [dict get $run geometry pairs]} {incr pair} {
+        set a [expr {[dict get $applied a$pair] - $nominal}]
+        set b [expr {[dict get $applied b$pair] - $nominal}]
+        set difference [expr {[dict get $fitted b$pair] - [dict get $fitted a$pair]}]
+        lappend singles $a $b
+        lappend truth [expr {$b - $a}]
+        lappend dvt0 $difference
+        lappend errors [expr {abs($difference - ($b - $a))}]
+        lappend dlnbeta [expr {abs([dict get $beta b$pair] - [dict get $beta a$pair])}]
+    }
+    set ratio [expr {[epcrit::stats::stdev $dvt0] / [epcrit::stats::stdev $truth]}]
+    set single [expr {[epcrit::stats::stdev $dvt0] / sqrt(2.0) / [epcrit::stats::stdev $singles]}]
+    set figure [dict get $run geometry stats readback]
+    list [llength $singles] [near [dict get $figure ratio] $ratio 1e-9] [near [dict get $figure single] $single 1e-9] \
+        [near [expr {abs([dict get $figure error_worst])}] [tcl::mathfunc::max {*}$errors] 1e-12] \
+        [near [expr {abs([dict get $figure beta_worst])}] [tcl::mathfunc::max {*}$dlnbeta] 1e-12] \
+        [near $ratio 1 0.02]
+} -result {40 1 1 1 1 1}
+
+test extract-run-seed {the chip deck's header carries the geometry's first seed and tt_mm, and its name the seed} -body {
+    set deck [dict get [small_run] decks chip]
+    set header [epcrit::read_file [file join [dict get $deck dir] header.spice]]
+    list [regexp {\.option seed=203360300 } $header] [regexp {MC_MM_SWITCH=1} $header] [dict get $deck name]
+} -result {1 1 {pfet_01v8 0.42/0.15 chip deck 0 (seed 203360300)}}
+
+test extract-run-report {the report of the small run holds the seven gates, and the bench prints them first and the left-out counts last} -body {
+    set run [small_run]
+    set ctx [dict get $run ctx]
+    set geometry [dict get $run geometry]
     lassign [epcrit::bench::extract_report $ctx title [list $geometry] {} {wall 1 core 2}] text ok published laws
     set lines [epcrit::bench::signoff_extract_lines $ctx [list $geometry] $published $laws]
-    list [regexp -line {^known_shift_worst_pct = [0-9.]+ \(pfet_01v8 0.42/0.15 .*\), at most 5: pass$} $text] \
-        [expr {$ok == ([llength [epcrit::extract::misses $ctx $geometry]] == 0)}] \
-        [lrange [dict keys $lines] 0 4] [lrange [dict keys $lines] end-1 end]
-} -result {1 1 {known_shift_worst_pct readback_ratio_min readback_ratio_max known_shift_dvt0_pct_pfet_01v8 known_shift_dlnbeta_pct_pfet_01v8} {extract_left_out extract_unlisted}}
+    set gates [list {*}$epcrit::extract::gates]
+    set reported [lmap gate $gates {regexp -line "^$gate = \[0-9.\]+ \\(pfet_01v8 0.42/0.15\[^)\]*\\), .*: (pass|MISS)$" $text}]
+    list $reported [expr {$ok == ([llength [epcrit::extract::misses $ctx $geometry]] == 0)}] \
+        [expr {[lrange [dict keys $lines] 0 6] eq $gates}] [lrange [dict keys $lines] end-1 end]
+} -result {{1 1 1 1 1 1 1} 1 1 {extract_left_out extract_unlisted}}
+
+# FIT JOBS
+
+test extract-run-fit-ledger {a second resolve takes every fit job from the ledger and runs none} -body {
+    set run [small_run]
+    set fits [dict values [dict get $run fits]]
+    set before [epcrit::pool::counts]
+    set results [epcrit::pool::resolve $fits 2]
+    set after [epcrit::pool::counts]
+    list [expr {[dict get $after ledger] - [dict get $before ledger]}] \
+        [expr {[dict get $after simulated] - [dict get $before simulated]}] \
+        [lsort -unique [lmap fit $fits {expr {[dict get $results [dict get $fit key]] eq [dict get $run fit_results [dict get $fit key]]}}]]
+} -result {2 0 1}
+
+test extract-fit-code-key {the fit key follows the fitter's code key and the deck it fits} -body {
+    set run [small_run]
+    set table [dict get $run decks table]
+    set chip [dict get $run decks chip]
+    set keys [lmap code {first second first} {
+        with_code_key $code {dict get [epcrit::extract::stage_fit $table $chip] key}
+    }]
+    set own [dict get $run fits chip key]
+    list [expr {[lindex $keys 0] eq [lindex $keys 2]}] [expr {[lindex $keys 0] ne [lindex $keys 1]}] [expr {$own ni $keys}] \
+        [expr {[dict get [epcrit::extract::stage_fit $table $chip] key] eq $own}] \
+        [expr {[dict get [epcrit::extract::stage_fit $table [dict get $run decks shift]] key] ne $own}]
+} -result {1 1 1 1 1}
+
+# +250 and -350 mV come back exact, being table points; the others carry the second-order
+# error of a fit up to 2.6 mV from its point
+test extract-run-large-steps {single nfet_01v8 devices stepped by +250, -350, +208, +252.3 and -347.6 mV come back within 0.05 mV in one fit} -body {
+    set figures [fit_figures [nfet_run] steps]
+    lmap {device step} {a1 0.250 b1 -0.350 a2 0.208 b2 0.2523 a3 -0.3476} {
+        set applied [dict get $figures delvto_$device]
+        list $device [near $applied $step 1e-9] [near [dict get $figures v_$device] $applied 0.05e-3] [dict get $figures fits_$device]
+    }
+} -result {{a1 1 1 1} {b1 1 1 1} {a2 1 1 1} {b2 1 1 1} {a3 1 1 1}}
+
+# The nfet_01v8 card draws delvto as sw_mm_vth0 AGAUSS(0,1,1) / sqrt(l w mult) times
+# (0.008*8/l + 0.992) (0.035*7/w + 0.965) (0.001*56/(w l) + 0.999), l and w in um. At
+# 0.42/0.15 the factors are 1.418667, 1.548333 and 1.887889, product 4.146878, and
+# sqrt(0.063) = 0.250998, so sigma(VT0) = 3.356e-3 V * 4.146878 / 0.250998 = 55.45 mV.
+# The interval of 200 pairs must hold it and leave out 55.45 * sqrt(2) = 78.41 mV and
+# 55.45 / sqrt(2) = 39.21 mV, so a dropped or doubled root 2 fails, and a factor of 2 too.
+test extract-run-hand-sigma {the kit's single-device sigma(VT0) of nfet_01v8 0.42/0.15 lies inside the 99.7% interval of 200 extracted pairs} -body {
+    set kit [file join [epcrit::header::pdk_root] sky130A libs.tech combined continuous]
+    regexp -line {^\+\s*sw_mm_vth0_sky130_fd_pr__nfet_01v8\s*=\s*(\S+)} [epcrit::read_file [file join $kit models_global.spice]] -> constant
+    set models [epcrit::read_file [file join $kit models_fet.spice]]
+    regexp -indices -line {^\.subckt\s+sky130_fd_pr__nfet_01v8\s} $models start
+    set card [string range $models [lindex $start 0] [string first .ends $models [lindex $start 0]]]
+    set card_terms [lmap term {
+        {sw_mm_vth0_sky130_fd_pr__nfet_01v8*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)}
+        {delvto = {swx_vth*(0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999)}}
+    } {expr {[string first $term $card] >= 0}}]
+
+    set l 0.15
+    set w 0.42
+    set hand [expr {$constant * (0.008 * 8 / $l + 0.992) * (0.035 * 7 / $w + 0.965) * (0.001 * 56 / ($w * $l) + 0.999) / sqrt($l * $w)}]
+    set stats [dict get [nfet_run] geometry stats]
+    set inside [lmap value [list $hand [expr {$hand * sqrt(2.0)}] [expr {$hand / sqrt(2.0)}]] {
+        expr {$value >= [dict get $stats vt0 low] && $value <= [dict get $stats vt0 high]}
+    }]
+    list $constant $card_terms [format %.2f [expr {1e3 * $hand}]] [dict get $stats pairs] $inside
+} -result {3.356e-03 {1 1} 55.45 200 {1 0 0}}
+
+# DAMAGED RECORDS
+
+# The fitter only reads the ledger: a record that misses its hash fails the fit, names
+# the table deck, and stays in place for the pool to set aside
+
+test extract-damaged-table-fit {a fit job whose table record is garbled or cut short on disk fails and names the table deck} -body {
+    set run [small_run]
+    set table [dict get $run decks table]
+    set path [epcrit::ledger::path [dict get $table key]]
+    set text [epcrit::read_file $path]
+    set middle [expr {[string length $text] / 2}]
+    set damages [dict create garbled [string replace $text $middle [expr {$middle + 7}] "#garbled"] \
+        truncated [string range $text 0 $middle]]
+    lmap {damage damaged} $damages {
+        epcrit::write_atomic $path $damaged
+        set fit [with_code_key "$damage table record" {epcrit::extract::stage_fit $table [dict get $run decks chip]}]
+        lassign [resolve_one $fit] status reason
+        list $damage $status \
+            [string match "*the ledger record of pfet_01v8 0.42/0.15 table ([dict get $table key]) is damaged: *" $reason] \
+            [expr {[epcrit::read_file $path] eq $damaged}]
+    }
+} -cleanup {
+    epcrit::write_atomic $path $text
+} -result {{garbled failed 1 1} {truncated failed 1 1}}
+
+# A record written whole, with a good hash, over figures cut short or with one current
+# of the top row copied from its neighbour
+test extract-damaged-table-campaign {a table record cut short or garbled under a good hash fails both fit jobs, and the campaign reports the geometry FAILED} -body {
+    set run [small_run]
+    set table [dict get $run decks table]
+    set path [epcrit::ledger::path [dict get $table key]]
+    set text [epcrit::read_file $path]
+    set record [epcrit::ledger::get [dict get $table key]]
+    set figures [dict get $record figures]
+    set top [expr {$epcrit::extract::points - 1}]
+    set damages [dict create \
+        truncated [dict create {*}[lrange $figures 0 [expr {2 * ([dict size $figures] / 2) - 1}]]] \
+        garbled [dict replace $figures sweep:i(vdr100):$top [dict get $figures sweep:i(vdr99):$top]]]
+    lmap {damage damaged} $damages {
+        epcrit::ledger::put [dict get $table key] [dict replace $record figures $damaged]
+        lassign [with_code_key "$damage table figures" {
+            epcrit::extract::campaign [dict get $run ctx] {pair_svt_min} {pfet_01v8}
+        }] geometries failures
+        lassign [epcrit::bench::extract_report [dict get $run ctx] title $geometries $failures {wall 1 core 2}] report ok
+        list $damage [dict get [lindex $geometries 0] status] \
+            [llength [lsearch -all -glob $failures "pfet_01v8 0.42/0.15 * fit: *pfet_01v8 0.42/0.15 table: *"]] \
+            [regexp -line {^\s*pfet_01v8\s.*\sFAILED\s*$} $report] $ok
+    }
+} -cleanup {
+    epcrit::write_atomic $path $text
+} -result {{truncated failed 2 1 0} {garbled failed 2 1 0}}
+
+# The chip record of the small run written again, with a good hash, without one figure;
+# returns the result of a fit job on it
+proc chip_fit_without {figure} {
+    set run [small_run]
+    set chip [dict get $run decks chip]
+    set path [epcrit::ledger::path [dict get $chip key]]
+    set text [epcrit::read_file $path]
+    set record [epcrit::ledger::get [dict get $chip key]]
+    epcrit::ledger::put [dict get $chip key] [dict replace $record figures [dict remove [dict get $record figures] $figure]]
+    try {
+        set fit [with_code_key "chip without $figure" {epcrit::extract::stage_fit [dict get $run decks table] $chip}]
+        return [resolve_one $fit]
+    } finally {
+        epcrit::write_atomic $path $text
+    }
+}
+
+test extract-damaged-chip-last {a fit job on a chip record without its last sweep point fails and names the chip deck} -body {
+    chip_fit_without sweep:v-sweep:[expr {$epcrit::extract::points - 1}]
+} -match glob -result {failed {deck error: pfet_01v8 0.42/0.15 chip deck 0 (seed 203360300): the sweep has 25 points, not 26*}}
+
+test extract-damaged-chip-inner {a fit job on a chip record without an inner sweep point fails and names the chip deck} -body {
+    chip_fit_without sweep:v-sweep:12
+} -match glob -result {failed {deck error: pfet_01v8 0.42/0.15 chip deck 0 (seed 203360300): *}}
+
+test extract-damaged-table-rerun {a damaged table record is set aside and named by the pool, and its deck runs again} -body {
+    set run [small_run]
+    set table [dict get $run decks table]
+    set path [epcrit::ledger::path [dict get $table key]]
+    set text [epcrit::read_file $path]
+    epcrit::write_atomic $path [string range $text 0 [expr {[string length $text] / 2}]]
+    set before [dict get [epcrit::pool::counts] simulated]
+    lassign [resolve_one $table] status
+    list $status [expr {[dict get [epcrit::pool::counts] simulated] - $before}] \
+        [lsearch -all -inline -index 0 [epcrit::ledger::moved] damaged/[dict get $table key].result] \
+        [expr {[epcrit::ledger::get [dict get $table key]] ne ""}]
+} -cleanup {
+    epcrit::write_atomic $path $text
+} -match glob -result {ok 1 {{damaged/*.result {content does not match its hash}}} 1}
+
+# COMMAND LINE
 
 test extract-cli-help {extract and bench extract list their options with defaults} -body {
     lmap command {extract {bench extract}} {

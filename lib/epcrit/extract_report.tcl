@@ -20,24 +20,6 @@ proc epcrit::bench::name_of {geometry} {
     return "[dict get $geometry flavour] [dict get $geometry label]"
 }
 
-# Published geometries meet both gates; the rest are left out with their misses
-proc epcrit::bench::split_published {ctx geometries} {
-    set published {}
-    set left_out {}
-    foreach geometry $geometries {
-        if {[dict get $geometry status] ne "ok"} {
-            continue
-        }
-        set misses [epcrit::extract::misses $ctx $geometry]
-        if {[llength $misses] == 0} {
-            lappend published $geometry
-        } else {
-            lappend left_out [list $geometry $misses]
-        }
-    }
-    return [list $published $left_out]
-}
-
 # Area laws of each flavour over its published geometries, flavour -> {dvt0 LAW dlnbeta LAW}
 proc epcrit::bench::area_laws {published} {
     set laws [dict create]
@@ -65,55 +47,56 @@ proc epcrit::bench::area_laws {published} {
     return $laws
 }
 
-# REPORT
+proc epcrit::bench::fitted_only {geometries} {
+    return [lmap geometry $geometries {expr {[dict get $geometry status] eq "ok" ? $geometry : [continue]}}]
+}
 
-proc epcrit::bench::extract_report {ctx title geometries failures timing} {
-    set points $::epcrit::extract::points
-    lassign [split_published $ctx $geometries] published left_out
-    set laws [area_laws $published]
-    set fitted [lmap geometry $geometries {expr {[dict get $geometry status] eq "ok" ? $geometry : [continue]}}]
-    set gates [epcrit::extract::gate_figures $geometries $published]
-    set unlisted [epcrit::extract::unlisted $left_out]
-    set text [list $title ""]
+proc epcrit::bench::interval {figure scale} {
+    return "[format %.3f [expr {$scale * [dict get $figure low]}]] to [format %.3f [expr {$scale * [dict get $figure high]}]]"
+}
 
+# REPORT SECTIONS
+
+proc epcrit::bench::geometry_section {ctx geometries timing} {
     set circuit_count [llength [lmap geometry $geometries {expr {[dict get $geometry role] eq "circuit" ? 1 : [continue]}}]]
-    lappend text "The geometry set holds [llength $geometries] geometries: $circuit_count circuit geometries with\
+    set lines [list "The geometry set holds [llength $geometries] geometries: $circuit_count circuit geometries with\
         [dict get $ctx geometries circuit_decks] decks of [dict get $ctx geometries pairs] pairs each and\
         [expr {[llength $geometries] - $circuit_count}] area-law geometries with [dict get $ctx geometries law_decks] deck of\
-        [dict get $ctx geometries pairs] pairs. Test chips use tt_mm at tt_27, the threshold, basis and known-shift decks tt."
-    lappend text "Wall time [format %.0f [dict get $timing wall]] s, [format %.0f [dict get $timing core]] core-seconds\
-        (this process and every process it started, ngspice included)."
-    lappend text ""
-
-    # GEOMETRIES
+        [dict get $ctx geometries pairs] pairs. Test chips use tt_mm at tt_27, the threshold, table and known-shift decks tt.\
+        Each device is fitted about the nearest of [epcrit::fit::rows] table points, delvto\
+        [format %+g [expr {1e3 * [epcrit::fit::grid_point 0]}]] to [format %+g [expr {1e3 * [epcrit::fit::grid_point [expr {[epcrit::fit::rows] - 1}]]}]] mV\
+        about its nominal value in [expr {1e3 * $epcrit::fit::spacing}] mV steps."]
+    lappend lines "Wall time [format %.0f [dict get $timing wall]] s, [format %.0f [dict get $timing core]] core-seconds\
+        (this process and every process it started, ngspice and the fits included)."
+    lappend lines ""
     set rows {}
     foreach geometry $geometries {
         set row [list [dict get $geometry flavour] [dict get $geometry label] [dict get $geometry role] \
-            [expr {[dict get $geometry decks] * [dict get $geometry pairs]}] \
-            [lindex [dict get $geometry seeds] 0]]
+            [expr {[dict get $geometry decks] * [dict get $geometry pairs]}] [lindex [dict get $geometry seeds] 0]]
         if {[dict exists $geometry sweep]} {
-            lassign [dict get $geometry sweep] start stop step
+            lassign [dict get $geometry sweep] start stop
             lappend row [format %.4f [dict get $geometry vt]] "[format %.3f $start] to [format %.3f $stop]"
         } else {
             lappend row - -
         }
-        if {[dict exists $geometry basis]} {
-            set s_vt [dict get $geometry basis s_vt]
-            set s_beta [dict get $geometry basis s_beta]
-            lappend row "[format %.2f [lindex $s_vt 0]] to [format %.2f [lindex $s_vt end]]" \
-                "[format %.3f [lindex $s_beta 0]] to [format %.3f [lindex $s_beta end]]" \
-                [format %.3f [expr {1e3 * [dict get $geometry nominal_delvto]}]]
+        if {[dict exists $geometry table]} {
+            set table [dict get $geometry table]
+            lappend row "[format %.2f [dict get $table s_vt_first]] to [format %.2f [dict get $table s_vt_last]]" \
+                "[format %.3f [dict get $table s_beta_first]] to [format %.3f [dict get $table s_beta_last]]" \
+                [format %.3f [expr {1e3 * [dict get $table nominal_delvto]}]]
         } else {
             lappend row - - -
         }
         lappend row [expr {[dict get $geometry status] eq "ok" ? "" : "FAILED"}]
         lappend rows $row
     }
-    lappend text "GEOMETRIES, VT at 50 mV drain by maximum-gm extrapolation, sweep of $points points with the drain at the supply"
-    lappend text [epcrit::report::table {flavour W/L role pairs "first seed" "VT V" "sweep V" "s_VT 1/V" s_beta "nominal delvto mV" ""} $rows]
-    lappend text ""
+    lappend lines "GEOMETRIES, VT at 50 mV drain by maximum-gm extrapolation, sweep of $::epcrit::extract::points points\
+        with the drain at the supply; s_VT and s_beta of the nominal table point at both ends of the sweep"
+    lappend lines [epcrit::report::table {flavour W/L role pairs "first seed" "VT V" "sweep V" "s_VT 1/V" s_beta "nominal delvto mV" ""} $rows]
+    return $lines
+}
 
-    # KNOWN SHIFTS
+proc epcrit::bench::shift_section {ctx fitted} {
     set rows {}
     foreach geometry $fitted {
         foreach result [dict get $geometry shifts] {
@@ -128,11 +111,11 @@ proc epcrit::bench::extract_report {ctx title geometries failures timing} {
             lappend rows $row
         }
     }
-    lappend text "KNOWN SHIFTS on a pair without mismatch (tt): delvto +10 mV, mulu0 1.05 (dlnbeta ln 1.05 = 0.04879), both, on device a or b"
-    lappend text "Errors in % of the expected value; (0) marks a value expected to stay at zero. The chapter's form is a study and is not gated."
-    lappend text [epcrit::report::table {flavour W/L shift on "dVT0 mV" "error %" dlnbeta "error %" \
+    set lines [list "KNOWN SHIFTS on a pair without mismatch (tt): delvto +10 mV, mulu0 1.05 (dlnbeta ln 1.05 = 0.04879), both, on device a or b"]
+    lappend lines "Errors in % of the expected value; (0) marks a value expected to stay at zero. The chapter's form is a study and is not gated."
+    lappend lines [epcrit::report::table {flavour W/L shift on "dVT0 mV" "error %" dlnbeta "error %" \
         "chapter dVT0 mV" "error %" "chapter dbeta/beta" "error %"} $rows]
-    lappend text ""
+    lappend lines ""
     set rows {}
     foreach flavour [dict keys [dict get $ctx geometries flavours]] {
         set mine [lmap geometry $fitted {expr {[dict get $geometry flavour] eq $flavour ? $geometry : [continue]}}]
@@ -152,11 +135,12 @@ proc epcrit::bench::extract_report {ctx title geometries failures timing} {
         }
         lappend rows $row
     }
-    lappend text "Worst known-shift error per flavour, signed, over its geometries, shifts and devices"
-    lappend text [epcrit::report::table {flavour "dVT0 %" "dlnbeta %" "chapter dVT0 %" "chapter dbeta/beta %"} $rows]
-    lappend text ""
+    lappend lines "Worst known-shift error per flavour, signed, over its geometries, shifts and devices"
+    lappend lines [epcrit::report::table {flavour "dVT0 %" "dlnbeta %" "chapter dVT0 %" "chapter dbeta/beta %"} $rows]
+    return $lines
+}
 
-    # SIGMAS
+proc epcrit::bench::sigma_section {published left_out} {
     set rows {}
     set singles {}
     foreach geometry $published {
@@ -164,8 +148,7 @@ proc epcrit::bench::extract_report {ctx title geometries failures timing} {
         set row [list [dict get $geometry flavour] [dict get $geometry label] [dict get $stats pairs]]
         foreach quantity {dvt0 dlnbeta} scale {1e3 1e2} {
             set figure [dict get $stats $quantity]
-            lappend row [format %.3f [expr {$scale * [dict get $figure sigma]}]] \
-                "[format %.3f [expr {$scale * [dict get $figure low]}]] to [format %.3f [expr {$scale * [dict get $figure high]}]]" \
+            lappend row [format %.3f [expr {$scale * [dict get $figure sigma]}]] [interval $figure $scale] \
                 [format %.3f [expr {$scale * [dict get $figure mad]}]]
         }
         lappend row [format %+.3f [dict get $stats rho]]
@@ -173,44 +156,44 @@ proc epcrit::bench::extract_report {ctx title geometries failures timing} {
         set single [list [dict get $geometry flavour] [dict get $geometry label]]
         foreach quantity {vt0 lnbeta} scale {1e3 1e2} {
             set figure [dict get $stats $quantity]
-            lappend single [format %.3f [expr {$scale * [dict get $figure sigma]}]] \
-                "[format %.3f [expr {$scale * [dict get $figure low]}]] to [format %.3f [expr {$scale * [dict get $figure high]}]]"
+            lappend single [format %.3f [expr {$scale * [dict get $figure sigma]}]] [interval $figure $scale]
         }
         if {[dict exists $stats readback]} {
-            lappend single [format %.4f [dict get $stats readback ratio]] [format %.4f [dict get $stats readback ratio_pairs]]
+            lappend single [format %.4f [dict get $stats readback single]]
         } else {
-            lappend single - -
+            lappend single -
         }
         lappend single [format %.3f [expr {1e3 * [dict get $stats chapter_vt0]}]]
         if {[dict exists $stats readback]} {
-            lappend single [format %.4f [dict get $stats readback chapter_ratio]]
+            lappend single [format %.4f [dict get $stats readback chapter_single]]
         } else {
             lappend single -
         }
         lappend singles $single
     }
-    lappend text "PAIR SIGMAS of the published geometries, with 99.7% chi-squared intervals and the MAD-based estimate"
-    lappend text [epcrit::report::table {flavour W/L pairs "sigma(dVT0) mV" "99.7%" "MAD mV" "sigma(dlnbeta) %" "99.7%" "MAD %" rho} $rows]
-    lappend text ""
-    lappend text "SINGLE-DEVICE SIGMAS, pair sigmas / sqrt(2), and readback ratios (extracted sigma(VT0) over the sigma of the applied delvto)"
-    lappend text "\"vs pairs\" divides by the sigma of the applied pair differences instead and carries no sampling noise. The chapter columns are a study."
-    lappend text [epcrit::report::table {flavour W/L "sigma(VT0) mV" "99.7%" "sigma(lnbeta) %" "99.7%" "readback ratio" "vs pairs" \
-        "chapter sigma(VT0) mV" "chapter ratio"} $singles]
-    lappend text ""
+    set lines [list "PAIR SIGMAS of the published geometries, with 99.7% chi-squared intervals and the MAD-based estimate"]
+    lappend lines [epcrit::report::table {flavour W/L pairs "sigma(dVT0) mV" "99.7%" "MAD mV" "sigma(dlnbeta) %" "99.7%" "MAD %" rho} $rows]
+    lappend lines ""
+    lappend lines "SINGLE-DEVICE SIGMAS, pair sigmas / sqrt(2), and the single readback: sigma(VT0) over the sigma of the\
+        delvto that the kit applied to the same devices. The chapter columns are a study."
+    lappend lines [epcrit::report::table {flavour W/L "sigma(VT0) mV" "99.7%" "sigma(lnbeta) %" "99.7%" "single readback" \
+        "chapter sigma(VT0) mV" "chapter single readback"} $singles]
+    lappend lines ""
     if {[llength $left_out] == 0} {
-        lappend text "Every fitted geometry meets both gates and is published."
+        lappend lines "Every fitted geometry meets every gate and is published."
     } else {
-        lappend text "LEFT OUT: these geometries miss a gate. They are not in the sigma tables above, the area law or the plot."
+        lappend lines "LEFT OUT: these geometries miss a gate. They are not in the sigma tables above, the area law or the plot."
         foreach entry $left_out {
             lassign $entry geometry misses
             foreach miss $misses {
-                lappend text "  [name_of $geometry]: [lindex $miss 1]"
+                lappend lines "  [name_of $geometry]: [lindex $miss 1]"
             }
         }
     }
-    lappend text ""
+    return $lines
+}
 
-    # AREA LAW
+proc epcrit::bench::law_section {laws} {
     set rows {}
     set residuals {}
     dict for {flavour law} $laws {
@@ -224,17 +207,19 @@ proc epcrit::bench::extract_report {ctx title geometries failures timing} {
                 [format %.4f [dict get $beta_point sigma]] [format %.4f [dict get $beta_point law]] [pct [dict get $beta_point residual_pct] 1]]
         }
     }
-    lappend text "AREA LAW sigma = A / sqrt(W L) over each flavour's published geometries, weighted by the inverse square of the interval width"
-    lappend text "A_VT0 and A_beta are pair figures as in equations 3.1 and 3.3; the single-device columns divide by sqrt(2)."
-    lappend text [epcrit::report::table {flavour geometries "A_VT0 mV um" "single mV um" "A_beta % um" "single % um"} $rows]
-    lappend text ""
-    lappend text "PELGROM TABLE, pair sigmas against 1/sqrt(W L) with the fitted law and each geometry's residual"
-    lappend text [epcrit::report::table {flavour W/L "1/sqrt(WL) 1/um" "sigma(dVT0) mV" "law mV" "residual %" \
+    set lines [list "AREA LAW sigma = A / sqrt(W L) over each flavour's published geometries, weighted by the inverse square of the interval width"]
+    lappend lines "A_VT0 and A_beta are pair figures as in equations 3.1 and 3.3; the single-device columns divide by sqrt(2)."
+    lappend lines [epcrit::report::table {flavour geometries "A_VT0 mV um" "single mV um" "A_beta % um" "single % um"} $rows]
+    lappend lines ""
+    lappend lines "PELGROM TABLE, pair sigmas against 1/sqrt(W L) with the fitted law and each geometry's residual"
+    lappend lines [epcrit::report::table {flavour W/L "1/sqrt(WL) 1/um" "sigma(dVT0) mV" "law mV" "residual %" \
         "sigma(dlnbeta) %" "law %" "residual %"} $residuals]
-    lappend text ""
+    return $lines
+}
 
-    # READBACK PER PAIR
+proc epcrit::bench::readback_section {fitted} {
     set rows {}
+    set histograms {}
     foreach geometry $fitted {
         if {![dict exists $geometry stats readback]} {
             continue
@@ -242,56 +227,86 @@ proc epcrit::bench::extract_report {ctx title geometries failures timing} {
         set figure [dict get $geometry stats readback]
         lappend rows [list [dict get $geometry flavour] [dict get $geometry label] \
             [format %.3f [expr {1e3 * [dict get $figure applied_sigma]}]] [format %+.3f [expr {1e3 * [dict get $figure applied_mean]}]] \
-            [format %+.3f [expr {1e3 * [dict get $figure error_mean]}]] [format %.3f [expr {1e3 * [dict get $figure error_sigma]}]] \
-            [format %+.2f [expr {1e3 * [dict get $figure error_worst]}]] [format %.4f [dict get $figure ratio]] \
-            [format %.4f [dict get $figure ratio_pairs]]]
+            [format %.3f [expr {1e3 * [dict get $figure pair_sigma]}]] \
+            [format %+.4f [expr {1e3 * [dict get $figure error_mean]}]] [format %.4f [expr {1e3 * [dict get $figure error_sigma]}]] \
+            [format %+.4f [expr {1e3 * [dict get $figure error_worst]}]] [format %+.5f [expr {1e2 * [dict get $figure beta_worst]}]] \
+            [format %.4f [dict get $figure ratio]] [format %.4f [dict get $figure single]]]
+        lappend histograms "" [epcrit::report::histogram "Per-pair readback error, [name_of $geometry], mV" \
+            [lmap error [dict get $figure errors] {expr {1e3 * $error}}] 10 %.4f]
     }
-    lappend text "READBACK, every fitted geometry: applied single-device delvto less the nominal value of the tt deck, and the per-pair error fitted dVT0 - applied dVT0"
-    lappend text [epcrit::report::table {flavour W/L "applied sigma mV" "applied mean mV" "error mean mV" "error sigma mV" \
-        "worst error mV" ratio "vs pairs"} $rows]
-    lappend text ""
+    set lines [list "READBACK, every fitted geometry of a card that draws its mismatch in delvto: the delvto that the kit applied,\
+        less the nominal value of the table deck, against the fitted figures of the same pairs"]
+    lappend lines "ratio: sigma(dVT0) over the sigma of the applied pair differences; single: sigma(VT0) over the sigma of the\
+        applied single draws. The cards draw no current-factor mismatch, so every fitted dlnbeta is an error."
+    lappend lines [epcrit::report::table {flavour W/L "applied sigma mV" "applied mean mV" "pair sigma mV" "error mean mV" \
+        "error sigma mV" "worst error mV" "worst dlnbeta %" ratio single} $rows]
+    return [concat $lines $histograms]
+}
 
-    # HISTOGRAMS
-    set errors [lmap entry [concat {*}[lmap geometry $fitted {epcrit::extract::shift_errors $geometry}]] {lindex $entry 1}]
-    lappend text [epcrit::report::histogram "Known-shift error, model-referred fit, % of the expected value" $errors 10 %.3f]
-    lappend text ""
-    set seen {}
+proc epcrit::bench::fits_section {fitted} {
+    set rows {}
     foreach geometry $fitted {
-        set flavour [dict get $geometry flavour]
-        if {$flavour in $seen || ![dict exists $geometry stats readback] || [dict get $geometry role] ne "circuit"} {
-            continue
+        set counts [dict get $geometry stats fits]
+        set row [list [dict get $geometry flavour] [dict get $geometry label]]
+        for {set fits 1} {$fits <= $epcrit::fit::most_fits} {incr fits} {
+            lappend row [expr {[dict exists $counts $fits] ? [dict get $counts $fits] : 0}]
         }
-        lappend seen $flavour
-        set errors [lmap error [dict get $geometry stats readback errors] {expr {1e3 * $error}}]
-        lappend text [epcrit::report::histogram "Per-pair readback error, [name_of $geometry], mV" $errors 10 %.3f]
-        lappend text ""
+        lappend rows $row
     }
+    set lines [list "FITS PER DEVICE of the test chips: a device settles when its estimate's nearest table point is the one\
+        it was fitted about; a point that comes back ends the search with the estimate of least residual"]
+    lappend lines [epcrit::report::table [list flavour W/L {*}[lmap fits {1 2 3 4} {string cat "$fits fits"}]] $rows]
+    return $lines
+}
 
-    # GATES
-    set ok [expr {[llength $failures] == 0}]
-    lappend text "GATES: the known-shift error over every fitted geometry, the readback ratio over the published ones"
-    foreach name {known_shift_worst_pct readback_ratio_min readback_ratio_max} {
+# Gated figures with their limits; returns {LINES OK}
+proc epcrit::bench::gate_section {ctx gates verdicts} {
+    set ok 1
+    set lines [list "GATES: the known-shift error over every fitted geometry; the readback figures over the published\
+        geometries and every left-out geometry that has no row in signoff/pending; the single readback at those of them\
+        with 2,000 pairs"]
+    foreach name $epcrit::extract::gates {
         lassign [epcrit::extract::gate $ctx $name] low high
-        set bound [expr {$low ne "" ? "at least $low" : "at most $high"}]
+        set bound [expr {$low ne "" && $high ne "" ? "within $low and $high" : ($low ne "" ? "at least $low" : "at most $high")}]
         if {![dict exists $gates $name]} {
-            lappend text "$name: no value ($bound), MISS"
+            lappend lines "$name: no value ($bound), MISS"
             set ok 0
             continue
         }
         lassign [dict get $gates $name] label value
         set pass [epcrit::extract::within $ctx $name $value]
         set ok [expr {$ok && $pass}]
-        lappend text "$name = [format %.4f $value] ($label), $bound: [expr {$pass ? "pass" : "MISS"}]"
+        lappend lines "$name = [format %.4f $value] ($label), $bound: [expr {$pass ? "pass" : "MISS"}]"
     }
-    lappend text "geometries left out = [llength $left_out]"
-    lappend text "left out with no row in signoff/pending = [llength $unlisted][expr {[llength $unlisted] ? ": [join $unlisted {, }]" : ""}]"
-    set ok [expr {$ok && [llength $unlisted] == 0}]
+    set unlisted [dict get $verdicts unlisted]
+    lappend lines "geometries left out = [llength [dict get $verdicts left_out]]"
+    lappend lines "left out with no row in signoff/pending = [llength $unlisted][expr {[llength $unlisted] ? ": [join $unlisted {, }]" : ""}]"
+    return [list $lines [expr {$ok && [llength $unlisted] == 0}]]
+}
+
+proc epcrit::bench::extract_report {ctx title geometries failures timing} {
+    set verdicts [epcrit::extract::verdicts $ctx $geometries]
+    set published [dict get $verdicts published]
+    set laws [area_laws $published]
+    set fitted [fitted_only $geometries]
+    set gates [epcrit::extract::gate_figures $geometries [dict get $verdicts judged]]
+    set text [list $title ""]
+    lappend text {*}[geometry_section $ctx $geometries $timing] ""
+    lappend text {*}[shift_section $ctx $fitted] ""
+    lappend text {*}[sigma_section $published [dict get $verdicts left_out]] ""
+    lappend text {*}[law_section $laws] ""
+    lappend text {*}[readback_section $fitted] ""
+    lappend text {*}[fits_section $fitted] ""
+    set errors [lmap entry [concat {*}[lmap geometry $fitted {epcrit::extract::shift_errors $geometry}]] {lindex $entry 1}]
+    lappend text [epcrit::report::histogram "Known-shift error, model-referred fit, % of the expected value" $errors 10 %.3f] ""
+    lassign [gate_section $ctx $gates $verdicts] lines ok
+    lappend text {*}$lines
     lappend text "failed runs = [llength $failures]"
     foreach failure $failures {
         lappend text "  FAILED $failure"
     }
     lappend text {*}[run_counts]
-    return [list [join $text \n] $ok $published $laws]
+    return [list [join $text \n] [expr {$ok && [llength $failures] == 0}] $published $laws]
 }
 
 # PELGROM PLOT
@@ -393,12 +408,13 @@ proc epcrit::bench::signoff_extract {jobs} {
 
 # name value pairs of the extract bench
 proc epcrit::bench::signoff_extract_lines {ctx geometries published laws} {
+    set verdicts [epcrit::extract::verdicts $ctx $geometries]
     set lines {}
-    dict for {name entry} [epcrit::extract::gate_figures $geometries $published] {
+    dict for {name entry} [epcrit::extract::gate_figures $geometries [dict get $verdicts judged]] {
         lappend lines $name [lindex $entry 1]
     }
     foreach flavour [dict keys [dict get $ctx geometries flavours]] {
-        set mine [lmap geometry $geometries {expr {[dict get $geometry flavour] eq $flavour && [dict get $geometry status] eq "ok" ? $geometry : [continue]}}]
+        set mine [lmap geometry [fitted_only $geometries] {expr {[dict get $geometry flavour] eq $flavour ? $geometry : [continue]}}]
         if {[llength $mine] == 0} {
             continue
         }
@@ -423,8 +439,7 @@ proc epcrit::bench::signoff_extract_lines {ctx geometries published laws} {
         lappend lines a_vt0_$flavour [dict get $law dvt0 a]
         lappend lines a_beta_$flavour [dict get $law dlnbeta a]
     }
-    lassign [split_published $ctx $geometries] - left_out
-    lappend lines extract_left_out [llength $left_out]
-    lappend lines extract_unlisted [llength [epcrit::extract::unlisted $left_out]]
+    lappend lines extract_left_out [llength [dict get $verdicts left_out]]
+    lappend lines extract_unlisted [llength [dict get $verdicts unlisted]]
     return $lines
 }

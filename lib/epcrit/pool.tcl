@@ -53,6 +53,17 @@ proc epcrit::pool::pump {} {
     }
 }
 
+# The figures of a key that the ledger holds, counted as taken from it, or ""
+proc epcrit::pool::lookup {key} {
+    variable counts
+    set record [epcrit::ledger::get $key]
+    if {$record eq ""} {
+        return ""
+    }
+    dict incr counts ledger
+    return [dict get $record figures]
+}
+
 # The wrapper runs under flock on the deck's claim, and flock gives up at once
 # with status 75 while another process holds it
 proc epcrit::pool::start {deck} {
@@ -146,17 +157,24 @@ proc epcrit::pool::run_claimed {key dir record jobs polls interval} {
     return [join [list {*}[lmap entry [epcrit::ledger::moved] {string cat "moved " [join $entry]}] $status] \n]
 }
 
-# ngspice runs under flock on the first free slot; status 75 with no log means the slot is busy
+# ngspice, or the fitter for a folder that holds a fit job, runs under flock on the first
+# free slot; status 75 with no log means the slot is busy
 proc epcrit::pool::simulate {key dir record jobs polls interval} {
     set log [file join $dir run.log]
-    set script {cd "$1" && SPICE_USERINIT_DIR="$1" exec ngspice -b deck.sp > run.log 2>&1}
+    if {[file exists [file join $dir fit.job]]} {
+        set script {cd "$1" && exec "$2" "$3" > run.log 2>&1}
+        set words [list $dir [info nameofexecutable] [file join [epcrit::root] lib epcrit fitrun.tcl]]
+    } else {
+        set script {cd "$1" && SPICE_USERINIT_DIR="$1" exec ngspice -b deck.sp > run.log 2>&1}
+        set words [list $dir]
+    }
     file mkdir [slot_dir]
     for {set poll 0} {$poll <= $polls} {incr poll} {
         for {set slot 1} {$slot <= $jobs} {incr slot} {
             file delete -- $log
             set path [file join [slot_dir] $slot]
             set status 0
-            if {[catch {exec flock -n -E 75 $path sh -c $script sh $dir 2>@1} output options]} {
+            if {[catch {exec flock -n -E 75 $path sh -c $script sh {*}$words 2>@1} output options]} {
                 set code [dict get $options -errorcode]
                 set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
             }
@@ -171,7 +189,7 @@ proc epcrit::pool::simulate {key dir record jobs polls interval} {
                 return "failed [lindex $result 1]"
             }
             if {$status != 0} {
-                return "failed ngspice exited with status $status"
+                return "failed [expr {[llength $words] > 1 ? "the fitter" : "ngspice"}] exited with status $status"
             }
             epcrit::ledger::put $key [dict replace $record figures [lindex $result 1]]
             return ok
