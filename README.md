@@ -14,9 +14,8 @@ readback checks of the extractor. Every critical charge, worst case and extracte
 sigma is compared with the committed baselines `baselines/qcrit.tsv` and
 `baselines/sigma.tsv`. The circuits are our six cross-coupled pairs in `cells/` and
 the kit's `sky130_fd_sc_hd__dlxtp_1` and `sky130_fd_sc_hd__dfxtp_2`. The sensitivity
-sum and the Monte Carlo are not built yet. `signoff/pending` lists each of them, the
-four geometries whose extraction misses its readback band, and every other unmet
-item. The method is
+sum and the Monte Carlo are not built yet. `signoff/pending` lists each of them and
+every other unmet item. The method is
 described in `doc/method.md`, and `doc/regression.md` says how a model drop or a
 simulator upgrade is taken.
 
@@ -85,14 +84,15 @@ differ (`doc/regression.md`).
 
 | section or line | meaning |
 | --- | --- |
-| GEOMETRIES | every flavour and W/L, `circuit` when a characterised circuit uses it (2,000 pairs), `law` for the larger area-law geometries (200 pairs); VT of the nominal device, the saturation sweep and the ends of the fit basis |
-| KNOWN SHIFTS | what the extractor returns for delvto +10 mV, mulu0 1.05 and both, on device a and on device b of a pair without mismatch, with the error of each nonzero expected value; `(0)` marks the value that should stay at zero |
+| GEOMETRIES | every flavour and W/L, `circuit` when a characterised circuit uses it (2,000 pairs), `law` for the larger area-law geometries (200 pairs); VT of the nominal device, the saturation sweep, and s_VT and s_beta of the nominal table point at both ends of the sweep |
+| KNOWN SHIFTS | what the extractor returns for delvto +10 mV, mulu0 1.05 and both, on device a and on device b of a pair without mismatch, with the error of each nonzero expected value; `(0)` marks the value that should stay at zero; the chapter's form beside it is a study |
 | PAIR SIGMAS | sigma(dVT0) and sigma(dlnbeta) over the pairs, their 99.7% chi-squared intervals, the MAD-based estimates and the correlation |
-| SINGLE-DEVICE SIGMAS | the pair sigmas divided by sqrt(2), and the readback ratio: extracted sigma(VT0) over the sigma of the delvto values that the kit applied |
-| LEFT OUT | geometries that miss the known-shift or the readback band, each with its measured figure; they are in no published table and each must have its row in `signoff/pending` |
+| SINGLE-DEVICE SIGMAS | the pair sigmas divided by sqrt(2), and the single readback: sigma(VT0) over the sigma of the delvto that the kit applied to the same devices |
+| LEFT OUT | geometries that miss a gate, each with its measured figure; they are in no published table and each must have its row in `signoff/pending` |
 | AREA LAW, PELGROM TABLE | A_VT0 and A_beta per flavour and each geometry's residual against the law |
-| READBACK | per geometry, the spread of the applied delvto and of the per-pair error of the fitted dVT0 |
-| GATES | `known_shift_worst_pct` (at most 5) over every fitted geometry, `readback_ratio_min` and `readback_ratio_max` (0.95 to 1.05) over the published ones, and the left-out geometries with no row in `signoff/pending` (must be none) |
+| READBACK | per geometry of a card that draws its mismatch in `delvto`: the spread of the applied values, the per-pair error of the fitted dVT0 (mean, sigma, worst), the worst fitted dlnbeta, the ratio against the same pairs and the single readback, with a histogram of the per-pair error of every geometry |
+| FITS PER DEVICE | how many devices settled after one to four fits about the table points |
+| GATES | the seven gated figures of `signoff/epcrit.limits.toml`: `known_shift_worst_pct` (at most 5) over every fitted geometry; `readback_ratio_min` and `readback_ratio_max` (0.98 to 1.02), `readback_pair_error_worst_mv` (0.5) and `readback_beta_error_worst_pct` (0.1) over the published geometries and every left-out one without its row in `signoff/pending`; `single_readback_min` and `single_readback_max` (0.95 to 1.05) over those of them with 2,000 pairs; and the left-out geometries with no row in `signoff/pending` (must be none) |
 | Pelgrom plot | `pelgrom.png` in the run's report folder, pair sigma(dVT0) against 1/sqrt(W L) with the fitted law; the PELGROM TABLE holds the same numbers |
 
 The Pelgrom plot is a PNG written by gnuplot from the Debian package gnuplot-nox,
@@ -123,7 +123,7 @@ decks in, then the whole configuration, and prints `signoff/pending`.
 | path | contents |
 | --- | --- |
 | `bin/epcrit` | command line |
-| `lib/epcrit/` | Tcl package: spec files, headers, decks and keys, run logs, ledger, pool and its run wrapper, critical charge, statistics, mismatch extraction, reports |
+| `lib/epcrit/` | Tcl package: spec files, headers, decks and keys, run logs, ledger, pool and its run wrapper, critical charge, statistics, mismatch extraction (`geometry.tcl` the geometry set and its decks, `fit.tcl` the tables and the per-device fit that the pool runs through `fitrun.tcl`, `extract.tcl` the campaign, statistics and area law), reports |
 | `templates/` | SPICE deck templates with `@NAME@` placeholders |
 | `cells/` | our pair subcircuits |
 | `spec/` | pulse, corners, circuits, extraction geometries and simulator options |

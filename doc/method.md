@@ -314,7 +314,7 @@ figure is a property of the kit's cards and of our extractor.
 
 ### Decks
 
-Each flavour and geometry gets four kinds of deck. Every device is a kit
+Each flavour and geometry gets four kinds of ngspice deck. Every device is a kit
 subcircuit, sources and bulks are common, and each drain is fed through its own
 zero-volt source. The gate source gives the magnitude of VGS for both polarities,
 so a pfet deck is the nfet deck mirrored about the supply.
@@ -322,7 +322,7 @@ so a pfet deck is the nfet deck mirrored about the supply.
 | deck | header | devices | prints |
 | --- | --- | --- | --- |
 | threshold | tt | one, \|VDS\| = 50 mV, gate 0 V to the supply in 1 mV steps | the sweep |
-| basis | tt | five: nominal, delvto +2 mV and -2 mV, mulu0 1.01 and 0.99 | the saturation sweep, delvto and mulu0 of each device |
+| table | tt | 483: delvto -400 mV to +400 mV in 5 mV steps about the nominal value, each at mulu0 1, 1.01 and 0.99 | the saturation sweep, delvto and mulu0 of each device |
 | shift | tt | six pairs, one known shift on device a or b of each | the saturation sweep, delvto and mulu0 of each device |
 | chip | tt_mm, seed of the deck | 200 pairs | the saturation sweep, delvto of each device |
 
@@ -336,12 +336,12 @@ the start sits on a 1 mV grid, the step is written with six digits, and the deck
 stops with `epcrit_error` unless it has exactly 26 points. The bench checks the
 swept voltages again when it reads the table.
 
-Steps and known shifts are added to the value the kit's subcircuit sets, after an
-`op`, as `alter @m.xvp.msky130_fd_pr__FLAVOUR[delvto] = nominal_vp + 0.002`. The
-expression keeps full precision, where `$&` would round the value to six digits.
-Every instance name is written out, because ngspice reads a name built from a
-`foreach` variable as another variable and crashed on it in an `alter`. The bench
-then checks that each step and shift reads back within 1e-9 of what was asked.
+Table steps and known shifts are added to the value the kit's subcircuit sets,
+after an `op`, as `alter @m.xr82.msky130_fd_pr__FLAVOUR[delvto] = nominal_r82 + 0.01`.
+The expression keeps full precision, where `$&` would round the value to six
+digits. Every instance name is written out, because ngspice reads a name built
+from a `foreach` variable as another variable and crashed on it in an `alter`.
+The fit checks that each step and shift reads back within 1e-9 of what was asked.
 
 Currents are written by `wrdata` with 11 significant digits into `sweep.txt`, and
 the deck prints `epcrit_table = sweep` after it. The run wrapper reads the table
@@ -375,16 +375,43 @@ seed anywhere in the set.
 
 ### Fits
 
-For each pair the model-referred form of equation 3.20 is fitted over the 26
-points by least squares (SVD from tcllib's math::linearalgebra):
+Each device of a pair is fitted on its own against the table of its flavour and
+geometry, by linear least squares over the 26 points of the sweep about a table
+point k:
 
-    ln(Ib / Ia) = s_VT dVT0 + s_beta dlnbeta
+    ln I(VGS) - T_k(VGS) = s_VT,k (v - v_k) + s_beta,k b
 
-with the device's own responses from the basis deck, s_VT = d ln I / d delvto
-(2 mV central difference) and s_beta = d ln I / d ln mulu0 (1%). dVT0 is in the
-kit's delvto units, positive when device b has the higher delvto, and dlnbeta is
-the log current-factor difference. A basis whose least singular value is below
-1e-6 of its greatest is refused as singular.
+T_k is the log current of the table device at delvto v_k and mulu0 1, s_VT,k =
+d ln I / d delvto by central differences over the neighbouring table points
+(one-sided at the two ends of the grid), and s_beta,k = d ln I / d ln mulu0 over
+the mulu0 steps of point k. v is in the kit's delvto units about the nominal value
+and b is ln mulu0. The pair's figures are dVT0 = v_b - v_a and dlnbeta = b_b - b_a.
+A basis whose least singular value is below 1e-6 of its greatest is refused as
+singular.
+
+The first fit is taken about the point whose log current at the top of the sweep
+is nearest the device's, found by bisection over that column, which the table
+check requires to be monotonic. The fit is then repeated about the point nearest
+each new estimate, and the device has settled when that is the point it was just
+fitted about. A fit about the nominal point does not do: a device shifted by +200
+mV on nfet_01v8 0.42/0.15 is in weak inversion at the low end of the sweep, and
+such a fit overshoots to +377 mV. special_nfet_01v8 draws mismatch on toxe and voff,
+which delvto and mulu0 cannot reproduce, so its estimate moves by a few hundredths
+of a millivolt with the expansion point, and a device near the midpoint of two
+points can alternate between them. When a point comes back, or after four fits,
+the estimate with the least residual is kept. An estimate off the grid is an error
+that names the deck and the device, never a value clamped to the edge. The
+remaining error is second order in the distance to the nearest point, at most
+2.5 mV.
+
+Fits run in the pool, one fit job for each shift or chip deck, so they spread over
+the cores like the decks. A fit job is a run folder with a file `fit.job` that
+names the two decks by key, and its key is the hash of that file and of the
+fitter's own source (`lib/epcrit/fit.tcl` and `lib/epcrit/fitrun.tcl`). The run
+wrapper starts `fitrun.tcl` in place of ngspice, which reads both records from the
+ledger and prints `epcrit_NAME = VALUE` lines like a deck. A changed fitter, table
+or chip deck therefore gets a new key and never reuses an old fit, and a rerun with
+unchanged inputs takes every fit from the ledger and simulates nothing.
 
 The chapter's own form, dI/I = dbeta/beta - (gm/ID) dVT0 with gm/ID from the pair's
 mean current over the sweep and dI over that mean, is fitted beside it as a study.
@@ -408,40 +435,52 @@ device b and again on device a. The error of each nonzero expected value is take
 against it (mulu0 against ln 1.05 = 0.04879), so a shift on device a must come
 back negative. `known_shift_worst_pct` is the greatest absolute error over every
 geometry, shift and device, and must be at most 5. The report prints the signed
-errors and, beside them, the quantity expected to stay at zero.
+errors and, beside them, the quantity expected to stay at zero. A delvto shift of
+10 mV lies on a table point and comes back exact; mulu0 is not gridded, so a 5%
+current-factor shift carries an error of second order in ln mulu0, about -2%.
 
-Readback. The chip decks print every instance's applied delvto, and the bench
-subtracts the nominal value of the basis deck at the same geometry (pfet_01v8_hvt
-sets -10.3 mV at 0.42/0.15 without mismatch). The readback ratio is the extracted
-single-device sigma(VT0) over the sample sigma of the applied single-device values,
-and must lie within 0.95 and 1.05 for every continuous flavour.
-`readback_ratio_min` and `readback_ratio_max` are the least and greatest ratio
-over the published geometries.
-The report also prints the ratio against the sigma of the applied pair
-differences ("vs pairs"), which carries no sampling noise, and the per-pair error
-of the fitted dVT0 against the applied one.
+Readback. The chip decks print every instance's applied delvto, and the fit
+subtracts the nominal value of the table deck at the same geometry (pfet_01v8_hvt
+sets -10.3 mV at 0.42/0.15 without mismatch). The continuous cards draw their
+mismatch in delvto and nowhere else, so each pair's true dVT0 is known and its true
+dlnbeta is 0. Four rows compare the fitted figures with the applied ones:
 
-Publication. A geometry that misses either band is left out of the sigma tables,
-the area law and the plot, and is listed by name with its measured figure. It must
+| figure | compares | limit |
+| --- | --- | --- |
+| `readback_ratio_min`, `readback_ratio_max` | sigma of the fitted dVT0 over the sigma of the same pairs' applied differences | 0.98 to 1.02 |
+| `readback_pair_error_worst_mv` | worst abs(fitted dVT0 - applied dVT0) over every pair | 0.5 mV |
+| `readback_beta_error_worst_pct` | worst abs(fitted dlnbeta) over every pair | 0.1% |
+| `single_readback_min`, `single_readback_max` | published single-device sigma(VT0) over the sigma of the applied single draws, at the 2,000-pair geometries | 0.95 to 1.05 |
+
+The first three compare pair figures with pair figures and cannot see the root 2.
+The single readback can, because it takes the published single-device sigma, and
+it reads about 1.41 when the root 2 is dropped. Its sampling error is about 1% at
+2,000 pairs and 3.5% at 200, so at the area-law geometries it is printed and gates
+nothing. special_nfet_01v8 has no readback, because delvto is not where its
+mismatch is drawn. The limits are rows of the locked `signoff/epcrit.limits.toml`.
+
+Publication. A geometry that misses a gate is left out of the sigma tables, the
+area law and the plot, and is listed by name with its measured figure. It must
 also have a row of its own in `signoff/pending`, keyed
 `architecture:extract:FLAVOUR_W_L` (such as `architecture:extract:nfet_01v8_0p42_0p15`),
-which gives the measured error and its cause. `extract_unlisted` counts the
-left-out geometries without such a row and must be 0, so a geometry that starts to
-miss fails CI until it is named there. `known_shift_worst_pct` is taken over every
-fitted geometry, published or not. `bin/epcrit extract` exits with status 1 when a
-gated figure is out of its band, a left-out geometry is unlisted or a run failed. A
-geometry with a failed deck gets no sigma at all.
+which gives the measured error and its cause. The gated readback figures are taken
+over the published geometries and every left-out geometry without such a row, so a
+geometry that starts to miss fails its gate by value until it is named there, and
+`extract_unlisted` counts those geometries as well. `known_shift_worst_pct` is taken
+over every fitted geometry, published or not. `bin/epcrit extract` exits with
+status 1 when a gated figure is out of its band, a left-out geometry is unlisted or
+a run failed. A geometry with a failed deck or fit gets no sigma at all.
 
 Regression. Every `bin/epcrit extract` run writes `sigma.tsv` beside its report, in
 the format of the critical-charge results file: per geometry the single-device
 sigma(VT0) in mV (`sigma_vt0/nfet_01v8/0p42_0p15`), sigma(lnbeta) in %
 (`sigma_lnbeta/...`) and the correlation (`rho/...`), for every fitted geometry,
-published or not. A figure's key is the hash of the keys of every deck of its
-geometry, and its provenance holds the tt_mm model set, the option line without the
-deck's seed, the corner and a hash of the device lines. The committed baseline is
-`baselines/sigma.tsv`. The seeds are fixed, so unchanged inputs repeat every value
-exactly, and a sigma moves when it changes by more than 2% and a correlation when
-it changes by more than 0.02. The extract bench prints `sigma_moved` and
+published or not. A figure's key is the hash of the keys of every deck and fit job
+of its geometry, and its provenance holds the tt_mm model set, the option line
+without the deck's seed, the corner and a hash of the device lines. The committed
+baseline is `baselines/sigma.tsv`. The seeds are fixed, so unchanged inputs repeat
+every value exactly, and a sigma moves when it changes by more than 2% and a
+correlation when it changes by more than 0.02. The extract bench prints `sigma_moved` and
 `sigma_unbaselined`, each with a limit of 0, so a model drop that widens every
 mismatch term fails even though no critical charge moves.
 
@@ -454,7 +493,9 @@ Bad input stops the command before any sigma is computed.
 | W or L of zero | the law line, or the circuit's line and the device |
 | sweep that leaves saturation (VGS - VT above VDS) | the geometry's spec line |
 | two decks with one seed | the seed line |
-| singular fit | the deck and pair |
+| singular fit | the deck and pair, or the table point |
+| estimate off the table grid | the deck and device |
+| table that does not read back its grid, or whose top-of-sweep current is not monotonic | the deck and device, or the table points |
 | fewer pairs in a deck than asked, or fewer fitted than the geometry asks | the deck and pair, or the geometry |
 
 ### Results
