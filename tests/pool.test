@@ -162,4 +162,15 @@ test pool-same-deck {a deck asked for twice in one resolve runs once} -body {
     list [dict size $results] [expr {[simulated] - $before}]
 } -result {1 1}
 
+# STATUS ONLY
+
+test pool-status-only {without figures a fresh run and a ledger hit read {ok {}}, and a failure keeps its reason} -body {
+    set good [case_deck run_good.sp status]
+    set bad [case_deck run_error_line.sp status]
+    set first [epcrit::pool::resolve [list $good $bad] 2 0]
+    set second [epcrit::pool::resolve [list $good] 2 0]
+    list [dict get $first [dict get $good key]] [lindex [dict get $first [dict get $bad key]] 0] \
+        [dict get $second [dict get $good key]] [expr {[dict size [lindex [resolve_one $good] 1]] > 0}]
+} -result {{ok {}} failed {ok {}} 1}
+
 cleanupTests

@@ -291,7 +291,7 @@ proc epcrit::extract::campaign {ctx circuits {flavours {}}} {
         incr index
     }
 
-    set results [epcrit::pool::resolve $simulations $jobs]
+    set results [epcrit::pool::resolve $simulations $jobs 0]
     set failed_keys {}
     foreach deck $simulations {
         lassign [dict get $results [dict get $deck key]] status figures

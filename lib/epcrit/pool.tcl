@@ -22,9 +22,10 @@ proc epcrit::pool::limit {name} {
 
 # Every deck the ledger does not hold yet is run, at most JOBS at a time. A deck is a
 # dict with key, dir (its run folder) and record (provenance). Returns a dict
-# key -> {ok FIGURES} or {failed REASON}.
-proc epcrit::pool::resolve {decks job_count} {
-    variable state [dict create ready {} running {} polls {} results {} jobs $job_count]
+# key -> {ok FIGURES} or {failed REASON}; with FIGURES 0 the records are checked but
+# their figures not kept, {ok {}}, which saves reading a fresh record again.
+proc epcrit::pool::resolve {decks job_count {figures 1}} {
+    variable state [dict create ready {} running {} polls {} results {} jobs $job_count figures $figures]
     foreach deck $decks {
         if {![dict exists $state polls [dict get $deck key]]} {
             dict set state polls [dict get $deck key] 0
@@ -46,7 +47,7 @@ proc epcrit::pool::pump {} {
         dict set state ready [lrange [dict get $state ready] 1 end]
         set record [epcrit::ledger::get [dict get $deck key]]
         if {$record ne ""} {
-            finish [dict get $deck key] [list ok [dict get $record figures]] ledger
+            finish [dict get $deck key] [list ok [expr {[dict get $state figures] ? [dict get $record figures] : {}}]] ledger
         } else {
             start $deck
         }
@@ -111,6 +112,8 @@ proc epcrit::pool::done {channel record} {
         } else {
             after [limit interval] [list epcrit::pool::requeue $deck]
         }
+    } elseif {$status == 0 && $last in {ok ledger} && ![dict get $state figures] && [file isfile [epcrit::ledger::path $key]]} {
+        finish $key {ok {}} [expr {$last eq "ok" ? "simulated" : "ledger"}]
     } elseif {$status == 0 && $last in {ok ledger} && [set found [epcrit::ledger::get $key]] ne ""} {
         finish $key [list ok [dict get $found figures]] [expr {$last eq "ok" ? "simulated" : "ledger"}]
     } elseif {$status == 0 && [regexp {^failed (.*)$} $last -> reason]} {
