@@ -17,12 +17,13 @@ Design review findings
        returned the two shifts with errors of 39% and 73%. mulu0 alone also
        showed up as a false threshold shift of a few millivolts.
      - VT is taken at 50 mV drain by maximum gm, and the sweep starts 0.2 V
-       above it. The fit is the model-referred form of R1: ln(Ib/Ia) onto the
-       device's own responses to delvto and mulu0 steps. Each known shift
-       runs alone and on both devices, at every geometry.
-     - tests: extract (known shifts of a real pfet_01v8 deck), the extract
-       run of doc/results/extract.txt (worst error 4.19% over 42 geometries),
-       the CI run (``known_shift_worst_pct``)
+       above it. The fit is the model-referred form of T1: each device onto
+       its own responses to delvto and mulu0 about a table point. Each known
+       shift runs alone and on both devices, at every geometry.
+     - tests: extract (known shifts of real pfet_01v8 and nfet_01v8 decks),
+       the extract run of doc/results/extract.txt (worst error 3.63% over 42
+       geometries, every delvto shift exact), the CI run
+       (``known_shift_worst_pct``)
    * - O2
      - high
      - special_nfet_01v8 has model bins only for W 0.36 to 0.42 um and L 0.15
@@ -54,8 +55,9 @@ Design review findings
        and the fixed seeds make a miss permanent.
      - Every circuit geometry is extracted from 2,000 pairs, which brings the
        sampling error of each sigma down to 1.6%. The 200-pair area-law
-       geometries keep about 5%, which is enough for the law but not for a
-       5% readback band: two of them miss it by sampling alone.
+       geometries keep about 5%, which is enough for the law. Their readback
+       is taken against the same pairs, which carries no sampling, and the
+       single readback gates the 2,000-pair geometries only (T4).
      - tests: extract (geometry set: 18 circuit geometries of 2,000 pairs),
        the extract run of doc/results/extract.txt; pending: sensitivity and
        Monte Carlo
@@ -81,8 +83,8 @@ Design review findings
        ``$SIGNOFF_NETLIST``, and the header check also compares the option and
        init lines. The corner-drift fault moves one corner's rows of the
        committed baseline instead.
-     - tests: header, tests: signoff key, the CI run of signoff/epcrit.toml,
-       pending: fault corner drift
+     - tests: header, tests: signoff key, the CI run of signoff/epcrit.toml
+       (fault corner_drift)
    * - L2
      - high
      - On pair_svt_min at tt_27 a measure past the window left no vector, the
@@ -132,14 +134,15 @@ Design review findings
        against 1.26% for a 10 mV gate step, so the extractor returned 0.79 of
        the applied spread and the sigma ratio of pair_svt_min 1 to 0 fell to
        0.73. With sqrt(2) dropped the same ratio read 1.03 and hid that fault.
-     - Superseded by R1: extraction and sensitivity both use the kit's own
-       quantities, delvto and ln mulu0, and the measured correlation enters
-       the sum. The readback of the applied delvto is an accuracy row held
-       within 0.95 and 1.05 over the published geometries.
-     - the extract run of doc/results/extract.txt, the CI run
-       (``readback_ratio_min``, ``readback_ratio_max``); pending: the four
-       geometries that miss the readback band, sensitivity and Monte Carlo,
-       fault sqrt2_dropped
+     - Superseded by R1 and T1: extraction and sensitivity both use the
+       kit's own quantities, delvto and ln mulu0, and the measured
+       correlation enters the sum. The readback of the applied delvto gates
+       the fit against the same pairs (0.98 to 1.02, 0.5 mV per pair, 0.1%
+       of dlnbeta) and the published single-device sigma against the single
+       draws (0.95 to 1.05).
+     - the extract run of doc/results/extract.txt, the CI run (the seven
+       gated rows of the extraction, fault sqrt2_dropped); pending:
+       sensitivity and Monte Carlo
    * - B2
      - high
      - Through kit parameters a known shift misses 5% on most flavours.
@@ -184,12 +187,13 @@ Design review findings
        miss on ``signoff/pending``. An accuracy gate may not stand there, no
        release is cut while the list holds a row, and no later work clears
        it, because the cause is the card together with the fit.
-     - The fit takes ln(Ib/Ia) onto the device's own responses to delvto
-       (+-2 mV) and mulu0 (1 +- 0.01) from a nominal deck, by least squares
-       over the sweep. Every known shift is a 5% gate from the day it was
-       built and never pending. The chapter's form is a printed study.
-     - tests: extract (fits on synthetic currents, known shifts on a real
-       deck), the extract run of doc/results/extract.txt, the CI run
+     - The fit takes each device's log current onto its own responses to
+       delvto and mulu0 (1 +- 0.01), first about the nominal point only and,
+       since T1, about the table point nearest the device. Every known shift
+       is a 5% gate from the day it was built and never pending. The
+       chapter's form is a printed study.
+     - tests: fit (synthetic tables), extract (known shifts on real decks),
+       the extract run of doc/results/extract.txt, the CI run
        (``known_shift_worst_pct``)
    * - R2
      - medium
@@ -266,26 +270,89 @@ Design review findings
        takes a claim looks in the ledger again before it runs the deck.
      - tests: pool (a deck asked for between ngspice's exit and the
        record's rename, a killed bench's deck while its ngspice runs)
+   * - T1
+     - high
+     - The first fit, about the nominal point, leaves the grid on nfet_01v8
+       0.42/0.15: a device at +200 mV is first estimated at +377 mV and needs
+       five fits, one at +208 mV comes out at +402 mV, and with a
+       single-device sigma of 56.65 mV a fixed seed set stops the extraction
+       about 40% of the time.
+     - The first fit is about the table point whose log current at the top of
+       the sweep is nearest the device's, and each later fit about the point
+       nearest the estimate, four fits at most. Only a final estimate off the
+       grid is an error.
+     - tests: fit (far devices, the last interval at each end, off the grid),
+       extract (nfet_01v8 0.42/0.15 devices at +250, -350, +208, +252.3 and
+       -347.6 mV back within 0.012 mV in one fit each), the extract run of
+       doc/results/extract.txt (no device of the continuous cards needs more
+       than two fits)
+   * - T2
+     - high
+     - The draw of special_nfet_01v8 on toxe and voff moves its estimate by
+       about 0.03 mV with the expansion point, so a device near the midpoint
+       of two points alternates between them. About 3 of 4,000 devices do,
+       and a clean run survives about 4% of the time.
+     - When a point comes back, the estimate of least residual among the
+       points since its first fit is kept. Fits about points farther back
+       are not compared, because their residual holds their distance too, and
+       after the fourth fit its own estimate is kept.
+     - tests: fit (a device whose fits about two neighbouring points land
+       0.011 mV either side of their midpoint, the two points of the last
+       interval, a walk of four fits, a far fit of less residual), the
+       extract run of doc/results/extract.txt (special_nfet_01v8: every
+       device settled, 131 of them in three fits)
+   * - T3
+     - high
+     - With device b at L 0.30 fitted against the L 0.15 table, 9 to 30 of
+       200 devices loop and the bench stops; on the rest the pair readback
+       ratio reads 0.983 and 0.985, inside its band.
+     - T1 and T2 make every device return an estimate. The fault is caught by
+       the known-shift error and the readback pair error, by value.
+     - the CI run (fault extract_pair_length: ``known_shift_worst_pct``
+       2757.8%, ``readback_pair_error_worst_mv`` 92.4 mV, no failed run)
+   * - T4
+     - medium
+     - Fitted and applied pair sigmas are both pair figures, so the pair
+       readback reads 79.40 against 79.40 mV with or without a dropped root
+       2.
+     - A single readback row takes the published single-device sigma over the
+       sigma of the applied single draws at the 2,000-pair geometries, within
+       0.95 and 1.05.
+     - tests: fit (single readback by hand calculation, the rows just past
+       their limits), extract (the kit's sigma of nfet_01v8 0.42/0.15 inside
+       the interval of 200 extracted pairs, which leaves out a dropped or
+       doubled root 2), the CI run (fault sqrt2_dropped:
+       ``single_readback_max`` 1.454)
+   * - T5
+     - high
+     - Every Monte Carlo in CI puts it at about 9,500 core-seconds, 79
+       minutes on two cores.
+     - CI runs every sensitivity sum and the Monte Carlo of the three
+       minimum pairs; the release configuration adds the other five
+       circuits. This replaces the fix of R2.
+     - pending: sensitivity and Monte Carlo, release (not built yet)
 
 The rows are the fifteen findings of the design review of the Epcrit
 architecture (O1 to O5, L1 to L5, B1 to B5), three cases of a second reading of
-the plan (R1 to R3) and the findings of the second review round that the built
-part answers (S1 to S5). The part built so far is the critical-charge search with
-playback and the pulse check on all eight circuits at fifteen corners, the run
-reading, the circuit check, the header and netlist handling under signoff, the
-ledger with its claims and slots, the baselines, regression report and worst case,
-and the mismatch extraction, with six of the seven faults. Sensitivity, Monte Carlo
-and the fault sqrt2_dropped are not built. A "pending" entry names the row of
-``signoff/pending`` that stands for such a part until it is built
-(``architecture:sensitivity``, ``architecture:montecarlo`` and
-``architecture:fault:NAME``), or for a figure that misses
-(``architecture:extract:GEOMETRY``).
+the plan (R1 to R3), the findings of the second review round that the built
+part answers (S1 to S5) and those of the third round (T1 to T5). The part built
+so far is the critical-charge search with playback and the pulse check on all
+eight circuits at fifteen corners, the run reading, the circuit check, the header
+and netlist handling under signoff, the ledger with its claims and slots, the
+baselines, regression report and worst case, and the mismatch extraction with the
+fit about each device's own table point, with all seven faults. Sensitivity and
+Monte Carlo are not built, and the fault sqrt2_dropped does not yet move a sigma
+ratio. A "pending" entry names the row of ``signoff/pending`` that stands for
+such a part until it is built (``architecture:sensitivity``,
+``architecture:montecarlo``, ``architecture:release``), or for a figure that
+misses (``architecture:extract:GEOMETRY``, none at present).
 
 The two notes that the design review of the Epcrit architecture left to the
 designers are handled in the built part. dfxtp_2 holds D high while its master
 node holds 1, as the inverter X5/X23 requires, and the qcrit and pulse reports
-print histograms of the playback margin and the pulse ratio. The histograms of
-the known-shift error and the sigma ratio come with their benches.
+print histograms of the playback margin and the pulse ratio. The extract report
+prints the histograms of the known-shift error and of the per-pair readback error
+of every geometry. The histogram of the sigma ratio comes with its bench.
 
 Cases for the part built here
 -----------------------------
