@@ -21,7 +21,6 @@ test: setup
 # ngspice 45 and signoff are tools of the machine and are only checked
 setup:
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH" >&2; exit 1; }
-	@command -v sha256sum >/dev/null || { echo "sha256sum is not on PATH" >&2; exit 1; }
 	@if ! command -v flock >/dev/null || ! command -v gnuplot >/dev/null || ! echo 'package require cmdline; package require tcltest 2; package require sha256; exit [expr {!$$::sha2::accel(critcl)}]' | tclsh >/dev/null 2>&1; then \
 		apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y tcl tcllib tcllib-critcl util-linux gnuplot-nox; \
 	fi

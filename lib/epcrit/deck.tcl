@@ -71,15 +71,22 @@ proc epcrit::deck::text_key {text directory} {
     return [dict get $text_keys $memo]
 }
 
-# Model files are large, so each is hashed once a process by sha256sum
+# Model files are large, so each is hashed once a process
 proc epcrit::deck::file_key {path} {
     variable file_keys
     set path [file normalize $path]
     if {![dict exists $file_keys $path]} {
-        set text [canonical "*\n[epcrit::read_file $path]" [file dirname $path]]
-        dict set file_keys $path [lindex [exec sha256sum << $text] 0]
+        dict set file_keys $path [epcrit::sha256 [canonical "*\n[epcrit::read_file $path]" [file dirname $path]]]
     }
     return [dict get $file_keys $path]
+}
+
+# The hash of a file's bytes, as sha256sum gives it
+proc epcrit::deck::file_hash {path} {
+    set channel [open $path rb]
+    set bytes [read $channel]
+    close $channel
+    return [sha2::sha256 -hex -- $bytes]
 }
 
 # Every file a model file reaches through .include and .lib, itself first, each with
@@ -96,7 +103,7 @@ proc epcrit::deck::reached {path} {
     }
     set reaching($path) 1
     try {
-        set files [list $path [lindex [exec sha256sum $path] 0]]
+        set files [list $path [file_hash $path]]
         foreach line [split [epcrit::read_file $path] \n] {
             if {[regexp -nocase {^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?} $line -> file]} {
                 foreach {name hash} [reached [file join [file dirname $path] $file]] {

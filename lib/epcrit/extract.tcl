@@ -47,7 +47,7 @@ proc epcrit::extract::fitted_pairs {deck figures} {
     set count [expr {[llength [dict get $deck names]] / 2}]
     for {set pair 1} {$pair <= $count} {incr pair} {
         set entry [dict create]
-        foreach quantity {v b fits residual} {
+        foreach quantity {v b fits} {
             foreach side {a b} {
                 dict set entry ${quantity}_$side [fit_figure $deck $figures ${quantity}_$side$pair]
             }

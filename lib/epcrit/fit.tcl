@@ -291,9 +291,9 @@ proc epcrit::fit::chapter {voltages first second sign name} {
 # FIT JOBS
 # A fit job fits every device of a pairs deck (test chip or known shifts) against the
 # table deck of its geometry. Both records come from the ledger; the job's own record
-# holds per device v, b, the number of fits and the residual, per pair the chapter's
-# figures, and each device's applied delvto (less the nominal value) and mulu0 where
-# the deck read them back.
+# holds per device v, b and the number of fits, per pair the chapter's figures, and
+# each device's applied delvto (less the nominal value) and mulu0 where the deck read
+# them back.
 
 # The fitter's own key, from the text of its files, so an edited fitter reuses no fit
 proc epcrit::fit::code_key {} {
@@ -355,9 +355,8 @@ proc epcrit::fit::job {dir} {
         lappend lines "${quantity}_first = [format %.12g [lindex $column 0]]" "${quantity}_last = [format %.12g [lindex $column end]]"
     }
     foreach device [dict get $deck names] {
-        lassign [device $table [dict get $currents $device] "$name device $device"] v beta fits residual
-        lappend lines "v_$device = [format %.12g $v]" "b_$device = [format %.12g $beta]" \
-            "fits_$device = $fits" "residual_$device = [format %.6g $residual]"
+        lassign [device $table [dict get $currents $device] "$name device $device"] v beta fits
+        lappend lines "v_$device = [format %.12g $v]" "b_$device = [format %.12g $beta]" "fits_$device = $fits"
         if {[dict exists $figures delvto_$device]} {
             lappend lines "delvto_$device = [format %.12g [expr {[dict get $figures delvto_$device] - [dict get $table nominal]}]]"
         }

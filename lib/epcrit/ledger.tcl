@@ -40,21 +40,29 @@ proc epcrit::ledger::get {key} {
 
 # {REASON ""} for a damaged record, else {"" BODY}
 proc epcrit::ledger::parse {text} {
-    if {![regexp {^epcrit-record ([0-9a-f]{64})\n(.*)$} $text -> hash body]} {
+    set end [string first \n $text]
+    if {![regexp {^epcrit-record ([0-9a-f]{64})$} [string range $text 0 $end-1] -> hash]} {
         return [list "no record line" ""]
     }
+    set body [string range $text $end+1 end]
     if {[epcrit::sha256 $body] ne $hash} {
         return [list "content does not match its hash" ""]
     }
     if {[catch {dict size $body}] || ![dict exists $body figures] || [catch {dict size [dict get $body figures]}]} {
         return [list "not a record" ""]
     }
-    # plain numbers pass by one pattern; the rest get the full test
+
+    # When the least and greatest figure are finite numbers inside the range, every
+    # figure is; otherwise each is tested and the first bad one named
     set figures [dict get $body figures]
     set values [dict values $figures]
-    foreach index [lsearch -all -not -regexp $values {^[-+]?(?:[0-9]{1,20}\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]{1,2})?$}] {
-        if {![epcrit::is_number [lindex $values $index]]} {
-            return [list "figure [lindex [dict keys $figures] $index] is not a number" ""]
+    if {[llength $values] > 0 && ![catch {list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]} range]
+            && [lindex $range 0] > -1e300 && [lindex $range 1] < 1e300} {
+        return [list "" $body]
+    }
+    dict for {name value} $figures {
+        if {![epcrit::is_number $value]} {
+            return [list "figure $name is not a number" ""]
         }
     }
     return [list "" $body]

@@ -182,7 +182,7 @@ are dropped, white space is folded, `.ends NAME` is read as `.ends`, and each
 same way. The canonical `.spiceinit` and the ngspice version are added. A moved PDK
 keeps its keys and an edited model file changes them. Keys are computed in the
 process from the texts of the run folder before it is written, with tcllib's
-compiled SHA-256. Model files are hashed by `sha256sum`, once per file and process.
+compiled SHA-256. Model files are hashed the same way, once per file and process.
 The run folder is `build/epcrit/runs/KEY`.
 
 `build/epcrit/ledger/KEY.result` holds the figures of one deck and its provenance
