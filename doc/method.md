@@ -501,99 +501,85 @@ Bad input stops the command before any sigma is computed.
 ### Results
 
 The figures are quoted from `doc/results/extract.txt`, the report of the run of
-2026-12-20 00:29 UTC at commit 5f3d6e6c5a (`bin/epcrit extract --jobs 4`).
-`baselines/sigma.tsv` was written from the run of 00:17 UTC at commit b1aae2e106,
-whose report holds the same figures. Both took their 330 decks from the ledger,
-where the run of 00:04 UTC at commit aea9f428a8 had simulated the same deck texts
-from an empty ledger in 202 s and 619 core-seconds (`bin/epcrit extract --jobs 4`,
-with other work on the machine). An earlier run from an empty ledger gave the same
-figures. Fitting alone takes about 60 s.
+2026-12-20 05:36 UTC at commit dc30b2b, `bin/epcrit extract --jobs 8` on 8 cores from
+an empty ledger, written by `doc/results/extract_timing.sh`. Its TIMING section gives
+that run, a warm rerun and the same decks and fit jobs run bare under `xargs`.
+`baselines/sigma.tsv` holds the same figures.
 
-Known shifts, model-referred fit, worst signed error per flavour over all its
-geometries (every error of the run lies within 5%):
+Known shifts, worst signed error per flavour over all its geometries (every error of
+the run lies within 5%). The threshold shift alone comes back exact on every
+geometry, because +10 mV lies on a table point; the column gives the worst of the
+combined shifts.
 
 | flavour | threshold | current factor | chapter's form, threshold | chapter's form, current factor |
 | --- | --- | --- | --- | --- |
-| nfet_01v8 | +3.04% | -2.45% | -38.2% | -71.7% |
-| pfet_01v8 | -2.29% | -1.54% | -31.5% | -47.8% |
-| nfet_01v8_lvt | +4.19% | -2.89% | -50.0% | -84.2% |
-| pfet_01v8_hvt | -2.47% | -1.71% | -26.0% | -40.1% |
-| nfet_g5v0d10v5 | +2.71% | -3.63% | -66.9% | -83.8% |
-| pfet_g5v0d10v5 | -2.20% | -1.47% | +31.1% | -41.0% |
-| special_nfet_01v8 | +3.07% | -2.42% | -33.3% | -72.2% |
+| nfet_01v8 | -0.95% | -2.45% | -38.2% | -71.7% |
+| pfet_01v8 | +1.47% | -1.56% | -31.5% | -47.8% |
+| nfet_01v8_lvt | -0.94% | -2.89% | -50.0% | -84.2% |
+| pfet_01v8_hvt | +1.28% | -1.74% | -26.0% | -40.1% |
+| nfet_g5v0d10v5 | -1.92% | -3.63% | -66.9% | -83.8% |
+| pfet_g5v0d10v5 | +1.23% | -1.48% | +31.1% | -41.0% |
+| special_nfet_01v8 | -0.86% | -2.42% | -33.3% | -72.2% |
 
-`known_shift_worst_pct` is 4.19 (nfet_01v8_lvt 0.42/0.15, delvto on device b).
+`known_shift_worst_pct` is 3.63 (nfet_g5v0d10v5 0.42/0.50, mulu0 on device b).
 
-Single-device sigmas and readback ratios at the circuit geometries:
+Single-device sigmas and readback at the circuit geometries. Every geometry of the
+set is published.
 
-| flavour | W/L (um) | sigma(VT0) mV | sigma(lnbeta) % | rho | readback ratio | vs pairs |
-| --- | --- | --- | --- | --- | --- | --- |
-| nfet_01v8 | 0.42/0.15 | left out | | | 1.0701 | 1.0778 |
-| nfet_01v8 | 0.64/0.15 | left out | | | 1.0536 | 1.0347 |
-| nfet_01v8 | 0.65/0.15 | 32.54 | 1.260 | +0.291 | 1.0093 | 1.0281 |
-| nfet_01v8 | 0.84/0.15 | 25.25 | 0.811 | +0.272 | 1.0189 | 1.0223 |
-| pfet_01v8 | 0.42/0.15 | 23.87 | 0.262 | -0.179 | 1.0098 | 1.0083 |
-| pfet_01v8 | 0.84/0.15 | 16.59 | 0.098 | -0.138 | 1.0161 | 1.0041 |
-| nfet_01v8_lvt | 0.42/0.15 | 22.52 | 1.008 | +0.289 | 1.0437 | 1.0270 |
-| nfet_01v8_lvt | 0.84/0.15 | 15.93 | 0.514 | +0.133 | 1.0215 | 1.0065 |
-| pfet_01v8_hvt | 0.42/0.15 | 22.63 | 0.287 | -0.234 | 1.0217 | 1.0126 |
-| pfet_01v8_hvt | 0.64/0.15 | 17.97 | 0.181 | -0.127 | 1.0142 | 1.0043 |
-| pfet_01v8_hvt | 0.75/0.15 | 16.70 | 0.155 | -0.097 | 1.0263 | 1.0025 |
-| pfet_01v8_hvt | 0.84/0.15 | 15.57 | 0.149 | -0.108 | 0.9846 | 1.0033 |
-| pfet_01v8_hvt | 1.00/0.15 | 14.14 | 0.125 | -0.152 | 1.0000 | 1.0055 |
-| nfet_g5v0d10v5 | 0.42/0.50 | 17.79 | 0.277 | +0.199 | 1.0083 | 1.0107 |
-| nfet_g5v0d10v5 | 0.84/0.50 | 12.93 | 0.126 | +0.135 | 1.0331 | 1.0047 |
-| pfet_g5v0d10v5 | 0.42/0.50 | 25.72 | 0.230 | -0.213 | 0.9930 | 1.0131 |
-| pfet_g5v0d10v5 | 0.84/0.50 | 18.24 | 0.099 | -0.171 | 0.9982 | 1.0064 |
-| special_nfet_01v8 | 0.36/0.15 | 21.15 | 3.314 | +0.017 | none | none |
+| flavour | W/L (um) | sigma(VT0) mV | rho | ratio | worst pair error mV | worst dlnbeta % | single readback |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| nfet_01v8 | 0.42/0.15 | 55.11 | +0.055 | 1.0000 | +0.019 | -0.0056 | 0.9928 |
+| nfet_01v8 | 0.64/0.15 | 33.79 | +0.019 | 1.0000 | +0.019 | +0.0054 | 1.0182 |
+| nfet_01v8 | 0.65/0.15 | 31.65 | +0.033 | 1.0000 | -0.019 | -0.0055 | 0.9817 |
+| nfet_01v8 | 0.84/0.15 | 24.70 | +0.039 | 1.0000 | +0.019 | +0.0058 | 0.9966 |
+| pfet_01v8 | 0.42/0.15 | 23.68 | -0.057 | 1.0000 | -0.014 | -0.0022 | 1.0015 |
+| pfet_01v8 | 0.84/0.15 | 16.52 | -0.067 | 1.0000 | +0.012 | -0.0017 | 1.0119 |
+| nfet_01v8_lvt | 0.42/0.15 | 21.93 | +0.019 | 1.0000 | -0.026 | -0.0097 | 1.0162 |
+| nfet_01v8_lvt | 0.84/0.15 | 15.82 | +0.042 | 1.0000 | -0.025 | -0.0097 | 1.0149 |
+| pfet_01v8_hvt | 0.42/0.15 | 22.35 | -0.067 | 1.0000 | -0.016 | +0.0028 | 1.0089 |
+| pfet_01v8_hvt | 0.64/0.15 | 17.90 | -0.030 | 1.0000 | -0.015 | -0.0027 | 1.0098 |
+| pfet_01v8_hvt | 0.75/0.15 | 16.66 | -0.031 | 1.0000 | +0.016 | -0.0028 | 1.0237 |
+| pfet_01v8_hvt | 0.84/0.15 | 15.52 | -0.053 | 1.0000 | -0.016 | +0.0028 | 0.9813 |
+| pfet_01v8_hvt | 1.00/0.15 | 14.06 | -0.073 | 1.0000 | +0.016 | -0.0029 | 0.9945 |
+| nfet_g5v0d10v5 | 0.42/0.50 | 17.60 | +0.017 | 1.0000 | -0.017 | -0.0039 | 0.9976 |
+| nfet_g5v0d10v5 | 0.84/0.50 | 12.87 | +0.026 | 1.0000 | -0.016 | -0.0035 | 1.0282 |
+| pfet_g5v0d10v5 | 0.42/0.50 | 25.38 | -0.036 | 1.0000 | -0.013 | +0.0015 | 0.9802 |
+| pfet_g5v0d10v5 | 0.84/0.50 | 18.12 | -0.083 | 1.0000 | -0.012 | +0.0014 | 0.9918 |
+| special_nfet_01v8 | 0.36/0.15 | 20.37 | -0.092 | none | none | none | none |
+
+Over the published geometries `readback_ratio_min` is 1.0000 and
+`readback_ratio_max` 1.0001, `readback_pair_error_worst_mv` 0.026 and
+`readback_beta_error_worst_pct` 0.0097 (both nfet_01v8_lvt 0.42/0.15), and the
+single readback runs from 0.9802 to 1.0282. The fit itself is good to a few
+hundredths of a millivolt, so the single readback is the sampling of 4,000 draws
+against 2,000 pair differences. The kit's expression gives 55.45 mV for nfet_01v8
+0.42/0.15, inside the 99.7% interval of the extracted 55.11 mV (52.63 to 57.81 mV).
+sigma(lnbeta) of the continuous cards is 0.002% or less, the residue of the fit on
+cards that draw no current-factor mismatch, and its correlation with dVT0 is fit
+noise too. special_nfet_01v8 reads 3.15%, the projection of its toxe and voff draw.
+
+Every device of the continuous cards settled in one or two fits. Of the 4,000
+special_nfet_01v8 devices, 1,063 settled in one fit, 2,806 in two and 131 in three.
 
 Area law over the published geometries, with the single-device figure beside the
 kit's own constant (Kit and simulator notes, section sky130 mismatch models):
 
-| flavour | geometries | A_VT0 mV um | single mV um | kit mV um | A_beta % um |
-| --- | --- | --- | --- | --- | --- |
-| nfet_01v8 | 6 | 11.46 | 8.10 | 3.356 with geometry factors | 0.078 |
-| pfet_01v8 | 6 | 8.33 | 5.89 | 5.856 | 0.056 |
-| nfet_01v8_lvt | 6 | 7.94 | 5.61 | 5.456 | 0.097 |
-| pfet_01v8_hvt | 8 | 7.87 | 5.56 | 5.5 | 0.076 |
-| nfet_g5v0d10v5 | 5 | 11.63 | 8.22 | 8.2 | 0.046 |
-| pfet_g5v0d10v5 | 6 | 16.74 | 11.84 | 12.0 | 0.090 |
+| flavour | geometries | A_VT0 mV um | single mV um | kit mV um |
+| --- | --- | --- | --- | --- |
+| nfet_01v8 | 8 | 12.81 | 9.06 | 3.356 with geometry factors |
+| pfet_01v8 | 6 | 8.29 | 5.86 | 5.856 |
+| nfet_01v8_lvt | 6 | 7.82 | 5.53 | 5.456 |
+| pfet_01v8_hvt | 9 | 7.82 | 5.53 | 5.5 |
+| nfet_g5v0d10v5 | 6 | 11.49 | 8.12 | 8.2 |
+| pfet_g5v0d10v5 | 6 | 16.59 | 11.73 | 12.0 |
 
-For the continuous flavours other than nfet_01v8 the law passes inside the 99.7%
-interval of every geometry, and the single-device constants land within 3% of the
-kit's. nfet_01v8 does not follow the law, because
-the kit multiplies its mismatch term by geometry factors, and its residuals run
-from +25% at 0.65/0.15 to -41% at 1.26/0.50. The sensitivity sum must take each
-transistor's sigmas from its own geometry, never from the law. The kit draws no
-current-factor mismatch in these cards, so sigma(lnbeta) and A_beta of the
-continuous flavours measure what the two-parameter fit cannot separate from the
-threshold draw. They are largest where the draw is widest (1.26% on nfet_01v8 at
-0.65/0.15), and they come with a correlation of up to +0.29.
-
-What misses:
-
-- nfet_01v8 0.42/0.15 reads back 1.0701 against the band's 1.05, and 1.0778 against
-  the applied pair differences. Its single-device delvto spreads 55.5 mV, pairs
-  differ by -268 mV to +320 mV, and the linear fit over a sweep that starts 0.2 V
-  above VT returns the wide pairs too wide (worst per-pair error -153 mV). This is
-  the most used device of the kit cells (11 transistors in three circuits), and
-  it is left out of the published tables.
-- nfet_01v8 0.64/0.15 reads back 1.0536. Against the pairs it reads 1.0347, so the
-  same nonlinearity and about 1.9 points of sampling noise put it over the band.
-  0.65/0.15, with other seeds, reads 1.0093.
-- pfet_01v8_hvt 1.26/0.50 (0.9473) and nfet_g5v0d10v5 0.63/0.67 (0.8943) are
-  area-law geometries of 200 pairs. Against their pairs they read 1.0047 and
-  1.0028, so the extractor holds and the miss is sampling. The ratio of the sigma of
-  200 differences to the sigma of the 400 single values spreads by about 3.5% from
-  one draw to the next, so a 200-pair geometry cannot be held to 5% reliably.
-
-Each of the four stands in `signoff/pending` with these figures. Over the published
-geometries `readback_ratio_min` is 0.9527 (pfet_01v8 0.63/0.20) and
-`readback_ratio_max` is 1.0492 (nfet_01v8_lvt 0.63/0.20), both 200-pair area-law
-geometries and both within half a point of the band's edges, so the next model drop
-may push another law geometry out by sampling alone. The Pelgrom plot
-(`pelgrom.png`) is written beside the report, and the PELGROM TABLE of the report
-holds the same numbers.
+For the continuous flavours other than nfet_01v8 the single-device constants land
+within 2.3% of the kit's. nfet_01v8 does not follow the law, because the kit
+multiplies its mismatch term by geometry factors, and its residuals run from +52.7%
+at 0.42/0.15 to -47.4% at 1.26/0.50. The sensitivity sum must take each transistor's
+sigmas from its own geometry, never from the law. A_beta is left out of the table:
+it is fit noise on these cards. The Pelgrom plot (`pelgrom.png`) is written beside
+the report, and the PELGROM TABLE of the report holds the same numbers.
 
 ## Not built yet
 
