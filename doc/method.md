@@ -501,10 +501,14 @@ Bad input stops the command before any sigma is computed.
 ### Results
 
 The figures are quoted from `doc/results/extract.txt`, the report of the run of
-2026-12-20 05:36 UTC at commit dc30b2b, `bin/epcrit extract --jobs 8` on 8 cores from
-an empty ledger, written by `doc/results/extract_timing.sh`. Its TIMING section gives
-that run, a warm rerun and the same decks and fit jobs run bare under `xargs`.
-`baselines/sigma.tsv` holds the same figures.
+2026-12-20 05:41 UTC at commit 492fd0c, `bin/epcrit extract --jobs 8` on 8 cores from
+an empty ledger, written by `doc/results/extract_timing.sh`. That run took 97 s and
+708 core-seconds. A warm rerun, which took every fit from the ledger and simulated
+nothing, took 9.4 s. The same 330 decks run bare under `xargs -P 8` took 70 s and 545
+core-seconds, and the 246 fit jobs 8.4 s and 66 core-seconds, so the bench adds about
+a sixth to the bare work, mostly the run wrapper's reading of each table into the
+ledger. `baselines/sigma.tsv` was written from the run of 05:40 UTC at commit
+fe50373, whose figures are the same.
 
 Known shifts, worst signed error per flavour over all its geometries (every error of
 the run lies within 5%). The threshold shift alone comes back exact on every
