@@ -506,8 +506,9 @@ an empty ledger, written by `doc/results/extract_timing.sh`. That run took 97 s 
 708 core-seconds. A warm rerun, which took every fit from the ledger and simulated
 nothing, took 9.4 s. The same 330 decks run bare under `xargs -P 8` took 70 s and 545
 core-seconds, and the 246 fit jobs 8.4 s and 66 core-seconds, so the bench adds about
-a sixth to the bare work, mostly the run wrapper's reading of each table into the
-ledger. `baselines/sigma.tsv` was written from the run of 05:40 UTC at commit
+a sixth to the bare work. Most of it is the run wrapper: about 0.1 s to start, and for
+a chip deck 0.07 s to read its table and 0.02 s to write the record, measured apart
+on one deck of this run. `baselines/sigma.tsv` was written from the run of 05:40 UTC at commit
 fe50373, whose figures are the same.
 
 Known shifts, worst signed error per flavour over all its geometries (every error of
