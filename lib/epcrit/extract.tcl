@@ -277,6 +277,7 @@ proc epcrit::extract::campaign {ctx circuits {flavours {}}} {
             for {set deck 0} {$deck < [dict get $geometry decks]} {incr deck} {
                 lappend pairs [stage $ctx chip $geometry $deck]
             }
+            set needed {}
             foreach deck $pairs {
                 set fit [dict replace [stage_fit $table $deck] index $index table_key [dict get $table key]]
                 lappend fits $fit
@@ -284,19 +285,20 @@ proc epcrit::extract::campaign {ctx circuits {flavours {}}} {
                 if {$figures ne ""} {
                     dict set found [dict get $fit key] [list ok $figures]
                 } else {
-                    lappend simulations [dict replace $table index $index] [dict replace $deck index $index]
+                    lappend needed [dict replace $deck index $index]
                 }
+            }
+            if {[llength $needed] > 0} {
+                lappend simulations [dict replace $table index $index] {*}$needed
             }
         }
         incr index
     }
 
     set results [epcrit::pool::resolve $simulations $jobs 0]
-    set failed_keys {}
     foreach deck $simulations {
         lassign [dict get $results [dict get $deck key]] status figures
-        if {$status ne "ok" && [dict get $deck key] ni $failed_keys} {
-            lappend failed_keys [dict get $deck key]
+        if {$status ne "ok"} {
             mark_failed geometries [dict get $deck index] "[dict get $deck name]: $figures"
         }
     }

@@ -144,7 +144,7 @@ proc epcrit::fit::table {deck figures} {
     variable mulu0_step
     variable readback_tolerance
     set name [dict get $deck name]
-    lassign [sweep_table $deck $figures] voltages currents
+    set currents [lindex [sweep_table $deck $figures] 1]
     set count [rows]
     set nominal [readback $name $figures delvto r[centre]]
     set grid {}
@@ -187,7 +187,7 @@ proc epcrit::fit::table {deck figures} {
             epcrit::fail "$name: the log current at the top of the sweep is not monotonic in delvto at rows [expr {$row - 1}] and $row"
         }
     }
-    return [dict create name $name voltages $voltages grid $grid nominal $nominal logs $nominal_logs \
+    return [dict create grid $grid nominal $nominal logs $nominal_logs \
         s_vt $s_vt s_beta $beta_columns rows $fit_rows top $top direction $direction]
 }
 
@@ -339,11 +339,11 @@ proc epcrit::fit::record_figures {key name} {
 proc epcrit::fit::job {dir} {
     set job [join [split [epcrit::read_file [file join $dir fit.job]] \n]]
     set name [dict get $job name]
-    set table_deck [dict create name [dict get $job table_name] kind table names [lmap {device - -} [table_steps] {set device}] \
-        start [dict get $job start] step [dict get $job step] points [dict get $job points]]
+    set sweep [dict filter $job key start step points]
+    set table_deck [dict merge $sweep [dict create name [dict get $job table_name] kind table \
+        names [lmap {device - -} [table_steps] {set device}]]]
     set table [table $table_deck [record_figures [dict get $job table] [dict get $job table_name]]]
-    set deck [dict create name $name kind [dict get $job kind] names [dict get $job names] \
-        start [dict get $job start] step [dict get $job step] points [dict get $job points]]
+    set deck [dict merge $sweep [dict create name $name kind [dict get $job kind] names [dict get $job names]]]
     set figures [record_figures [dict get $job deck] $name]
     lassign [sweep_table $deck $figures] voltages currents
 
