@@ -508,8 +508,9 @@ nothing, took 9.4 s. The same 330 decks run bare under `xargs -P 8` took 70 s an
 core-seconds, and the 246 fit jobs 8.4 s and 66 core-seconds, so the bench adds about
 a sixth to the bare work. Most of it is the run wrapper: about 0.1 s to start, and for
 a chip deck 0.07 s to read its table and 0.02 s to write the record, measured apart
-on one deck of this run. `baselines/sigma.tsv` was written from the run of 05:40 UTC at commit
-fe50373, whose figures are the same.
+on one deck of this run. `baselines/sigma.tsv` was written from the run of 05:53 UTC at commit
+98e6665, after a change of the fitter's code that left every figure as it was, so
+its figures are the same and its keys those of the fitter now committed.
 
 Known shifts, worst signed error per flavour over all its geometries (every error of
 the run lies within 5%). The threshold shift alone comes back exact on every
