@@ -23,6 +23,22 @@ test cli-help {--help on each subcommand lists its options with their defaults} 
     }
 } -result {{0 3} {0 3} {0 1}}
 
+test cli-help-campaign {campaign --help names every stage and both baselines} -body {
+    lassign [epcrit_command campaign --help] status output
+    list $status [regexp {extraction} $output] [regexp {baselines/qcrit.tsv} $output] [regexp {baselines/sigma.tsv} $output]
+} -result {0 1 1 1}
+
+test cli-help-baseline {baseline --help names both baselines and the run it takes} -body {
+    lassign [epcrit_command baseline --help] status output
+    list $status [regexp {baselines/qcrit.tsv} $output] [regexp {baselines/sigma.tsv} $output] [regexp {complete run\s+that passed} $output]
+} -result {0 1 1 1}
+
+test cli-empty-list {an empty --flavours, --circuits or --corners is refused, not read as every name} -body {
+    lmap command {{extract --flavours ""} {qcrit --circuits ""} {qcrit --corners " "}} {
+        first_line [epcrit_command {*}$command --jobs 1]
+    }
+} -result {{2 {epcrit: extract: --flavours needs at least one name}} {2 {epcrit: qcrit: --circuits needs at least one name}} {2 {epcrit: qcrit: --corners needs at least one name}}}
+
 test cli-unknown-subcommand {an unknown subcommand is named} -body {
     first_line [epcrit_command qcirt]
 } -result {2 {epcrit: unknown subcommand qcirt}}
@@ -78,8 +94,9 @@ test cli-exit-count {qcrit prints its report and exits 1 when a count is above i
     lassign [epcrit_command qcrit --circuits pair_svt_min --corners tt_27 --jobs 2] status output
     list $status [regexp -line {^bracket_over_bound = 1$} $output] \
         [regexp -line {^counts above their limits: .*bracket_over_bound = 1, limit 0} $output] \
-        [regexp -line {^report: .*/qcrit.txt$} $output]
-} -result {1 1 1 1}
+        [regexp -line {^report: .*/qcrit.txt$} $output] \
+        [regexp -line {^results: .*/qcrit.tsv \(partial run, fail: counts above their limits: bracket_over_bound = 1, limit 0\)$} $output]
+} -result {1 1 1 1 1}
 
 test cli-exit-pulse {a clean pulse check exits 0 and leaves its report as the latest} -body {
     lassign [epcrit_command pulse --jobs 2] status output

@@ -55,6 +55,26 @@ proc spec_options {} {
     return [epcrit::spec::options [file join $::repo_root spec options.spec]]
 }
 
+# What a script prints on stdout with puts TEXT
+proc capture {script} {
+    set ::captured ""
+    rename ::puts ::real_puts
+    proc ::puts {args} {
+        if {[llength $args] == 1} {
+            append ::captured [lindex $args 0] \n
+            return
+        }
+        ::real_puts {*}$args
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        rename ::puts {}
+        rename ::real_puts ::puts
+    }
+    return $::captured
+}
+
 # Error message of a script that must fail
 proc failure {script} {
     if {![catch {uplevel 1 $script} message]} {

@@ -453,6 +453,27 @@ test extract-run-report {the report of the small run holds the seven gates, and 
         [expr {[lrange [dict keys $lines] 0 6] eq $gates}] [lrange [dict keys $lines] end-1 end]
 } -result {{1 1 1 1 1 1 1} 1 1 {extract_left_out extract_unlisted}}
 
+# Gate lines of a run whose only geometry is FLAVOUR's, with a known-shift figure and no other
+proc gates_of {flavour role} {
+    set ctx [epcrit::extract::context]
+    set geometry [dict create flavour $flavour label 0.42/0.15 role $role status ok]
+    lassign [epcrit::bench::gate_section $ctx [list $geometry] {known_shift_worst_pct {label 1.0}} \
+        {left_out {} unlisted {}}] lines ok
+    list $ok [lmap line [lrange $lines 2 end-2] {regsub {:? .*(not applicable|MISS).*$} $line { \1}}]
+}
+
+test extract-gates-not-applicable {a run with no readback flavour reports the readback gates as not applicable, and passes} -body {
+    gates_of special_nfet_01v8 circuit
+} -result {1 {{readback_ratio_min not applicable} {readback_ratio_max not applicable} {readback_pair_error_worst_mv not applicable} {readback_beta_error_worst_pct not applicable} {single_readback_min not applicable} {single_readback_max not applicable}}}
+
+test extract-gates-single-not-applicable {a readback flavour with law geometries only has no single readback to give} -body {
+    gates_of nfet_01v8 law
+} -result {0 {{readback_ratio_min MISS} {readback_ratio_max MISS} {readback_pair_error_worst_mv MISS} {readback_beta_error_worst_pct MISS} {single_readback_min not applicable} {single_readback_max not applicable}}}
+
+test extract-gates-readback-missing {a readback geometry of the run without its figures misses every readback gate} -body {
+    gates_of nfet_01v8 circuit
+} -result {0 {{readback_ratio_min MISS} {readback_ratio_max MISS} {readback_pair_error_worst_mv MISS} {readback_beta_error_worst_pct MISS} {single_readback_min MISS} {single_readback_max MISS}}}
+
 # FIT JOBS
 
 test extract-run-fit-ledger {a second resolve takes every fit job from the ledger and runs none} -body {
@@ -607,6 +628,29 @@ test extract-damaged-table-rerun {a damaged table record is set aside and named 
 } -cleanup {
     epcrit::write_atomic $path $text
 } -match glob -result {ok 1 {{damaged/*.result {content does not match its hash}}} 1}
+
+# The shift fit record of the small run rewritten, under a good hash, with device b of
+# the first pair reading back 10.5 mV where the deck applied 10 mV
+test extract-run-failed-geometry {a geometry whose fit fails is FAILED in a report that is still written and printed, beside the others' figures} -body {
+    set run [small_run]
+    set fit [dict get $run fits shift]
+    set path [epcrit::ledger::path [dict get $fit key]]
+    set text [epcrit::read_file $path]
+    set record [epcrit::ledger::get [dict get $fit key]]
+    set delvto [dict get $record figures delvto_b1]
+    epcrit::ledger::put [dict get $fit key] [dict set record figures delvto_b1 [expr {$delvto + 0.0005}]]
+    set output [capture {set ok [epcrit::bench::extract_run [dict get $run ctx] {pair_svt_min} {nfet_01v8 pfet_01v8} 2]}]
+    regexp -line {^report: (.*)$} $output -> report
+    regexp -line {^results: (\S+)} $output -> results
+    lassign [epcrit::results::read $results [dict get $run ctx]] - figures - verdict
+    list [regexp -line {^pfet_01v8\s+0.42/0.15\s.*\sFAILED$} $output] \
+        [regexp -line {^nfet_01v8\s+0.42/0.15\s.*\d$} $output] \
+        [regexp -line {^  FAILED pfet_01v8 0.42/0.15: .*pair 1 reads back a shift of \+0.0105} $output] \
+        [string equal [epcrit::read_file $report] "[join [lrange [split $output \n] 0 end-3] \n]\n"] \
+        [lsort [dict keys $figures]] [dict get $verdict scope] [dict get $verdict verdict] $ok
+} -cleanup {
+    epcrit::write_atomic $path $text
+} -result {1 1 1 1 {rho/nfet_01v8/0p42_0p15 sigma_lnbeta/nfet_01v8/0p42_0p15 sigma_vt0/nfet_01v8/0p42_0p15} partial fail 0}
 
 # COMMAND LINE
 

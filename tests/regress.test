@@ -9,7 +9,7 @@ proc provenance {args} {
         netlist n1 pulse p1 simulator ngspice-45 init {{set num_threads=1}}] $args
 }
 
-proc results_text {figures {record ""}} {
+proc results_text {figures {record ""} {run {complete pass}}} {
     if {$record eq ""} {
         set record [provenance]
     }
@@ -24,7 +24,7 @@ proc results_text {figures {record ""}} {
         }
         lappend rows [dict create figure $name value $value unit fC resolution 0.01 corner $corner key $key provenance $record]
     }
-    epcrit::results::text "test results" $rows
+    epcrit::results::text "test results" [epcrit::results::run {*}$run] $rows
 }
 
 proc parsed {figures {record ""}} {
@@ -160,7 +160,8 @@ proc kit_results {root {change {}}} {
         if {[llength $failures] > 0} {
             error [join $failures \n]
         }
-        epcrit::results::parse [epcrit::results::text test [epcrit::results::rows $ctx $points]] test $ctx
+        epcrit::results::parse [epcrit::results::text test [epcrit::results::run complete pass] \
+            [epcrit::results::rows $ctx $points]] test $ctx
     } finally {
         set ::env(PDK_ROOT) $saved
     }
@@ -251,50 +252,166 @@ test regress-bad-truncated {a file cut short is refused} -body {
 
 test regress-bad-count {a file whose end line does not match its rows is refused} -body {
     set lines [split [good_text] \n]
-    bad [join [lreplace $lines 3 3] \n]
+    bad [join [lreplace $lines 6 6] \n]
 } -match glob -result {FILE:*: the end line does not match the file (figures 1, *)}
 
 test regress-bad-garbled {a line of garbage names its line} -body {
     set lines [split [good_text] \n]
-    bad [join [linsert $lines 4 "\x01garbage"] \n]
-} -result {FILE:5: 1 fields where [figures] has 7}
+    bad [join [linsert $lines 7 "\x01garbage"] \n]
+} -result {FILE:8: 1 fields where [figures] has 7}
 
 test regress-bad-circuit {an unknown circuit names its line} -body {
     bad [string map {pair_svt_min/tt_27/1to0 pair_nokit/tt_27/1to0} [good_text]]
-} -result {FILE:4: unknown circuit pair_nokit}
+} -result {FILE:7: unknown circuit pair_nokit}
 
 test regress-bad-corner {an unknown corner names its line} -body {
     bad [string map {tt_27/1to0 tt_85/1to0 "\ttt_27\tk1" "\ttt_85\tk1"} [good_text]]
-} -result {FILE:4: unknown corner tt_85}
+} -result {FILE:7: unknown corner tt_85}
 
 test regress-bad-upset {an unknown upset names its line} -body {
     bad [string map {tt_27/1to0 tt_27/1to1} [good_text]]
-} -result {FILE:4: unknown upset 1to1}
+} -result {FILE:7: unknown upset 1to1}
 
 test regress-bad-duplicate {a row given twice names the second} -body {
     bad [string map {tt_27/0to1 tt_27/1to0} [good_text]]
-} -result {FILE:5: figure qcrit/pair_svt_min/tt_27/1to0 given twice}
+} -result {FILE:8: figure qcrit/pair_svt_min/tt_27/1to0 given twice}
 
 test regress-bad-value {a value that is not a number names its line} -body {
     bad [string map {"\t15.39\t" "\t15.39fC\t"} [good_text]]
-} -result {FILE:5: value of qcrit/pair_svt_min/tt_27/0to1 is not a number: 15.39fC}
+} -result {FILE:8: value of qcrit/pair_svt_min/tt_27/0to1 is not a number: 15.39fC}
 
 test regress-bad-provenance {a provenance id with no record names its line} -body {
     set text [good_text]
     regexp {\t(p[0-9a-f]{12})\n} $text -> id
     bad [string map [list "\t$id\n" "\tp000000000000\n"] $text]
-} -result {FILE:4: provenance id p000000000000 of qcrit/pair_svt_min/tt_27/1to0 has no record}
+} -result {FILE:7: provenance id p000000000000 of qcrit/pair_svt_min/tt_27/1to0 has no record}
 
 test regress-bad-baseline {regress stops on a garbled baseline before it compares anything} -body {
     set path [file join [scratch bad] baseline.tsv]
-    epcrit::write_atomic $path "# a baseline\n\[figures\]\nfigure\tvalue\n"
+    epcrit::write_atomic $path "# baseline written by hand\n\[run\]\nscope\tverdict\treason\ncomplete\tpass\t-\n\[figures\]\nfigure\tvalue\n"
     string map [list $path FILE] [failure {epcrit::bench::regress $path $path}]
-} -result {FILE:3: columns of [figures] are not figure, value, unit, resolution, corner, key, provenance}
+} -result {FILE:6: columns of [figures] are not figure, value, unit, resolution, corner, key, provenance}
 
 test regress-baseline-incomplete {a baseline is not written from a run that lacks figures} -body {
     set path [file join [scratch bad] results.tsv]
     epcrit::write_atomic $path [good_text]
     string map [list $path FILE] [failure {epcrit::bench::baseline_write $path}]
 } -match glob -result {FILE is not a complete run; it lacks 254 figures: *}
+
+# RUNS, THEIR FOLDERS AND THEIR VERDICTS
+
+
+# A results file written by the bench as a run of the given scope and verdict
+proc saved_results {kind scope ok reason} {
+    set figure [expr {$kind eq "qcrit" ? "qcrit/pair_svt_min/tt_27/1to0" : "sigma_vt0/nfet_01v8/0p42_0p15"}]
+    set rows [list [dict create figure $figure value 7.07 unit [expr {$kind eq "qcrit" ? "fC" : "mV"}] resolution 0.01 \
+        corner tt_27 key k1 provenance [provenance]]]
+    capture {epcrit::bench::save_results $kind "test run" $scope $ok $reason $rows}
+    epcrit::report::publish
+    return [file join [epcrit::report::run_dir] $kind.tsv]
+}
+
+# A baseline of one figure of KIND, written where the test says
+proc baseline_file {kind} {
+    set results [saved_results $kind complete 1 ""]
+    set lines [split [epcrit::read_file $results] \n]
+    set path [file join [scratch baseline] $kind.tsv]
+    epcrit::write_atomic $path [join [list "# baseline written by bin/epcrit baseline write from the test run" {*}[lrange $lines 1 end]] \n]
+    return $path
+}
+
+test regress-run-folder-unique {two processes started in the same second write into folders of their own} -body {
+    set script [file join [scratch folders] folder.tcl]
+    epcrit::write_atomic $script {
+        lappend auto_path [lindex $argv 0]
+        package require epcrit
+        set epcrit::report::started 1800000000
+        puts [epcrit::report::run_dir]
+        after 500
+    }
+    set channels [lmap run {1 2} {open |[list [info nameofexecutable] $script [file join $::repo_root lib]] r}]
+    set folders [lmap channel $channels {string trim [read $channel]}]
+    foreach channel $channels {
+        close $channel
+    }
+    list [llength [lsort -unique $folders]] [lmap folder $folders {file isdirectory $folder}] \
+        [lmap folder $folders {string match *20270115-080000-* [file tail $folder]}]
+} -result {2 {1 1} {1 1}}
+
+test regress-run-both-kinds {a campaign's two regressions are kept in two reports} -body {
+    set paths {}
+    foreach kind {qcrit sigma} {
+        set baseline [baseline_file $kind]
+        set results [saved_results $kind complete 1 ""]
+        lappend paths [file tail [lindex [regexp -inline -line {^report: (.*)$} [capture {epcrit::bench::regress $baseline $results}]] 1]]
+    }
+    list $paths [lmap path $paths {file isfile [file join [epcrit::report::run_dir] $path]}]
+} -result {{regress-qcrit.txt regress-sigma.txt} {1 1}}
+
+test regress-latest-published {the latest link moves only once the run has written its files} -body {
+    epcrit::report::save probe.txt first latest-probe.txt
+    set link [file join [epcrit::build_dir] reports latest-probe.txt]
+    set before [file exists $link]
+    epcrit::report::publish
+    list $before [file readlink $link]
+} -result [list 0 [file join [file tail [epcrit::report::run_dir]] probe.txt]]
+
+test regress-newest-failed {regress without a results file refuses the newest results when their run failed, and names it} -body {
+    set baseline [baseline_file sigma]
+    saved_results sigma complete 0 "1 failed runs or fits"
+    string map [list [epcrit::report::run_dir] RUN] [failure {epcrit::bench::regress $baseline ""}]
+} -result {RUN/sigma.tsv holds the results of a failed run (results of the test run: 1 failed runs or fits); name the results file to compare it anyway}
+
+test regress-newest-partial {regress without a results file refuses the newest results of a partial run} -body {
+    set baseline [baseline_file qcrit]
+    saved_results qcrit partial 1 ""
+    string map [list [epcrit::report::run_dir] RUN] [failure {epcrit::bench::regress $baseline ""}]
+} -result {RUN/qcrit.tsv holds the results of a partial run (results of the test run); name the results file to compare it anyway}
+
+test regress-named-failed {a failed run's results named on the command line are compared} -body {
+    set baseline [baseline_file qcrit]
+    set results [saved_results qcrit partial 0 "1 failed runs"]
+    list [catch {capture {epcrit::bench::regress $baseline $results}} output] [regexp -line {^unchanged = 1$} $output]
+} -result {0 1}
+
+test regress-swapped {results given as the baseline, or a baseline as the results, are refused} -body {
+    set baseline [baseline_file qcrit]
+    set results [saved_results qcrit complete 1 ""]
+    list [string map [list $results RESULTS] [failure {epcrit::bench::regress $results $baseline}]] \
+        [string map [list $baseline BASELINE] [failure {epcrit::bench::regress $baseline $baseline}]]
+} -result {{RESULTS is not a baseline: the first argument is the baseline, the second the results} {BASELINE is a baseline, not the results of a run}}
+
+test regress-baseline-failed {a baseline is not written from a failed run, nor from a partial one} -body {
+    lmap run {{complete fail {1 failed runs}} {partial pass}} {
+        set path [file join [scratch bad] results.tsv]
+        epcrit::write_atomic $path [results_text {{qcrit/pair_svt_min/tt_27/1to0 7.07 k1}} "" $run]
+        string map [list $path FILE] [failure {epcrit::bench::baseline_write $path}]
+    }
+} -result {{FILE holds the results of a failed run (test results: 1 failed runs); a baseline is written only from a complete run that passed} {FILE holds the results of a partial run (test results); a baseline is written only from a complete run that passed}}
+
+test regress-baseline-from-baseline {a baseline is not written from another baseline} -body {
+    set path [baseline_file qcrit]
+    string map [list $path FILE] [failure {epcrit::bench::baseline_write $path}]
+} -result {FILE is a baseline, not the results of a run}
+
+test regress-baseline-directory {a folder given as the results is named as a folder} -body {
+    set dir [scratch folder]
+    string map [list $dir DIR] [failure {epcrit::bench::baseline_write $dir}]
+} -result {DIR: a directory, not a file}
+
+test regress-run-line-garbled {a run line that is not complete or partial, pass or fail names its line} -body {
+    bad [string map [list "complete\tpass\t-" "complete\tpassed\t-"] [good_text]]
+} -result {FILE:4: not a run line 'complete|partial pass|fail REASON'}
+
+test regress-run-line-missing {a results file without its run line is refused} -body {
+    set lines [split [good_text] \n]
+    bad [join [lreplace $lines 1 3] \n]
+} -result {FILE:2: section [figures] where [run] was expected}
+
+test regress-change-from-zero {a figure whose baseline is 0 shows its difference in its unit, not a percentage} -body {
+    lassign [epcrit::regress::report [epcrit::qcrit::context] title b [parsed {{qcrit/pair_svt_min/tt_27/1to0 0 same}}] \
+        r [parsed {{qcrit/pair_svt_min/tt_27/1to0 0.70703 same}}]] text ok
+    list $ok [regexp -inline -line {^qcrit/pair_svt_min/tt_27/1to0\s+0\s+0.70703\s+.*$} $text]
+} -result {0 {{qcrit/pair_svt_min/tt_27/1to0  0    0.70703  +0.70703 fC from 0  same deck key, another value: the simulator or the environment changed}}}
 
 cleanupTests

@@ -81,4 +81,28 @@ test runlog-no-log {a run without a log fails} -body {
     epcrit::runlog::read [file join [scratch nolog] run.log]
 } -match glob -result {failed {no log *run.log}}
 
+# EXIT STATUS
+
+test runlog-status-text {statuses 129 to 192 name their signal and the rest stand alone} -body {
+    lmap status {0 1 128 129 137 139 192 193 255} {
+        epcrit::runlog::status_text $status
+    }
+} -result {0 1 128 {129 (SIGHUP)} {137 (SIGKILL)} {139 (SIGSEGV)} {192 (signal 64)} 193 255}
+
+test runlog-signal-status {a signal named by Tcl gives the status a shell would} -body {
+    lmap name {SIGSEGV SIGKILL SIGNOTONE} {
+        epcrit::runlog::signal_status $name
+    }
+} -result {139 137 -1}
+
+test runlog-exit-crash-first {the first crash line is quoted, in any case of letters, before lines after it} -body {
+    set path [file join [scratch crash] run.log]
+    epcrit::write_atomic $path "Circuit: run reading\nBUS ERROR in the solver\nSegmentation fault\nngspice stopped\n"
+    epcrit::runlog::exit_reason $path 135 ngspice
+} -match glob -result {ngspice exited with status 135 (SIGBUS); */run.log line 2: BUS ERROR in the solver}
+
+test runlog-exit-no-log {a program that exited without a log is named with its status} -body {
+    epcrit::runlog::exit_reason [file join [scratch crash-nolog] run.log] 139 "the fitter"
+} -match glob -result {the fitter exited with status 139 (SIGSEGV) and left no log */run.log}
+
 cleanupTests

@@ -49,12 +49,19 @@ proc epcrit::bench::qcrit_report {ctx title points failures} {
     }
     set over [epcrit::qcrit::over_limits $ctx $summary]
     lappend text "counts above their limits: [expr {[llength $over] ? [join $over {; }] : {none}}]"
+    set reasons {}
+    if {[llength $failures] > 0} {
+        lappend reasons "[llength $failures] failed runs"
+    }
+    if {[llength $over] > 0} {
+        lappend reasons "counts above their limits: [join $over {; }]"
+    }
     lappend text {*}[run_counts]
     lappend text ""
     lappend text [epcrit::report::histogram "Playback margin, share of supply beyond the decision level" $margins 10 %.5f]
     lappend text ""
     lappend text [epcrit::report::histogram "Pulse ratio of the last search run at each point" $ratios 10 %.5f]
-    return [list [join $text \n] [expr {[llength $failures] == 0 && [llength $over] == 0}]]
+    return [list [join $text \n] [expr {[llength $reasons] == 0}] [join $reasons "; "]]
 }
 
 proc epcrit::bench::pulse_report {title checks failures} {
@@ -99,6 +106,17 @@ proc epcrit::bench::emit {name text} {
     puts "report: $path"
 }
 
+# The results file of a run, which says whether the run was complete and passed
+proc epcrit::bench::save_results {kind title scope ok reason rows} {
+    set run [epcrit::results::run $scope [expr {$ok ? "pass" : "fail"}] $reason]
+    set path [epcrit::report::save $kind.tsv [epcrit::results::text "results of the $title" $run $rows] latest-$kind.tsv]
+    puts "results: $path ($scope run, [dict get $run verdict][expr {$ok ? "" : ": $reason"}])"
+}
+
+proc epcrit::bench::same_set {chosen known} {
+    return [expr {[lsort $chosen] eq [lsort $known]}]
+}
+
 # STANDALONE COMMANDS
 
 # The report and, beside it, the results file
@@ -108,11 +126,11 @@ proc epcrit::bench::qcrit {circuits corners jobs} {
     set corners [pick corners $corners [dict keys [dict get $ctx corners]]]
     lassign [epcrit::qcrit::campaign $ctx $circuits $corners] points failures
     set title [epcrit::report::title qcrit "plain, circuits [join $circuits ,], corners [join $corners ,]" $jobs]
-    lassign [qcrit_report $ctx $title $points $failures] text ok
+    lassign [qcrit_report $ctx $title $points $failures] text ok reason
     emit qcrit.txt $text
-    set path [epcrit::report::save qcrit.tsv \
-        [epcrit::results::text "results of the $title" [epcrit::results::rows $ctx $points]] latest-qcrit.tsv]
-    puts "results: $path"
+    set whole [expr {[same_set $circuits [built $ctx]] && [same_set $corners [dict keys [dict get $ctx corners]]]}]
+    save_results qcrit $title [expr {$whole ? "complete" : "partial"}] $ok $reason [epcrit::results::rows $ctx $points]
+    epcrit::report::publish
     return $ok
 }
 
@@ -126,7 +144,23 @@ proc epcrit::bench::latest_results {kind} {
     if {![file exists $path]} {
         epcrit::fail "no $kind results file yet: run bin/epcrit [dict get {qcrit qcrit sigma extract} $kind], or name one"
     }
-    return [file normalize $path]
+    return [file normalize [file join [file dirname $path] [file readlink $path]]]
+}
+
+# A baseline is written only from a complete run that passed, and the newest results
+# are compared only when they are one
+proc epcrit::bench::whole_run {path results use} {
+    lassign $results title - - run
+    if {[dict get $run scope] ne "complete"} {
+        epcrit::fail "$path holds the results of a partial run ($title); $use"
+    }
+    if {[dict get $run verdict] ne "pass"} {
+        epcrit::fail "$path holds the results of a failed run ($title: [dict get $run reason]); $use"
+    }
+}
+
+proc epcrit::bench::is_baseline {results} {
+    return [string match "baseline written by *" [lindex $results 0]]
 }
 
 # The kind of a results file, from its figures, which must all be of one kind
@@ -173,7 +207,12 @@ proc epcrit::bench::baseline_write {results_path} {
     if {$results_path eq ""} {
         set results_path [latest_results qcrit]
     }
-    lassign [epcrit::results::read $results_path $ctx] title figures
+    set results [epcrit::results::read $results_path $ctx]
+    lassign $results title figures
+    if {[is_baseline $results]} {
+        epcrit::fail "$results_path is a baseline, not the results of a run"
+    }
+    whole_run $results_path $results "a baseline is written only from a complete run that passed"
     set kind [results_kind $results_path $figures]
     set missing [lmap figure [expected_figures $kind] {expr {[dict exists $figures $figure] ? [continue] : $figure}}]
     if {[llength $missing] > 0} {
@@ -189,17 +228,28 @@ proc epcrit::bench::baseline_write {results_path} {
 proc epcrit::bench::regress {baseline_path results_path} {
     set ctx [epcrit::qcrit::context]
     set baseline [epcrit::results::read $baseline_path $ctx]
+    if {![is_baseline $baseline]} {
+        epcrit::fail "$baseline_path is not a baseline: the first argument is the baseline, the second the results"
+    }
     set kind [results_kind $baseline_path [lindex $baseline 1]]
-    if {$results_path eq ""} {
+    set newest [expr {$results_path eq ""}]
+    if {$newest} {
         set results_path [latest_results $kind]
     }
     set results [epcrit::results::read $results_path $ctx]
+    if {[is_baseline $results]} {
+        epcrit::fail "$results_path is a baseline, not the results of a run"
+    }
+    if {$newest} {
+        whole_run $results_path $results "name the results file to compare it anyway"
+    }
     if {[results_kind $results_path [lindex $results 1]] ne $kind} {
         epcrit::fail "$results_path does not hold $kind figures like $baseline_path"
     }
     set title [epcrit::report::title regress "baseline $baseline_path, results $results_path" ""]
     lassign [epcrit::regress::report $ctx $title $baseline_path $baseline $results_path $results] text ok
-    emit regress.txt $text
+    emit regress-$kind.txt $text
+    epcrit::report::publish
     return $ok
 }
 
@@ -225,6 +275,7 @@ proc epcrit::bench::pulse {circuit corner jobs} {
     set title [epcrit::report::title pulse "plain, circuit $circuit, corner $corner" $jobs]
     lassign [pulse_report $title $checks $failures] text ok
     emit pulse.txt $text
+    epcrit::report::publish
     return $ok
 }
 
@@ -298,6 +349,7 @@ proc epcrit::bench::signoff_circuits {ctx} {
 proc epcrit::bench::signoff_report {name text} {
     epcrit::report::write [file join $::env(SIGNOFF_DIR) epcrit-$name.txt] $text
     epcrit::report::save bench-$name-$::env(SIGNOFF_CORNER).txt $text
+    epcrit::report::publish
     puts stderr $text
 }
 

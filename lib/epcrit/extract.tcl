@@ -253,11 +253,16 @@ proc epcrit::extract::campaign {ctx circuits {flavours {}}} {
             dict set geometry status failed
             dict set geometry reasons [list "[dict get $deck name]: $figures"]
             lappend failures "[dict get $deck name]: $figures"
-        } else {
+        } elseif {[catch {
             lassign [epcrit::fit::sweep_table $deck $figures] voltages currents
             dict set geometry deck_keys [list [dict get $deck key]]
             dict set geometry vt [threshold $voltages [dict get $currents a] $threshold_drain [dict get $deck name]]
             dict set geometry sweep [sweep $ctx $geometry [dict get $geometry vt]]
+        } message]} {
+            dict set geometry status failed
+            dict set geometry reasons [list "[dict get $deck name]: $message"]
+            lappend failures "[dict get $deck name]: $message"
+        } else {
             dict set geometry status ok
         }
         lset geometries $index $geometry

@@ -259,29 +259,58 @@ proc epcrit::bench::fits_section {fitted} {
     return $lines
 }
 
-# Gated figures with their limits; returns {LINES OK}
-proc epcrit::bench::gate_section {ctx gates verdicts} {
+# Readback gates that no geometry of this run can give a value to: every readback gate
+# when no geometry of a readback flavour is in the run, the single readback when none
+# of them is a circuit geometry
+proc epcrit::bench::not_applicable {ctx geometries} {
+    set readback 0
+    set circuit 0
+    foreach geometry $geometries {
+        if {[dict get $ctx geometries flavours [dict get $geometry flavour] readback]} {
+            set readback 1
+            set circuit [expr {$circuit || [dict get $geometry role] eq "circuit"}]
+        }
+    }
+    set names {}
+    foreach name $epcrit::extract::gates {
+        if {([string match readback_* $name] && !$readback) || ([string match single_* $name] && !$circuit)} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# Gated figures with their limits; returns {LINES OK MISSED}
+proc epcrit::bench::gate_section {ctx geometries gates verdicts} {
     set ok 1
+    set missed {}
+    set absent [not_applicable $ctx $geometries]
     set lines [list "GATES: the known-shift error over every fitted geometry; the readback figures over the published\
         geometries and every left-out geometry that has no row in signoff/pending; the single readback at those of them\
         with 2,000 pairs"]
     foreach name $epcrit::extract::gates {
         lassign [epcrit::extract::gate $ctx $name] low high
         set bound [expr {$low ne "" && $high ne "" ? "within $low and $high" : ($low ne "" ? "at least $low" : "at most $high")}]
+        if {![dict exists $gates $name] && $name in $absent} {
+            lappend lines "$name: not applicable, no geometry of this run has a readback of its kind ($bound)"
+            continue
+        }
         if {![dict exists $gates $name]} {
             lappend lines "$name: no value ($bound), MISS"
-            set ok 0
+            lappend missed $name
             continue
         }
         lassign [dict get $gates $name] label value
         set pass [epcrit::extract::within $ctx $name $value]
-        set ok [expr {$ok && $pass}]
+        if {!$pass} {
+            lappend missed $name
+        }
         lappend lines "$name = [format %.4f $value] ($label), $bound: [expr {$pass ? "pass" : "MISS"}]"
     }
     set unlisted [dict get $verdicts unlisted]
     lappend lines "geometries left out = [llength [dict get $verdicts left_out]]"
     lappend lines "left out with no row in signoff/pending = [llength $unlisted][expr {[llength $unlisted] ? ": [join $unlisted {, }]" : ""}]"
-    return [list $lines [expr {$ok && [llength $unlisted] == 0}]]
+    return [list $lines [expr {[llength $missed] == 0 && [llength $unlisted] == 0}] $missed]
 }
 
 proc epcrit::bench::extract_report {ctx title geometries failures timing} {
@@ -299,14 +328,24 @@ proc epcrit::bench::extract_report {ctx title geometries failures timing} {
     lappend text {*}[fits_section $fitted] ""
     set errors [lmap entry [concat {*}[lmap geometry $fitted {epcrit::extract::shift_errors $geometry}]] {lindex $entry 1}]
     lappend text [epcrit::report::histogram "Known-shift error, model-referred fit, % of the expected value" $errors 10 %.3f] ""
-    lassign [gate_section $ctx $gates $verdicts] lines ok
+    lassign [gate_section $ctx $geometries $gates $verdicts] lines ok missed
     lappend text {*}$lines
     lappend text "failed runs = [llength $failures]"
     foreach failure $failures {
         lappend text "  FAILED $failure"
     }
     lappend text {*}[run_counts]
-    return [list [join $text \n] [expr {$ok && [llength $failures] == 0}] $published $laws]
+    set reasons {}
+    if {[llength $failures] > 0} {
+        lappend reasons "[llength $failures] failed runs or fits"
+    }
+    if {[llength $missed] > 0} {
+        lappend reasons "gates missed: [join $missed {, }]"
+    }
+    if {[llength [dict get $verdicts unlisted]] > 0} {
+        lappend reasons "left out with no row in signoff/pending: [join [dict get $verdicts unlisted] {, }]"
+    }
+    return [list [join $text \n] [expr {[llength $reasons] == 0}] $published $laws [join $reasons "; "]]
 }
 
 # PELGROM PLOT
@@ -355,22 +394,24 @@ proc epcrit::bench::pelgrom_plot {dir published laws} {
 
 proc epcrit::bench::extract {flavours jobs} {
     set ctx [epcrit::extract::context jobs $jobs]
-    set chosen [pick flavours $flavours [dict keys [dict get $ctx geometries flavours]]]
-    set circuits [built $ctx]
+    return [extract_run $ctx [built $ctx] [pick flavours $flavours [dict keys [dict get $ctx geometries flavours]]] $jobs]
+}
+
+# The report is written and printed whatever failed, and the results file holds the
+# figures of every geometry that was fitted, marked as the results of a failed run
+proc epcrit::bench::extract_run {ctx circuits chosen jobs} {
     set wall [clock milliseconds]
     set core [core_seconds]
     lassign [epcrit::extract::campaign $ctx $circuits $chosen] geometries failures
     set timing [dict create wall [expr {([clock milliseconds] - $wall) / 1000.0}] core [expr {[core_seconds] - $core}]]
     set title [epcrit::report::title extract "plain, flavours [join $chosen ,], circuits [join $circuits ,]" $jobs]
-    lassign [extract_report $ctx $title $geometries $failures $timing] text ok published laws
-    file mkdir [epcrit::report::run_dir]
+    lassign [extract_report $ctx $title $geometries $failures $timing] text ok published laws reason
     append text "\n[pelgrom_plot [epcrit::report::run_dir] $published $laws]"
     emit extract.txt $text
-    if {[llength $failures] == 0} {
-        set path [epcrit::report::save sigma.tsv \
-            [epcrit::results::text "results of the $title" [epcrit::extract::results_rows $geometries]] latest-sigma.tsv]
-        puts "results: $path"
-    }
+    set whole [expr {[same_set $chosen [dict keys [dict get $ctx geometries flavours]]] && [same_set $circuits [built $ctx]]}]
+    set scope [expr {$whole ? "complete" : "partial"}]
+    save_results sigma $title $scope $ok $reason [epcrit::extract::results_rows $geometries]
+    epcrit::report::publish
     return $ok
 }
 
@@ -399,7 +440,8 @@ proc epcrit::bench::signoff_extract {jobs} {
     }
 
     # REGRESSION of the sigmas and correlations
-    set results [epcrit::results::parse [epcrit::results::text bench [epcrit::extract::results_rows $geometries]] bench $ctx]
+    set results [epcrit::results::parse [epcrit::results::text bench [epcrit::results::run partial pass "figures of a bench"] \
+        [epcrit::extract::results_rows $geometries]] bench $ctx]
     set entries [epcrit::regress::compare [epcrit::results::read [baseline_path sigma] $ctx] $results]
     puts "sigma_moved = [epcrit::regress::count $entries {} 1]"
     puts "sigma_unbaselined = [epcrit::regress::count $entries no_baseline]"

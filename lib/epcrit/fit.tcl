@@ -328,7 +328,7 @@ proc epcrit::fit::record_figures {key name} {
     if {![file isfile $path]} {
         epcrit::fail "no ledger record of $name ($key)"
     }
-    lassign [epcrit::ledger::parse [epcrit::read_file $path]] reason body
+    lassign [epcrit::ledger::parse $key [epcrit::read_file $path]] reason body
     if {$reason ne ""} {
         epcrit::fail "the ledger record of $name ($key) is damaged: $reason"
     }

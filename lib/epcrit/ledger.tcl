@@ -15,9 +15,13 @@ proc epcrit::ledger::claim_path {key} {
     return [file join [dir] $key.claim]
 }
 
-# A record is the line "epcrit-record HASH" followed by the dict text that HASH covers
+# A record is the line "epcrit-record HASH" followed by the dict text that HASH covers.
+# The record holds its own key, so a record copied over another deck's file is caught.
 proc epcrit::ledger::put {key record} {
-    set body "[string trim $record]\n"
+    if {[dict exists $record key] && [dict get $record key] ne $key} {
+        epcrit::fail "[path $key]: the record to write holds key [dict get $record key]"
+    }
+    set body "[string trim [dict replace $record key $key]]\n"
     epcrit::write_atomic [path $key] "epcrit-record [epcrit::sha256 $body]\n$body"
 }
 
@@ -30,7 +34,7 @@ proc epcrit::ledger::get {key} {
         }
         epcrit::fail "$path: not readable: $text"
     }
-    lassign [parse $text] reason body
+    lassign [parse $key $text] reason body
     if {$reason eq ""} {
         return $body
     }
@@ -38,8 +42,8 @@ proc epcrit::ledger::get {key} {
     return ""
 }
 
-# {REASON ""} for a damaged record, else {"" BODY}
-proc epcrit::ledger::parse {text} {
+# {REASON ""} for a damaged record of KEY, else {"" BODY}
+proc epcrit::ledger::parse {key text} {
     set end [string first \n $text]
     if {![regexp {^epcrit-record ([0-9a-f]{64})$} [string range $text 0 $end-1] -> hash]} {
         return [list "no record line" ""]
@@ -50,6 +54,12 @@ proc epcrit::ledger::parse {text} {
     }
     if {[catch {dict size $body}] || ![dict exists $body figures] || [catch {dict size [dict get $body figures]}]} {
         return [list "not a record" ""]
+    }
+    if {![dict exists $body key]} {
+        return [list "holds no key" ""]
+    }
+    if {[dict get $body key] ne $key} {
+        return [list "holds key [dict get $body key], not $key" ""]
     }
 
     # When the least and greatest figure are finite numbers inside the range, every

@@ -70,18 +70,25 @@ proc epcrit::pool::lookup {key} {
 proc epcrit::pool::start {deck} {
     variable state
     set key [dict get $deck key]
-    set record [file join [dict get $deck dir] record.[pid]]
-    epcrit::write_atomic $record [dict get $deck record]
     file mkdir [epcrit::ledger::dir]
     set channel [open |[list flock -n -E 75 [epcrit::ledger::claim_path $key] [info nameofexecutable] \
-        [file join [epcrit::root] lib epcrit rundeck.tcl] $key [dict get $deck dir] $record \
-        [dict get $state jobs] [limit polls] [limit interval] 2>@1] r]
+        [file join [epcrit::root] lib epcrit rundeck.tcl] $key [dict get $deck dir] \
+        [dict get $state jobs] [limit polls] [limit interval] 2>@1] r+]
+    fconfigure $channel -encoding utf-8
+
+    # The record goes to the wrapper on its standard input, so a killed bench leaves no
+    # file behind. A flock that gave up on a held claim may have closed the pipe already,
+    # so a failed write is ignored and its status 75 is read when the channel closes.
+    set record [dict get $deck record]
+    catch {puts -nonewline $channel "[epcrit::sha256 $record]\n$record"}
+    catch {chan close $channel write}
+
     fconfigure $channel -blocking 0
     dict set state running $channel $deck
-    fileevent $channel readable [list epcrit::pool::done $channel $record]
+    fileevent $channel readable [list epcrit::pool::done $channel]
 }
 
-proc epcrit::pool::done {channel record} {
+proc epcrit::pool::done {channel} {
     variable state
     append ::epcrit::pool::output($channel) [read $channel]
     if {![eof $channel]} {
@@ -92,11 +99,10 @@ proc epcrit::pool::done {channel record} {
     set deck [dict get $state running $channel]
     set key [dict get $deck key]
     dict unset state running $channel
-    file delete -- $record
     fconfigure $channel -blocking 1
     set status 0
-    if {[catch {close $channel} message options] && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
-        set status [lindex [dict get $options -errorcode] 2]
+    if {[catch {close $channel} message options]} {
+        set status [exit_status $options]
     }
 
     foreach line [lrange $lines 0 end-1] {
@@ -119,9 +125,20 @@ proc epcrit::pool::done {channel record} {
     } elseif {$status == 0 && [regexp {^failed (.*)$} $last -> reason]} {
         finish $key [list failed $reason] failed
     } else {
-        finish $key [list failed "deck $key: run wrapper ended with status $status and no record: [join $lines { / }]"] failed
+        finish $key [list failed "deck $key: run wrapper ended with status [epcrit::runlog::status_text $status] and no record: [join $lines { / }]"] failed
     }
     pump
+}
+
+# The status of a child in the error options of exec or close, as a shell gives it,
+# or -1 when the error holds none
+proc epcrit::pool::exit_status {options} {
+    set code [dict get $options -errorcode]
+    switch -- [lindex $code 0] {
+        CHILDSTATUS {return [lindex $code 2]}
+        CHILDKILLED {return [epcrit::runlog::signal_status [lindex $code 2]]}
+    }
+    return -1
 }
 
 proc epcrit::pool::requeue {deck} {
@@ -178,8 +195,7 @@ proc epcrit::pool::simulate {key dir record jobs polls interval} {
             set path [file join [slot_dir] $slot]
             set status 0
             if {[catch {exec flock -n -E 75 $path sh -c $script sh {*}$words 2>@1} output options]} {
-                set code [dict get $options -errorcode]
-                set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+                set status [exit_status $options]
             }
             if {$status == 75 && ![file exists $log]} {
                 continue
@@ -187,12 +203,12 @@ proc epcrit::pool::simulate {key dir record jobs polls interval} {
             if {![file exists $log]} {
                 return "failed slot $path: [string trim $output]"
             }
+            if {$status != 0} {
+                return "failed [epcrit::runlog::exit_reason $log $status [expr {[llength $words] > 1 ? "the fitter" : "ngspice"}]]"
+            }
             set result [epcrit::runlog::read $log]
             if {[lindex $result 0] ne "ok"} {
                 return "failed [lindex $result 1]"
-            }
-            if {$status != 0} {
-                return "failed [expr {[llength $words] > 1 ? "the fitter" : "ngspice"}] exited with status $status"
             }
             epcrit::ledger::put $key [dict replace $record figures [lindex $result 1]]
             return ok

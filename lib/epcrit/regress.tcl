@@ -61,7 +61,8 @@ proc epcrit::regress::differences {old new} {
     return $found
 }
 
-# One entry a figure of either side: figure, status, old, new, change, moved, cause, corner.
+# One entry a figure of either side: figure, status, old, new, difference, change (relative,
+# "" where the baseline is 0), unit, moved, cause, corner.
 # Status is unchanged, value (same deck key, another value), key (another deck key),
 # no_result or no_baseline. Worst-case figures also move when their corner changes.
 proc epcrit::regress::compare {baseline results} {
@@ -69,8 +70,8 @@ proc epcrit::regress::compare {baseline results} {
     lassign $results - new_figures new_records
     set entries {}
     dict for {figure old} $old_figures {
-        set entry [dict create figure $figure old [dict get $old value] new "" change "" moved 0 cause "" \
-            corner [dict get $old corner]]
+        set entry [dict create figure $figure old [dict get $old value] new "" difference "" change "" \
+            unit [dict get $old unit] moved 0 cause "" corner [dict get $old corner]]
         if {![dict exists $new_figures $figure]} {
             dict set entry status no_result
             lappend entries $entry
@@ -80,7 +81,8 @@ proc epcrit::regress::compare {baseline results} {
         set from [dict get $old value]
         set to [dict get $new value]
         dict set entry new $to
-        dict set entry change [expr {$from == 0 ? ($to - $from) : ($to - $from) / $from}]
+        dict set entry difference [expr {$to - $from}]
+        dict set entry change [expr {$from == 0 ? "" : ($to - $from) / $from}]
         dict set entry moved [beyond $from $to $figure]
         if {[dict get $old key] eq [dict get $new key]} {
             if {$from == $to} {
@@ -108,7 +110,7 @@ proc epcrit::regress::compare {baseline results} {
     dict for {figure new} $new_figures {
         if {![dict exists $old_figures $figure]} {
             lappend entries [dict create figure $figure status no_baseline old "" new [dict get $new value] \
-                change "" moved 0 cause "" corner [dict get $new corner]]
+                difference "" change "" unit [dict get $new unit] moved 0 cause "" corner [dict get $new corner]]
         }
     }
     return $entries
@@ -145,6 +147,14 @@ proc epcrit::regress::causes {ctx entries} {
     return $lines
 }
 
+# Relative where the baseline has a value, else the difference in the figure's unit
+proc epcrit::regress::printed_change {entry} {
+    if {[dict get $entry change] eq ""} {
+        return "[format %+.6g [dict get $entry difference]] [dict get $entry unit] from 0"
+    }
+    return [format %+.2f%% [expr {100 * [dict get $entry change]}]]
+}
+
 # Returns {text ok}; ok when nothing moved and no figure is missing on either side
 proc epcrit::regress::report {ctx title baseline_path baseline results_path results} {
     set entries [compare $baseline $results]
@@ -156,7 +166,7 @@ proc epcrit::regress::report {ctx title baseline_path baseline results_path resu
         }
         if {[dict get $entry moved]} {
             lappend rows [list [dict get $entry figure] [dict get $entry old] [dict get $entry new] \
-                [format %+.2f%% [expr {100 * [dict get $entry change]}]] [dict get $entry cause]]
+                [printed_change $entry] [dict get $entry cause]]
         }
     }
     set text [list $title "baseline: $baseline_path ([lindex $baseline 0])" "results: $results_path ([lindex $results 0])" ""]
@@ -169,7 +179,7 @@ proc epcrit::regress::report {ctx title baseline_path baseline results_path resu
     set moved [count $entries {} 1]
     set within 0
     foreach entry $entries {
-        if {[dict get $entry change] ne "" && [dict get $entry change] != 0 && ![dict get $entry moved]} {
+        if {[dict get $entry difference] ne "" && [dict get $entry difference] != 0 && ![dict get $entry moved]} {
             incr within
         }
     }
@@ -187,7 +197,7 @@ proc epcrit::regress::report {ctx title baseline_path baseline results_path resu
     lappend text "" "What changed"
     set causes [causes $ctx $entries]
     lappend text {*}[expr {[llength $causes] ? [lmap line $causes {string cat "  " $line}] : {"  nothing"}}]
-    lappend text "" [epcrit::report::histogram "Relative change of each figure in both files, %" $changes 10 %.3f]
+    lappend text "" [epcrit::report::histogram "Relative change of each figure in both files whose baseline is not 0, %" $changes 10 %.3f]
     set ok [expr {$moved == 0 && [count $entries no_result] == 0 && [count $entries no_baseline] == 0}]
     return [list [join $text \n] $ok]
 }

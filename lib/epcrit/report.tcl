@@ -1,6 +1,8 @@
 namespace eval epcrit::report {
     # time of this run, the same in its title and folder name
     variable started [clock seconds]
+    # links to move once this run's files are written, latest name -> file name
+    variable links [dict create]
 }
 
 proc epcrit::report::commit {} {
@@ -24,26 +26,54 @@ proc epcrit::report::title {command configuration jobs} {
     return [expr {$jobs eq "" ? $title : "$title, --jobs $jobs"}]
 }
 
-# Reports of one run go in reports/TIME-COMMIT, and reports/latest.txt links the newest
+# Reports of one run go in reports/TIME-COMMIT-PID, a folder that this process creates
+# and no other can share; reports/latest.txt and latest-KIND.tsv link the newest files
 proc epcrit::report::run_dir {} {
+    variable dir
     variable started
+    if {[info exists dir]} {
+        return $dir
+    }
     set tag [expr {[commit] eq "no commit" ? "nocommit" : [lindex [commit] 0]}]
     if {[string match "*uncommitted*" [commit]]} {
         append tag -modified
     }
-    set name "[clock format $started -format %Y%m%d-%H%M%S -gmt 1]-$tag"
-    return [file join [epcrit::build_dir] reports $name]
+    set base [file join [epcrit::build_dir] reports "[clock format $started -format %Y%m%d-%H%M%S -gmt 1]-$tag-[pid]"]
+    file mkdir [file dirname $base]
+
+    # a pid can come back within the second, so the folder is claimed by its creation
+    for {set count 0} {$count < 100} {incr count} {
+        set candidate [expr {$count ? "$base.$count" : $base}]
+        if {![catch {exec mkdir -- $candidate}]} {
+            set dir $candidate
+            return $dir
+        }
+    }
+    epcrit::fail "no report folder could be created beside $base"
 }
 
+# Writes a report file of this run; LATEST names the link that publish will move to it
 proc epcrit::report::save {name text {latest latest.txt}} {
+    variable links
     set path [file join [run_dir] $name]
     write $path $text
-    set latest [file join [epcrit::build_dir] reports $latest]
-    set link $latest.[pid]
-    file delete -- $link
-    file link -symbolic $link [file join [file tail [run_dir]] $name]
-    file rename -force -- $link $latest
+    if {$latest ne ""} {
+        dict set links $latest $name
+    }
     return $path
+}
+
+# Moves the links of the files saved so far, once the run has written them all
+proc epcrit::report::publish {} {
+    variable links
+    dict for {latest name} $links {
+        set target [file join [epcrit::build_dir] reports $latest]
+        set link $target.[pid]
+        file delete -- $link
+        file link -symbolic $link [file join [file tail [run_dir]] $name]
+        file rename -force -- $link $target
+    }
+    set links [dict create]
 }
 
 proc epcrit::report::table {columns rows} {

@@ -1,6 +1,7 @@
 namespace eval epcrit::results {
-    variable sections {figures provenance {model sets} {model files} end}
+    variable sections {run figures provenance {model sets} {model files} end}
     variable columns {
+        run {scope verdict reason}
         figures {figure value unit resolution corner key provenance}
         provenance {id models options corner netlist pulse simulator init}
         {model sets} {id files}
@@ -36,9 +37,23 @@ proc epcrit::results::rows {ctx points} {
     return $rows
 }
 
+# The run line of a results file: SCOPE complete (every built circuit and corner, or every
+# flavour) or partial, VERDICT pass or fail as the command exits, REASON why it failed
+proc epcrit::results::run {scope verdict {reason ""}} {
+    if {$scope ni {complete partial} || $verdict ni {pass fail}} {
+        epcrit::fail "a run is complete or partial and passes or fails, not $scope $verdict"
+    }
+    if {$reason eq ""} {
+        set reason -
+    }
+    return [dict create scope $scope verdict $verdict reason [regsub -all {[\t\n]+} $reason { }]]
+}
+
 # TSV text of figure rows; each row's provenance is a dict, stored once under a short id
-proc epcrit::results::text {title rows} {
-    set lines [list "# $title" {[figures]} [join [dict get $::epcrit::results::columns figures] \t]]
+proc epcrit::results::text {title run rows} {
+    set lines [list "# $title" {[run]} [join [dict get $::epcrit::results::columns run] \t] \
+        [join [list [dict get $run scope] [dict get $run verdict] [dict get $run reason]] \t] \
+        {[figures]} [join [dict get $::epcrit::results::columns figures] \t]]
     set records [dict create]
     set sets [dict create]
     set files [dict create]
@@ -82,12 +97,13 @@ proc epcrit::results::text {title rows} {
 
 # The results of a campaign as read back from their text, for the benches
 proc epcrit::results::of_points {ctx points} {
-    return [parse [text bench [rows $ctx $points]] bench $ctx]
+    return [parse [text bench [run partial pass "figures of a bench"] [rows $ctx $points]] bench $ctx]
 }
 
 # READING
-# Returns {title FIGURES PROVENANCE}: figure -> row dict with its line, and id -> provenance
-# dict as the deck recorded it. Anything short of a whole, well-formed file is an error.
+# Returns {title FIGURES PROVENANCE RUN}: figure -> row dict with its line, id -> provenance
+# dict as the deck recorded it, and the run line as a dict. Anything short of a whole,
+# well-formed file is an error.
 proc epcrit::results::read {path ctx} {
     return [parse [epcrit::read_file $path] $path $ctx]
 }
@@ -137,6 +153,18 @@ proc epcrit::results::parse {text path ctx} {
     if {[llength $expected] > 0 || ![dict exists $tables end]} {
         epcrit::fail "$path:$number: cut short, no \[end\] section"
     }
+
+    # RUN
+    set entries [table $tables run]
+    if {[llength $entries] != 1} {
+        epcrit::fail "$path:[expr {[llength $entries] ? [lindex $entries 1 0] : $number}]: \[run\] must hold one line"
+    }
+    lassign [lindex $entries 0] line_number fields
+    lassign $fields scope verdict reason
+    if {$scope ni {complete partial} || $verdict ni {pass fail}} {
+        epcrit::fail "$path:$line_number: not a run line 'complete|partial pass|fail REASON'"
+    }
+    set run [dict create scope $scope verdict $verdict reason $reason]
 
     # MODEL FILES AND SETS
     set files [dict create]
@@ -202,7 +230,7 @@ proc epcrit::results::parse {text path ctx} {
         if {![dict exists $records $provenance]} {
             epcrit::fail "$path:$number: provenance id $provenance of $figure has no record"
         }
-        dict set figures $figure [dict create value $value resolution $resolution corner $corner key $key \
+        dict set figures $figure [dict create value $value unit $unit resolution $resolution corner $corner key $key \
             provenance $provenance line $number]
     }
 
@@ -212,7 +240,7 @@ proc epcrit::results::parse {text path ctx} {
     if {[llength [dict get $tables end]] != 1 || $line ne $counts} {
         epcrit::fail "$path:$number: the end line does not match the file ($counts)"
     }
-    return [list $title $figures $records]
+    return [list $title $figures $records $run]
 }
 
 proc epcrit::results::table {tables name} {

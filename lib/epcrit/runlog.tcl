@@ -22,10 +22,41 @@ namespace eval epcrit::runlog {
         {gmin stepping failed}
         {source stepping failed}
     }
+    # lines that report a crash, from ngspice, the C library or the shell
+    variable crash_patterns {
+        {segmentation fault}
+        {bus error}
+        {floating point exception}
+        {illegal instruction}
+        {aborted}
+        {core dumped}
+        {killed}
+        {internal error}
+        {fatal error}
+        {terminate called}
+        {assertion}
+        {out of memory}
+    }
+    # Linux signal numbers. The shell and flock give a process ended by signal N the status 128 + N.
+    variable signals {
+        1 SIGHUP 2 SIGINT 3 SIGQUIT 4 SIGILL 5 SIGTRAP 6 SIGABRT 7 SIGBUS 8 SIGFPE
+        9 SIGKILL 10 SIGUSR1 11 SIGSEGV 12 SIGUSR2 13 SIGPIPE 14 SIGALRM 15 SIGTERM
+        24 SIGXCPU 25 SIGXFSZ
+    }
 }
 
 # Figures are the "epcrit_NAME = VALUE" lines, printed by echo or print
 proc epcrit::runlog::read {path} {
+    lassign [read_lines $path] status figures done
+    if {$status eq "ok" && !$done} {
+        return [list failed "no end marker epcrit_done in $path"]
+    }
+    return [list $status $figures]
+}
+
+# {ok FIGURES DONE} with DONE 1 once the end marker is seen, or {failed REASON} for
+# the first line that fails the run
+proc epcrit::runlog::read_lines {path} {
     variable failure_patterns
     if {![file isfile $path]} {
         return [list failed "no log $path"]
@@ -72,10 +103,70 @@ proc epcrit::runlog::read {path} {
             dict set figures $name $value
         }
     }
-    if {!$done} {
-        return [list failed "no end marker epcrit_done in $path"]
+    return [list ok $figures $done]
+}
+
+# EXIT STATUS
+
+# Why a run whose PROGRAM exited with STATUS failed. A log line that fails the run is
+# the reason, as for a run that exits 0, unless a signal ended the program. Otherwise
+# the status is named with the log line that reports the crash, or else the last line.
+proc epcrit::runlog::exit_reason {path status program} {
+    variable crash_patterns
+    set heading "$program exited with status [status_text $status]"
+    if {![file isfile $path]} {
+        return "$heading and left no log $path"
     }
-    return [list ok $figures]
+    lassign [read_lines $path] outcome reason
+    if {$outcome eq "failed" && ![signalled $status]} {
+        return $reason
+    }
+
+    set quoted ""
+    set number 0
+    foreach line [split [epcrit::read_file $path] \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set quoted [list $number $line]
+        if {[regexp -nocase -- [join $crash_patterns |] $line]} {
+            break
+        }
+    }
+    if {$quoted eq ""} {
+        return "$heading; $path is empty"
+    }
+    lassign $quoted number line
+    return "$heading; $path line $number: [regsub -all {\s+} [string trim $line] { }]"
+}
+
+proc epcrit::runlog::signalled {status} {
+    return [expr {$status > 128 && $status <= 192}]
+}
+
+# "139 (SIGSEGV)" for a status that a signal gave
+proc epcrit::runlog::status_text {status} {
+    variable signals
+    if {![signalled $status]} {
+        return $status
+    }
+    set number [expr {$status - 128}]
+    if {[dict exists $signals $number]} {
+        return "$status ([dict get $signals $number])"
+    }
+    return "$status (signal $number)"
+}
+
+# The status a shell gives a process ended by the signal NAME, as Tcl names it
+proc epcrit::runlog::signal_status {name} {
+    variable signals
+    dict for {number signal} $signals {
+        if {$signal eq $name} {
+            return [expr {128 + $number}]
+        }
+    }
+    return -1
 }
 
 # "; ngspice line N: TEXT" for the first line up to the failure that names a cause

@@ -1,4 +1,51 @@
-namespace eval epcrit::spec {}
+namespace eval epcrit::spec {
+    # SIMULATOR OPTIONS
+    # Names that ngspice 45 acts on in a .option line, with the kind of value each takes.
+    # ngspice keeps any other name as a front-end variable without a warning, so a
+    # misspelled option would run at its default. Some names are left out on purpose. The
+    # deck's own .temp card overrides temp, and ngspice 45 stores defas as the default
+    # drain area. It reports itl3 and itl5 as unsupported, and it ignores maxeviter, the
+    # manual's spelling of maxevtiter. tests/spec.test compares the list with the binary.
+    variable simulator_options {
+        abstol real
+        chgtol real
+        vntol real
+        pivtol real
+        reltol real
+        pivrel real
+        gmin real
+        gshunt real
+        cshunt real
+        trtol real
+        xmu real
+        epsmin real
+        tnom real
+        defm real
+        defl real
+        defw real
+        defad real
+        itl1 integer
+        itl2 integer
+        itl4 integer
+        itl6 integer
+        gminsteps integer
+        srcsteps integer
+        maxord integer
+        indverbosity integer
+        method string
+        noopiter flag
+        keepopinfo flag
+        noopac flag
+        badmos3 flag
+        trytocompact flag
+        rshunt real
+        ramptime real
+        convstep real
+        convabsstep real
+        maxopalter integer
+        noopalter flag
+    }
+}
 
 # Reads "key = value" lines, optionally grouped under "[name]" headings.
 # Returns a list of entries {section key value line}; section is "" before the first heading.
@@ -26,8 +73,11 @@ proc epcrit::spec::parse {path} {
     return [list $entries $number]
 }
 
+# Decimal only. Tcl would also take 0x10, 0b11 or Inf, and reads 010 as octal 8, so a
+# whole part with a leading zero (010, 00.5) is refused too.
 proc epcrit::spec::number {path line key value} {
-    if {![epcrit::is_number $value]} {
+    if {![regexp {^[-+]?(0|[1-9][0-9]*)?(\.[0-9]*)?([eE][-+]?[0-9]+)?$} $value -> whole fraction]
+            || ($whole eq "" && [string length $fraction] < 2) || ![epcrit::is_number $value]} {
         epcrit::fail "$path:$line: $key is not a number: $value"
     }
     return $value
@@ -162,7 +212,7 @@ proc epcrit::spec::corners {path} {
     dict for {name fields} $table {
         set line [dict get $fields line]
         set process [dict get $fields process]
-        set temp [number $path $line temp [dict get $fields temp]]
+        set temp [number $path [dict get $fields lines temp] temp [dict get $fields temp]]
         if {$process ni {tt ff ss sf fs}} {
             epcrit::fail "$path:$line: unknown process $process"
         }
@@ -197,7 +247,71 @@ proc epcrit::spec::options {path} {
     foreach key {seed max_step} {
         number $path [dict get $lines $key] $key [dict get $top $key]
     }
+    if {![regexp {^[1-9][0-9]*$} [dict get $top seed]]} {
+        epcrit::fail "$path:[dict get $lines seed]: seed must be a whole number above zero, not [dict get $top seed]"
+    }
+    option_words $path [dict get $lines options] [dict get $top options]
     return $top
+}
+
+# Words "name=value", or a bare name for a flag, as ngspice reads them on a .option line.
+# A name given twice is refused because ngspice keeps the first value and drops the later.
+proc epcrit::spec::option_words {path line text} {
+    variable simulator_options
+    set seen {}
+    foreach word [regexp -all -inline {\S+} $text] {
+        set equals [string first = $word]
+        if {$equals < 0} {
+            set name [string tolower $word]
+        } else {
+            set name [string tolower [string range $word 0 [expr {$equals - 1}]]]
+            set value [string range $word [expr {$equals + 1}] end]
+        }
+        if {![regexp {^[a-z][a-z0-9_]*$} $name] || ($equals >= 0 && ($value eq "" || [string first = $value] >= 0))} {
+            epcrit::fail "$path:$line: option word '$word' is neither name=value nor a flag"
+        }
+        switch -- $name {
+            seed {
+                epcrit::fail "$path:$line: seed has its own key and is not given in options"
+            }
+            temp {
+                epcrit::fail "$path:$line: temp comes from the corner's .temp card and is not given in options"
+            }
+        }
+        if {![dict exists $simulator_options $name]} {
+            epcrit::fail "$path:$line: unknown simulator option $name"
+        }
+        if {$name in $seen} {
+            epcrit::fail "$path:$line: option $name given twice"
+        }
+        lappend seen $name
+
+        set kind [dict get $simulator_options $name]
+        if {$kind eq "flag"} {
+            if {$equals >= 0} {
+                epcrit::fail "$path:$line: option $name is a flag and takes no value"
+            }
+            continue
+        }
+        if {$equals < 0} {
+            epcrit::fail "$path:$line: option $name needs a value"
+        }
+        switch -- $kind {
+            real {
+                number $path $line $name $value
+            }
+            integer {
+                if {![regexp {^(0|[1-9][0-9]*)$} $value]} {
+                    epcrit::fail "$path:$line: $name must be a whole number, not $value"
+                }
+            }
+            string {
+                if {$value ni {trap trapezoidal gear}} {
+                    epcrit::fail "$path:$line: $name must be trap, trapezoidal or gear, not $value"
+                }
+            }
+        }
+    }
 }
 
 # LIMITS FILE
@@ -229,8 +343,8 @@ proc epcrit::spec::limits {path} {
         }
         if {[string index $value 0] eq "\""} {
             set value [string range $value 1 end-1]
-        } elseif {$key in {min max} && ![epcrit::is_number $value]} {
-            epcrit::fail "$path:$number: $key is not a number: $value"
+        } elseif {$key in {min max}} {
+            number $path $number $key $value
         }
         dict set row $key $value
     }
@@ -268,8 +382,11 @@ proc epcrit::spec::geometries {path} {
         top table lines
     dict for {key value} $top {
         set line [dict get $lines $key]
-        if {![string is integer -strict $value] || $value < 1} {
+        if {![regexp {^[1-9][0-9]*$} $value]} {
             epcrit::fail "$path:$line: $key must be a whole number above zero, not $value"
+        }
+        if {$key eq "pairs" && $value < 3} {
+            epcrit::fail "$path:$line: pairs must be at least 3, the fewest that a correlation takes"
         }
         if {$key ne "pairs" && $value > 10} {
             epcrit::fail "$path:$line: $key must be at most 10, the decks a seed rule leaves room for"
@@ -286,7 +403,7 @@ proc epcrit::spec::geometries {path} {
             epcrit::fail "$path:[dict get $key_lines readback]: readback must be yes or no"
         }
         set seed [dict get $fields seed]
-        if {![string is wideinteger -strict $seed] || $seed < 1} {
+        if {![regexp {^[1-9][0-9]*$} $seed] || ![string is wideinteger -strict $seed]} {
             epcrit::fail "$path:[dict get $key_lines seed]: seed must be a whole number above zero, not $seed"
         }
         set flavour [dict create line $line supply [dict get $fields supply] \

@@ -21,6 +21,9 @@ proc epcrit::fail {message} {
 }
 
 proc epcrit::read_file {path} {
+    if {[file isdirectory $path]} {
+        fail "$path: a directory, not a file"
+    }
     if {![file isfile $path]} {
         fail "$path: no such file"
     }

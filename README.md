@@ -37,19 +37,29 @@ The stages can be run alone:
 | `bin/epcrit qcrit` | critical charge with `--circuits A,B`, `--corners C,D` and `--jobs N` (default: the number of cores), its report and its results file |
 | `bin/epcrit pulse` | the pulse check |
 | `bin/epcrit extract` | mismatch extraction with `--flavours A,B` and `--jobs N`, its report, Pelgrom plot and results file |
-| `bin/epcrit regress BASELINE ?RESULTS?` | compares a results file (default: the newest of the baseline's kind) with a baseline |
-| `bin/epcrit baseline write ?RESULTS?` | writes `baselines/qcrit.tsv` or `baselines/sigma.tsv`, by the figures it holds, from the results of a complete run (default: the newest critical-charge results) |
+| `bin/epcrit regress BASELINE ?RESULTS?` | compares a results file with a baseline; without RESULTS it takes the newest results of the baseline's kind, which must come from a complete run that passed |
+| `bin/epcrit baseline write ?RESULTS?` | writes `baselines/qcrit.tsv` or `baselines/sigma.tsv`, by the figures it holds, from the results of a complete run that passed (default: the newest critical-charge results) |
 
 Each subcommand lists its options and defaults with `--help`. A command exits with
 status 1 when a run failed, a count or an accuracy figure is outside its limit, or a
 figure moved, after it has printed its report.
 
-Each run writes its reports and its results files (`qcrit.tsv`, `sigma.tsv`) to
-`build/epcrit/reports/TIME-COMMIT/`. `build/epcrit/reports/latest.txt` links the
-newest report, and `latest-qcrit.tsv` and `latest-sigma.tsv` the newest results
-files. The first line of a
-report names the run. Results are kept in `build/epcrit/ledger/`, so a second run of
-the same decks takes a few seconds.
+Each run writes its reports and its results files (`qcrit.tsv`, `sigma.tsv`) to its
+own folder, `build/epcrit/reports/TIME-COMMIT-PID/`, which no other run can share. A
+campaign's two regression reports are `regress-qcrit.txt` and `regress-sigma.txt`.
+Once a run has written all its files, `build/epcrit/reports/latest.txt` links its
+last report and `latest-qcrit.tsv` or `latest-sigma.tsv` its results file; a run
+that was killed or stopped on an error moves no link. The first line of a report
+names the run. Results are kept in `build/epcrit/ledger/`, so a second run of the
+same decks takes a few seconds.
+
+The `[run]` line of a results file says whether the run was `complete` (every built
+circuit and corner, or every flavour) or `partial`, and whether it passed, with the
+reason when it failed. A failed extract run still writes the figures of the
+geometries that were fitted. `regress` without a results file and `baseline write`
+refuse the results of a partial or failed run and name it; a results file named on
+the command line is compared whatever its run. `regress` also refuses a baseline in
+place of the results and results in place of the baseline.
 
 ## Reading the qcrit report
 
