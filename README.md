@@ -80,7 +80,7 @@ place of the results and results in place of the baseline.
 | `failed runs` | decks that gave no figure, each with the reason and the ngspice line that names its cause |
 | counts above their limits | the counts above the limits of `signoff/epcrit.limits.toml` |
 | decks simulated, taken from the ledger | where this run's figures came from |
-| damaged ledger records | records that failed to parse or to match their hash, moved to `ledger/damaged/` and run again |
+| damaged ledger records | records that failed to parse, to match their hash or to hold the key of their file name, moved to `ledger/damaged/` and run again |
 | worst case | for each circuit and upset, the least critical charge over the fifteen corners and its corner |
 
 The regression report lists the figures that moved beyond their tolerance

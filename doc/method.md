@@ -146,7 +146,18 @@ Under signoff the bench compares its header with `$SIGNOFF_HEADER` card by card 
 stops on any difference, naming the model files, temperature, supply or options. It
 also compares its `.spiceinit` with signoff's, apart from signoff's `sourcepath`
 line. Each run folder gets the `.spiceinit` lines of `spec/options.spec`, with
-`SPICE_USERINIT_DIR` pointing there. The subcircuit text is copied from
+`SPICE_USERINIT_DIR` pointing there.
+
+ngspice keeps an option name it does not know as a front-end variable and says
+nothing, so a misspelled `reltoll=1e-4` would run at the default reltol of 1e-3
+while the provenance claimed 1e-4. The spec reader therefore takes in `options` only
+the 37 names of ngspice 45's option table that we confirmed on this machine, each
+with its kind of value, and stops on any other name with the spec line. A test reads
+back the value of 25 of them from the `option` summary of one deck, and for the other
+12 checks that ngspice rejects a value of the wrong kind with that option's own
+message. `seed` has its own key, and `temp` is refused because the deck's `.temp`
+card overrides it. Every number in the spec files is a plain decimal, because Tcl
+would read `0x10` as 16 and `010` as 8. The subcircuit text is copied from
 `$SIGNOFF_NETLIST` under signoff and from `cells/` or the kit's library otherwise.
 
 ## Reading a run
@@ -165,7 +176,10 @@ bench takes a run as failed on any of these:
 
 The failure is reported with its log line and, where ngspice named the cause on an
 earlier line (`singular matrix: check node ...`, `could not find a valid
-modelname`), that line as well. A failed run gives no figure and writes no ledger
+modelname`), that line as well. A run that exits with a non-zero status is reported
+with the status, the signal where one ended it (139 is SIGSEGV, 137 SIGKILL) and the
+log line that reports the crash (`Segmentation fault`), or the last line of the log
+when none does. A failed run gives no figure and writes no ledger
 record, and the command that asked for it exits with status 1.
 
 Before any deck is written, each circuit is checked against its netlist. The
@@ -188,9 +202,11 @@ The run folder is `build/epcrit/runs/KEY`.
 `build/epcrit/ledger/KEY.result` holds the figures of one deck and its provenance
 (model files relative to `$PDK_ROOT` with their keys, option line, corner, netlist
 key, pulse spec hash, ngspice version). Its first line, `epcrit-record HASH`, holds
-the SHA-256 of the rest. A record that fails to parse, fails its hash or holds a
-figure that is not a number is moved to `ledger/damaged/`, named in the report, and
-its deck runs again. Records are written under a temporary name and renamed. The
+the SHA-256 of the rest. Every record holds its own key, because the hash alone would
+pass a record copied over another deck's file. A record that fails to parse, fails
+its hash, holds no key or another key than its file name, or holds a figure that is
+not a number is moved to `ledger/damaged/`, named in the report, and its deck runs
+again. The fitter fails on such a record and leaves it for the pool to move. Records are written under a temporary name and renamed. The
 ledger is a cache and is not committed.
 
 ## Job control
@@ -198,12 +214,14 @@ ledger is a cache and is not committed.
 A deck is claimed by an exclusive `flock` lock on `ledger/KEY.claim`, and an ngspice
 run holds one of the shared slots `build/epcrit/slots/1` to `N`, with N from
 `--jobs`. The pool starts a small wrapper (`lib/epcrit/rundeck.tcl`) under `flock`
-on the claim. The wrapper looks in the ledger again, takes the first free slot with
+on the claim and hands it the deck's record on standard input, after a line with
+the record's hash, so no file is written for it. The wrapper looks in the ledger again, takes the first free slot with
 `flock` around ngspice, reads the log and renames the record into place. The wrapper
 and ngspice inherit the lock, so a claim is freed only once its record exists, and
 the kernel frees it when every process that holds it is gone. If the bench alone is
 killed, the decks it had started run to their end and leave their records, and a
-second bench waits for them instead of running them again.
+second bench waits for them instead of running them again. If the whole process
+group is killed, no record is left and the next bench runs those decks again.
 
 A claim or slot held by another process is polled, at most 7200 times 0.5 s apart,
 which is many times the longest deck. Running out of polls is a failure that names
@@ -224,12 +242,13 @@ their figures and leave the judgement to signoff.
 ## Results
 
 The figures are quoted from `doc/results/qcrit.txt`, the report of the run of
-2026-12-19 23:55 UTC at commit a081171ccd (`bin/epcrit qcrit --jobs 4`), which is
-also the run that `baselines/qcrit.tsv` was written from. It took all 480 decks from
+2026-12-19 23:55 UTC at commit a081171ccd (`bin/epcrit qcrit --jobs 4`). It took all 480 decks from
 the ledger that the short-window run of 23:51 UTC had filled with the same deck
 texts. It holds all 240 points, and this table shows three corners of each
 circuit. The same figures came out of the 2 ns window and of the earlier run of
-21:23 UTC at commit 14f381c4df.
+21:23 UTC at commit 14f381c4df. `baselines/qcrit.tsv` was written again from the
+campaign of 2026-12-20 09:28 UTC at commit 7ffcdb2 (`bin/epcrit campaign --jobs 8`
+from an empty ledger), whose 256 figures equal those of the earlier baseline.
 
 | circuit | corner | 1 to 0 (fC) | bracket (fC) | 0 to 1 (fC) | bracket (fC) |
 | --- | --- | --- | --- | --- | --- |
@@ -290,7 +309,11 @@ process, temperature, supply), netlist hash, pulse spec hash, ngspice version an
 `.spiceinit` lines. A model set lists every file the corner's header reaches,
 following `.include` and `.lib` lines through the files themselves, each by its
 path under `$PDK_ROOT` with the SHA-256 of its own text. A tt header reaches 118
-files. The file ends with a count line, so a file cut short is refused.
+files. The file ends with a count line, so a file cut short is refused. Its `[run]`
+line says whether the run was complete (every built circuit and corner, or every
+flavour) or partial, and whether it passed, with the reason when it failed, so that
+`regress` without a results file and `baseline write` can refuse the results of a
+partial or failed run.
 
 The worst case of a circuit and upset is the least critical charge over the fifteen
 corners, taken by one procedure for the report, the results file and the worst
@@ -469,7 +492,13 @@ geometry that starts to miss fails its gate by value until it is named there, an
 `extract_unlisted` counts those geometries as well. `known_shift_worst_pct` is taken
 over every fitted geometry, published or not. `bin/epcrit extract` exits with
 status 1 when a gated figure is out of its band, a left-out geometry is unlisted or
-a run failed. A geometry with a failed deck or fit gets no sigma at all.
+a run failed. A geometry with a failed deck or fit, or whose fit stops on an error,
+is marked FAILED with the reason and gets no sigma at all, and the report of the other
+geometries is still written and printed. When no geometry of the run has a flavour
+that reads back its `delvto` (`--flavours special_nfet_01v8`), the readback gates
+read "not applicable" and do not fail the run; the single readback reads so as well
+when none of them is a circuit geometry. The spec reader refuses `pairs` below 3,
+the fewest that a correlation takes.
 
 Regression. Every `bin/epcrit extract` run writes `sigma.tsv` beside its report, in
 the format of the critical-charge results file: per geometry the single-device
@@ -508,9 +537,10 @@ nothing, took 9.4 s. The same 330 decks run bare under `xargs -P 8` took 70 s an
 core-seconds, and the 246 fit jobs 8.4 s and 66 core-seconds, so the bench adds about
 a sixth to the bare work. Most of it is the run wrapper: about 0.1 s to start, and for
 a chip deck 0.07 s to read its table and 0.02 s to write the record, measured apart
-on one deck of this run. `baselines/sigma.tsv` was written from the run of 05:53 UTC at commit
-98e6665, after a change of the fitter's code that left every figure as it was, so
-its figures are the same and its keys those of the fitter now committed.
+on one deck of this run. `baselines/sigma.tsv` was written from the campaign of
+09:28 UTC at commit 7ffcdb2, from an empty ledger. Its 126 figures equal those of the
+run of 05:53 UTC at commit 98e6665, and its keys are those of the fitter now
+committed.
 
 Known shifts, worst signed error per flavour over all its geometries (every error of
 the run lies within 5%). The threshold shift alone comes back exact on every

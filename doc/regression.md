@@ -14,11 +14,14 @@ regression reports, and only then write and commit new baselines.
    results files (`qcrit.tsv`, `sigma.tsv`), runs the pulse check, and compares both
    results files with their baselines. It exits with status 1 when a figure moved
    or is missing on either side.
-2. Read the two regression reports in the run's report folder
-   (`build/epcrit/reports/TIME-COMMIT/`; the campaign prints both). Every figure
+2. Read the two regression reports, `regress-qcrit.txt` and `regress-sigma.txt`, in
+   the run's report folder (`build/epcrit/reports/TIME-COMMIT-PID/`; the campaign
+   prints both). Every figure
    falls in one of the classes below, and the section "What changed" groups the
    figures by the inputs that differ.
-3. When every move is explained and wanted, write the new baselines from that run
+3. When every move is explained and wanted, and the run was complete and passed
+   (its results files say so in their `[run]` line, and `baseline write` refuses
+   any other), write the new baselines from that run
    with `bin/epcrit baseline write FOLDER/qcrit.tsv` and
    `bin/epcrit baseline write FOLDER/sigma.tsv`, regenerate the corner-drift fault
    with `tclsh tests/faults/corner_drift.tcl`, and commit them together with the
