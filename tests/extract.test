@@ -652,6 +652,23 @@ test extract-run-failed-geometry {a geometry whose fit fails is FAILED in a repo
     epcrit::write_atomic $path $text
 } -result {1 1 1 1 {rho/nfet_01v8/0p42_0p15 sigma_lnbeta/nfet_01v8/0p42_0p15 sigma_vt0/nfet_01v8/0p42_0p15} partial fail 0}
 
+# The threshold record of the small run written again, with a good hash, without its
+# last sweep point, so the geometry stops before any other deck of it runs
+test extract-run-failed-threshold {a threshold record the sweep reader refuses marks its geometry FAILED with the reason, not the run} -body {
+    set run [small_run]
+    set deck [epcrit::extract::stage [dict get $run ctx] threshold [dict get $run geometry]]
+    set path [epcrit::ledger::path [dict get $deck key]]
+    set text [epcrit::read_file $path]
+    set record [epcrit::ledger::get [dict get $deck key]]
+    set top [expr {$epcrit::extract::points - 1}]
+    epcrit::ledger::put [dict get $deck key] [dict set record figures [dict remove [dict get $record figures] sweep:v-sweep:$top]]
+    lassign [epcrit::extract::campaign [dict get $run ctx] {pair_svt_min} {pfet_01v8}] geometries failures
+    list [dict get [lindex $geometries 0] status] [llength $failures] \
+        [string match "pfet_01v8 0.42/0.15 threshold*: *" [lindex $failures 0]]
+} -cleanup {
+    epcrit::write_atomic $path $text
+} -result {failed 1 1}
+
 # COMMAND LINE
 
 test extract-cli-help {extract and bench extract list their options with defaults} -body {

@@ -371,8 +371,9 @@ test regress-newest-partial {regress without a results file refuses the newest r
 test regress-named-failed {a failed run's results named on the command line are compared} -body {
     set baseline [baseline_file qcrit]
     set results [saved_results qcrit partial 0 "1 failed runs"]
-    list [catch {capture {epcrit::bench::regress $baseline $results}} output] [regexp -line {^unchanged = 1$} $output]
-} -result {0 1}
+    list [catch {capture {epcrit::bench::regress $baseline $results}} output] [regexp -line {^unchanged = 1$} $output] \
+        [regexp -line {^results: .*; partial run, fail: 1 failed runs\)$} $output]
+} -result {0 1 1}
 
 test regress-swapped {results given as the baseline, or a baseline as the results, are refused} -body {
     set baseline [baseline_file qcrit]

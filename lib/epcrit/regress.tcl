@@ -169,7 +169,9 @@ proc epcrit::regress::report {ctx title baseline_path baseline results_path resu
                 [printed_change $entry] [dict get $entry cause]]
         }
     }
-    set text [list $title "baseline: $baseline_path ([lindex $baseline 0])" "results: $results_path ([lindex $results 0])" ""]
+    set run [lindex $results 3]
+    set verdict "[dict get $run scope] run, [dict get $run verdict][expr {[dict get $run verdict] eq "fail" ? ": [dict get $run reason]" : ""}]"
+    set text [list $title "baseline: $baseline_path ([lindex $baseline 0])" "results: $results_path ([lindex $results 0]; $verdict)" ""]
     lappend text "Moved beyond the tolerance: critical charge max(2%, 0.05 fC), sigmas 2%, correlations 0.02"
     lappend text [epcrit::report::table {figure old new change "what changed"} $rows]
     lappend text ""
