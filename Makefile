@@ -3,16 +3,25 @@
 
 JOBS ?= $(shell nproc)
 
-.PHONY: campaign qcrit extract test setup
+.PHONY: campaign release qcrit extract sigma test setup
 
 campaign: setup
 	bin/epcrit campaign --jobs $(JOBS)
+
+# The release configuration: the campaign with the Monte Carlo of every pair, then
+# signoff over signoff/epcrit-release.toml, which adds their rows to CI's
+release: setup
+	bin/epcrit campaign --montecarlo all --jobs $(JOBS)
+	signoff run signoff/epcrit-release.toml
 
 qcrit: setup
 	bin/epcrit qcrit --jobs $(JOBS)
 
 extract: setup
 	bin/epcrit extract --jobs $(JOBS)
+
+sigma: setup
+	bin/epcrit sigma --jobs $(JOBS)
 
 test: setup
 	tclsh tests/all.tcl

@@ -21,7 +21,7 @@ test cli-help {--help on each subcommand lists its options with their defaults} 
         lassign [epcrit_command {*}$command --help] status output
         list $status [regexp -all {\(default: [^)]+\)} $output]
     }
-} -result {{0 3} {0 3} {0 1}}
+} -result {{0 3} {0 3} {0 3}}
 
 test cli-help-campaign {campaign --help names every stage and both baselines} -body {
     lassign [epcrit_command campaign --help] status output
@@ -96,6 +96,9 @@ test cli-exit-count {qcrit prints its report and exits 1 when a count is above i
         [regexp -line {^counts above their limits: .*bracket_over_bound = 1, limit 0} $output] \
         [regexp -line {^report: .*/qcrit.txt$} $output] \
         [regexp -line {^results: .*/qcrit.tsv \(partial run, fail: counts above their limits: bracket_over_bound = 1, limit 0\)$} $output]
+} -cleanup {
+    # the planted record shares the ledger with the files that run later
+    file delete -- [epcrit::ledger::path [dict get $deck key]]
 } -result {1 1 1 1 1}
 
 test cli-exit-pulse {a clean pulse check exits 0 and leaves its report as the latest} -body {

@@ -676,7 +676,7 @@ test extract-cli-help {extract and bench extract list their options with default
         set output [exec [file join $::repo_root bin epcrit] {*}$command --help]
         regexp -all {\(default: [^)]+\)} $output
     }
-} -result {2 1}
+} -result {2 3}
 
 test extract-cli-flavour {an unknown flavour in --flavours is named before any deck runs} -body {
     catch {exec [file join $repo_root bin epcrit] extract --flavours nokit_nfet --jobs 1 2>@1} output

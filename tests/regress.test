@@ -288,7 +288,7 @@ test regress-bad-provenance {a provenance id with no record names its line} -bod
 
 test regress-bad-baseline {regress stops on a garbled baseline before it compares anything} -body {
     set path [file join [scratch bad] baseline.tsv]
-    epcrit::write_atomic $path "# baseline written by hand\n\[run\]\nscope\tverdict\treason\ncomplete\tpass\t-\n\[figures\]\nfigure\tvalue\n"
+    epcrit::write_atomic $path "# baseline written by hand\n\[run\]\nscope\tverdict\treason\tcovers\ncomplete\tpass\t-\tqcrit\n\[figures\]\nfigure\tvalue\n"
     string map [list $path FILE] [failure {epcrit::bench::regress $path $path}]
 } -result {FILE:6: columns of [figures] are not figure, value, unit, resolution, corner, key, provenance}
 
@@ -402,7 +402,7 @@ test regress-baseline-directory {a folder given as the results is named as a fol
 
 test regress-run-line-garbled {a run line that is not complete or partial, pass or fail names its line} -body {
     bad [string map [list "complete\tpass\t-" "complete\tpassed\t-"] [good_text]]
-} -result {FILE:4: not a run line 'complete|partial pass|fail REASON'}
+} -result {FILE:4: not a run line 'complete|partial pass|fail REASON COVERS'}
 
 test regress-run-line-missing {a results file without its run line is refused} -body {
     set lines [split [good_text] \n]

@@ -107,8 +107,11 @@ proc epcrit::bench::emit {name text} {
 }
 
 # The results file of a run, which says whether the run was complete and passed
-proc epcrit::bench::save_results {kind title scope ok reason rows} {
-    set run [epcrit::results::run $scope [expr {$ok ? "pass" : "fail"}] $reason]
+proc epcrit::bench::save_results {kind title scope ok reason rows {covers ""}} {
+    if {$covers eq ""} {
+        set covers [expr {$kind eq "qcrit" ? "qcrit" : "extraction"}]
+    }
+    set run [epcrit::results::run $scope [expr {$ok ? "pass" : "fail"}] $reason $covers]
     set path [epcrit::report::save $kind.tsv [epcrit::results::text "results of the $title" $run $rows] latest-$kind.tsv]
     puts "results: $path ($scope run, [dict get $run verdict][expr {$ok ? "" : ": $reason"}])"
 }
@@ -199,6 +202,11 @@ proc epcrit::bench::expected_figures {kind} {
             lappend expected $figure/[dict get $geometry flavour]/[epcrit::extract::token $geometry]
         }
     }
+    foreach circuit [epcrit::sigma::built_circuits $ctx] {
+        foreach upset [epcrit::qcrit::upsets] {
+            lappend expected sens_sigma/$circuit/$upset mc_sigma/$circuit/$upset
+        }
+    }
     return $expected
 }
 
@@ -255,14 +263,27 @@ proc epcrit::bench::regress {baseline_path results_path} {
 
 # Every built stage: critical charge at every corner, the pulse check, the mismatch
 # extraction, and the comparison of both with their committed baselines
-proc epcrit::bench::campaign {jobs} {
-    set ok [qcrit "" "" $jobs]
-    set ok [expr {[pulse pair_svt_min tt_27 $jobs] && $ok}]
-    set ok [expr {[extract "" $jobs] && $ok}]
+proc epcrit::bench::campaign {montecarlo jobs} {
+    set ctx [epcrit::extract::context jobs $jobs]
+    set stages [list \
+        qcrit [list qcrit "" "" $jobs] \
+        pulse [list pulse pair_svt_min tt_27 $jobs] \
+        extract [list extract_run $ctx [built $ctx] [dict keys [dict get $ctx geometries flavours]] $jobs 0] \
+        sigma [list sigma "" $montecarlo $jobs]]
     foreach kind {qcrit sigma} {
-        set results [file normalize [file join [epcrit::report::run_dir] $kind.tsv]]
-        set ok [expr {[regress [baseline_path $kind] $results] && $ok}]
+        lappend stages "regress $kind" [list regress [baseline_path $kind] [file normalize [file join [epcrit::report::run_dir] $kind.tsv]]]
     }
+    set ok 1
+    set lines {}
+    foreach {stage command} $stages {
+        set wall [clock milliseconds]
+        set core [core_seconds]
+        set ok [expr {[{*}$command] && $ok}]
+        lappend lines [format "  %-15s %6.0f s %8.0f core-seconds" $stage [expr {([clock milliseconds] - $wall) / 1000.0}] \
+            [expr {[core_seconds] - $core}]]
+    }
+    puts "campaign stages, wall time and core-seconds of this process and every process it started:"
+    puts [join $lines \n]
     puts "campaign: [expr {$ok ? "every stage passed" : "a stage failed, see its report above"}]"
     return $ok
 }

@@ -399,7 +399,7 @@ proc epcrit::bench::extract {flavours jobs} {
 
 # The report is written and printed whatever failed, and the results file holds the
 # figures of every geometry that was fitted, marked as the results of a failed run
-proc epcrit::bench::extract_run {ctx circuits chosen jobs} {
+proc epcrit::bench::extract_run {ctx circuits chosen jobs {results 1}} {
     set wall [clock milliseconds]
     set core [core_seconds]
     lassign [epcrit::extract::campaign $ctx $circuits $chosen] geometries failures
@@ -410,7 +410,9 @@ proc epcrit::bench::extract_run {ctx circuits chosen jobs} {
     emit extract.txt $text
     set whole [expr {[same_set $chosen [dict keys [dict get $ctx geometries flavours]]] && [same_set $circuits [built $ctx]]}]
     set scope [expr {$whole ? "complete" : "partial"}]
-    save_results sigma $title $scope $ok $reason [epcrit::extract::results_rows $geometries]
+    if {$results} {
+        save_results sigma $title $scope $ok $reason [epcrit::extract::results_rows $geometries]
+    }
     epcrit::report::publish
     return $ok
 }
@@ -440,7 +442,7 @@ proc epcrit::bench::signoff_extract {jobs} {
     }
 
     # REGRESSION of the sigmas and correlations
-    set results [epcrit::results::parse [epcrit::results::text bench [epcrit::results::run partial pass "figures of a bench"] \
+    set results [epcrit::results::parse [epcrit::results::text bench [epcrit::results::run partial pass "figures of a bench" extraction] \
         [epcrit::extract::results_rows $geometries]] bench $ctx]
     set entries [epcrit::regress::compare [epcrit::results::read [baseline_path sigma] $ctx] $results]
     puts "sigma_moved = [epcrit::regress::count $entries {} 1]"

@@ -5,6 +5,8 @@ namespace eval epcrit::regress {
         worst {0.02 0.05}
         sigma_vt0 {0.02 0}
         sigma_lnbeta {0.02 0}
+        sens_sigma {0.02 0}
+        mc_sigma {0.02 0}
         rho {0 0.02}
     }
 }
@@ -64,16 +66,18 @@ proc epcrit::regress::differences {old new} {
 # One entry a figure of either side: figure, status, old, new, difference, change (relative,
 # "" where the baseline is 0), unit, moved, cause, corner.
 # Status is unchanged, value (same deck key, another value), key (another deck key),
-# no_result or no_baseline. Worst-case figures also move when their corner changes.
+# no_result, no_baseline, or not_covered for a baseline figure that the run did not set
+# out to measure. Worst-case figures also move when their corner changes.
 proc epcrit::regress::compare {baseline results} {
     lassign $baseline - old_figures old_records
-    lassign $results - new_figures new_records
+    lassign $results - new_figures new_records run
+    set covers [dict get $run covers]
     set entries {}
     dict for {figure old} $old_figures {
         set entry [dict create figure $figure old [dict get $old value] new "" difference "" change "" \
             unit [dict get $old unit] moved 0 cause "" corner [dict get $old corner]]
         if {![dict exists $new_figures $figure]} {
-            dict set entry status no_result
+            dict set entry status [expr {[epcrit::results::cover $figure] in $covers ? "no_result" : "not_covered"}]
             lappend entries $entry
             continue
         }
@@ -186,6 +190,7 @@ proc epcrit::regress::report {ctx title baseline_path baseline results_path resu
         }
     }
     lappend text "changed within the tolerance = $within"
+    lappend text "not measured by this run = [count $entries not_covered]"
     lappend text "moved = $moved"
     foreach {name status} {"missing in the results" no_result "missing in the baseline" no_baseline} {
         set missing {}

@@ -1,7 +1,7 @@
 namespace eval epcrit::results {
     variable sections {run figures provenance {model sets} {model files} end}
     variable columns {
-        run {scope verdict reason}
+        run {scope verdict reason covers}
         figures {figure value unit resolution corner key provenance}
         provenance {id models options corner netlist pulse simulator init}
         {model sets} {id files}
@@ -38,21 +38,40 @@ proc epcrit::results::rows {ctx points} {
 }
 
 # The run line of a results file: SCOPE complete (every built circuit and corner, or every
-# flavour) or partial, VERDICT pass or fail as the command exits, REASON why it failed
-proc epcrit::results::run {scope verdict {reason ""}} {
+# flavour) or partial, VERDICT pass or fail as the command exits, REASON why it failed, and
+# COVERS what the run set out to measure: qcrit, extraction, sensitivity and
+# montecarlo:CIRCUIT for each circuit whose Monte Carlo ran
+proc epcrit::results::run {scope verdict {reason ""} {covers qcrit}} {
     if {$scope ni {complete partial} || $verdict ni {pass fail}} {
         epcrit::fail "a run is complete or partial and passes or fails, not $scope $verdict"
+    }
+    foreach token $covers {
+        if {![regexp {^(qcrit|extraction|sensitivity|montecarlo:\w+)$} $token]} {
+            epcrit::fail "a run covers qcrit, extraction, sensitivity or montecarlo:CIRCUIT, not $token"
+        }
     }
     if {$reason eq ""} {
         set reason -
     }
-    return [dict create scope $scope verdict $verdict reason [regsub -all {[\t\n]+} $reason { }]]
+    return [dict create scope $scope verdict $verdict reason [regsub -all {[\t\n]+} $reason { }] covers $covers]
+}
+
+# What a figure belongs to, as a run's covers name it
+proc epcrit::results::cover {figure} {
+    lassign [split $figure /] kind circuit
+    switch -- $kind {
+        qcrit - worst {return qcrit}
+        sigma_vt0 - sigma_lnbeta - rho {return extraction}
+        sens_sigma {return sensitivity}
+        mc_sigma {return montecarlo:$circuit}
+    }
+    epcrit::fail "unknown figure $figure"
 }
 
 # TSV text of figure rows; each row's provenance is a dict, stored once under a short id
 proc epcrit::results::text {title run rows} {
     set lines [list "# $title" {[run]} [join [dict get $::epcrit::results::columns run] \t] \
-        [join [list [dict get $run scope] [dict get $run verdict] [dict get $run reason]] \t] \
+        [join [list [dict get $run scope] [dict get $run verdict] [dict get $run reason] [dict get $run covers]] \t] \
         {[figures]} [join [dict get $::epcrit::results::columns figures] \t]]
     set records [dict create]
     set sets [dict create]
@@ -97,7 +116,7 @@ proc epcrit::results::text {title run rows} {
 
 # The results of a campaign as read back from their text, for the benches
 proc epcrit::results::of_points {ctx points} {
-    return [parse [text bench [run partial pass "figures of a bench"] [rows $ctx $points]] bench $ctx]
+    return [parse [text bench [run partial pass "figures of a bench" qcrit] [rows $ctx $points]] bench $ctx]
 }
 
 # READING
@@ -160,11 +179,11 @@ proc epcrit::results::parse {text path ctx} {
         epcrit::fail "$path:[expr {[llength $entries] ? [lindex $entries 1 0] : $number}]: \[run\] must hold one line"
     }
     lassign [lindex $entries 0] line_number fields
-    lassign $fields scope verdict reason
-    if {$scope ni {complete partial} || $verdict ni {pass fail}} {
-        epcrit::fail "$path:$line_number: not a run line 'complete|partial pass|fail REASON'"
+    lassign $fields scope verdict reason covers
+    if {$scope ni {complete partial} || $verdict ni {pass fail}
+            || [catch {run $scope $verdict $reason [split $covers]} run]} {
+        epcrit::fail "$path:$line_number: not a run line 'complete|partial pass|fail REASON COVERS'"
     }
-    set run [dict create scope $scope verdict $verdict reason $reason]
 
     # MODEL FILES AND SETS
     set files [dict create]
@@ -223,7 +242,7 @@ proc epcrit::results::parse {text path ctx} {
                 epcrit::fail "$path:$number: $name of $figure is not a number: $number_value"
             }
         }
-        set expected [dict get {qcrit fC worst fC sigma_vt0 mV sigma_lnbeta % rho 1} [lindex [split $figure /] 0]]
+        set expected [dict get {qcrit fC worst fC sigma_vt0 mV sigma_lnbeta % rho 1 sens_sigma fC mc_sigma fC} [lindex [split $figure /] 0]]
         if {$unit ne $expected} {
             epcrit::fail "$path:$number: unit of $figure is not $expected: $unit"
         }
@@ -273,9 +292,9 @@ proc epcrit::results::check_figure {path number ctx figure corner} {
             }
             lassign $parts - circuit - upset
         }
-        worst {
+        worst - sens_sigma - mc_sigma {
             if {[llength $parts] != 3} {
-                epcrit::fail "$path:$number: not a figure key worst/CIRCUIT/UPSET: $figure"
+                epcrit::fail "$path:$number: not a figure key [lindex $parts 0]/CIRCUIT/UPSET: $figure"
             }
             lassign $parts - circuit upset
         }

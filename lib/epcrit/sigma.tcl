@@ -1,0 +1,364 @@
+namespace eval epcrit::sigma {
+    variable corner tt_27
+    variable confidence 0.95
+    # the Monte Carlo that CI runs; these three use every continuous card of the pairs
+    variable minimum_pairs {pair_svt_min pair_lvt_hvt_min pair_5v_min}
+    # circuits whose sensitivity decks can be built today
+    variable pairs {pair_svt_min pair_svt_double pair_lvt_hvt_min pair_lvt_hvt_double pair_5v_min pair_5v_double}
+}
+
+# The pairs of spec/circuits.spec that are built, whose sensitivity decks exist
+proc epcrit::sigma::built_circuits {ctx} {
+    variable pairs
+    return [lmap circuit [epcrit::bench::built $ctx] {expr {$circuit in $pairs ? $circuit : [continue]}}]
+}
+
+proc epcrit::sigma::context {args} {
+    return [with_spec [epcrit::extract::context {*}$args]]
+}
+
+proc epcrit::sigma::with_spec {ctx} {
+    if {![dict exists $ctx geometries]} {
+        set ctx [epcrit::extract::with_geometries $ctx]
+    }
+    if {![dict exists $ctx montecarlo_file]} {
+        dict set ctx montecarlo_file [epcrit::qcrit::spec_path montecarlo]
+    }
+    dict set ctx montecarlo [epcrit::spec::montecarlo [dict get $ctx montecarlo_file]]
+    return $ctx
+}
+
+# THE SUM
+# TERMS are dicts {name s_vt s_beta sigma_vt sigma_lnbeta rho}, S in fC/V and fC per unit
+# of ln mulu0, sigma_vt in V. Returns {sigma SIGMA plain SIGMA_WITHOUT_RHO shares {NAME SHARE}}.
+proc epcrit::sigma::sum {terms} {
+    set total 0.0
+    set plain 0.0
+    set parts {}
+    foreach term $terms {
+        dict with term {
+            set vt [expr {$s_vt * $sigma_vt}]
+            set beta [expr {$s_beta * $sigma_lnbeta}]
+        }
+        set variance [expr {$vt * $vt + $beta * $beta + 2.0 * [dict get $term rho] * $vt * $beta}]
+        set total [expr {$total + $variance}]
+        set plain [expr {$plain + $vt * $vt + $beta * $beta}]
+        lappend parts [dict get $term name] $variance
+    }
+    if {[llength $terms] == 0 || $total <= 0 || $plain <= 0} {
+        epcrit::fail "a sensitivity sum needs terms with a variance above zero"
+    }
+    set shares [dict map {name variance} $parts {expr {$variance / $total}}]
+    return [dict create sigma [expr {sqrt($total)}] plain [expr {sqrt($plain)}] shares $shares]
+}
+
+# The transistor of the largest share, {NAME SHARE}
+proc epcrit::sigma::largest_share {shares} {
+    set entries {}
+    dict for {name share} $shares {
+        lappend entries [list $name $share]
+    }
+    return [epcrit::stats::greatest $entries]
+}
+
+# MONTE CARLO STATISTICS
+
+# Sigma of the sampled charges with its two-sided interval; every sample counts
+proc epcrit::sigma::sample_stats {charges} {
+    variable confidence
+    set count [llength $charges]
+    if {$count < 3} {
+        epcrit::fail "a Monte Carlo sigma needs at least 3 samples, got $count"
+    }
+    set sigma [epcrit::stats::stdev $charges]
+    lassign [epcrit::stats::sigma_interval $sigma $count $confidence] low high
+    return [dict create sigma $sigma low $low high $high mean [epcrit::stats::mean $charges] count $count]
+}
+
+# The first-order prediction of each sample from its own applied delvto: the nominal
+# charge plus the sum of S_VT times the instance's shift from its nominal delvto
+proc epcrit::sigma::same_draw {nominal sensitivities samples upset} {
+    set predicted {}
+    set residuals {}
+    foreach sample $samples {
+        set value $nominal
+        dict for {instance sensitivity} $sensitivities {
+            if {![dict exists $sample delvto $instance]} {
+                epcrit::fail "sample [dict get $sample index] has no applied delvto of $instance"
+            }
+            set shift [expr {[dict get $sample delvto $instance] - [dict get $sensitivity delvto_nominal]}]
+            set value [expr {$value + [dict get $sensitivity s_vt] * $shift}]
+        }
+        lappend predicted $value
+        lappend residuals [expr {[dict get $sample $upset q] - $value}]
+    }
+    return [dict create predicted $predicted residuals $residuals sigma [epcrit::stats::stdev $predicted]]
+}
+
+# SIGMAS OF THE DEVICES
+# Each transistor takes the published single-device sigmas of its flavour and geometry
+proc epcrit::sigma::device_sigmas {ctx geometries} {
+    set verdicts [epcrit::extract::verdicts $ctx $geometries]
+    set found [dict create]
+    foreach geometry [dict get $verdicts published] {
+        set stats [dict get $geometry stats]
+        dict set found [dict get $geometry flavour]/[dict get $geometry label] [dict create \
+            sigma_vt [dict get $stats vt0 sigma] sigma_lnbeta [dict get $stats lnbeta sigma] rho [dict get $stats rho]]
+    }
+    return $found
+}
+
+proc epcrit::sigma::terms {circuit sensitivities sigmas} {
+    set terms {}
+    dict for {instance sensitivity} $sensitivities {
+        set key [dict get $sensitivity flavour]/[epcrit::extract::label [dict get $sensitivity w] [dict get $sensitivity l]]
+        if {![dict exists $sigmas $key]} {
+            epcrit::fail "$circuit $instance: no published sigma of $key"
+        }
+        lappend terms [dict merge [dict get $sigmas $key] [dict create name $instance \
+            s_vt [dict get $sensitivity s_vt] s_beta [dict get $sensitivity s_beta]]]
+    }
+    return $terms
+}
+
+# CAMPAIGN
+# Per circuit: the nominal charge of each upset at tt_27, the sensitivity of every
+# transistor, the sum over them, and for the circuits of MONTECARLO the samples and their
+# statistics. Returns {CIRCUITS GEOMETRIES FAILURES TIMING}, CIRCUITS a dict circuit -> dict
+# and TIMING the wall and core-seconds of the sensitivity and the Monte Carlo decks.
+proc epcrit::sigma::campaign {ctx circuits montecarlo {geometry_circuits ""}} {
+    if {$geometry_circuits eq ""} {
+        set geometry_circuits [epcrit::bench::built $ctx]
+    }
+    variable corner
+    set jobs [dict get $ctx jobs]
+    set failures {}
+    set found [dict create]
+    foreach circuit $circuits {
+        dict set found $circuit [dict create status ok reasons {} montecarlo [expr {$circuit in $montecarlo}]]
+    }
+
+    # NOMINAL CHARGES
+    set decks {}
+    foreach circuit $circuits {
+        foreach upset [epcrit::qcrit::upsets] {
+            lappend decks [dict replace [epcrit::deck::stage $ctx search $circuit $corner $upset [epcrit::qcrit::search_values]] \
+                circuit $circuit upset $upset name "$circuit $corner $upset search"]
+        }
+    }
+    set results [epcrit::pool::resolve $decks $jobs]
+    foreach deck $decks {
+        set circuit [dict get $deck circuit]
+        lassign [dict get $results [dict get $deck key]] status figures
+        if {$status ne "ok" || ![dict exists $figures qlo] || ![dict exists $figures qhi]} {
+            fail_circuit found $circuit "[dict get $deck name]: [expr {$status eq "ok" ? "no upset found" : $figures}]"
+            continue
+        }
+        dict set found $circuit nominal [dict get $deck upset] [expr {([dict get $figures qlo] + [dict get $figures qhi]) / 2.0}]
+        dict set found $circuit provenance [dict get $deck record provenance]
+    }
+
+    # EXTRACTED SIGMAS of every geometry of the built circuits, so that the results file
+    # holds the whole extraction
+    lassign [epcrit::extract::campaign $ctx $geometry_circuits] geometries extract_failures
+    foreach reason $extract_failures {
+        lappend failures "extraction: $reason"
+    }
+    set sigmas [device_sigmas $ctx $geometries]
+
+    # SENSITIVITIES
+    set timing [dict create]
+    set start [now]
+    set decks {}
+    foreach circuit $circuits {
+        if {[catch {epcrit::sigma::transistors $ctx $circuit} transistors]} {
+            fail_circuit found $circuit $transistors
+            continue
+        }
+        dict set found $circuit transistors $transistors
+        foreach transistor $transistors {
+            foreach upset [epcrit::qcrit::upsets] {
+                lappend decks [dict replace [stage_sensitivity $ctx $circuit $upset $transistor] transistor $transistor]
+            }
+        }
+    }
+    set results [epcrit::pool::resolve $decks $jobs]
+    foreach deck $decks {
+        set circuit [dict get $deck circuit]
+        set transistor [dict get $deck transistor]
+        lassign [dict get $results [dict get $deck key]] status figures
+        if {$status ne "ok"} {
+            fail_circuit found $circuit "[dict get $deck name]: $figures"
+            continue
+        }
+        if {[catch {sensitivity $deck $figures} sensitivity]} {
+            fail_circuit found $circuit "[dict get $deck name]: $sensitivity"
+            continue
+        }
+        dict set found $circuit sensitivities [dict get $deck upset] [dict get $transistor instance] \
+            [dict merge $sensitivity [dict filter $transistor key flavour w l] [dict create key [dict get $deck key]]]
+    }
+
+    dict set timing sensitivity [lap $start]
+
+    # SUMS
+    dict for {circuit entry} $found {
+        if {[dict get $entry status] ne "ok"} {
+            continue
+        }
+        foreach upset [epcrit::qcrit::upsets] {
+            if {[catch {sum [terms $circuit [dict get $entry sensitivities $upset] $sigmas]} result]} {
+                fail_circuit found $circuit "$circuit $upset: $result"
+                break
+            }
+            dict set found $circuit sum $upset $result
+        }
+    }
+
+    # MONTE CARLO, one deck a sample with both upsets
+    set start [now]
+    set spec [dict get $ctx montecarlo]
+    set decks {}
+    set keys [dict create]
+    dict for {circuit entry} $found {
+        if {![dict get $entry montecarlo] || [dict get $entry status] ne "ok"} {
+            continue
+        }
+        for {set sample 0} {$sample < [dict get $spec samples]} {incr sample} {
+            lappend decks [dict replace [stage_montecarlo $ctx $circuit $sample [dict get $entry nominal]] index $sample]
+        }
+    }
+    set results [epcrit::pool::resolve $decks $jobs]
+    set samples [dict create]
+    foreach deck $decks {
+        set circuit [dict get $deck circuit]
+        dict lappend keys $circuit [dict get $deck key]
+        lassign [dict get $results [dict get $deck key]] status figures
+        if {$status eq "ok" && ![catch {sample_figures $deck $figures} sample]} {
+            dict lappend samples $circuit [dict replace $sample index [dict get $deck index]]
+            continue
+        }
+        fail_circuit found $circuit "[dict get $deck name]: [expr {$status eq "ok" ? $sample : $figures}]"
+    }
+    dict for {circuit entry} $found {
+        if {![dict get $entry montecarlo] || [dict get $entry status] ne "ok"} {
+            continue
+        }
+        dict set found $circuit montecarlo_key [epcrit::sha256 [join [lsort [dict get $keys $circuit]]]]
+        if {[catch {montecarlo_stats $entry [dict get $samples $circuit] [dict get $spec samples]} stats]} {
+            fail_circuit found $circuit "$circuit Monte Carlo: $stats"
+            continue
+        }
+        dict set found $circuit montecarlo_stats $stats
+    }
+    dict set timing montecarlo [lap $start]
+
+    dict for {circuit entry} $found {
+        lappend failures {*}[dict get $entry reasons]
+    }
+    return [list $found $geometries $failures $timing]
+}
+
+proc epcrit::sigma::fail_circuit {name circuit reason} {
+    upvar 1 $name found
+    dict set found $circuit status failed
+    dict with found $circuit {
+        lappend reasons $reason
+    }
+}
+
+# Per upset the Monte Carlo sigma, its interval, the ratio and the same-draw figures of
+# one circuit. Every sample of the spec must be there, once.
+proc epcrit::sigma::montecarlo_stats {entry samples count} {
+    set indices [lsort -integer [lmap sample $samples {dict get $sample index}]]
+    for {set index 0} {$index < $count} {incr index} {
+        if {[lindex $indices $index] != $index} {
+            epcrit::fail "sample $index of $count is [expr {$index in $indices ? "given twice" : "missing"}]"
+        }
+    }
+    if {[llength $indices] != $count} {
+        epcrit::fail "[llength $indices] samples where the spec asks for $count"
+    }
+    set found [dict create]
+    foreach upset [epcrit::qcrit::upsets] {
+        set charges [lmap sample $samples {dict get $sample $upset q}]
+        set stats [sample_stats $charges]
+        dict set stats charges $charges
+        dict set stats widened [tcl::mathop::+ 0 {*}[lmap sample $samples {dict get $sample $upset widened}]]
+        set draw [same_draw [dict get $entry nominal $upset] [dict get $entry sensitivities $upset] $samples $upset]
+        dict set stats same_draw $draw
+        dict set stats ratio [expr {[dict get $entry sum $upset sigma] / [dict get $stats sigma]}]
+        dict set stats same_draw_ratio [expr {[dict get $draw sigma] / [dict get $stats sigma]}]
+        dict set found $upset $stats
+    }
+    return $found
+}
+
+# {WALL CORE} since START, a {WALL CORE} pair of clock milliseconds and core-seconds
+proc epcrit::sigma::lap {start} {
+    lassign $start wall core
+    return [list [expr {([clock milliseconds] - $wall) / 1000.0}] [expr {[epcrit::bench::core_seconds] - $core}]]
+}
+
+proc epcrit::sigma::now {} {
+    return [list [clock milliseconds] [epcrit::bench::core_seconds]]
+}
+
+# VERDICTS
+# The sigma ratio of each circuit and upset whose Monte Carlo ran, {LABEL RATIO PASS}
+proc epcrit::sigma::ratio_verdicts {ctx found} {
+    lassign [epcrit::qcrit::spec_row $ctx sigma_ratio_pair_svt_min_1to0] low high
+    set verdicts {}
+    dict for {circuit entry} $found {
+        if {![dict exists $entry montecarlo_stats]} {
+            continue
+        }
+        foreach upset [epcrit::qcrit::upsets] {
+            set ratio [dict get $entry montecarlo_stats $upset ratio]
+            lappend verdicts [list "$circuit $upset" $ratio [expr {$ratio >= $low && $ratio <= $high}]]
+        }
+    }
+    return $verdicts
+}
+
+# The resolution of a sensitivity sigma: its share that the widest bracket of a VT step
+# leaves unknown, taken over the transistors
+proc epcrit::sigma::resolution {sum sensitivities} {
+    set worst 0.0
+    dict for {instance sensitivity} $sensitivities {
+        set span [expr {abs([dict get $sensitivity q vt_up] - [dict get $sensitivity q vt_down])}]
+        set width [expr {([dict get $sensitivity bracket vt_up] + [dict get $sensitivity bracket vt_down]) / 2.0}]
+        if {$span > 0} {
+            set worst [expr {max($worst, $width / $span)}]
+        }
+    }
+    return [expr {$worst * [dict get $sum sigma]}]
+}
+
+# RESULTS
+# The sensitivity sigma of every circuit and upset that has one, and the Monte Carlo
+# sigma where it ran, in fC
+proc epcrit::sigma::results_rows {found} {
+    set rows {}
+    dict for {circuit entry} $found {
+        if {[dict get $entry status] ne "ok"} {
+            continue
+        }
+        foreach upset [epcrit::qcrit::upsets] {
+            set sensitivity [dict get $entry sensitivities $upset]
+            set keys [lsort [lmap {instance value} $sensitivity {dict get $value key}]]
+            lappend rows [dict create figure sens_sigma/$circuit/$upset \
+                value [format %.10g [dict get $entry sum $upset sigma]] unit fC \
+                resolution [format %.6g [resolution [dict get $entry sum $upset] $sensitivity]] corner $::epcrit::sigma::corner \
+                key [epcrit::sha256 [join $keys]] provenance [dict get $entry provenance]]
+            if {[dict exists $entry montecarlo_stats $upset]} {
+                set stats [dict get $entry montecarlo_stats $upset]
+                lappend rows [dict create figure mc_sigma/$circuit/$upset \
+                    value [format %.10g [dict get $stats sigma]] unit fC \
+                    resolution [format %.6g [expr {([dict get $stats high] - [dict get $stats low]) / 2}]] \
+                    corner $::epcrit::sigma::corner key [dict get $entry montecarlo_key] provenance [dict get $entry provenance]]
+            }
+        }
+    }
+    return $rows
+}

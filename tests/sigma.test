@@ -1,0 +1,88 @@
+source [file join [file dirname [info script]] common.tcl]
+
+# THE SUM BY HAND
+# Transistor a: S_VT 7.35 fC/V at sigma 5.5 mV, S_beta 2 fC at 1%, rho 0.5:
+#   0.040425^2 + 0.02^2 + 2 (0.5) (0.040425) (0.02) = 0.002842680625 fC^2
+# Transistor b: S_VT -4 fC/V at 4 mV, S_beta 1 fC at 2%, rho -0.2:
+#   0.016^2 + 0.02^2 + 2 (-0.2) (-0.016) (0.02) = 0.000784 fC^2
+# sigma = sqrt(0.003626680625) = 0.0602219 fC; with rho = 0, sqrt(0.002690180625) = 0.0518670 fC
+
+proc hand_terms {} {
+    list \
+        [dict create name a s_vt 7.35 sigma_vt 0.0055 s_beta 2.0 sigma_lnbeta 0.01 rho 0.5] \
+        [dict create name b s_vt -4.0 sigma_vt 0.004 s_beta 1.0 sigma_lnbeta 0.02 rho -0.2]
+}
+
+test sigma-sum-hand {the sum with rho and with rho = 0 against the arithmetic above} -body {
+    set sum [epcrit::sigma::sum [hand_terms]]
+    list [format %.7f [dict get $sum sigma]] [format %.7f [dict get $sum plain]] \
+        [format %.5f [dict get $sum shares a]] [format %.5f [dict get $sum shares b]]
+} -result {0.0602219 0.0518670 0.78382 0.21618}
+
+test sigma-sum-rho-sign {a correlation of the other sign moves the sum the other way} -body {
+    set terms [lmap term [hand_terms] {dict replace $term rho [expr {-[dict get $term rho]}]}]
+    expr {[dict get [epcrit::sigma::sum $terms] sigma] < [dict get [epcrit::sigma::sum [hand_terms]] sigma]}
+} -result 1
+
+test sigma-sum-empty {a sum of nothing, or of terms without variance, is an error} -body {
+    list [failure {epcrit::sigma::sum {}}] \
+        [failure {epcrit::sigma::sum [list [dict create name a s_vt 0 sigma_vt 0.005 s_beta 0 sigma_lnbeta 0.01 rho 0]]}]
+} -result {{a sensitivity sum needs terms with a variance above zero} {a sensitivity sum needs terms with a variance above zero}}
+
+test sigma-largest-share {the largest share is picked in either order} -body {
+    list [epcrit::sigma::largest_share {xn1 0.2 xp1 0.5 xn2 0.3}] [epcrit::sigma::largest_share {xp1 0.5 xn1 0.2 xn2 0.3}] \
+        [epcrit::sigma::largest_share {xn2 0.3 xn1 0.2 xp1 0.5}]
+} -result {{xp1 0.5} {xp1 0.5} {xp1 0.5}}
+
+# MONTE CARLO STATISTICS BY A SECOND PATH
+# The sample sigma of six charges, worked out as sqrt(sum of squared deviations / 5)
+
+test sigma-sample-stats {the Monte Carlo sigma equals the one worked out from the squared deviations} -body {
+    set charges {7.1 7.3 7.2 7.5 6.9 7.0}
+    set mean [expr {[tcl::mathop::+ {*}$charges] / 6.0}]
+    set squares 0.0
+    foreach charge $charges {
+        set squares [expr {$squares + ($charge - $mean) ** 2}]
+    }
+    set stats [epcrit::sigma::sample_stats $charges]
+    list [format %.8f [dict get $stats sigma]] [format %.8f [expr {sqrt($squares / 5)}]] [format %.5f 0.21602469] \
+        [expr {[dict get $stats low] < [dict get $stats sigma] && [dict get $stats sigma] < [dict get $stats high]}]
+} -result {0.21602469 0.21602469 0.21602 1}
+
+test sigma-sample-too-few {fewer than three samples give no sigma} -body {
+    failure {epcrit::sigma::sample_stats {7.1 7.2}}
+} -result {a Monte Carlo sigma needs at least 3 samples, got 2}
+
+# SAME DRAW
+# Two samples of one transistor at S_VT 10 fC/V about a nominal delvto of 0.01 V
+
+test sigma-same-draw {the prediction adds S_VT times each sample's own shift from the nominal delvto} -body {
+    set sensitivities [dict create xn1 [dict create s_vt 10.0 delvto_nominal 0.01]]
+    set samples [list [dict create index 0 delvto {xn1 0.015} 1to0 {q 7.06}] [dict create index 1 delvto {xn1 0.005} 1to0 {q 6.94}]]
+    set draw [epcrit::sigma::same_draw 7.0 $sensitivities $samples 1to0]
+    list [lmap value [dict get $draw predicted] {format %.4f $value}] [lmap value [dict get $draw residuals] {format %.4f $value}]
+} -result {{7.0500 6.9500} {0.0100 -0.0100}}
+
+test sigma-same-draw-missing {a sample without the applied delvto of a transistor is an error} -body {
+    set sensitivities [dict create xn1 [dict create s_vt 10.0 delvto_nominal 0.01]]
+    failure {epcrit::sigma::same_draw 7.0 $sensitivities [list [dict create index 4 delvto {xp1 0.015} 1to0 {q 7.06}]] 1to0}
+} -result {sample 4 has no applied delvto of xn1}
+
+# RATIO GATE
+# Circuits with a Monte Carlo whose ratio sits just inside or just past each end of the band
+
+proc ratio_case {ratios} {
+    set found [dict create]
+    foreach {circuit ratio} $ratios {
+        dict set found $circuit montecarlo_stats [dict create 1to0 [dict create ratio $ratio] 0to1 [dict create ratio 1.0]]
+    }
+    lmap verdict [epcrit::sigma::ratio_verdicts [epcrit::qcrit::context] $found] {
+        expr {[string match *1to0 [lindex $verdict 0]] ? [lindex $verdict 2] : [continue]}
+    }
+}
+
+test sigma-ratio-band {0.8499 and 1.1501 miss the band of 0.85 to 1.15, 0.85 and 1.15 meet it} -body {
+    ratio_case {pair_svt_min 0.8499 pair_lvt_hvt_min 0.85 pair_5v_min 1.15 pair_svt_double 1.1501}
+} -result {0 1 1 0}
+
+cleanupTests
