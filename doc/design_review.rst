@@ -201,11 +201,13 @@ Design review findings
        pair_5v_min. A model change that moves only special_nfet_01v8 can push
        the dfxtp_2 sigma ratio out of its band while CI still ends in SIGNOFF
        PASS, and the miss shows only in the release configuration.
-     - The case holds for the plan. The sigma rows of every circuit must be
-       in the configuration that CI runs, and a row leaves it only for the
-       pending list, by name. The CI time target follows from those rows and
-       is no reason to move one to the release configuration.
-     - pending: sensitivity and Monte Carlo
+     - Replaced by T5: CI cannot hold every Monte Carlo within its hour on
+       two cores. CI holds every sensitivity sum and its baseline instead, so
+       a drop that touches only special_nfet_01v8 still moves a baselined
+       figure in CI (the extracted sigmas now, the kit cells' sensitivity
+       sigmas once they are built).
+     - CI: sigma benches of the six pairs with their ``sigma_moved_*`` rows;
+       pending: ``case:sigma_rows_in_ci`` for the kit cells
    * - R3
      - high
      - A model change that raises every mismatch term by 40% leaves the
@@ -214,12 +216,14 @@ Design review findings
        Only critical charge has a baseline and a tolerance, so the run passes
        with no moved figure.
      - The case holds for the plan. Both sigmas of every circuit and upset
-       must be stored in the baseline with a stated tolerance, and every
-       sigma bench must print a regression count with limit 0. The seeds are
-       fixed, so unchanged inputs repeat each value exactly. The extracted
-       single-device sigmas per geometry get baseline rows in the same way.
-     - baselines/qcrit.tsv holds the critical charges only; pending:
-       sensitivity and Monte Carlo (sigma baselines)
+       are stored in ``baselines/sigma.tsv`` with a 2% tolerance, and every
+       sigma bench prints its regression count, held to 0 by its
+       ``sigma_moved_*`` or ``montecarlo_moved_*`` row. The seeds are fixed,
+       so unchanged inputs repeat each value exactly. The extracted
+       single-device sigmas per geometry have their rows in the same file.
+     - tests: sigma (regression of sigma figures), regress (figures a run did
+       not cover); the CI run (``sigma_moved_*``); pending:
+       ``case:sigma_regression`` for the kit cells
    * - S1
      - high
      - Doubling device b's length in the shared pair template asks for
@@ -328,9 +332,13 @@ Design review findings
      - Every Monte Carlo in CI puts it at about 9,500 core-seconds, 79
        minutes on two cores.
      - CI runs every sensitivity sum and the Monte Carlo of the three
-       minimum pairs; the release configuration adds the other five
-       circuits. This replaces the fix of R2.
-     - pending: sensitivity and Monte Carlo, release (not built yet)
+       minimum pairs, which between them use every continuous card;
+       ``signoff/epcrit-release.toml`` includes CI's configuration and adds
+       the Monte Carlo of the double pairs, and ``make release`` runs it.
+       This replaces the fix of R2.
+     - doc/results/sigma.txt (core-seconds of each stage and the CI estimate
+       for two cores); pending: ``montecarlo`` and ``release`` for the kit
+       cells
 
 The rows are the fifteen findings of the design review of the Epcrit
 architecture (O1 to O5, L1 to L5, B1 to B5), three cases of a second reading of
@@ -339,10 +347,10 @@ part answers (S1 to S5) and those of the third round (T1 to T5). The part built
 so far is the critical-charge search with playback and the pulse check on all
 eight circuits at fifteen corners, the run reading, the circuit check, the header
 and netlist handling under signoff, the ledger with its claims and slots, the
-baselines, regression report and worst case, and the mismatch extraction with the
-fit about each device's own table point, with all seven faults. Sensitivity and
-Monte Carlo are not built, and the fault sqrt2_dropped does not yet move a sigma
-ratio. A "pending" entry names the row of ``signoff/pending`` that stands for
+baselines, regression report and worst case, the mismatch extraction with the
+fit about each device's own table point, and the sensitivity sum and Monte Carlo
+of the six pairs, with all seven faults; sqrt2_dropped moves a sigma ratio as well.
+The sensitivity sums and Monte Carlo of the kit cells are not built. A "pending" entry names the row of ``signoff/pending`` that stands for
 such a part until it is built (``architecture:sensitivity``,
 ``architecture:montecarlo``, ``architecture:release``), or for a figure that
 misses (``architecture:extract:GEOMETRY``, none at present).

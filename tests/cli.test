@@ -108,4 +108,9 @@ test cli-exit-pulse {a clean pulse check exits 0 and leaves its report as the la
         [string equal [file tail [file readlink $latest]] pulse.txt]
 } -result {0 1 1}
 
+test cli-sigma-options {the sigma command and bench refuse an unknown Monte Carlo choice} -body {
+    list [first_line [epcrit_command sigma --montecarlo pair_nokit --jobs 1]] \
+        [first_line [epcrit_command bench sigma --circuit pair_svt_min --montecarlo maybe --jobs 1]]
+} -match glob -result {{1 {epcrit: unknown entry 'pair_nokit' in --montecarlo (known: pair_svt_min, *)}} {2 {epcrit: bench: --montecarlo must be yes or no}}}
+
 cleanupTests

@@ -415,4 +415,38 @@ test regress-change-from-zero {a figure whose baseline is 0 shows its difference
     list $ok [regexp -inline -line {^qcrit/pair_svt_min/tt_27/1to0\s+0\s+0.70703\s+.*$} $text]
 } -result {0 {{qcrit/pair_svt_min/tt_27/1to0  0    0.70703  +0.70703 fC from 0  same deck key, another value: the simulator or the environment changed}}}
 
+# FIGURES A RUN DID NOT SET OUT TO MEASURE
+# A baseline with the Monte Carlo sigma of two pairs, against results whose run covered
+# the Monte Carlo of one of them, or of both
+
+proc sigma_results {figures covers} {
+    set rows {}
+    foreach {figure value} $figures {
+        lappend rows [dict create figure $figure value $value unit fC resolution 0.01 corner tt_27 key k-$figure provenance [provenance]]
+    }
+    epcrit::results::parse [epcrit::results::text "test results" [epcrit::results::run complete pass "" $covers] $rows] test \
+        [epcrit::qcrit::context]
+}
+
+test regress-not-covered {a baseline figure of a Monte Carlo the run did not cover is counted apart and passes; one it covered is missing} -body {
+    set baseline [sigma_results {mc_sigma/pair_svt_min/1to0 0.177 mc_sigma/pair_svt_double/1to0 0.12} {montecarlo:pair_svt_min montecarlo:pair_svt_double}]
+    set narrow [sigma_results {mc_sigma/pair_svt_min/1to0 0.177} {montecarlo:pair_svt_min}]
+    set wide [sigma_results {mc_sigma/pair_svt_min/1to0 0.177} {montecarlo:pair_svt_min montecarlo:pair_svt_double}]
+    lmap results [list $narrow $wide] {
+        lassign [epcrit::regress::report [epcrit::qcrit::context] title b $baseline r $results] text ok
+        list $ok [regexp -inline -line {^not measured by this run = \d+$} $text] [regexp -inline -line {^missing in the results = .*$} $text]
+    }
+} -result {{1 {{not measured by this run = 1}} {{missing in the results = 0}}} {0 {{not measured by this run = 0}} {{missing in the results = 1: mc_sigma/pair_svt_double/1to0}}}}
+
+test regress-sigma-figures {sigma figures of charge name a known circuit and upset, in fC} -body {
+    set text [results_text {{qcrit/pair_svt_min/tt_27/1to0 7.07 k1}}]
+    list [bad [string map {qcrit/pair_svt_min/tt_27/1to0 sens_sigma/pair_nokit/1to0} $text]] \
+        [bad [string map {qcrit/pair_svt_min/tt_27/1to0 mc_sigma/pair_svt_min/1to1} $text]] \
+        [bad [string map {qcrit/pair_svt_min/tt_27/1to0 sens_sigma/pair_svt_min/1to0 "\tfC\t" "\tmV\t"} $text]]
+} -result {{FILE:7: unknown circuit pair_nokit} {FILE:7: unknown upset 1to1} {FILE:7: unit of sens_sigma/pair_svt_min/1to0 is not fC: mV}}
+
+test regress-run-covers-garbled {a run line that covers something unknown names its line} -body {
+    bad [string map [list "\tqcrit\n" "\tqcrit nokit\n"] [good_text]]
+} -result {FILE:4: not a run line 'complete|partial pass|fail REASON COVERS'}
+
 cleanupTests

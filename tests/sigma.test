@@ -85,4 +85,63 @@ test sigma-ratio-band {0.8499 and 1.1501 miss the band of 0.85 to 1.15, 0.85 and
     ratio_case {pair_svt_min 0.8499 pair_lvt_hvt_min 0.85 pair_5v_min 1.15 pair_svt_double 1.1501}
 } -result {0 1 1 0}
 
+# SAMPLES OF A MONTE CARLO
+# Synthetic samples of one circuit, each with both upsets and one transistor's delvto
+
+proc synthetic_samples {indices} {
+    lmap index $indices {
+        dict create index $index delvto [list xn1 [expr {0.01 + 0.001 * $index}]] \
+            1to0 [list q [expr {7.0 + 0.01 * $index}] widened 0] 0to1 [list q [expr {15.0 - 0.02 * $index}] widened [expr {$index == 2}]]
+    }
+}
+
+proc synthetic_entry {} {
+    dict create nominal {1to0 7.0 0to1 15.0} \
+        sensitivities [dict create 1to0 {xn1 {s_vt 10.0 delvto_nominal 0.01}} 0to1 {xn1 {s_vt -20.0 delvto_nominal 0.01}}] \
+        sum {1to0 {sigma 0.02} 0to1 {sigma 0.04}}
+}
+
+test sigma-montecarlo-whole {five samples give each upset's sigma, ratio, same-draw ratio and widened count} -body {
+    set stats [epcrit::sigma::montecarlo_stats [synthetic_entry] [synthetic_samples {3 0 4 1 2}] 5]
+    lmap upset {1to0 0to1} {
+        set entry [dict get $stats $upset]
+        list [format %.6f [dict get $entry sigma]] [format %.4f [dict get $entry ratio]] \
+            [format %.4f [dict get $entry same_draw_ratio]] [dict get $entry widened]
+    }
+} -result {{0.015811 1.2649 1.0000 0} {0.031623 1.2649 1.0000 1}}
+
+test sigma-montecarlo-missing {a sample missing from the set, or given twice, fails the Monte Carlo} -body {
+    list [failure {epcrit::sigma::montecarlo_stats [synthetic_entry] [synthetic_samples {0 1 3 4}] 5}] \
+        [failure {epcrit::sigma::montecarlo_stats [synthetic_entry] [synthetic_samples {0 1 1 2 3 4}] 5}] \
+        [failure {epcrit::sigma::montecarlo_stats [synthetic_entry] [synthetic_samples {0 1 2 3 4 5}] 5}]
+} -result {{sample 2 of 5 is missing} {sample 2 of 5 is given twice} {6 samples where the spec asks for 5}}
+
+# A SECOND PATH TO THE MONTE CARLO SIGMA
+# Five tt_mm samples of pair_svt_min: the bench's sigma from the pool's figures, against
+# one taken straight from each run log's printed bracket with tcllib's statistics
+
+test sigma-montecarlo-second-path {the Monte Carlo sigma of five samples equals one worked out from their run logs} -body {
+    package require math::statistics
+    set ctx [epcrit::sigma::context jobs 2]
+    set decks [lmap sample {0 1 2 3 4} {
+        dict replace [epcrit::sigma::stage_montecarlo $ctx pair_svt_min $sample {1to0 7.0703 0to1 15.3906}] index $sample
+    }]
+    set results [epcrit::pool::resolve $decks 2]
+    set samples {}
+    set logged {}
+    foreach deck $decks {
+        lassign [dict get $results [dict get $deck key]] status figures
+        if {$status ne "ok"} {
+            error "[dict get $deck name]: $figures"
+        }
+        lappend samples [dict replace [epcrit::sigma::sample_figures $deck $figures] index [dict get $deck index]]
+        set log [epcrit::read_file [file join [dict get $deck dir] run.log]]
+        regexp -line {^epcrit_qlo_1to0 = (\S+)$} $log -> low
+        regexp -line {^epcrit_qhi_1to0 = (\S+)$} $log -> high
+        lappend logged [expr {($low + $high) / 2.0}]
+    }
+    set bench [dict get [epcrit::sigma::sample_stats [lmap sample $samples {dict get $sample 1to0 q}]] sigma]
+    list [expr {abs($bench - [math::statistics::stdev $logged]) < 1e-12}] [expr {$bench > 0.01}]
+} -result {1 1}
+
 cleanupTests

@@ -103,7 +103,8 @@ proc epcrit::sigma::device_sigmas {ctx geometries} {
     foreach geometry [dict get $verdicts published] {
         set stats [dict get $geometry stats]
         dict set found [dict get $geometry flavour]/[dict get $geometry label] [dict create \
-            sigma_vt [dict get $stats vt0 sigma] sigma_lnbeta [dict get $stats lnbeta sigma] rho [dict get $stats rho]]
+            sigma_vt [dict get $stats vt0 sigma] sigma_lnbeta [dict get $stats lnbeta sigma] rho [dict get $stats rho] \
+            keys [dict get $geometry deck_keys] models [dict get $geometry provenance models]]
     }
     return $found
 }
@@ -115,8 +116,8 @@ proc epcrit::sigma::terms {circuit sensitivities sigmas} {
         if {![dict exists $sigmas $key]} {
             epcrit::fail "$circuit $instance: no published sigma of $key"
         }
-        lappend terms [dict merge [dict get $sigmas $key] [dict create name $instance \
-            s_vt [dict get $sensitivity s_vt] s_beta [dict get $sensitivity s_beta]]]
+        lappend terms [dict merge [dict filter [dict get $sigmas $key] key sigma_vt sigma_lnbeta rho keys models] \
+            [dict create name $instance s_vt [dict get $sensitivity s_vt] s_beta [dict get $sensitivity s_beta]]]
     }
     return $terms
 }
@@ -207,11 +208,17 @@ proc epcrit::sigma::campaign {ctx circuits montecarlo {geometry_circuits ""}} {
             continue
         }
         foreach upset [epcrit::qcrit::upsets] {
-            if {[catch {sum [terms $circuit [dict get $entry sensitivities $upset] $sigmas]} result]} {
-                fail_circuit found $circuit "$circuit $upset: $result"
+            if {[catch {terms $circuit [dict get $entry sensitivities $upset] $sigmas} terms]
+                    || [catch {sum $terms} result]} {
+                fail_circuit found $circuit "$circuit $upset: [expr {[info exists result] ? $result : $terms}]"
                 break
             }
+
+            # a sum hangs on the extraction decks of its devices as well as its own
+            dict set result keys [lsort -unique [concat {*}[lmap term $terms {dict get $term keys}]]]
+            dict set result models [dict merge {*}[lmap term $terms {dict get $term models}]]
             dict set found $circuit sum $upset $result
+            unset result
         }
     }
 
@@ -234,6 +241,9 @@ proc epcrit::sigma::campaign {ctx circuits montecarlo {geometry_circuits ""}} {
         set circuit [dict get $deck circuit]
         dict lappend keys $circuit [dict get $deck key]
         lassign [dict get $results [dict get $deck key]] status figures
+        if {![dict exists $found $circuit montecarlo_provenance]} {
+            dict set found $circuit montecarlo_provenance [dict get $deck record provenance]
+        }
         if {$status eq "ok" && ![catch {sample_figures $deck $figures} sample]} {
             dict lappend samples $circuit [dict replace $sample index [dict get $deck index]]
             continue
@@ -346,17 +356,21 @@ proc epcrit::sigma::results_rows {found} {
         }
         foreach upset [epcrit::qcrit::upsets] {
             set sensitivity [dict get $entry sensitivities $upset]
-            set keys [lsort [lmap {instance value} $sensitivity {dict get $value key}]]
+            set sum [dict get $entry sum $upset]
+            set keys [lsort [concat [lmap {instance value} $sensitivity {dict get $value key}] [dict get $sum keys]]]
+            set provenance [dict get $entry provenance]
+            dict set provenance models [dict merge [dict get $provenance models] [dict get $sum models]]
             lappend rows [dict create figure sens_sigma/$circuit/$upset \
-                value [format %.10g [dict get $entry sum $upset sigma]] unit fC \
-                resolution [format %.6g [resolution [dict get $entry sum $upset] $sensitivity]] corner $::epcrit::sigma::corner \
-                key [epcrit::sha256 [join $keys]] provenance [dict get $entry provenance]]
+                value [format %.10g [dict get $sum sigma]] unit fC \
+                resolution [format %.6g [resolution $sum $sensitivity]] corner $::epcrit::sigma::corner \
+                key [epcrit::sha256 [join $keys]] provenance $provenance]
             if {[dict exists $entry montecarlo_stats $upset]} {
                 set stats [dict get $entry montecarlo_stats $upset]
                 lappend rows [dict create figure mc_sigma/$circuit/$upset \
                     value [format %.10g [dict get $stats sigma]] unit fC \
                     resolution [format %.6g [expr {([dict get $stats high] - [dict get $stats low]) / 2}]] \
-                    corner $::epcrit::sigma::corner key [dict get $entry montecarlo_key] provenance [dict get $entry provenance]]
+                    corner $::epcrit::sigma::corner key [dict get $entry montecarlo_key] \
+                    provenance [dict get $entry montecarlo_provenance]]
             }
         }
     }

@@ -10,11 +10,13 @@ This release measures critical charge by bisection of a double-exponential pulse
 with a playback check in a fresh process and a check of the injected charge, at
 fifteen corners. It also extracts the mismatch of every device flavour and geometry
 of the circuits from simulated test chips of device pairs, with known-shift and
-readback checks of the extractor. Every critical charge, worst case and extracted
-sigma is compared with the committed baselines `baselines/qcrit.tsv` and
-`baselines/sigma.tsv`. The circuits are our six cross-coupled pairs in `cells/` and
-the kit's `sky130_fd_sc_hd__dlxtp_1` and `sky130_fd_sc_hd__dfxtp_2`. The sensitivity
-sum and the Monte Carlo are not built yet. `signoff/pending` lists each of them and
+readback checks of the extractor. For the six pairs it gives the mismatch sigma of
+critical charge at tt_27 by the first-order sensitivity sum over every transistor,
+beside a 200-sample Monte Carlo. Every critical charge, worst case, extracted sigma
+and sigma of charge is compared with the committed baselines `baselines/qcrit.tsv`
+and `baselines/sigma.tsv`. The circuits are our six cross-coupled pairs in `cells/`
+and the kit's `sky130_fd_sc_hd__dlxtp_1` and `sky130_fd_sc_hd__dfxtp_2`, whose
+sensitivity sums and Monte Carlo are not built yet. `signoff/pending` lists them and
 every other unmet item. The method is
 described in `doc/method.md`, and `doc/regression.md` says how a model drop or a
 simulator upgrade is taken.
@@ -27,8 +29,13 @@ The kit must be reachable first:
 
 | command | what it does |
 | --- | --- |
-| `make campaign` | installs what is missing, then runs every built stage (`bin/epcrit campaign`): critical charge of every circuit and corner, the pulse check, the mismatch extraction, and the comparison of both with their baselines; `make campaign JOBS=4` limits it to four ngspice processes |
+| `make campaign` | installs what is missing, then runs every built stage (`bin/epcrit campaign`): critical charge of every circuit and corner, the pulse check, the mismatch extraction, the sigma of charge of the pairs with the Monte Carlo of the three minimum pairs, and the comparison of both results files with their baselines; `make campaign JOBS=4` limits it to four ngspice processes |
 | `make test` | installs what is missing, then runs the tests (`tclsh tests/all.tcl`) |
+
+`make release` runs the release configuration: the campaign with the Monte Carlo of
+all six pairs (`bin/epcrit campaign --montecarlo all`), then
+`signoff run signoff/epcrit-release.toml`, which adds the Monte Carlo rows of the
+double pairs to those CI runs.
 
 The stages can be run alone:
 
@@ -37,6 +44,7 @@ The stages can be run alone:
 | `bin/epcrit qcrit` | critical charge with `--circuits A,B`, `--corners C,D` and `--jobs N` (default: the number of cores), its report and its results file |
 | `bin/epcrit pulse` | the pulse check |
 | `bin/epcrit extract` | mismatch extraction with `--flavours A,B` and `--jobs N`, its report, Pelgrom plot and results file |
+| `bin/epcrit sigma` | sigma of critical charge of `--circuits A,B` (default: every pair) with the Monte Carlo of `--montecarlo A,B`, `minimum` (the default), `all` or `none`, its report and a results file with the extracted sigmas beside it |
 | `bin/epcrit regress BASELINE ?RESULTS?` | compares a results file with a baseline; without RESULTS it takes the newest results of the baseline's kind, which must come from a complete run that passed |
 | `bin/epcrit baseline write ?RESULTS?` | writes `baselines/qcrit.tsv` or `baselines/sigma.tsv`, by the figures it holds, from the results of a complete run that passed (default: the newest critical-charge results) |
 
@@ -105,6 +113,16 @@ differ (`doc/regression.md`).
 | GATES | the seven gated figures of `signoff/epcrit.limits.toml`: `known_shift_worst_pct` (at most 5) over every fitted geometry; `readback_ratio_min` and `readback_ratio_max` (0.98 to 1.02), `readback_pair_error_worst_mv` (0.5) and `readback_beta_error_worst_pct` (0.1) over the published geometries and every left-out one without its row in `signoff/pending`; `single_readback_min` and `single_readback_max` (0.95 to 1.05) over those of them with 2,000 pairs; and the left-out geometries with no row in `signoff/pending` (must be none) |
 | Pelgrom plot | `pelgrom.png` in the run's report folder, pair sigma(dVT0) against 1/sqrt(W L) with the fitted law; the PELGROM TABLE holds the same numbers |
 
+## Reading the sigma report
+
+| section or line | meaning |
+| --- | --- |
+| sensitivity decks, montecarlo decks | wall time and core-seconds of each |
+| SENSITIVITIES | per circuit, upset and transistor: S_VT in fC/V and S_beta in fC per unit of ln mulu0 from delvto +-20 mV and mulu0 1 +- 0.02 on the transistor's inner instance, and its share of the variance |
+| SIGMA OF THE CRITICAL CHARGE | per circuit and upset: the nominal charge, the sum with the extracted correlation and with rho = 0, the largest share, the Monte Carlo sigma with its 95% interval, the ratio of the sum over the Monte Carlo sigma (`pass` within 0.85 to 1.15), the same-draw ratio (sigma of the first-order prediction on the Monte Carlo's own draws over the Monte Carlo sigma) and the number of widened brackets |
+| histograms | the sigma ratios, and per circuit and upset the sampled charges and the residual of each sample against its first-order prediction |
+| `sigma ratios outside` | circuits and upsets whose ratio misses its band; any fails the run |
+
 The Pelgrom plot is a PNG written by gnuplot from the Debian package gnuplot-nox,
 which `make` installs, beside a text table in the report. Without gnuplot the report
 says that no plot was written and keeps the table.
@@ -120,7 +138,8 @@ says that no plot was written and keeps the table.
 | gnuplot (Debian package gnuplot-nox) | the Pelgrom plot of the extract report |
 | `signoff` | the project's sign-off, `signoff run signoff/epcrit.toml` |
 
-`signoff run` runs the benches `qcrit`, `worst`, `extract` and `pulse` through
+`signoff run` runs the benches `qcrit`, `worst`, `extract`, `pulse` and one
+`sigma_CIRCUIT` a pair through
 `bin/epcrit bench`, holds their figures to the specification's limits in the locked
 `signoff/epcrit.limits.toml` and to the rows of `signoff/epcrit.toml`, and plants
 the faults listed in
@@ -133,11 +152,11 @@ decks in, then the whole configuration, and prints `signoff/pending`.
 | path | contents |
 | --- | --- |
 | `bin/epcrit` | command line |
-| `lib/epcrit/` | Tcl package: spec files, headers, decks and keys, run logs, ledger, pool and its run wrapper, critical charge, statistics, mismatch extraction (`geometry.tcl` the geometry set and its decks, `fit.tcl` the tables and the per-device fit that the pool runs through `fitrun.tcl`, `extract.tcl` the campaign, statistics and area law), reports |
+| `lib/epcrit/` | Tcl package: spec files, headers, decks and keys, run logs, ledger, pool and its run wrapper, critical charge, statistics, mismatch extraction (`geometry.tcl` the geometry set and its decks, `fit.tcl` the tables and the per-device fit that the pool runs through `fitrun.tcl`, `extract.tcl` the campaign, statistics and area law), sigma of charge (`sensitivity.tcl` and `montecarlo.tcl` the decks, `sigma.tcl` the campaign, sum and statistics), reports |
 | `templates/` | SPICE deck templates with `@NAME@` placeholders |
 | `cells/` | our pair subcircuits |
-| `spec/` | pulse, corners, circuits, extraction geometries and simulator options |
+| `spec/` | pulse, corners, circuits, extraction geometries, simulator options and the Monte Carlo |
 | `baselines/` | `qcrit.tsv` and `sigma.tsv`, the committed baselines, written by `bin/epcrit baseline write` |
-| `signoff/` | `epcrit.toml`, the locked `epcrit.limits.toml` and `pending` |
+| `signoff/` | `epcrit.toml` (CI), `epcrit-release.toml` (includes it and adds the Monte Carlo of the double pairs), the locked `epcrit.limits.toml` and `pending` |
 | `tests/` | tcltest files, `cases/` (inputs we wrote), `fixtures/` (files from signoff), `faults/` (patches) |
 | `doc/` | `method.md`, `regression.md`, `design_review.rst` and `results/` (short reports of named runs) |
