@@ -19,6 +19,17 @@ test sigma-sum-hand {the sum with rho and with rho = 0 against the arithmetic ab
         [format %.5f [dict get $sum shares a]] [format %.5f [dict get $sum shares b]]
 } -result {0.0602219 0.0518670 0.78382 0.21618}
 
+# Bounds of 0.05 and 0.1 fC/V on the S_VT of a and b:
+#   (7.35 (0.0055^2) 0.05 + 4 (0.004^2) 0.1) / 0.0602219 = (1.1117e-5 + 6.4e-6) / 0.0602219 = 2.909e-4 fC
+test sigma-sum-resolution {the bound on the sum from the bounds on S, against the arithmetic above} -body {
+    set terms [lmap term [hand_terms] bound {0.05 0.1} {dict replace $term ds_vt $bound}]
+    format %.4g [dict get [epcrit::sigma::sum $terms] resolution]
+} -result 0.0002909
+
+test sigma-slope-bound {a central difference over +-20 mV with brackets of 0.002 and 0.004 fC is good to 0.075 fC/V} -body {
+    epcrit::sigma::slope_bound {bracket {vt_up 0.002 vt_down 0.004}} vt 0.020
+} -result 0.075
+
 test sigma-sum-rho-sign {a correlation of the other sign moves the sum the other way} -body {
     set terms [lmap term [hand_terms] {dict replace $term rho [expr {-[dict get $term rho]}]}]
     expr {[dict get [epcrit::sigma::sum $terms] sigma] < [dict get [epcrit::sigma::sum [hand_terms]] sigma]}

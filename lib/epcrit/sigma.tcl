@@ -29,12 +29,15 @@ proc epcrit::sigma::with_spec {ctx} {
 }
 
 # THE SUM
-# TERMS are dicts {name s_vt s_beta sigma_vt sigma_lnbeta rho}, S in fC/V and fC per unit
-# of ln mulu0, sigma_vt in V. Returns {sigma SIGMA plain SIGMA_WITHOUT_RHO shares {NAME SHARE}}.
+# TERMS are dicts {name s_vt s_beta sigma_vt sigma_lnbeta rho ?ds_vt? ?ds_beta?}, S in fC/V
+# and fC per unit of ln mulu0, sigma_vt in V, dS the bound on S that the search brackets leave.
+# Returns {sigma SIGMA plain SIGMA_WITHOUT_RHO shares {NAME SHARE} resolution BOUND}, BOUND the
+# first-order change of sigma when every S is off by its bound.
 proc epcrit::sigma::sum {terms} {
     set total 0.0
     set plain 0.0
     set parts {}
+    set spread 0.0
     foreach term $terms {
         dict with term {
             set vt [expr {$s_vt * $sigma_vt}]
@@ -43,13 +46,19 @@ proc epcrit::sigma::sum {terms} {
         set variance [expr {$vt * $vt + $beta * $beta + 2.0 * [dict get $term rho] * $vt * $beta}]
         set total [expr {$total + $variance}]
         set plain [expr {$plain + $vt * $vt + $beta * $beta}]
+        foreach {bound s sigma} [list ds_vt s_vt sigma_vt ds_beta s_beta sigma_lnbeta] {
+            if {[dict exists $term $bound]} {
+                set spread [expr {$spread + abs([dict get $term $s]) * [dict get $term $sigma] ** 2 * [dict get $term $bound]}]
+            }
+        }
         lappend parts [dict get $term name] $variance
     }
     if {[llength $terms] == 0 || $total <= 0 || $plain <= 0} {
         epcrit::fail "a sensitivity sum needs terms with a variance above zero"
     }
     set shares [dict map {name variance} $parts {expr {$variance / $total}}]
-    return [dict create sigma [expr {sqrt($total)}] plain [expr {sqrt($plain)}] shares $shares]
+    return [dict create sigma [expr {sqrt($total)}] plain [expr {sqrt($plain)}] shares $shares \
+        resolution [expr {$spread / sqrt($total)}]]
 }
 
 # The transistor of the largest share, {NAME SHARE}
@@ -117,7 +126,9 @@ proc epcrit::sigma::terms {circuit sensitivities sigmas} {
             epcrit::fail "$circuit $instance: no published sigma of $key"
         }
         lappend terms [dict merge [dict filter [dict get $sigmas $key] key sigma_vt sigma_lnbeta rho keys models] \
-            [dict create name $instance s_vt [dict get $sensitivity s_vt] s_beta [dict get $sensitivity s_beta]]]
+            [dict create name $instance s_vt [dict get $sensitivity s_vt] s_beta [dict get $sensitivity s_beta] \
+                ds_vt [slope_bound $sensitivity vt $::epcrit::sigma::delvto_step] \
+                ds_beta [slope_bound $sensitivity beta [expr {log($::epcrit::sigma::mulu0_up / $::epcrit::sigma::mulu0_down) / 2}]]]]
     }
     return $terms
 }
@@ -331,18 +342,11 @@ proc epcrit::sigma::ratio_verdicts {ctx found} {
     return $verdicts
 }
 
-# The resolution of a sensitivity sigma: its share that the widest bracket of a VT step
-# leaves unknown, taken over the transistors
-proc epcrit::sigma::resolution {sum sensitivities} {
-    set worst 0.0
-    dict for {instance sensitivity} $sensitivities {
-        set span [expr {abs([dict get $sensitivity q vt_up] - [dict get $sensitivity q vt_down])}]
-        set width [expr {([dict get $sensitivity bracket vt_up] + [dict get $sensitivity bracket vt_down]) / 2.0}]
-        if {$span > 0} {
-            set worst [expr {max($worst, $width / $span)}]
-        }
-    }
-    return [expr {$worst * [dict get $sum sigma]}]
+# The bound on a central difference whose midpoints each lie within half their bracket of
+# the charge, for steps of +-STEP
+proc epcrit::sigma::slope_bound {sensitivity quantity step} {
+    set width [expr {([dict get $sensitivity bracket ${quantity}_up] + [dict get $sensitivity bracket ${quantity}_down]) / 2.0}]
+    return [expr {$width / (2.0 * $step)}]
 }
 
 # RESULTS
@@ -362,7 +366,7 @@ proc epcrit::sigma::results_rows {found} {
             dict set provenance models [dict merge [dict get $provenance models] [dict get $sum models]]
             lappend rows [dict create figure sens_sigma/$circuit/$upset \
                 value [format %.10g [dict get $sum sigma]] unit fC \
-                resolution [format %.6g [resolution $sum $sensitivity]] corner $::epcrit::sigma::corner \
+                resolution [format %.6g [dict get $sum resolution]] corner $::epcrit::sigma::corner \
                 key [epcrit::sha256 [join $keys]] provenance $provenance]
             if {[dict exists $entry montecarlo_stats $upset]} {
                 set stats [dict get $entry montecarlo_stats $upset]
