@@ -105,15 +105,23 @@ proc epcrit::sigma::same_draw {nominal sensitivities samples upset} {
 }
 
 # SIGMAS OF THE DEVICES
-# Each transistor takes the published single-device sigmas of its flavour and geometry
+# Each transistor takes the single-device sigmas extracted for its flavour and geometry.
+# A geometry left out of the published tables still gives its sigmas, marked, so that a
+# wrong extraction shows in the sigma ratio as well as in its own gate.
 proc epcrit::sigma::device_sigmas {ctx geometries} {
-    set verdicts [epcrit::extract::verdicts $ctx $geometries]
+    set published [lmap geometry [dict get [epcrit::extract::verdicts $ctx $geometries] published] {
+        string cat [dict get $geometry flavour]/[dict get $geometry label]
+    }]
     set found [dict create]
-    foreach geometry [dict get $verdicts published] {
+    foreach geometry $geometries {
+        if {[dict get $geometry status] ne "ok"} {
+            continue
+        }
         set stats [dict get $geometry stats]
-        dict set found [dict get $geometry flavour]/[dict get $geometry label] [dict create \
+        set name [dict get $geometry flavour]/[dict get $geometry label]
+        dict set found $name [dict create \
             sigma_vt [dict get $stats vt0 sigma] sigma_lnbeta [dict get $stats lnbeta sigma] rho [dict get $stats rho] \
-            keys [dict get $geometry deck_keys] models [dict get $geometry provenance models]]
+            keys [dict get $geometry deck_keys] models [dict get $geometry provenance models] published [expr {$name in $published}]]
     }
     return $found
 }
@@ -123,9 +131,9 @@ proc epcrit::sigma::terms {circuit sensitivities sigmas} {
     dict for {instance sensitivity} $sensitivities {
         set key [dict get $sensitivity flavour]/[epcrit::extract::label [dict get $sensitivity w] [dict get $sensitivity l]]
         if {![dict exists $sigmas $key]} {
-            epcrit::fail "$circuit $instance: no published sigma of $key"
+            epcrit::fail "$circuit $instance: no extracted sigma of $key"
         }
-        lappend terms [dict merge [dict filter [dict get $sigmas $key] key sigma_vt sigma_lnbeta rho keys models] \
+        lappend terms [dict merge [dict filter [dict get $sigmas $key] key sigma_vt sigma_lnbeta rho keys models published] \
             [dict create name $instance s_vt [dict get $sensitivity s_vt] s_beta [dict get $sensitivity s_beta] \
                 ds_vt [slope_bound $sensitivity vt $::epcrit::sigma::delvto_step] \
                 ds_beta [slope_bound $sensitivity beta [expr {log($::epcrit::sigma::mulu0_up / $::epcrit::sigma::mulu0_down) / 2}]]]]
@@ -227,6 +235,7 @@ proc epcrit::sigma::campaign {ctx circuits montecarlo {geometry_circuits ""}} {
 
             # a sum hangs on the extraction decks of its devices as well as its own
             dict set result keys [lsort -unique [concat {*}[lmap term $terms {dict get $term keys}]]]
+            dict set result unpublished [lmap term $terms {expr {[dict get $term published] ? [continue] : [dict get $term name]}}]
             dict set result models [dict merge {*}[lmap term $terms {dict get $term models}]]
             dict set found $circuit sum $upset $result
             unset result

@@ -99,6 +99,15 @@ proc epcrit::bench::sigma_report {ctx title found failures {timing {}}} {
             lappend missed "$label [format %.3f $ratio]"
         }
     }
+    set unpublished {}
+    dict for {circuit entry} $found {
+        foreach upset [epcrit::qcrit::upsets] {
+            if {[dict exists $entry sum $upset unpublished] && [llength [dict get $entry sum $upset unpublished]] > 0} {
+                lappend unpublished "$circuit $upset ([join [dict get $entry sum $upset unpublished] {, }])"
+            }
+        }
+    }
+    lappend text "sums that take a geometry left out of the published tables = [llength $unpublished][expr {[llength $unpublished] ? ": [join $unpublished {; }]" : ""}]" ""
     lappend text [epcrit::report::histogram "Sigma ratio, sum over Monte Carlo" $ratios 10 %.3f] ""
     lappend text {*}[sample_histograms $found]
     lassign [epcrit::qcrit::spec_row $ctx sigma_ratio_pair_svt_min_1to0] low high
