@@ -89,6 +89,14 @@ proc epcrit::bench::pulse_report {title checks failures} {
     return [list [join $text \n] [expr {[llength $failures] == 0 && $misses == 0 && [llength $checks] == 2}]]
 }
 
+proc epcrit::bench::failure_lines {failures} {
+    set lines [list "failed runs = [llength $failures]"]
+    foreach failure $failures {
+        lappend lines "  FAILED $failure"
+    }
+    return [concat $lines [run_counts]]
+}
+
 proc epcrit::bench::run_counts {} {
     set counts [epcrit::pool::counts]
     set lines [list "decks simulated in this run: [dict get $counts simulated], taken from the ledger: [dict get $counts ledger], failed: [dict get $counts failed]"]

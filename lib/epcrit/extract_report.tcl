@@ -330,11 +330,7 @@ proc epcrit::bench::extract_report {ctx title geometries failures timing} {
     lappend text [epcrit::report::histogram "Known-shift error, model-referred fit, % of the expected value" $errors 10 %.3f] ""
     lassign [gate_section $ctx $geometries $gates $verdicts] lines ok missed
     lappend text {*}$lines
-    lappend text "failed runs = [llength $failures]"
-    foreach failure $failures {
-        lappend text "  FAILED $failure"
-    }
-    lappend text {*}[run_counts]
+    lappend text {*}[failure_lines $failures]
     set reasons {}
     if {[llength $failures] > 0} {
         lappend reasons "[llength $failures] failed runs or fits"

@@ -112,11 +112,7 @@ proc epcrit::bench::sigma_report {ctx title found failures {timing {}}} {
     lappend text {*}[sample_histograms $found]
     lassign [epcrit::qcrit::spec_row $ctx sigma_ratio_pair_svt_min_1to0] low high
     lappend text "sigma ratios outside $low to $high = [llength $missed][expr {[llength $missed] ? ": [join $missed {, }]" : ""}]"
-    lappend text "failed runs = [llength $failures]"
-    foreach failure $failures {
-        lappend text "  FAILED $failure"
-    }
-    lappend text {*}[run_counts]
+    lappend text {*}[failure_lines $failures]
     set reasons {}
     if {[llength $failures] > 0} {
         lappend reasons "[llength $failures] failed runs"

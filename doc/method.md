@@ -617,7 +617,77 @@ sigmas from its own geometry, never from the law. A_beta is left out of the tabl
 it is fit noise on these cards. The Pelgrom plot (`pelgrom.png`) is written beside
 the report, and the PELGROM TABLE of the report holds the same numbers.
 
+## Sigma of critical charge
+
+For each pair circuit and upset at tt_27 the mismatch sigma of critical charge is
+the first-order sum over its transistors (equation 3.14 of the chapter, with the
+correlation term added):
+
+    sigma^2 = sum of (S_VT sigma_VT)^2 + (S_beta sigma_lnbeta)^2
+              + 2 rho S_VT S_beta sigma_VT sigma_lnbeta
+
+S_VT (fC/V) and S_beta (fC per unit of ln mulu0) are central differences on the
+circuit's own netlist. In `.control` the transistor's inner BSIM4 instance
+(`@m.xdut.xp1.msky130_fd_pr__pfet_01v8`) gets its nominal delvto plus and minus
+20 mV and mulu0 1.02 and 0.98, one at a time, and the critical charge is searched
+at each step down to max(0.05%, 0.001 fC). This is tighter than the nominal
+search's max(0.25%, 0.005 fC), because a 20 mV step moves the charge by only about
+2%. The steps are fixed, so the decks do not change when the extracted sigmas do.
+The stored state comes from the fixture's `.ic`, which a deck cannot change, so
+each transistor has one deck per upset: 8 decks a pair, 48 in all. sigma_VT,
+sigma_lnbeta and rho are the single-device figures that the same run extracts for
+the transistor's flavour and geometry. A geometry left out of the published tables
+still gives its sigmas to the sum, and the report names every sum that takes one,
+so a wrong extraction shows in the sigma ratio as well as in its own gate. The
+report prints each transistor's share of the variance and the sum with rho = 0
+beside it. On these cards the beta term is fit noise, so the two sums agree to the
+printed digits.
+
+The Monte Carlo (`spec/montecarlo.spec`) draws 200 samples. Sample i is one deck
+with the `tt_mm` header and `.option seed=900000000+i`, which finds both upsets.
+The stored state is set by a forcing source instead of `.ic`: a behavioural current
+of 0.01 S times the distance of the struck node from its target pulls the node to
+the stored rail through the operating point and is ramped off between 20 and 40 ps,
+well before the pulse at 100 ps, and the target is altered between the two upsets.
+Each search starts from 0.7 and 1.3 times the nominal charge, checks that the low
+end holds and the high end flips, widens by halving or doubling at most six times
+(each widening is counted and reported), and bisects to max(0.25%, 0.005 fC) of the
+nominal charge. A sample that fails fails its circuit's Monte Carlo, and every
+sample of the spec must be there exactly once. Each deck also reads back the
+applied delvto of every transistor, so the first-order prediction of each sample
+(the nominal charge plus S_VT times the sample's own shift of each transistor) is
+set beside the simulated charge. The report prints the sigma of that prediction
+over the Monte Carlo sigma (the same-draw ratio) and a histogram of the residuals.
+
+| check | result |
+| --- | --- |
+| forcing source against `.ic`, tt header, pair_svt_min | 7.0620 against 7.0703 fC (1 to 0) and 15.3726 against 15.3906 fC (0 to 1), within the bound |
+| S_VT of xp1, 1 to 0, against a plain deck with delvto on the instance line and its own bisection | 7.324 against 7.333 fC/V |
+| sum by hand, Monte Carlo sigma by a second path | tests/sigma.test |
+
+The gated figure is the sigma ratio, the sum over the Monte Carlo sigma, within
+0.85 and 1.15 for each circuit and upset whose Monte Carlo ran. The sums, the Monte
+Carlo sigmas and the same-draw ratios are stretch rows. Both sigmas are kept in
+`baselines/sigma.tsv` with a 2% tolerance (`sens_sigma/CIRCUIT/UPSET`,
+`mc_sigma/CIRCUIT/UPSET`), and each sigma bench prints its count of moved figures,
+held to 0. A sum's key covers its sensitivity decks and the extraction decks of its
+devices, so a mismatch model change shows as another key.
+
+CI cannot hold every Monte Carlo within an hour on two cores (case T5 of the design
+review). `make campaign` and CI run every sensitivity sum and the Monte Carlo of
+pair_svt_min, pair_lvt_hvt_min and pair_5v_min, which between them use every
+continuous card. `make release` runs the campaign with `--montecarlo all` and
+then `signoff/epcrit-release.toml`, which includes CI's configuration and adds the
+Monte Carlo benches of the three double pairs. A results file names what its run
+covered, so the regression counts a baseline figure of a Monte Carlo that the run
+left out as not measured rather than missing.
+
+### Results
+
+@RESULTS@
+
 ## Not built yet
 
-The sensitivity sum and the Monte Carlo are not built. Each stands in
-`signoff/pending` by name, and none of them is behind a figure quoted here.
+The sensitivity sums and the Monte Carlo of the kit cells dlxtp_1 and dfxtp_2 are
+not built, nor the release run of every circuit. Each stands in `signoff/pending`
+by name, and none of them is behind a figure quoted here.
