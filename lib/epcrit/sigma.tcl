@@ -227,9 +227,11 @@ proc epcrit::sigma::campaign {ctx circuits montecarlo {geometry_circuits ""}} {
             continue
         }
         foreach upset [epcrit::qcrit::upsets] {
-            if {[catch {terms $circuit [dict get $entry sensitivities $upset] $sigmas} terms]
-                    || [catch {sum $terms} result]} {
-                fail_circuit found $circuit "$circuit $upset: [expr {[info exists result] ? $result : $terms}]"
+            if {[catch {
+                set terms [terms $circuit [dict get $entry sensitivities $upset] $sigmas]
+                sum $terms
+            } result]} {
+                fail_circuit found $circuit "$circuit $upset: $result"
                 break
             }
 
@@ -238,7 +240,6 @@ proc epcrit::sigma::campaign {ctx circuits montecarlo {geometry_circuits ""}} {
             dict set result unpublished [lmap term $terms {expr {[dict get $term published] ? [continue] : [dict get $term name]}}]
             dict set result models [dict merge {*}[lmap term $terms {dict get $term models}]]
             dict set found $circuit sum $upset $result
-            unset result
         }
     }
 

@@ -684,7 +684,52 @@ left out as not measured rather than missing.
 
 ### Results
 
-@RESULTS@
+The figures are quoted from `doc/results/sigma.txt`, written by
+`doc/results/sigma_release.sh` from the release run of 2026-12-20 10:07 UTC at
+commit 7fae81f on 8 cores from an empty ledger (`bin/epcrit campaign --montecarlo
+all`, then `signoff run signoff/epcrit-release.toml`, which ended in SIGNOFF PASS).
+Its 150 sigma figures equal those of the release campaign of 09:54 UTC at eb989d8.
+
+| circuit | upset | Q fC | sum fC | largest share | Monte Carlo fC (95%) | ratio | same draw |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| pair_svt_min | 1 to 0 | 7.070 | 0.1899 | xp1 83% | 0.1772 (0.1613 to 0.1965) | 1.072 | 1.012 |
+| pair_svt_min | 0 to 1 | 15.391 | 1.0978 | xn1 81% | 1.1039 (1.0053 to 1.2242) | 0.994 | 1.002 |
+| pair_svt_double | 1 to 0 | 13.766 | 0.2302 | xp1 86% | 0.2194 (0.1998 to 0.2433) | 1.049 | 1.004 |
+| pair_svt_double | 0 to 1 | 32.719 | 0.9800 | xn1 80% | 0.9610 (0.8752 to 1.0657) | 1.020 | 1.005 |
+| pair_lvt_hvt_min | 1 to 0 | 6.066 | 0.1616 | xp1 88% | 0.1479 (0.1347 to 0.1640) | 1.093 | 0.997 |
+| pair_lvt_hvt_min | 0 to 1 | 16.578 | 0.4061 | xn1 73% | 0.3977 (0.3621 to 0.4410) | 1.021 | 0.998 |
+| pair_lvt_hvt_double | 1 to 0 | 12.180 | 0.2233 | xp1 89% | 0.2082 (0.1896 to 0.2309) | 1.072 | 0.995 |
+| pair_lvt_hvt_double | 0 to 1 | 34.469 | 0.5944 | xn1 73% | 0.5710 (0.5200 to 0.6332) | 1.041 | 0.998 |
+| pair_5v_min | 1 to 0 | 18.891 | 0.1237 | xp1 78% | 0.1230 (0.1120 to 0.1364) | 1.006 | 0.978 |
+| pair_5v_min | 0 to 1 | 27.344 | 0.1586 | xn1 68% | 0.1660 (0.1512 to 0.1841) | 0.955 | 1.011 |
+| pair_5v_double | 1 to 0 | 36.969 | 0.1890 | xp1 81% | 0.1889 (0.1720 to 0.2095) | 1.001 | 0.960 |
+| pair_5v_double | 0 to 1 | 53.563 | 0.2198 | xn1 68% | 0.2278 (0.2074 to 0.2526) | 0.965 | 0.988 |
+
+Every ratio lies within its band, and no bracket was widened. The same-draw ratios
+lie within 4% of 1, so the first-order sum holds on the sampled draws, and the ratio
+of 0.955 to 1.093 is mostly the sampling of 200 draws, whose 95% interval is about
++-10%. The storage-node pull-up (xp1) dominates the 1 to 0 upset and the pull-down
+(xn1) the 0 to 1 upset. The rho = 0 sums agree with these to four digits.
+
+The sum of pair_svt_min 1 to 0 worked out from the printed S_VT and S_beta of the
+four transistors and the extracted sigmas of `baselines/sigma.tsv` (nfet_01v8
+0.42/0.15 55.11 mV, pfet_01v8 0.42/0.15 23.68 mV, their sigma(lnbeta) and rho) gives
+0.18994 fC against the printed 0.1899, with shares of 83.3% and 16.1% for xp1 and
+xp2. The Monte Carlo sigma of pair_svt_min worked out with Python's statistics
+module from the brackets printed in the 200 run logs of this run gives 0.17717 and
+1.10392 fC, the printed values.
+
+Under the fault sqrt2_dropped, run on the same ledger, the sigma ratios of the three
+minimum pairs read 1.516 and 1.406 (pair_svt_min), 1.545 and 1.444
+(pair_lvt_hvt_min) and 1.422 and 1.351 (pair_5v_min), each its clean ratio times
+sqrt(2), and every sum is named as taking a left-out geometry.
+
+The release run took 360 s and 2,624 core-seconds for the campaign (qcrit 404, pulse
+1, extract 655, sigma 1,563 of which the 48 sensitivity decks took 133 and the 1,200
+Monte Carlo decks 1,421), 117 s and 401 core-seconds for the signoff run, and 92
+core-seconds for the tests. A Monte Carlo sample deck takes about 1.2 core-seconds and
+a sensitivity deck about 2.8. From these, CI (the same with 600 Monte Carlo decks and
+CI's configuration) needs about 2,400 core-seconds, 20 minutes on two cores.
 
 ## Not built yet
 
