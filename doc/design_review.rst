@@ -336,9 +336,11 @@ Design review findings
        ``signoff/epcrit-release.toml`` includes CI's configuration and adds
        the Monte Carlo of the double pairs, and ``make release`` runs it.
        This replaces the fix of R2.
-     - doc/results/sigma.txt (core-seconds of each stage and the CI estimate
-       for two cores); pending: ``montecarlo`` and ``release`` for the kit
-       cells
+     - doc/results/sigma.txt (the release run of 10:07 UTC at 7fae81f,
+       2,624 core-seconds of campaign and 401 of signoff, and the CI estimate
+       of 2,407 core-seconds); the CI run of 10:21 UTC at ddd60a9 on a clean
+       clone took 2,413 core-seconds, 20 minutes on two cores; pending:
+       ``montecarlo`` and ``release`` for the kit cells
 
 The rows are the fifteen findings of the design review of the Epcrit
 architecture (O1 to O5, L1 to L5, B1 to B5), three cases of a second reading of

@@ -270,7 +270,8 @@ proc epcrit::bench::regress {baseline_path results_path} {
 }
 
 # Every built stage: critical charge at every corner, the pulse check, the mismatch
-# extraction, and the comparison of both with their committed baselines
+# extraction, the sigma of charge with the Monte Carlo of MONTECARLO, and the comparison
+# of both results files with their committed baselines
 proc epcrit::bench::campaign {montecarlo jobs} {
     set ctx [epcrit::extract::context jobs $jobs]
     set stages [list \
