@@ -1,6 +1,7 @@
 * UPSET @UPSET@
 alter vtarget dc = @TARGET@
 alter esign gain = @DIRECTION@
+@BIAS@
 let q_nominal = @NOMINAL@
 let lo = bracket_low * q_nominal
 let hi = bracket_high * q_nominal

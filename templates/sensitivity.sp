@@ -38,7 +38,9 @@ print epcrit_mulu0_nominal
 
 * ONE SEARCH PER STEP
 * delvto is stepped about the value the kit's subcircuit set, and mulu0 is set outright.
+* A deck of some of the steps passes over the others here and after each step.
 let step = 1
+@SKIP_STEPS@
 while step <= 4
   if step = 1
     set step_name = vt_up
@@ -129,6 +131,7 @@ while step <= 4
   alter @INNER@[delvto] = delvto_nominal
   alter @INNER@[mulu0] = mulu0_nominal
   let step = step + 1
+@SKIP_STEPS@
 end
 
 echo "epcrit_done = 1"

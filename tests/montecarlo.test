@@ -47,8 +47,8 @@ proc nominal_of {charges} {
 }
 
 # A sample deck and its pool result, {DECK RESULT}
-proc sample_run {sample nominal section} {
-    set deck [epcrit::sigma::stage_montecarlo [montecarlo_context] pair_svt_min $sample $nominal $section]
+proc sample_run {sample nominal section {circuit pair_svt_min}} {
+    set deck [epcrit::sigma::stage_montecarlo [montecarlo_context] $circuit $sample $nominal $section]
     return [list $deck [resolve_one $deck]]
 }
 
@@ -238,6 +238,105 @@ foreach {name edit expected} {
         eval $edit
         string first "pair_svt_min sample 0 (seed 900000000): $expected" [failure {epcrit::sigma::sample_figures $deck $figures}]
     } -result 0
+}
+
+# KIT CELLS
+
+# Deck text of a kit cell's sample 0 without mismatch, from a nominal that needs no run
+proc kit_deck {circuit} {
+    set deck [epcrit::sigma::stage_montecarlo [montecarlo_context] $circuit 0 {1to0 6 0to1 12} tt]
+    return [list $deck [epcrit::read_file [file join [dict get $deck dir] deck.sp]]]
+}
+
+# The deck lines between the search headers of two upsets
+proc upset_block {text upset} {
+    set start [string first "* UPSET $upset\n" $text]
+    set end [string first "* UPSET " $text [expr {$start + 1}]]
+    if {$start < 0} {
+        error "upset_block: no search of $upset"
+    }
+    return [string range $text $start [expr {$end < 0 ? "end" : $end - 1}]]
+}
+
+test montecarlo-kit-deck {a kit cell's deck holds the first upset's bias and alters D before the second search} -body {
+    lassign [kit_deck dfxtp_2] deck text
+    list [regexp -line {^\.ic} $text] \
+        [regexp -line {^vd d 0 \{vdd\}$} $text] \
+        [regexp -line {^\.csparam bias_vd_0to1 = 0$} $text] \
+        [regexp -line {^bforce xdut\.a_466_413# 0 i = .*v\(xdut\.a_466_413#\)} $text] \
+        [regexp -line {^alter vd } [upset_block $text 1to0]] \
+        [regexp -line {^alter vd dc = bias_vd_0to1$} [upset_block $text 0to1]] \
+        [llength [dict get $deck instances]] [dict get $deck unread]
+} -result {0 1 1 1 0 1 26 {x13 x14 x16 x18}}
+
+test montecarlo-kit-unread {the special_nfet_01v8 devices of dlxtp_1 are printed but listed as unread} -body {
+    lassign [kit_deck dlxtp_1] deck text
+    list [regexp -line {^\.csparam bias_vd_0to1 = \{vdd\}$} $text] [dict get $deck unread] \
+        [llength [regexp -all -line -inline {^print epcrit_delvto_x} $text]]
+} -result {1 {x2 x10 x16} 18}
+
+# The nominal comes from the .ic search, so each sample bracket starts around the charge
+# it must meet
+foreach circuit {dfxtp_2 dlxtp_1} stored_0 {0 1.8} {
+    test montecarlo-kit-forcing-ic-$circuit "without mismatch the forcing-source search on $circuit meets the .ic search for both upsets" -body {
+        set charges [ic_charges $circuit]
+        set nominal [nominal_of $charges]
+        lassign [sample_run 0 $nominal tt $circuit] deck result
+        list {*}[agreement $charges $nominal [epcrit::sigma::sample_result $deck $result]] \
+            [expr {[figure $result bias_vd_0to1] == $stored_0}]
+    } -result {1 1 1}
+}
+
+test montecarlo-kit-figures {a kit sample's delvto leaves out the unread devices, and one that reads other than 0 fails} -body {
+    lassign [sample_run 0 [nominal_of [ic_charges dfxtp_2]] tt dfxtp_2] deck result
+    lassign $result status figures
+    set sample [epcrit::sigma::sample_figures $deck $figures]
+    dict set figures delvto_x16 1e-3
+    list [llength [dict keys [dict get $sample delvto]]] \
+        [lsearch -all -inline [dict keys [dict get $sample delvto]] x1\[3468\]] \
+        [failure {epcrit::sigma::sample_figures $deck $figures}]
+} -result {22 {} {dfxtp_2 sample 0 (seed 900000000): x16 reads back delvto 1e-3, but its card is taken to draw mismatch outside delvto}}
+
+test montecarlo-kit-tt-mm {with mismatch every continuous device of dfxtp_2 reads back its own draw} -body {
+    set nominal [nominal_of [ic_charges dfxtp_2]]
+    lassign [sample_run 0 $nominal tt_mm dfxtp_2] deck result
+    set sample [epcrit::sigma::sample_result $deck $result]
+    set nominal_delvto [dict get [epcrit::sigma::sample_result {*}[sample_run 0 $nominal tt dfxtp_2]] delvto]
+    set moved [dict keys [dict filter [dict get $sample delvto] script {instance value} {
+        expr {$value != [dict get $nominal_delvto $instance]}
+    }]]
+    list [llength $moved] [llength [dict get $deck unread]]
+} -result {22 4}
+
+test montecarlo-kit-state-first {a kit deck whose first upset starts in the wrong state fails, naming the deck} -body {
+    lassign [kit_deck dfxtp_2] deck
+    set result [resolve_one [edited_copy $deck {{alter vtarget dc = 1.8} {alter vtarget dc = 0}}]]
+    list [lindex $result 0] [regexp {^dfxtp_2 sample 0 \(seed 900000000\): deck error: 1to0 initial state } \
+        [failure {epcrit::sigma::sample_result $deck $result}]]
+} -result {failed 1}
+
+# The 1 to 0 search runs first and passes, so this also shows that the check is made
+# again for the second upset
+test montecarlo-kit-state-second {a kit deck whose second upset starts in the wrong state fails, naming the deck} -body {
+    lassign [kit_deck dfxtp_2] deck
+    set result [resolve_one [edited_copy $deck {{alter vtarget dc = 0} {alter vtarget dc = 1.8}}]]
+    list [lindex $result 0] [regexp {^dfxtp_2 sample 0 \(seed 900000000\): deck error: 0to1 initial state } \
+        [failure {epcrit::sigma::sample_result $deck $result}]]
+} -result {failed 1}
+
+set bias_spec [case_path montecarlo_bias.spec]
+foreach {circuit line message} {
+    moved_node 13 {source vd is on nodes d2 0 in bias_at_0 but on d 0 in bias_at_1 (line 12)}
+    one_sided 25 {source vd of bias_at_1 has no card in bias_at_0}
+    waveform 38 {bias_at_1 card 'vd d 0 pulse(0 1.8 1n 10p 10p 1n 2n)' is not in bias_at_0 and is not a source with a DC value that a sample deck can alter}
+    twice 53 {bias_at_0 gives source vd twice}
+} {
+    test montecarlo-kit-bias-$circuit "a bias pair that cannot be switched is refused on its line ($circuit)" -body {
+        set ctx [montecarlo_context]
+        dict set ctx circuits_file $bias_spec
+        dict set ctx circuits [dict merge [dict get $ctx circuits] [epcrit::spec::circuits $bias_spec]]
+        failure {epcrit::sigma::stage_montecarlo $ctx $circuit 0 {1to0 6 0to1 12} tt}
+    } -result "$bias_spec:$line: $circuit: $message"
 }
 
 set ::env(EPCRIT_BUILD) $shared_build

@@ -48,10 +48,36 @@ test sensitivity-transistors {the pair's transistors with their inner BSIM4 inst
     {xp2 pfet_01v8 0.42 0.15 @m.xdut.xp2.msky130_fd_pr__pfet_01v8}
 }
 
-test sensitivity-deeper-device {a device whose BSIM4 instance sits deeper fails, naming it} -body {
+test sensitivity-wrapper-device {a device whose BSIM4 instance sits in a wrapper subcircuit maps through it} -body {
     set ctx [context_with pair_deep tests/cases/sensitivity_deep.spice pair_deep "xdut q qb vdd 0 pair_deep"]
-    failure {epcrit::sigma::transistors $ctx pair_deep}
-} -match glob -result "*: pair_deep: xn1: no inner instance, sky130_fd_pr__nfet_g5v0d16v0 holds no msky130_fd_pr__nfet_g5v0d16v0 card*"
+    lmap transistor [epcrit::sigma::transistors $ctx pair_deep] {
+        dict get $transistor inner
+    }
+} -match list -result {
+    @m.xdut.xp1.msky130_fd_pr__pfet_01v8
+    @m.xdut.xn1.xsky130_fd_pr__nfet_g5v0d16v0.msky130_fd_pr__nfet_g5v0d16v0_base
+    @m.xdut.xp2.msky130_fd_pr__pfet_01v8
+    @m.xdut.xn2.xsky130_fd_pr__nfet_g5v0d16v0.msky130_fd_pr__nfet_g5v0d16v0_base
+}
+
+# The wrapper's base card sets delvto to -0.5 mV before any mismatch
+test sensitivity-wrapper-readback {ngspice reads the wrapped instance by the path we give it} -body {
+    set ctx [context_with pair_wrapper tests/cases/sensitivity_wrapper.spice pair_wrapper "xdut q qb vdd 0 pair_wrapper"]
+    lmap transistor [epcrit::sigma::readback $ctx pair_wrapper] {
+        list [dict get $transistor instance] [dict get $transistor delvto] [dict get $transistor mulu0]
+    }
+} -match list -result {
+    {xp1 0.0000000000e+00 1.0000000000e+00}
+    {xn1 -5.000000000e-04 1.0000000000e+00}
+    {xp2 0.0000000000e+00 1.0000000000e+00}
+    {xn2 -5.000000000e-04 1.0000000000e+00}
+}
+
+test sensitivity-no-inner {a device without exactly one BSIM4 instance in the kit fails, naming circuit and instance} -body {
+    lmap circuit {pair_unknown pair_resistor pair_dummy} {
+        failure {epcrit::sigma::transistors [context_with $circuit tests/cases/sensitivity_no_inner.spice $circuit "xdut q qb vdd 0 $circuit"] $circuit}
+    }
+} -match glob -result {{*: pair_unknown: xn1: no inner instance, the kit files of tt_27 define no sky130_fd_pr__nfet_01v8_missing} {*: pair_resistor: xn1: no inner instance, sky130_fd_pr__res_generic_po holds no MOSFET card*} {*: pair_dummy: xn1: no single inner instance, sky130_fd_pr__rf_nfet_01v8_bm02w1p65l0p15 holds 2 MOSFET cards*}}
 
 test sensitivity-outer-instance {an instance line that is no subcircuit instance fails, naming it} -body {
     set ctx [epcrit::qcrit::context]
@@ -69,6 +95,106 @@ test sensitivity-stage {one deck per transistor and upset, named and keyed} -bod
         [expr {[dict get [pair_deck $ctx 0to1 xp1] key] ne [dict get $deck key]}] \
         [expr {[dict get [pair_deck $ctx 1to0 xn1] key] ne [dict get $deck key]}]
 } -result {{pair_svt_min 1to0 xp1 sensitivity} 1 xp1 sensitivity 6 1 1}
+
+# KIT CELLS
+# One readback deck per cell. special_nfet_01v8 draws its mismatch on vth0, toxe and voff
+# in the card, so its delvto reads 0 like that of nfet_01v8 at tt.
+
+proc kit_readback {circuit} {
+    set transistors [epcrit::sigma::readback [epcrit::qcrit::context] $circuit]
+    set paths 0
+    set mulu0 {}
+    set signs [dict create]
+    foreach transistor $transistors {
+        set instance [dict get $transistor instance]
+        set flavour [dict get $transistor flavour]
+        set delvto [dict get $transistor delvto]
+        if {[dict get $transistor inner] eq "@m.xdut.$instance.msky130_fd_pr__$flavour"} {
+            incr paths
+        }
+        lappend mulu0 [dict get $transistor mulu0]
+        dict lappend signs $flavour [expr {$delvto < 0 ? "negative" : $delvto == 0 ? "zero" : "positive"}]
+    }
+    set flavours [lsort [lmap {flavour found} $signs {list $flavour [lsort -unique $found]}]]
+    return [list [llength $transistors] $paths [lsort -unique $mulu0] $flavours]
+}
+
+test sensitivity-kit-cells {every transistor of both kit cells reads its inner instance} -body {
+    list [kit_readback dlxtp_1] [kit_readback dfxtp_2]
+} -match list -result {
+    {18 18 1.0000000000e+00 {{nfet_01v8 zero} {pfet_01v8_hvt negative} {special_nfet_01v8 zero}}}
+    {26 26 1.0000000000e+00 {{nfet_01v8 zero} {pfet_01v8_hvt negative} {special_nfet_01v8 zero}}}
+}
+
+# ngspice names the path in an error line, and the deck's own check names it when no
+# such line is printed
+test sensitivity-readback-missing {a path that ngspice does not know fails the readback, naming it} -body {
+    set ctx [epcrit::qcrit::context]
+    set transistor [lindex [epcrit::sigma::transistors $ctx dlxtp_1] 2]
+    dict set transistor inner @m.xdut.x2.msky130_fd_pr__nfet_01v8
+    failure {epcrit::sigma::readback $ctx dlxtp_1 [list $transistor]}
+} -match glob -result {dlxtp_1 readback at tt_27: *m.xdut.x2.msky130_fd_pr__nfet_01v8*}
+
+# DECKS OF SOME STEPS
+
+test sensitivity-steps-default {four steps in any order make the four-step deck, and a name says which steps} -body {
+    set ctx [epcrit::qcrit::context]
+    set transistor [pair_transistor $ctx xp1]
+    set keys [lmap steps {{vt_up vt_down beta_up beta_down} {beta_down vt_up beta_up vt_down}} {
+        dict get [epcrit::sigma::stage_sensitivity $ctx pair_svt_min 1to0 $transistor $steps] key
+    }]
+    list [llength [lsort -unique [list [dict get [pair_deck $ctx 1to0 xp1] key] {*}$keys]]] \
+        [dict get [epcrit::sigma::stage_sensitivity $ctx pair_svt_min 1to0 $transistor {beta_up vt_up}] name] \
+        [dict get [epcrit::sigma::stage_sensitivity $ctx pair_svt_min 1to0 $transistor {vt_down beta_down}] name] \
+        [dict get [epcrit::sigma::stage_sensitivity $ctx pair_svt_min 1to0 $transistor {beta_down}] name]
+} -result {1 {pair_svt_min 1to0 xp1 sensitivity, up} {pair_svt_min 1to0 xp1 sensitivity, down} {pair_svt_min 1to0 xp1 sensitivity, beta_down}}
+
+test sensitivity-bad-steps {an unknown, repeated or missing step is refused} -body {
+    set ctx [epcrit::qcrit::context]
+    set transistor [pair_transistor $ctx xp1]
+    lmap steps {{vt_up vt_sideways} {vt_up beta_up vt_up} {}} {
+        failure {epcrit::sigma::stage_sensitivity $ctx pair_svt_min 1to0 $transistor $steps}
+    }
+} -match list -result {
+    {unknown sensitivity step vt_sideways, the steps are vt_up, vt_down, beta_up, beta_down}
+    {sensitivity step vt_up is given twice}
+    {a sensitivity deck needs at least one step of vt_up, vt_down, beta_up, beta_down}
+}
+
+test sensitivity-steps-figures {a deck of vt_up and beta_up prints the figures of those steps only} -body {
+    set ctx [epcrit::qcrit::context]
+    lassign [resolve_one [epcrit::sigma::stage_sensitivity $ctx pair_svt_min 1to0 [pair_transistor $ctx xp1] {vt_up beta_up}]] status figures
+    list $status [lsort [dict keys $figures]]
+} -result {ok {delvto_nominal doublings_beta_up doublings_vt_up mulu0_nominal qhi_beta_up qhi_vt_up qlo_beta_up qlo_vt_up steps_beta_up steps_vt_up}}
+
+test sensitivity-split-merge {the merged figures of the two sign decks give the S of the four-step deck} -body {
+    set ctx [epcrit::qcrit::context]
+    set transistor [pair_transistor $ctx xp1]
+    set whole [pair_deck $ctx 1to0 xp1]
+    set decks [list $whole]
+    foreach steps {{vt_up beta_up} {vt_down beta_down}} {
+        lappend decks [epcrit::sigma::stage_sensitivity $ctx pair_svt_min 1to0 $transistor $steps]
+    }
+    set results [epcrit::pool::resolve $decks 3]
+    set figures [lmap deck $decks {
+        lassign [dict get $results [dict get $deck key]] status found
+        if {$status ne "ok"} {
+            error "[dict get $deck name]: $found"
+        }
+        set found
+    }]
+    set four [epcrit::sigma::sensitivity $whole [lindex $figures 0]]
+    set merged [epcrit::sigma::sensitivity [lindex $decks 1] [dict merge [lindex $figures 1] [lindex $figures 2]]]
+    list [near [dict get $merged s_vt] [dict get $four s_vt] 1e-9] [near [dict get $merged s_beta] [dict get $four s_beta] 1e-9] \
+        [expr {[dict get $four s_vt] != 0}] [expr {[dict get $four s_beta] != 0}]
+} -result {1 1 1 1}
+
+test sensitivity-split-one-sign {a deck of one sign cannot give S on its own} -body {
+    set ctx [epcrit::qcrit::context]
+    set deck [epcrit::sigma::stage_sensitivity $ctx pair_svt_min 1to0 [pair_transistor $ctx xp1] {vt_up beta_up}]
+    lassign [resolve_one $deck] status figures
+    failure {epcrit::sigma::sensitivity $deck $figures}
+} -result {pair_svt_min 1to0 xp1 sensitivity, up: no figure qlo_vt_down}
 
 # READING FIGURES
 
@@ -111,6 +237,14 @@ test sensitivity-doubling-limit {a step that meets the doubling limit fails the 
     }
     set result
 } -match glob -result {failed {deck error: vt_up: no flip at 1 fC after 0 doublings*}}
+
+test sensitivity-split-doubling-limit {a deck of the down steps fails at its first step} -body {
+    set ctx [epcrit::qcrit::context]
+    with_limits {max_doublings 0} {
+        set result [resolve_one [epcrit::sigma::stage_sensitivity $ctx pair_svt_min 1to0 [pair_transistor $ctx xp1] {vt_down beta_down}]]
+    }
+    set result
+} -match glob -result {failed {deck error: vt_down: no flip at 1 fC after 0 doublings*}}
 
 test sensitivity-step-limit {a step that meets the step limit fails the deck} -body {
     with_limits {max_steps 2} {

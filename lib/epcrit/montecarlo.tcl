@@ -76,32 +76,138 @@ proc epcrit::sigma::montecarlo_spec {ctx} {
     return [epcrit::spec::montecarlo [epcrit::qcrit::spec_path montecarlo]]
 }
 
-# Supply, bias and instance lines; the stored state comes from the forcing source
+# BIAS OF THE STORED VALUE
+
+# The source name, node pair and DC value of a bias card, or "" when the card is not an
+# independent source with a plain DC value
+proc epcrit::sigma::bias_source {card} {
+    set card [string trim [regsub -all {\s+} $card " "]]
+    if {![regexp -nocase {^([vi]\S*) (\S+) (\S+) (?:dc )?(\{[^{}]*\}|[^\s{}]+)$} $card -> name plus minus value]} {
+        return ""
+    }
+    return [list [string tolower $name] [list $plus $minus] $value]
+}
+
+# The sources whose value differs between bias_at_1 and bias_at_0, {SOURCE {1 VALUE 0 VALUE}}
+# each. A source must be given in both lists on the same nodes, and any other card must
+# be the same in both.
+proc epcrit::sigma::bias_switches {ctx circuit} {
+    set spec [dict get $ctx circuits $circuit]
+    set where [dict get $ctx circuits_file]
+    set cards [dict create]
+    foreach stored {1 0} {
+        set key bias_at_$stored
+        set lines [expr {[dict exists $spec value_lines $key] ? [dict get $spec value_lines $key] : {}}]
+        dict set cards $stored [lmap card [dict get $spec $key] line $lines {
+            list [string trim [regsub -all {\s+} $card " "]] $line
+        }]
+    }
+
+    set sources [dict create]
+    foreach stored {1 0} {
+        set other [expr {1 - $stored}]
+        set other_cards [lmap entry [dict get $cards $other] {lindex $entry 0}]
+        foreach entry [dict get $cards $stored] {
+            lassign $entry card line
+            set parsed [bias_source $card]
+            if {$parsed eq ""} {
+                if {$card ni $other_cards} {
+                    epcrit::fail "$where:$line: $circuit: bias_at_$stored card '$card' is not in bias_at_$other and is not a source with a DC value that a sample deck can alter"
+                }
+                continue
+            }
+            lassign $parsed name nodes value
+            if {[dict exists $sources $name $stored]} {
+                epcrit::fail "$where:$line: $circuit: bias_at_$stored gives source $name twice"
+            }
+            dict set sources $name $stored [dict create nodes $nodes value $value line $line]
+        }
+    }
+
+    set switches {}
+    dict for {name entry} $sources {
+        foreach stored {1 0} {
+            set other [expr {1 - $stored}]
+            if {![dict exists $entry $stored]} {
+                epcrit::fail "$where:[dict get $entry $other line]: $circuit: source $name of bias_at_$other has no card in bias_at_$stored"
+            }
+        }
+        if {[dict get $entry 1 nodes] ne [dict get $entry 0 nodes]} {
+            epcrit::fail "$where:[dict get $entry 0 line]: $circuit: source $name is on nodes [join [dict get $entry 0 nodes]] in bias_at_0 but on [join [dict get $entry 1 nodes]] in bias_at_1 (line [dict get $entry 1 line])"
+        }
+        if {[dict get $entry 1 value] ne [dict get $entry 0 value]} {
+            lappend switches [list $name [dict create 1 [dict get $entry 1 value] 0 [dict get $entry 0 value]]]
+        }
+    }
+    return $switches
+}
+
+proc epcrit::sigma::stored_value {upset} {
+    return [expr {$upset eq "1to0" ? 1 : 0}]
+}
+
+# Supply, bias and instance lines with the bias of the first upset's stored value. Each
+# switched source gets its value for the later upset as a control vector.
 proc epcrit::sigma::montecarlo_circuit_lines {ctx circuit} {
     set spec [dict get $ctx circuits $circuit]
-    if {[dict get $spec bias_at_1] ne [dict get $spec bias_at_0]} {
-        epcrit::fail "$circuit: its bias differs with the stored value, and a sample deck holds one bias for both upsets"
-    }
+    set upsets [epcrit::qcrit::upsets]
     set lines [list "vsup vdd 0 {[dict get $spec supply]}"]
-    lappend lines {*}[dict get $spec bias] {*}[dict get $spec bias_at_1]
+    lappend lines {*}[dict get $spec bias] {*}[dict get $spec bias_at_[stored_value [lindex $upsets 0]]]
     lappend lines [dict get $spec instance]
+    set switches [bias_switches $ctx $circuit]
+    if {[llength $switches] > 0} {
+        lappend lines "* bias of the later upset, altered before its search"
+    }
+    foreach switch $switches {
+        lassign $switch name values
+        foreach upset [lrange $upsets 1 end] {
+            lappend lines ".csparam bias_${name}_$upset = [dict get $values [stored_value $upset]]"
+        }
+    }
     return [join $lines \n]
 }
 
-# Each transistor's inner BSIM4 instance, {instance flavour path}
+# The lines that give UPSET its bias, none for the first upset. Each switched source
+# prints the value it holds as the figure bias_SOURCE_UPSET.
+proc epcrit::sigma::bias_alters {ctx circuit upset} {
+    if {$upset eq [lindex [epcrit::qcrit::upsets] 0]} {
+        return {}
+    }
+    set lines {}
+    foreach switch [bias_switches $ctx $circuit] {
+        set name [lindex $switch 0]
+        lappend lines "alter $name dc = bias_${name}_$upset" \
+            "let epcrit_bias_${name}_$upset = @$name\[dc\]" "print epcrit_bias_${name}_$upset"
+    }
+    return $lines
+}
+
+# READBACK
+
+# Each transistor's inner BSIM4 instance, {instance flavour path read}, READ 0 for a
+# flavour whose card draws its mismatch outside delvto, which then reads back as 0
 proc epcrit::sigma::montecarlo_instances {ctx circuit} {
-    set outer [string tolower [lindex [dict get $ctx circuits $circuit instance] 0]]
+    if {![dict exists $ctx geometries]} {
+        set ctx [epcrit::extract::with_geometries $ctx]
+    }
     set found {}
-    foreach device [epcrit::extract::devices $ctx $circuit] {
-        lassign $device instance flavour
-        set instance [string tolower $instance]
-        lappend found [list $instance $flavour "@m.$outer.$instance.msky130_fd_pr__$flavour"]
+    foreach transistor [transistors $ctx $circuit] {
+        set flavour [dict get $transistor flavour]
+        if {![dict exists $ctx geometries flavours $flavour]} {
+            epcrit::fail "$circuit: [dict get $transistor instance]: flavour $flavour is not in [dict get $ctx geometries_file], so its readback is unknown"
+        }
+        lappend found [list [dict get $transistor instance] $flavour [dict get $transistor inner] \
+            [expr {[dict get $ctx geometries flavours $flavour readback] ? 1 : 0}]]
     }
     return $found
 }
 
 proc epcrit::sigma::montecarlo_readback {instances} {
     set lines [list "* READBACK of the applied delvto"]
+    set unread [lsort -unique [lmap entry $instances {expr {[lindex $entry 3] ? [continue] : [lindex $entry 1]}}]]
+    if {[llength $unread] > 0} {
+        lappend lines "* [join $unread {, }] draw mismatch outside delvto and read 0, which is no readback"
+    }
     foreach entry $instances {
         lassign $entry instance flavour path
         lappend lines "let epcrit_delvto_$instance = $path\[delvto\]" "print epcrit_delvto_$instance"
@@ -115,6 +221,13 @@ proc epcrit::sigma::montecarlo_search {ctx circuit upset nominal} {
     set direction [expr {[dict get $ctx pulse polarity_$upset] eq "sink" ? 1 : -1}]
     set text [string trimright [epcrit::deck::template montecarlo_search.sp] \n]
     set text [string map [list @TRIAL@ [epcrit::deck::trial $ctx $circuit $upset]] $text]
+
+    # a circuit whose bias does not change with the stored value keeps its deck text
+    set alters [bias_alters $ctx $circuit $upset]
+    if {[string first "@BIAS@\n" $text] < 0} {
+        epcrit::fail "montecarlo_search.sp has no @BIAS@ line"
+    }
+    set text [string map [list "@BIAS@\n" [join [lmap line $alters {string cat $line \n}] ""]] $text]
     return [epcrit::deck::fill $text [dict create \
         UPSET $upset \
         TARGET [expr {$upset eq "1to0" ? $supply : 0}] \
@@ -195,7 +308,8 @@ proc epcrit::sigma::stage_montecarlo {ctx circuit sample nominal {section tt_mm}
         section $section sample $sample seed $seed \
         provenance [epcrit::deck::provenance $ctx $circuit $corner $texts]]
     return [dict create key $key dir $dir record $record name $name circuit $circuit sample $sample seed $seed \
-        instances [lmap entry $instances {lindex $entry 0}]]
+        instances [lmap entry $instances {lindex $entry 0}] \
+        unread [lmap entry $instances {expr {[lindex $entry 3] ? [continue] : [lindex $entry 0]}}]]
 }
 
 # SAMPLE FIGURES
@@ -211,7 +325,8 @@ proc epcrit::sigma::montecarlo_figure {deck figures name} {
     return $value
 }
 
-# {1to0 {q Q bracket B steps N widened W} 0to1 {...} delvto {INSTANCE V ...}}
+# {1to0 {q Q bracket B steps N widened W} 0to1 {...} delvto {INSTANCE V ...}}. delvto holds
+# the instances that read back, and each one of the deck's unread list must print exactly 0.
 proc epcrit::sigma::sample_figures {deck figures} {
     set name [dict get $deck name]
     if {![dict exists $deck instances]} {
@@ -235,9 +350,15 @@ proc epcrit::sigma::sample_figures {deck figures} {
         dict set sample $upset [dict create q [expr {($lo + $hi) / 2.0}] bracket [expr {$hi - $lo}] \
             steps [dict get $counts steps] widened [dict get $counts widened]]
     }
+    set unread [expr {[dict exists $deck unread] ? [dict get $deck unread] : {}}]
     set delvto [dict create]
     foreach instance [dict get $deck instances] {
-        dict set delvto $instance [montecarlo_figure $deck $figures delvto_$instance]
+        set value [montecarlo_figure $deck $figures delvto_$instance]
+        if {$instance ni $unread} {
+            dict set delvto $instance $value
+        } elseif {$value != 0} {
+            epcrit::fail "$name: $instance reads back delvto $value, but its card is taken to draw mismatch outside delvto"
+        }
     }
     dict set sample delvto $delvto
     return $sample

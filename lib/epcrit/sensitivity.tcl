@@ -9,43 +9,76 @@ namespace eval epcrit::sigma {
     # max(0.05%, 0.001 fC) instead of the nominal search's bound
     variable sensitivity_rel_bound 0.0005
     variable sensitivity_abs_bound 0.001
-    # cards of the kit's device subcircuits, by header text and flavour
-    variable kit_devices [dict create]
+    # subcircuits of the kit files by header text, and inner paths by header and flavour
+    variable kit_subckts [dict create]
+    variable inner_paths [dict create]
 }
 
 # TRANSISTORS
 
-# The element cards of the kit's subcircuit sky130_fd_pr__FLAVOUR, from the files the
-# header reaches, or "" when none of them defines it
-proc epcrit::sigma::kit_device {header flavour} {
-    variable kit_devices
-    if {[dict exists $kit_devices $header $flavour]} {
-        return [dict get $kit_devices $header $flavour]
+# The subcircuits of every file the header reaches, by lower-case name; a name defined
+# in two files keeps its first text
+proc epcrit::sigma::kit_subckts {header} {
+    variable kit_subckts
+    if {[dict exists $kit_subckts $header]} {
+        return [dict get $kit_subckts $header]
     }
-    set found ""
+    set found [dict create]
     foreach card [epcrit::header::cards $header] {
         if {![regexp {^\.include (\S+)$} $card -> path]} {
             continue
         }
         foreach {file -} [epcrit::deck::reached $path] {
-            set subckts [epcrit::deck::subckts $file]
-            if {[dict exists $subckts sky130_fd_pr__$flavour]} {
-                set found [lrange [epcrit::deck::cards [dict get $subckts sky130_fd_pr__$flavour]] 1 end-1]
-                break
+            dict for {name text} [epcrit::deck::subckts $file] {
+                if {![dict exists $found $name]} {
+                    dict set found $name $text
+                }
             }
         }
-        if {$found ne ""} {
-            break
-        }
     }
-    dict set kit_devices $header $flavour $found
+    dict set kit_subckts $header $found
     return $found
 }
 
-# Each transistor with the path of its BSIM4 instance, which only exists when the kit's
-# subcircuit holds the model card instance itself
+# The subcircuit an X card calls. Brace and quote expressions can hold blanks, so each
+# is folded to one word first.
+proc epcrit::sigma::called_subckt {card} {
+    while {[regsub -all {\{[^{}]*\}|'[^']*'} $card 0 card]} {}
+    set words [lsearch -all -inline -not -nocase [epcrit::deck::words $card] params:]
+    return [string tolower [lindex [lsearch -all -inline -not $words *=*] end]]
+}
+
+# Every MOSFET card inside subcircuit NAME and the subcircuits it calls, each as ngspice
+# names it below the calling instance: msky130_fd_pr__nfet_01v8, or through a wrapper
+# xsky130_fd_pr__nfet_g5v0d16v0.msky130_fd_pr__nfet_g5v0d16v0_base
+proc epcrit::sigma::mosfet_paths {subckts name {calling {}}} {
+    if {![dict exists $subckts $name] || $name in $calling} {
+        return {}
+    }
+    lappend calling $name
+    set paths {}
+    foreach card [epcrit::deck::cards [dict get $subckts $name]] {
+        set element [string tolower [lindex [regexp -inline {^\S+} $card] 0]]
+        switch -glob -- $element {
+            m* {
+                lappend paths $element
+            }
+            x* {
+                foreach path [mosfet_paths $subckts [called_subckt $card] $calling] {
+                    lappend paths $element.$path
+                }
+            }
+        }
+    }
+    return $paths
+}
+
+# Each transistor with the path of its BSIM4 instance. The path is read from the kit's
+# device subcircuit, through a wrapper subcircuit where the kit has one, and a device
+# without exactly one MOSFET card below it fails.
 proc epcrit::sigma::transistors {ctx circuit} {
     variable sensitivity_corner
+    variable inner_paths
     set spec [dict get $ctx circuits $circuit]
     set where "[dict get $ctx circuits_file]:[dict get $spec line]"
     set outer [string tolower [lindex [regexp -all -inline {\S+} [dict get $spec instance]] 0]]
@@ -57,22 +90,63 @@ proc epcrit::sigma::transistors {ctx circuit} {
     foreach device [epcrit::extract::devices $ctx $circuit] {
         lassign $device instance flavour w l
         set instance [string tolower $instance]
-        set cards [kit_device $header $flavour]
-        if {[llength $cards] == 0} {
-            epcrit::fail "$where: $circuit: $instance: no inner instance, the kit files of $sensitivity_corner define no sky130_fd_pr__$flavour"
+        set name sky130_fd_pr__$flavour
+        if {![dict exists $inner_paths $header $flavour]} {
+            set subckts [kit_subckts $header]
+            if {![dict exists $subckts $name]} {
+                epcrit::fail "$where: $circuit: $instance: no inner instance, the kit files of $sensitivity_corner define no $name"
+            }
+            dict set inner_paths $header $flavour [mosfet_paths $subckts $name]
         }
-        set model msky130_fd_pr__$flavour
-        if {[lsearch -exact [lmap card $cards {string tolower [lindex [regexp -inline {^\S+} $card] 0]}] $model] < 0} {
-            epcrit::fail "$where: $circuit: $instance: no inner instance, sky130_fd_pr__$flavour holds no $model card of its own, so its BSIM4 instance sits deeper"
+        set paths [dict get $inner_paths $header $flavour]
+        if {[llength $paths] == 0} {
+            epcrit::fail "$where: $circuit: $instance: no inner instance, $name holds no MOSFET card of its own or in a subcircuit it calls"
         }
-        lappend found [dict create instance $instance flavour $flavour w $w l $l inner "@m.$outer.$instance.$model"]
+        if {[llength $paths] > 1} {
+            epcrit::fail "$where: $circuit: $instance: no single inner instance, $name holds [llength $paths] MOSFET cards: [join $paths {, }]"
+        }
+        lappend found [dict create instance $instance flavour $flavour w $w l $l inner "@m.$outer.$instance.[lindex $paths 0]"]
     }
     return $found
 }
 
 # DECKS
 
-proc epcrit::sigma::sensitivity_values {transistor} {
+# STEPS in the order the deck runs them, which is that of sensitivity_steps
+proc epcrit::sigma::ordered_steps {steps} {
+    variable sensitivity_steps
+    if {[llength $steps] == 0} {
+        epcrit::fail "a sensitivity deck needs at least one step of [join $sensitivity_steps {, }]"
+    }
+    foreach step $steps {
+        if {$step ni $sensitivity_steps} {
+            epcrit::fail "unknown sensitivity step $step, the steps are [join $sensitivity_steps {, }]"
+        }
+        if {[llength [lsearch -all -exact $steps $step]] > 1} {
+            epcrit::fail "sensitivity step $step is given twice"
+        }
+    }
+    return [lmap step $sensitivity_steps {expr {$step in $steps ? $step : [continue]}}]
+}
+
+# The deck numbers its steps 1 to 4 and passes over the numbers of the steps it does not
+# run, at the start and after each step. All four steps give an empty text, so the
+# four-step decks keep the keys they had before steps could be chosen.
+proc epcrit::sigma::skip_text {steps} {
+    variable sensitivity_steps
+    set skipped {}
+    foreach step $sensitivity_steps number {1 2 3 4} {
+        if {$step ni $steps} {
+            lappend skipped "(step = $number)"
+        }
+    }
+    if {[llength $skipped] == 0} {
+        return ""
+    }
+    return "while [join $skipped { | }]\n  let step = step + 1\nend"
+}
+
+proc epcrit::sigma::sensitivity_values {transistor steps} {
     variable delvto_step
     variable mulu0_up
     variable mulu0_down
@@ -84,19 +158,99 @@ proc epcrit::sigma::sensitivity_values {transistor} {
         INNER [dict get $transistor inner] \
         DELVTO_STEP $delvto_step \
         MULU0_UP $mulu0_up \
-        MULU0_DOWN $mulu0_down]]
+        MULU0_DOWN $mulu0_down \
+        SKIP_STEPS [skip_text $steps]]]
 }
 
-# The four steps of one transistor for one upset. The .ic of the fixture sets the stored
-# state and cannot change inside a deck, so each upset is a deck of its own.
-proc epcrit::sigma::stage_sensitivity {ctx circuit upset transistor} {
+# vt_up and beta_up are "up", vt_down and beta_down "down"
+proc epcrit::sigma::steps_label {steps} {
+    switch -- $steps {
+        {vt_up beta_up} {return up}
+        {vt_down beta_down} {return down}
+    }
+    return [join $steps " "]
+}
+
+# The steps of one transistor for one upset, all four unless STEPS names some. The .ic of
+# the fixture sets the stored state and cannot change inside a deck, so each upset is a
+# deck of its own.
+proc epcrit::sigma::stage_sensitivity {ctx circuit upset transistor {steps {vt_up vt_down beta_up beta_down}}} {
     variable sensitivity_corner
+    variable sensitivity_steps
+    set steps [ordered_steps $steps]
     set instance [dict get $transistor instance]
-    set deck [epcrit::deck::stage $ctx sensitivity $circuit $sensitivity_corner $upset [sensitivity_values $transistor]]
+    set deck [epcrit::deck::stage $ctx sensitivity $circuit $sensitivity_corner $upset [sensitivity_values $transistor $steps]]
     dict set deck record instance $instance
     dict set deck record inner [dict get $transistor inner]
-    return [dict merge $deck [dict create name "$circuit $upset $instance sensitivity" \
-        circuit $circuit upset $upset instance $instance]]
+    dict set deck record steps $steps
+    set name "$circuit $upset $instance sensitivity"
+    if {$steps ne $sensitivity_steps} {
+        append name ", [steps_label $steps]"
+    }
+    return [dict merge $deck [dict create name $name circuit $circuit upset $upset instance $instance steps $steps]]
+}
+
+# READBACK
+# One deck per circuit reads delvto and mulu0 of every inner instance at the sensitivity
+# corner. ngspice prints an error line for a path it does not know and leaves the vector
+# as it was, so each vector also starts at a value no instance has.
+proc epcrit::sigma::readback_text {ctx circuit transistors} {
+    variable sensitivity_corner
+    set lines [list "* epcrit readback $circuit $sensitivity_corner" \
+        ".include header.spice" ".include circuit.spice" "" \
+        [epcrit::deck::fixture $ctx $circuit 1to0] "" ".control" "op"]
+    foreach transistor $transistors {
+        set instance [dict get $transistor instance]
+        set inner [dict get $transistor inner]
+        lappend lines "" \
+            "let epcrit_delvto_$instance = -1e30" \
+            "let epcrit_mulu0_$instance = -1" \
+            "let epcrit_delvto_$instance = $inner\[delvto\]" \
+            "let epcrit_mulu0_$instance = $inner\[mulu0\]" \
+            "if (epcrit_delvto_$instance < -1e29) | (epcrit_mulu0_$instance < 0)" \
+            "  echo \"epcrit_error = $circuit $instance: no instance $inner\"" \
+            "  quit" \
+            "end" \
+            "print epcrit_delvto_$instance" \
+            "print epcrit_mulu0_$instance"
+    }
+    lappend lines "" "echo \"epcrit_done = 1\"" "quit" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Every transistor of the circuit, or those given, with the delvto and mulu0 that its
+# inner instance reads
+proc epcrit::sigma::readback {ctx circuit {transistors {}}} {
+    variable sensitivity_corner
+    if {[llength $transistors] == 0} {
+        set transistors [transistors $ctx $circuit]
+    }
+    set spec [dict get $ctx circuits $circuit]
+    set texts [dict create \
+        deck.sp [readback_text $ctx $circuit $transistors] \
+        header.spice [epcrit::header::for_corner $ctx $sensitivity_corner] \
+        circuit.spice [epcrit::deck::subckt [epcrit::deck::netlist_file $ctx $circuit] [dict get $spec subckt]] \
+        .spiceinit [epcrit::header::init_text [dict get $ctx options]]]
+    lassign [epcrit::deck::write_folder $texts] key dir
+    set record [dict create key $key kind readback circuit $circuit corner $sensitivity_corner \
+        provenance [epcrit::deck::provenance $ctx $circuit $sensitivity_corner $texts]]
+    set results [epcrit::pool::resolve [list [dict create key $key dir $dir record $record]] 1]
+    lassign [dict get $results $key] status figures
+    if {$status ne "ok"} {
+        epcrit::fail "$circuit readback at $sensitivity_corner: $figures"
+    }
+    set found {}
+    foreach transistor $transistors {
+        set instance [dict get $transistor instance]
+        foreach name {delvto mulu0} {
+            if {![dict exists $figures ${name}_$instance]} {
+                epcrit::fail "$circuit readback at $sensitivity_corner: $instance: no figure ${name}_$instance"
+            }
+            dict set transistor $name [dict get $figures ${name}_$instance]
+        }
+        lappend found $transistor
+    }
+    return $found
 }
 
 # READING A DECK

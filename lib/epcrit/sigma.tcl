@@ -3,14 +3,24 @@ namespace eval epcrit::sigma {
     variable confidence 0.95
     # the Monte Carlo that CI runs; these three use every continuous card of the pairs
     variable minimum_pairs {pair_svt_min pair_lvt_hvt_min pair_5v_min}
-    # circuits whose sensitivity decks can be built today
-    variable pairs {pair_svt_min pair_svt_double pair_lvt_hvt_min pair_lvt_hvt_double pair_5v_min pair_5v_double}
 }
 
-# The pairs of spec/circuits.spec that are built, whose sensitivity decks exist
 proc epcrit::sigma::built_circuits {ctx} {
-    variable pairs
-    return [lmap circuit [epcrit::bench::built $ctx] {expr {$circuit in $pairs ? $circuit : [continue]}}]
+    return [epcrit::bench::built $ctx]
+}
+
+# The kit's cells have many transistors and slow decks, so their sensitivity decks are
+# split by sign as well to spread over the cores
+proc epcrit::sigma::deck_steps {ctx circuit} {
+    if {[string match kit:* [dict get $ctx circuits $circuit netlist]]} {
+        return {{vt_up beta_up} {vt_down beta_down}}
+    }
+    return [list $::epcrit::sigma::sensitivity_steps]
+}
+
+# Flavours whose mismatch the kit draws in delvto, which a deck can read back
+proc epcrit::sigma::read_back {ctx flavour} {
+    return [dict get $ctx geometries flavours $flavour readback]
 }
 
 proc epcrit::sigma::context {args} {
@@ -85,13 +95,20 @@ proc epcrit::sigma::sample_stats {charges} {
 }
 
 # The first-order prediction of each sample from its own applied delvto: the nominal
-# charge plus the sum of S_VT times the instance's shift from its nominal delvto
+# charge plus the sum of S_VT times the instance's shift from its nominal delvto. A
+# device whose card draws its mismatch elsewhere reads back no shift and is left out.
 proc epcrit::sigma::same_draw {nominal sensitivities samples upset} {
     set predicted {}
     set residuals {}
+    set left_out [dict keys [dict filter $sensitivities script {instance sensitivity} {
+        expr {[dict exists $sensitivity read_back] && ![dict get $sensitivity read_back]}
+    }]]
     foreach sample $samples {
         set value $nominal
         dict for {instance sensitivity} $sensitivities {
+            if {$instance in $left_out} {
+                continue
+            }
             if {![dict exists $sample delvto $instance]} {
                 epcrit::fail "sample [dict get $sample index] has no applied delvto of $instance"
             }
@@ -101,7 +118,7 @@ proc epcrit::sigma::same_draw {nominal sensitivities samples upset} {
         lappend predicted $value
         lappend residuals [expr {[dict get $sample $upset q] - $value}]
     }
-    return [dict create predicted $predicted residuals $residuals sigma [epcrit::stats::stdev $predicted]]
+    return [dict create predicted $predicted residuals $residuals sigma [epcrit::stats::stdev $predicted] left_out $left_out]
 }
 
 # SIGMAS OF THE DEVICES
@@ -190,6 +207,7 @@ proc epcrit::sigma::campaign {ctx circuits montecarlo {geometry_circuits ""}} {
     set timing [dict create]
     set start [now]
     set decks {}
+    set groups {}
     foreach circuit $circuits {
         if {[catch {epcrit::sigma::transistors $ctx $circuit} transistors]} {
             fail_circuit found $circuit $transistors
@@ -198,25 +216,46 @@ proc epcrit::sigma::campaign {ctx circuits montecarlo {geometry_circuits ""}} {
         dict set found $circuit transistors $transistors
         foreach transistor $transistors {
             foreach upset [epcrit::qcrit::upsets] {
-                lappend decks [dict replace [stage_sensitivity $ctx $circuit $upset $transistor] transistor $transistor]
+                set group {}
+                foreach steps [deck_steps $ctx $circuit] {
+                    lappend group [stage_sensitivity $ctx $circuit $upset $transistor $steps]
+                }
+                lappend decks {*}$group
+                lappend groups [dict create circuit $circuit upset $upset transistor $transistor decks $group]
             }
         }
     }
     set results [epcrit::pool::resolve $decks $jobs]
-    foreach deck $decks {
-        set circuit [dict get $deck circuit]
-        set transistor [dict get $deck transistor]
-        lassign [dict get $results [dict get $deck key]] status figures
-        if {$status ne "ok"} {
-            fail_circuit found $circuit "[dict get $deck name]: $figures"
+
+    # the figures of a transistor's decks are merged, each step printed by one of them
+    foreach group $groups {
+        set circuit [dict get $group circuit]
+        set transistor [dict get $group transistor]
+        set figures [dict create]
+        set failed {}
+        foreach deck [dict get $group decks] {
+            lassign [dict get $results [dict get $deck key]] status found_figures
+            if {$status ne "ok"} {
+                lappend failed "[dict get $deck name]: $found_figures"
+                continue
+            }
+            set figures [dict merge $figures $found_figures]
+        }
+        set deck [lindex [dict get $group decks] 0]
+        if {[llength $failed] > 0} {
+            foreach reason $failed {
+                fail_circuit found $circuit $reason
+            }
             continue
         }
         if {[catch {sensitivity $deck $figures} sensitivity]} {
             fail_circuit found $circuit "[dict get $deck name]: $sensitivity"
             continue
         }
-        dict set found $circuit sensitivities [dict get $deck upset] [dict get $transistor instance] \
-            [dict merge $sensitivity [dict filter $transistor key flavour w l] [dict create key [dict get $deck key]]]
+        set keys [lsort [lmap deck [dict get $group decks] {dict get $deck key}]]
+        dict set found $circuit sensitivities [dict get $group upset] [dict get $transistor instance] \
+            [dict merge $sensitivity [dict filter $transistor key flavour w l] \
+                [dict create key [join $keys] read_back [read_back $ctx [dict get $transistor flavour]]]]
     }
 
     dict set timing sensitivity [lap $start]

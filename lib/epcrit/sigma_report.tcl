@@ -5,7 +5,9 @@ namespace eval epcrit::bench {}
 proc epcrit::bench::sensitivity_section {found} {
     set lines [list "SENSITIVITIES at tt_27: delvto +-20 mV about the nominal value and mulu0 1 +- 0.02 on each transistor's\
         inner instance, central differences; the single-device sigmas are those extracted in this run; share is the\
-        transistor's part of the variance with rho"]
+        transistor's part of the variance with rho. A card that draws its mismatch on vth0, toxe and voff\
+        (special_nfet_01v8) has its sigmas as the extraction's projection onto delvto and mulu0, and its applied\
+        shift is not read back, so the same-draw check leaves it out."]
     set rows {}
     dict for {circuit entry} $found {
         if {![dict exists $entry sum]} {
@@ -14,14 +16,16 @@ proc epcrit::bench::sensitivity_section {found} {
         foreach upset [epcrit::qcrit::upsets] {
             set shares [dict get $entry sum $upset shares]
             dict for {instance sensitivity} [dict get $entry sensitivities $upset] {
+                set note [expr {[dict exists $sensitivity read_back] && ![dict get $sensitivity read_back] ?
+                    "projected sigmas, not read back" : ""}]
                 lappend rows [list $circuit $upset $instance \
                     "[dict get $sensitivity flavour] [epcrit::extract::label [dict get $sensitivity w] [dict get $sensitivity l]]" \
                     [format %.3f [dict get $sensitivity s_vt]] [format %.4f [dict get $sensitivity s_beta]] \
-                    [format %.1f [expr {100 * [dict get $shares $instance]}]]]
+                    [format %.1f [expr {100 * [dict get $shares $instance]}]] $note]
             }
         }
     }
-    lappend lines [epcrit::report::table {circuit upset transistor device "S_VT fC/V" "S_beta fC" "share %"} $rows]
+    lappend lines [epcrit::report::table {circuit upset transistor device "S_VT fC/V" "S_beta fC" "share %" ""} $rows]
     return $lines
 }
 
@@ -108,6 +112,23 @@ proc epcrit::bench::sigma_report {ctx title found failures {timing {}}} {
         }
     }
     lappend text "sums that take a geometry left out of the published tables = [llength $unpublished][expr {[llength $unpublished] ? ": [join $unpublished {; }]" : ""}]" ""
+    set uncovered {}
+    dict for {circuit entry} $found {
+        foreach upset [epcrit::qcrit::upsets] {
+            if {![dict exists $entry montecarlo_stats $upset]} {
+                continue
+            }
+            set left_out [dict get $entry montecarlo_stats $upset same_draw left_out]
+            if {[llength $left_out] > 0} {
+                set share [tcl::mathop::+ 0 {*}[lmap instance $left_out {dict get $entry sum $upset shares $instance}]]
+                lappend uncovered "$circuit $upset: [join $left_out {, }] ([format %.1f [expr {100 * $share}]]% of the variance)"
+            }
+        }
+    }
+    lappend text "devices the same-draw check leaves out, their shift not read back = [llength $uncovered]"
+    foreach line $uncovered {
+        lappend text "  $line"
+    }
     lappend text [epcrit::report::histogram "Sigma ratio, sum over Monte Carlo" $ratios 10 %.3f] ""
     lappend text {*}[sample_histograms $found]
     lassign [epcrit::qcrit::spec_row $ctx sigma_ratio_pair_svt_min_1to0] low high
