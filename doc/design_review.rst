@@ -204,10 +204,12 @@ Design review findings
      - Replaced by T5: CI cannot hold every Monte Carlo within its hour on
        two cores. CI holds every sensitivity sum and its baseline instead, so
        a drop that touches only special_nfet_01v8 still moves a baselined
-       figure in CI (the extracted sigmas now, the kit cells' sensitivity
-       sigmas once they are built).
-     - CI: sigma benches of the six pairs with their ``sigma_moved_*`` rows;
-       pending: ``case:sigma_rows_in_ci`` for the kit cells
+       figure in CI: the extracted sigmas and the kit cells' sensitivity
+       sigmas, and the critical charge of dlxtp_1 itself.
+     - CI: sigma benches of all eight circuits with their ``sigma_moved_*``
+       rows; tests: overlay (a kit in which only the special_nfet_01v8 tt
+       card differs moves the dlxtp_1 charge at tt_27 by -6.1% and
+       regress names that card)
    * - R3
      - high
      - A model change that raises every mismatch term by 40% leaves the
@@ -222,8 +224,7 @@ Design review findings
        so unchanged inputs repeat each value exactly. The extracted
        single-device sigmas per geometry have their rows in the same file.
      - tests: sigma (regression of sigma figures), regress (figures a run did
-       not cover); the CI run (``sigma_moved_*``); pending:
-       ``case:sigma_regression`` for the kit cells
+       not cover); the CI run (``sigma_moved_*`` of all eight circuits)
    * - S1
      - high
      - Doubling device b's length in the shared pair template asks for
@@ -336,11 +337,8 @@ Design review findings
        ``signoff/epcrit-release.toml`` includes CI's configuration and adds
        the Monte Carlo of the double pairs, and ``make release`` runs it.
        This replaces the fix of R2.
-     - doc/results/sigma.txt (the release run of 10:07 UTC at 7fae81f,
-       2,624 core-seconds of campaign and 401 of signoff, and the CI estimate
-       of 2,407 core-seconds); the CI run of 10:21 UTC at ddd60a9 on a clean
-       clone took 2,413 core-seconds, 20 minutes on two cores; pending:
-       ``montecarlo`` and ``release`` for the kit cells
+     - doc/results/sigma.txt (the release run with the time of each stage
+       and the CI estimate for two cores)
 
 The rows are the fifteen findings of the design review of the Epcrit
 architecture (O1 to O5, L1 to L5, B1 to B5), three cases of a second reading of
@@ -351,8 +349,8 @@ eight circuits at fifteen corners, the run reading, the circuit check, the heade
 and netlist handling under signoff, the ledger with its claims and slots, the
 baselines, regression report and worst case, the mismatch extraction with the
 fit about each device's own table point, and the sensitivity sum and Monte Carlo
-of the six pairs, with all seven faults; sqrt2_dropped moves a sigma ratio as well.
-The sensitivity sums and Monte Carlo of the kit cells are not built. A "pending" entry names the row of ``signoff/pending`` that stands for
+of all eight circuits, with all seven faults; sqrt2_dropped moves a sigma ratio as
+well. A "pending" entry names the row of ``signoff/pending`` that stands for
 such a part until it is built (``architecture:sensitivity``,
 ``architecture:montecarlo``, ``architecture:release``), or for a figure that
 misses (``architecture:extract:GEOMETRY``, none at present).

@@ -139,4 +139,25 @@ test overlay-folder-links {an overlay with linked folders still names only the e
     causes_named [epcrit::regress::compare [dlxtp_results] [dlxtp_results [overlay folders $card_change $folders]]]
 } -result [list "key: $card changed"]
 
+# A KIT BEHIND A LINK
+# Installers often make $PDK_ROOT/sky130A a link to a versioned folder; the model files
+# must keep their names under $PDK_ROOT, so a baseline made on a plain install compares
+
+test overlay-linked-kit-names {a kit reached through a linked sky130A names its model files as the plain install does} -body {
+    set kit [file normalize [epcrit::header::pdk_root]]
+    set ctx [epcrit::qcrit::context]
+    lassign [epcrit::deck::header_inputs [epcrit::header::for_corner $ctx tt_27]] plain
+    set root [scratch linked-kit]
+    file link -symbolic [file join $root sky130A] [file join $kit sky130A]
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $root
+    try {
+        lassign [epcrit::deck::header_inputs [epcrit::header::for_corner [epcrit::qcrit::context] tt_27]] linked
+    } finally {
+        set ::env(PDK_ROOT) $saved
+    }
+    list [expr {[dict size $linked] == [dict size $plain] && [dict size $plain] > 100}] \
+        [expr {[lsort -stride 2 $linked] eq [lsort -stride 2 $plain]}] [string equal $::card [lsearch -inline [dict keys $linked] *special_nfet_01v8__tt*]]
+} -result {1 1 1}
+
 cleanupTests

@@ -2,7 +2,7 @@
 # Writes doc/results/sigma.txt: the sigma report of a make release run from an empty
 # ledger, the wall time and core-seconds of each of its stages, of the signoff run over
 # signoff/epcrit-release.toml and of the tests, and the CI time on two cores that they
-# give. Run it in a fresh clone, whose build folder is empty, because the benches under
+# give. The run's other reports go to doc/results/release/ as they were written. Run it in a fresh clone, whose build folder is empty, because the benches under
 # signoff find the campaign's decks in build/epcrit. Usage: doc/results/sigma_release.sh [JOBS]
 set -euo pipefail
 cd "$(dirname "$0")/../.."
@@ -27,10 +27,18 @@ report=$(sed -n 's/^report: \(.*\/sigma.txt\)$/\1/p' "$build/campaign.out")
 read -r signoff_wall signoff_core <<< "$(timed signoff signoff run signoff/epcrit-release.toml)"
 read -r tests_wall tests_core <<< "$(timed tests tclsh tests/all.tcl)"
 
-# CI runs the same stages but the Monte Carlo of the three minimum pairs, 600 of the
-# 1,200 sample decks, and signoff over signoff/epcrit.toml, which the release run holds
-montecarlo=$(sed -n 's/^montecarlo decks: wall time [0-9]* s, \([0-9]*\) core-seconds.*/\1/p' "$report")
-ci_core=$(( tests_core + campaign_core - montecarlo / 2 + signoff_core ))
+# CI runs the same stages but only the Monte Carlo of the three minimum pairs, and
+# signoff over signoff/epcrit.toml, which the release run holds
+montecarlo=$(sed -n 's/^Monte Carlo decks of [^:]*: wall time [0-9]* s, \([0-9]*\) core-seconds.*/\1/p' "$report" | awk '{sum += $1} END {print sum}')
+minimum=$(sed -n 's/^Monte Carlo decks of pair_svt_min,pair_lvt_hvt_min,pair_5v_min: wall time [0-9]* s, \([0-9]*\) core-seconds.*/\1/p' "$report")
+[ -n "$minimum" ] || { echo "the sigma report gives no core-seconds of the minimum pairs' Monte Carlo" >&2; exit 1; }
+ci_core=$(( tests_core + campaign_core - montecarlo + minimum + signoff_core ))
+
+folder=$(dirname "$report")
+mkdir -p doc/results/release
+for name in qcrit.txt pulse.txt extract.txt regress-qcrit.txt regress-sigma.txt; do
+    cp "$folder/$name" doc/results/release/
+done
 
 {
     cat "$report"
@@ -44,7 +52,7 @@ ci_core=$(( tests_core + campaign_core - montecarlo / 2 + signoff_core ))
     echo "signoff: $(tail -1 "$build/signoff.out")"
     echo "tests: $(tail -1 "$build/tests.out")"
     echo
-    echo "CI estimate: the tests, this campaign less half its $montecarlo core-seconds of Monte Carlo decks, and"
+    echo "CI estimate: the tests, this campaign with $minimum of its $montecarlo core-seconds of Monte Carlo decks, and"
     echo "the signoff run above, which holds CI's configuration: $ci_core core-seconds, $(( ci_core / 120 )) minutes on two cores."
 } > doc/results/sigma.txt
 grep -q '^SIGNOFF PASS' "$build/signoff.out" || { echo "signoff did not pass; see doc/results/sigma.txt" >&2; exit 1; }

@@ -30,15 +30,20 @@ proc epcrit::header::kit_netlist {kit library} {
     return $path
 }
 
-# A path under $PDK_ROOT relative to it, any other path as it is
+# A path under $PDK_ROOT relative to it, any other path as it is. Installers often make
+# $PDK_ROOT/sky130A a link to a versioned folder, and a normalized path runs through the
+# link's target, so each entry of $PDK_ROOT is matched by its target as well.
 proc epcrit::header::kit_relative {path} {
     if {![info exists ::env(PDK_ROOT)]} {
         return $path
     }
-    set root [file normalize $::env(PDK_ROOT)]/
     set path [file normalize $path]
-    if {[string first $root $path] == 0} {
-        return [string range $path [string length $root] end]
+    set root [file normalize $::env(PDK_ROOT)]
+    foreach entry [glob -nocomplain -directory $root *] {
+        set target [file dirname [file normalize [file join $entry _]]]
+        if {[string first $target/ $path] == 0} {
+            return [file tail $entry][string range $path [string length $target] end]
+        }
     }
     return $path
 }

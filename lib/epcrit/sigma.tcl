@@ -258,7 +258,7 @@ proc epcrit::sigma::campaign {ctx circuits montecarlo {geometry_circuits ""}} {
                 [dict create key [join $keys] read_back [read_back $ctx [dict get $transistor flavour]]]]
     }
 
-    dict set timing sensitivity [lap $start]
+    dict set timing "sensitivity decks" [lap $start]
 
     # SUMS
     dict for {circuit entry} $found {
@@ -282,20 +282,30 @@ proc epcrit::sigma::campaign {ctx circuits montecarlo {geometry_circuits ""}} {
         }
     }
 
-    # MONTE CARLO, one deck a sample with both upsets
-    set start [now]
+    # MONTE CARLO, one deck a sample with both upsets. The minimum pairs, which CI runs, are
+    # resolved first and timed apart.
     set spec [dict get $ctx montecarlo]
-    set decks {}
-    set keys [dict create]
+    set batches [dict create]
+    set batch_decks [dict create]
     dict for {circuit entry} $found {
         if {![dict get $entry montecarlo] || [dict get $entry status] ne "ok"} {
             continue
         }
+        set batch [expr {$circuit in $::epcrit::sigma::minimum_pairs ? 0 : 1}]
+        dict lappend batches $batch $circuit
         for {set sample 0} {$sample < [dict get $spec samples]} {incr sample} {
-            lappend decks [dict replace [stage_montecarlo $ctx $circuit $sample [dict get $entry nominal]] index $sample]
+            dict lappend batch_decks $batch [dict replace [stage_montecarlo $ctx $circuit $sample [dict get $entry nominal]] index $sample]
         }
     }
-    set results [epcrit::pool::resolve $decks $jobs]
+    set decks {}
+    set results [dict create]
+    foreach batch [lsort [dict keys $batches]] {
+        set start [now]
+        set results [dict merge $results [epcrit::pool::resolve [dict get $batch_decks $batch] $jobs]]
+        lappend decks {*}[dict get $batch_decks $batch]
+        dict set timing "Monte Carlo decks of [join [dict get $batches $batch] ,]" [lap $start]
+    }
+    set keys [dict create]
     set samples [dict create]
     foreach deck $decks {
         set circuit [dict get $deck circuit]
@@ -321,7 +331,6 @@ proc epcrit::sigma::campaign {ctx circuits montecarlo {geometry_circuits ""}} {
         }
         dict set found $circuit montecarlo_stats $stats
     }
-    dict set timing montecarlo [lap $start]
 
     dict for {circuit entry} $found {
         lappend failures {*}[dict get $entry reasons]

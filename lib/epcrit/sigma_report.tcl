@@ -87,7 +87,7 @@ proc epcrit::bench::sigma_report {ctx title found failures {timing {}}} {
     set text [list $title ""]
     dict for {stage lap} $timing {
         lassign $lap wall core
-        lappend text "$stage decks: wall time [format %.0f $wall] s, [format %.0f $core] core-seconds (this process and every process it started)"
+        lappend text "$stage: wall time [format %.0f $wall] s, [format %.0f $core] core-seconds (this process and every process it started)"
     }
     if {[dict size $timing] > 0} {
         lappend text ""

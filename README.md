@@ -10,14 +10,13 @@ This release measures critical charge by bisection of a double-exponential pulse
 with a playback check in a fresh process and a check of the injected charge, at
 fifteen corners. It also extracts the mismatch of every device flavour and geometry
 of the circuits from simulated test chips of device pairs, with known-shift and
-readback checks of the extractor. For the six pairs it gives the mismatch sigma of
+readback checks of the extractor. For every circuit it gives the mismatch sigma of
 critical charge at tt_27 by the first-order sensitivity sum over every transistor,
 beside a 200-sample Monte Carlo. Every critical charge, worst case, extracted sigma
 and sigma of charge is compared with the committed baselines `baselines/qcrit.tsv`
 and `baselines/sigma.tsv`. The circuits are our six cross-coupled pairs in `cells/`
-and the kit's `sky130_fd_sc_hd__dlxtp_1` and `sky130_fd_sc_hd__dfxtp_2`, whose
-sensitivity sums and Monte Carlo are not built yet. `signoff/pending` lists them and
-every other unmet item. The method is
+and the kit's `sky130_fd_sc_hd__dlxtp_1` and `sky130_fd_sc_hd__dfxtp_2`.
+`signoff/pending` lists every unmet item. The method is
 described in `doc/method.md`, and `doc/regression.md` says how a model drop or a
 simulator upgrade is taken.
 
@@ -29,13 +28,13 @@ The kit must be reachable first:
 
 | command | what it does |
 | --- | --- |
-| `make campaign` | installs what is missing, then runs every built stage (`bin/epcrit campaign`): critical charge of every circuit and corner, the pulse check, the mismatch extraction, the sigma of charge of the pairs with the Monte Carlo of the three minimum pairs, and the comparison of both results files with their baselines; `make campaign JOBS=4` limits it to four ngspice processes |
+| `make campaign` | installs what is missing, then runs every built stage (`bin/epcrit campaign`): critical charge of every circuit and corner, the pulse check, the mismatch extraction, the sigma of charge of every circuit with the Monte Carlo of the three minimum pairs, and the comparison of both results files with their baselines; `make campaign JOBS=4` limits it to four ngspice processes |
 | `make test` | installs what is missing, then runs the tests (`tclsh tests/all.tcl`) |
 
 `make release` runs the release configuration: the campaign with the Monte Carlo of
-all six pairs (`bin/epcrit campaign --montecarlo all`), then
+all eight circuits (`bin/epcrit campaign --montecarlo all`), then
 `signoff run signoff/epcrit-release.toml`, which adds the Monte Carlo rows of the
-double pairs to those CI runs.
+double pairs and the kit cells to those CI runs.
 
 The stages can be run alone:
 
@@ -44,7 +43,7 @@ The stages can be run alone:
 | `bin/epcrit qcrit` | critical charge with `--circuits A,B`, `--corners C,D` and `--jobs N` (default: the number of cores), its report and its results file |
 | `bin/epcrit pulse` | the pulse check |
 | `bin/epcrit extract` | mismatch extraction with `--flavours A,B` and `--jobs N`, its report, Pelgrom plot and results file |
-| `bin/epcrit sigma` | sigma of critical charge of `--circuits A,B` (default: every pair) with the Monte Carlo of `--montecarlo A,B`, `minimum` (the default), `all` or `none`, its report and a results file with the extracted sigmas beside it |
+| `bin/epcrit sigma` | sigma of critical charge of `--circuits A,B` (default: every circuit) with the Monte Carlo of `--montecarlo A,B`, `minimum` (the default), `all` or `none`, its report and a results file with the extracted sigmas beside it |
 | `bin/epcrit regress BASELINE ?RESULTS?` | compares a results file with a baseline; without RESULTS it takes the newest results of the baseline's kind, which must come from a complete run that passed |
 | `bin/epcrit baseline write ?RESULTS?` | writes `baselines/qcrit.tsv` or `baselines/sigma.tsv`, by the figures it holds, from the results of a complete run that passed (default: the newest critical-charge results) |
 
@@ -157,6 +156,6 @@ decks in, then the whole configuration, and prints `signoff/pending`.
 | `cells/` | our pair subcircuits |
 | `spec/` | pulse, corners, circuits, extraction geometries, simulator options and the Monte Carlo |
 | `baselines/` | `qcrit.tsv` and `sigma.tsv`, the committed baselines, written by `bin/epcrit baseline write` |
-| `signoff/` | `epcrit.toml` (CI), `epcrit-release.toml` (includes it and adds the Monte Carlo of the double pairs), the locked `epcrit.limits.toml` and `pending` |
+| `signoff/` | `epcrit.toml` (CI), `epcrit-release.toml` (includes it and adds the Monte Carlo of the double pairs and the kit cells), the locked `epcrit.limits.toml` and `pending` |
 | `tests/` | tcltest files, `cases/` (inputs we wrote), `fixtures/` (files from signoff), `faults/` (patches) |
 | `doc/` | `method.md`, `regression.md`, `design_review.rst` and `results/` (short reports of named runs) |

@@ -634,7 +634,15 @@ at each step down to max(0.05%, 0.001 fC). This is tighter than the nominal
 search's max(0.25%, 0.005 fC), because a 20 mV step moves the charge by only about
 2%. The steps are fixed, so the decks do not change when the extracted sigmas do.
 The stored state comes from the fixture's `.ic`, which a deck cannot change, so
-each transistor has one deck per upset: 8 decks a pair, 48 in all. sigma_VT,
+each transistor has one deck per upset: 8 decks a pair, 48 in all. The kit cells'
+decks are slower and many more, so each is split by sign as well (the up steps and
+the down steps), 72 decks for the 18 transistors of dlxtp_1 and 104 for the 26 of
+dfxtp_2. Every transistor is mapped to the BSIM4 instance inside its kit subcircuit,
+through any subcircuit that wraps it, and one that cannot be mapped is an error.
+In this kit install special_nfet_01v8 holds its instance directly, like the other
+flavours. Its card draws its mismatch on vth0, toxe and voff, so its sigmas in the sum
+are the extraction's projection onto delvto and mulu0, which the report says beside
+its rows. sigma_VT,
 sigma_lnbeta and rho are the single-device figures that the same run extracts for
 the transistor's flavour and geometry. A geometry left out of the published tables
 still gives its sigmas to the sum, and the report names every sum that takes one,
@@ -649,6 +657,8 @@ The stored state is set by a forcing source instead of `.ic`: a behavioural curr
 of 0.01 S times the distance of the struck node from its target pulls the node to
 the stored rail through the operating point and is ramped off between 20 and 40 ps,
 well before the pulse at 100 ps, and the target is altered between the two upsets.
+The kit cells hold their latch through a bias that depends on the stored value (D
+at 0 or at the supply), so their decks also alter that source between the upsets.
 Each search starts from 0.7 and 1.3 times the nominal charge, checks that the low
 end holds and the high end flips, widens by halving or doubling at most six times
 (each widening is counted and reported), and bisects to max(0.25%, 0.005 fC) of the
@@ -658,6 +668,9 @@ applied delvto of every transistor, so the first-order prediction of each sample
 (the nominal charge plus S_VT times the sample's own shift of each transistor) is
 set beside the simulated charge. The report prints the sigma of that prediction
 over the Monte Carlo sigma (the same-draw ratio) and a histogram of the residuals.
+special_nfet_01v8 devices read back a delvto of 0, so the same-draw check covers the
+continuous devices only and the report names the devices it leaves out with their
+share of the variance (dlxtp_1 X2, X10 and X16; dfxtp_2 X13, X14, X16 and X18).
 
 | check | result |
 | --- | --- |
@@ -678,7 +691,7 @@ review). `make campaign` and CI run every sensitivity sum and the Monte Carlo of
 pair_svt_min, pair_lvt_hvt_min and pair_5v_min, which between them use every
 continuous card. `make release` runs the campaign with `--montecarlo all` and
 then `signoff/epcrit-release.toml`, which includes CI's configuration and adds the
-Monte Carlo benches of the three double pairs. A results file names what its run
+Monte Carlo benches of the three double pairs and the two kit cells. A results file names what its run
 covered, so the regression counts a baseline figure of a Monte Carlo that the run
 left out as not measured rather than missing.
 
