@@ -116,10 +116,12 @@ differ (`doc/regression.md`).
 
 | section or line | meaning |
 | --- | --- |
-| sensitivity decks, montecarlo decks | wall time and core-seconds of each |
-| SENSITIVITIES | per circuit, upset and transistor: S_VT in fC/V and S_beta in fC per unit of ln mulu0 from delvto +-20 mV and mulu0 1 +- 0.02 on the transistor's inner instance, and its share of the variance |
+| sensitivity decks, Monte Carlo decks of ... | wall time and core-seconds of each; the Monte Carlo of the three minimum pairs, which CI runs, is resolved and timed first |
+| SENSITIVITIES | per circuit, upset and transistor: S_VT in fC/V and S_beta in fC per unit of ln mulu0 from delvto +-20 mV and mulu0 1 +- 0.02 on the transistor's inner instance, and its share of the variance; special_nfet_01v8 rows are marked as projected sigmas that are not read back |
 | SIGMA OF THE CRITICAL CHARGE | per circuit and upset: the nominal charge, the sum with the extracted correlation and with rho = 0, the largest share, the Monte Carlo sigma with its 95% interval, the ratio of the sum over the Monte Carlo sigma (`pass` within 0.85 to 1.15), the same-draw ratio (sigma of the first-order prediction on the Monte Carlo's own draws over the Monte Carlo sigma) and the number of widened brackets |
 | histograms | the sigma ratios, and per circuit and upset the sampled charges and the residual of each sample against its first-order prediction |
+| devices the same-draw check leaves out | per circuit and upset, the special_nfet_01v8 devices, whose applied shift is not read back, and their share of the variance |
+| sums that take a geometry left out | sums that use the sigmas of a geometry outside the published tables |
 | `sigma ratios outside` | circuits and upsets whose ratio misses its band; any fails the run |
 
 The Pelgrom plot is a PNG written by gnuplot from the Debian package gnuplot-nox,

@@ -698,10 +698,12 @@ left out as not measured rather than missing.
 ### Results
 
 The figures are quoted from `doc/results/sigma.txt`, written by
-`doc/results/sigma_release.sh` from the release run of 2026-12-20 10:07 UTC at
-commit 7fae81f on 8 cores from an empty ledger (`bin/epcrit campaign --montecarlo
-all`, then `signoff run signoff/epcrit-release.toml`, which ended in SIGNOFF PASS).
-Its 150 sigma figures equal those of the release campaign of 09:54 UTC at eb989d8.
+`doc/results/sigma_release.sh` from the release run of 2026-12-20 10:51 UTC at
+commit 2436afc on 8 cores from an empty ledger (`bin/epcrit campaign --montecarlo
+all`, then `signoff run signoff/epcrit-release.toml`, which ended in SIGNOFF PASS
+with 75 spec items and 8 faults). The run's other reports are in
+`doc/results/release/`. Its 158 sigma figures equal those of `baselines/sigma.tsv`,
+and the pairs' figures those of the release run of 10:07 UTC at 7fae81f.
 
 | circuit | upset | Q fC | sum fC | largest share | Monte Carlo fC (95%) | ratio | same draw |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -717,12 +719,23 @@ Its 150 sigma figures equal those of the release campaign of 09:54 UTC at eb989d
 | pair_5v_min | 0 to 1 | 27.344 | 0.1586 | xn1 68% | 0.1660 (0.1512 to 0.1841) | 0.955 | 1.011 |
 | pair_5v_double | 1 to 0 | 36.969 | 0.1890 | xp1 81% | 0.1889 (0.1720 to 0.2095) | 1.001 | 0.960 |
 | pair_5v_double | 0 to 1 | 53.563 | 0.2198 | xn1 68% | 0.2278 (0.2074 to 0.2526) | 0.965 | 0.988 |
+| dlxtp_1 | 1 to 0 | 6.445 | 0.0959 | x0 50% | 0.0946 (0.0861 to 0.1049) | 1.014 | 0.952 |
+| dlxtp_1 | 0 to 1 | 12.609 | 0.3318 | x2 41% | 0.3352 (0.3052 to 0.3717) | 0.990 | 0.555 |
+| dfxtp_2 | 1 to 0 | 6.586 | 0.1026 | x2 48% | 0.0987 (0.0899 to 0.1094) | 1.039 | 0.941 |
+| dfxtp_2 | 0 to 1 | 11.695 | 0.4102 | x15 54% | 0.4076 (0.3711 to 0.4519) | 1.006 | 0.853 |
 
-Every ratio lies within its band, and no bracket was widened. The same-draw ratios
-lie within 4% of 1, so the first-order sum holds on the sampled draws, and the ratio
-of 0.955 to 1.093 is mostly the sampling of 200 draws, whose 95% interval is about
-+-10%. The storage-node pull-up (xp1) dominates the 1 to 0 upset and the pull-down
-(xn1) the 0 to 1 upset. The rho = 0 sums agree with these to four digits.
+Every ratio lies within its band, and no bracket was widened. On the pairs the
+same-draw ratios lie within 4% of 1, so the first-order sum holds on the sampled
+draws, and the ratio of 0.955 to 1.093 is mostly the sampling of 200 draws, whose
+95% interval is about +-10%. The storage-node pull-up (xp1) dominates the 1 to 0
+upset and the pull-down (xn1) the 0 to 1 upset. The rho = 0 sums of the pairs agree
+with these to four digits. In the kit cells the same-draw ratio is low where the
+special_nfet_01v8 devices carry much of the variance, because their shift is not
+read back: they hold 64.2% of it in dlxtp_1 0 to 1 (X2 and X10, the keeper) and
+23.3% in dfxtp_2 0 to 1 (X16), against 2.8% to 3.8% in the 1 to 0 upsets. Of the
+kit cells' 44 transistors 25 read a sensitivity below the search's resolution in
+both upsets, among them the input pass devices dlxtp_1 X16 and dfxtp_2 X18, which
+are off while the cell holds.
 
 The sum of pair_svt_min 1 to 0 worked out from the printed S_VT and S_beta of the
 four transistors and the extracted sigmas of `baselines/sigma.tsv` (nfet_01v8
@@ -737,15 +750,12 @@ minimum pairs read 1.516 and 1.406 (pair_svt_min), 1.545 and 1.444
 (pair_lvt_hvt_min) and 1.422 and 1.351 (pair_5v_min), each its clean ratio times
 sqrt(2), and every sum is named as taking a left-out geometry.
 
-The release run took 360 s and 2,624 core-seconds for the campaign (qcrit 404, pulse
-1, extract 655, sigma 1,563 of which the 48 sensitivity decks took 133 and the 1,200
-Monte Carlo decks 1,421), 117 s and 401 core-seconds for the signoff run, and 92
-core-seconds for the tests. A Monte Carlo sample deck takes about 1.2 core-seconds and
-a sensitivity deck about 2.8. From these, CI (the same with 600 Monte Carlo decks and
-CI's configuration) needs about 2,400 core-seconds, 20 minutes on two cores.
+The release run took 670 s and 5,057 core-seconds for the campaign (qcrit 486, pulse
+1, extract 667, sigma 3,903, of which the 224 sensitivity decks took 987, the Monte
+Carlo of the three minimum pairs 682 and the other 1,000 sample decks 2,220), 134 s
+and 451 core-seconds for the signoff run, and 117 core-seconds for the tests. A pair's
+Monte Carlo sample deck takes about 1.2 core-seconds, a kit cell's 3 to 5, and a
+kit cell's sensitivity deck 5 to 7. From these, CI (the same with only the minimum
+pairs' Monte Carlo and CI's configuration) needs about 3,400 core-seconds, 28 minutes
+on two cores.
 
-## Not built yet
-
-The sensitivity sums and the Monte Carlo of the kit cells dlxtp_1 and dfxtp_2 are
-not built, nor the release run of every circuit. Each stands in `signoff/pending`
-by name, and none of them is behind a figure quoted here.
