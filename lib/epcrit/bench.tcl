@@ -210,7 +210,7 @@ proc epcrit::bench::expected_figures {kind} {
             lappend expected $figure/[dict get $geometry flavour]/[epcrit::extract::token $geometry]
         }
     }
-    foreach circuit [epcrit::sigma::built_circuits $ctx] {
+    foreach circuit [built $ctx] {
         foreach upset [epcrit::qcrit::upsets] {
             lappend expected sens_sigma/$circuit/$upset mc_sigma/$circuit/$upset
         }
@@ -285,11 +285,9 @@ proc epcrit::bench::campaign {montecarlo jobs} {
     set ok 1
     set lines {}
     foreach {stage command} $stages {
-        set wall [clock milliseconds]
-        set core [core_seconds]
+        set start [now]
         set ok [expr {[{*}$command] && $ok}]
-        lappend lines [format "  %-15s %6.0f s %8.0f core-seconds" $stage [expr {([clock milliseconds] - $wall) / 1000.0}] \
-            [expr {[core_seconds] - $core}]]
+        lappend lines [format "  %-15s %6.0f s %8.0f core-seconds" $stage {*}[lap $start]]
     }
     puts "campaign stages, wall time and core-seconds of this process and every process it started:"
     puts [join $lines \n]

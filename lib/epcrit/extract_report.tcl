@@ -12,6 +12,16 @@ proc epcrit::bench::core_seconds {} {
     return [expr {double($ticks) / $rate}]
 }
 
+# {WALL CORE} since START, both pairs of wall seconds and core-seconds; now gives START
+proc epcrit::bench::now {} {
+    return [list [expr {[clock milliseconds] / 1000.0}] [core_seconds]]
+}
+
+proc epcrit::bench::lap {start} {
+    lassign $start wall core
+    return [list [expr {[clock milliseconds] / 1000.0 - $wall}] [expr {[core_seconds] - $core}]]
+}
+
 proc epcrit::bench::pct {value {digits 2}} {
     return [format "%+.${digits}f" $value]
 }
@@ -396,10 +406,10 @@ proc epcrit::bench::extract {flavours jobs} {
 # The report is written and printed whatever failed, and the results file holds the
 # figures of every geometry that was fitted, marked as the results of a failed run
 proc epcrit::bench::extract_run {ctx circuits chosen jobs {results 1}} {
-    set wall [clock milliseconds]
-    set core [core_seconds]
+    set start [now]
     lassign [epcrit::extract::campaign $ctx $circuits $chosen] geometries failures
-    set timing [dict create wall [expr {([clock milliseconds] - $wall) / 1000.0}] core [expr {[core_seconds] - $core}]]
+    lassign [lap $start] wall core
+    set timing [dict create wall $wall core $core]
     set title [epcrit::report::title extract "plain, flavours [join $chosen ,], circuits [join $circuits ,]" $jobs]
     lassign [extract_report $ctx $title $geometries $failures $timing] text ok published laws reason
     append text "\n[pelgrom_plot [epcrit::report::run_dir] $published $laws]"
@@ -423,10 +433,10 @@ proc epcrit::bench::signoff_extract {jobs} {
     set ctx [epcrit::extract::with_geometries $ctx]
     epcrit::header::for_corner $ctx $corner
     set circuits [signoff_circuits $ctx]
-    set wall [clock milliseconds]
-    set core [core_seconds]
+    set start [now]
     lassign [epcrit::extract::campaign $ctx $circuits] geometries failures
-    set timing [dict create wall [expr {([clock milliseconds] - $wall) / 1000.0}] core [expr {[core_seconds] - $core}]]
+    lassign [lap $start] wall core
+    set timing [dict create wall $wall core $core]
     set title [epcrit::report::title "bench extract" "signoff, corner $corner, circuits [join $circuits ,]" $jobs]
     lassign [extract_report $ctx $title $geometries $failures $timing] text ok published laws
     signoff_report extract $text

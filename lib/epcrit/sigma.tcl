@@ -5,10 +5,6 @@ namespace eval epcrit::sigma {
     variable minimum_pairs {pair_svt_min pair_lvt_hvt_min pair_5v_min}
 }
 
-proc epcrit::sigma::built_circuits {ctx} {
-    return [epcrit::bench::built $ctx]
-}
-
 # The kit's cells have many transistors and slow decks, so their sensitivity decks are
 # split by sign as well to spread over the cores
 proc epcrit::sigma::deck_steps {ctx circuit} {
@@ -205,10 +201,13 @@ proc epcrit::sigma::campaign {ctx circuits montecarlo {geometry_circuits ""}} {
 
     # SENSITIVITIES
     set timing [dict create]
-    set start [now]
+    set start [epcrit::bench::now]
     set decks {}
     set groups {}
     foreach circuit $circuits {
+        if {[dict get $found $circuit status] ne "ok"} {
+            continue
+        }
         if {[catch {epcrit::sigma::transistors $ctx $circuit} transistors]} {
             fail_circuit found $circuit $transistors
             continue
@@ -258,7 +257,7 @@ proc epcrit::sigma::campaign {ctx circuits montecarlo {geometry_circuits ""}} {
                 [dict create key [join $keys] read_back [read_back $ctx [dict get $transistor flavour]]]]
     }
 
-    dict set timing "sensitivity decks" [lap $start]
+    dict set timing "sensitivity decks" [epcrit::bench::lap $start]
 
     # SUMS
     dict for {circuit entry} $found {
@@ -300,10 +299,10 @@ proc epcrit::sigma::campaign {ctx circuits montecarlo {geometry_circuits ""}} {
     set decks {}
     set results [dict create]
     foreach batch [lsort [dict keys $batches]] {
-        set start [now]
+        set start [epcrit::bench::now]
         set results [dict merge $results [epcrit::pool::resolve [dict get $batch_decks $batch] $jobs]]
         lappend decks {*}[dict get $batch_decks $batch]
-        dict set timing "Monte Carlo decks of [join [dict get $batches $batch] ,]" [lap $start]
+        dict set timing "Monte Carlo decks of [join [dict get $batches $batch] ,]" [epcrit::bench::lap $start]
     }
     set keys [dict create]
     set samples [dict create]
@@ -371,16 +370,6 @@ proc epcrit::sigma::montecarlo_stats {entry samples count} {
         dict set found $upset $stats
     }
     return $found
-}
-
-# {WALL CORE} since START, a {WALL CORE} pair of clock milliseconds and core-seconds
-proc epcrit::sigma::lap {start} {
-    lassign $start wall core
-    return [list [expr {([clock milliseconds] - $wall) / 1000.0}] [expr {[epcrit::bench::core_seconds] - $core}]]
-}
-
-proc epcrit::sigma::now {} {
-    return [list [clock milliseconds] [epcrit::bench::core_seconds]]
 }
 
 # VERDICTS

@@ -149,7 +149,7 @@ proc epcrit::bench::sigma_report {ctx title found failures {timing {}}} {
 # figure: the extracted sigmas of the geometries and the circuits' sigmas of charge
 proc epcrit::bench::sigma {circuits montecarlo jobs} {
     set ctx [epcrit::sigma::context jobs $jobs]
-    set circuits [pick circuits $circuits [epcrit::sigma::built_circuits $ctx]]
+    set circuits [pick circuits $circuits [built $ctx]]
     if {$montecarlo eq "minimum"} {
         set montecarlo [lmap circuit $::epcrit::sigma::minimum_pairs {expr {$circuit in $circuits ? $circuit : [continue]}}]
     } elseif {$montecarlo eq "all"} {
@@ -165,7 +165,7 @@ proc epcrit::bench::sigma {circuits montecarlo jobs} {
     lassign [sigma_report $ctx $title $found $failures $timing] text ok reason
     emit sigma.txt $text
     set covers [list extraction sensitivity {*}[lmap circuit $montecarlo {string cat montecarlo: $circuit}]]
-    set whole [expr {[same_set $circuits [epcrit::sigma::built_circuits $ctx]]}]
+    set whole [expr {[same_set $circuits [built $ctx]]}]
     save_results sigma $title [expr {$whole ? "complete" : "partial"}] $ok $reason \
         [concat [epcrit::extract::results_rows $geometries] [epcrit::sigma::results_rows $found]] $covers
     epcrit::report::publish
