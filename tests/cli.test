@@ -88,7 +88,7 @@ test cli-no-core-count {a core count that cannot be read is an error, not one jo
 
 test cli-exit-count {qcrit prints its report and exits 1 when a count is above its limit} -body {
     set ctx [epcrit::qcrit::context]
-    set deck [epcrit::deck::stage $ctx search pair_svt_min tt_27 1to0 [epcrit::qcrit::search_values]]
+    set deck [epcrit::deck::stage $ctx search pair_svt_min tt_27 1to0 [epcrit::deck::bisection_values]]
     epcrit::ledger::put [dict get $deck key] [dict replace [dict get $deck record] \
         figures {qlo 6.5 qhi 7.5 steps 9 doublings 3 qlast 7.5 qdel -7.5}]
     lassign [epcrit_command qcrit --circuits pair_svt_min --corners tt_27 --jobs 2] status output

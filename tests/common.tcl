@@ -141,7 +141,7 @@ proc synthetic_context {threshold args} {
 }
 
 proc search {ctx {upset 1to0}} {
-    set deck [epcrit::deck::stage $ctx search synthetic tt_27 $upset [epcrit::qcrit::search_values]]
+    set deck [epcrit::deck::stage $ctx search synthetic tt_27 $upset [epcrit::deck::bisection_values]]
     return [resolve_one $deck]
 }
 
@@ -158,7 +158,7 @@ proc with_dict {variable changes script} {
 }
 
 proc with_limits {changes script} {
-    uplevel 1 [list with_dict epcrit::qcrit::limits $changes $script]
+    uplevel 1 [list with_dict epcrit::config::bisection $changes $script]
 }
 
 proc with_pool_limits {changes script} {

@@ -9,7 +9,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 proc search_point {upset} {
     set ctx [epcrit::qcrit::context jobs 2]
-    set deck [epcrit::deck::stage $ctx search pair_svt_min tt_27 $upset [epcrit::qcrit::search_values]]
+    set deck [epcrit::deck::stage $ctx search pair_svt_min tt_27 $upset [epcrit::deck::bisection_values]]
     set result [resolve_one $deck]
     return [list $deck [expr {([figure $result qlo] + [figure $result qhi]) / 2.0}]]
 }

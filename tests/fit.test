@@ -368,7 +368,7 @@ proc readback_misses {ctx role figure values} {
 
 test fit-gate-rows {the extraction gates as signoff/epcrit.limits.toml sets them} -body {
     set ctx [epcrit::extract::context]
-    lmap name $epcrit::extract::gates {epcrit::extract::gate $ctx $name}
+    lmap name $epcrit::extract::gates {epcrit::config::row $ctx $name}
 } -result {{{} 5} {0.98 {}} {{} 1.02} {{} 0.5} {{} 0.1} {0.95 {}} {{} 1.05}}
 
 test fit-gate-ratio {readback ratios just outside and just inside 0.98 to 1.02} -body {
@@ -443,12 +443,12 @@ test fit-gate-figures {the gate figures take the least and the greatest, in eith
 
 # Runs SCRIPT with signoff/pending read as holding only KEYS
 proc with_pending {keys script} {
-    set saved [list [info args epcrit::extract::pending_keys] [info body epcrit::extract::pending_keys]]
-    proc epcrit::extract::pending_keys {} [list return $keys]
+    set saved [list [info args epcrit::config::pending_keys] [info body epcrit::config::pending_keys]]
+    proc epcrit::config::pending_keys {} [list return $keys]
     try {
         uplevel 1 $script
     } finally {
-        proc epcrit::extract::pending_keys {*}$saved
+        proc epcrit::config::pending_keys {*}$saved
     }
 }
 
@@ -458,7 +458,7 @@ proc labels {geometries} {
 
 test fit-verdicts {a miss without a pending row is judged and unlisted; one with a row is left out only} -body {
     set ctx [epcrit::extract::context]
-    set original [info body epcrit::extract::pending_keys]
+    set original [info body epcrit::config::pending_keys]
     set geometries [list \
         [readback_geometry 0.42/0.15 circuit {ratio 0.97}] \
         [readback_geometry 0.64/0.15 circuit {ratio 0.96}] \
@@ -470,7 +470,7 @@ test fit-verdicts {a miss without a pending row is judged and unlisted; one with
     list [labels [dict get $verdicts published]] [labels [lmap entry [dict get $verdicts left_out] {lindex $entry 0}]] \
         [labels [dict get $verdicts judged]] [dict get $verdicts unlisted] \
         [dict get [epcrit::extract::gate_figures $geometries [dict get $verdicts judged]] readback_ratio_min] \
-        [expr {[info body epcrit::extract::pending_keys] eq $original}]
+        [expr {[info body epcrit::config::pending_keys] eq $original}]
 } -match list -result {
     0.84/0.15 {0.42/0.15 0.64/0.15} {0.42/0.15 0.84/0.15} {{nfet_01v8 0.42/0.15}}
     {{nfet_01v8 0.42/0.15} 0.97} 1

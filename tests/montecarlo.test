@@ -28,15 +28,15 @@ proc montecarlo_context {} {
 proc ic_charges {circuit} {
     set ctx [montecarlo_context]
     set decks {}
-    foreach upset [epcrit::qcrit::upsets] {
-        lappend decks [epcrit::deck::stage $ctx search $circuit tt_27 $upset [epcrit::qcrit::search_values]]
+    foreach upset [epcrit::config::upsets] {
+        lappend decks [epcrit::deck::stage $ctx search $circuit tt_27 $upset [epcrit::deck::bisection_values]]
     }
     set results [epcrit::pool::resolve $decks 2]
     set charges [dict create]
-    foreach deck $decks upset [epcrit::qcrit::upsets] {
+    foreach deck $decks upset [epcrit::config::upsets] {
         set result [dict get $results [dict get $deck key]]
         set hi [figure $result qhi]
-        set bound [expr {max([dict get $epcrit::qcrit::limits rel_bound] * $hi, [dict get $epcrit::qcrit::limits abs_bound])}]
+        set bound [expr {max([dict get $epcrit::config::bisection rel_bound] * $hi, [dict get $epcrit::config::bisection abs_bound])}]
         dict set charges $upset [dict create q [expr {([figure $result qlo] + $hi) / 2.0}] bound $bound]
     }
     return $charges
@@ -56,7 +56,7 @@ proc sample_run {sample nominal section {circuit pair_svt_min}} {
 proc agreement {charges nominal sample} {
     set spec [epcrit::spec::montecarlo $::montecarlo_spec]
     set verdicts {}
-    foreach upset [epcrit::qcrit::upsets] {
+    foreach upset [epcrit::config::upsets] {
         set bound [expr {max([dict get $spec rel_bound] * [dict get $nominal $upset], [dict get $spec abs_bound])}]
         set limit [expr {max($bound, [dict get $charges $upset bound])}]
         set difference [expr {abs([dict get $sample $upset q] - [dict get $charges $upset q])}]

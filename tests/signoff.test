@@ -12,7 +12,7 @@ proc signoff_context {{header signoff-header-tt_27.spice}} {
 }
 
 proc search_key {ctx circuit} {
-    dict get [epcrit::deck::stage $ctx search $circuit tt_27 1to0 [epcrit::qcrit::search_values]] key
+    dict get [epcrit::deck::stage $ctx search $circuit tt_27 1to0 [epcrit::deck::bisection_values]] key
 }
 
 test signoff-key-pair {pair_svt_min gets one deck key plain and under signoff} -body {

@@ -58,7 +58,7 @@ test summary-unflipped {an unflipped point is counted and judged on nothing else
 # A ledger record of the search without qdel, as a deck that printed no such figure would leave
 test summary-missing-figure {a search without a figure is a failure and no point} -body {
     set ctx [synthetic_context 3.17]
-    set deck [epcrit::deck::stage $ctx search synthetic tt_27 1to0 [epcrit::qcrit::search_values]]
+    set deck [epcrit::deck::stage $ctx search synthetic tt_27 1to0 [epcrit::deck::bisection_values]]
     epcrit::ledger::put [dict get $deck key] [dict merge [dict get $deck record] \
         {figures {qlo 3.1640625 qhi 3.171875 steps 8 doublings 2 qlast 3.171875}}]
     lassign [epcrit::qcrit::campaign $ctx synthetic tt_27] points failures

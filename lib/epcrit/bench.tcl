@@ -196,7 +196,7 @@ proc epcrit::bench::expected_figures {kind} {
     set expected {}
     if {$kind eq "qcrit"} {
         foreach circuit [built $ctx] {
-            foreach upset [epcrit::qcrit::upsets] {
+            foreach upset [epcrit::config::upsets] {
                 foreach corner [dict keys [dict get $ctx corners]] {
                     lappend expected qcrit/$circuit/$corner/$upset
                 }
@@ -211,7 +211,7 @@ proc epcrit::bench::expected_figures {kind} {
         }
     }
     foreach circuit [built $ctx] {
-        foreach upset [epcrit::qcrit::upsets] {
+        foreach upset [epcrit::config::upsets] {
             lappend expected sens_sigma/$circuit/$upset mc_sigma/$circuit/$upset
         }
     }

@@ -298,6 +298,16 @@ proc epcrit::deck::supply_value {ctx circuit corner} {
     return [dict get $ctx corners $corner [dict get $ctx circuits $circuit supply]]
 }
 
+# Placeholder values of the bisection loop, each limit from the configuration
+proc epcrit::deck::bisection_values {} {
+    return [dict create \
+        Q_START [epcrit::config::bisection q_start] \
+        MAX_DOUBLINGS [epcrit::config::bisection max_doublings] \
+        MAX_STEPS [epcrit::config::bisection max_steps] \
+        REL_BOUND [epcrit::config::bisection rel_bound] \
+        ABS_BOUND [epcrit::config::bisection abs_bound]]
+}
+
 # At least a least length and a number of tau_fall after the pulse start
 proc epcrit::deck::window {ctx} {
     lassign [dict get $ctx window] least taus

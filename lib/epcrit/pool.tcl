@@ -183,7 +183,7 @@ proc epcrit::pool::simulate {key dir record jobs polls interval} {
     set log [file join $dir run.log]
     if {[file exists [file join $dir fit.job]]} {
         set script {cd "$1" && exec "$2" "$3" > run.log 2>&1}
-        set words [list $dir [info nameofexecutable] [file join [epcrit::root] lib epcrit fitrun.tcl]]
+        set words [list $dir [info nameofexecutable] [file join [epcrit::root] lib epcrit extract fitrun.tcl]]
     } else {
         set script {cd "$1" && SPICE_USERINIT_DIR="$1" exec ngspice -b deck.sp > run.log 2>&1}
         set words [list $dir]

@@ -308,7 +308,7 @@ proc epcrit::results::check_figure {path number ctx figure corner} {
     if {![dict exists $ctx corners $corner]} {
         epcrit::fail "$path:$number: unknown corner $corner"
     }
-    if {$upset ni [epcrit::qcrit::upsets]} {
+    if {$upset ni [epcrit::config::upsets]} {
         epcrit::fail "$path:$number: unknown upset $upset"
     }
 }

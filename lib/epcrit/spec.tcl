@@ -373,6 +373,64 @@ proc epcrit::spec::limits_row {path rows table row} {
     return $rows
 }
 
+# MONTE CARLO
+# Every key is read as a repeated one, so a key given twice is named by its second line
+# instead of silently taking the later value
+proc epcrit::spec::montecarlo {path} {
+    set keys {source first_seed samples bracket_low bracket_high rel_bound abs_bound}
+    lassign [sections $path $keys {} {} $keys] top table lines
+    if {[dict size $table] > 0} {
+        set fields [lindex [dict values $table] 0]
+        epcrit::fail "$path:[dict get $fields line]: sections are not used in a Monte Carlo spec"
+    }
+    set spec [dict create file $path lines $lines]
+    foreach key $keys {
+        set line [dict get $lines $key]
+        set values [dict get $top $key]
+        if {[llength $values] > 1} {
+            epcrit::fail "$path:$line: $key given twice"
+        }
+        set value [lindex $values 0]
+        if {$value eq ""} {
+            epcrit::fail "$path:$line: $key has no value"
+        }
+        switch -- $key {
+            first_seed - samples {
+                if {![regexp {^[1-9][0-9]*$} $value] || ![string is wideinteger -strict $value]} {
+                    epcrit::fail "$path:$line: $key must be a whole number above zero, not $value"
+                }
+            }
+            bracket_low {
+                number $path $line $key $value
+                if {$value <= 0 || $value >= 1} {
+                    epcrit::fail "$path:$line: bracket_low must lie above 0 and below 1, not $value"
+                }
+            }
+            bracket_high {
+                number $path $line $key $value
+                if {$value <= 1} {
+                    epcrit::fail "$path:$line: bracket_high must be above 1, not $value"
+                }
+            }
+            rel_bound - abs_bound {
+                number $path $line $key $value
+                if {$value <= 0} {
+                    epcrit::fail "$path:$line: $key must be above zero, not $value"
+                }
+            }
+        }
+        dict set spec $key $value
+    }
+
+    # ngspice skips a seed beyond a C int with only a warning, and would then draw a
+    # different sample on every run
+    set last [expr {[dict get $spec first_seed] + [dict get $spec samples] - 1}]
+    if {$last > 2147483647} {
+        epcrit::fail "$path:[dict get $lines first_seed]: the last sample's seed $last is beyond 2147483647"
+    }
+    return $spec
+}
+
 # GEOMETRY SET
 # The top keys and, per flavour, supply, bins, readback, seed and law geometries, each
 # with the line that gave it

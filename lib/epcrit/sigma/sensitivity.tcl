@@ -152,7 +152,7 @@ proc epcrit::sigma::sensitivity_values {transistor steps} {
     variable mulu0_down
     variable sensitivity_rel_bound
     variable sensitivity_abs_bound
-    return [dict merge [epcrit::qcrit::search_values] [dict create \
+    return [dict merge [epcrit::deck::bisection_values] [dict create \
         REL_BOUND $sensitivity_rel_bound \
         ABS_BOUND $sensitivity_abs_bound \
         INNER [dict get $transistor inner] \

@@ -8,73 +8,7 @@ namespace eval epcrit::sigma {
     variable release {0.2 0.4}
 }
 
-# SPEC FILE
-
-# Every key is read as a repeated one, so a key given twice is named by its second line
-# instead of silently taking the later value
-proc epcrit::spec::montecarlo {path} {
-    set keys {source first_seed samples bracket_low bracket_high rel_bound abs_bound}
-    lassign [sections $path $keys {} {} $keys] top table lines
-    if {[dict size $table] > 0} {
-        set fields [lindex [dict values $table] 0]
-        epcrit::fail "$path:[dict get $fields line]: sections are not used in a Monte Carlo spec"
-    }
-    set spec [dict create file $path lines $lines]
-    foreach key $keys {
-        set line [dict get $lines $key]
-        set values [dict get $top $key]
-        if {[llength $values] > 1} {
-            epcrit::fail "$path:$line: $key given twice"
-        }
-        set value [lindex $values 0]
-        if {$value eq ""} {
-            epcrit::fail "$path:$line: $key has no value"
-        }
-        switch -- $key {
-            first_seed - samples {
-                if {![regexp {^[1-9][0-9]*$} $value] || ![string is wideinteger -strict $value]} {
-                    epcrit::fail "$path:$line: $key must be a whole number above zero, not $value"
-                }
-            }
-            bracket_low {
-                number $path $line $key $value
-                if {$value <= 0 || $value >= 1} {
-                    epcrit::fail "$path:$line: bracket_low must lie above 0 and below 1, not $value"
-                }
-            }
-            bracket_high {
-                number $path $line $key $value
-                if {$value <= 1} {
-                    epcrit::fail "$path:$line: bracket_high must be above 1, not $value"
-                }
-            }
-            rel_bound - abs_bound {
-                number $path $line $key $value
-                if {$value <= 0} {
-                    epcrit::fail "$path:$line: $key must be above zero, not $value"
-                }
-            }
-        }
-        dict set spec $key $value
-    }
-
-    # ngspice skips a seed beyond a C int with only a warning, and would then draw a
-    # different sample on every run
-    set last [expr {[dict get $spec first_seed] + [dict get $spec samples] - 1}]
-    if {$last > 2147483647} {
-        epcrit::fail "$path:[dict get $lines first_seed]: the last sample's seed $last is beyond 2147483647"
-    }
-    return $spec
-}
-
 # SAMPLE DECKS
-
-proc epcrit::sigma::montecarlo_spec {ctx} {
-    if {[dict exists $ctx montecarlo]} {
-        return [dict get $ctx montecarlo]
-    }
-    return [epcrit::spec::montecarlo [epcrit::qcrit::spec_path montecarlo]]
-}
 
 # BIAS OF THE STORED VALUE
 
@@ -150,7 +84,7 @@ proc epcrit::sigma::stored_value {upset} {
 # switched source gets its value for the later upset as a control vector.
 proc epcrit::sigma::montecarlo_circuit_lines {ctx circuit} {
     set spec [dict get $ctx circuits $circuit]
-    set upsets [epcrit::qcrit::upsets]
+    set upsets [epcrit::config::upsets]
     set lines [list "vsup vdd 0 {[dict get $spec supply]}"]
     lappend lines {*}[dict get $spec bias] {*}[dict get $spec bias_at_[stored_value [lindex $upsets 0]]]
     lappend lines [dict get $spec instance]
@@ -170,7 +104,7 @@ proc epcrit::sigma::montecarlo_circuit_lines {ctx circuit} {
 # The lines that give UPSET its bias, none for the first upset. Each switched source
 # prints the value it holds as the figure bias_SOURCE_UPSET.
 proc epcrit::sigma::bias_alters {ctx circuit upset} {
-    if {$upset eq [lindex [epcrit::qcrit::upsets] 0]} {
+    if {$upset eq [lindex [epcrit::config::upsets] 0]} {
         return {}
     }
     set lines {}
@@ -187,9 +121,6 @@ proc epcrit::sigma::bias_alters {ctx circuit upset} {
 # Each transistor's inner BSIM4 instance, {instance flavour path read}, READ 0 for a
 # flavour whose card draws its mismatch outside delvto, which then reads back as 0
 proc epcrit::sigma::montecarlo_instances {ctx circuit} {
-    if {![dict exists $ctx geometries]} {
-        set ctx [epcrit::extract::with_geometries $ctx]
-    }
     set found {}
     foreach transistor [transistors $ctx $circuit] {
         set flavour [dict get $transistor flavour]
@@ -243,12 +174,12 @@ proc epcrit::sigma::stage_montecarlo {ctx circuit sample nominal {section tt_mm}
     variable force_conductance
     variable release
     set corner $montecarlo_corner
-    set spec [montecarlo_spec $ctx]
+    set spec [dict get $ctx montecarlo]
     set samples [dict get $spec samples]
     if {![regexp {^(0|[1-9][0-9]*)$} $sample] || $sample >= $samples} {
         epcrit::fail "$circuit: sample $sample is not one of 0 to [expr {$samples - 1}] of [dict get $spec file]"
     }
-    foreach upset [epcrit::qcrit::upsets] {
+    foreach upset [epcrit::config::upsets] {
         if {![dict exists $nominal $upset]} {
             epcrit::fail "$circuit sample $sample: no nominal critical charge for $upset"
         }
@@ -265,7 +196,7 @@ proc epcrit::sigma::stage_montecarlo {ctx circuit sample nominal {section tt_mm}
     set instances [montecarlo_instances $ctx $circuit]
 
     set searches [dict create]
-    foreach upset [epcrit::qcrit::upsets] {
+    foreach upset [epcrit::config::upsets] {
         dict set searches SEARCH_[string toupper $upset] \
             [montecarlo_search $ctx $circuit $upset [expr {double([dict get $nominal $upset])}]]
     }
@@ -333,7 +264,7 @@ proc epcrit::sigma::sample_figures {deck figures} {
         epcrit::fail "$name: the deck lists no transistors to read back"
     }
     set sample [dict create]
-    foreach upset [epcrit::qcrit::upsets] {
+    foreach upset [epcrit::config::upsets] {
         set lo [montecarlo_figure $deck $figures qlo_$upset]
         set hi [montecarlo_figure $deck $figures qhi_$upset]
         if {$lo <= 0 || $hi <= $lo} {

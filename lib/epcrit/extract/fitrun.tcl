@@ -1,7 +1,7 @@
 # Runs the fit job of the current folder and prints its figures, as ngspice prints a deck's
-set lib [file dirname [file normalize [info script]]]
-foreach name {util ledger fit} {
-    source [file join $lib $name.tcl]
+set here [file dirname [file normalize [info script]]]
+foreach path [list [file join $here .. util.tcl] [file join $here .. ledger.tcl] [file join $here fit.tcl]] {
+    source $path
 }
 if {[catch {puts [epcrit::fit::job [pwd]]} message]} {
     puts "epcrit_error = [lindex [split $message \n] 0]"

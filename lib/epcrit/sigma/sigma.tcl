@@ -20,18 +20,7 @@ proc epcrit::sigma::read_back {ctx flavour} {
 }
 
 proc epcrit::sigma::context {args} {
-    return [with_spec [epcrit::extract::context {*}$args]]
-}
-
-proc epcrit::sigma::with_spec {ctx} {
-    if {![dict exists $ctx geometries]} {
-        set ctx [epcrit::extract::with_geometries $ctx]
-    }
-    if {![dict exists $ctx montecarlo_file]} {
-        dict set ctx montecarlo_file [epcrit::qcrit::spec_path montecarlo]
-    }
-    dict set ctx montecarlo [epcrit::spec::montecarlo [dict get $ctx montecarlo_file]]
-    return $ctx
+    return [epcrit::config::context {*}$args]
 }
 
 # THE SUM
@@ -174,8 +163,8 @@ proc epcrit::sigma::campaign {ctx circuits montecarlo {geometry_circuits ""}} {
     # NOMINAL CHARGES
     set decks {}
     foreach circuit $circuits {
-        foreach upset [epcrit::qcrit::upsets] {
-            lappend decks [dict replace [epcrit::deck::stage $ctx search $circuit $corner $upset [epcrit::qcrit::search_values]] \
+        foreach upset [epcrit::config::upsets] {
+            lappend decks [dict replace [epcrit::deck::stage $ctx search $circuit $corner $upset [epcrit::deck::bisection_values]] \
                 circuit $circuit upset $upset name "$circuit $corner $upset search"]
         }
     }
@@ -214,7 +203,7 @@ proc epcrit::sigma::campaign {ctx circuits montecarlo {geometry_circuits ""}} {
         }
         dict set found $circuit transistors $transistors
         foreach transistor $transistors {
-            foreach upset [epcrit::qcrit::upsets] {
+            foreach upset [epcrit::config::upsets] {
                 set group {}
                 foreach steps [deck_steps $ctx $circuit] {
                     lappend group [stage_sensitivity $ctx $circuit $upset $transistor $steps]
@@ -264,7 +253,7 @@ proc epcrit::sigma::campaign {ctx circuits montecarlo {geometry_circuits ""}} {
         if {[dict get $entry status] ne "ok"} {
             continue
         }
-        foreach upset [epcrit::qcrit::upsets] {
+        foreach upset [epcrit::config::upsets] {
             if {[catch {
                 set terms [terms $circuit [dict get $entry sensitivities $upset] $sigmas]
                 sum $terms
@@ -358,7 +347,7 @@ proc epcrit::sigma::montecarlo_stats {entry samples count} {
         epcrit::fail "[llength $indices] samples where the spec asks for $count"
     }
     set found [dict create]
-    foreach upset [epcrit::qcrit::upsets] {
+    foreach upset [epcrit::config::upsets] {
         set charges [lmap sample $samples {dict get $sample $upset q}]
         set stats [sample_stats $charges]
         dict set stats charges $charges
@@ -375,13 +364,13 @@ proc epcrit::sigma::montecarlo_stats {entry samples count} {
 # VERDICTS
 # The sigma ratio of each circuit and upset whose Monte Carlo ran, {LABEL RATIO PASS}
 proc epcrit::sigma::ratio_verdicts {ctx found} {
-    lassign [epcrit::qcrit::spec_row $ctx sigma_ratio_pair_svt_min_1to0] low high
+    lassign [epcrit::config::row $ctx sigma_ratio_pair_svt_min_1to0] low high
     set verdicts {}
     dict for {circuit entry} $found {
         if {![dict exists $entry montecarlo_stats]} {
             continue
         }
-        foreach upset [epcrit::qcrit::upsets] {
+        foreach upset [epcrit::config::upsets] {
             set ratio [dict get $entry montecarlo_stats $upset ratio]
             lappend verdicts [list "$circuit $upset" $ratio [expr {$ratio >= $low && $ratio <= $high}]]
         }
@@ -405,7 +394,7 @@ proc epcrit::sigma::results_rows {found} {
         if {[dict get $entry status] ne "ok"} {
             continue
         }
-        foreach upset [epcrit::qcrit::upsets] {
+        foreach upset [epcrit::config::upsets] {
             set sensitivity [dict get $entry sensitivities $upset]
             set sum [dict get $entry sum $upset]
             set keys [lsort [concat [lmap {instance value} $sensitivity {dict get $value key}] [dict get $sum keys]]]

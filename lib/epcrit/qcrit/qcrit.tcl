@@ -1,84 +1,13 @@
 namespace eval epcrit::qcrit {
-    # SEARCH LIMITS, fC and counts; the search deck gets them from here
-    variable limits {
-        q_start 1
-        max_doublings 14
-        max_steps 40
-        rel_bound 0.0025
-        abs_bound 0.005
-        max_extensions 3
-        window_least 1e-9
-        window_taus 20
-    }
     # the specification's bound on a bracket, max(2% of Q, 0.05 fC)
     variable spec_rel_bound 0.02
     variable spec_abs_bound 0.05
     variable q_pulse 10
-    variable upsets {1to0 0to1}
     variable counts {unflipped playback_misses bracket_over_bound count_limits delivery_misses}
 }
 
-proc epcrit::qcrit::spec_path {name} {
-    return [file join [epcrit::root] spec $name.spec]
-}
-
-proc epcrit::qcrit::limits_path {} {
-    return [file join [epcrit::root] signoff epcrit.limits.toml]
-}
-
-proc epcrit::qcrit::config_path {} {
-    return [file join [epcrit::root] signoff epcrit.toml]
-}
-
-# The rows of the locked limits file and of our configuration, which signoff adds up
-proc epcrit::qcrit::spec_rows {} {
-    set rows [epcrit::spec::limits [limits_path]]
-    dict for {name row} [epcrit::spec::limits [config_path]] {
-        if {[dict exists $rows $name]} {
-            epcrit::fail "[config_path]:[dict get $row line]: row $name is also in [limits_path]"
-        }
-        dict set rows $name $row
-    }
-    return $rows
-}
-
-proc epcrit::qcrit::upsets {} {
-    variable upsets
-    return $upsets
-}
-
-# Everything a deck is made from. Under signoff, the header, netlist and .spiceinit
-# come from signoff's own files and are compared with ours.
 proc epcrit::qcrit::context {args} {
-    variable limits
-    set ctx [dict create \
-        kit sky130 \
-        mode plain \
-        jobs 1 \
-        trial trial.sp \
-        max_extensions [dict get $limits max_extensions] \
-        window [list [dict get $limits window_least] [dict get $limits window_taus]] \
-        circuits_file [spec_path circuits] \
-        corners [epcrit::spec::corners [spec_path corners]] \
-        circuits [epcrit::spec::circuits [spec_path circuits]] \
-        options [epcrit::spec::options [spec_path options]] \
-        pulse [epcrit::spec::pulse [spec_path pulse]] \
-        spec_limits [spec_rows]]
-    dict set ctx pulse_hash [epcrit::sha256 [epcrit::read_file [spec_path pulse]]]
-    foreach {name value} $args {
-        dict set ctx $name $value
-    }
-    return $ctx
-}
-
-proc epcrit::qcrit::search_values {} {
-    variable limits
-    return [dict create \
-        Q_START [dict get $limits q_start] \
-        MAX_DOUBLINGS [dict get $limits max_doublings] \
-        MAX_STEPS [dict get $limits max_steps] \
-        REL_BOUND [dict get $limits rel_bound] \
-        ABS_BOUND [dict get $limits abs_bound]]
+    return [epcrit::config::context {*}$args]
 }
 
 proc epcrit::qcrit::spec_bound {q} {
@@ -100,17 +29,9 @@ proc epcrit::qcrit::charge_ratio {upset delivered requested} {
     return [expr {$delivered / ([needed_sign $upset] * $requested)}]
 }
 
-proc epcrit::qcrit::spec_row {ctx name} {
-    set rows [dict get $ctx spec_limits]
-    if {![dict exists $rows $name]} {
-        epcrit::fail "no row $name in [limits_path] or [config_path]"
-    }
-    return [list [dict get $rows $name min] [dict get $rows $name max]]
-}
-
 # The pulse check's band, from the rows pulse_ratio_1to0 and pulse_ratio_0to1
 proc epcrit::qcrit::ratio_ok {ctx upset ratio} {
-    lassign [spec_row $ctx pulse_ratio_$upset] low high
+    lassign [epcrit::config::row $ctx pulse_ratio_$upset] low high
     return [expr {$ratio >= $low && $ratio <= $high}]
 }
 
@@ -129,7 +50,7 @@ proc epcrit::qcrit::missing {figures names} {
 
 # Returns {points FAILURES}; each point is a dict, each failure a line
 proc epcrit::qcrit::campaign {ctx circuits corners} {
-    variable upsets
+    set upsets [epcrit::config::upsets]
     foreach circuit $circuits {
         epcrit::deck::check_circuit $ctx $circuit
     }
@@ -138,7 +59,7 @@ proc epcrit::qcrit::campaign {ctx circuits corners} {
     foreach circuit $circuits {
         foreach corner $corners {
             foreach upset $upsets {
-                set deck [epcrit::deck::stage $ctx search $circuit $corner $upset [search_values]]
+                set deck [epcrit::deck::stage $ctx search $circuit $corner $upset [epcrit::deck::bisection_values]]
                 dict set deck point [list $circuit $corner $upset]
                 lappend searches $deck
             }
@@ -210,7 +131,7 @@ proc epcrit::qcrit::campaign {ctx circuits corners} {
 }
 
 proc epcrit::qcrit::pulse_check {ctx circuit corner} {
-    variable upsets
+    set upsets [epcrit::config::upsets]
     variable q_pulse
     epcrit::deck::check_circuit $ctx $circuit
     set decks {}
@@ -272,9 +193,9 @@ proc epcrit::qcrit::summary {ctx points} {
 proc epcrit::qcrit::over_limits {ctx summary} {
     set over {}
     dict for {name count} $summary {
-        set limit [lindex [spec_row $ctx $name] 1]
+        set limit [lindex [epcrit::config::row $ctx $name] 1]
         if {$limit eq ""} {
-            epcrit::fail "[limits_path]: row $name has no max"
+            epcrit::fail "row $name has no max"
         }
         if {$count > $limit} {
             lappend over "$name = $count, limit $limit"

@@ -10,25 +10,7 @@ namespace eval epcrit::extract {
 # CONTEXT
 
 proc epcrit::extract::context {args} {
-    return [with_geometries [epcrit::qcrit::context {*}$args]]
-}
-
-proc epcrit::extract::with_geometries {ctx} {
-    if {![dict exists $ctx geometries_file]} {
-        dict set ctx geometries_file [epcrit::qcrit::spec_path geometries]
-    }
-    dict set ctx geometries [epcrit::spec::geometries [dict get $ctx geometries_file]]
-    return $ctx
-}
-
-# An accuracy gate {min max}, from its row of the limits
-proc epcrit::extract::gate {ctx name} {
-    return [epcrit::qcrit::spec_row $ctx $name]
-}
-
-proc epcrit::extract::within {ctx name value} {
-    lassign [gate $ctx $name] low high
-    return [expr {($low eq "" || $value >= $low) && ($high eq "" || $value <= $high)}]
+    return [epcrit::config::context {*}$args]
 }
 
 # FITTED PAIRS
@@ -367,7 +349,7 @@ proc epcrit::extract::fit_geometry {ctx geometry fits results} {
 proc epcrit::extract::misses {ctx geometry} {
     set found {}
     lassign [epcrit::stats::worst [shift_errors $geometry]] label worst
-    set limit [lindex [gate $ctx known_shift_worst_pct] 1]
+    set limit [lindex [epcrit::config::row $ctx known_shift_worst_pct] 1]
     if {abs($worst) > $limit} {
         lappend found [list known_shift "known-shift error [format %+.2f $worst]% ($label), limit $limit%"]
     }
@@ -383,8 +365,8 @@ proc epcrit::extract::misses {ctx geometry} {
         lappend checks single_readback [dict get $figure single] single_readback_min single_readback_max "single readback" %.4f
     }
     foreach {name value low_gate high_gate what format} $checks {
-        set low [expr {$low_gate eq "" ? "" : [lindex [gate $ctx $low_gate] 0]}]
-        set high [lindex [gate $ctx $high_gate] 1]
+        set low [expr {$low_gate eq "" ? "" : [lindex [epcrit::config::row $ctx $low_gate] 0]}]
+        set high [lindex [epcrit::config::row $ctx $high_gate] 1]
         if {($low ne "" && $value < $low) || $value > $high} {
             lappend found [list $name "$what [format $format $value], [expr {$low eq "" ? "at most $high" : "band $low to $high"}]"]
         }
@@ -397,21 +379,11 @@ proc epcrit::extract::pending_key {geometry} {
     return "architecture:extract:[dict get $geometry flavour]_[token $geometry]"
 }
 
-proc epcrit::extract::pending_keys {} {
-    set keys {}
-    foreach line [split [epcrit::read_file [file join [epcrit::root] signoff pending]] \n] {
-        if {[regexp {^\s*(\S+)\s+\S} $line -> key] && [string index $key 0] ne "#"} {
-            lappend keys $key
-        }
-    }
-    return $keys
-}
-
 # Published geometries meet every gate; the others are left out, each {GEOMETRY MISSES}.
 # The gates judge the published ones and every left-out geometry without its own row
 # in signoff/pending, so a miss that nobody listed fails by its value.
 proc epcrit::extract::verdicts {ctx geometries} {
-    set keys [pending_keys]
+    set keys [epcrit::config::pending_keys]
     set published {}
     set left_out {}
     set judged {}

@@ -299,7 +299,7 @@ proc epcrit::bench::gate_section {ctx geometries gates verdicts} {
         geometries and every left-out geometry that has no row in signoff/pending; the single readback at those of them\
         with 2,000 pairs"]
     foreach name $epcrit::extract::gates {
-        lassign [epcrit::extract::gate $ctx $name] low high
+        lassign [epcrit::config::row $ctx $name] low high
         set bound [expr {$low ne "" && $high ne "" ? "within $low and $high" : ($low ne "" ? "at least $low" : "at most $high")}]
         if {![dict exists $gates $name] && $name in $absent} {
             lappend lines "$name: not applicable, no geometry of this run has a readback of its kind ($bound)"
@@ -311,7 +311,7 @@ proc epcrit::bench::gate_section {ctx geometries gates verdicts} {
             continue
         }
         lassign [dict get $gates $name] label value
-        set pass [epcrit::extract::within $ctx $name $value]
+        set pass [epcrit::config::within $ctx $name $value]
         if {!$pass} {
             lappend missed $name
         }
@@ -430,7 +430,6 @@ proc epcrit::bench::signoff_extract {jobs} {
     if {$corner ne $::epcrit::extract::corner} {
         epcrit::fail "the extraction runs at $::epcrit::extract::corner only, not at $corner"
     }
-    set ctx [epcrit::extract::with_geometries $ctx]
     epcrit::header::for_corner $ctx $corner
     set circuits [signoff_circuits $ctx]
     set start [now]

@@ -301,7 +301,7 @@ proc epcrit::fit::code_key {} {
     if {![info exists code_key]} {
         set texts {}
         foreach name {fit.tcl fitrun.tcl} {
-            lappend texts [epcrit::read_file [file join [epcrit::root] lib epcrit $name]]
+            lappend texts [epcrit::read_file [file join [epcrit::root] lib epcrit extract $name]]
         }
         set code_key [epcrit::sha256 [join $texts \n]]
     }

@@ -13,7 +13,7 @@ proc epcrit::bench::sensitivity_section {found} {
         if {![dict exists $entry sum]} {
             continue
         }
-        foreach upset [epcrit::qcrit::upsets] {
+        foreach upset [epcrit::config::upsets] {
             set shares [dict get $entry sum $upset shares]
             dict for {instance sensitivity} [dict get $entry sensitivities $upset] {
                 set note [expr {[dict exists $sensitivity read_back] && ![dict get $sensitivity read_back] ?
@@ -39,7 +39,7 @@ proc epcrit::bench::sum_section {ctx found} {
         dict set verdicts [lindex $verdict 0] [lindex $verdict 2]
     }
     dict for {circuit entry} $found {
-        foreach upset [epcrit::qcrit::upsets] {
+        foreach upset [epcrit::config::upsets] {
             if {![dict exists $entry sum $upset]} {
                 lappend rows [list $circuit $upset - - - - - - - - - FAILED]
                 continue
@@ -72,7 +72,7 @@ proc epcrit::bench::sample_histograms {found} {
         if {![dict exists $entry montecarlo_stats]} {
             continue
         }
-        foreach upset [epcrit::qcrit::upsets] {
+        foreach upset [epcrit::config::upsets] {
             set stats [dict get $entry montecarlo_stats $upset]
             lappend lines [epcrit::report::histogram "$circuit $upset: sampled critical charge, fC" [dict get $stats charges] 10 %.4f] ""
             lappend lines [epcrit::report::histogram "$circuit $upset: sampled less predicted charge on the same draws, fC" \
@@ -105,7 +105,7 @@ proc epcrit::bench::sigma_report {ctx title found failures {timing {}}} {
     }
     set unpublished {}
     dict for {circuit entry} $found {
-        foreach upset [epcrit::qcrit::upsets] {
+        foreach upset [epcrit::config::upsets] {
             if {[dict exists $entry sum $upset unpublished] && [llength [dict get $entry sum $upset unpublished]] > 0} {
                 lappend unpublished "$circuit $upset ([join [dict get $entry sum $upset unpublished] {, }])"
             }
@@ -114,7 +114,7 @@ proc epcrit::bench::sigma_report {ctx title found failures {timing {}}} {
     lappend text "sums that take a geometry left out of the published tables = [llength $unpublished][expr {[llength $unpublished] ? ": [join $unpublished {; }]" : ""}]" ""
     set uncovered {}
     dict for {circuit entry} $found {
-        foreach upset [epcrit::qcrit::upsets] {
+        foreach upset [epcrit::config::upsets] {
             if {![dict exists $entry montecarlo_stats $upset]} {
                 continue
             }
@@ -131,7 +131,7 @@ proc epcrit::bench::sigma_report {ctx title found failures {timing {}}} {
     }
     lappend text [epcrit::report::histogram "Sigma ratio, sum over Monte Carlo" $ratios 10 %.3f] ""
     lappend text {*}[sample_histograms $found]
-    lassign [epcrit::qcrit::spec_row $ctx sigma_ratio_pair_svt_min_1to0] low high
+    lassign [epcrit::config::row $ctx sigma_ratio_pair_svt_min_1to0] low high
     lappend text "sigma ratios outside $low to $high = [llength $missed][expr {[llength $missed] ? ": [join $missed {, }]" : ""}]"
     lappend text {*}[failure_lines $failures]
     set reasons {}
@@ -180,7 +180,6 @@ proc epcrit::bench::signoff_sigma {circuit montecarlo jobs} {
     if {$corner ne $::epcrit::sigma::corner} {
         epcrit::fail "the sigma bench runs at $::epcrit::sigma::corner only, not at $corner"
     }
-    set ctx [epcrit::sigma::with_spec $ctx]
     epcrit::header::for_corner $ctx $corner
     set circuits [signoff_circuits $ctx]
     if {$circuit ni $circuits} {
@@ -195,7 +194,7 @@ proc epcrit::bench::signoff_sigma {circuit montecarlo jobs} {
         return 0
     }
     set entry [dict get $found $circuit]
-    foreach upset [epcrit::qcrit::upsets] {
+    foreach upset [epcrit::config::upsets] {
         puts "sens_sigma_$upset = [dict get $entry sum $upset sigma]"
         puts "sens_sigma_rho0_$upset = [dict get $entry sum $upset plain]"
         if {[dict exists $entry montecarlo_stats $upset]} {
