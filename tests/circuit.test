@@ -27,7 +27,7 @@ proc check {section key value} {
 
 test circuit-all {every circuit of spec/circuits.spec passes the check} -body {
     set ctx [epcrit::qcrit::context]
-    lmap circuit [epcrit::bench::built $ctx] {
+    lmap circuit [epcrit::config::built $ctx] {
         failure {epcrit::deck::check_circuit $ctx $circuit}
     }
 } -result [lrepeat 8 "no error"]
@@ -63,7 +63,7 @@ test circuit-subckt {a subcircuit the netlist lacks names its spec line} -body {
 test circuit-before-runs {a campaign stops on the check before it stages a deck} -body {
     lassign [edited_circuits dfxtp_2 node xdut.nonexistent] ctx path line
     set before [glob -nocomplain -directory [file join [epcrit::build_dir] runs] *]
-    set message [failure {epcrit::qcrit::campaign $ctx dfxtp_2 tt_27}]
+    set message [failure {epcrit::qcrit::campaign $ctx {circuits dfxtp_2 corners tt_27}}]
     list [string match "$path:$line: *" $message] \
         [expr {[glob -nocomplain -directory [file join [epcrit::build_dir] runs] *] eq $before}]
 } -result {1 1}

@@ -179,3 +179,14 @@ proc figure {result name} {
 proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
 }
+
+# {POINTS FAILURES} of the qcrit stage over circuits and corners
+proc qcrit_points {ctx circuits corners} {
+    set found [epcrit::qcrit::campaign $ctx [dict create circuits $circuits corners $corners]]
+    return [list [dict get $found points] [dict get $found failures]]
+}
+
+# Results rows of qcrit points
+proc qcrit_rows {ctx points} {
+    return [epcrit::qcrit::rows $ctx [dict create points $points]]
+}

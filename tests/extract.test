@@ -133,7 +133,7 @@ proc case_circuits {ctx} {
 
 test extract-geometry-set {the eight circuits give 18 circuit geometries and 24 law geometries, seeds distinct} -body {
     set ctx [epcrit::extract::context]
-    set geometries [epcrit::extract::geometry_set $ctx [epcrit::bench::built $ctx]]
+    set geometries [epcrit::extract::geometry_set $ctx [epcrit::config::built $ctx]]
     set seeds [concat {*}[lmap geometry $geometries {dict get $geometry seeds}]]
     list {*}[lmap geometry $geometries {expr {[dict get $geometry role] eq "circuit" ? "[dict get $geometry flavour] [dict get $geometry label]" : [continue]}}] \
         [llength [lmap geometry $geometries {expr {[dict get $geometry role] eq "law" ? 1 : [continue]}}]] \
@@ -445,8 +445,8 @@ test extract-run-report {the report of the small run holds the seven gates, and 
     set run [small_run]
     set ctx [dict get $run ctx]
     set geometry [dict get $run geometry]
-    lassign [epcrit::bench::extract_report $ctx title [list $geometry] {} {wall 1 core 2}] text ok published laws
-    set lines [epcrit::bench::signoff_extract_lines $ctx [list $geometry] $published $laws]
+    lassign [epcrit::extract::extract_text $ctx title [list $geometry] {} {1 2}] text ok published laws
+    set lines [epcrit::extract::signoff_lines $ctx [list $geometry] $published $laws]
     set gates [list {*}$epcrit::extract::gates]
     set reported [lmap gate $gates {regexp -line "^$gate = \[0-9.\]+ \\(pfet_01v8 0.42/0.15\[^)\]*\\), .*: (pass|MISS)$" $text}]
     list $reported [expr {$ok == ([llength [epcrit::extract::misses $ctx $geometry]] == 0)}] \
@@ -457,7 +457,7 @@ test extract-run-report {the report of the small run holds the seven gates, and 
 proc gates_of {flavour role} {
     set ctx [epcrit::extract::context]
     set geometry [dict create flavour $flavour label 0.42/0.15 role $role status ok]
-    lassign [epcrit::bench::gate_section $ctx [list $geometry] {known_shift_worst_pct {label 1.0}} \
+    lassign [epcrit::extract::gate_section $ctx [list $geometry] {known_shift_worst_pct {label 1.0}} \
         {left_out {} unlisted {}}] lines ok
     list $ok [lmap line [lrange $lines 2 end-2] {regsub {:? .*(not applicable|MISS).*$} $line { \1}}]
 }
@@ -577,10 +577,12 @@ test extract-damaged-table-campaign {a table record cut short or garbled under a
         garbled [dict replace $figures sweep:i(vdr100):$top [dict get $figures sweep:i(vdr99):$top]]]
     lmap {damage damaged} $damages {
         epcrit::ledger::put [dict get $table key] [dict replace $record figures $damaged]
-        lassign [with_code_key "$damage table figures" {
-            epcrit::extract::campaign [dict get $run ctx] {pair_svt_min} {pfet_01v8}
-        }] geometries failures
-        lassign [epcrit::bench::extract_report [dict get $run ctx] title $geometries $failures {wall 1 core 2}] report ok
+        set found [with_code_key "$damage table figures" {
+            epcrit::extract::campaign [dict get $run ctx] {circuits pair_svt_min flavours pfet_01v8 law 1}
+        }]
+        set geometries [dict get $found geometries]
+        set failures [dict get $found failures]
+        lassign [epcrit::extract::extract_text [dict get $run ctx] title $geometries $failures {1 2}] report ok
         list $damage [dict get [lindex $geometries 0] status] \
             [llength [lsearch -all -glob $failures "pfet_01v8 0.42/0.15 * fit: *pfet_01v8 0.42/0.15 table: *"]] \
             [regexp -line {^\s*pfet_01v8\s.*\sFAILED\s*$} $report] $ok
@@ -639,7 +641,7 @@ test extract-run-failed-geometry {a geometry whose fit fails is FAILED in a repo
     set record [epcrit::ledger::get [dict get $fit key]]
     set delvto [dict get $record figures delvto_b1]
     epcrit::ledger::put [dict get $fit key] [dict set record figures delvto_b1 [expr {$delvto + 0.0005}]]
-    set output [capture {set ok [epcrit::bench::extract_run [dict get $run ctx] {pair_svt_min} {nfet_01v8 pfet_01v8} 2]}]
+    set output [capture {set ok [epcrit::command::extract_run [dict get $run ctx] {pair_svt_min} {nfet_01v8 pfet_01v8}]}]
     regexp -line {^report: (.*)$} $output -> report
     regexp -line {^results: (\S+)} $output -> results
     lassign [epcrit::results::read $results [dict get $run ctx]] - figures - verdict
@@ -662,7 +664,9 @@ test extract-run-failed-threshold {a threshold record the sweep reader refuses m
     set record [epcrit::ledger::get [dict get $deck key]]
     set top [expr {$epcrit::extract::points - 1}]
     epcrit::ledger::put [dict get $deck key] [dict set record figures [dict remove [dict get $record figures] sweep:v-sweep:$top]]
-    lassign [epcrit::extract::campaign [dict get $run ctx] {pair_svt_min} {pfet_01v8}] geometries failures
+    set found [epcrit::extract::campaign [dict get $run ctx] {circuits pair_svt_min flavours pfet_01v8 law 1}]
+    set geometries [dict get $found geometries]
+    set failures [dict get $found failures]
     list [dict get [lindex $geometries 0] status] [llength $failures] \
         [string match "pfet_01v8 0.42/0.15 threshold*: *" [lindex $failures 0]]
 } -cleanup {

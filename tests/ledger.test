@@ -165,7 +165,7 @@ test ledger-rerun {the deck of a damaged record runs again and the report names 
     lassign [resolve_one $deck] status figures
     list $status [near [dict get $figures vout] 0.5 1e-9] \
         [expr {[dict get [epcrit::pool::counts] simulated] - $before}] \
-        [expr {[lsearch -glob [epcrit::bench::run_counts] "*damaged/$key.result: content does not match its hash"] >= 0}]
+        [expr {[lsearch -glob [lindex [epcrit::report::verdict {} {}] 0] "*damaged/$key.result: content does not match its hash"] >= 0}]
 } -result {ok 1 1 1}
 
 cleanupTests

@@ -79,12 +79,12 @@ proc dlxtp_results {{root ""}} {
     }
     try {
         set ctx [epcrit::qcrit::context jobs 2]
-        lassign [epcrit::qcrit::campaign $ctx {dlxtp_1} {tt_27}] points failures
+        lassign [qcrit_points $ctx {dlxtp_1} {tt_27}] points failures
         if {[llength $failures] > 0} {
             error [join $failures \n]
         }
         epcrit::results::parse [epcrit::results::text test [epcrit::results::run partial pass "" qcrit] \
-            [epcrit::results::rows $ctx $points]] test $ctx
+            [qcrit_rows $ctx $points]] test $ctx
     } finally {
         set ::env(PDK_ROOT) $saved
     }

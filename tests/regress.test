@@ -40,13 +40,13 @@ proc entry {old new {figure qcrit/pair_svt_min/tt_27/1to0}} {
 
 test regress-tolerance-relative {1.99% stays and 2.01% moves, up and down} -body {
     lmap new {25.4975 25.5025 24.5025 24.4975} {
-        epcrit::regress::beyond 25.0 $new
+        epcrit::regress::beyond 25.0 $new qcrit
     }
 } -result {0 1 0 1}
 
 test regress-tolerance-floor {0.049 fC stays and 0.051 fC moves at 1 fC, up and down} -body {
     lmap new {1.049 1.051 0.951 0.949} {
-        epcrit::regress::beyond 1.0 $new
+        epcrit::regress::beyond 1.0 $new qcrit
     }
 } -result {0 1 0 1}
 
@@ -156,12 +156,12 @@ proc kit_results {root {change {}}} {
         if {$change ne ""} {
             set ctx [apply [list ctx "$change\nset ctx"] $ctx]
         }
-        lassign [epcrit::qcrit::campaign $ctx synthetic tt_27] points failures
+        lassign [qcrit_points $ctx synthetic tt_27] points failures
         if {[llength $failures] > 0} {
             error [join $failures \n]
         }
         epcrit::results::parse [epcrit::results::text test [epcrit::results::run complete pass] \
-            [epcrit::results::rows $ctx $points]] test $ctx
+            [qcrit_rows $ctx $points]] test $ctx
     } finally {
         set ::env(PDK_ROOT) $saved
     }
@@ -289,13 +289,13 @@ test regress-bad-provenance {a provenance id with no record names its line} -bod
 test regress-bad-baseline {regress stops on a garbled baseline before it compares anything} -body {
     set path [file join [scratch bad] baseline.tsv]
     epcrit::write_atomic $path "# baseline written by hand\n\[run\]\nscope\tverdict\treason\tcovers\ncomplete\tpass\t-\tqcrit\n\[figures\]\nfigure\tvalue\n"
-    string map [list $path FILE] [failure {epcrit::bench::regress $path $path}]
+    string map [list $path FILE] [failure {epcrit::command::regress $path $path}]
 } -result {FILE:6: columns of [figures] are not figure, value, unit, resolution, corner, key, provenance}
 
 test regress-baseline-incomplete {a baseline is not written from a run that lacks figures} -body {
     set path [file join [scratch bad] results.tsv]
     epcrit::write_atomic $path [good_text]
-    string map [list $path FILE] [failure {epcrit::bench::baseline_write $path}]
+    string map [list $path FILE] [failure {epcrit::command::baseline_write $path}]
 } -match glob -result {FILE is not a complete run; it lacks 254 figures: *}
 
 # RUNS, THEIR FOLDERS AND THEIR VERDICTS
@@ -306,7 +306,7 @@ proc saved_results {kind scope ok reason} {
     set figure [expr {$kind eq "qcrit" ? "qcrit/pair_svt_min/tt_27/1to0" : "sigma_vt0/nfet_01v8/0p42_0p15"}]
     set rows [list [dict create figure $figure value 7.07 unit [expr {$kind eq "qcrit" ? "fC" : "mV"}] resolution 0.01 \
         corner tt_27 key k1 provenance [provenance]]]
-    capture {epcrit::bench::save_results $kind "test run" $scope $ok $reason $rows}
+    capture {epcrit::command::save_results $kind "test run" $scope $ok $reason $rows [expr {$kind eq "qcrit" ? "qcrit" : "extraction"}]}
     epcrit::report::publish
     return [file join [epcrit::report::run_dir] $kind.tsv]
 }
@@ -343,7 +343,7 @@ test regress-run-both-kinds {a campaign's two regressions are kept in two report
     foreach kind {qcrit sigma} {
         set baseline [baseline_file $kind]
         set results [saved_results $kind complete 1 ""]
-        lappend paths [file tail [lindex [regexp -inline -line {^report: (.*)$} [capture {epcrit::bench::regress $baseline $results}]] 1]]
+        lappend paths [file tail [lindex [regexp -inline -line {^report: (.*)$} [capture {epcrit::command::regress $baseline $results}]] 1]]
     }
     list $paths [lmap path $paths {file isfile [file join [epcrit::report::run_dir] $path]}]
 } -result {{regress-qcrit.txt regress-sigma.txt} {1 1}}
@@ -359,45 +359,45 @@ test regress-latest-published {the latest link moves only once the run has writt
 test regress-newest-failed {regress without a results file refuses the newest results when their run failed, and names it} -body {
     set baseline [baseline_file sigma]
     saved_results sigma complete 0 "1 failed runs or fits"
-    string map [list [epcrit::report::run_dir] RUN] [failure {epcrit::bench::regress $baseline ""}]
+    string map [list [epcrit::report::run_dir] RUN] [failure {epcrit::command::regress $baseline ""}]
 } -result {RUN/sigma.tsv holds the results of a failed run (results of the test run: 1 failed runs or fits); name the results file to compare it anyway}
 
 test regress-newest-partial {regress without a results file refuses the newest results of a partial run} -body {
     set baseline [baseline_file qcrit]
     saved_results qcrit partial 1 ""
-    string map [list [epcrit::report::run_dir] RUN] [failure {epcrit::bench::regress $baseline ""}]
+    string map [list [epcrit::report::run_dir] RUN] [failure {epcrit::command::regress $baseline ""}]
 } -result {RUN/qcrit.tsv holds the results of a partial run (results of the test run); name the results file to compare it anyway}
 
 test regress-named-failed {a failed run's results named on the command line are compared} -body {
     set baseline [baseline_file qcrit]
     set results [saved_results qcrit partial 0 "1 failed runs"]
-    list [catch {capture {epcrit::bench::regress $baseline $results}} output] [regexp -line {^unchanged = 1$} $output] \
+    list [catch {capture {epcrit::command::regress $baseline $results}} output] [regexp -line {^unchanged = 1$} $output] \
         [regexp -line {^results: .*; partial run, fail: 1 failed runs\)$} $output]
 } -result {0 1 1}
 
 test regress-swapped {results given as the baseline, or a baseline as the results, are refused} -body {
     set baseline [baseline_file qcrit]
     set results [saved_results qcrit complete 1 ""]
-    list [string map [list $results RESULTS] [failure {epcrit::bench::regress $results $baseline}]] \
-        [string map [list $baseline BASELINE] [failure {epcrit::bench::regress $baseline $baseline}]]
+    list [string map [list $results RESULTS] [failure {epcrit::command::regress $results $baseline}]] \
+        [string map [list $baseline BASELINE] [failure {epcrit::command::regress $baseline $baseline}]]
 } -result {{RESULTS is not a baseline: the first argument is the baseline, the second the results} {BASELINE is a baseline, not the results of a run}}
 
 test regress-baseline-failed {a baseline is not written from a failed run, nor from a partial one} -body {
     lmap run {{complete fail {1 failed runs}} {partial pass}} {
         set path [file join [scratch bad] results.tsv]
         epcrit::write_atomic $path [results_text {{qcrit/pair_svt_min/tt_27/1to0 7.07 k1}} "" $run]
-        string map [list $path FILE] [failure {epcrit::bench::baseline_write $path}]
+        string map [list $path FILE] [failure {epcrit::command::baseline_write $path}]
     }
 } -result {{FILE holds the results of a failed run (test results: 1 failed runs); a baseline is written only from a complete run that passed} {FILE holds the results of a partial run (test results); a baseline is written only from a complete run that passed}}
 
 test regress-baseline-from-baseline {a baseline is not written from another baseline} -body {
     set path [baseline_file qcrit]
-    string map [list $path FILE] [failure {epcrit::bench::baseline_write $path}]
+    string map [list $path FILE] [failure {epcrit::command::baseline_write $path}]
 } -result {FILE is a baseline, not the results of a run}
 
 test regress-baseline-directory {a folder given as the results is named as a folder} -body {
     set dir [scratch folder]
-    string map [list $dir DIR] [failure {epcrit::bench::baseline_write $dir}]
+    string map [list $dir DIR] [failure {epcrit::command::baseline_write $dir}]
 } -result {DIR: a directory, not a file}
 
 test regress-run-line-garbled {a run line that is not complete or partial, pass or fail names its line} -body {

@@ -61,7 +61,7 @@ test summary-missing-figure {a search without a figure is a failure and no point
     set deck [epcrit::deck::stage $ctx search synthetic tt_27 1to0 [epcrit::deck::bisection_values]]
     epcrit::ledger::put [dict get $deck key] [dict merge [dict get $deck record] \
         {figures {qlo 3.1640625 qhi 3.171875 steps 8 doublings 2 qlast 3.171875}}]
-    lassign [epcrit::qcrit::campaign $ctx synthetic tt_27] points failures
+    lassign [qcrit_points $ctx synthetic tt_27] points failures
     list [lmap point $points {dict get $point upset}] $failures
 } -result {0to1 {{synthetic tt_27 1to0 search: no figure qdel}}}
 
@@ -69,7 +69,7 @@ test summary-missing-figure {a search without a figure is a failure and no point
 # Each count of the report one past its limit of 0 fails the command; all at 0 pass.
 
 proc report_ok {points {failures {}}} {
-    lindex [epcrit::bench::qcrit_report [epcrit::qcrit::context] title $points $failures] 1
+    lindex [epcrit::qcrit::qcrit_report [epcrit::qcrit::context] title $points $failures] 1
 }
 
 test summary-exit-clean {a report with every count at its limit passes} -body {
@@ -99,9 +99,9 @@ test summary-pulse-exit {a pulse ratio just outside its band fails the pulse rep
         dict create circuit pair_svt_min corner tt_27 upset $upset requested 10 delivered [expr {10 * $ratio}] \
             ratio $ratio ok [epcrit::qcrit::ratio_ok [epcrit::qcrit::context] $upset $ratio]
     }
-    list [lindex [epcrit::bench::pulse_report title [list [check 1to0 1.0] [check 0to1 1.0]] {}] 1] \
-        [lindex [epcrit::bench::pulse_report title [list [check 1to0 1.0101] [check 0to1 1.0]] {}] 1] \
-        [lindex [epcrit::bench::pulse_report title [list [check 1to0 1.0] [check 0to1 0.9899]] {}] 1]
+    list [lindex [epcrit::qcrit::pulse_report title [list [check 1to0 1.0] [check 0to1 1.0]] {}] 1] \
+        [lindex [epcrit::qcrit::pulse_report title [list [check 1to0 1.0101] [check 0to1 1.0]] {}] 1] \
+        [lindex [epcrit::qcrit::pulse_report title [list [check 1to0 1.0] [check 0to1 0.9899]] {}] 1]
 } -result {1 0 0}
 
 # PLAYBACK MARGIN
@@ -111,7 +111,7 @@ test summary-pulse-exit {a pulse ratio just outside its band fails the pulse rep
 
 proc playback_margins {args} {
     set ctx [synthetic_context 3.13 {*}$args]
-    lassign [epcrit::qcrit::campaign $ctx synthetic tt_27] points failures
+    lassign [qcrit_points $ctx synthetic tt_27] points failures
     if {[llength $failures] > 0} {
         error [join $failures \n]
     }

@@ -1,8 +1,10 @@
 package ifneeded epcrit 0.1 [list apply {dir {
     foreach name {
-        util config figures spec header deck runlog ledger pool report stats results regress
-        qcrit/qcrit extract/geometry extract/fit extract/extract sigma/sensitivity sigma/montecarlo sigma/sigma
-        bench extract/report sigma/report
+        util config figures spec header deck runlog ledger pool report stats results regress signoff
+        qcrit/qcrit qcrit/report qcrit/bench
+        extract/geometry extract/fit extract/extract extract/report extract/bench
+        sigma/sensitivity sigma/montecarlo sigma/sigma sigma/report sigma/bench
+        command
     } {
         source [file join $dir $name.tcl]
     }

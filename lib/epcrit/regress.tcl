@@ -1,24 +1,7 @@
-namespace eval epcrit::regress {
-    # TOLERANCES by kind of figure, {share of the baseline, floor in its unit}
-    variable tolerances {
-        qcrit {0.02 0.05}
-        worst {0.02 0.05}
-        sigma_vt0 {0.02 0}
-        sigma_lnbeta {0.02 0}
-        sens_sigma {0.02 0}
-        mc_sigma {0.02 0}
-        rho {0 0.02}
-    }
-}
+namespace eval epcrit::regress {}
 
-proc epcrit::regress::tolerance {old {figure qcrit}} {
-    variable tolerances
-    lassign [dict get $tolerances [lindex [split $figure /] 0]] share floor
-    return [expr {max($share * abs($old), $floor)}]
-}
-
-proc epcrit::regress::beyond {old new {figure qcrit}} {
-    return [expr {abs($new - $old) > [tolerance $old $figure]}]
+proc epcrit::regress::beyond {old new figure} {
+    return [expr {abs($new - $old) > [epcrit::figures::tolerance $figure $old]}]
 }
 
 # Inputs that differ between two provenance records, each a short phrase
@@ -77,7 +60,7 @@ proc epcrit::regress::compare {baseline results} {
         set entry [dict create figure $figure old [dict get $old value] new "" difference "" change "" \
             unit [dict get $old unit] moved 0 cause "" corner [dict get $old corner]]
         if {![dict exists $new_figures $figure]} {
-            dict set entry status [expr {[epcrit::results::cover $figure] in $covers ? "no_result" : "not_covered"}]
+            dict set entry status [expr {[epcrit::figures::cover $figure] in $covers ? "no_result" : "not_covered"}]
             lappend entries $entry
             continue
         }
@@ -176,7 +159,7 @@ proc epcrit::regress::report {ctx title baseline_path baseline results_path resu
     set run [lindex $results 3]
     set verdict "[dict get $run scope] run, [dict get $run verdict][expr {[dict get $run verdict] eq "fail" ? ": [dict get $run reason]" : ""}]"
     set text [list $title "baseline: $baseline_path ([lindex $baseline 0])" "results: $results_path ([lindex $results 0]; $verdict)" ""]
-    lappend text "Moved beyond the tolerance: critical charge max(2%, 0.05 fC), sigmas 2%, correlations 0.02"
+    lappend text "Moved beyond the tolerance: [epcrit::figures::tolerance_text]"
     lappend text [epcrit::report::table {figure old new change "what changed"} $rows]
     lappend text ""
     foreach {name status} {unchanged unchanged "same deck key, another value" value "another deck key" key} {

@@ -134,3 +134,37 @@ proc epcrit::report::histogram {title values {bins 10} {format %.4g}} {
 proc epcrit::report::write {path text} {
     epcrit::write_atomic $path "$text\n"
 }
+
+proc epcrit::report::fixed {value {digits 4}} {
+    return [format "%.${digits}f" $value]
+}
+
+# The first line of a report of RUN, a dict of prefix ("" or "bench "), configuration
+# and jobs
+proc epcrit::report::heading {run name} {
+    return [title "[dict get $run prefix]$name" [dict get $run configuration] [dict get $run jobs]]
+}
+
+# VERDICT
+# The closing lines of a report: its failed runs, the decks of this process and the
+# ledger records it moved aside. MISSES are the other reasons that fail it. Returns
+# {LINES OK REASON}.
+proc epcrit::report::verdict {failures misses {failed "failed runs"}} {
+    set lines [list "failed runs = [llength $failures]"]
+    foreach failure $failures {
+        lappend lines "  FAILED $failure"
+    }
+    set counts [epcrit::pool::counts]
+    lappend lines "decks simulated in this run: [dict get $counts simulated], taken from the ledger: [dict get $counts ledger], failed: [dict get $counts failed]"
+    set moved [epcrit::ledger::moved]
+    lappend lines "damaged ledger records moved aside and run again: [llength $moved]"
+    foreach entry $moved {
+        lappend lines "  [lindex $entry 0]: [lindex $entry 1]"
+    }
+    set reasons {}
+    if {[llength $failures] > 0} {
+        lappend reasons "[llength $failures] $failed"
+    }
+    lappend reasons {*}$misses
+    return [list $lines [expr {[llength $reasons] == 0}] [join $reasons "; "]]
+}

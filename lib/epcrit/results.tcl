@@ -13,30 +13,6 @@ proc epcrit::results::short {text} {
     return [string range [epcrit::sha256 $text] 0 11]
 }
 
-# Figure rows of a campaign: every point with a critical charge, then the worst case
-# of each circuit and upset whose fifteen corners are all there
-proc epcrit::results::rows {ctx points} {
-    set rows {}
-    foreach point $points {
-        if {![dict exists $point qcrit]} {
-            continue
-        }
-        lappend rows [dict create \
-            figure qcrit/[dict get $point circuit]/[dict get $point corner]/[dict get $point upset] \
-            value [format %.10g [dict get $point qcrit]] unit fC \
-            resolution [format %.10g [dict get $point bracket]] corner [dict get $point corner] \
-            key [dict get $point search] provenance [dict get $point provenance]]
-    }
-    foreach worst [epcrit::qcrit::worst_cases $ctx [epcrit::qcrit::complete_groups $ctx $points]] {
-        lappend rows [dict create \
-            figure worst/[dict get $worst circuit]/[dict get $worst upset] \
-            value [dict get $worst printed] unit fC \
-            resolution [format %.10g [dict get $worst bracket]] corner [dict get $worst corner] \
-            key [dict get $worst search] provenance [dict get $worst provenance]]
-    }
-    return $rows
-}
-
 # The run line of a results file: SCOPE complete (every built circuit and corner, or every
 # flavour) or partial, VERDICT pass or fail as the command exits, REASON why it failed, and
 # COVERS what the run set out to measure: qcrit, extraction, sensitivity and
@@ -46,26 +22,14 @@ proc epcrit::results::run {scope verdict {reason ""} {covers qcrit}} {
         epcrit::fail "a run is complete or partial and passes or fails, not $scope $verdict"
     }
     foreach token $covers {
-        if {![regexp {^(qcrit|extraction|sensitivity|montecarlo:\w+)$} $token]} {
-            epcrit::fail "a run covers qcrit, extraction, sensitivity or montecarlo:CIRCUIT, not $token"
+        if {![regexp [epcrit::figures::cover_pattern] $token]} {
+            epcrit::fail "a run covers what a kind of figure names ([epcrit::figures::cover_pattern]), not $token"
         }
     }
     if {$reason eq ""} {
         set reason -
     }
     return [dict create scope $scope verdict $verdict reason [regsub -all {[\t\n]+} $reason { }] covers $covers]
-}
-
-# What a figure belongs to, as a run's covers name it
-proc epcrit::results::cover {figure} {
-    lassign [split $figure /] kind circuit
-    switch -- $kind {
-        qcrit - worst {return qcrit}
-        sigma_vt0 - sigma_lnbeta - rho {return extraction}
-        sens_sigma {return sensitivity}
-        mc_sigma {return montecarlo:$circuit}
-    }
-    epcrit::fail "unknown figure $figure"
 }
 
 # TSV text of figure rows; each row's provenance is a dict, stored once under a short id
@@ -114,9 +78,9 @@ proc epcrit::results::text {title run rows} {
     return [join $lines \n]
 }
 
-# The results of a campaign as read back from their text, for the benches
-proc epcrit::results::of_points {ctx points} {
-    return [parse [text bench [run partial pass "figures of a bench" qcrit] [rows $ctx $points]] bench $ctx]
+# Rows as a results file would hold them, read back, for the benches
+proc epcrit::results::of_rows {ctx rows covers} {
+    return [parse [text bench [run partial pass "figures of a bench" $covers] $rows] bench $ctx]
 }
 
 # READING
@@ -128,6 +92,24 @@ proc epcrit::results::read {path ctx} {
 }
 
 proc epcrit::results::parse {text path ctx} {
+    lassign [sections $text $path] title tables last
+    set run [read_run $tables $path $last]
+    set files [read_model_files $tables $path]
+    set sets [read_model_sets $tables $path $files]
+    set records [read_provenance $tables $path $sets]
+    set figures [read_figures $tables $path $ctx $records]
+
+    # COUNTS
+    set counts "figures [dict size $figures], provenance records [dict size $records], model sets [dict size $sets], model files [dict size $files]"
+    lassign [lindex [dict get $tables end] 0] number line
+    if {[llength [dict get $tables end]] != 1 || $line ne $counts} {
+        epcrit::fail "$path:$number: the end line does not match the file ($counts)"
+    }
+    return [list $title $figures $records $run]
+}
+
+# {TITLE TABLES LAST}: the numbered lines of each section, its column header checked
+proc epcrit::results::sections {text path} {
     variable sections
     variable columns
     set lines [split [string trimright $text \n] \n]
@@ -172,20 +154,24 @@ proc epcrit::results::parse {text path ctx} {
     if {[llength $expected] > 0 || ![dict exists $tables end]} {
         epcrit::fail "$path:$number: cut short, no \[end\] section"
     }
+    return [list $title $tables $number]
+}
 
-    # RUN
+proc epcrit::results::read_run {tables path last} {
     set entries [table $tables run]
     if {[llength $entries] != 1} {
-        epcrit::fail "$path:[expr {[llength $entries] ? [lindex $entries 1 0] : $number}]: \[run\] must hold one line"
+        epcrit::fail "$path:[expr {[llength $entries] ? [lindex $entries 1 0] : $last}]: \[run\] must hold one line"
     }
-    lassign [lindex $entries 0] line_number fields
+    lassign [lindex $entries 0] number fields
     lassign $fields scope verdict reason covers
     if {$scope ni {complete partial} || $verdict ni {pass fail}
             || [catch {run $scope $verdict $reason [split $covers]} run]} {
-        epcrit::fail "$path:$line_number: not a run line 'complete|partial pass|fail REASON COVERS'"
+        epcrit::fail "$path:$number: not a run line 'complete|partial pass|fail REASON COVERS'"
     }
+    return $run
+}
 
-    # MODEL FILES AND SETS
+proc epcrit::results::read_model_files {tables path} {
     set files [dict create]
     foreach entry [table $tables {model files}] {
         lassign $entry number fields
@@ -196,6 +182,10 @@ proc epcrit::results::parse {text path ctx} {
         unique $path $number $files $index "model file $index"
         dict set files $index [list $file $hash]
     }
+    return $files
+}
+
+proc epcrit::results::read_model_sets {tables path files} {
     set sets [dict create]
     foreach entry [table $tables {model sets}] {
         lassign $entry number fields
@@ -210,8 +200,10 @@ proc epcrit::results::parse {text path ctx} {
         }
         dict set sets $id $models
     }
+    return $sets
+}
 
-    # PROVENANCE
+proc epcrit::results::read_provenance {tables path sets} {
     set records [dict create]
     foreach entry [table $tables provenance] {
         lassign $entry number fields
@@ -229,20 +221,25 @@ proc epcrit::results::parse {text path ctx} {
             netlist $netlist pulse $pulse simulator $simulator \
             init [lmap line [split $init ";"] {string trim $line}]]
     }
+    return $records
+}
 
-    # FIGURES
+# Figures of known kinds, their key fields known to the context and their units their kinds'
+proc epcrit::results::read_figures {tables path ctx records} {
     set figures [dict create]
     foreach entry [table $tables figures] {
         lassign $entry number fields
         lassign $fields figure value unit resolution corner key provenance
         unique $path $number $figures $figure "figure $figure"
-        check_figure $path $number $ctx $figure $corner
+        if {[catch {epcrit::figures::check $ctx $figure $corner} message]} {
+            epcrit::fail "$path:$number: $message"
+        }
         foreach {name number_value} [list value $value resolution $resolution] {
             if {![epcrit::is_number $number_value]} {
                 epcrit::fail "$path:$number: $name of $figure is not a number: $number_value"
             }
         }
-        set expected [dict get {qcrit fC worst fC sigma_vt0 mV sigma_lnbeta % rho 1 sens_sigma fC mc_sigma fC} [lindex [split $figure /] 0]]
+        set expected [epcrit::figures::get $figure unit]
         if {$unit ne $expected} {
             epcrit::fail "$path:$number: unit of $figure is not $expected: $unit"
         }
@@ -252,14 +249,7 @@ proc epcrit::results::parse {text path ctx} {
         dict set figures $figure [dict create value $value unit $unit resolution $resolution corner $corner key $key \
             provenance $provenance line $number]
     }
-
-    # COUNTS
-    set counts "figures [dict size $figures], provenance records [dict size $records], model sets [dict size $sets], model files [dict size $files]"
-    lassign [lindex [dict get $tables end] 0] number line
-    if {[llength [dict get $tables end]] != 1 || $line ne $counts} {
-        epcrit::fail "$path:$number: the end line does not match the file ($counts)"
-    }
-    return [list $title $figures $records $run]
+    return $figures
 }
 
 proc epcrit::results::table {tables name} {
@@ -269,46 +259,5 @@ proc epcrit::results::table {tables name} {
 proc epcrit::results::unique {path number table key what} {
     if {[dict exists $table $key]} {
         epcrit::fail "$path:$number: $what given twice"
-    }
-}
-
-# qcrit/CIRCUIT/CORNER/UPSET, worst/CIRCUIT/UPSET, or a mismatch figure KIND/FLAVOUR/W_L
-# such as sigma_vt0/nfet_01v8/0p42_0p15, each name known to the spec files
-proc epcrit::results::check_figure {path number ctx figure corner} {
-    set parts [split $figure /]
-    switch -- [lindex $parts 0] {
-        sigma_vt0 - sigma_lnbeta - rho {
-            if {[llength $parts] != 3 || ![regexp {^\w+$} [lindex $parts 1]] || ![regexp {^\d+p\d+_\d+p\d+$} [lindex $parts 2]]} {
-                epcrit::fail "$path:$number: not a figure key KIND/FLAVOUR/W_L: $figure"
-            }
-            if {![dict exists $ctx corners $corner]} {
-                epcrit::fail "$path:$number: unknown corner $corner"
-            }
-            return
-        }
-        qcrit {
-            if {[llength $parts] != 4 || [lindex $parts 2] ne $corner} {
-                epcrit::fail "$path:$number: not a figure key qcrit/CIRCUIT/CORNER/UPSET: $figure"
-            }
-            lassign $parts - circuit - upset
-        }
-        worst - sens_sigma - mc_sigma {
-            if {[llength $parts] != 3} {
-                epcrit::fail "$path:$number: not a figure key [lindex $parts 0]/CIRCUIT/UPSET: $figure"
-            }
-            lassign $parts - circuit upset
-        }
-        default {
-            epcrit::fail "$path:$number: unknown figure $figure"
-        }
-    }
-    if {![dict exists $ctx circuits $circuit]} {
-        epcrit::fail "$path:$number: unknown circuit $circuit"
-    }
-    if {![dict exists $ctx corners $corner]} {
-        epcrit::fail "$path:$number: unknown corner $corner"
-    }
-    if {$upset ni [epcrit::config::upsets]} {
-        epcrit::fail "$path:$number: unknown upset $upset"
     }
 }

@@ -54,3 +54,27 @@ proc epcrit::is_number {value} {
     }
     return [expr {$value == $value && abs($value) < 1e300}]
 }
+
+# TIMING
+
+# CPU seconds of this process and of every child it has waited for, ngspice included
+proc epcrit::core_seconds {} {
+    set stat [read_file /proc/self/stat]
+    set fields [split [string trim [string range $stat [string last ) $stat]+2 end]]]
+    # utime, stime, cutime and cstime are fields 14 to 17 of the whole line
+    set ticks [tcl::mathop::+ {*}[lrange $fields 11 14]]
+    if {[catch {exec getconf CLK_TCK} rate] || ![string is integer -strict $rate]} {
+        fail "clock ticks per second cannot be read: $rate"
+    }
+    return [expr {double($ticks) / $rate}]
+}
+
+# {WALL CORE} since START, both pairs of wall seconds and core-seconds; now gives START
+proc epcrit::now {} {
+    return [list [expr {[clock milliseconds] / 1000.0}] [core_seconds]]
+}
+
+proc epcrit::lap {start} {
+    lassign $start wall core
+    return [list [expr {[clock milliseconds] / 1000.0 - $wall}] [expr {[core_seconds] - $core}]]
+}

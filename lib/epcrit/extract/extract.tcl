@@ -205,54 +205,65 @@ proc epcrit::extract::area_law {points} {
 
 # CAMPAIGN
 
+# Runs every deck of the geometry set and fits it. SCOPE holds circuits, flavours (all
+# when empty) and law, 0 to leave out the area-law geometries. Simulations run only for
+# fits that the ledger lacks. Returns {geometries GEOMETRIES failures LINES timing
+# {extraction {WALL CORE}}}; a geometry with a failed deck or fit gets status failed and
+# no figures.
+proc epcrit::extract::campaign {ctx scope} {
+    set start [epcrit::now]
+    set geometries [geometry_set $ctx [dict get $scope circuits] [dict get $scope flavours] [dict get $scope law]]
+    set failures {}
+    set geometries [thresholds $ctx $geometries]
+    lassign [pair_decks $ctx $geometries] geometries fits found
+    set geometries [fit_all $ctx $geometries $fits $found]
+    foreach geometry $geometries {
+        lappend failures {*}[dict get $geometry reasons]
+    }
+    return [dict create geometries $geometries failures $failures timing [dict create extraction [epcrit::lap $start]]]
+}
+
 proc epcrit::extract::mark_failed {geometries index reason} {
-    upvar 1 $geometries list failures failures
+    upvar 1 $geometries list
     set geometry [lindex $list $index]
     dict set geometry status failed
     dict lappend geometry reasons $reason
     lset list $index $geometry
-    lappend failures $reason
 }
 
-# Runs every deck of the geometry set and fits it. Simulations run only for fits that
-# the ledger lacks. Returns {GEOMETRIES FAILURES}; a geometry with a failed deck or
-# fit gets status failed and no figures.
-proc epcrit::extract::campaign {ctx circuits {flavours {}}} {
+# VT and the saturation sweep of each geometry
+proc epcrit::extract::thresholds {ctx geometries} {
     variable threshold_drain
-    set geometries [geometry_set $ctx $circuits $flavours]
-    set jobs [dict get $ctx jobs]
-    set failures {}
-
-    # THRESHOLDS
     set decks [lmap geometry $geometries {stage $ctx threshold $geometry}]
-    set results [epcrit::pool::resolve $decks $jobs]
+    set results [epcrit::pool::resolve $decks [dict get $ctx jobs]]
     set index 0
     foreach deck $decks {
-        set geometry [lindex $geometries $index]
-        dict set geometry reasons {}
+        set geometry [dict replace [lindex $geometries $index] reasons {} status ok]
         lassign [dict get $results [dict get $deck key]] status figures
         if {$status ne "ok"} {
-            dict set geometry status failed
-            dict set geometry reasons [list "[dict get $deck name]: $figures"]
-            lappend failures "[dict get $deck name]: $figures"
-        } elseif {[catch {
+            set message $figures
+        } elseif {![catch {
             lassign [epcrit::fit::sweep_table $deck $figures] voltages currents
             dict set geometry deck_keys [list [dict get $deck key]]
             dict set geometry vt [threshold $voltages [dict get $currents a] $threshold_drain [dict get $deck name]]
             dict set geometry sweep [sweep $ctx $geometry [dict get $geometry vt]]
         } message]} {
+            set message ""
+        }
+        if {$message ne ""} {
             dict set geometry status failed
             dict set geometry reasons [list "[dict get $deck name]: $message"]
-            lappend failures "[dict get $deck name]: $message"
-        } else {
-            dict set geometry status ok
         }
         lset geometries $index $geometry
         incr index
     }
+    return $geometries
+}
 
-    # TABLE, SHIFT AND CHIP DECKS, and a fit job for each shift and chip deck. A fit
-    # that the ledger holds needs neither its decks nor a run.
+# The table, shift and chip decks, and a fit job for each shift and chip deck. A fit
+# that the ledger holds needs neither its decks nor a run. Returns {GEOMETRIES FITS
+# FOUND}, FOUND the fits taken from the ledger, key -> {ok FIGURES}.
+proc epcrit::extract::pair_decks {ctx geometries} {
     set fits {}
     set found [dict create]
     set simulations {}
@@ -281,19 +292,21 @@ proc epcrit::extract::campaign {ctx circuits {flavours {}}} {
         }
         incr index
     }
-
-    set results [epcrit::pool::resolve $simulations $jobs 0]
+    set results [epcrit::pool::resolve $simulations [dict get $ctx jobs] 0]
     foreach deck $simulations {
         lassign [dict get $results [dict get $deck key]] status figures
         if {$status ne "ok"} {
             mark_failed geometries [dict get $deck index] "[dict get $deck name]: $figures"
         }
     }
+    return [list $geometries $fits $found]
+}
 
-    # FITS, spread over the pool like the decks
+# The fits, spread over the pool like the decks, and each geometry's figures from them
+proc epcrit::extract::fit_all {ctx geometries fits found} {
     set fits [lmap fit $fits {expr {[dict get [lindex $geometries [dict get $fit index]] status] eq "ok" ? $fit : [continue]}}]
     set missing [lmap fit $fits {expr {[dict exists $found [dict get $fit key]] ? [continue] : $fit}}]
-    set results [dict merge $found [epcrit::pool::resolve $missing $jobs]]
+    set results [dict merge $found [epcrit::pool::resolve $missing [dict get $ctx jobs]]]
     foreach fit $fits {
         lassign [dict get $results [dict get $fit key]] status figures
         if {$status ne "ok"} {
@@ -312,7 +325,7 @@ proc epcrit::extract::campaign {ctx circuits {flavours {}}} {
         }
         incr index
     }
-    return [list $geometries $failures]
+    return $geometries
 }
 
 proc epcrit::extract::fit_geometry {ctx geometry fits results} {
@@ -451,7 +464,8 @@ proc epcrit::extract::gate_figures {geometries judged} {
 # RESULTS
 # Single-device sigmas in mV and %, and their correlation, of every fitted geometry.
 # A figure's key is the hash of the keys of every deck and fit of its geometry.
-proc epcrit::extract::results_rows {geometries} {
+proc epcrit::extract::rows {ctx found} {
+    set geometries [dict get $found geometries]
     set rows {}
     foreach geometry $geometries {
         if {[dict get $geometry status] ne "ok"} {

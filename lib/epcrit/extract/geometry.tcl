@@ -155,53 +155,21 @@ proc epcrit::extract::kit_names {header} {
 
 # GEOMETRY SET
 
-# Circuit geometries from the netlists, then the law geometries of the spec, each
-# with its decks and seeds; flavours in spec order, geometries by area
-proc epcrit::extract::geometry_set {ctx circuits {chosen {}}} {
+# Circuit geometries from the netlists, then the law geometries of the spec unless LAW
+# is 0, each with its decks and seeds; flavours in spec order, geometries by area
+proc epcrit::extract::geometry_set {ctx circuits {chosen {}} {law 1}} {
     set spec [dict get $ctx geometries]
     set path [dict get $spec file]
     set flavours [dict get $spec flavours]
-    set kit [kit_names [header $ctx tt [dict get $ctx options seed]]]
-    dict for {flavour fields} $flavours {
-        if {$flavour ni $kit} {
-            epcrit::fail "$path:[dict get $fields line]: unknown flavour $flavour, the kit has no sky130_fd_pr__$flavour"
-        }
-        if {[catch {polarity $flavour} message]} {
-            epcrit::fail "$path:[dict get $fields line]: $message"
-        }
-    }
-    foreach flavour $chosen {
-        if {![dict exists $flavours $flavour]} {
-            epcrit::fail "unknown flavour $flavour (known: [join [dict keys $flavours] {, }])"
-        }
-    }
-
-    set found [dict create]
-    foreach circuit $circuits {
-        foreach device [devices $ctx $circuit] {
-            lassign $device instance flavour w l
-            if {![dict exists $flavours $flavour]} {
-                set line [dict get $ctx circuits $circuit line]
-                epcrit::fail "[dict get $ctx circuits_file]:$line: $circuit $instance: unknown flavour $flavour, $path has no \[$flavour\] section"
-            }
-            set key [list $flavour [label $w $l]]
+    check_flavours $ctx $chosen
+    set found [circuit_geometries $ctx $circuits]
+    dict for {flavour fields} [expr {$law ? $flavours : {}}] {
+        foreach entry [dict get $fields law] {
+            set key [list $flavour [label [dict get $entry w] [dict get $entry l]]]
             if {![dict exists $found $key]} {
-                dict set found $key [dict create flavour $flavour w $w l $l label [label $w $l] \
-                    role circuit users {} line [dict get $flavours $flavour line]]
+                dict set found $key [dict create flavour $flavour w [dict get $entry w] l [dict get $entry l] \
+                    label [label [dict get $entry w] [dict get $entry l]] role law users {} line [dict get $entry line]]
             }
-            dict with found $key {
-                lappend users "$circuit $instance"
-            }
-        }
-    }
-    dict for {flavour fields} $flavours {
-        foreach law [dict get $fields law] {
-            set key [list $flavour [label [dict get $law w] [dict get $law l]]]
-            if {[dict exists $found $key]} {
-                continue
-            }
-            dict set found $key [dict create flavour $flavour w [dict get $law w] l [dict get $law l] \
-                label [label [dict get $law w] [dict get $law l]] role law users {} line [dict get $law line]]
         }
     }
 
@@ -228,6 +196,51 @@ proc epcrit::extract::geometry_set {ctx circuits {chosen {}}} {
     }
     check_seeds $path $geometries
     return $geometries
+}
+
+# Every flavour of the spec is a kit device and an nfet or pfet, and each chosen one is in the spec
+proc epcrit::extract::check_flavours {ctx chosen} {
+    set path [dict get $ctx geometries file]
+    set flavours [dict get $ctx geometries flavours]
+    set kit [kit_names [header $ctx tt [dict get $ctx options seed]]]
+    dict for {flavour fields} $flavours {
+        if {$flavour ni $kit} {
+            epcrit::fail "$path:[dict get $fields line]: unknown flavour $flavour, the kit has no sky130_fd_pr__$flavour"
+        }
+        if {[catch {polarity $flavour} message]} {
+            epcrit::fail "$path:[dict get $fields line]: $message"
+        }
+    }
+    foreach flavour $chosen {
+        if {![dict exists $flavours $flavour]} {
+            epcrit::fail "unknown flavour $flavour (known: [join [dict keys $flavours] {, }])"
+        }
+    }
+}
+
+# Geometries of the circuits' devices, {FLAVOUR LABEL} -> geometry with its users
+proc epcrit::extract::circuit_geometries {ctx circuits} {
+    set path [dict get $ctx geometries file]
+    set flavours [dict get $ctx geometries flavours]
+    set found [dict create]
+    foreach circuit $circuits {
+        foreach device [devices $ctx $circuit] {
+            lassign $device instance flavour w l
+            if {![dict exists $flavours $flavour]} {
+                set line [dict get $ctx circuits $circuit line]
+                epcrit::fail "[dict get $ctx circuits_file]:$line: $circuit $instance: unknown flavour $flavour, $path has no \[$flavour\] section"
+            }
+            set key [list $flavour [label $w $l]]
+            if {![dict exists $found $key]} {
+                dict set found $key [dict create flavour $flavour w $w l $l label [label $w $l] \
+                    role circuit users {} line [dict get $flavours $flavour line]]
+            }
+            dict with found $key {
+                lappend users "$circuit $instance"
+            }
+        }
+    }
+    return $found
 }
 
 proc epcrit::extract::where {path geometry} {

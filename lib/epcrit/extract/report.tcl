@@ -1,37 +1,13 @@
-namespace eval epcrit::bench {}
-
-# CPU seconds of this process and of every child it has waited for, ngspice included
-proc epcrit::bench::core_seconds {} {
-    set stat [epcrit::read_file /proc/self/stat]
-    set fields [split [string trim [string range $stat [string last ) $stat]+2 end]]]
-    # utime, stime, cutime and cstime are fields 14 to 17 of the whole line
-    set ticks [tcl::mathop::+ {*}[lrange $fields 11 14]]
-    if {[catch {exec getconf CLK_TCK} rate] || ![string is integer -strict $rate]} {
-        epcrit::fail "clock ticks per second cannot be read: $rate"
-    }
-    return [expr {double($ticks) / $rate}]
-}
-
-# {WALL CORE} since START, both pairs of wall seconds and core-seconds; now gives START
-proc epcrit::bench::now {} {
-    return [list [expr {[clock milliseconds] / 1000.0}] [core_seconds]]
-}
-
-proc epcrit::bench::lap {start} {
-    lassign $start wall core
-    return [list [expr {[clock milliseconds] / 1000.0 - $wall}] [expr {[core_seconds] - $core}]]
-}
-
-proc epcrit::bench::pct {value {digits 2}} {
+proc epcrit::extract::pct {value {digits 2}} {
     return [format "%+.${digits}f" $value]
 }
 
-proc epcrit::bench::name_of {geometry} {
+proc epcrit::extract::name_of {geometry} {
     return "[dict get $geometry flavour] [dict get $geometry label]"
 }
 
 # Area laws of each flavour over its published geometries, flavour -> {dvt0 LAW dlnbeta LAW}
-proc epcrit::bench::area_laws {published} {
+proc epcrit::extract::area_laws {published} {
     set laws [dict create]
     set flavours {}
     foreach geometry $published {
@@ -57,17 +33,17 @@ proc epcrit::bench::area_laws {published} {
     return $laws
 }
 
-proc epcrit::bench::fitted_only {geometries} {
+proc epcrit::extract::fitted_only {geometries} {
     return [lmap geometry $geometries {expr {[dict get $geometry status] eq "ok" ? $geometry : [continue]}}]
 }
 
-proc epcrit::bench::interval {figure scale} {
+proc epcrit::extract::interval {figure scale} {
     return "[format %.3f [expr {$scale * [dict get $figure low]}]] to [format %.3f [expr {$scale * [dict get $figure high]}]]"
 }
 
 # REPORT SECTIONS
 
-proc epcrit::bench::geometry_section {ctx geometries timing} {
+proc epcrit::extract::geometry_section {ctx geometries timing} {
     set circuit_count [llength [lmap geometry $geometries {expr {[dict get $geometry role] eq "circuit" ? 1 : [continue]}}]]
     set lines [list "The geometry set holds [llength $geometries] geometries: $circuit_count circuit geometries with\
         [dict get $ctx geometries circuit_decks] decks of [dict get $ctx geometries pairs] pairs each and\
@@ -76,7 +52,8 @@ proc epcrit::bench::geometry_section {ctx geometries timing} {
         Each device is fitted about the nearest of [epcrit::fit::rows] table points, delvto\
         [format %+g [expr {1e3 * [epcrit::fit::grid_point 0]}]] to [format %+g [expr {1e3 * [epcrit::fit::grid_point [expr {[epcrit::fit::rows] - 1}]]}]] mV\
         about its nominal value in [expr {1e3 * $epcrit::fit::spacing}] mV steps."]
-    lappend lines "Wall time [format %.0f [dict get $timing wall]] s, [format %.0f [dict get $timing core]] core-seconds\
+    lassign $timing wall core
+    lappend lines "Wall time [format %.0f $wall] s, [format %.0f $core] core-seconds\
         (this process and every process it started, ngspice and the fits included)."
     lappend lines ""
     set rows {}
@@ -106,7 +83,7 @@ proc epcrit::bench::geometry_section {ctx geometries timing} {
     return $lines
 }
 
-proc epcrit::bench::shift_section {ctx fitted} {
+proc epcrit::extract::shift_section {ctx fitted} {
     set rows {}
     foreach geometry $fitted {
         foreach result [dict get $geometry shifts] {
@@ -150,7 +127,7 @@ proc epcrit::bench::shift_section {ctx fitted} {
     return $lines
 }
 
-proc epcrit::bench::sigma_section {published left_out} {
+proc epcrit::extract::sigma_section {published left_out} {
     set rows {}
     set singles {}
     foreach geometry $published {
@@ -203,7 +180,7 @@ proc epcrit::bench::sigma_section {published left_out} {
     return $lines
 }
 
-proc epcrit::bench::law_section {laws} {
+proc epcrit::extract::law_section {laws} {
     set rows {}
     set residuals {}
     dict for {flavour law} $laws {
@@ -227,7 +204,7 @@ proc epcrit::bench::law_section {laws} {
     return $lines
 }
 
-proc epcrit::bench::readback_section {fitted} {
+proc epcrit::extract::readback_section {fitted} {
     set rows {}
     set histograms {}
     foreach geometry $fitted {
@@ -253,7 +230,7 @@ proc epcrit::bench::readback_section {fitted} {
     return [concat $lines $histograms]
 }
 
-proc epcrit::bench::fits_section {fitted} {
+proc epcrit::extract::fits_section {fitted} {
     set rows {}
     foreach geometry $fitted {
         set counts [dict get $geometry stats fits]
@@ -272,7 +249,7 @@ proc epcrit::bench::fits_section {fitted} {
 # Readback gates that no geometry of this run can give a value to: every readback gate
 # when no geometry of a readback flavour is in the run, the single readback when none
 # of them is a circuit geometry
-proc epcrit::bench::not_applicable {ctx geometries} {
+proc epcrit::extract::not_applicable {ctx geometries} {
     set readback 0
     set circuit 0
     foreach geometry $geometries {
@@ -291,7 +268,7 @@ proc epcrit::bench::not_applicable {ctx geometries} {
 }
 
 # Gated figures with their limits; returns {LINES OK MISSED}
-proc epcrit::bench::gate_section {ctx geometries gates verdicts} {
+proc epcrit::extract::gate_section {ctx geometries gates verdicts} {
     set ok 1
     set missed {}
     set absent [not_applicable $ctx $geometries]
@@ -323,12 +300,21 @@ proc epcrit::bench::gate_section {ctx geometries gates verdicts} {
     return [list $lines [expr {[llength $missed] == 0 && [llength $unlisted] == 0}] $missed]
 }
 
-proc epcrit::bench::extract_report {ctx title geometries failures timing} {
-    set verdicts [epcrit::extract::verdicts $ctx $geometries]
+# REPORT
+# extract.txt, {TEXT OK REASON}, with the Pelgrom plot beside it
+proc epcrit::extract::report {ctx found run} {
+    lassign [extract_text $ctx [epcrit::report::heading $run extract] [dict get $found geometries] \
+        [dict get $found failures] [dict get $found timing extraction]] text ok published laws reason
+    append text "\n[pelgrom_plot [epcrit::report::run_dir] $published $laws]"
+    return [dict create extract.txt [list $text $ok $reason]]
+}
+
+# Returns {TEXT OK PUBLISHED LAWS REASON}; TIMING is {WALL CORE} of the extraction
+proc epcrit::extract::extract_text {ctx title geometries failures timing} {
+    set verdicts [verdicts $ctx $geometries]
     set published [dict get $verdicts published]
     set laws [area_laws $published]
     set fitted [fitted_only $geometries]
-    set gates [epcrit::extract::gate_figures $geometries [dict get $verdicts judged]]
     set text [list $title ""]
     lappend text {*}[geometry_section $ctx $geometries $timing] ""
     lappend text {*}[shift_section $ctx $fitted] ""
@@ -336,28 +322,26 @@ proc epcrit::bench::extract_report {ctx title geometries failures timing} {
     lappend text {*}[law_section $laws] ""
     lappend text {*}[readback_section $fitted] ""
     lappend text {*}[fits_section $fitted] ""
-    set errors [lmap entry [concat {*}[lmap geometry $fitted {epcrit::extract::shift_errors $geometry}]] {lindex $entry 1}]
+    set errors [lmap entry [concat {*}[lmap geometry $fitted {shift_errors $geometry}]] {lindex $entry 1}]
     lappend text [epcrit::report::histogram "Known-shift error, model-referred fit, % of the expected value" $errors 10 %.3f] ""
-    lassign [gate_section $ctx $geometries $gates $verdicts] lines ok missed
+    lassign [gate_section $ctx $geometries [gate_figures $geometries [dict get $verdicts judged]] $verdicts] lines - missed
     lappend text {*}$lines
-    lappend text {*}[failure_lines $failures]
-    set reasons {}
-    if {[llength $failures] > 0} {
-        lappend reasons "[llength $failures] failed runs or fits"
-    }
+    set misses {}
     if {[llength $missed] > 0} {
-        lappend reasons "gates missed: [join $missed {, }]"
+        lappend misses "gates missed: [join $missed {, }]"
     }
     if {[llength [dict get $verdicts unlisted]] > 0} {
-        lappend reasons "left out with no row in signoff/pending: [join [dict get $verdicts unlisted] {, }]"
+        lappend misses "left out with no row in signoff/pending: [join [dict get $verdicts unlisted] {, }]"
     }
-    return [list [join $text \n] [expr {[llength $reasons] == 0}] $published $laws [join $reasons "; "]]
+    lassign [epcrit::report::verdict $failures $misses "failed runs or fits"] lines ok reason
+    lappend text {*}$lines
+    return [list [join $text \n] $ok $published $laws $reason]
 }
 
 # PELGROM PLOT
 
 # Written by gnuplot when it is installed; the report says where it went or why not
-proc epcrit::bench::pelgrom_plot {dir published laws} {
+proc epcrit::extract::pelgrom_plot {dir published laws} {
     if {[auto_execok gnuplot] eq ""} {
         return "Pelgrom plot: not written, gnuplot is not installed (Debian package gnuplot-nox)"
     }
@@ -396,99 +380,3 @@ proc epcrit::bench::pelgrom_plot {dir published laws} {
     return "Pelgrom plot: pelgrom.png beside this report"
 }
 
-# COMMANDS
-
-proc epcrit::bench::extract {flavours jobs} {
-    set ctx [epcrit::extract::context jobs $jobs]
-    return [extract_run $ctx [built $ctx] [pick flavours $flavours [dict keys [dict get $ctx geometries flavours]]] $jobs]
-}
-
-# The report is written and printed whatever failed, and the results file holds the
-# figures of every geometry that was fitted, marked as the results of a failed run
-proc epcrit::bench::extract_run {ctx circuits chosen jobs {results 1}} {
-    set start [now]
-    lassign [epcrit::extract::campaign $ctx $circuits $chosen] geometries failures
-    lassign [lap $start] wall core
-    set timing [dict create wall $wall core $core]
-    set title [epcrit::report::title extract "plain, flavours [join $chosen ,], circuits [join $circuits ,]" $jobs]
-    lassign [extract_report $ctx $title $geometries $failures $timing] text ok published laws reason
-    append text "\n[pelgrom_plot [epcrit::report::run_dir] $published $laws]"
-    emit extract.txt $text
-    set whole [expr {[same_set $chosen [dict keys [dict get $ctx geometries flavours]]] && [same_set $circuits [built $ctx]]}]
-    set scope [expr {$whole ? "complete" : "partial"}]
-    if {$results} {
-        save_results sigma $title $scope $ok $reason [epcrit::extract::results_rows $geometries]
-    }
-    epcrit::report::publish
-    return $ok
-}
-
-# Under signoff at tt_27: the gated figures, the signed known-shift errors, the
-# single-device sigmas of each published circuit geometry and the A values
-proc epcrit::bench::signoff_extract {jobs} {
-    lassign [signoff_context $jobs] ctx corner
-    if {$corner ne $::epcrit::extract::corner} {
-        epcrit::fail "the extraction runs at $::epcrit::extract::corner only, not at $corner"
-    }
-    epcrit::header::for_corner $ctx $corner
-    set circuits [signoff_circuits $ctx]
-    set start [now]
-    lassign [epcrit::extract::campaign $ctx $circuits] geometries failures
-    lassign [lap $start] wall core
-    set timing [dict create wall $wall core $core]
-    set title [epcrit::report::title "bench extract" "signoff, corner $corner, circuits [join $circuits ,]" $jobs]
-    lassign [extract_report $ctx $title $geometries $failures $timing] text ok published laws
-    signoff_report extract $text
-    if {[llength $failures] > 0} {
-        return 0
-    }
-    foreach {name lines} [signoff_extract_lines $ctx $geometries $published $laws] {
-        puts "$name = $lines"
-    }
-
-    # REGRESSION of the sigmas and correlations
-    set results [epcrit::results::parse [epcrit::results::text bench [epcrit::results::run partial pass "figures of a bench" extraction] \
-        [epcrit::extract::results_rows $geometries]] bench $ctx]
-    set entries [epcrit::regress::compare [epcrit::results::read [baseline_path sigma] $ctx] $results]
-    puts "sigma_moved = [epcrit::regress::count $entries {} 1]"
-    puts "sigma_unbaselined = [epcrit::regress::count $entries no_baseline]"
-    return 1
-}
-
-# name value pairs of the extract bench
-proc epcrit::bench::signoff_extract_lines {ctx geometries published laws} {
-    set verdicts [epcrit::extract::verdicts $ctx $geometries]
-    set lines {}
-    dict for {name entry} [epcrit::extract::gate_figures $geometries [dict get $verdicts judged]] {
-        lappend lines $name [lindex $entry 1]
-    }
-    foreach flavour [dict keys [dict get $ctx geometries flavours]] {
-        set mine [lmap geometry [fitted_only $geometries] {expr {[dict get $geometry flavour] eq $flavour ? $geometry : [continue]}}]
-        if {[llength $mine] == 0} {
-            continue
-        }
-        foreach quantity {dvt0 dlnbeta} {
-            set entries {}
-            foreach geometry $mine {
-                lappend entries {*}[epcrit::extract::shift_errors $geometry "" $quantity]
-            }
-            lappend lines known_shift_${quantity}_pct_$flavour [lindex [epcrit::stats::worst $entries] 1]
-        }
-    }
-    foreach geometry $published {
-        if {[dict get $geometry role] ne "circuit"} {
-            continue
-        }
-        set name [dict get $geometry flavour]_[epcrit::extract::token $geometry]
-        lappend lines sigma_vt0_$name [expr {1e3 * [dict get $geometry stats vt0 sigma]}]
-        lappend lines sigma_lnbeta_$name [expr {1e2 * [dict get $geometry stats lnbeta sigma]}]
-        lappend lines rho_$name [dict get $geometry stats rho]
-    }
-    dict for {flavour law} $laws {
-        lappend lines a_vt0_$flavour [dict get $law dvt0 a]
-        lappend lines a_beta_$flavour [dict get $law dlnbeta a]
-    }
-    lappend lines extract_left_out [llength [dict get $verdicts left_out]]
-    lappend lines extract_unlisted [llength [dict get $verdicts unlisted]]
-    return $lines
-}

@@ -48,26 +48,40 @@ proc epcrit::qcrit::missing {figures names} {
     return "no figure [join $absent {, }]"
 }
 
-# Returns {points FAILURES}; each point is a dict, each failure a line
-proc epcrit::qcrit::campaign {ctx circuits corners} {
-    set upsets [epcrit::config::upsets]
+# CAMPAIGN
+# SCOPE holds circuits and corners, and pulse {CIRCUIT CORNER} for the pulse check or
+# nothing. Returns {points POINTS failures LINES checks CHECKS pulse_failures LINES}; a
+# point is a dict per circuit, corner and upset, a check one per upset of the pulse check.
+proc epcrit::qcrit::campaign {ctx scope} {
+    set circuits [dict get $scope circuits]
     foreach circuit $circuits {
         epcrit::deck::check_circuit $ctx $circuit
     }
-    set jobs [dict get $ctx jobs]
+    lassign [searches $ctx $circuits [dict get $scope corners]] points failures playbacks
+    lassign [playbacks $ctx $points $playbacks] points missed
+    set found [dict create points $points failures [concat $failures $missed] checks {} pulse_failures {}]
+    if {[dict exists $scope pulse] && [llength [dict get $scope pulse]] > 0} {
+        lassign [pulse_check $ctx {*}[dict get $scope pulse]] checks failures
+        dict set found checks $checks
+        dict set found pulse_failures $failures
+    }
+    return $found
+}
+
+# Every search of the circuits and corners. Returns {POINTS FAILURES PLAYBACKS} with the
+# playback deck of each point that found a charge.
+proc epcrit::qcrit::searches {ctx circuits corners} {
     set searches {}
     foreach circuit $circuits {
         foreach corner $corners {
-            foreach upset $upsets {
+            foreach upset [epcrit::config::upsets] {
                 set deck [epcrit::deck::stage $ctx search $circuit $corner $upset [epcrit::deck::bisection_values]]
                 dict set deck point [list $circuit $corner $upset]
                 lappend searches $deck
             }
         }
     }
-    set results [epcrit::pool::resolve $searches $jobs]
-
-    # SEARCH RESULTS
+    set results [epcrit::pool::resolve $searches [dict get $ctx jobs]]
     set points {}
     set failures {}
     set playbacks {}
@@ -105,9 +119,13 @@ proc epcrit::qcrit::campaign {ctx circuits corners} {
         lappend playbacks $playback
         lappend points $point
     }
+    return [list $points $failures $playbacks]
+}
 
-    # PLAYBACK RESULTS
-    set results [epcrit::pool::resolve $playbacks $jobs]
+# The playback verdicts and margins added to their points. Returns {POINTS FAILURES}.
+proc epcrit::qcrit::playbacks {ctx points playbacks} {
+    set results [epcrit::pool::resolve $playbacks [dict get $ctx jobs]]
+    set failures {}
     foreach deck $playbacks {
         set index [dict get $deck index]
         set point [lindex $points $index]
@@ -130,6 +148,8 @@ proc epcrit::qcrit::campaign {ctx circuits corners} {
     return [list $points $failures]
 }
 
+# The charge that one run at Q_PULSE delivers into the node against the charge asked for.
+# Returns {CHECKS FAILURES}.
 proc epcrit::qcrit::pulse_check {ctx circuit corner} {
     set upsets [epcrit::config::upsets]
     variable q_pulse
@@ -255,4 +275,30 @@ proc epcrit::qcrit::complete_groups {ctx points} {
         }
         set point
     }
+}
+
+# RESULTS
+# Every point with a critical charge, then the worst case of each circuit and upset whose
+# corners are all there
+proc epcrit::qcrit::rows {ctx found} {
+    set points [dict get $found points]
+    set rows {}
+    foreach point $points {
+        if {![dict exists $point qcrit]} {
+            continue
+        }
+        lappend rows [dict create \
+            figure qcrit/[dict get $point circuit]/[dict get $point corner]/[dict get $point upset] \
+            value [format %.10g [dict get $point qcrit]] unit fC \
+            resolution [format %.10g [dict get $point bracket]] corner [dict get $point corner] \
+            key [dict get $point search] provenance [dict get $point provenance]]
+    }
+    foreach worst [worst_cases $ctx [complete_groups $ctx $points]] {
+        lappend rows [dict create \
+            figure worst/[dict get $worst circuit]/[dict get $worst upset] \
+            value [dict get $worst printed] unit fC \
+            resolution [format %.10g [dict get $worst bracket]] corner [dict get $worst corner] \
+            key [dict get $worst search] provenance [dict get $worst provenance]]
+    }
+    return $rows
 }

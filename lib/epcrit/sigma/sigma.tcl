@@ -144,76 +144,87 @@ proc epcrit::sigma::terms {circuit sensitivities sigmas} {
 }
 
 # CAMPAIGN
-# Per circuit: the nominal charge of each upset at tt_27, the sensitivity of every
-# transistor, the sum over them, and for the circuits of MONTECARLO the samples and their
-# statistics. Returns {CIRCUITS GEOMETRIES FAILURES TIMING}, CIRCUITS a dict circuit -> dict
-# and TIMING the wall and core-seconds of the sensitivity and the Monte Carlo decks.
-proc epcrit::sigma::campaign {ctx circuits montecarlo {geometry_circuits ""}} {
-    if {$geometry_circuits eq ""} {
-        set geometry_circuits [epcrit::bench::built $ctx]
+# SCOPE holds circuits, montecarlo (the circuits whose Monte Carlo runs) and the figures
+# of this run's qcrit and extract stages. Per circuit: the nominal charge of each upset
+# at tt_27 from qcrit, the sensitivity of every transistor, the sum over them with the
+# extracted sigmas, and for the circuits of montecarlo the samples and their statistics.
+# Returns {circuits CIRCUITS failures LINES timing TIMING}, CIRCUITS a dict circuit ->
+# dict and TIMING label -> {WALL CORE} of the extraction, the sensitivity decks and the
+# Monte Carlo decks.
+proc epcrit::sigma::campaign {ctx scope} {
+    set found [nominal_charges $ctx [dict get $scope circuits] [dict get $scope montecarlo] [dict get $scope qcrit]]
+    set extract [dict get $scope extract]
+    set sigmas [device_sigmas $ctx [dict get $extract geometries]]
+    set timing [dict create extraction [dict get $extract timing extraction]]
+
+    set start [epcrit::now]
+    set found [sensitivities $ctx $found]
+    dict set timing "sensitivity decks" [epcrit::lap $start]
+    set found [sums $found $sigmas]
+    lassign [montecarlo $ctx $found] found laps
+    set timing [dict merge $timing $laps]
+
+    set failures [lmap reason [dict get $extract failures] {string cat "extraction: " $reason}]
+    dict for {circuit entry} $found {
+        lappend failures {*}[dict get $entry reasons]
     }
+    return [dict create circuits $found failures $failures timing $timing]
+}
+
+# Each circuit's entry with the nominal charge of each upset at the sigma corner, as
+# the qcrit stage of this run found it
+proc epcrit::sigma::nominal_charges {ctx circuits montecarlo qcrit} {
     variable corner
-    set jobs [dict get $ctx jobs]
-    set failures {}
     set found [dict create]
     foreach circuit $circuits {
         dict set found $circuit [dict create status ok reasons {} montecarlo [expr {$circuit in $montecarlo}]]
     }
-
-    # NOMINAL CHARGES
-    set decks {}
+    set points [dict create]
+    foreach point [dict get $qcrit points] {
+        dict set points [list [dict get $point circuit] [dict get $point corner] [dict get $point upset]] $point
+    }
     foreach circuit $circuits {
         foreach upset [epcrit::config::upsets] {
-            lappend decks [dict replace [epcrit::deck::stage $ctx search $circuit $corner $upset [epcrit::deck::bisection_values]] \
-                circuit $circuit upset $upset name "$circuit $corner $upset search"]
+            set name "$circuit $corner $upset search"
+            if {![dict exists $points [list $circuit $corner $upset]]} {
+                set reasons [lsearch -all -inline -glob [dict get $qcrit failures] "$name:*"]
+                fail_circuit found $circuit [expr {[llength $reasons] ? [lindex $reasons 0] : "$name: no search in this run"}]
+                continue
+            }
+            set point [dict get $points [list $circuit $corner $upset]]
+            if {![dict exists $point qcrit]} {
+                fail_circuit found $circuit "$name: no upset found"
+                continue
+            }
+            dict set found $circuit nominal $upset [dict get $point qcrit]
+            dict set found $circuit provenance [dict get $point provenance]
         }
     }
-    set results [epcrit::pool::resolve $decks $jobs]
-    foreach deck $decks {
-        set circuit [dict get $deck circuit]
-        lassign [dict get $results [dict get $deck key]] status figures
-        if {$status ne "ok" || ![dict exists $figures qlo] || ![dict exists $figures qhi]} {
-            fail_circuit found $circuit "[dict get $deck name]: [expr {$status eq "ok" ? "no upset found" : $figures}]"
-            continue
-        }
-        dict set found $circuit nominal [dict get $deck upset] [expr {([dict get $figures qlo] + [dict get $figures qhi]) / 2.0}]
-        dict set found $circuit provenance [dict get $deck record provenance]
-    }
+    return $found
+}
 
-    # EXTRACTED SIGMAS of every geometry of the built circuits, so that the results file
-    # holds the whole extraction
-    lassign [epcrit::extract::campaign $ctx $geometry_circuits] geometries extract_failures
-    foreach reason $extract_failures {
-        lappend failures "extraction: $reason"
-    }
-    set sigmas [device_sigmas $ctx $geometries]
-
-    # SENSITIVITIES
-    set timing [dict create]
-    set start [epcrit::bench::now]
+# The sensitivity of every transistor of each circuit that has its nominal charges
+proc epcrit::sigma::sensitivities {ctx found} {
     set decks {}
     set groups {}
-    foreach circuit $circuits {
-        if {[dict get $found $circuit status] ne "ok"} {
+    dict for {circuit entry} $found {
+        if {[dict get $entry status] ne "ok"} {
             continue
         }
-        if {[catch {epcrit::sigma::transistors $ctx $circuit} transistors]} {
+        if {[catch {transistors $ctx $circuit} transistors]} {
             fail_circuit found $circuit $transistors
             continue
         }
         dict set found $circuit transistors $transistors
         foreach transistor $transistors {
             foreach upset [epcrit::config::upsets] {
-                set group {}
-                foreach steps [deck_steps $ctx $circuit] {
-                    lappend group [stage_sensitivity $ctx $circuit $upset $transistor $steps]
-                }
+                set group [lmap steps [deck_steps $ctx $circuit] {stage_sensitivity $ctx $circuit $upset $transistor $steps}]
                 lappend decks {*}$group
                 lappend groups [dict create circuit $circuit upset $upset transistor $transistor decks $group]
             }
         }
     }
-    set results [epcrit::pool::resolve $decks $jobs]
+    set results [epcrit::pool::resolve $decks [dict get $ctx jobs]]
 
     # the figures of a transistor's decks are merged, each step printed by one of them
     foreach group $groups {
@@ -222,22 +233,21 @@ proc epcrit::sigma::campaign {ctx circuits montecarlo {geometry_circuits ""}} {
         set figures [dict create]
         set failed {}
         foreach deck [dict get $group decks] {
-            lassign [dict get $results [dict get $deck key]] status found_figures
+            lassign [dict get $results [dict get $deck key]] status deck_figures
             if {$status ne "ok"} {
-                lappend failed "[dict get $deck name]: $found_figures"
+                lappend failed "[dict get $deck name]: $deck_figures"
                 continue
             }
-            set figures [dict merge $figures $found_figures]
+            set figures [dict merge $figures $deck_figures]
         }
         set deck [lindex [dict get $group decks] 0]
+        if {[llength $failed] == 0 && [catch {sensitivity $deck $figures} sensitivity]} {
+            set failed [list "[dict get $deck name]: $sensitivity"]
+        }
         if {[llength $failed] > 0} {
             foreach reason $failed {
                 fail_circuit found $circuit $reason
             }
-            continue
-        }
-        if {[catch {sensitivity $deck $figures} sensitivity]} {
-            fail_circuit found $circuit "[dict get $deck name]: $sensitivity"
             continue
         }
         set keys [lsort [lmap deck [dict get $group decks] {dict get $deck key}]]
@@ -245,10 +255,12 @@ proc epcrit::sigma::campaign {ctx circuits montecarlo {geometry_circuits ""}} {
             [dict merge $sensitivity [dict filter $transistor key flavour w l] \
                 [dict create key [join $keys] read_back [read_back $ctx [dict get $transistor flavour]]]]
     }
+    return $found
+}
 
-    dict set timing "sensitivity decks" [epcrit::bench::lap $start]
-
-    # SUMS
+# The sum of each circuit and upset. A sum hangs on the extraction decks of its devices
+# as well as its own.
+proc epcrit::sigma::sums {found sigmas} {
     dict for {circuit entry} $found {
         if {[dict get $entry status] ne "ok"} {
             continue
@@ -261,40 +273,48 @@ proc epcrit::sigma::campaign {ctx circuits montecarlo {geometry_circuits ""}} {
                 fail_circuit found $circuit "$circuit $upset: $result"
                 break
             }
-
-            # a sum hangs on the extraction decks of its devices as well as its own
             dict set result keys [lsort -unique [concat {*}[lmap term $terms {dict get $term keys}]]]
             dict set result unpublished [lmap term $terms {expr {[dict get $term published] ? [continue] : [dict get $term name]}}]
             dict set result models [dict merge {*}[lmap term $terms {dict get $term models}]]
             dict set found $circuit sum $upset $result
         }
     }
+    return $found
+}
 
-    # MONTE CARLO, one deck a sample with both upsets. The minimum pairs, which CI runs, are
-    # resolved first and timed apart.
-    set spec [dict get $ctx montecarlo]
+# One deck a sample with both upsets for each circuit marked for its Monte Carlo. The
+# minimum pairs, which CI runs, are resolved first and timed apart. Returns {FOUND TIMING}.
+proc epcrit::sigma::montecarlo {ctx found} {
+    variable minimum_pairs
+    set samples [dict get $ctx montecarlo samples]
     set batches [dict create]
     set batch_decks [dict create]
     dict for {circuit entry} $found {
         if {![dict get $entry montecarlo] || [dict get $entry status] ne "ok"} {
             continue
         }
-        set batch [expr {$circuit in $::epcrit::sigma::minimum_pairs ? 0 : 1}]
+        set batch [expr {$circuit in $minimum_pairs ? 0 : 1}]
         dict lappend batches $batch $circuit
-        for {set sample 0} {$sample < [dict get $spec samples]} {incr sample} {
+        for {set sample 0} {$sample < $samples} {incr sample} {
             dict lappend batch_decks $batch [dict replace [stage_montecarlo $ctx $circuit $sample [dict get $entry nominal]] index $sample]
         }
     }
+    set timing [dict create]
     set decks {}
     set results [dict create]
     foreach batch [lsort [dict keys $batches]] {
-        set start [epcrit::bench::now]
-        set results [dict merge $results [epcrit::pool::resolve [dict get $batch_decks $batch] $jobs]]
+        set start [epcrit::now]
+        set results [dict merge $results [epcrit::pool::resolve [dict get $batch_decks $batch] [dict get $ctx jobs]]]
         lappend decks {*}[dict get $batch_decks $batch]
-        dict set timing "Monte Carlo decks of [join [dict get $batches $batch] ,]" [epcrit::bench::lap $start]
+        dict set timing "Monte Carlo decks of [join [dict get $batches $batch] ,]" [epcrit::lap $start]
     }
+    return [list [montecarlo_results $found $decks $results $samples] $timing]
+}
+
+# The samples of each circuit from their decks' results, and their statistics
+proc epcrit::sigma::montecarlo_results {found decks results samples} {
     set keys [dict create]
-    set samples [dict create]
+    set sampled [dict create]
     foreach deck $decks {
         set circuit [dict get $deck circuit]
         dict lappend keys $circuit [dict get $deck key]
@@ -303,7 +323,7 @@ proc epcrit::sigma::campaign {ctx circuits montecarlo {geometry_circuits ""}} {
             dict set found $circuit montecarlo_provenance [dict get $deck record provenance]
         }
         if {$status eq "ok" && ![catch {sample_figures $deck $figures} sample]} {
-            dict lappend samples $circuit [dict replace $sample index [dict get $deck index]]
+            dict lappend sampled $circuit [dict replace $sample index [dict get $deck index]]
             continue
         }
         fail_circuit found $circuit "[dict get $deck name]: [expr {$status eq "ok" ? $sample : $figures}]"
@@ -313,17 +333,13 @@ proc epcrit::sigma::campaign {ctx circuits montecarlo {geometry_circuits ""}} {
             continue
         }
         dict set found $circuit montecarlo_key [epcrit::sha256 [join [lsort [dict get $keys $circuit]]]]
-        if {[catch {montecarlo_stats $entry [dict get $samples $circuit] [dict get $spec samples]} stats]} {
+        if {[catch {montecarlo_stats $entry [dict get $sampled $circuit] $samples} stats]} {
             fail_circuit found $circuit "$circuit Monte Carlo: $stats"
             continue
         }
         dict set found $circuit montecarlo_stats $stats
     }
-
-    dict for {circuit entry} $found {
-        lappend failures {*}[dict get $entry reasons]
-    }
-    return [list $found $geometries $failures $timing]
+    return $found
 }
 
 proc epcrit::sigma::fail_circuit {name circuit reason} {
@@ -362,9 +378,9 @@ proc epcrit::sigma::montecarlo_stats {entry samples count} {
 }
 
 # VERDICTS
-# The sigma ratio of each circuit and upset whose Monte Carlo ran, {LABEL RATIO PASS}
+# The sigma ratio of each circuit and upset whose Monte Carlo ran, {LABEL RATIO PASS},
+# each judged by its own row sigma_ratio_CIRCUIT_UPSET
 proc epcrit::sigma::ratio_verdicts {ctx found} {
-    lassign [epcrit::config::row $ctx sigma_ratio_pair_svt_min_1to0] low high
     set verdicts {}
     dict for {circuit entry} $found {
         if {![dict exists $entry montecarlo_stats]} {
@@ -372,7 +388,7 @@ proc epcrit::sigma::ratio_verdicts {ctx found} {
         }
         foreach upset [epcrit::config::upsets] {
             set ratio [dict get $entry montecarlo_stats $upset ratio]
-            lappend verdicts [list "$circuit $upset" $ratio [expr {$ratio >= $low && $ratio <= $high}]]
+            lappend verdicts [list "$circuit $upset" $ratio [epcrit::config::within $ctx sigma_ratio_${circuit}_$upset $ratio]]
         }
     }
     return $verdicts
@@ -388,9 +404,9 @@ proc epcrit::sigma::slope_bound {sensitivity quantity step} {
 # RESULTS
 # The sensitivity sigma of every circuit and upset that has one, and the Monte Carlo
 # sigma where it ran, in fC
-proc epcrit::sigma::results_rows {found} {
+proc epcrit::sigma::rows {ctx found} {
     set rows {}
-    dict for {circuit entry} $found {
+    dict for {circuit entry} [dict get $found circuits] {
         if {[dict get $entry status] ne "ok"} {
             continue
         }
@@ -415,4 +431,15 @@ proc epcrit::sigma::results_rows {found} {
         }
     }
     return $rows
+}
+
+# What a run of these figures covers: the sensitivity sums and each Monte Carlo
+proc epcrit::sigma::covers {found} {
+    set covers [list sensitivity]
+    dict for {circuit entry} [dict get $found circuits] {
+        if {[dict get $entry montecarlo]} {
+            lappend covers montecarlo:$circuit
+        }
+    }
+    return $covers
 }
