@@ -169,7 +169,11 @@ proc epcrit::command::campaign {montecarlo jobs} {
 
     foreach kind {qcrit sigma} {
         set start [epcrit::now]
-        set ok [expr {[regress [baseline_path $kind] [file join [epcrit::report::run_dir] $kind.tsv]] && $ok}]
+        if {[catch {regress [baseline_path $kind] [file join [epcrit::report::run_dir] $kind.tsv]} passed options]} {
+            puts "regress $kind: [expr {[dict get $options -errorcode] eq "EPCRIT" ? $passed : [dict get $options -errorinfo]}]"
+            set passed 0
+        }
+        set ok [expr {$passed && $ok}]
         lappend lines [stage_line "regress $kind" $start]
     }
     puts "campaign stages, runs, wall time and core-seconds of this process and every process it started:"

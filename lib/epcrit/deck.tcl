@@ -424,23 +424,18 @@ proc epcrit::deck::write_folder {texts {key ""}} {
     return [list $key $dir]
 }
 
+# The model files of a header by their path under the kit, and its option line
 proc epcrit::deck::header_inputs {header} {
     variable model_lists
     if {![dict exists $model_lists $header]} {
-        set models {}
-        set option_line ""
-        foreach card [epcrit::header::cards $header] {
-            if {[regexp {^\.include (\S+)$} $card -> path]} {
-                foreach {name hash} [reached $path] {
-                    set name [epcrit::header::kit_relative $name]
-                    if {![dict exists $models $name]} {
-                        dict set models $name $hash
-                    }
-                }
-            } elseif {[string match .option* $card]} {
-                set option_line $card
+        set models [dict create]
+        dict for {name hash} [epcrit::header::model_files $header] {
+            set name [epcrit::header::kit_relative $name]
+            if {![dict exists $models $name]} {
+                dict set models $name $hash
             }
         }
+        set option_line [lsearch -inline -glob [epcrit::header::cards $header] .option*]
         dict set model_lists $header [list $models $option_line]
     }
     return [dict get $model_lists $header]

@@ -1,6 +1,8 @@
 namespace eval epcrit::header {
     # section cards by library path and section name
     variable sections [dict create]
+    # model files by header text
+    variable model_files [dict create]
 }
 
 proc epcrit::header::pdk_root {} {
@@ -125,6 +127,26 @@ proc epcrit::header::cards {text} {
         lappend cards [regsub -all {\s*=\s*} $line =]
     }
     return $cards
+}
+
+# Every model file that the header's .include lines reach, in order, each with the hash
+# of its own text
+proc epcrit::header::model_files {header} {
+    variable model_files
+    if {![dict exists $model_files $header]} {
+        set files [dict create]
+        foreach card [cards $header] {
+            if {[regexp {^\.include (\S+)$} $card -> path]} {
+                foreach {name hash} [epcrit::deck::reached $path] {
+                    if {![dict exists $files $name]} {
+                        dict set files $name $hash
+                    }
+                }
+            }
+        }
+        dict set model_files $header $files
+    }
+    return [dict get $model_files $header]
 }
 
 proc epcrit::header::compare {ours theirs} {

@@ -132,20 +132,10 @@ proc epcrit::extract::devices {ctx circuit} {
 proc epcrit::extract::kit_names {header} {
     variable kit_names
     if {![dict exists $kit_names $header]} {
-        set seen [dict create]
         set names [dict create]
-        foreach card [epcrit::header::cards $header] {
-            if {![regexp {^\.include (\S+)$} $card -> path]} {
-                continue
-            }
-            foreach {file -} [epcrit::deck::reached $path] {
-                if {[dict exists $seen $file]} {
-                    continue
-                }
-                dict set seen $file 1
-                foreach {- name} [regexp -all -inline -nocase {(?:^|\n)\s*\.subckt\s+sky130_fd_pr__(\S+)} [epcrit::read_file $file]] {
-                    dict set names [string tolower $name] 1
-                }
+        foreach file [dict keys [epcrit::header::model_files $header]] {
+            foreach {- name} [regexp -all -inline -nocase {(?:^|\n)\s*\.subckt\s+sky130_fd_pr__(\S+)} [epcrit::read_file $file]] {
+                dict set names [string tolower $name] 1
             }
         }
         dict set kit_names $header [dict keys $names]
@@ -373,41 +363,33 @@ proc epcrit::extract::readback_lines {flavour names parameters} {
     return [join $lines \n]
 }
 
-# One deck of KIND on the geometry: threshold, table, shift or chip. Returns the pool's
-# deck dict with the geometry and deck index added.
-proc epcrit::extract::stage {ctx kind geometry {deck 0}} {
-    variable corner
+# What a deck of KIND holds: instance names, drain voltage, model section, seed, steps,
+# parameters read back and a line about it
+proc epcrit::extract::deck_setting {ctx kind geometry deck} {
     variable threshold_drain
-    variable threshold_step
-    variable points
     variable shift_delvto
     variable shift_mulu0
     variable shifts
     set flavour [dict get $geometry flavour]
-    set supply [supply $ctx $flavour]
-    set seed [dict get $ctx options seed]
-    set section tt
-    set steps {}
-    set parameters {delvto mulu0}
+    set setting [dict create names {} drain [supply $ctx $flavour] section tt seed [dict get $ctx options seed] \
+        steps {} parameters {delvto mulu0}]
     switch -- $kind {
         threshold {
-            set names a
-            set drain $threshold_drain
-            set start 0
-            set step $threshold_step
-            set count [expr {round($supply / $step) + 1}]
-            set parameters {}
-            set about "VT sweep at |VDS| = $threshold_drain V"
+            dict set setting names a
+            dict set setting drain $threshold_drain
+            dict set setting parameters {}
+            dict set setting about "VT sweep at |VDS| = $threshold_drain V"
         }
         table {
             set steps [epcrit::fit::table_steps]
-            set names [lmap {name - -} $steps {set name}]
-            set about "fit table, delvto [format %+g [expr {1e3 * [epcrit::fit::grid_point 0]}]] to\
+            dict set setting steps $steps
+            dict set setting names [lmap {name - -} $steps {set name}]
+            dict set setting about "fit table, delvto [format %+g [expr {1e3 * [epcrit::fit::grid_point 0]}]] to\
                 [format %+g [expr {1e3 * [epcrit::fit::grid_point [expr {[epcrit::fit::rows] - 1}]]}]] mV in\
                 [expr {1e3 * $epcrit::fit::spacing}] mV steps, mulu0 1 and 1 +- $epcrit::fit::mulu0_step"
         }
         shift {
-            set names [pair_names [expr {[llength $shifts] / 3}]]
+            set steps {}
             foreach {pair shift device} $shifts {
                 foreach name [list a$pair b$pair] {
                     set on [expr {$name eq "$device$pair"}]
@@ -416,30 +398,48 @@ proc epcrit::extract::stage {ctx kind geometry {deck 0}} {
                         [expr {$on && $shift in {mulu0 both} ? $shift_mulu0 : 1}]
                 }
             }
-            set about "known shifts on a pair without mismatch"
+            dict set setting steps $steps
+            dict set setting names [pair_names [expr {[llength $shifts] / 3}]]
+            dict set setting about "known shifts on a pair without mismatch"
         }
         chip {
-            set names [pair_names [dict get $geometry pairs]]
             set seed [lindex [dict get $geometry seeds] $deck]
-            set section tt_mm
-            set parameters [expr {[dict get $ctx geometries flavours $flavour readback] ? "delvto" : ""}]
-            set about "test chip $deck, [dict get $geometry pairs] pairs, seed $seed"
+            dict set setting names [pair_names [dict get $geometry pairs]]
+            dict set setting seed $seed
+            dict set setting section tt_mm
+            dict set setting parameters [expr {[dict get $ctx geometries flavours $flavour readback] ? "delvto" : ""}]
+            dict set setting about "test chip $deck, [dict get $geometry pairs] pairs, seed $seed"
         }
         default {
             epcrit::fail "unknown deck kind $kind"
         }
     }
-    if {$kind ne "threshold"} {
-        set drain $supply
+    return $setting
+}
+
+# One deck of KIND on the geometry: threshold, table, shift or chip. Returns the pool's
+# deck dict with the geometry and deck index added.
+proc epcrit::extract::stage {ctx kind geometry {deck 0}} {
+    variable corner
+    variable threshold_step
+    variable points
+    set flavour [dict get $geometry flavour]
+    set supply [supply $ctx $flavour]
+    set setting [deck_setting $ctx $kind $geometry $deck]
+    dict with setting {}
+    if {$kind eq "threshold"} {
+        set start 0
+        set step $threshold_step
+        set count [expr {round($supply / $step) + 1}]
+    } else {
         lassign [dict get $geometry sweep] start stop step
         set count $points
     }
-    set currents [join [lmap name $names {string cat "i(vd$name)"}]]
     set deck_text [epcrit::deck::fill [epcrit::deck::template mismatch.sp] [dict create \
         KIND $kind FLAVOUR $flavour GEOMETRY [dict get $geometry label] CORNER $corner ABOUT $about \
         BIAS [bias $flavour $supply $drain] \
         DEVICES [device_lines $geometry $names] \
-        CURRENTS $currents \
+        CURRENTS [join [lmap name $names {string cat "i(vd$name)"}]] \
         STEPS [step_lines $flavour $steps] \
         START [format %.3f $start] STOP [format %.3f $supply] STEP [format %.6g $step] \
         FIRST "i(vd[lindex $names 0])" POINTS $count \
