@@ -30,7 +30,7 @@ bare() {
     awk -v w="$wall" -v u="$user" -v s="$system" 'BEGIN {printf "%s %.0f\n", w, u + s}'
 }
 read -r deck_wall deck_core <<< "$(echo "$decks" | bare 'cd "$1" && SPICE_USERINIT_DIR="$1" ngspice -b deck.sp > bare.log 2>&1')"
-read -r fit_wall fit_core <<< "$(echo "$fits" | bare "cd \"\$1\" && $(command -v tclsh) $PWD/lib/epcrit/fitrun.tcl > bare.log 2>&1")"
+read -r fit_wall fit_core <<< "$(echo "$fits" | bare "cd \"\$1\" && $(command -v tclsh) $PWD/lib/epcrit/extract/fitrun.tcl > bare.log 2>&1")"
 
 {
     cat "$report"

@@ -43,9 +43,13 @@ The stages can be run alone:
 | `bin/epcrit qcrit` | critical charge with `--circuits A,B`, `--corners C,D` and `--jobs N` (default: the number of cores), its report and its results file |
 | `bin/epcrit pulse` | the pulse check |
 | `bin/epcrit extract` | mismatch extraction with `--flavours A,B` and `--jobs N`, its report, Pelgrom plot and results file |
-| `bin/epcrit sigma` | sigma of critical charge of `--circuits A,B` (default: every circuit) with the Monte Carlo of `--montecarlo A,B`, `minimum` (the default), `all` or `none`, its report and a results file with the extracted sigmas beside it |
+| `bin/epcrit sigma` | sigma of critical charge of `--circuits A,B` (default: every built circuit) with the Monte Carlo of `--montecarlo A,B`, `minimum` (the default), `all` or `none`; it first finds the nominal charges at tt_27 and extracts the geometries those circuits use, and no others; its report gives the time of the extraction, the sensitivity decks and the Monte Carlo, and its results file holds the extracted sigmas beside the sigmas of charge (a partial run) |
 | `bin/epcrit regress BASELINE ?RESULTS?` | compares a results file with a baseline; without RESULTS it takes the newest results of the baseline's kind, which must come from a complete run that passed |
 | `bin/epcrit baseline write ?RESULTS?` | writes `baselines/qcrit.tsv` or `baselines/sigma.tsv`, by the figures it holds, from the results of a complete run that passed (default: the newest critical-charge results) |
+
+The campaign runs each stage once, in order: qcrit (every circuit and corner, with the
+pulse check), extract, then sigma, which takes its nominal charges and extracted sigmas
+from the two stages before it. It prints each stage's runs, wall time and core-seconds.
 
 Each subcommand lists its options and defaults with `--help`. A command exits with
 status 1 when a run failed, a count or an accuracy figure is outside its limit, or a
@@ -153,7 +157,8 @@ decks in, then the whole configuration, and prints `signoff/pending`.
 | path | contents |
 | --- | --- |
 | `bin/epcrit` | command line |
-| `lib/epcrit/` | Tcl package: spec files, headers, decks and keys, run logs, ledger, pool and its run wrapper, critical charge, statistics, mismatch extraction (`geometry.tcl` the geometry set and its decks, `fit.tcl` the tables and the per-device fit that the pool runs through `fitrun.tcl`, `extract.tcl` the campaign, statistics and area law), sigma of charge (`sensitivity.tcl` and `montecarlo.tcl` the decks, `sigma.tcl` the campaign, sum and statistics), reports |
+| `lib/epcrit/` | Tcl package, the core: `config.tcl` (what every stage reads: spec paths, upsets, limit rows, bisection limits), `figures.tcl` (the table of figure kinds: unit, tolerance, key shape, results file), spec files, headers, decks and keys, run logs, ledger, pool and its run wrapper, results, regression, statistics, reports; `signoff.tcl` the environment of a bench under signoff; `command.tcl` the commands, which run the stages |
+| `lib/epcrit/STAGE/` | one folder per stage (`qcrit`, `extract`, `sigma`): `STAGE.tcl` with the entry points `context`, `campaign`, `rows` and `report`, `report.tcl` its report writer, `bench.tcl` its benches under signoff, and the helpers it alone uses (`geometry.tcl` and `fit.tcl` with the fitter's wrapper `fitrun.tcl` for extract, `sensitivity.tcl` and `montecarlo.tcl` for sigma) |
 | `templates/` | SPICE deck templates with `@NAME@` placeholders |
 | `cells/` | our pair subcircuits |
 | `spec/` | pulse, corners, circuits, extraction geometries, simulator options and the Monte Carlo |

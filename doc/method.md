@@ -430,7 +430,7 @@ remaining error is second order in the distance to the nearest point, at most
 Fits run in the pool, one fit job for each shift or chip deck, so they spread over
 the cores like the decks. A fit job is a run folder with a file `fit.job` that
 names the two decks by key, and its key is the hash of that file and of the
-fitter's own source (`lib/epcrit/fit.tcl` and `lib/epcrit/fitrun.tcl`). The run
+fitter's own source (`lib/epcrit/extract/fit.tcl` and `lib/epcrit/extract/fitrun.tcl`). The run
 wrapper starts `fitrun.tcl` in place of ngspice, which reads both records from the
 ledger and prints `epcrit_NAME = VALUE` lines like a deck. A changed fitter, table
 or chip deck therefore gets a new key and never reuses an old fit, and a rerun with
