@@ -408,8 +408,9 @@ at fifteen corners, the run reading, the circuit check, the header and netlist
 handling under signoff, the ledger with its claims and slots, the baselines,
 regression report and worst case, the mismatch extraction with the fit about each
 device's own table point, and the sensitivity sum and Monte Carlo of all eight
-circuits. signoff/pending holds no row, so no finding waits on a pending part or
-on a missed figure.
+circuits. No finding of these rounds waits on a pending part or on a missed figure.
+The rows of signoff/pending stand for the parts of the fourth round's chapters
+that are not built yet (Magic extraction, the 5 V cell, the timing library).
 
 doc/results/qcrit.txt and doc/results/extract.txt are earlier runs (qcrit at
 commit a081171, extract at commit 492fd0c). The release run repeated both, and
