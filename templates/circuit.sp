@@ -1,13 +1,14 @@
-* epcrit @KIND@ @CIRCUIT@ @CORNER@ @UPSET@
+* epcrit @KIND@ @CIRCUIT@ @CORNER@ @ABOUT@
 .include header.spice
 .include circuit.spice
 
 * CIRCUIT
-@FIXTURE@
+@CIRCUIT_LINES@
 
+@FORCING@
 * INJECTION
 vshape shp 0 exp(0 1 @DELAY@ @TAU_RISE@ @DELAY@ @TAU_FALL@)
-ginj @INJECT@ shp 0 0
+@DRIVE@
 vprobe pin @NODE@ 0
 
 .control
@@ -27,8 +28,8 @@ let state_level = 0.95
 let max_ext = @MAX_EXTENSIONS@
 
 * RUN STATE
-* Vectors made before the first tran live in the const plot and outlive
-* the transient plots, which each run destroys.
+* Vectors made before the first analysis live in the const plot and outlive the
+* transient plots, which each run destroys, so the bisection's vectors are made here too.
 let gain = 0
 let verdict = -1
 let ext = 0
@@ -40,6 +41,13 @@ let node_end = 0
 let comp_end = 0
 let q_del = 0
 let q_try = 0
+let lo = 0
+let hi = 0
+let bound = 0
+let hi_known = 0
+let widened = 0
+let steps = 0
+let phase = 0
 
 @CONTROL@
 .endc

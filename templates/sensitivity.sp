@@ -1,9 +1,14 @@
 * SEARCH LIMITS
+* Each step searches as the nominal search does, from zero charge up, but a step or
+* doubling limit fails the deck.
 let q_start = @Q_START@
-let max_doublings = @MAX_DOUBLINGS@
+let max_widenings = @MAX_DOUBLINGS@
 let max_steps = @MAX_STEPS@
 let rel_bound = @REL_BOUND@
 let abs_bound = @ABS_BOUND@
+let check_end = 1
+let bound_follows_hi = 1
+let limits_fail = 1
 
 * STEPS OF @INNER@
 let delvto_step = @DELVTO_STEP@
@@ -15,12 +20,6 @@ let mulu0_nominal = -1
 let epcrit_delvto_nominal = 0
 let epcrit_mulu0_nominal = 0
 let step = 0
-let lo = 0
-let hi = 0
-let bound = 0
-let doublings = 0
-let steps = 0
-let phase = 0
 
 * NOMINAL VALUES
 op
@@ -59,70 +58,15 @@ while step <= 4
     alter @INNER@[mulu0] = mulu0_down
   end
 
+  set bisect_label = "$step_name:"
   let lo = 0
   let hi = q_start
-  let bound = 0
-  let doublings = 0
-  let steps = 0
-  let phase = 0
-  let q_try = 0
-
-  * phase 0 checks the state at zero charge, 1 doubles, 2 bisects, 3 is done
-  while phase < 3
-@TRIAL@
-
-    if phase = 0
-      if (node_start < state_level) | (comp_start < state_level) | (node_end < state_level) | (comp_end < state_level)
-        echo "epcrit_error = $step_name: initial state $&node_start $&comp_start $&node_end $&comp_end"
-        quit
-      end
-      let phase = 1
-      let q_try = hi
-    else
-      if phase = 1
-        if verdict = 1
-          let phase = 2
-        else
-          if doublings >= max_doublings
-            echo "epcrit_error = $step_name: no flip at $&hi fC after $&doublings doublings"
-            quit
-          end
-          let lo = hi
-          let hi = 2 * hi
-          let doublings = doublings + 1
-          let q_try = hi
-        end
-      else
-        let steps = steps + 1
-        if verdict = 1
-          let hi = q_try
-        else
-          let lo = q_try
-        end
-      end
-
-      if phase = 2
-        let bound = rel_bound * hi
-        if bound < abs_bound
-          let bound = abs_bound
-        end
-        if hi - lo <= bound
-          let phase = 3
-        else
-          if steps >= max_steps
-            echo "epcrit_error = $step_name: bracket $&lo to $&hi fC is wider than $&bound fC after $&steps steps"
-            quit
-          end
-          let q_try = (lo + hi) / 2
-        end
-      end
-    end
-  end
+  @BISECT@
 
   let epcrit_qlo_{$step_name} = lo
   let epcrit_qhi_{$step_name} = hi
   let epcrit_steps_{$step_name} = steps
-  let epcrit_doublings_{$step_name} = doublings
+  let epcrit_doublings_{$step_name} = widened
   print epcrit_qlo_{$step_name}
   print epcrit_qhi_{$step_name}
   print epcrit_steps_{$step_name}

@@ -77,4 +77,30 @@ test deck-reached-cycle {two files that include each other are an error, not an 
     string map [list $dir DIR] [failure {epcrit::deck::reached [file join $dir first.spice]}]
 } -result {DIR/first.spice includes itself through the files it includes}
 
+# DECK TEXT
+
+test deck-insert {a fragment takes the indent of its placeholder line, and none drops the line} -body {
+    set text "while x\n  @PART@\nend\n@EMPTY@\nquit"
+    set text [epcrit::deck::insert $text PART "let a = 1\n\nif a\n  let b = 2\nend"]
+    split [epcrit::deck::insert $text EMPTY ""] \n
+} -match list -result {{while x} {  let a = 1} {} {  if a} {    let b = 2} {  end} end quit}
+
+test deck-insert-inline {a placeholder that shares its line is refused} -body {
+    failure {epcrit::deck::insert "let q = @PART@" PART "1"}
+} -result {template has no line of its own for @PART@}
+
+# Each search of a deck runs the loop of templates/bisect.sp, and no deck keeps a copy of its own
+test deck-bisect-once {search, sensitivity and Monte Carlo decks run one bisection loop per search} -body {
+    set ctx [epcrit::qcrit::context]
+    set transistor [lindex [epcrit::sigma::transistors $ctx pair_svt_min] 0]
+    set texts [list \
+        [epcrit::deck::text $ctx search pair_svt_min tt_27 1to0 [epcrit::deck::bisection_values]] \
+        [epcrit::read_file [file join [dict get [epcrit::sigma::stage_sensitivity $ctx pair_svt_min 0to1 $transistor] dir] deck.sp]] \
+        [epcrit::read_file [file join [dict get [epcrit::sigma::stage_montecarlo $ctx pair_svt_min 0 {1to0 7 0to1 15}] dir] deck.sp]]]
+    lmap text $texts {
+        list [regexp -all -line {^\s*while phase < 3$} $text] [regexp -all -line {^\s*let q_try = \(lo \+ hi\) / 2$} $text] \
+            [regexp -all {@[A-Z_]+@} $text]
+    }
+} -result {{1 1 0} {1 1 0} {2 2 0}}
+
 cleanupTests

@@ -52,6 +52,15 @@ proc sample_run {sample nominal section {circuit pair_svt_min}} {
     return [list $deck [resolve_one $deck]]
 }
 
+# The sample figures of a run that must have passed, read as the sigma campaign reads them
+proc sample_of {deck result} {
+    lassign $result status figures
+    if {$status ne "ok"} {
+        error "[dict get $deck name]: $figures"
+    }
+    return [epcrit::sigma::sample_figures $deck $figures]
+}
+
 # Per upset, 1 when the sample's charge agrees with the .ic charge within the larger bound
 proc agreement {charges nominal sample} {
     set spec [epcrit::spec::montecarlo $::montecarlo_spec]
@@ -154,12 +163,12 @@ test montecarlo-forcing-ic {without mismatch the forcing-source search meets the
     set charges [ic_charges pair_svt_min]
     set nominal [nominal_of $charges]
     lassign [sample_run 0 $nominal tt] deck result
-    agreement $charges $nominal [epcrit::sigma::sample_result $deck $result]
+    agreement $charges $nominal [sample_of $deck $result]
 } -result {1 1}
 
 test montecarlo-tt-readback {without mismatch every transistor reads back a delvto of 0} -body {
     lassign [sample_run 0 [nominal_of [ic_charges pair_svt_min]] tt] deck result
-    dict get [epcrit::sigma::sample_result $deck $result] delvto
+    dict get [sample_of $deck $result] delvto
 } -result {xn1 0.0000000000e+00 xp1 0.0000000000e+00 xn2 0.0000000000e+00 xp2 0.0000000000e+00}
 
 # A nominal of half the 1 to 0 charge leaves the high end holding, and twice the 0 to 1
@@ -168,7 +177,7 @@ test montecarlo-widening {a bracket that misses the flip widens once and still m
     set charges [ic_charges pair_svt_min]
     set nominal [dict create 1to0 [expr {0.5 * [dict get $charges 1to0 q]}] 0to1 [expr {2 * [dict get $charges 0to1 q]}]]
     lassign [sample_run 0 $nominal tt] deck result
-    set sample [epcrit::sigma::sample_result $deck $result]
+    set sample [sample_of $deck $result]
     list [dict get $sample 1to0 widened] [dict get $sample 0to1 widened] {*}[agreement $charges $nominal $sample]
 } -result {1 1 1 1}
 
@@ -182,7 +191,7 @@ test montecarlo-tt-mm {with mismatch two seeds run and draw different delvto on 
     set nominal [nominal_of [ic_charges pair_svt_min]]
     set decks [lmap sample {0 1} {epcrit::sigma::stage_montecarlo [montecarlo_context] pair_svt_min $sample $nominal}]
     set results [epcrit::pool::resolve $decks 2]
-    lassign [lmap deck $decks {epcrit::sigma::sample_result $deck [dict get $results [dict get $deck key]]}] first second
+    lassign [lmap deck $decks {sample_of $deck [dict get $results [dict get $deck key]]}] first second
     lmap instance {xn1 xp1 xn2 xp2} {
         set a [dict get $first delvto $instance]
         set b [dict get $second delvto $instance]
@@ -198,14 +207,14 @@ test montecarlo-initial-state {a sample deck whose stored state is wrong fails, 
     set result [resolve_one $wrong]
     lassign $result status
     list $status [regexp {^pair_svt_min sample 0 \(seed 900000000\): deck error: 1to0 initial state } \
-        [failure {epcrit::sigma::sample_result $deck $result}]]
+        [failure {sample_of $deck $result}]]
 } -result {failed 1}
 
 test montecarlo-error-line {a sample whose run prints an error line fails, naming the deck} -body {
     lassign [sample_run 0 {1to0 7 0to1 15} tt] deck
     set broken [edited_copy $deck [list {echo "epcrit_done = 1"} {echo "epcrit_error = readback refused"}]]
     regexp {^pair_svt_min sample 0 \(seed 900000000\): deck error: readback refused } \
-        [failure {epcrit::sigma::sample_result $deck [resolve_one $broken]}]
+        [failure {sample_of $deck [resolve_one $broken]}]
 } -result 1
 
 # Figures of the tt sample, to edit
@@ -282,7 +291,7 @@ foreach circuit {dfxtp_2 dlxtp_1} stored_0 {0 1.8} {
         set charges [ic_charges $circuit]
         set nominal [nominal_of $charges]
         lassign [sample_run 0 $nominal tt $circuit] deck result
-        list {*}[agreement $charges $nominal [epcrit::sigma::sample_result $deck $result]] \
+        list {*}[agreement $charges $nominal [sample_of $deck $result]] \
             [expr {[figure $result bias_vd_0to1] == $stored_0}]
     } -result {1 1 1}
 }
@@ -300,8 +309,8 @@ test montecarlo-kit-figures {a kit sample's delvto leaves out the unread devices
 test montecarlo-kit-tt-mm {with mismatch every continuous device of dfxtp_2 reads back its own draw} -body {
     set nominal [nominal_of [ic_charges dfxtp_2]]
     lassign [sample_run 0 $nominal tt_mm dfxtp_2] deck result
-    set sample [epcrit::sigma::sample_result $deck $result]
-    set nominal_delvto [dict get [epcrit::sigma::sample_result {*}[sample_run 0 $nominal tt dfxtp_2]] delvto]
+    set sample [sample_of $deck $result]
+    set nominal_delvto [dict get [sample_of {*}[sample_run 0 $nominal tt dfxtp_2]] delvto]
     set moved [dict keys [dict filter [dict get $sample delvto] script {instance value} {
         expr {$value != [dict get $nominal_delvto $instance]}
     }]]
@@ -312,7 +321,7 @@ test montecarlo-kit-state-first {a kit deck whose first upset starts in the wron
     lassign [kit_deck dfxtp_2] deck
     set result [resolve_one [edited_copy $deck {{alter vtarget dc = 1.8} {alter vtarget dc = 0}}]]
     list [lindex $result 0] [regexp {^dfxtp_2 sample 0 \(seed 900000000\): deck error: 1to0 initial state } \
-        [failure {epcrit::sigma::sample_result $deck $result}]]
+        [failure {sample_of $deck $result}]]
 } -result {failed 1}
 
 # The 1 to 0 search runs first and passes, so this also shows that the check is made
@@ -321,7 +330,7 @@ test montecarlo-kit-state-second {a kit deck whose second upset starts in the wr
     lassign [kit_deck dfxtp_2] deck
     set result [resolve_one [edited_copy $deck {{alter vtarget dc = 0} {alter vtarget dc = 1.8}}]]
     list [lindex $result 0] [regexp {^dfxtp_2 sample 0 \(seed 900000000\): deck error: 0to1 initial state } \
-        [failure {epcrit::sigma::sample_result $deck $result}]]
+        [failure {sample_of $deck $result}]]
 } -result {failed 1}
 
 set bias_spec [case_path montecarlo_bias.spec]

@@ -60,12 +60,28 @@ test sensitivity-wrapper-device {a device whose BSIM4 instance sits in a wrapper
     @m.xdut.xn2.xsky130_fd_pr__nfet_g5v0d16v0.msky130_fd_pr__nfet_g5v0d16v0_base
 }
 
+# delvto and mulu0 that the inner instance of each transistor reads at the start of its
+# own sensitivity deck, {INSTANCE DELVTO MULU0} each. A deck of the vt_up step alone is
+# enough for this and takes a quarter of the time. The decks take the 0 to 1 upset
+# because the wrapper pair's 1 to 0 search meets a timestep failure above 32 fC.
+proc nominal_readback {ctx circuit transistors} {
+    set decks [lmap transistor $transistors {
+        epcrit::sigma::stage_sensitivity $ctx $circuit 0to1 $transistor vt_up
+    }]
+    set results [epcrit::pool::resolve $decks 3]
+    return [lmap deck $decks {
+        lassign [dict get $results [dict get $deck key]] status figures
+        if {$status ne "ok"} {
+            error "[dict get $deck name]: $figures"
+        }
+        list [dict get $deck instance] [dict get $figures delvto_nominal] [dict get $figures mulu0_nominal]
+    }]
+}
+
 # The wrapper's base card sets delvto to -0.5 mV before any mismatch
 test sensitivity-wrapper-readback {ngspice reads the wrapped instance by the path we give it} -body {
     set ctx [context_with pair_wrapper tests/cases/sensitivity_wrapper.spice pair_wrapper "xdut q qb vdd 0 pair_wrapper"]
-    lmap transistor [epcrit::sigma::readback $ctx pair_wrapper] {
-        list [dict get $transistor instance] [dict get $transistor delvto] [dict get $transistor mulu0]
-    }
+    nominal_readback $ctx pair_wrapper [epcrit::sigma::transistors $ctx pair_wrapper]
 } -match list -result {
     {xp1 0.0000000000e+00 1.0000000000e+00}
     {xn1 -5.000000000e-04 1.0000000000e+00}
@@ -97,22 +113,22 @@ test sensitivity-stage {one deck per transistor and upset, named and keyed} -bod
 } -result {{pair_svt_min 1to0 xp1 sensitivity} 1 xp1 sensitivity 6 1 1}
 
 # KIT CELLS
-# One readback deck per cell. special_nfet_01v8 draws its mismatch on vth0, toxe and voff
+# One deck per transistor. special_nfet_01v8 draws its mismatch on vth0, toxe and voff
 # in the card, so its delvto reads 0 like that of nfet_01v8 at tt.
 
 proc kit_readback {circuit} {
-    set transistors [epcrit::sigma::readback [epcrit::qcrit::context] $circuit]
+    set ctx [epcrit::qcrit::context]
+    set transistors [epcrit::sigma::transistors $ctx $circuit]
     set paths 0
     set mulu0 {}
     set signs [dict create]
-    foreach transistor $transistors {
-        set instance [dict get $transistor instance]
+    foreach transistor $transistors read [nominal_readback $ctx $circuit $transistors] {
+        lassign $read instance delvto found_mulu0
         set flavour [dict get $transistor flavour]
-        set delvto [dict get $transistor delvto]
-        if {[dict get $transistor inner] eq "@m.xdut.$instance.msky130_fd_pr__$flavour"} {
+        if {$instance eq [dict get $transistor instance] && [dict get $transistor inner] eq "@m.xdut.$instance.msky130_fd_pr__$flavour"} {
             incr paths
         }
-        lappend mulu0 [dict get $transistor mulu0]
+        lappend mulu0 $found_mulu0
         dict lappend signs $flavour [expr {$delvto < 0 ? "negative" : $delvto == 0 ? "zero" : "positive"}]
     }
     set flavours [lsort [lmap {flavour found} $signs {list $flavour [lsort -unique $found]}]]
@@ -128,12 +144,13 @@ test sensitivity-kit-cells {every transistor of both kit cells reads its inner i
 
 # ngspice names the path in an error line, and the deck's own check names it when no
 # such line is printed
-test sensitivity-readback-missing {a path that ngspice does not know fails the readback, naming it} -body {
+test sensitivity-readback-missing {a path that ngspice does not know fails the deck, naming it} -body {
     set ctx [epcrit::qcrit::context]
     set transistor [lindex [epcrit::sigma::transistors $ctx dlxtp_1] 2]
     dict set transistor inner @m.xdut.x2.msky130_fd_pr__nfet_01v8
-    failure {epcrit::sigma::readback $ctx dlxtp_1 [list $transistor]}
-} -match glob -result {dlxtp_1 readback at tt_27: *m.xdut.x2.msky130_fd_pr__nfet_01v8*}
+    set deck [epcrit::sigma::stage_sensitivity $ctx dlxtp_1 1to0 $transistor]
+    list [dict get $deck name] [dict get $deck record corner] [resolve_one $deck]
+} -match glob -result {{dlxtp_1 1to0 x2 sensitivity} tt_27 {failed *m.xdut.x2.msky130_fd_pr__nfet_01v8*}}
 
 # DECKS OF SOME STEPS
 
@@ -236,7 +253,7 @@ test sensitivity-doubling-limit {a step that meets the doubling limit fails the 
         set result [resolve_one [pair_deck [epcrit::qcrit::context] 1to0 xp1]]
     }
     set result
-} -match glob -result {failed {deck error: vt_up: no flip at 1 fC after 0 doublings*}}
+} -match glob -result {failed {deck error: vt_up: still holds at 1 fC after 0 widenings*}}
 
 test sensitivity-split-doubling-limit {a deck of the down steps fails at its first step} -body {
     set ctx [epcrit::qcrit::context]
@@ -244,7 +261,7 @@ test sensitivity-split-doubling-limit {a deck of the down steps fails at its fir
         set result [resolve_one [epcrit::sigma::stage_sensitivity $ctx pair_svt_min 1to0 [pair_transistor $ctx xp1] {vt_down beta_down}]]
     }
     set result
-} -match glob -result {failed {deck error: vt_down: no flip at 1 fC after 0 doublings*}}
+} -match glob -result {failed {deck error: vt_down: still holds at 1 fC after 0 widenings*}}
 
 test sensitivity-step-limit {a step that meets the step limit fails the deck} -body {
     with_limits {max_steps 2} {

@@ -345,12 +345,7 @@ proc epcrit::deck::trial {ctx circuit upset} {
         set node_share {1 - v_node_@EDGE@ / vsupply}
         set comp_share {v_comp_@EDGE@ / vsupply}
     }
-    set text [template [dict get $ctx trial]]
-    set lines {}
-    foreach line [split [string trimright $text \n] \n] {
-        lappend lines [expr {$line eq "" ? "" : "  $line"}]
-    }
-    return [fill [join $lines \n] [dict create \
+    return [fill [string trimright [template [dict get $ctx trial]] \n] [dict create \
         NODE [dict get $spec node] \
         COMPLEMENT [dict get $spec complement] \
         NODE_SHARE_START [string map {@EDGE@ start} $node_share] \
@@ -359,30 +354,79 @@ proc epcrit::deck::trial {ctx circuit upset} {
         COMP_SHARE_END [string map {@EDGE@ end} $comp_share]]]
 }
 
-proc epcrit::deck::text {ctx kind circuit corner upset control_values} {
-    set spec [dict get $ctx circuits $circuit]
+# LINES put in place of every line that holds only @NAME@, each indented as that line.
+# An empty LINES drops the line.
+proc epcrit::deck::insert {text name lines} {
+    set found 0
+    set result {}
+    foreach line [split $text \n] {
+        if {![regexp "^(\\s*)@$name@\\s*\$" $line -> indent]} {
+            lappend result $line
+            continue
+        }
+        incr found
+        if {$lines ne ""} {
+            foreach piece [split $lines \n] {
+                lappend result [expr {$piece eq "" ? "" : "$indent$piece"}]
+            }
+        }
+    }
+    if {!$found} {
+        epcrit::fail "template has no line of its own for @$name@"
+    }
+    return [join $result \n]
+}
+
+# Control template NAME with the bisection loop and the trial of UPSET in their places
+proc epcrit::deck::control {ctx circuit upset name} {
+    set text [template $name]
+    if {[regexp -line {^\s*@BISECT@\s*$} $text]} {
+        set text [insert $text BISECT [string trimright [template bisect.sp] \n]]
+    }
+    if {[regexp -line {^\s*@TRIAL@\s*$} $text]} {
+        set text [insert $text TRIAL [trial $ctx $circuit $upset]]
+    }
+    return $text
+}
+
+# The frame of every deck that injects into a circuit. NETLIST holds the circuit lines,
+# the lines that force the stored state, none where a .ic sets it, and the lines that
+# drive ginj from the pulse shape. ABOUT ends the title line.
+proc epcrit::deck::frame {ctx kind circuit corner about netlist control} {
     set pulse [dict get $ctx pulse]
     set options [dict get $ctx options]
-    set control [template $kind.sp]
-    set control [string map [list @TRIAL@ [trial $ctx $circuit $upset]] $control]
-    set control [fill $control $control_values]
-    return [fill [template circuit.sp] [dict create \
+    set forcing [dict get $netlist forcing]
+    if {$forcing ne ""} {
+        append forcing \n
+    }
+    set text [insert [template circuit.sp] FORCING $forcing]
+    return [fill $text [dict create \
         KIND $kind \
         CIRCUIT $circuit \
         CORNER $corner \
-        UPSET $upset \
-        FIXTURE [fixture $ctx $circuit $upset] \
+        ABOUT $about \
+        CIRCUIT_LINES [dict get $netlist circuit] \
         DELAY [dict get $pulse delay] \
         TAU_RISE [dict get $pulse tau_rise] \
         TAU_FALL [dict get $pulse tau_fall] \
-        INJECT [inject [dict get $pulse polarity_$upset]] \
-        NODE [dict get $spec node] \
+        DRIVE [dict get $netlist drive] \
+        NODE [dict get $ctx circuits $circuit node] \
         WINDOW [window $ctx] \
         TSTEP [dict get $options max_step] \
         TMAX [dict get $options max_step] \
         VSUPPLY [supply_value $ctx $circuit $corner] \
         MAX_EXTENSIONS [dict get $ctx max_extensions] \
         CONTROL $control]]
+}
+
+# A deck that holds its state by .ic and injects with the polarity of UPSET
+proc epcrit::deck::text {ctx kind circuit corner upset control_values} {
+    set control [fill [control $ctx $circuit $upset $kind.sp] $control_values]
+    set netlist [dict create \
+        circuit [fixture $ctx $circuit $upset] \
+        forcing "" \
+        drive "ginj [inject [dict get $ctx pulse polarity_$upset]] shp 0 0"]
+    return [frame $ctx $kind $circuit $corner $upset $netlist $control]
 }
 
 # STAGING

@@ -150,20 +150,33 @@ proc epcrit::sigma::montecarlo_search {ctx circuit upset nominal} {
     variable montecarlo_corner
     set supply [epcrit::deck::supply_value $ctx $circuit $montecarlo_corner]
     set direction [expr {[dict get $ctx pulse polarity_$upset] eq "sink" ? 1 : -1}]
-    set text [string trimright [epcrit::deck::template montecarlo_search.sp] \n]
-    set text [string map [list @TRIAL@ [epcrit::deck::trial $ctx $circuit $upset]] $text]
+    set text [epcrit::deck::control $ctx $circuit $upset montecarlo_search.sp]
 
     # a circuit whose bias does not change with the stored value keeps its deck text
-    set alters [bias_alters $ctx $circuit $upset]
-    if {[string first "@BIAS@\n" $text] < 0} {
-        epcrit::fail "montecarlo_search.sp has no @BIAS@ line"
-    }
-    set text [string map [list "@BIAS@\n" [join [lmap line $alters {string cat $line \n}] ""]] $text]
-    return [epcrit::deck::fill $text [dict create \
+    set text [epcrit::deck::insert $text BIAS [join [bias_alters $ctx $circuit $upset] \n]]
+    return [epcrit::deck::fill [string trimright $text \n] [dict create \
         UPSET $upset \
         TARGET [expr {$upset eq "1to0" ? $supply : 0}] \
         DIRECTION $direction \
         NOMINAL $nominal]]
+}
+
+# The circuit lines without .ic, the pull that sets the stored state, and an injection
+# whose direction esign sets for each upset
+proc epcrit::sigma::montecarlo_netlist {ctx circuit} {
+    variable force_conductance
+    variable release
+    set delay [dict get $ctx pulse delay]
+    lassign $release release_start release_end
+    set forcing [epcrit::deck::fill [string trimright [epcrit::deck::template forcing.sp] \n] [dict create \
+        RELEASE_START [format %.6g [expr {$release_start * $delay}]] \
+        RELEASE_END [format %.6g [expr {$release_end * $delay}]] \
+        NODE [dict get $ctx circuits $circuit node] \
+        FORCE_CONDUCTANCE $force_conductance]]
+    return [dict create \
+        circuit [montecarlo_circuit_lines $ctx $circuit] \
+        forcing $forcing \
+        drive [join {{* the gain of esign sets the direction of each upset} {esign sgn 0 shp 0 1} {ginj pin 0 sgn 0 0}} \n]]
 }
 
 # One sample deck that finds both upsets. NOMINAL holds the nominal critical charge
@@ -171,8 +184,6 @@ proc epcrit::sigma::montecarlo_search {ctx circuit upset nominal} {
 proc epcrit::sigma::stage_montecarlo {ctx circuit sample nominal {section tt_mm}} {
     variable montecarlo_corner
     variable montecarlo_limits
-    variable force_conductance
-    variable release
     set corner $montecarlo_corner
     set spec [dict get $ctx montecarlo]
     set samples [dict get $spec samples]
@@ -191,43 +202,25 @@ proc epcrit::sigma::stage_montecarlo {ctx circuit sample nominal {section tt_mm}
     epcrit::deck::check_circuit $ctx $circuit
     set seed [expr {[dict get $spec first_seed] + $sample}]
     set circuit_spec [dict get $ctx circuits $circuit]
-    set pulse [dict get $ctx pulse]
-    set options [dict get $ctx options]
     set instances [montecarlo_instances $ctx $circuit]
 
-    set searches [dict create]
-    foreach upset [epcrit::config::upsets] {
-        dict set searches SEARCH_[string toupper $upset] \
-            [montecarlo_search $ctx $circuit $upset [expr {double([dict get $nominal $upset])}]]
-    }
-    lassign $release release_start release_end
-    set deck_text [epcrit::deck::fill [epcrit::deck::template montecarlo.sp] [dict merge $searches [dict create \
-        CIRCUIT $circuit \
-        CORNER $corner \
-        SAMPLE $sample \
-        SEED $seed \
-        CIRCUIT_LINES [montecarlo_circuit_lines $ctx $circuit] \
-        NODE [dict get $circuit_spec node] \
-        RELEASE_START [format %.6g [expr {$release_start * [dict get $pulse delay]}]] \
-        RELEASE_END [format %.6g [expr {$release_end * [dict get $pulse delay]}]] \
-        FORCE_CONDUCTANCE $force_conductance \
-        DELAY [dict get $pulse delay] \
-        TAU_RISE [dict get $pulse tau_rise] \
-        TAU_FALL [dict get $pulse tau_fall] \
-        WINDOW [epcrit::deck::window $ctx] \
-        TSTEP [dict get $options max_step] \
-        TMAX [dict get $options max_step] \
-        VSUPPLY [epcrit::deck::supply_value $ctx $circuit $corner] \
-        MAX_EXTENSIONS [dict get $ctx max_extensions] \
+    set values [dict create \
         BRACKET_LOW [dict get $spec bracket_low] \
         BRACKET_HIGH [dict get $spec bracket_high] \
         REL_BOUND [dict get $spec rel_bound] \
         ABS_BOUND [dict get $spec abs_bound] \
         MAX_WIDENINGS [dict get $montecarlo_limits max_widenings] \
         MAX_STEPS [dict get $montecarlo_limits max_steps] \
-        READBACK [montecarlo_readback $instances]]]]
+        READBACK [montecarlo_readback $instances]]
+    foreach upset [epcrit::config::upsets] {
+        dict set values SEARCH_[string toupper $upset] \
+            [montecarlo_search $ctx $circuit $upset [expr {double([dict get $nominal $upset])}]]
+    }
+    set control [epcrit::deck::fill [epcrit::deck::template montecarlo.sp] $values]
+    set deck_text [epcrit::deck::frame $ctx montecarlo $circuit $corner "sample $sample seed $seed" \
+        [montecarlo_netlist $ctx $circuit] $control]
 
-    set options [dict replace $options seed $seed]
+    set options [dict replace [dict get $ctx options] seed $seed]
     set texts [dict create \
         deck.sp $deck_text \
         header.spice [epcrit::header::text [dict get $ctx kit] $corner [dict get $ctx corners $corner] $options $section] \
@@ -293,13 +286,4 @@ proc epcrit::sigma::sample_figures {deck figures} {
     }
     dict set sample delvto $delvto
     return $sample
-}
-
-# The figures of a sample from its pool result; a failed run fails with its reason
-proc epcrit::sigma::sample_result {deck result} {
-    lassign $result status figures
-    if {$status ne "ok"} {
-        epcrit::fail "[dict get $deck name]: $figures"
-    }
-    return [sample_figures $deck $figures]
 }

@@ -190,69 +190,6 @@ proc epcrit::sigma::stage_sensitivity {ctx circuit upset transistor {steps {vt_u
     return [dict merge $deck [dict create name $name circuit $circuit upset $upset instance $instance steps $steps]]
 }
 
-# READBACK
-# One deck per circuit reads delvto and mulu0 of every inner instance at the sensitivity
-# corner. ngspice prints an error line for a path it does not know and leaves the vector
-# as it was, so each vector also starts at a value no instance has.
-proc epcrit::sigma::readback_text {ctx circuit transistors} {
-    variable sensitivity_corner
-    set lines [list "* epcrit readback $circuit $sensitivity_corner" \
-        ".include header.spice" ".include circuit.spice" "" \
-        [epcrit::deck::fixture $ctx $circuit 1to0] "" ".control" "op"]
-    foreach transistor $transistors {
-        set instance [dict get $transistor instance]
-        set inner [dict get $transistor inner]
-        lappend lines "" \
-            "let epcrit_delvto_$instance = -1e30" \
-            "let epcrit_mulu0_$instance = -1" \
-            "let epcrit_delvto_$instance = $inner\[delvto\]" \
-            "let epcrit_mulu0_$instance = $inner\[mulu0\]" \
-            "if (epcrit_delvto_$instance < -1e29) | (epcrit_mulu0_$instance < 0)" \
-            "  echo \"epcrit_error = $circuit $instance: no instance $inner\"" \
-            "  quit" \
-            "end" \
-            "print epcrit_delvto_$instance" \
-            "print epcrit_mulu0_$instance"
-    }
-    lappend lines "" "echo \"epcrit_done = 1\"" "quit" ".endc" ".end"
-    return "[join $lines \n]\n"
-}
-
-# Every transistor of the circuit, or those given, with the delvto and mulu0 that its
-# inner instance reads
-proc epcrit::sigma::readback {ctx circuit {transistors {}}} {
-    variable sensitivity_corner
-    if {[llength $transistors] == 0} {
-        set transistors [transistors $ctx $circuit]
-    }
-    set spec [dict get $ctx circuits $circuit]
-    set texts [dict create \
-        deck.sp [readback_text $ctx $circuit $transistors] \
-        header.spice [epcrit::header::for_corner $ctx $sensitivity_corner] \
-        circuit.spice [epcrit::deck::subckt [epcrit::deck::netlist_file $ctx $circuit] [dict get $spec subckt]] \
-        .spiceinit [epcrit::header::init_text [dict get $ctx options]]]
-    lassign [epcrit::deck::write_folder $texts] key dir
-    set record [dict create key $key kind readback circuit $circuit corner $sensitivity_corner \
-        provenance [epcrit::deck::provenance $ctx $circuit $sensitivity_corner $texts]]
-    set results [epcrit::pool::resolve [list [dict create key $key dir $dir record $record]] 1]
-    lassign [dict get $results $key] status figures
-    if {$status ne "ok"} {
-        epcrit::fail "$circuit readback at $sensitivity_corner: $figures"
-    }
-    set found {}
-    foreach transistor $transistors {
-        set instance [dict get $transistor instance]
-        foreach name {delvto mulu0} {
-            if {![dict exists $figures ${name}_$instance]} {
-                epcrit::fail "$circuit readback at $sensitivity_corner: $instance: no figure ${name}_$instance"
-            }
-            dict set transistor $name [dict get $figures ${name}_$instance]
-        }
-        lappend found $transistor
-    }
-    return $found
-}
-
 # READING A DECK
 
 # S_VT in fC/V and S_beta in fC per unit of ln mulu0, by central differences of the
