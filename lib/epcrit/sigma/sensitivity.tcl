@@ -20,24 +20,18 @@ namespace eval epcrit::sigma {
 # in two files keeps its first text
 proc epcrit::sigma::kit_subckts {header} {
     variable kit_subckts
-    if {[dict exists $kit_subckts $header]} {
-        return [dict get $kit_subckts $header]
-    }
-    set found [dict create]
-    foreach card [epcrit::header::cards $header] {
-        if {![regexp {^\.include (\S+)$} $card -> path]} {
-            continue
-        }
-        foreach {file -} [epcrit::deck::reached $path] {
+    if {![dict exists $kit_subckts $header]} {
+        set found [dict create]
+        foreach file [dict keys [epcrit::header::model_files $header]] {
             dict for {name text} [epcrit::deck::subckts $file] {
                 if {![dict exists $found $name]} {
                     dict set found $name $text
                 }
             }
         }
+        dict set kit_subckts $header $found
     }
-    dict set kit_subckts $header $found
-    return $found
+    return [dict get $kit_subckts $header]
 }
 
 # The subcircuit an X card calls. Brace and quote expressions can hold blanks, so each
