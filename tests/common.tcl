@@ -190,3 +190,67 @@ proc qcrit_points {ctx circuits corners} {
 proc qcrit_rows {ctx points} {
     return [epcrit::qcrit::rows $ctx [dict create points $points]]
 }
+
+# KIT OVERLAYS
+# A copy of the installed kit made of links, in which one model file may be edited
+
+# Folders holding a model file that the tt section reaches, relative to $PDK_ROOT
+proc model_folders {card} {
+    set ctx [epcrit::qcrit::context]
+    lassign [epcrit::deck::header_inputs [epcrit::header::for_corner $ctx tt_27]] models
+    if {$card ni [dict keys $models]} {
+        error "the tt section does not reach $card"
+    }
+    set folders {}
+    foreach name [dict keys $models] {
+        if {[file pathtype $name] ne "relative"} {
+            error "model file $name is not under \$PDK_ROOT"
+        }
+        for {set folder [file dirname $name]} {$folder ne "."} {set folder [file dirname $folder]} {
+            if {$folder ni $folders} {
+                lappend folders $folder
+            }
+        }
+    }
+    return $folders
+}
+
+# Real folders for FOLDERS, a link for every other file and folder
+proc mirror {kit root folders {path sky130A}} {
+    file mkdir [file join $root $path]
+    foreach name [lsort [glob -nocomplain -tails -directory [file join $kit $path] * .*]] {
+        if {$name in {. ..}} {
+            continue
+        }
+        if {"$path/$name" in $folders} {
+            mirror $kit $root $folders $path/$name
+        } else {
+            file link -symbolic [file join $root $path $name] [file join $kit $path $name]
+        }
+    }
+}
+
+# The corner files name their cards by ../../../, which the kernel resolves through a
+# linked folder's target, so this overlay makes every folder on the way to a model file a
+# real folder and the edited card is the one ngspice reads. overlay-folder-links in
+# tests/overlay.test links every other folder.
+proc kit_overlay {name card {mapping {}} {folders ""}} {
+    set kit [file normalize [epcrit::header::pdk_root]]
+    if {$folders eq ""} {
+        set folders [model_folders $card]
+    }
+    set root [scratch $name]
+    mirror $kit $root $folders
+    if {[llength $mapping] > 0} {
+        set path [file join $root $card]
+        set text [epcrit::read_file $path]
+        set edited [string map $mapping $text]
+        if {$edited eq $text} {
+            error "kit_overlay: $mapping changed nothing in $card"
+        }
+        file delete $path
+        epcrit::write_atomic $path $edited
+    }
+    return $root
+}
+

@@ -61,10 +61,16 @@ test extract-correlation {correlation of two short lists, against the arithmetic
 } -result 0.981981
 
 test extract-readback-unapplied {a readback geometry whose pair has no applied delvto is an error} -body {
-    set pairs [lrepeat 4 [dict create dvt0 0.001 dlnbeta 0 chapter_dvt0 0 chapter_dlnbeta 0 fits_a 1 fits_b 1]]
+    set pairs [lrepeat 4 [dict create dvt0 0.001 dlnbeta 0 chapter_dvt0 0 chapter_dlnbeta 0 fits_a 1 fits_b 1 mulu0 {1 1}]]
     lset pairs 0 [dict replace [lindex $pairs 0] dvt0 0.002 delvto {0 0.002}]
     failure {epcrit::extract::pair_stats [dict create flavour x label y decks 1 pairs 4] $pairs 1}
 } -result {a pair of a readback geometry has no applied delvto}
+
+test extract-readback-no-mulu0 {a readback geometry whose pair has no applied mulu0 is an error} -body {
+    set pairs [lrepeat 4 [dict create dvt0 0.001 dlnbeta 0 chapter_dvt0 0 chapter_dlnbeta 0 fits_a 1 fits_b 1 delvto {0 0.001}]]
+    lset pairs 2 [dict replace [lindex $pairs 2] mulu0 {1 1}]
+    failure {epcrit::extract::pair_stats [dict create flavour x label y decks 1 pairs 4] $pairs 1}
+} -result {a pair of a readback geometry has no applied mulu0}
 
 # Weights 1 and 1/4, 1/sqrt(WL) 1 and 1/2: A = (10 + 6/8) / (1 + 1/16) = 10.117647, and
 # the residuals are 10 / 10.117647 - 1 and 6 / 5.058824 - 1
@@ -167,7 +173,7 @@ test extract-spice-number {SPICE numbers with scale suffixes} -body {
 test extract-bad-bins-law {a law geometry outside its flavour's bins names its spec line} -body {
     set ctx [geometry_context geometries_special_wide.spec]
     failure {epcrit::extract::geometry_set $ctx {}}
-} -result "[case_path geometries_special_wide.spec]:11: special_nfet_01v8 1.00/0.15: outside the model bins (W 0.36 to below 0.42 um, L 0.15 to below 0.18 um)"
+} -result "[case_path geometries_special_wide.spec]:10: special_nfet_01v8 1.00/0.15: outside the model bins (W 0.36 to below 0.42 um, L 0.15 to below 0.18 um)"
 
 test extract-bad-bins-circuit {a circuit device outside its flavour's bins names the flavour's line and the device} -body {
     set ctx [case_circuits [geometry_context geometries_special_wide.spec]]
@@ -177,7 +183,7 @@ test extract-bad-bins-circuit {a circuit device outside its flavour's bins names
 test extract-unknown-flavour-spec {a flavour the kit does not have names its spec line} -body {
     set ctx [geometry_context geometries_unknown_flavour.spec]
     failure {epcrit::extract::geometry_set $ctx {}}
-} -result "[case_path geometries_unknown_flavour.spec]:12: unknown flavour nokit_nfet, the kit has no sky130_fd_pr__nokit_nfet"
+} -result "[case_path geometries_unknown_flavour.spec]:11: unknown flavour nokit_nfet, the kit has no sky130_fd_pr__nokit_nfet"
 
 test extract-unknown-flavour-circuit {a circuit device of a flavour without a section is named} -body {
     set ctx [case_circuits [geometry_context geometries_small.spec]]
@@ -186,7 +192,7 @@ test extract-unknown-flavour-circuit {a circuit device of a flavour without a se
 
 test extract-zero-law {a law geometry with W of zero names its spec line} -body {
     failure {geometry_context geometries_zero.spec}
-} -result "[case_path geometries_zero.spec]:12: W of 0/0.15 must be above zero"
+} -result "[case_path geometries_zero.spec]:11: W of 0/0.15 must be above zero"
 
 test extract-zero-circuit {a circuit device with W of zero names the circuit's spec line and the device} -body {
     set ctx [case_circuits [epcrit::extract::context]]
@@ -196,7 +202,7 @@ test extract-zero-circuit {a circuit device with W of zero names the circuit's s
 test extract-seed-clash {two decks with one seed name the seed line} -body {
     set ctx [geometry_context geometries_seed_clash.spec]
     failure {epcrit::extract::geometry_set $ctx {pair_svt_min}}
-} -result "[case_path geometries_seed_clash.spec]:18: seed 103360305 of pfet_01v8 0.42/0.15 deck 0 is also a seed of nfet_01v8 0.42/0.15"
+} -result "[case_path geometries_seed_clash.spec]:16: seed 103360305 of pfet_01v8 0.42/0.15 deck 0 is also a seed of nfet_01v8 0.42/0.15"
 
 # RUN TABLES
 
@@ -672,6 +678,33 @@ test extract-run-failed-threshold {a threshold record the sweep reader refuses m
 } -cleanup {
     epcrit::write_atomic $path $text
 } -result {failed 1 1}
+
+# A CARD THAT DRAWS A CURRENT FACTOR
+# An overlay whose nfet_01v8 card draws mulu0 with a sigma of 1% beside its delvto. The test
+# chips read back both, so the beta readback holds each fitted dlnbeta to the applied one.
+
+set delvto_line "+ delvto = {swx_vth*(0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999)}"
+
+test extract-mulu0-draw {a card that draws mulu0 reads back, passes the beta readback, and gives the drawn sigma of ln beta} -body {
+    set root [kit_overlay mulu0 sky130A/libs.tech/combined/continuous/models_fet.spice \
+        [list $delvto_line "$delvto_line\n+ mulu0 = {1+0.01*MC_MM_SWITCH*AGAUSS(0,1.0,1)}"]]
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $root
+    try {
+        set ctx [epcrit::extract::context jobs 2 geometries_file [case_path geometries_small.spec]]
+        set drawn [epcrit::header::drawn [epcrit::extract::header $ctx tt_mm 1] nfet_01v8]
+        set run [fitted_run $ctx [swept_geometry $ctx nfet_01v8] {}]
+    } finally {
+        set ::env(PDK_ROOT) $saved
+    }
+    set geometry [dict get $run geometry]
+    set stats [dict get $geometry stats]
+    set readback [dict get $stats readback]
+    # 20 pairs carry too much sampling for the single readback, which only 2,000-pair runs gate
+    list $drawn [lsearch -all -inline -not [lmap miss [epcrit::extract::misses $ctx $geometry] {lindex $miss 0}] single_readback] \
+        [expr {abs([dict get $readback beta_worst]) < 0.0005}] [expr {abs([dict get $readback beta_ratio] - 1) < 0.02}] \
+        [expr {[dict get $readback applied_beta_sigma] > 0.007 && [dict get $readback applied_beta_sigma] < 0.013}]
+} -result {{delvto mulu0} {} 1 1 1}
 
 # COMMAND LINE
 

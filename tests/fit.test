@@ -396,7 +396,7 @@ test fit-gate-single {single readbacks just outside and just inside 0.95 to 1.05
 # Pairs with applied delvto {0 1} and {0 2} mV and fitted dVT0 of 1 mV + FIRST and
 # 2 mV + SECOND
 proc worst_figures {first second betas} {
-    set pairs [list [dict create delvto {0.0 0.001}] [dict create delvto {0.0 0.002}]]
+    set pairs [list [dict create delvto {0.0 0.001} mulu0 {1.0 1.0}] [dict create delvto {0.0 0.002} mulu0 {1.0 1.0}]]
     set dvt0 [list [expr {0.001 + $first}] [expr {0.002 + $second}]]
     set stats [dict create vt0 [dict create sigma 0.001] chapter_vt0 0.001]
     set figure [epcrit::extract::readback_stats $stats $pairs $dvt0 $betas]
@@ -413,6 +413,17 @@ test fit-worst-dlnbeta {the worst dlnbeta is the greatest magnitude, in either o
         lindex [worst_figures 0 0 $betas] 1
     }
 } -result {-0.0700 -0.0700 0.0700 0.0700}
+
+# Applied ln(mulu0_b / mulu0_a) of +0.995% and -1.005%; fitted 0.04% above the first and
+# 0.02% below the second, so the worst error is +0.04% whatever the size of the draw. The
+# single draws 0, +0.995%, 0 and -1.005% have a sample sigma of 0.8165%.
+test fit-beta-error-applied {the dlnbeta error is taken against the applied ln(mulu0_b / mulu0_a), with its sign} -body {
+    set pairs [list [dict create delvto {0.0 0.001} mulu0 {1.0 1.01}] [dict create delvto {0.0 0.002} mulu0 {1.0 0.99}]]
+    set betas [list [expr {log(1.01) + 0.0004}] [expr {log(0.99) - 0.0002}]]
+    set stats [dict create vt0 [dict create sigma 0.001] chapter_vt0 0.001]
+    set figure [epcrit::extract::readback_stats $stats $pairs {0.001 0.002} $betas]
+    list [format %.4f [expr {1e2 * [dict get $figure beta_worst]}]] [format %.4f [expr {1e2 * [dict get $figure applied_beta_sigma]}]]
+} -result {0.0400 0.8165}
 
 proc figure_picks {geometries} {
     set figures [epcrit::extract::gate_figures $geometries $geometries]
@@ -487,7 +498,7 @@ test fit-single-readback {ratio and single readback of four pairs, against the a
     set pairs {}
     foreach applied {{0.003 -0.001} {-0.002 0.004} {0.001 -0.003} {0.0 -0.002}} fitted {-0.0042 0.0061 -0.0039 -0.0020} beta {0.001 -0.002 0.0 0.003} {
         lappend pairs [dict create dvt0 $fitted dlnbeta $beta chapter_dvt0 $fitted chapter_dlnbeta $beta \
-            fits_a 1 fits_b 2 delvto $applied]
+            fits_a 1 fits_b 2 delvto $applied mulu0 {1.0 1.0}]
     }
     set stats [epcrit::extract::pair_stats [dict create flavour nfet_01v8 label 0.42/0.15 decks 1 pairs 4] $pairs 1]
     set figure [dict get $stats readback]

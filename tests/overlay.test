@@ -11,64 +11,8 @@ set card sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_nfet_01v8__tt
 # vth0 by 50 mV weakens the keeper and took the 0to1 charge from 12.61 fC to 11.84 fC.
 set card_change {-2.993931675e-01+MC_MM_SWITCH -2.493931675e-01+MC_MM_SWITCH}
 
-# Folders holding a model file that the tt section reaches, relative to $PDK_ROOT
-proc model_folders {} {
-    set ctx [epcrit::qcrit::context]
-    lassign [epcrit::deck::header_inputs [epcrit::header::for_corner $ctx tt_27]] models
-    if {$::card ni [dict keys $models]} {
-        error "the tt section does not reach $::card"
-    }
-    set folders {}
-    foreach name [dict keys $models] {
-        if {[file pathtype $name] ne "relative"} {
-            error "model file $name is not under \$PDK_ROOT"
-        }
-        for {set folder [file dirname $name]} {$folder ne "."} {set folder [file dirname $folder]} {
-            if {$folder ni $folders} {
-                lappend folders $folder
-            }
-        }
-    }
-    return $folders
-}
-
-# Real folders for FOLDERS, a link for every other file and folder
-proc mirror {kit root folders {path sky130A}} {
-    file mkdir [file join $root $path]
-    foreach name [lsort [glob -nocomplain -tails -directory [file join $kit $path] * .*]] {
-        if {$name in {. ..}} {
-            continue
-        }
-        if {"$path/$name" in $folders} {
-            mirror $kit $root $folders $path/$name
-        } else {
-            file link -symbolic [file join $root $path $name] [file join $kit $path $name]
-        }
-    }
-}
-
-# Tcl's file normalize resolves linked folders, so a model file reached through one is
-# recorded by its path in the installed kit, not under the overlay. The corner files also
-# name their cards by ../../../, which the kernel resolves through the linked folder's
-# target. Every folder on the way to a model file is therefore a real folder.
 proc overlay {name {mapping {}} {folders ""}} {
-    set kit [file normalize [epcrit::header::pdk_root]]
-    if {$folders eq ""} {
-        set folders [model_folders]
-    }
-    set root [scratch $name]
-    mirror $kit $root $folders
-    if {[llength $mapping] > 0} {
-        set path [file join $root $::card]
-        set text [epcrit::read_file $path]
-        set edited [string map $mapping $text]
-        if {$edited eq $text} {
-            error "overlay: $mapping changed nothing in $::card"
-        }
-        file delete $path
-        epcrit::write_atomic $path $edited
-    }
-    return $root
+    return [kit_overlay $name $::card $mapping $folders]
 }
 
 # Parsed results of dlxtp_1 at tt_27 with $PDK_ROOT at ROOT, or at the installed kit
@@ -131,9 +75,9 @@ test overlay-links-unchanged {an overlay of links alone leaves both figures unch
         [lmap {figure row} $kit_figures {expr {[dict get $row key] eq [dict get $overlay_figures $figure key]}}]
 } -result {{unchanged unchanged} {1 1}}
 
-# Linked folders everywhere but on the way from the tt corner file to the card. Regress
-# then names every other model file removed and again added under its path in the kit.
-test overlay-folder-links {an overlay with linked folders still names only the edited card} -constraints knownMiss -body {
+# Linked folders everywhere but on the way from the tt corner file to the card; every
+# other model file is reached through a linked folder and keeps its name under $PDK_ROOT
+test overlay-folder-links {an overlay with linked folders still names only the edited card} -body {
     set folders {sky130A sky130A/libs.ref sky130A/libs.ref/sky130_fd_pr sky130A/libs.ref/sky130_fd_pr/spice
         sky130A/libs.tech sky130A/libs.tech/combined sky130A/libs.tech/combined/corners}
     causes_named [epcrit::regress::compare [dlxtp_results] [dlxtp_results [overlay folders $card_change $folders]]]

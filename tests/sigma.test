@@ -96,6 +96,45 @@ test sigma-ratio-band {0.8499 and 1.1501 miss the band of 0.85 to 1.15, 0.85 and
     ratio_case {pair_svt_min 0.8499 pair_lvt_hvt_min 0.85 pair_5v_min 1.15 pair_svt_double 1.1501}
 } -result {0 1 1 0}
 
+# Two circuits at one ratio, the second's own row tightened in the context
+test sigma-ratio-own-row {each circuit's ratio is judged by its own row} -body {
+    set ctx [epcrit::qcrit::context]
+    dict set ctx spec_limits sigma_ratio_pair_5v_min_1to0 max 1.10
+    set found [dict create]
+    foreach circuit {pair_svt_min pair_5v_min} {
+        dict set found $circuit montecarlo_stats [dict create 1to0 [dict create ratio 1.12] 0to1 [dict create ratio 1.0]]
+    }
+    lmap verdict [epcrit::sigma::ratio_verdicts $ctx $found] {lindex $verdict 2}
+} -result {1 1 0 1}
+
+# MULU0 STEPS
+# A geometry's extracted sigma of ln beta at 0.1% takes no mulu0 steps, one just above does,
+# and a geometry with no extracted sigma takes them
+test sigma-beta-steps {mulu0 steps only above 0.1% of ln beta; pair decks hold every step, kit cells split by sign} -body {
+    set ctx [epcrit::qcrit::context]
+    set sigmas [dict create nfet_01v8/0.42/0.15 {sigma_lnbeta 0.001} special_nfet_01v8/0.36/0.15 {sigma_lnbeta 0.0010001}]
+    list [lmap transistor {{flavour nfet_01v8 w 0.42 l 0.15} {flavour special_nfet_01v8 w 0.36 l 0.15} {flavour pfet_01v8 w 0.42 l 0.15}} {
+            epcrit::sigma::beta_stepped $transistor $sigmas
+        }] \
+        [epcrit::sigma::deck_steps $ctx pair_svt_min 0] [epcrit::sigma::deck_steps $ctx pair_svt_min 1] \
+        [epcrit::sigma::deck_steps $ctx dfxtp_2 0] [epcrit::sigma::deck_steps $ctx dfxtp_2 1]
+} -result {{0 1 1} {{vt_up vt_down}} {{vt_up vt_down beta_up beta_down}} {vt_up vt_down} {{vt_up beta_up} {vt_down beta_down}}}
+
+# A deck of the delvto steps alone: brackets about 7.101 and 6.901 fC at +-20 mV, S_VT 5 fC/V
+proc vt_figures {} {
+    dict create delvto_nominal 0.01 mulu0_nominal 1 \
+        qlo_vt_up 7.0995 qhi_vt_up 7.1025 steps_vt_up 9 doublings_vt_up 3 \
+        qlo_vt_down 6.8995 qhi_vt_down 6.9025 steps_vt_down 9 doublings_vt_down 3
+}
+
+test sigma-sensitivity-vt-only {delvto steps alone give S_VT and no beta term; one delvto step alone is an error} -body {
+    set deck {name test}
+    set sensitivity [epcrit::sigma::sensitivity $deck [vt_figures] {vt_up vt_down}]
+    list [format %.4f [dict get $sensitivity s_vt]] [dict get $sensitivity s_beta] [dict get $sensitivity beta_stepped] \
+        [failure {epcrit::sigma::sensitivity $deck [vt_figures] {vt_up}}] \
+        [failure {epcrit::sigma::sensitivity $deck [vt_figures] {vt_up vt_down beta_up}}]
+} -result {5.0000 0.0 0 {test: the steps vt_up give no central difference} {test: the steps vt_up, vt_down, beta_up give no central difference}}
+
 # SAMPLES OF A MONTE CARLO
 # Synthetic samples of one circuit, each with both upsets and one transistor's delvto
 
@@ -126,6 +165,14 @@ test sigma-montecarlo-missing {a sample missing from the set, or given twice, fa
         [failure {epcrit::sigma::montecarlo_stats [synthetic_entry] [synthetic_samples {0 1 1 2 3 4}] 5}] \
         [failure {epcrit::sigma::montecarlo_stats [synthetic_entry] [synthetic_samples {0 1 2 3 4 5}] 5}]
 } -result {{sample 2 of 5 is missing} {sample 2 of 5 is given twice} {6 samples where the spec asks for 5}}
+
+# Five samples of one charge each upset, as a bound wider than the spread leaves them
+test sigma-montecarlo-zero {a Monte Carlo sigma of zero fails the circuit's ratio with its reason, not a division} -body {
+    set samples [lmap sample [synthetic_samples {0 1 2 3 4}] {
+        dict replace $sample 1to0 {q 7.0 widened 0} 0to1 {q 15.0 widened 0}
+    }]
+    failure {epcrit::sigma::montecarlo_stats [synthetic_entry] $samples 5}
+} -result {1to0 sigma ratio, sum over the Monte Carlo sigma: the denominator is 0}
 
 # A SECOND PATH TO THE MONTE CARLO SIGMA
 # Five tt_mm samples of pair_svt_min: the bench's sigma from the pool's figures, against

@@ -96,13 +96,13 @@ test spec-number-not-decimal {a word Tcl would read as a number in another form 
 
 test spec-law-hex {a law width in hexadecimal names its line} -body {
     failure {epcrit::spec::geometries [case_path geometries_hex_law.spec]}
-} -result "[case_path geometries_hex_law.spec]:12: W is not a number: 0x10"
+} -result "[case_path geometries_hex_law.spec]:11: W is not a number: 0x10"
 
 test spec-law-exponent {a law width with an exponent is read} -body {
     set path [spec_variant geometries.spec [list "seed = 100000000\nlaw = 0.63/0.20" "seed = 100000000\nlaw = 1.5e0/0.20"]]
     set law [lindex [dict get [epcrit::spec::geometries $path] flavours nfet_01v8 law] 0]
     list [dict get $law w] [dict get $law l] [dict get $law line]
-} -result {1.5e0 0.20 19}
+} -result {1.5e0 0.20 18}
 
 test spec-pulse-hex {a pulse delay in hexadecimal names its line} -body {
     spec_failure pulse [spec_variant pulse.spec {{delay = 100e-12} {delay = 0x64}}]
@@ -128,7 +128,7 @@ test spec-pairs-missing-value {a pair count without a value is refused} -body {
 
 test spec-seed-octal {a flavour seed with a leading zero is refused} -body {
     spec_failure geometries [spec_variant geometries.spec {{seed = 100000000} {seed = 0100000000}}]
-} -result {FILE:18: seed must be a whole number above zero, not 0100000000}
+} -result {FILE:17: seed must be a whole number above zero, not 0100000000}
 
 # SIMULATOR OPTIONS
 

@@ -55,15 +55,17 @@ test summary-unflipped {an unflipped point is counted and judged on nothing else
     epcrit::qcrit::summary [epcrit::qcrit::context] [list $unflipped [point 7.0 0.01 count_limit 1]]
 } -result {unflipped 1 playback_misses 0 bracket_over_bound 0 count_limits 1 delivery_misses 0}
 
-# A ledger record of the search without qdel, as a deck that printed no such figure would leave
-test summary-missing-figure {a search without a figure is a failure and no point} -body {
+# A ledger record of the search with a good hash but without qdel
+test summary-missing-figure {a search record without a figure is moved aside as damaged and its deck runs again} -body {
     set ctx [synthetic_context 3.17]
     set deck [epcrit::deck::stage $ctx search synthetic tt_27 1to0 [epcrit::deck::bisection_values]]
     epcrit::ledger::put [dict get $deck key] [dict merge [dict get $deck record] \
         {figures {qlo 3.1640625 qhi 3.171875 steps 8 doublings 2 qlast 3.171875}}]
     lassign [qcrit_points $ctx synthetic tt_27] points failures
-    list [lmap point $points {dict get $point upset}] $failures
-} -result {0to1 {{synthetic tt_27 1to0 search: no figure qdel}}}
+    list [lmap point $points {dict get $point upset}] $failures \
+        [lsearch -inline -index 0 [epcrit::ledger::moved] damaged/[dict get $deck key].result] \
+        [dict exists [epcrit::ledger::get [dict get $deck key]] figures qdel]
+} -match glob -result {{1to0 0to1} {} {damaged/*.result {holds no figure qdel}} 1}
 
 # LIMITS AND EXIT STATUS
 # Each count of the report one past its limit of 0 fails the command; all at 0 pass.

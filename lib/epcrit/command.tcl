@@ -31,10 +31,10 @@ proc epcrit::command::plain_run {configuration jobs} {
     return [dict create prefix "" configuration "plain, $configuration" jobs $jobs]
 }
 
+# Printed before it is saved, so a report that cannot be saved is still read
 proc epcrit::command::emit {name text} {
-    set path [epcrit::report::save $name $text]
     puts $text
-    puts "report: $path"
+    puts "report: [epcrit::report::save $name $text]"
 }
 
 # STAGES
@@ -108,13 +108,19 @@ proc epcrit::command::extract_run {ctx circuits chosen} {
 }
 
 # MONTECARLO as the option gives it: names, minimum, all or none
-proc epcrit::command::montecarlo_circuits {montecarlo circuits} {
+proc epcrit::command::montecarlo_circuits {ctx montecarlo circuits} {
     switch -- $montecarlo {
         minimum {return [lmap circuit $epcrit::sigma::minimum_pairs {expr {$circuit in $circuits ? $circuit : [continue]}}]}
         all {return $circuits}
         none {return {}}
     }
-    return [pick montecarlo $montecarlo $circuits]
+    set chosen [pick montecarlo $montecarlo [epcrit::config::built $ctx]]
+    foreach circuit $chosen {
+        if {$circuit ni $circuits} {
+            epcrit::fail "$circuit in --montecarlo is not among the circuits of this run ([join $circuits {, }])"
+        }
+    }
+    return $chosen
 }
 
 # The sigma of charge of some circuits alone: their nominal charges at the sigma corner
@@ -122,7 +128,7 @@ proc epcrit::command::montecarlo_circuits {montecarlo circuits} {
 proc epcrit::command::sigma {circuits montecarlo jobs} {
     set ctx [epcrit::sigma::context jobs $jobs]
     set circuits [pick circuits $circuits [epcrit::config::built $ctx]]
-    set montecarlo [montecarlo_circuits $montecarlo $circuits]
+    set montecarlo [montecarlo_circuits $ctx $montecarlo $circuits]
     set scope [sigma_inputs $ctx $circuits]
     dict set scope montecarlo $montecarlo
     set run [plain_run "circuits [join $circuits ,], Monte Carlo of [expr {[llength $montecarlo] ? [join $montecarlo ,] : "none"}]" $jobs]
@@ -157,7 +163,7 @@ proc epcrit::command::campaign {montecarlo jobs} {
     lappend lines [stage_line extract $start]
 
     set start [epcrit::now]
-    set montecarlo [montecarlo_circuits $montecarlo $circuits]
+    set montecarlo [montecarlo_circuits $ctx $montecarlo $circuits]
     set sigma [stage sigma $ctx [dict create circuits $circuits montecarlo $montecarlo qcrit $qcrit extract $extract] $run]
     lappend lines [stage_line sigma $start]
     set passed [expr {[dict get $extract ok] && [dict get $sigma ok]}]
@@ -284,8 +290,10 @@ proc epcrit::command::regress {baseline_path results_path} {
     if {[results_kind $results_path [lindex $results 1]] ne $kind} {
         epcrit::fail "$results_path does not hold $kind figures like $baseline_path"
     }
-    set title [epcrit::report::title regress "baseline $baseline_path, results $results_path" ""]
-    lassign [epcrit::regress::report $ctx $title $baseline_path $baseline $results_path $results] text ok
+    set shown_baseline [epcrit::report::shown $baseline_path]
+    set shown_results [epcrit::report::shown $results_path]
+    set title [epcrit::report::title regress "baseline $shown_baseline, results $shown_results" ""]
+    lassign [epcrit::regress::report $ctx $title $shown_baseline $baseline $shown_results $results] text ok
     emit regress-$kind.txt $text
     epcrit::report::publish
     return $ok

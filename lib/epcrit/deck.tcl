@@ -6,6 +6,12 @@ namespace eval epcrit::deck {
     # parsed netlist files, path -> {stat STAT subckts {NAME TEXT ...}}
     variable netlists [dict create]
     variable staged 0
+    # the figures a record of each kind must hold
+    variable expects {
+        search {qlo qhi steps doublings qlast qdel}
+        playback {low_verdict high_verdict low_margin high_margin}
+        pulse {qdel qrequest verdict}
+    }
 }
 
 # TEMPLATES
@@ -90,11 +96,16 @@ proc epcrit::deck::file_hash {path} {
 }
 
 # Every file a model file reaches through .include and .lib, itself first, each with
-# the hash of its own text, so an edit is named by the file that holds it
+# the hash of its own text, so an edit is named by the file that holds it. A file is
+# read by the path as the include gives it, as ngspice reads it, and named by that path
+# with . and .. taken out as written, before any link is resolved, so a kit of linked
+# folders names its files as the kit it mirrors does.
 proc epcrit::deck::reached {path} {
     variable reach
     variable reaching
-    set path [file normalize $path]
+    if {[file pathtype $path] ne "absolute"} {
+        set path [file join [pwd] $path]
+    }
     if {[info exists reach($path)]} {
         return $reach($path)
     }
@@ -103,7 +114,7 @@ proc epcrit::deck::reached {path} {
     }
     set reaching($path) 1
     try {
-        set files [list $path [file_hash $path]]
+        set files [list [epcrit::lexical $path] [file_hash $path]]
         foreach line [split [epcrit::read_file $path] \n] {
             if {[regexp -nocase {^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?} $line -> file]} {
                 foreach {name hash} [reached [file join [file dirname $path] $file]] {
@@ -208,6 +219,14 @@ proc epcrit::deck::cards {text} {
         }
     }
     return $cards
+}
+
+# The subcircuit an X card calls. Brace and quote expressions can hold blanks, so each
+# is folded to one word first.
+proc epcrit::deck::called_subckt {card} {
+    while {[regsub -all {\{[^{}]*\}|'[^']*'} $card 0 card]} {}
+    set words [lsearch -all -inline -not -nocase [words $card] params:]
+    return [string tolower [lindex [lsearch -all -inline -not $words *=*] end]]
 }
 
 # Words of a card, with "name = value" folded to "name=value"
@@ -444,28 +463,54 @@ proc epcrit::deck::stage {ctx kind circuit corner upset control_values} {
     set record [dict create \
         key $key kind $kind circuit $circuit corner $corner upset $upset \
         provenance [provenance $ctx $circuit $corner $texts]]
+    variable expects
+    if {[dict exists $expects $kind]} {
+        dict set record expects [dict get $expects $kind]
+    }
     return [dict create key $key dir $dir record $record]
 }
 
-# The run folder of a deck's texts, written unless it exists, keyed as a deck unless
-# KEY is given. Returns {key dir}.
+# The run folder of a deck's texts, keyed as a deck unless KEY is given. A folder that
+# exists is kept only when it holds exactly these texts; one that was changed after it
+# was written is written again, so no deck runs from texts other than its key's.
+# Returns {key dir}.
 proc epcrit::deck::write_folder {texts {key ""}} {
     variable staged
     if {$key eq ""} {
         set key [key $texts]
     }
     set dir [file join [epcrit::build_dir] runs $key]
-    if {![file isdirectory $dir]} {
-        set staging $dir.[pid]-[incr staged]
-        file mkdir $staging
-        dict for {name content} $texts {
-            epcrit::write_atomic [file join $staging $name] $content
-        }
-        if {[catch {file rename $staging $dir}]} {
-            file delete -force $staging
+    if {[file isdirectory $dir] && [holds $dir $texts]} {
+        return [list $key $dir]
+    }
+    set staging $dir.[pid]-[incr staged]
+    epcrit::make_dir $staging
+    dict for {name content} $texts {
+        epcrit::write_atomic [file join $staging $name] $content
+    }
+    if {[file isdirectory $dir]} {
+        set stale $dir.[pid]-[incr staged]-stale
+        catch {file rename -- $dir $stale}
+        file delete -force -- $stale
+    }
+    if {[catch {file rename -- $staging $dir}]} {
+        file delete -force -- $staging
+        if {![holds $dir $texts]} {
+            epcrit::fail "$dir: the run folder cannot be written again with the texts of its key"
         }
     }
     return [list $key $dir]
+}
+
+# Whether the folder holds each text as given
+proc epcrit::deck::holds {dir texts} {
+    dict for {name content} $texts {
+        set path [file join $dir $name]
+        if {![file isfile $path] || [catch {epcrit::read_file $path} found] || $found ne $content} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # The model files of a header by their path under the kit, and its option line

@@ -1,8 +1,10 @@
 namespace eval epcrit::header {
     # section cards by library path and section name
     variable sections [dict create]
-    # model files by header text
+    # model files, subcircuits and mismatch draws by header text
     variable model_files [dict create]
+    variable subckts [dict create]
+    variable draws [dict create]
 }
 
 proc epcrit::header::pdk_root {} {
@@ -38,6 +40,11 @@ proc epcrit::header::kit_netlist {kit library} {
 proc epcrit::header::kit_relative {path} {
     if {![info exists ::env(PDK_ROOT)]} {
         return $path
+    }
+    set root [epcrit::lexical [file join [pwd] $::env(PDK_ROOT)]]
+    set written [epcrit::lexical [file join [pwd] $path]]
+    if {[string first $root/ $written] == 0} {
+        return [string range $written [string length $root/] end]
     }
     set path [file normalize $path]
     set root [file normalize $::env(PDK_ROOT)]
@@ -133,20 +140,131 @@ proc epcrit::header::cards {text} {
 # of its own text
 proc epcrit::header::model_files {header} {
     variable model_files
-    if {![dict exists $model_files $header]} {
+    set includes [includes $header]
+    if {![dict exists $model_files $includes]} {
         set files [dict create]
-        foreach card [cards $header] {
-            if {[regexp {^\.include (\S+)$} $card -> path]} {
-                foreach {name hash} [epcrit::deck::reached $path] {
-                    if {![dict exists $files $name]} {
-                        dict set files $name $hash
+        foreach card $includes {
+            foreach {name hash} [epcrit::deck::reached [lindex $card 1]] {
+                if {![dict exists $files $name]} {
+                    dict set files $name $hash
+                }
+            }
+        }
+        dict set model_files $includes $files
+    }
+    return [dict get $model_files $includes]
+}
+
+# The .include cards of a header, which name its model files whatever its seed
+proc epcrit::header::includes {header} {
+    return [lsearch -all -inline -regexp [cards $header] {^\.include \S+$}]
+}
+
+# The subcircuits of every model file the header reaches, by lower-case name; a name
+# defined in two files keeps its first text
+proc epcrit::header::subckts {header} {
+    variable subckts
+    set includes [includes $header]
+    if {![dict exists $subckts $includes]} {
+        set found [dict create]
+        foreach file [dict keys [model_files $header]] {
+            dict for {name text} [epcrit::deck::subckts $file] {
+                if {![dict exists $found $name]} {
+                    dict set found $name $text
+                }
+            }
+        }
+        dict set subckts $includes $found
+    }
+    return [dict get $subckts $includes]
+}
+
+# MISMATCH DRAWS
+# The parameters of a kit device's BSIM instance and model cards whose value holds an
+# AGAUSS term under MC_MM_SWITCH, directly or through a parameter of its subcircuits: the
+# parameters on which the card draws its local mismatch, in lower case and sorted
+proc epcrit::header::drawn {header flavour} {
+    variable draws
+    set includes [includes $header]
+    if {![dict exists $draws $includes $flavour]} {
+        set subckts [subckts $header]
+        set name sky130_fd_pr__$flavour
+        if {![dict exists $subckts $name]} {
+            epcrit::fail "no subcircuit $name in the model files of the header"
+        }
+        set values [dict create]
+        set targets {}
+        foreach text [device_texts $subckts $name] {
+            foreach card [epcrit::deck::cards $text] {
+                set target [regexp -nocase {^(m|\.model\M)} $card]
+                foreach {- parameter value} [regexp -all -inline {([A-Za-z_]\w*)\s*=\s*(\{[^{}]*\}|'[^']*'|[^\s{}']+)} $card] {
+                    set parameter [string tolower $parameter]
+                    dict lappend values $parameter $value
+                    if {$target} {
+                        lappend targets $parameter
                     }
                 }
             }
         }
-        dict set model_files $header $files
+        dict set draws $includes $flavour [lsort -unique [lmap parameter [drawing $values] {
+            expr {$parameter in $targets ? $parameter : [continue]}
+        }]]
     }
-    return [dict get $model_files $header]
+    return [dict get $draws $includes $flavour]
+}
+
+# Whether a device's draw can be read back from its instance: a card that draws on
+# delvto and mulu0 alone
+proc epcrit::header::reads_back {header flavour} {
+    foreach parameter [drawn $header $flavour] {
+        if {$parameter ni {delvto mulu0}} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# The texts of subcircuit NAME and of every subcircuit it calls
+proc epcrit::header::device_texts {subckts name {calling {}}} {
+    if {![dict exists $subckts $name] || $name in $calling} {
+        return {}
+    }
+    set texts [list [dict get $subckts $name]]
+    foreach card [epcrit::deck::cards [dict get $subckts $name]] {
+        if {[string match -nocase x* $card]} {
+            lappend texts {*}[device_texts $subckts [epcrit::deck::called_subckt $card] [list {*}$calling $name]]
+        }
+    }
+    return $texts
+}
+
+# Parameters whose values draw: an AGAUSS term under MC_MM_SWITCH, or a parameter that draws
+proc epcrit::header::drawing {values} {
+    set found {}
+    dict for {parameter list} $values {
+        if {[regexp -nocase {mc_mm_switch} $list] && [regexp -nocase {agauss} $list]} {
+            lappend found $parameter
+        }
+    }
+    for {set pass 0} {$pass < [dict size $values]} {incr pass} {
+        set added 0
+        dict for {parameter list} $values {
+            if {$parameter in $found} {
+                continue
+            }
+            foreach name $found {
+                if {[regexp -nocase "\\m$name\\M" $list]} {
+                    lappend found $parameter
+                    set added 1
+                    break
+                }
+            }
+        }
+        if {!$added} {
+            break
+        }
+    }
+    return $found
 }
 
 proc epcrit::header::compare {ours theirs} {

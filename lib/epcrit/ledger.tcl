@@ -25,8 +25,9 @@ proc epcrit::ledger::put {key record} {
     epcrit::write_atomic [path $key] "epcrit-record [epcrit::sha256 $body]\n$body"
 }
 
-# The record of a key, or "" when there is none. A damaged record is moved aside.
-proc epcrit::ledger::get {key} {
+# The record of a key, or "" when there is none. A damaged record, or one without a
+# figure of EXPECTS, is moved aside.
+proc epcrit::ledger::get {key {expects {}}} {
     set path [path $key]
     if {[catch {epcrit::read_file $path} text]} {
         if {![file exists $path]} {
@@ -36,9 +37,22 @@ proc epcrit::ledger::get {key} {
     }
     lassign [parse $key $text] reason body
     if {$reason eq ""} {
+        set reason [lacking [dict get $body figures] $expects]
+    }
+    if {$reason eq ""} {
         return $body
     }
     set_aside $key $reason
+    return ""
+}
+
+# "holds no figure NAME" for the first of EXPECTS that FIGURES lack, or ""
+proc epcrit::ledger::lacking {figures expects} {
+    foreach name $expects {
+        if {![dict exists $figures $name]} {
+            return "holds no figure $name"
+        }
+    }
     return ""
 }
 
@@ -82,7 +96,7 @@ proc epcrit::ledger::parse {key text} {
 proc epcrit::ledger::set_aside {key reason} {
     variable moved
     set target [file join [dir] damaged $key.result]
-    file mkdir [file dirname $target]
+    epcrit::make_dir [file dirname $target]
     if {[catch {file rename -force -- [path $key] $target} message]} {
         if {[file exists [path $key]]} {
             epcrit::fail "[path $key]: damaged ($reason) and not moved: $message"

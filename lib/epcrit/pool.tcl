@@ -45,7 +45,7 @@ proc epcrit::pool::pump {} {
     while {[llength [dict get $state ready]] > 0 && [dict size [dict get $state running]] < [dict get $state jobs]} {
         set deck [lindex [dict get $state ready] 0]
         dict set state ready [lrange [dict get $state ready] 1 end]
-        set record [epcrit::ledger::get [dict get $deck key]]
+        set record [epcrit::ledger::get [dict get $deck key] [expects $deck]]
         if {$record ne ""} {
             finish [dict get $deck key] [list ok [expr {[dict get $state figures] ? [dict get $record figures] : {}}]] ledger
         } else {
@@ -70,7 +70,7 @@ proc epcrit::pool::lookup {key} {
 proc epcrit::pool::start {deck} {
     variable state
     set key [dict get $deck key]
-    file mkdir [epcrit::ledger::dir]
+    epcrit::make_dir [epcrit::ledger::dir]
     set channel [open |[list flock -n -E 75 [epcrit::ledger::claim_path $key] [info nameofexecutable] \
         [file join [epcrit::root] lib epcrit rundeck.tcl] $key [dict get $deck dir] \
         [dict get $state jobs] [limit polls] [limit interval] 2>@1] r+]
@@ -120,7 +120,7 @@ proc epcrit::pool::done {channel} {
         }
     } elseif {$status == 0 && $last in {ok ledger} && ![dict get $state figures] && [file isfile [epcrit::ledger::path $key]]} {
         finish $key {ok {}} [expr {$last eq "ok" ? "simulated" : "ledger"}]
-    } elseif {$status == 0 && $last in {ok ledger} && [set found [epcrit::ledger::get $key]] ne ""} {
+    } elseif {$status == 0 && $last in {ok ledger} && [set found [epcrit::ledger::get $key [expects $deck]]] ne ""} {
         finish $key [list ok [dict get $found figures]] [expr {$last eq "ok" ? "simulated" : "ledger"}]
     } elseif {$status == 0 && [regexp {^failed (.*)$} $last -> reason]} {
         finish $key [list failed $reason] failed
@@ -139,6 +139,14 @@ proc epcrit::pool::exit_status {options} {
         CHILDKILLED {return [epcrit::runlog::signal_status [lindex $code 2]]}
     }
     return -1
+}
+
+# The figures a deck's record must hold, as its staging named them
+proc epcrit::pool::expects {deck} {
+    if {[dict exists $deck record expects]} {
+        return [dict get $deck record expects]
+    }
+    return {}
 }
 
 proc epcrit::pool::requeue {deck} {
@@ -173,7 +181,8 @@ proc epcrit::pool::progress {final} {
 # The flock process around the wrapper and every child of it hold the claim, so the
 # claim is freed only once the record exists, or when all of them are gone.
 proc epcrit::pool::run_claimed {key dir record jobs polls interval} {
-    set status [expr {[epcrit::ledger::get $key] ne "" ? "ledger" : [simulate $key $dir $record $jobs $polls $interval]}]
+    set expects [expr {[dict exists $record expects] ? [dict get $record expects] : {}}]
+    set status [expr {[epcrit::ledger::get $key $expects] ne "" ? "ledger" : [simulate $key $dir $record $jobs $polls $interval]}]
     return [join [list {*}[lmap entry [epcrit::ledger::moved] {string cat "moved " [join $entry]}] $status] \n]
 }
 
@@ -188,7 +197,7 @@ proc epcrit::pool::simulate {key dir record jobs polls interval} {
         set script {cd "$1" && SPICE_USERINIT_DIR="$1" exec ngspice -b deck.sp > run.log 2>&1}
         set words [list $dir]
     }
-    file mkdir [slot_dir]
+    epcrit::make_dir [slot_dir]
     for {set poll 0} {$poll <= $polls} {incr poll} {
         for {set slot 1} {$slot <= $jobs} {incr slot} {
             file delete -- $log
@@ -209,6 +218,12 @@ proc epcrit::pool::simulate {key dir record jobs polls interval} {
             set result [epcrit::runlog::read $log]
             if {[lindex $result 0] ne "ok"} {
                 return "failed [lindex $result 1]"
+            }
+            if {[dict exists $record expects]} {
+                set lack [epcrit::ledger::lacking [lindex $result 1] [dict get $record expects]]
+                if {$lack ne ""} {
+                    return "failed $log: the run $lack"
+                }
             }
             epcrit::ledger::put $key [dict replace $record figures [lindex $result 1]]
             return ok

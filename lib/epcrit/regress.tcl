@@ -9,16 +9,22 @@ proc epcrit::regress::differences {old new} {
     set found {}
     set before [dict get $old models]
     set after [dict get $new models]
+    set moved [dict create changed {} removed {} added {}]
     dict for {path hash} $before {
         if {![dict exists $after $path]} {
-            lappend found "$path removed"
+            dict lappend moved removed $path
         } elseif {[dict get $after $path] ne $hash} {
-            lappend found "$path changed"
+            dict lappend moved changed $path
         }
     }
     dict for {path hash} $after {
         if {![dict exists $before $path]} {
-            lappend found "$path added"
+            dict lappend moved added $path
+        }
+    }
+    dict for {how paths} $moved {
+        if {[llength $paths] > 0} {
+            lappend found [files_phrase $paths $how]
         }
     }
     if {[dict get $old options] ne [dict get $new options]} {
@@ -44,6 +50,16 @@ proc epcrit::regress::differences {old new} {
         lappend found ".spiceinit changed"
     }
     return $found
+}
+
+# "PATH changed" for one file; for many, the first few named and the rest counted, so a
+# drop that touches a whole folder still reads on one line
+proc epcrit::regress::files_phrase {paths how} {
+    set shown 3
+    if {[llength $paths] <= $shown + 1} {
+        return [join [lmap path $paths {string cat $path " " $how}] "; "]
+    }
+    return "[join [lrange $paths 0 $shown-1] {, }] and [expr {[llength $paths] - $shown}] more model files $how"
 }
 
 # One entry a figure of either side: figure, status, old, new, difference, change (relative,

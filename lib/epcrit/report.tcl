@@ -39,7 +39,7 @@ proc epcrit::report::run_dir {} {
         append tag -modified
     }
     set base [file join [epcrit::build_dir] reports "[clock format $started -format %Y%m%d-%H%M%S -gmt 1]-$tag-[pid]"]
-    file mkdir [file dirname $base]
+    epcrit::make_dir [file dirname $base]
 
     # a pid can come back within the second, so the folder is claimed by its creation
     for {set count 0} {$count < 100} {incr count} {
@@ -68,10 +68,21 @@ proc epcrit::report::publish {} {
     variable links
     dict for {latest name} $links {
         set target [file join [epcrit::build_dir] reports $latest]
+
+        # A rename onto a folder would put the link inside it
+        if {![catch {file type $target} type] && $type ne "link"} {
+            set links [dict create]
+            epcrit::fail "$target: a [expr {$type eq "directory" ? "folder" : $type}] where the link to the newest $latest belongs"
+        }
         set link $target.[pid]
-        file delete -- $link
-        file link -symbolic $link [file join [file tail [run_dir]] $name]
-        file rename -force -- $link $target
+        if {[catch {
+            file delete -- $link
+            file link -symbolic $link [file join [file tail [run_dir]] $name]
+            file rename -force -- $link $target
+        } message]} {
+            set links [dict create]
+            epcrit::fail "$target: the link cannot be made: [epcrit::file_reason $message]"
+        }
     }
     set links [dict create]
 }
@@ -133,6 +144,17 @@ proc epcrit::report::histogram {title values {bins 10} {format %.4g}} {
 
 proc epcrit::report::write {path text} {
     epcrit::write_atomic $path "$text\n"
+}
+
+# A path as reports name it: relative to the project's root when it lies inside it, so
+# a report reads the same in every checkout
+proc epcrit::report::shown {path} {
+    set path [file normalize $path]
+    set root [file normalize [epcrit::root]]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
 }
 
 proc epcrit::report::fixed {value {digits 4}} {

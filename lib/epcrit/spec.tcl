@@ -435,8 +435,8 @@ proc epcrit::spec::montecarlo {path} {
 # The top keys and, per flavour, supply, bins, readback, seed and law geometries, each
 # with the line that gave it
 proc epcrit::spec::geometries {path} {
-    set keys {supply w_bins l_bins readback seed law}
-    lassign [sections $path {pairs circuit_decks law_decks} $keys {supply w_bins l_bins readback seed} {law}] \
+    set keys {supply w_bins l_bins seed law}
+    lassign [sections $path {pairs circuit_decks law_decks} $keys {supply w_bins l_bins seed} {law}] \
         top table lines
     dict for {key value} $top {
         set line [dict get $lines $key]
@@ -457,15 +457,11 @@ proc epcrit::spec::geometries {path} {
         if {[dict get $fields supply] ni {vdd vdd_hv}} {
             epcrit::fail "$path:[dict get $key_lines supply]: supply must be vdd or vdd_hv"
         }
-        if {[dict get $fields readback] ni {yes no}} {
-            epcrit::fail "$path:[dict get $key_lines readback]: readback must be yes or no"
-        }
         set seed [dict get $fields seed]
         if {![regexp {^[1-9][0-9]*$} $seed] || ![string is wideinteger -strict $seed]} {
             epcrit::fail "$path:[dict get $key_lines seed]: seed must be a whole number above zero, not $seed"
         }
-        set flavour [dict create line $line supply [dict get $fields supply] \
-            readback [expr {[dict get $fields readback] eq "yes"}] seed $seed seed_line [dict get $key_lines seed]]
+        set flavour [dict create line $line supply [dict get $fields supply] seed $seed seed_line [dict get $key_lines seed]]
         foreach key {w_bins l_bins} {
             set span [dict get $fields $key]
             set key_line [dict get $key_lines $key]

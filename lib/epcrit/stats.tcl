@@ -105,3 +105,21 @@ proc epcrit::stats::least {entries} {
 proc epcrit::stats::greatest {entries} {
     return [pick $entries greatest {apply {{a b} {expr {$a > $b}}}}]
 }
+
+# NUMERATOR over DENOMINATOR as a finite number; a zero or non-finite denominator, or a
+# non-finite result, is an error that names WHAT
+proc epcrit::stats::ratio {numerator denominator what} {
+    foreach value [list $numerator $denominator] {
+        if {![epcrit::is_number $value]} {
+            epcrit::fail "$what: $value is not a finite number"
+        }
+    }
+    if {$denominator == 0} {
+        epcrit::fail "$what: the denominator is 0"
+    }
+    set result [expr {double($numerator) / $denominator}]
+    if {![epcrit::is_number $result]} {
+        epcrit::fail "$what: $numerator / $denominator is not a finite number"
+    }
+    return $result
+}

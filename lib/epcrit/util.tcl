@@ -33,14 +33,73 @@ proc epcrit::read_file {path} {
     return $text
 }
 
+# A folder and its parents; a file in the way or a file system that refuses is one error
+# that names the path
+proc epcrit::make_dir {path} {
+    if {[file exists $path] && ![file isdirectory $path]} {
+        fail "$path: a file where a folder is needed"
+    }
+    if {[catch {file mkdir $path} message]} {
+        fail "$path: the folder cannot be made: [file_reason $message]"
+    }
+}
+
+# The reason of a file-system error without Tcl's quoting of the path
+proc epcrit::file_reason {message} {
+    if {[regexp {: ([^:"]+)$} $message -> reason]} {
+        return [string trim $reason]
+    }
+    return $message
+}
+
 # Written under a temporary name and renamed, so a reader never sees half a file
 proc epcrit::write_atomic {path text} {
-    file mkdir [file dirname $path]
+    make_dir [file dirname $path]
     set temporary $path.[pid].tmp
-    set channel [open $temporary w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $temporary $path
+    if {[catch {
+        set channel [open $temporary w]
+        try {
+            puts -nonewline $channel $text
+        } finally {
+            close $channel
+        }
+        file rename -force $temporary $path
+    } message]} {
+        catch {file delete -- $temporary}
+        fail "$path: cannot be written: [file_reason $message]"
+    }
+}
+
+# The build folder and its parts must be folders this process can write in
+proc epcrit::check_build {} {
+    foreach part {{} runs ledger slots reports} {
+        set path [file join [build_dir] {*}$part]
+        make_dir $path
+        set probe [file join $path .probe.[pid]]
+        if {[catch {close [open $probe w]} message]} {
+            fail "$path: this process cannot write in it: [file_reason $message]"
+        }
+        file delete -- $probe
+    }
+}
+
+# An absolute path with . and .. taken out as written, links left as they are
+proc epcrit::lexical {path} {
+    set parts {}
+    foreach part [file split $path] {
+        switch -- $part {
+            . {}
+            .. {
+                if {[llength $parts] > 1} {
+                    set parts [lrange $parts 0 end-1]
+                }
+            }
+            default {
+                lappend parts $part
+            }
+        }
+    }
+    return [file join {*}$parts]
 }
 
 proc epcrit::sha256 {text} {

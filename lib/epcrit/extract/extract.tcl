@@ -144,31 +144,46 @@ proc epcrit::extract::pair_stats {geometry pairs readback} {
     return $stats
 }
 
-# The fitted pair figures against the delvto that the kit applied to the same pairs,
-# whose cards draw no current-factor mismatch. The single readback compares the
+# The fitted pair figures against the delvto and mulu0 that the kit applied to the same
+# pairs. The beta error is the fitted dlnbeta less the applied ln(mulu0_b / mulu0_a), so
+# a card that draws a current factor is held to it. The single readback compares the
 # published single-device sigma with the sigma of the applied single draws.
 proc epcrit::extract::readback_stats {stats pairs dvt0 dlnbeta} {
     set singles {}
     set truth {}
+    set beta_singles {}
+    set beta_truth {}
     foreach pair $pairs {
-        if {![dict exists $pair delvto]} {
-            epcrit::fail "a pair of a readback geometry has no applied delvto"
+        foreach quantity {delvto mulu0} {
+            if {![dict exists $pair $quantity]} {
+                epcrit::fail "a pair of a readback geometry has no applied $quantity"
+            }
         }
         lassign [dict get $pair delvto] a b
         lappend singles $a $b
         lappend truth [expr {$b - $a}]
+        lassign [dict get $pair mulu0] a b
+        if {$a <= 0 || $b <= 0} {
+            epcrit::fail "a pair of a readback geometry reads back mulu0 $a and $b, not both above zero"
+        }
+        lappend beta_singles [expr {log($a)}] [expr {log($b)}]
+        lappend beta_truth [expr {log($b / $a)}]
     }
     set errors [lmap fitted $dvt0 true $truth {expr {$fitted - $true}}]
+    set beta_errors [lmap fitted $dlnbeta true $beta_truth {expr {$fitted - $true}}]
     set single_sigma [epcrit::stats::stdev $singles]
     return [dict create \
-        ratio [expr {[epcrit::stats::stdev $dvt0] / [epcrit::stats::stdev $truth]}] \
-        single [expr {[dict get $stats vt0 sigma] / $single_sigma}] \
-        chapter_single [expr {[dict get $stats chapter_vt0] / $single_sigma}] \
+        ratio [epcrit::stats::ratio [epcrit::stats::stdev $dvt0] [epcrit::stats::stdev $truth] "readback ratio over the applied pair sigma"] \
+        single [epcrit::stats::ratio [dict get $stats vt0 sigma] $single_sigma "single readback over the applied sigma"] \
+        chapter_single [epcrit::stats::ratio [dict get $stats chapter_vt0] $single_sigma "chapter's single readback over the applied sigma"] \
         applied_sigma $single_sigma applied_mean [epcrit::stats::mean $singles] \
         pair_sigma [epcrit::stats::stdev $truth] \
+        applied_beta_sigma [epcrit::stats::stdev $beta_singles] \
+        beta_ratio [expr {[epcrit::stats::stdev $beta_truth] > 0 ?
+            [epcrit::stats::ratio [epcrit::stats::stdev $dlnbeta] [epcrit::stats::stdev $beta_truth] "beta readback ratio"] : ""}] \
         error_mean [epcrit::stats::mean $errors] error_sigma [epcrit::stats::stdev $errors] \
         error_worst [lindex [epcrit::stats::worst [lmap error $errors {list "" $error}]] 1] \
-        beta_worst [lindex [epcrit::stats::worst [lmap value $dlnbeta {list "" $value}]] 1] \
+        beta_worst [lindex [epcrit::stats::worst [lmap error $beta_errors {list "" $error}]] 1] \
         errors $errors]
 }
 
@@ -329,7 +344,7 @@ proc epcrit::extract::fit_all {ctx geometries fits found} {
 }
 
 proc epcrit::extract::fit_geometry {ctx geometry fits results} {
-    set readback [dict get $ctx geometries flavours [dict get $geometry flavour] readback]
+    set readback [reads_back $ctx [dict get $geometry flavour]]
     set pairs {}
     foreach fit $fits {
         set figures [lindex [dict get $results [dict get $fit key]] 1]
@@ -344,8 +359,8 @@ proc epcrit::extract::fit_geometry {ctx geometry fits results} {
             chip {
                 dict set geometry provenance [dict get $fit provenance]
                 set found [fitted_pairs $fit $figures]
-                if {$readback && [llength [lmap pair $found {expr {[dict exists $pair delvto] ? [continue] : 1}}]] > 0} {
-                    epcrit::fail "[dict get $fit name]: no applied delvto in the fit record of a readback flavour"
+                if {$readback && [llength [lmap pair $found {expr {[dict exists $pair delvto] && [dict exists $pair mulu0] ? [continue] : 1}}]] > 0} {
+                    epcrit::fail "[dict get $fit name]: no applied delvto and mulu0 in the fit record of a readback flavour"
                 }
                 lappend pairs {*}$found
             }
@@ -373,7 +388,7 @@ proc epcrit::extract::misses {ctx geometry} {
     set checks [list \
         readback_ratio [dict get $figure ratio] readback_ratio_min readback_ratio_max "readback ratio" %.4f \
         pair_error [expr {1e3 * abs([dict get $figure error_worst])}] "" readback_pair_error_worst_mv "worst pair error, mV" %.3f \
-        beta_error [expr {1e2 * abs([dict get $figure beta_worst])}] "" readback_beta_error_worst_pct "worst abs(dlnbeta), %" %.4f]
+        beta_error [expr {1e2 * abs([dict get $figure beta_worst])}] "" readback_beta_error_worst_pct "worst dlnbeta error, %" %.4f]
     if {[dict get $geometry role] eq "circuit"} {
         lappend checks single_readback [dict get $figure single] single_readback_min single_readback_max "single readback" %.4f
     }

@@ -291,6 +291,11 @@ proc epcrit::extract::check_seeds {path geometries} {
 
 # DECKS
 
+# Whether the test chips read back the draw of a flavour, as its card says
+proc epcrit::extract::reads_back {ctx flavour} {
+    return [epcrit::header::reads_back [header $ctx tt_mm [dict get $ctx options seed]] $flavour]
+}
+
 proc epcrit::extract::header {ctx section seed} {
     variable corner
     set options [dict replace [dict get $ctx options] seed $seed]
@@ -407,7 +412,7 @@ proc epcrit::extract::deck_setting {ctx kind geometry deck} {
             dict set setting names [pair_names [dict get $geometry pairs]]
             dict set setting seed $seed
             dict set setting section tt_mm
-            dict set setting parameters [expr {[dict get $ctx geometries flavours $flavour readback] ? "delvto" : ""}]
+            dict set setting parameters [expr {[reads_back $ctx $flavour] ? {delvto mulu0} : ""}]
             dict set setting about "test chip $deck, [dict get $geometry pairs] pairs, seed $seed"
         }
         default {

@@ -216,17 +216,20 @@ proc epcrit::extract::readback_section {fitted} {
             [format %.3f [expr {1e3 * [dict get $figure applied_sigma]}]] [format %+.3f [expr {1e3 * [dict get $figure applied_mean]}]] \
             [format %.3f [expr {1e3 * [dict get $figure pair_sigma]}]] \
             [format %+.4f [expr {1e3 * [dict get $figure error_mean]}]] [format %.4f [expr {1e3 * [dict get $figure error_sigma]}]] \
-            [format %+.4f [expr {1e3 * [dict get $figure error_worst]}]] [format %+.5f [expr {1e2 * [dict get $figure beta_worst]}]] \
+            [format %+.4f [expr {1e3 * [dict get $figure error_worst]}]] \
+            [format %.4f [expr {1e2 * [dict get $figure applied_beta_sigma]}]] [format %+.5f [expr {1e2 * [dict get $figure beta_worst]}]] \
             [format %.4f [dict get $figure ratio]] [format %.4f [dict get $figure single]]]
         lappend histograms "" [epcrit::report::histogram "Per-pair readback error, [name_of $geometry], mV" \
             [lmap error [dict get $figure errors] {expr {1e3 * $error}}] 10 %.4f]
     }
-    set lines [list "READBACK, every fitted geometry of a card that draws its mismatch in delvto: the delvto that the kit applied,\
-        less the nominal value of the table deck, against the fitted figures of the same pairs"]
+    set lines [list "READBACK, every fitted geometry of a card that draws its mismatch on delvto and mulu0 alone: the delvto\
+        that the kit applied, less the nominal value of the table deck, and the applied mulu0, against the fitted figures\
+        of the same pairs"]
     lappend lines "ratio: sigma(dVT0) over the sigma of the applied pair differences; single: sigma(VT0) over the sigma of the\
-        applied single draws. The cards draw no current-factor mismatch, so every fitted dlnbeta is an error."
+        applied single draws; applied sigma ln mulu0: of the single draws; dlnbeta error: fitted dlnbeta less the applied\
+        ln(mulu0_b / mulu0_a)."
     lappend lines [epcrit::report::table {flavour W/L "applied sigma mV" "applied mean mV" "pair sigma mV" "error mean mV" \
-        "error sigma mV" "worst error mV" "worst dlnbeta %" ratio single} $rows]
+        "error sigma mV" "worst error mV" "applied sigma ln mulu0 %" "worst dlnbeta error %" ratio single} $rows]
     return [concat $lines $histograms]
 }
 
@@ -253,7 +256,7 @@ proc epcrit::extract::not_applicable {ctx geometries} {
     set readback 0
     set circuit 0
     foreach geometry $geometries {
-        if {[dict get $ctx geometries flavours [dict get $geometry flavour] readback]} {
+        if {[reads_back $ctx [dict get $geometry flavour]]} {
             set readback 1
             set circuit [expr {$circuit || [dict get $geometry role] eq "circuit"}]
         }

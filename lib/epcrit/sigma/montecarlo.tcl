@@ -119,7 +119,7 @@ proc epcrit::sigma::bias_alters {ctx circuit upset} {
 # READBACK
 
 # Each transistor's inner BSIM4 instance, {instance flavour path read}, READ 0 for a
-# flavour whose card draws its mismatch outside delvto, which then reads back as 0
+# flavour whose card draws its mismatch outside delvto and mulu0, which then reads back as 0
 proc epcrit::sigma::montecarlo_instances {ctx circuit} {
     set found {}
     foreach transistor [transistors $ctx $circuit] {
@@ -128,7 +128,7 @@ proc epcrit::sigma::montecarlo_instances {ctx circuit} {
             epcrit::fail "$circuit: [dict get $transistor instance]: flavour $flavour is not in [dict get $ctx geometries_file], so its readback is unknown"
         }
         lappend found [list [dict get $transistor instance] $flavour [dict get $transistor inner] \
-            [expr {[dict get $ctx geometries flavours $flavour readback] ? 1 : 0}]]
+            [read_back $ctx $flavour]]
     }
     return $found
 }
@@ -228,8 +228,12 @@ proc epcrit::sigma::stage_montecarlo {ctx circuit sample nominal {section tt_mm}
         .spiceinit [epcrit::header::init_text $options]]
     lassign [epcrit::deck::write_folder $texts] key dir
     set name "$circuit sample $sample (seed $seed)"
+    set expects [lmap entry $instances {string cat delvto_ [lindex $entry 0]}]
+    foreach upset [epcrit::config::upsets] {
+        lappend expects qlo_$upset qhi_$upset steps_$upset widened_$upset
+    }
     set record [dict create key $key kind montecarlo name $name circuit $circuit corner $corner \
-        section $section sample $sample seed $seed \
+        section $section sample $sample seed $seed expects $expects \
         provenance [epcrit::deck::provenance $ctx $circuit $corner $texts]]
     return [dict create key $key dir $dir record $record name $name circuit $circuit sample $sample seed $seed \
         instances [lmap entry $instances {lindex $entry 0}] \

@@ -3,9 +3,11 @@
 proc epcrit::sigma::sensitivity_section {found} {
     set lines [list "SENSITIVITIES at tt_27: delvto +-20 mV about the nominal value and mulu0 1 +- 0.02 on each transistor's\
         inner instance, central differences; the single-device sigmas are those extracted in this run; share is the\
-        transistor's part of the variance with rho. A card that draws its mismatch on vth0, toxe and voff\
-        (special_nfet_01v8) has its sigmas as the extraction's projection onto delvto and mulu0, and its applied\
-        shift is not read back, so the same-draw check leaves it out."]
+        transistor's part of the variance with rho. The mulu0 steps are taken only where the extracted sigma of ln beta\
+        of the geometry exceeds [expr {100 * $::epcrit::sigma::beta_threshold}]%, and S_beta reads - elsewhere. A card\
+        that draws its mismatch outside delvto and mulu0 (special_nfet_01v8 on vth0, toxe and voff) has its sigmas as\
+        the extraction's projection onto delvto and mulu0, and its applied shift is not read back, so the same-draw\
+        check leaves it out."]
     set rows {}
     dict for {circuit entry} $found {
         if {![dict exists $entry sum]} {
@@ -18,7 +20,8 @@ proc epcrit::sigma::sensitivity_section {found} {
                     "projected sigmas, not read back" : ""}]
                 lappend rows [list $circuit $upset $instance \
                     "[dict get $sensitivity flavour] [epcrit::extract::label [dict get $sensitivity w] [dict get $sensitivity l]]" \
-                    [format %.3f [dict get $sensitivity s_vt]] [format %.4f [dict get $sensitivity s_beta]] \
+                    [format %.3f [dict get $sensitivity s_vt]] \
+                    [expr {[dict get $sensitivity beta_stepped] ? [format %.4f [dict get $sensitivity s_beta]] : "-"}] \
                     [format %.1f [expr {100 * [dict get $shares $instance]}]] $note]
             }
         }

@@ -9,38 +9,11 @@ namespace eval epcrit::sigma {
     # max(0.05%, 0.001 fC) instead of the nominal search's bound
     variable sensitivity_rel_bound 0.0005
     variable sensitivity_abs_bound 0.001
-    # subcircuits of the kit files by header text, and inner paths by header and flavour
-    variable kit_subckts [dict create]
+    # inner paths by header and flavour
     variable inner_paths [dict create]
 }
 
 # TRANSISTORS
-
-# The subcircuits of every file the header reaches, by lower-case name; a name defined
-# in two files keeps its first text
-proc epcrit::sigma::kit_subckts {header} {
-    variable kit_subckts
-    if {![dict exists $kit_subckts $header]} {
-        set found [dict create]
-        foreach file [dict keys [epcrit::header::model_files $header]] {
-            dict for {name text} [epcrit::deck::subckts $file] {
-                if {![dict exists $found $name]} {
-                    dict set found $name $text
-                }
-            }
-        }
-        dict set kit_subckts $header $found
-    }
-    return [dict get $kit_subckts $header]
-}
-
-# The subcircuit an X card calls. Brace and quote expressions can hold blanks, so each
-# is folded to one word first.
-proc epcrit::sigma::called_subckt {card} {
-    while {[regsub -all {\{[^{}]*\}|'[^']*'} $card 0 card]} {}
-    set words [lsearch -all -inline -not -nocase [epcrit::deck::words $card] params:]
-    return [string tolower [lindex [lsearch -all -inline -not $words *=*] end]]
-}
 
 # Every MOSFET card inside subcircuit NAME and the subcircuits it calls, each as ngspice
 # names it below the calling instance: msky130_fd_pr__nfet_01v8, or through a wrapper
@@ -58,7 +31,7 @@ proc epcrit::sigma::mosfet_paths {subckts name {calling {}}} {
                 lappend paths $element
             }
             x* {
-                foreach path [mosfet_paths $subckts [called_subckt $card] $calling] {
+                foreach path [mosfet_paths $subckts [epcrit::deck::called_subckt $card] $calling] {
                     lappend paths $element.$path
                 }
             }
@@ -86,7 +59,7 @@ proc epcrit::sigma::transistors {ctx circuit} {
         set instance [string tolower $instance]
         set name sky130_fd_pr__$flavour
         if {![dict exists $inner_paths $header $flavour]} {
-            set subckts [kit_subckts $header]
+            set subckts [epcrit::header::subckts $header]
             if {![dict exists $subckts $name]} {
                 epcrit::fail "$where: $circuit: $instance: no inner instance, the kit files of $sensitivity_corner define no $name"
             }
@@ -177,6 +150,9 @@ proc epcrit::sigma::stage_sensitivity {ctx circuit upset transistor {steps {vt_u
     dict set deck record instance $instance
     dict set deck record inner [dict get $transistor inner]
     dict set deck record steps $steps
+    dict set deck record expects [list delvto_nominal mulu0_nominal {*}[concat {*}[lmap step $steps {
+        list qlo_$step qhi_$step steps_$step doublings_$step
+    }]]]
     set name "$circuit $upset $instance sensitivity"
     if {$steps ne $sensitivity_steps} {
         append name ", [steps_label $steps]"
@@ -188,7 +164,7 @@ proc epcrit::sigma::stage_sensitivity {ctx circuit upset transistor {steps {vt_u
 
 # S_VT in fC/V and S_beta in fC per unit of ln mulu0, by central differences of the
 # bracket midpoints
-proc epcrit::sigma::sensitivity {deck figures} {
+proc epcrit::sigma::sensitivity {deck figures {steps {}}} {
     variable sensitivity_steps
     variable delvto_step
     variable mulu0_up
@@ -196,8 +172,13 @@ proc epcrit::sigma::sensitivity {deck figures} {
     variable sensitivity_rel_bound
     variable sensitivity_abs_bound
     set name [expr {[dict exists $deck name] ? [dict get $deck name] : "deck [dict get $deck key]"}]
+    set steps [expr {[llength $steps] ? [ordered_steps $steps] : $sensitivity_steps}]
+    set beta [expr {"beta_up" in $steps}]
+    if {[lsearch -all -inline $steps vt_*] ne {vt_up vt_down} || ($beta && "beta_down" ni $steps)} {
+        epcrit::fail "$name: the steps [join $steps {, }] give no central difference"
+    }
     set names {delvto_nominal mulu0_nominal}
-    foreach step $sensitivity_steps {
+    foreach step $steps {
         lappend names qlo_$step qhi_$step steps_$step doublings_$step
     }
     foreach figure $names {
@@ -217,7 +198,7 @@ proc epcrit::sigma::sensitivity {deck figures} {
 
     set charges [dict create]
     set brackets [dict create]
-    foreach step $sensitivity_steps {
+    foreach step $steps {
         set lo [dict get $figures qlo_$step]
         set hi [dict get $figures qhi_$step]
         set bound [expr {max($sensitivity_rel_bound * $hi, $sensitivity_abs_bound)}]
@@ -228,7 +209,10 @@ proc epcrit::sigma::sensitivity {deck figures} {
         dict set brackets $step [expr {$hi - $lo}]
     }
     set s_vt [expr {([dict get $charges vt_up] - [dict get $charges vt_down]) / (2.0 * $delvto_step)}]
-    set s_beta [expr {([dict get $charges beta_up] - [dict get $charges beta_down]) / (log($mulu0_up) - log($mulu0_down))}]
-    return [dict create s_vt $s_vt s_beta $s_beta q $charges bracket $brackets \
+    set s_beta 0.0
+    if {$beta} {
+        set s_beta [expr {([dict get $charges beta_up] - [dict get $charges beta_down]) / (log($mulu0_up) - log($mulu0_down))}]
+    }
+    return [dict create s_vt $s_vt s_beta $s_beta beta_stepped $beta q $charges bracket $brackets \
         delvto_nominal [dict get $figures delvto_nominal] mulu0_nominal $nominal]
 }

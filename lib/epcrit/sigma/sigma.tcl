@@ -3,20 +3,35 @@ namespace eval epcrit::sigma {
     variable confidence 0.95
     # the Monte Carlo that CI runs; these three use every continuous card of the pairs
     variable minimum_pairs {pair_svt_min pair_lvt_hvt_min pair_5v_min}
+    # The mulu0 steps are taken only for geometries whose extracted sigma of ln beta exceeds
+    # this; below it the beta term is below a millionth of the threshold term
+    variable beta_threshold 0.001
 }
 
 # The kit's cells have many transistors and slow decks, so their sensitivity decks are
 # split by sign as well to spread over the cores
-proc epcrit::sigma::deck_steps {ctx circuit} {
+proc epcrit::sigma::deck_steps {ctx circuit beta} {
+    variable sensitivity_steps
+    set steps [expr {$beta ? $sensitivity_steps : [lsearch -all -inline $sensitivity_steps vt_*]}]
     if {[string match kit:* [dict get $ctx circuits $circuit netlist]]} {
-        return {{vt_up beta_up} {vt_down beta_down}}
+        return [list [lsearch -all -inline $steps *_up] [lsearch -all -inline $steps *_down]]
     }
-    return [list $::epcrit::sigma::sensitivity_steps]
+    return [list $steps]
 }
 
-# Flavours whose mismatch the kit draws in delvto, which a deck can read back
+# Whether a transistor takes its mulu0 steps: only where the extracted sigma of ln beta of
+# its geometry exceeds the threshold, or where no sigma was extracted
+proc epcrit::sigma::beta_stepped {transistor sigmas} {
+    variable beta_threshold
+    set key [dict get $transistor flavour]/[epcrit::extract::label [dict get $transistor w] [dict get $transistor l]]
+    return [expr {![dict exists $sigmas $key] || [dict get $sigmas $key sigma_lnbeta] > $beta_threshold}]
+}
+
+# Whether the card of a flavour draws its mismatch on delvto and mulu0 alone, which a deck can read back
 proc epcrit::sigma::read_back {ctx flavour} {
-    return [dict get $ctx geometries flavours $flavour readback]
+    variable corner
+    set header [epcrit::header::text [dict get $ctx kit] $corner [dict get $ctx corners $corner] [dict get $ctx options] tt_mm]
+    return [epcrit::header::reads_back $header $flavour]
 }
 
 proc epcrit::sigma::context {args} {
@@ -135,10 +150,13 @@ proc epcrit::sigma::terms {circuit sensitivities sigmas} {
         if {![dict exists $sigmas $key]} {
             epcrit::fail "$circuit $instance: no extracted sigma of $key"
         }
-        lappend terms [dict merge [dict filter [dict get $sigmas $key] key sigma_vt sigma_lnbeta rho keys models published] \
+        set term [dict merge [dict filter [dict get $sigmas $key] key sigma_vt sigma_lnbeta rho keys models published] \
             [dict create name $instance s_vt [dict get $sensitivity s_vt] s_beta [dict get $sensitivity s_beta] \
-                ds_vt [slope_bound $sensitivity vt $::epcrit::sigma::delvto_step] \
-                ds_beta [slope_bound $sensitivity beta [expr {log($::epcrit::sigma::mulu0_up / $::epcrit::sigma::mulu0_down) / 2}]]]]
+                ds_vt [slope_bound $sensitivity vt $::epcrit::sigma::delvto_step]]]
+        if {[dict get $sensitivity beta_stepped]} {
+            dict set term ds_beta [slope_bound $sensitivity beta [expr {log($::epcrit::sigma::mulu0_up / $::epcrit::sigma::mulu0_down) / 2}]]
+        }
+        lappend terms $term
     }
     return $terms
 }
@@ -158,7 +176,7 @@ proc epcrit::sigma::campaign {ctx scope} {
     set timing [dict create extraction [dict get $extract timing extraction]]
 
     set start [epcrit::now]
-    set found [sensitivities $ctx $found]
+    set found [sensitivities $ctx $found $sigmas]
     dict set timing "sensitivity decks" [epcrit::lap $start]
     set found [sums $found $sigmas]
     lassign [montecarlo $ctx $found] found laps
@@ -204,7 +222,7 @@ proc epcrit::sigma::nominal_charges {ctx circuits montecarlo qcrit} {
 }
 
 # The sensitivity of every transistor of each circuit that has its nominal charges
-proc epcrit::sigma::sensitivities {ctx found} {
+proc epcrit::sigma::sensitivities {ctx found sigmas} {
     set decks {}
     set groups {}
     dict for {circuit entry} $found {
@@ -218,7 +236,8 @@ proc epcrit::sigma::sensitivities {ctx found} {
         dict set found $circuit transistors $transistors
         foreach transistor $transistors {
             foreach upset [epcrit::config::upsets] {
-                set group [lmap steps [deck_steps $ctx $circuit] {stage_sensitivity $ctx $circuit $upset $transistor $steps}]
+                set beta [beta_stepped $transistor $sigmas]
+                set group [lmap steps [deck_steps $ctx $circuit $beta] {stage_sensitivity $ctx $circuit $upset $transistor $steps}]
                 lappend decks {*}$group
                 lappend groups [dict create circuit $circuit upset $upset transistor $transistor decks $group]
             }
@@ -241,7 +260,8 @@ proc epcrit::sigma::sensitivities {ctx found} {
             set figures [dict merge $figures $deck_figures]
         }
         set deck [lindex [dict get $group decks] 0]
-        if {[llength $failed] == 0 && [catch {sensitivity $deck $figures} sensitivity]} {
+        set steps [concat {*}[lmap deck [dict get $group decks] {dict get $deck steps}]]
+        if {[llength $failed] == 0 && [catch {sensitivity $deck $figures $steps} sensitivity]} {
             set failed [list "[dict get $deck name]: $sensitivity"]
         }
         if {[llength $failed] > 0} {
@@ -370,8 +390,10 @@ proc epcrit::sigma::montecarlo_stats {entry samples count} {
         dict set stats widened [tcl::mathop::+ 0 {*}[lmap sample $samples {dict get $sample $upset widened}]]
         set draw [same_draw [dict get $entry nominal $upset] [dict get $entry sensitivities $upset] $samples $upset]
         dict set stats same_draw $draw
-        dict set stats ratio [expr {[dict get $entry sum $upset sigma] / [dict get $stats sigma]}]
-        dict set stats same_draw_ratio [expr {[dict get $draw sigma] / [dict get $stats sigma]}]
+        dict set stats ratio [epcrit::stats::ratio [dict get $entry sum $upset sigma] [dict get $stats sigma] \
+            "$upset sigma ratio, sum over the Monte Carlo sigma"]
+        dict set stats same_draw_ratio [epcrit::stats::ratio [dict get $draw sigma] [dict get $stats sigma] \
+            "$upset same-draw ratio over the Monte Carlo sigma"]
         dict set found $upset $stats
     }
     return $found
