@@ -3,16 +3,20 @@
 
 JOBS ?= $(shell nproc)
 
-.PHONY: campaign release qcrit extract sigma test setup
+.PHONY: campaign release magic qcrit extract sigma test setup
 
 campaign: setup
 	bin/epcrit campaign --jobs $(JOBS)
 
-# The release configuration: the campaign with the Monte Carlo of every pair, then
-# signoff over signoff/epcrit-release.toml, which adds their rows to CI's
+# The release configuration: the campaign at every corner with every sigma and Monte
+# Carlo, then signoff over the release files, which add their rows to CI's
 release: setup
-	bin/epcrit campaign --montecarlo all --jobs $(JOBS)
+	bin/epcrit campaign --scope release --montecarlo all --jobs $(JOBS)
 	signoff run signoff/epcrit-release.toml
+	signoff run signoff/epcrit-extracted-release.toml
+
+magic: setup
+	bin/epcrit magic --jobs $(JOBS)
 
 qcrit: setup
 	bin/epcrit qcrit --jobs $(JOBS)
@@ -27,9 +31,9 @@ test: setup
 	tclsh tests/all.tcl
 
 # Debian's tcl, tcllib with its compiled sha256, flock and gnuplot for the Pelgrom plot;
-# ngspice 45 and signoff are tools of the machine and are only checked
+# ngspice 45, Magic, netgen and signoff are tools of the machine and are only checked
 setup:
-	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH" >&2; exit 1; }
+	@for tool in ngspice magic netgen; do command -v $$tool >/dev/null || { echo "$$tool is not on PATH" >&2; exit 1; }; done
 	@if ! command -v flock >/dev/null || ! command -v gnuplot >/dev/null || ! echo 'package require cmdline; package require tcltest 2; package require sha256; exit [expr {!$$::sha2::accel(critcl)}]' | tclsh >/dev/null 2>&1; then \
 		apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y tcl tcllib tcllib-critcl util-linux gnuplot-nox; \
 	fi

@@ -25,12 +25,13 @@ proc check {section key value} {
     string map [list $path:$line: SPEC:LINE: $path SPEC] [failure {epcrit::deck::check_circuit $ctx $section}]
 }
 
-test circuit-all {every circuit of spec/circuits.spec passes the check} -body {
-    set ctx [epcrit::qcrit::context]
+test circuit-all {every circuit of spec/circuits.spec passes the check, the extracted ones on the magic stage's netlists} -body {
+    set ctx [epcrit::qcrit::context jobs 2]
+    epcrit::command::netlists $ctx [epcrit::config::built $ctx]
     lmap circuit [epcrit::config::built $ctx] {
         failure {epcrit::deck::check_circuit $ctx $circuit}
     }
-} -result [lrepeat 8 "no error"]
+} -result [lrepeat 10 "no error"]
 
 test circuit-pair-node {a node that is not on the instance line names its spec line} -body {
     check pair_svt_min node nonexistent

@@ -21,12 +21,13 @@ test cli-help {--help on each subcommand lists its options with their defaults} 
         lassign [epcrit_command {*}$command --help] status output
         list $status [regexp -all {\(default: [^)]+\)} $output]
     }
-} -result {{0 3} {0 3} {0 3}}
+} -result {{0 3} {0 3} {0 4}}
 
-test cli-help-campaign {campaign --help names every stage and both baselines} -body {
+test cli-help-campaign {campaign --help names every stage and every baseline} -body {
     lassign [epcrit_command campaign --help] status output
-    list $status [regexp {extraction} $output] [regexp {baselines/qcrit.tsv} $output] [regexp {baselines/sigma.tsv} $output]
-} -result {0 1 1 1}
+    list $status [regexp {Magic extraction} $output] [regexp {mismatch extraction} $output] \
+        [regexp {baselines/magic.tsv} $output] [regexp {baselines/qcrit.tsv} $output] [regexp {baselines/sigma.tsv} $output]
+} -result {0 1 1 1 1 1}
 
 test cli-help-baseline {baseline --help names both baselines and the run it takes} -body {
     lassign [epcrit_command baseline --help] status output

@@ -137,8 +137,9 @@ proc case_circuits {ctx} {
     return $ctx
 }
 
-test extract-geometry-set {the eight circuits give 18 circuit geometries and 24 law geometries, seeds distinct} -body {
-    set ctx [epcrit::extract::context]
+test extract-geometry-set {the ten circuits give 18 circuit geometries and 24 law geometries, seeds distinct} -body {
+    set ctx [epcrit::extract::context jobs 2]
+    epcrit::command::netlists $ctx [epcrit::config::built $ctx]
     set geometries [epcrit::extract::geometry_set $ctx [epcrit::config::built $ctx]]
     set seeds [concat {*}[lmap geometry $geometries {dict get $geometry seeds}]]
     list {*}[lmap geometry $geometries {expr {[dict get $geometry role] eq "circuit" ? "[dict get $geometry flavour] [dict get $geometry label]" : [continue]}}] \
@@ -165,7 +166,7 @@ test extract-kit-units {kit W and L in u and continuation lines are read in um} 
 } -result {{x1 nfet_01v8 1.0 0.15} {x2 nfet_01v8 0.42 0.15}}
 
 test extract-spice-number {SPICE numbers with scale suffixes} -body {
-    lmap text {0.42 420000u 1e+06u 150n 2.5} {format %.6g [epcrit::extract::spice_number $text]}
+    lmap text {0.42 420000u 1e+06u 150n 2.5} {format %.6g [epcrit::deck::spice_number $text]}
 } -result {0.42 0.42 1 1.5e-07 2.5}
 
 # BAD INPUT
@@ -713,7 +714,7 @@ test extract-cli-help {extract and bench extract list their options with default
         set output [exec [file join $::repo_root bin epcrit] {*}$command --help]
         regexp -all {\(default: [^)]+\)} $output
     }
-} -result {2 3}
+} -result {2 4}
 
 test extract-cli-flavour {an unknown flavour in --flavours is named before any deck runs} -body {
     catch {exec [file join $repo_root bin epcrit] extract --flavours nokit_nfet --jobs 1 2>@1} output

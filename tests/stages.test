@@ -23,6 +23,7 @@ proc small_project {name} {
     set dir [project_copy $name]
     set circuits [file join $dir spec circuits.spec]
     set text [regsub -all {built = yes} [epcrit::read_file $circuits] {built = no}]
+    set text [regsub -all -line {^ci_corners = .*$} $text {}]
     epcrit::write_atomic $circuits [regsub {(\[pair_svt_min\]\nbuilt = )no} $text {\1yes}]
     file copy -force [case_path corners_tt_27.spec] [file join $dir spec corners.spec]
     file copy -force [case_path geometries_small.spec] [file join $dir spec geometries.spec]
@@ -31,17 +32,17 @@ proc small_project {name} {
 
 # CAMPAIGN
 
-test stages-campaign-once {a campaign runs qcrit, extract and sigma once each, and sigma reports the extraction's time from extract's own run} -body {
+test stages-campaign-once {a campaign runs magic, qcrit, extract and sigma once each, and sigma reports the extraction's time from extract's own run} -body {
     set dir [small_project campaign]
     catch {exec [info nameofexecutable] [file join $dir bin epcrit] campaign --montecarlo none --jobs 2 2>@1} output
-    set runs [lmap stage {qcrit extract sigma} {
+    set runs [lmap stage {magic qcrit extract sigma} {
         regexp -line "^  $stage +(\\d+) run " $output -> count
         set count
     }]
     regexp -line {^Wall time (\d+) s, (\d+) core-seconds} $output -> wall core
     list $runs [regexp -line "^extraction: wall time $wall s, $core core-seconds" $output] \
         [regexp -line {^pair_svt_min +1to0 +7\.\d+ } $output]
-} -result {{1 1 1} 1 1}
+} -result {{1 1 1 1} 1 1}
 
 # FIGURE KINDS
 

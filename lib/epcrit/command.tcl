@@ -66,9 +66,32 @@ proc epcrit::command::save_results {kind title scope ok reason rows covers} {
     puts "results: $path ($scope run, [dict get $run verdict][expr {$ok ? "" : ": $reason"}])"
 }
 
+# The Magic stage of the chosen cells alone, its report and results file
+proc epcrit::command::magic {circuits jobs} {
+    set ctx [epcrit::magic::context jobs $jobs]
+    set known [epcrit::magic::circuits $ctx [epcrit::config::built $ctx]]
+    set circuits [pick circuits $circuits $known]
+    set run [plain_run "circuits [join $circuits ,]" $jobs]
+    set found [stage magic $ctx [dict create circuits $circuits] $run]
+    save_results magic [epcrit::report::heading $run magic] [expr {[same_set $circuits $known] ? "complete" : "partial"}] \
+        [dict get $found ok] [dict get $found reason] [epcrit::magic::rows $ctx $found] magic
+    epcrit::report::publish
+    return [dict get $found ok]
+}
+
+# The netlists of the chosen circuits that Magic extracts, written without a report
+# before another stage runs alone; a cell that gives none is an error
+proc epcrit::command::netlists {ctx circuits} {
+    set found [epcrit::magic::campaign $ctx [dict create circuits $circuits]]
+    if {[llength [dict get $found failures]] > 0} {
+        epcrit::fail "the Magic stage gave no netlist: [join [dict get $found failures] {; }]"
+    }
+}
+
 proc epcrit::command::qcrit {circuits corners jobs} {
     set ctx [epcrit::qcrit::context jobs $jobs]
     set circuits [pick circuits $circuits [epcrit::config::built $ctx]]
+    netlists $ctx $circuits
     set corners [pick corners $corners [dict keys [dict get $ctx corners]]]
     set run [plain_run "circuits [join $circuits ,], corners [join $corners ,]" $jobs]
     set found [stage qcrit $ctx [dict create circuits $circuits corners $corners] $run]
@@ -83,6 +106,7 @@ proc epcrit::command::pulse {circuit corner jobs} {
     set ctx [epcrit::qcrit::context jobs $jobs]
     set circuit [pick circuits $circuit [epcrit::config::built $ctx]]
     set corner [pick corners $corner [dict keys [dict get $ctx corners]]]
+    netlists $ctx $circuit
     set run [plain_run "circuit $circuit, corner $corner" $jobs]
     set found [stage qcrit $ctx [dict create circuits {} corners {} pulse [list $circuit $corner]] $run]
     epcrit::report::publish
@@ -98,6 +122,7 @@ proc epcrit::command::extract {flavours jobs} {
 # The report is written and printed whatever failed, and the results file holds the
 # figures of every geometry that was fitted, marked as the results of a failed run
 proc epcrit::command::extract_run {ctx circuits chosen} {
+    netlists $ctx $circuits
     set run [plain_run "flavours [join $chosen ,], circuits [join $circuits ,]" [dict get $ctx jobs]]
     set found [stage extract $ctx [dict create circuits $circuits flavours $chosen law 1] $run]
     set whole [expr {[same_set $chosen [dict keys [dict get $ctx geometries flavours]]] && [same_set $circuits [epcrit::config::built $ctx]]}]
@@ -129,6 +154,7 @@ proc epcrit::command::sigma {circuits montecarlo jobs} {
     set ctx [epcrit::sigma::context jobs $jobs]
     set circuits [pick circuits $circuits [epcrit::config::built $ctx]]
     set montecarlo [montecarlo_circuits $ctx $montecarlo $circuits]
+    netlists $ctx $circuits
     set scope [sigma_inputs $ctx $circuits]
     dict set scope montecarlo $montecarlo
     set run [plain_run "circuits [join $circuits ,], Monte Carlo of [expr {[llength $montecarlo] ? [join $montecarlo ,] : "none"}]" $jobs]
@@ -141,39 +167,52 @@ proc epcrit::command::sigma {circuits montecarlo jobs} {
 }
 
 # CAMPAIGN
-# Every built stage once, in order: critical charge at every corner with the pulse check,
-# the mismatch extraction, the sigma of charge with the Monte Carlo of MONTECARLO, and the
-# comparison of both results files with their committed baselines
-proc epcrit::command::campaign {montecarlo jobs} {
+# Every built stage once, in order: the Magic extraction of the kit cells, critical charge
+# with the pulse check, the mismatch extraction, the sigma of charge with the Monte Carlo of
+# MONTECARLO, and the comparison of each results file with its committed baseline. CI's
+# campaign takes each circuit at its ci_corners and the sigma of the circuits whose ci_sigma
+# allows it; the release campaign takes every corner and every sigma.
+proc epcrit::command::campaign {montecarlo jobs release} {
     variable pulse_point
     set ctx [epcrit::config::context jobs $jobs]
-    set circuits [epcrit::config::built $ctx]
-    set run [plain_run "campaign of every built stage" $jobs]
+    set scope [expr {$release ? "release" : "ci"}]
+    set run [plain_run "$scope campaign of every built stage" $jobs]
     set lines {}
-    set ok 1
+
+    # Magic first, because the later stages' decks of the extracted circuits take its netlists
+    set start [epcrit::now]
+    set magic [stage magic $ctx [dict create circuits [epcrit::config::built $ctx]] $run]
+    lappend lines [stage_line magic $start]
+    save_results magic [epcrit::report::heading $run magic] complete [dict get $magic ok] [dict get $magic reason] \
+        [epcrit::magic::rows $ctx $magic] magic
+    set circuits [lmap circuit [epcrit::config::built $ctx] {
+        expr {$circuit in [epcrit::magic::circuits $ctx] && ![dict exists $magic cells $circuit] ? [continue] : $circuit}
+    }]
 
     set start [epcrit::now]
-    set qcrit [stage qcrit $ctx [dict create circuits $circuits corners [dict keys [dict get $ctx corners]] pulse $pulse_point] $run]
+    set qcrit [stage qcrit $ctx [dict create circuits $circuits corners [dict keys [dict get $ctx corners]] \
+        run $scope pulse $pulse_point] $run]
     lappend lines [stage_line qcrit $start]
     save_results qcrit [epcrit::report::heading $run qcrit] complete [dict get $qcrit ok] [dict get $qcrit reason] \
-        [epcrit::qcrit::rows $ctx $qcrit] qcrit
+        [epcrit::qcrit::rows $ctx $qcrit] [expr {$release ? {qcrit qcrit:release} : {qcrit}}]
 
     set start [epcrit::now]
     set extract [stage extract $ctx [dict create circuits $circuits flavours [dict keys [dict get $ctx geometries flavours]] law 1] $run]
     lappend lines [stage_line extract $start]
 
     set start [epcrit::now]
-    set montecarlo [montecarlo_circuits $ctx $montecarlo $circuits]
-    set sigma [stage sigma $ctx [dict create circuits $circuits montecarlo $montecarlo qcrit $qcrit extract $extract] $run]
+    set chosen [lmap circuit $circuits {expr {[epcrit::config::sigma_of $ctx $circuit $scope] ? $circuit : [continue]}}]
+    set sigma [stage sigma $ctx [dict create circuits $chosen montecarlo [montecarlo_circuits $ctx $montecarlo $chosen] \
+        qcrit $qcrit extract $extract] $run]
     lappend lines [stage_line sigma $start]
     set passed [expr {[dict get $extract ok] && [dict get $sigma ok]}]
     save_results sigma [epcrit::report::heading $run sigma] complete $passed \
         [join [lsearch -all -inline -not [list [dict get $extract reason] [dict get $sigma reason]] ""] "; "] \
         [concat [epcrit::extract::rows $ctx $extract] [epcrit::sigma::rows $ctx $sigma]] \
-        [list extraction {*}[epcrit::sigma::covers $sigma]]
-    set ok [expr {[dict get $qcrit ok] && $passed}]
+        [list extraction {*}[epcrit::sigma::covers $sigma] {*}[expr {$release ? {sensitivity:release} : {}}]]
+    set ok [expr {[dict get $magic ok] && [dict get $qcrit ok] && $passed}]
 
-    foreach kind {qcrit sigma} {
+    foreach kind {magic qcrit sigma} {
         set start [epcrit::now]
         if {[catch {regress [baseline_path $kind] [file join [epcrit::report::run_dir] $kind.tsv]} passed options]} {
             puts "regress $kind: [expr {[dict get $options -errorcode] eq "EPCRIT" ? $passed : [dict get $options -errorinfo]}]"
@@ -238,7 +277,12 @@ proc epcrit::command::results_kind {path figures} {
 proc epcrit::command::expected_figures {kind} {
     set ctx [epcrit::extract::context]
     set circuits [epcrit::config::built $ctx]
-    set devices [lmap geometry [epcrit::extract::geometry_set $ctx $circuits] {
+
+    # the geometries of a cell that Magic extracts are read from its netlist where one was written
+    set readable [lmap circuit $circuits {
+        expr {$circuit in [epcrit::magic::circuits $ctx] && ![file isfile [epcrit::deck::netlist_file $ctx $circuit]] ? [continue] : $circuit}
+    }]
+    set devices [lmap geometry [epcrit::extract::geometry_set $ctx $readable] {
         string cat [dict get $geometry flavour]/[epcrit::extract::token $geometry]
     }]
     set domains [dict create circuit $circuits corner [dict keys [dict get $ctx corners]] \
@@ -300,11 +344,13 @@ proc epcrit::command::regress {baseline_path results_path} {
 }
 
 # BENCHES UNDER SIGNOFF
-proc epcrit::command::bench {name circuit montecarlo jobs} {
+proc epcrit::command::bench {name circuit montecarlo netlists jobs} {
     switch -- $name {
-        qcrit - worst - pulse {return [epcrit::qcrit::signoff_$name $jobs]}
+        qcrit - worst {return [epcrit::qcrit::signoff_$name $netlists $jobs]}
+        pulse {return [epcrit::qcrit::signoff_pulse $jobs]}
         extract {return [epcrit::extract::signoff $jobs]}
-        sigma {return [epcrit::sigma::signoff $circuit $montecarlo $jobs]}
+        sigma {return [epcrit::sigma::signoff $circuit $montecarlo $netlists $jobs]}
+        magic {return [epcrit::magic::signoff $jobs]}
     }
     epcrit::fail "unknown bench $name"
 }

@@ -1,8 +1,11 @@
 namespace eval epcrit::config {
     variable upsets {1to0 0to1}
     # the [[spec]] rows that the bench holds its figures to: the locked limits, CI's
-    # configuration and the release configuration, which signoff adds up
-    variable row_files {signoff/epcrit.limits.toml signoff/epcrit.toml signoff/epcrit-release.toml}
+    # configurations and the release configurations, which signoff adds up
+    variable row_files {
+        signoff/epcrit.limits.toml signoff/epcrit.toml signoff/epcrit-release.toml
+        signoff/epcrit-extracted.toml signoff/epcrit-extracted-release.toml
+    }
     # BISECTION, fC and counts, for every deck that includes templates/bisect.sp
     variable bisection {
         q_start 1
@@ -35,7 +38,8 @@ proc epcrit::config::bisection {name} {
     return [dict get $bisection $name]
 }
 
-# The rows of every configuration file, each name once
+# The rows of every configuration file by name. Two configurations may hold a row of one
+# name, the extracted cells' counts beside the plain ones, but never with two limits.
 proc epcrit::config::rows {} {
     variable row_files
     set rows [dict create]
@@ -44,7 +48,11 @@ proc epcrit::config::rows {} {
         set path [file join [epcrit::root] $file]
         dict for {name row} [epcrit::spec::limits $path] {
             if {[dict exists $rows $name]} {
-                epcrit::fail "$path:[dict get $row line]: row $name is also in [dict get $where $name]"
+                set other [dict get $rows $name]
+                if {[dict get $other min] ne [dict get $row min] || [dict get $other max] ne [dict get $row max]} {
+                    epcrit::fail "$path:[dict get $row line]: row $name has other limits than in [dict get $where $name]"
+                }
+                continue
             }
             dict set rows $name $row
             dict set where $name $path
@@ -98,6 +106,13 @@ proc epcrit::config::context {args} {
         }
     }
     dict set ctx pulse_hash [epcrit::sha256 [epcrit::read_file [dict get $ctx pulse_file]]]
+    dict for {name spec} [dict get $ctx circuits] {
+        foreach corner [expr {[dict exists $spec ci_corners] ? [dict get $spec ci_corners] : {}}] {
+            if {![dict exists $ctx corners $corner]} {
+                epcrit::fail "[dict get $ctx circuits_file]:[dict get $spec lines ci_corners]: $name: unknown corner $corner in ci_corners"
+            }
+        }
+    }
     if {![dict exists $args spec_limits]} {
         dict set ctx spec_limits [rows]
     }
@@ -107,4 +122,19 @@ proc epcrit::config::context {args} {
 # Circuits marked built, in spec order
 proc epcrit::config::built {ctx} {
     return [dict keys [dict filter [dict get $ctx circuits] script {name spec} {expr {[dict get $spec built] eq "yes"}}]]
+}
+
+# The corners of a circuit that a run of SCOPE (ci or release) takes, in spec order
+proc epcrit::config::corners_of {ctx circuit scope} {
+    set spec [dict get $ctx circuits $circuit]
+    set corners [dict keys [dict get $ctx corners]]
+    if {$scope eq "release" || ![dict exists $spec ci_corners]} {
+        return $corners
+    }
+    return [lmap corner $corners {expr {$corner in [dict get $spec ci_corners] ? $corner : [continue]}}]
+}
+
+# Whether a run of SCOPE takes the circuit's sigma of charge
+proc epcrit::config::sigma_of {ctx circuit scope} {
+    return [expr {$scope eq "release" || [dict get $ctx circuits $circuit ci_sigma] eq "yes"}]
 }

@@ -89,10 +89,14 @@ proc epcrit::deck::file_key {path} {
 
 # The hash of a file's bytes, as sha256sum gives it
 proc epcrit::deck::file_hash {path} {
-    set channel [open $path rb]
-    set bytes [read $channel]
-    close $channel
-    return [sha2::sha256 -hex -- $bytes]
+    variable file_hashes
+    if {![info exists file_hashes($path)]} {
+        set channel [open $path rb]
+        set bytes [read $channel]
+        close $channel
+        set file_hashes($path) [sha2::sha256 -hex -- $bytes]
+    }
+    return $file_hashes($path)
 }
 
 # Every file a model file reaches through .include and .lib, itself first, each with
@@ -281,7 +285,7 @@ proc epcrit::deck::check_circuit {ctx circuit} {
         epcrit::fail "$where:[dict get $lines subckt]: $circuit: no subcircuit [dict get $spec subckt] in $path"
     }
     lassign [nets [subckt $path [dict get $spec subckt]]] ports inner
-    set instance [regexp -all -inline {\S+} [dict get $spec instance]]
+    set instance [regexp -all -inline {\S+} [instance $ctx $circuit]]
     set outer [lrange $instance 1 end-1]
     foreach line [list {*}[dict get $spec bias] {*}[dict get $spec bias_at_1] {*}[dict get $spec bias_at_0]] {
         lassign [nets ".subckt top\n$line\n.ends"] - found
@@ -302,6 +306,8 @@ proc epcrit::deck::check_circuit {ctx circuit} {
 
 # DECK TEXT
 
+# kit:LIBRARY is the kit's netlist of a cell library, magic:LIBRARY the netlist that the
+# magic stage extracted from the cell's layout, any other source a path in the project
 proc epcrit::deck::netlist_file {ctx circuit} {
     if {[dict get $ctx mode] eq "signoff"} {
         return [dict get $ctx netlist_file]
@@ -310,7 +316,65 @@ proc epcrit::deck::netlist_file {ctx circuit} {
     if {[regexp {^kit:(\S+)$} $source -> library]} {
         return [epcrit::header::kit_netlist [dict get $ctx kit] $library]
     }
+    if {[regexp {^magic:\S+$} $source]} {
+        return [extracted_file [dict get $ctx circuits $circuit subckt]]
+    }
     return [file join [epcrit::root] $source]
+}
+
+# The netlist that the magic stage writes for a cell, always at this path
+proc epcrit::deck::extracted_file {cell} {
+    return [file join [epcrit::build_dir] extracted $cell.spice]
+}
+
+# The instance line of a circuit. Its nets follow the port order of the kit's subcircuit;
+# a netlist extracted from the layout may order its ports otherwise, so its line is
+# written again by port name.
+proc epcrit::deck::instance {ctx circuit} {
+    set spec [dict get $ctx circuits $circuit]
+    set line [dict get $spec instance]
+    if {![regexp {^magic:(\S+)$} [dict get $spec netlist] -> library]} {
+        return $line
+    }
+    set words [regexp -all -inline {\S+} $line]
+    set kit [ports [subckt [epcrit::header::kit_netlist [dict get $ctx kit] $library] [dict get $spec subckt]]]
+    set drawn [ports [subckt [netlist_file $ctx $circuit] [dict get $spec subckt]]]
+    set nets [lrange $words 1 end-1]
+    if {[llength $nets] != [llength $kit]} {
+        epcrit::fail "$circuit: the instance line gives [llength $nets] nets for the kit's [llength $kit] ports"
+    }
+    if {[lsort [string tolower $kit]] ne [lsort [string tolower $drawn]]} {
+        epcrit::fail "$circuit: the extracted ports [join $drawn] are not the kit's [join $kit]"
+    }
+    set by_port [dict create]
+    foreach port $kit net $nets {
+        dict set by_port [string tolower $port] $net
+    }
+    return [join [list [lindex $words 0] {*}[lmap port $drawn {dict get $by_port [string tolower $port]}] [lindex $words end]]]
+}
+
+# The ports of a subcircuit's text, in order
+proc epcrit::deck::ports {text} {
+    set card [lindex [cards $text] 0]
+    return [lrange [lsearch -all -inline -not [words $card] *=*] 2 end]
+}
+
+# A SPICE number with its scale suffix; under the kit's scale=1u a W or L number is in um
+proc epcrit::deck::spice_number {text} {
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> number suffix]} {
+        epcrit::fail "not a number: $text"
+    }
+    set scales {meg 1e6 mil 25.4e-6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    set suffix [string tolower $suffix]
+    if {$suffix eq ""} {
+        return [expr {double($number)}]
+    }
+    foreach {prefix scale} $scales {
+        if {[string match $prefix* $suffix]} {
+            return [expr {$number * $scale}]
+        }
+    }
+    epcrit::fail "unknown scale suffix in $text"
 }
 
 proc epcrit::deck::supply_value {ctx circuit corner} {
@@ -339,7 +403,7 @@ proc epcrit::deck::fixture {ctx circuit upset} {
     set stored [expr {$upset eq "1to0" ? 1 : 0}]
     set lines [list "vsup vdd 0 {$supply}"]
     lappend lines {*}[dict get $spec bias] {*}[dict get $spec bias_at_$stored]
-    lappend lines [dict get $spec instance]
+    lappend lines [instance $ctx $circuit]
     set node_level [expr {$stored ? "{$supply}" : 0}]
     set comp_level [expr {$stored ? 0 : "{$supply}"}]
     lappend lines ".ic v([dict get $spec node])=$node_level v([dict get $spec complement])=$comp_level"
@@ -533,6 +597,14 @@ proc epcrit::deck::header_inputs {header} {
 # What a figure depends on besides the deck text, for the regression report
 proc epcrit::deck::provenance {ctx circuit corner texts} {
     lassign [header_inputs [dict get $texts header.spice]] models option_line
+
+    # a netlist extracted from the layout hangs on the layout and the extraction's kit files
+    set spec [dict get $ctx circuits $circuit]
+    if {[regexp {^magic:(\S+)$} [dict get $spec netlist] -> library]} {
+        dict for {name path} [epcrit::header::layout_inputs $library [dict get $spec subckt]] {
+            dict set models [epcrit::header::kit_relative $path] [file_hash $path]
+        }
+    }
     set corner_spec [dict get $ctx corners $corner]
     return [dict create \
         models $models \

@@ -32,9 +32,21 @@ namespace eval epcrit::figures {
             unit fC tolerance {0.02 0} key {circuit upset} results sigma covers {montecarlo circuit}
             about "Monte Carlo sigma of critical charge"
         }
+        devices {
+            unit 1 tolerance {0 0} key {circuit} results magic covers magic
+            about "devices of a cell extracted with Magic"
+        }
+        cap_ground {
+            unit fF tolerance {0.01 0.001} key {circuit role} results magic covers magic
+            about "extracted capacitance of a storage node to the supply rails"
+        }
+        cap_coupling {
+            unit fF tolerance {0.01 0.001} key {circuit role} results magic covers magic
+            about "extracted capacitance of a storage node to other nets"
+        }
     }
     # key fields: how many parts of the figure name each takes
-    variable fields {circuit 1 corner 1 upset 1 device 2}
+    variable fields {circuit 1 corner 1 upset 1 device 2 role 1}
 }
 
 proc epcrit::figures::names {} {
@@ -103,16 +115,45 @@ proc epcrit::figures::check {ctx figure corner} {
     if {[dict exists $parts upset] && [dict get $parts upset] ni [epcrit::config::upsets]} {
         epcrit::fail "unknown upset [dict get $parts upset]"
     }
+    if {[dict exists $parts role] && [dict get $parts role] ni {node complement}} {
+        epcrit::fail "unknown role [dict get $parts role], not node or complement"
+    }
 }
 
-# What a run covers when it measures the figure: qcrit, extraction, sensitivity or
-# montecarlo:CIRCUIT
-proc epcrit::figures::cover {figure} {
+# What a run covers when it measures the figure: qcrit, extraction, sensitivity, magic or
+# montecarlo:CIRCUIT. With a context, a figure that only the release run takes (a corner
+# outside the circuit's ci_corners, the worst case of such a circuit, or a sigma of charge
+# that CI leaves out) is covered by COVER:release.
+proc epcrit::figures::cover {figure {ctx ""}} {
     lassign [get $figure covers] cover field
-    if {$field eq ""} {
-        return $cover
+    if {$field ne ""} {
+        return $cover:[dict get [parts $figure] $field]
     }
-    return $cover:[dict get [parts $figure] $field]
+    if {$ctx ne "" && [release_only $ctx $figure]} {
+        return $cover:release
+    }
+    return $cover
+}
+
+proc epcrit::figures::release_only {ctx figure} {
+    set parts [parts $figure]
+    if {![dict exists $parts circuit] || ![dict exists $ctx circuits [dict get $parts circuit]]} {
+        return 0
+    }
+    set circuit [dict get $parts circuit]
+    switch -- [lindex [get $figure covers] 0] {
+        qcrit {
+            set corners [epcrit::config::corners_of $ctx $circuit ci]
+            if {[dict exists $parts corner]} {
+                return [expr {[dict get $parts corner] ni $corners}]
+            }
+            return [expr {[llength $corners] < [dict size [dict get $ctx corners]]}]
+        }
+        sensitivity {
+            return [expr {![epcrit::config::sigma_of $ctx $circuit ci]}]
+        }
+    }
+    return 0
 }
 
 proc epcrit::figures::cover_pattern {} {
@@ -120,7 +161,7 @@ proc epcrit::figures::cover_pattern {} {
     set tokens {}
     dict for {kind entry} $kinds {
         lassign [dict get $entry covers] cover field
-        set token [expr {$field eq "" ? $cover : "$cover:\\w+"}]
+        set token [expr {$field eq "" ? "${cover}(:release)?" : "${cover}:\\w+"}]
         if {$token ni $tokens} {
             lappend tokens $token
         }

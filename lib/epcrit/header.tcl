@@ -25,6 +25,24 @@ proc epcrit::header::library {kit} {
     return $path
 }
 
+# The kit files that the extraction of a cell's layout reads: the layout, Magic's
+# technology and start-up files and netgen's set-up
+proc epcrit::header::layout_inputs {library cell} {
+    set found [dict create]
+    foreach {name parts} [list \
+            layout [list libs.ref $library mag $cell.mag] \
+            tech {libs.tech magic sky130A.tech} \
+            rcfile {libs.tech magic sky130A.magicrc} \
+            setup {libs.tech netgen sky130A_setup.tcl}] {
+        set path [file join [pdk_root] sky130A {*}$parts]
+        if {![file isfile $path]} {
+            epcrit::fail "$path: no such file"
+        }
+        dict set found $name $path
+    }
+    return $found
+}
+
 proc epcrit::header::kit_netlist {kit library} {
     library $kit
     set path [file join [pdk_root] sky130A libs.ref $library spice $library.spice]

@@ -3,6 +3,11 @@ namespace eval epcrit::pool {
     # 0.5 s apart: an hour, many times the longest deck
     variable limits {polls 7200 interval 500}
     variable counts [dict create simulated 0 ledger 0 failed 0]
+    # a folder holding one of these job files runs its runner in place of ngspice
+    variable runners {
+        fit.job {extract fitrun.tcl} "the fitter"
+        magic.job {magic magicrun.tcl} "the Magic job"
+    }
     variable shown 0
 }
 
@@ -186,16 +191,32 @@ proc epcrit::pool::run_claimed {key dir record jobs polls interval} {
     return [join [list {*}[lmap entry [epcrit::ledger::moved] {string cat "moved " [join $entry]}] $status] \n]
 }
 
-# ngspice, or the fitter for a folder that holds a fit job, runs under flock on the first
+# The texts of the files that a record keeps, as {files {NAME TEXT ...}}, or nothing
+proc epcrit::pool::kept_files {dir record} {
+    if {![dict exists $record keeps]} {
+        return {}
+    }
+    set files [dict create]
+    foreach name [dict get $record keeps] {
+        dict set files $name [epcrit::read_file [file join $dir $name]]
+    }
+    return [list files $files]
+}
+
+# ngspice, or the runner of a job file that the folder holds, runs under flock on the first
 # free slot; status 75 with no log means the slot is busy
 proc epcrit::pool::simulate {key dir record jobs polls interval} {
+    variable runners
     set log [file join $dir run.log]
-    if {[file exists [file join $dir fit.job]]} {
-        set script {cd "$1" && exec "$2" "$3" > run.log 2>&1}
-        set words [list $dir [info nameofexecutable] [file join [epcrit::root] lib epcrit extract fitrun.tcl]]
-    } else {
-        set script {cd "$1" && SPICE_USERINIT_DIR="$1" exec ngspice -b deck.sp > run.log 2>&1}
-        set words [list $dir]
+    set script {cd "$1" && SPICE_USERINIT_DIR="$1" exec ngspice -b deck.sp > run.log 2>&1}
+    set words [list $dir]
+    set program ngspice
+    foreach {job runner name} $runners {
+        if {[file exists [file join $dir $job]]} {
+            set script {cd "$1" && exec "$2" "$3" > run.log 2>&1}
+            set words [list $dir [info nameofexecutable] [file join [epcrit::root] lib epcrit {*}$runner]]
+            set program $name
+        }
     }
     epcrit::make_dir [slot_dir]
     for {set poll 0} {$poll <= $polls} {incr poll} {
@@ -213,7 +234,7 @@ proc epcrit::pool::simulate {key dir record jobs polls interval} {
                 return "failed slot $path: [string trim $output]"
             }
             if {$status != 0} {
-                return "failed [epcrit::runlog::exit_reason $log $status [expr {[llength $words] > 1 ? "the fitter" : "ngspice"}]]"
+                return "failed [epcrit::runlog::exit_reason $log $status $program]"
             }
             set result [epcrit::runlog::read $log]
             if {[lindex $result 0] ne "ok"} {
@@ -225,7 +246,10 @@ proc epcrit::pool::simulate {key dir record jobs polls interval} {
                     return "failed $log: the run $lack"
                 }
             }
-            epcrit::ledger::put $key [dict replace $record figures [lindex $result 1]]
+            if {[catch {kept_files $dir $record} files]} {
+                return "failed $files"
+            }
+            epcrit::ledger::put $key [dict replace $record figures [lindex $result 1] {*}$files]
             return ok
         }
         after $interval

@@ -67,7 +67,7 @@ proc epcrit::regress::files_phrase {paths how} {
 # Status is unchanged, value (same deck key, another value), key (another deck key),
 # no_result, no_baseline, or not_covered for a baseline figure that the run did not set
 # out to measure. Worst-case figures also move when their corner changes.
-proc epcrit::regress::compare {baseline results} {
+proc epcrit::regress::compare {baseline results {ctx ""}} {
     lassign $baseline - old_figures old_records
     lassign $results - new_figures new_records run
     set covers [dict get $run covers]
@@ -76,7 +76,7 @@ proc epcrit::regress::compare {baseline results} {
         set entry [dict create figure $figure old [dict get $old value] new "" difference "" change "" \
             unit [dict get $old unit] moved 0 cause "" corner [dict get $old corner]]
         if {![dict exists $new_figures $figure]} {
-            dict set entry status [expr {[epcrit::figures::cover $figure] in $covers ? "no_result" : "not_covered"}]
+            dict set entry status [expr {[epcrit::figures::cover $figure $ctx] in $covers ? "no_result" : "not_covered"}]
             lappend entries $entry
             continue
         }
@@ -160,7 +160,7 @@ proc epcrit::regress::printed_change {entry} {
 
 # Returns {text ok}; ok when nothing moved and no figure is missing on either side
 proc epcrit::regress::report {ctx title baseline_path baseline results_path results} {
-    set entries [compare $baseline $results]
+    set entries [compare $baseline $results $ctx]
     set rows {}
     set changes {}
     foreach entry $entries {

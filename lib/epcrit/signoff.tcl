@@ -31,11 +31,16 @@ proc epcrit::signoff::only_at {bench corner wanted} {
     }
 }
 
-# Circuits whose subcircuit signoff gave
-proc epcrit::signoff::circuits {ctx} {
+# Circuits whose subcircuit signoff gave, of NETLISTS: plain for the kit's netlists and
+# our own cells, magic for the cells that Magic extracts, which bear the kit cells' names
+proc epcrit::signoff::circuits {ctx {netlists plain}} {
     set subckts [epcrit::deck::subckts [dict get $ctx netlist_file]]
     set names {}
     dict for {name spec} [dict get $ctx circuits] {
+        set magic [regexp {^magic:} [dict get $spec netlist]]
+        if {$magic != ($netlists eq "magic")} {
+            continue
+        }
         if {[dict exists $subckts [string tolower [dict get $spec subckt]]]} {
             lappend names $name
         }

@@ -226,8 +226,11 @@ proc epcrit::spec::corners {path} {
     return $table
 }
 
+# A circuit may name the corners and the sigma that CI's campaign runs (ci_corners,
+# ci_sigma; the release runs every corner and every sigma) and its plain twin (plain),
+# beside which its critical charge is reported
 proc epcrit::spec::circuits {path} {
-    set keys {built netlist subckt instance node complement supply bias bias_at_1 bias_at_0 devices}
+    set keys {built netlist subckt instance node complement supply bias bias_at_1 bias_at_0 devices ci_corners ci_sigma plain}
     set required {built netlist subckt instance node complement supply devices}
     lassign [sections $path {} $keys $required {bias bias_at_1 bias_at_0}] top table
     dict for {name fields} $table {
@@ -237,6 +240,14 @@ proc epcrit::spec::circuits {path} {
         }
         if {[dict get $fields supply] ni {vdd vdd_hv}} {
             epcrit::fail "$path:$line: supply must be vdd or vdd_hv"
+        }
+        if {![dict exists $fields ci_sigma]} {
+            dict set table $name ci_sigma yes
+        } elseif {[dict get $fields ci_sigma] ni {yes no}} {
+            epcrit::fail "$path:[dict get $fields lines ci_sigma]: ci_sigma must be yes or no"
+        }
+        if {[dict exists $fields plain] && ![dict exists $table [dict get $fields plain]]} {
+            epcrit::fail "$path:[dict get $fields lines plain]: plain names no circuit of the file: [dict get $fields plain]"
         }
     }
     return $table

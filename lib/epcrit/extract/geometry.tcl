@@ -39,24 +39,6 @@ proc epcrit::extract::sign {flavour} {
 
 # NUMBERS AND NAMES
 
-# A SPICE number with its scale suffix; under the kit's scale=1u a W or L number is in um
-proc epcrit::extract::spice_number {text} {
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> number suffix]} {
-        epcrit::fail "not a number: $text"
-    }
-    set scales {meg 1e6 mil 25.4e-6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    set suffix [string tolower $suffix]
-    if {$suffix eq ""} {
-        return [expr {double($number)}]
-    }
-    foreach {prefix scale} $scales {
-        if {[string match $prefix* $suffix]} {
-            return [expr {$number * $scale}]
-        }
-    }
-    epcrit::fail "unknown scale suffix in $text"
-}
-
 # um with two decimals, or as many as the value needs
 proc epcrit::extract::um {value} {
     foreach digits {2 3 4 5 6} {
@@ -103,7 +85,8 @@ proc epcrit::extract::devices {ctx circuit} {
             lassign [split $word =] name value
             dict set parameters [string tolower $name] $value
         }
-        set extra [lsearch -all -inline -not -regexp [dict keys $parameters] {^(w|l)$}]
+        # An extracted netlist adds junction areas and perimeters, which the mismatch does not see
+        set extra [lsearch -all -inline -not -regexp [dict keys $parameters] {^(w|l|ad|as|pd|ps|nrd|nrs)$}]
         if {[llength $extra] > 0} {
             epcrit::fail "$where: $circuit: $instance has [join $extra {, }], which change its mismatch and are not read"
         }
@@ -112,7 +95,7 @@ proc epcrit::extract::devices {ctx circuit} {
             if {![dict exists $parameters $name]} {
                 epcrit::fail "$where: $circuit: $instance has no [string toupper $name]"
             }
-            if {[catch {spice_number [dict get $parameters $name]} value]} {
+            if {[catch {epcrit::deck::spice_number [dict get $parameters $name]} value]} {
                 epcrit::fail "$where: $circuit: $instance: [string toupper $name]: $value"
             }
             if {$value <= 0} {

@@ -1,9 +1,9 @@
 # BENCHES UNDER SIGNOFF
 
 # Critical charges at signoff's corner, the counts and this corner's regression
-proc epcrit::qcrit::signoff_qcrit {jobs} {
+proc epcrit::qcrit::signoff_qcrit {netlists jobs} {
     lassign [epcrit::signoff::context $jobs] ctx corner
-    set found [campaign $ctx [dict create circuits [epcrit::signoff::circuits $ctx] corners [list $corner]]]
+    set found [campaign $ctx [dict create circuits [epcrit::signoff::circuits $ctx $netlists] corners [list $corner]]]
     set points [dict get $found points]
     epcrit::signoff::report qcrit [lindex [qcrit_report $ctx [epcrit::report::heading [epcrit::signoff::run $ctx] qcrit] \
         $points [dict get $found failures]] 0]
@@ -23,6 +23,24 @@ proc epcrit::qcrit::signoff_qcrit {jobs} {
     dict for {name count} [summary $ctx $points] {
         epcrit::signoff::print $name $count
     }
+
+    # EXTRACTED BESIDE PLAIN: the twins run on the kit's netlist and our header, which the
+    # header check found equal to signoff's, so their decks are the campaign's
+    set twins [lsort -unique [lmap point $points {
+        set spec [dict get $ctx circuits [dict get $point circuit]]
+        expr {[dict exists $spec plain] ? [dict get $spec plain] : [continue]}
+    }]]
+    if {[llength $twins] > 0} {
+        set plain [campaign [dict replace $ctx mode plain] [dict create circuits $twins corners [list $corner]]]
+        if {[llength [dict get $plain failures]] > 0} {
+            puts stderr [join [dict get $plain failures] \n]
+            return 0
+        }
+        foreach entry [beside_plain $ctx [concat $points [dict get $plain points]]] {
+            lassign $entry circuit - - upset - - ratio
+            epcrit::signoff::print plain_ratio_${circuit}_$upset $ratio
+        }
+    }
     set baseline [epcrit::results::read [epcrit::command::baseline_path qcrit] $ctx]
     epcrit::signoff::print_regression [corner_regression $ctx $corner $baseline [epcrit::results::of_rows $ctx [rows $ctx $found] qcrit]]
     return 1
@@ -41,9 +59,9 @@ proc epcrit::qcrit::corner_regression {ctx corner baseline results} {
 
 # Worst case over every corner of the circuits signoff gave; its own corner takes
 # signoff's header and the others ours, which the qcrit bench compares at each corner
-proc epcrit::qcrit::signoff_worst {jobs} {
+proc epcrit::qcrit::signoff_worst {netlists jobs} {
     lassign [epcrit::signoff::context $jobs] ctx corner
-    set circuits [epcrit::signoff::circuits $ctx]
+    set circuits [epcrit::signoff::circuits $ctx $netlists]
     set found [campaign $ctx [dict create circuits $circuits corners [dict keys [dict get $ctx corners]]]]
     epcrit::signoff::report worst [lindex [qcrit_report $ctx [epcrit::report::heading [epcrit::signoff::run $ctx ", every corner"] worst] \
         [dict get $found points] [dict get $found failures]] 0]

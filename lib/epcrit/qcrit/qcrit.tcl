@@ -49,15 +49,17 @@ proc epcrit::qcrit::missing {figures names} {
 }
 
 # CAMPAIGN
-# SCOPE holds circuits and corners, and pulse {CIRCUIT CORNER} for the pulse check or
-# nothing. Returns {points POINTS failures LINES checks CHECKS pulse_failures LINES}; a
+# SCOPE holds circuits and corners, and may hold pulse {CIRCUIT CORNER} for the pulse check
+# and run: ci takes each circuit at the corners of the chosen that its ci_corners allow,
+# release (the default) at every chosen corner. Returns {points POINTS failures LINES checks CHECKS pulse_failures LINES}; a
 # point is a dict per circuit, corner and upset, a check one per upset of the pulse check.
 proc epcrit::qcrit::campaign {ctx scope} {
     set circuits [dict get $scope circuits]
     foreach circuit $circuits {
         epcrit::deck::check_circuit $ctx $circuit
     }
-    lassign [searches $ctx $circuits [dict get $scope corners]] points failures playbacks
+    set run [expr {[dict exists $scope run] ? [dict get $scope run] : "release"}]
+    lassign [searches $ctx $circuits [dict get $scope corners] $run] points failures playbacks
     lassign [playbacks $ctx $points $playbacks] points missed
     set found [dict create points $points failures [concat $failures $missed] checks {} pulse_failures {}]
     if {[dict exists $scope pulse] && [llength [dict get $scope pulse]] > 0} {
@@ -70,10 +72,11 @@ proc epcrit::qcrit::campaign {ctx scope} {
 
 # Every search of the circuits and corners. Returns {POINTS FAILURES PLAYBACKS} with the
 # playback deck of each point that found a charge.
-proc epcrit::qcrit::searches {ctx circuits corners} {
+proc epcrit::qcrit::searches {ctx circuits corners run} {
     set searches {}
     foreach circuit $circuits {
-        foreach corner $corners {
+        set allowed [epcrit::config::corners_of $ctx $circuit $run]
+        foreach corner [lmap corner $corners {expr {$corner in $allowed ? $corner : [continue]}}] {
             foreach upset [epcrit::config::upsets] {
                 set deck [epcrit::deck::stage $ctx search $circuit $corner $upset [epcrit::deck::bisection_values]]
                 dict set deck point [list $circuit $corner $upset]
@@ -301,4 +304,26 @@ proc epcrit::qcrit::rows {ctx found} {
             key [dict get $worst search] provenance [dict get $worst provenance]]
     }
     return $rows
+}
+
+# Each point of a circuit with a plain twin beside the twin's point of the same corner and
+# upset, {CIRCUIT PLAIN CORNER UPSET Q PLAIN_Q RATIO}
+proc epcrit::qcrit::beside_plain {ctx points} {
+    set charges [dict create]
+    foreach point $points {
+        if {[dict exists $point qcrit]} {
+            dict set charges [list [dict get $point circuit] [dict get $point corner] [dict get $point upset]] [dict get $point qcrit]
+        }
+    }
+    set found {}
+    dict for {key charge} $charges {
+        lassign $key circuit corner upset
+        set spec [dict get $ctx circuits $circuit]
+        if {![dict exists $spec plain] || ![dict exists $charges [list [dict get $spec plain] $corner $upset]]} {
+            continue
+        }
+        set twin [dict get $charges [list [dict get $spec plain] $corner $upset]]
+        lappend found [list $circuit [dict get $spec plain] $corner $upset $charge $twin [expr {$charge / $twin}]]
+    }
+    return $found
 }

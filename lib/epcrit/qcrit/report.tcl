@@ -46,6 +46,16 @@ proc epcrit::qcrit::qcrit_report {ctx title points failures} {
         }]]
         lappend text ""
     }
+    set beside [beside_plain $ctx $points]
+    if {[llength $beside] > 0} {
+        lappend text "Extracted beside plain: the critical charge of each circuit on its extracted netlist over that of its\
+            plain twin on the kit's netlist, at each corner where both ran"
+        lappend text [epcrit::report::table {circuit plain corner upset "extracted fC" "plain fC" ratio} [lmap entry $beside {
+            lassign $entry circuit plain corner upset extracted twin ratio
+            list $circuit $plain $corner $upset [epcrit::report::fixed $extracted] [epcrit::report::fixed $twin] [format %.4f $ratio]
+        }]]
+        lappend text ""
+    }
     set summary [summary $ctx $points]
     dict for {name count} $summary {
         lappend text "$name = $count"

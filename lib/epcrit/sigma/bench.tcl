@@ -1,12 +1,12 @@
 # BENCH UNDER SIGNOFF
 # One circuit's sigmas of critical charge, with its Monte Carlo where the configuration
 # asks for it, and the count of those figures that moved against baselines/sigma.tsv
-proc epcrit::sigma::signoff {circuit montecarlo jobs} {
+proc epcrit::sigma::signoff {circuit montecarlo netlists jobs} {
     variable corner
     lassign [epcrit::signoff::context $jobs] ctx signoff_corner
     epcrit::signoff::only_at sigma $signoff_corner $corner
     epcrit::header::for_corner $ctx $corner
-    set circuits [epcrit::signoff::circuits $ctx]
+    set circuits [epcrit::signoff::circuits $ctx $netlists]
     if {$circuit ni $circuits} {
         epcrit::fail "circuit $circuit of the sigma bench is not in $::env(SIGNOFF_NETLIST) (found: [join $circuits {, }])"
     }

@@ -87,7 +87,7 @@ proc epcrit::sigma::montecarlo_circuit_lines {ctx circuit} {
     set upsets [epcrit::config::upsets]
     set lines [list "vsup vdd 0 {[dict get $spec supply]}"]
     lappend lines {*}[dict get $spec bias] {*}[dict get $spec bias_at_[stored_value [lindex $upsets 0]]]
-    lappend lines [dict get $spec instance]
+    lappend lines [epcrit::deck::instance $ctx $circuit]
     set switches [bias_switches $ctx $circuit]
     if {[llength $switches] > 0} {
         lappend lines "* bias of the later upset, altered before its search"
