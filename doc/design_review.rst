@@ -400,17 +400,80 @@ eight faults, ended in SIGNOFF PASS.
      - doc/results/sigma.txt gives each stage's time in the release run and
        a CI estimate of 3,405 core-seconds, 28 minutes on two cores. No CI
        run on two cores is committed.
+   * - V1
+     - high
+     - CI's library holds dfxtp_2 alone, and the planned design ran through
+       dfxtp_2 and dlxtp_1, so ``dfflibmap`` stops with "D latches are not
+       supported" in every CI run.
+     - A design is chosen from the cells its library holds: flip-flops only
+       in CI, flip-flops and latches in the release run.
+     - Not built: the timing library and its downstream checks stand in
+       signoff/pending (``architecture:liberty``,
+       ``architecture:liberty:downstream``).
+   * - V2
+     - high
+     - Magic names the extracted subcircuit after the kit cell, so signoff
+       hands the kit's plain netlist to the extracted circuit's decks; the
+       node exists there too and the charges come out 17 to 29% low.
+     - The extracted circuits have their own configuration,
+       ``signoff/epcrit-extracted.toml``, whose ``[[cell]]`` entries name the
+       campaign's netlists ``build/epcrit/extracted/CELL.spice``. Its benches
+       take ``--netlists magic``, which picks the extracted circuits of the
+       cells signoff gave and refuses a netlist other than the magic stage's
+       own extraction; the plain benches pick the plain circuits only. A
+       netlist that includes other files is read through its includes, as
+       signoff writes it.
+     - tests/signoff.test (signoff-key-extracted: dlxtp_1_magic's deck has the
+       campaign's key under the extracted configuration and plain dlxtp_1's
+       does not; signoff-circuits-by-netlists), tests/magic.test
+       (magic-ports-by-name). The CI run of ``signoff/epcrit-extracted.toml``.
+   * - V3
+     - high
+     - The constraint time solves D(t*, p) = 1.1 D_far(p); dropping the
+       1.1 dD_far/dp term gives a device that moves both delays alike ten times
+       its true sensitivity with the wrong sign.
+     - The constraint deck holds the far clock edge too, and
+       dt*/dp = -(dD/dp - 1.1 dD_far/dp) / (dD/dt).
+     - Not built: stands in signoff/pending
+       (``architecture:liberty:constraint_sigma``).
+   * - V4
+     - medium
+     - Counted in transients, the plan's CI came to about 6,200 core-seconds
+       against its 6,000, and a 4 ns window cannot hold a point at 1.5 ns slew.
+     - Timing is budgeted by transient count with windows sized per point;
+       the extracted kit cells run at three corners in CI and fifteen in the
+       release run; CI's timing Monte Carlo is a 20-sample same-draw check.
+     - The extracted cells at three corners in CI and every corner in the
+       release campaign: spec/circuits.spec (``ci_corners``, ``ci_sigma``),
+       tests/stages.test (stages-campaign-once). The timing parts are not
+       built (``architecture:liberty``). No CI run on two cores is committed.
+   * - V5
+     - medium
+     - The beta readback compared the fitted dlnbeta with 0, so a model drop
+       that adds a ``mulu0`` draw of even 0.05% fails an accuracy row that can
+       never be pending, with the extractor working.
+     - The test chips read back ``mulu0`` as well as ``delvto``; the beta
+       error is the fitted dlnbeta less the applied ln(mulu0_b / mulu0_a). A
+       card's draw is read from its own text: one that draws on any parameter
+       other than ``delvto`` and ``mulu0`` is treated like special_nfet_01v8.
+     - tests/extract.test (extract-mulu0-draw: an overlay whose nfet_01v8 draws
+       mulu0 with a sigma of 1% passes the readback rows and gives the drawn
+       sigma of ln beta; extract-readback-no-mulu0), tests/fit.test
+       (fit-beta-error-applied).
 
 The findings come from the first round (O1 to O5, L1 to L5, B1 to B5), the second
-round (R1 to R3 and S1 to S5) and the third round (T1 to T5). The built part is
+round (R1 to R3 and S1 to S5), the third round (T1 to T5) and the fourth round
+(V1 to V5). The built part is
 the critical-charge search with playback and the pulse check on all eight circuits
 at fifteen corners, the run reading, the circuit check, the header and netlist
 handling under signoff, the ledger with its claims and slots, the baselines,
 regression report and worst case, the mismatch extraction with the fit about each
-device's own table point, and the sensitivity sum and Monte Carlo of all eight
-circuits. No finding of these rounds waits on a pending part or on a missed figure.
-The rows of signoff/pending stand for the parts of the fourth round's chapters
-that are not built yet (Magic extraction, the 5 V cell, the timing library).
+device's own table point, the sensitivity sum and Monte Carlo of all eight
+circuits, and the Magic extraction of the two kit cells with their extracted
+circuits. No finding of the first three rounds waits on a pending part or on a
+missed figure; V1 and V3 wait on the timing library, and the rows of
+signoff/pending stand for the parts of the fourth round's chapters that are not
+built yet (the 5 V cell and the timing library).
 
 doc/results/qcrit.txt and doc/results/extract.txt are earlier runs (qcrit at
 commit a081171, extract at commit 492fd0c). The release run repeated both, and

@@ -32,6 +32,34 @@ test signoff-key-circuits {the two circuits get different keys} -body {
     expr {[search_key $ctx pair_svt_min] eq [search_key $ctx dfxtp_2]}
 } -result 0
 
+# FINDING V2: the extracted cells bear the kit cells' names. Their configuration hands the
+# benches a netlist that includes the campaign's extraction files.
+proc extracted_context {} {
+    set ctx [signoff_context]
+    epcrit::command::netlists [epcrit::qcrit::context jobs 2] {dlxtp_1_magic dfxtp_2_magic}
+    set netlist [file join [scratch extracted-netlist] cells.spice]
+    epcrit::write_atomic $netlist [string map [list @BUILD@ [epcrit::build_dir]] \
+        [epcrit::read_file [file join $::tests_dir fixtures signoff-extracted-cells.spice]]]
+    return [dict replace $ctx netlist_file $netlist]
+}
+
+test signoff-key-extracted {dlxtp_1_magic's deck under the extracted configuration has the campaign's key, and plain dlxtp_1's deck does not} -body {
+    set ctx [extracted_context]
+    list [expr {[search_key [epcrit::qcrit::context] dlxtp_1_magic] eq [search_key $ctx dlxtp_1_magic]}] \
+        [expr {[search_key [epcrit::qcrit::context] dlxtp_1] eq [search_key $ctx dlxtp_1]}]
+} -result {1 0}
+
+test signoff-circuits-by-netlists {a bench takes the plain or the extracted circuits of the cells signoff gave, by its netlists option} -body {
+    set ctx [extracted_context]
+    set ::env(SIGNOFF_NETLIST) [dict get $ctx netlist_file]
+    try {
+        list [epcrit::signoff::circuits $ctx plain] [epcrit::signoff::circuits $ctx magic] \
+            [epcrit::signoff::circuits [signoff_context] plain] [failure {epcrit::signoff::circuits [signoff_context] magic}]
+    } finally {
+        unset ::env(SIGNOFF_NETLIST)
+    }
+} -match glob -result {{dlxtp_1 dfxtp_2} {dlxtp_1_magic dfxtp_2_magic} {pair_svt_min dfxtp_2} {*: sky130_fd_sc_hd__dfxtp_2 is not the netlist that the magic stage extracted (*/extracted/sky130_fd_sc_hd__dfxtp_2.spice)}}
+
 test signoff-temperature {a signoff header at another temperature stops the run naming it} -body {
     set header [file join [scratch header] header.spice]
     set text [epcrit::read_file [file join $tests_dir fixtures signoff-header-tt_27.spice]]

@@ -166,24 +166,44 @@ proc epcrit::deck::folder_key {directory} {
 
 # NETLISTS
 
-# Subcircuits of a netlist file by name, parsed once while the file is unchanged
-proc epcrit::deck::subckts {path} {
+# Subcircuits of a netlist file by name, parsed once while the file is unchanged. With
+# FOLLOW, the files that its .include lines name outside a subcircuit add theirs, as in
+# signoff's netlist of a bench, which includes the configured netlist files.
+proc epcrit::deck::subckts {path {follow 1}} {
     variable netlists
     if {![file isfile $path]} {
         epcrit::fail "$path: no such file"
     }
     file stat $path stat
     set signature [list $stat(size) $stat(mtime) $stat(ino)]
-    if {[dict exists $netlists $path] && [dict get $netlists $path stat] eq $signature} {
-        return [dict get $netlists $path subckts]
+    if {![dict exists $netlists $path] || [dict get $netlists $path stat] ne $signature} {
+        dict set netlists $path [dict create stat $signature {*}[parse_netlist $path]]
     }
+    set subckts [dict get $netlists $path subckts]
+    if {$follow} {
+        foreach file [dict get $netlists $path includes] {
+            dict for {name text} [subckts [file join [file dirname $path] $file]] {
+                if {![dict exists $subckts $name]} {
+                    dict set subckts $name $text
+                }
+            }
+        }
+    }
+    return $subckts
+}
+
+# {subckts {NAME TEXT ...} includes {FILE ...}} of one netlist file
+proc epcrit::deck::parse_netlist {path} {
     set subckts [dict create]
+    set includes {}
     set name ""
     foreach line [split [epcrit::read_file $path] \n] {
         if {$name eq ""} {
             if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
                 set name [string tolower $name]
                 set lines [list $line]
+            } elseif {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> file]} {
+                lappend includes $file
             }
             continue
         }
@@ -196,8 +216,7 @@ proc epcrit::deck::subckts {path} {
     if {$name ne ""} {
         epcrit::fail "$path: subcircuit $name has no .ends"
     }
-    dict set netlists $path [dict create stat $signature subckts $subckts]
-    return $subckts
+    return [dict create subckts $subckts includes $includes]
 }
 
 proc epcrit::deck::subckt {path name} {

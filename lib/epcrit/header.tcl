@@ -186,7 +186,7 @@ proc epcrit::header::subckts {header} {
     if {![dict exists $subckts $includes]} {
         set found [dict create]
         foreach file [dict keys [model_files $header]] {
-            dict for {name text} [epcrit::deck::subckts $file] {
+            dict for {name text} [epcrit::deck::subckts $file 0] {
                 if {![dict exists $found $name]} {
                     dict set found $name $text
                 }

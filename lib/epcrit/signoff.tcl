@@ -48,6 +48,15 @@ proc epcrit::signoff::circuits {ctx {netlists plain}} {
     if {[llength $names] == 0} {
         epcrit::fail "$::env(SIGNOFF_NETLIST) holds no circuit of spec/circuits.spec"
     }
+
+    # an extracted circuit must get the bench's own extraction, never the kit's netlist
+    foreach name $names {
+        set cell [dict get $ctx circuits $name subckt]
+        if {$netlists eq "magic" && [dict get $subckts [string tolower $cell]] ne
+                [epcrit::deck::subckt [epcrit::deck::extracted_file $cell] $cell]} {
+            epcrit::fail "$::env(SIGNOFF_NETLIST): $cell is not the netlist that the magic stage extracted ([epcrit::deck::extracted_file $cell])"
+        }
+    }
     return $names
 }
 

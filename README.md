@@ -15,7 +15,12 @@ critical charge at tt_27 by the first-order sensitivity sum over every transisto
 beside a 200-sample Monte Carlo. Every critical charge, worst case, extracted sigma
 and sigma of charge is compared with the committed baselines `baselines/qcrit.tsv`
 and `baselines/sigma.tsv`. The circuits are our six cross-coupled pairs in `cells/`
-and the kit's `sky130_fd_sc_hd__dlxtp_1` and `sky130_fd_sc_hd__dfxtp_2`.
+and the kit's `sky130_fd_sc_hd__dlxtp_1` and `sky130_fd_sc_hd__dfxtp_2`, on the kit's
+netlists and again on netlists that the bench extracts from the kit's layout with Magic
+(`dlxtp_1_magic`, `dfxtp_2_magic`). The kit's netlists give each transistor its W and L
+only, while the extracted ones hold the junction areas and about 1 fF of wiring on each
+storage node, so their critical charge is the figure for sign-off. The extraction's
+device counts and node capacitances are compared with `baselines/magic.tsv`.
 `signoff/pending` lists every unmet item. The method is
 described in `doc/method.md`, and `doc/regression.md` says how a model drop or a
 simulator upgrade is taken.
@@ -28,24 +33,29 @@ The kit must be reachable first:
 
 | command | what it does |
 | --- | --- |
-| `make campaign` | installs what is missing, then runs every built stage (`bin/epcrit campaign`): critical charge of every circuit and corner, the pulse check, the mismatch extraction, the sigma of charge of every circuit with the Monte Carlo of the three minimum pairs, and the comparison of both results files with their baselines; `make campaign JOBS=4` limits it to four ngspice processes |
+| `make campaign` | installs what is missing, then runs every built stage once (`bin/epcrit campaign`): the Magic extraction of the kit cells, critical charge of every circuit at its corners with the pulse check, the mismatch extraction, the sigma of charge with the Monte Carlo of the three minimum pairs, and the comparison of each results file with its baseline; `make campaign JOBS=4` limits it to four ngspice processes |
 | `make test` | installs what is missing, then runs the tests (`tclsh tests/all.tcl`) |
 
-`make release` runs the release configuration: the campaign with the Monte Carlo of
-all eight circuits (`bin/epcrit campaign --montecarlo all`), then
-`signoff run signoff/epcrit-release.toml`, which adds the Monte Carlo rows of the
-double pairs and the kit cells to those CI runs.
+CI's campaign takes a circuit at the corners its `ci_corners` key names (the extracted
+cells at tt_27, ss_125 and ff_m40) and leaves out the sigma of a circuit whose `ci_sigma`
+is `no` (the extracted cells). `make release` runs the release configuration: the
+campaign at every corner with every sigma and every Monte Carlo
+(`bin/epcrit campaign --scope release --montecarlo all`), then
+`signoff run signoff/epcrit-release.toml` and
+`signoff run signoff/epcrit-extracted-release.toml`, which add their rows to CI's.
+Baselines are written from a release run.
 
 The stages can be run alone:
 
 | command | what it does |
 | --- | --- |
+| `bin/epcrit magic` | the Magic extraction of the kit cells of `--circuits A,B`, netgen's match, the node check and the node capacitances, its report and its results file `magic.tsv`; every other stage runs it first, without a report, for the extracted circuits it takes |
 | `bin/epcrit qcrit` | critical charge with `--circuits A,B`, `--corners C,D` and `--jobs N` (default: the number of cores), its report and its results file |
 | `bin/epcrit pulse` | the pulse check |
 | `bin/epcrit extract` | mismatch extraction with `--flavours A,B` and `--jobs N`, its report, Pelgrom plot and results file |
 | `bin/epcrit sigma` | sigma of critical charge of `--circuits A,B` (default: every built circuit) with the Monte Carlo of `--montecarlo A,B`, `minimum` (the default), `all` or `none`; it first finds the nominal charges at tt_27 and extracts the geometries those circuits use, and no others; its report gives the time of the extraction, the sensitivity decks and the Monte Carlo, and its results file holds the extracted sigmas beside the sigmas of charge (a partial run) |
 | `bin/epcrit regress BASELINE ?RESULTS?` | compares a results file with a baseline; without RESULTS it takes the newest results of the baseline's kind, which must come from a complete run that passed |
-| `bin/epcrit baseline write ?RESULTS?` | writes `baselines/qcrit.tsv` or `baselines/sigma.tsv`, by the figures it holds, from the results of a complete run that passed (default: the newest critical-charge results) |
+| `bin/epcrit baseline write ?RESULTS?` | writes `baselines/magic.tsv`, `baselines/qcrit.tsv` or `baselines/sigma.tsv`, by the figures it holds, from the results of a complete run that passed (default: the newest critical-charge results) |
 
 The campaign runs each stage once, in order: qcrit (every circuit and corner, with the
 pulse check), extract, then sigma, which takes its nominal charges and extracted sigmas
@@ -101,6 +111,19 @@ key but another value, have another deck key, changed within the tolerance, move
 or are missing on either side, and groups the changed figures by the inputs that
 differ (`doc/regression.md`).
 
+## Reading the magic report
+
+| column or line | meaning |
+| --- | --- |
+| circuit, cell | the extracted circuit and the kit cell whose layout (`libs.ref/LIBRARY/mag/CELL.mag`) Magic extracted, capacitance only |
+| devices, capacitors | the transistors and capacitors of the netlist with capacitors |
+| node, complement | the storage node and its complement, each with its capacitance in fF to the supply rails (ground: VGND, VNB, VPWR, VPB) and to every other net (coupling) |
+| match mismatches | cells that netgen did not match uniquely against the kit's subcircuit; each is a failed extraction that names netgen's final line and gives no figure |
+| failed runs | extractions that failed, and storage nodes missing from the extracted cell or touching other device terminals than in the kit's netlist |
+
+The qcrit report then gives each extracted circuit's critical charge beside its plain
+twin's at every corner where both ran.
+
 ## Reading the extract report
 
 | section or line | meaning |
@@ -138,6 +161,7 @@ says that no plot was written and keeps the table.
 | --- | --- |
 | ngspice 45 | every simulation, one single-threaded process per run folder |
 | sky130A in `$PDK_ROOT` | device models of `libs.tech/combined` and the kit's standard-cell netlists |
+| Magic 8.3 and netgen 1.5 | the extraction of the kit cells from their layout, with the kit's `sky130A.magicrc`, and its match against the kit's netlist with `sky130A_setup.tcl` |
 | tcl 8.6, tcllib and tcllib-critcl (Debian packages) | the bench and its tests; tcllib-critcl gives the compiled SHA-256 of the deck keys |
 | flock (util-linux) | claims on decks and the shared ngspice slots |
 | gnuplot (Debian package gnuplot-nox) | the Pelgrom plot of the extract report |
@@ -148,9 +172,12 @@ says that no plot was written and keeps the table.
 `bin/epcrit bench`, holds their figures to the specification's limits in the locked
 `signoff/epcrit.limits.toml` and to the rows of `signoff/epcrit.toml`, and plants
 the faults listed in
-`signoff/epcrit.toml`. Only a last line of `SIGNOFF PASS` is signed off. CI
-(`.ci/run`) runs the tests, then the campaign, whose ledger the benches find their
-decks in, then the whole configuration, and prints `signoff/pending`.
+`signoff/epcrit.toml`. The extracted cells bear the kit cells' names, so they have a
+configuration of their own, `signoff/epcrit-extracted.toml`, whose `[[cell]]` entries
+name the campaign's netlists `build/epcrit/extracted/CELL.spice` and whose benches
+`qcrit` and `magic` take `--netlists magic`. Only a last line of `SIGNOFF PASS` is
+signed off. CI (`.ci/run`) runs the tests, then the campaign, whose ledger the benches
+find their decks in, then both whole configurations, and prints `signoff/pending`.
 
 ## Layout
 
@@ -158,11 +185,11 @@ decks in, then the whole configuration, and prints `signoff/pending`.
 | --- | --- |
 | `bin/epcrit` | command line |
 | `lib/epcrit/` | Tcl package, the core: `config.tcl` (what every stage reads: spec paths, upsets, limit rows, bisection limits), `figures.tcl` (the table of figure kinds: unit, tolerance, key shape, results file), spec files, headers, decks and keys, run logs, ledger, pool and its run wrapper, results, regression, statistics, reports; `signoff.tcl` the environment of a bench under signoff; `command.tcl` the commands, which run the stages |
-| `lib/epcrit/STAGE/` | one folder per stage (`qcrit`, `extract`, `sigma`): `STAGE.tcl` with the entry points `context`, `campaign`, `rows` and `report`, `report.tcl` its report writer, `bench.tcl` its benches under signoff, and the helpers it alone uses (`geometry.tcl` and `fit.tcl` with the fitter's wrapper `fitrun.tcl` for extract, `sensitivity.tcl` and `montecarlo.tcl` for sigma) |
-| `templates/` | SPICE deck templates with `@NAME@` placeholders |
+| `lib/epcrit/STAGE/` | one folder per stage (`magic`, `qcrit`, `extract`, `sigma`): `STAGE.tcl` with the entry points `context`, `campaign`, `rows` and `report`, `report.tcl` its report writer, `bench.tcl` its benches under signoff, and the helpers it alone uses (`magicrun.tcl`, the runner of a Magic job; `geometry.tcl` and `fit.tcl` with the fitter's runner `fitrun.tcl` for extract; `sensitivity.tcl` and `montecarlo.tcl` for sigma) |
+| `templates/` | SPICE deck templates with `@NAME@` placeholders, `bisect.sp` the one bisection loop of the search, sensitivity and Monte Carlo decks, and `extract.tcl` the Magic script |
 | `cells/` | our pair subcircuits |
 | `spec/` | pulse, corners, circuits, extraction geometries, simulator options and the Monte Carlo |
-| `baselines/` | `qcrit.tsv` and `sigma.tsv`, the committed baselines, written by `bin/epcrit baseline write` |
-| `signoff/` | `epcrit.toml` (CI), `epcrit-release.toml` (includes it and adds the Monte Carlo of the double pairs and the kit cells), the locked `epcrit.limits.toml` and `pending` |
+| `baselines/` | `magic.tsv`, `qcrit.tsv` and `sigma.tsv`, the committed baselines, written by `bin/epcrit baseline write` |
+| `signoff/` | `epcrit.toml` (CI), `epcrit-release.toml` (includes it and adds the Monte Carlo of the double pairs and the kit cells), `epcrit-extracted.toml` (CI's rows of the extracted cells) and `epcrit-extracted-release.toml` (their other corners, worst case and sigma), the locked `epcrit.limits.toml` and `pending` |
 | `tests/` | tcltest files, `cases/` (inputs we wrote), `fixtures/` (files from signoff), `faults/` (patches) |
 | `doc/` | `method.md`, `regression.md`, `design_review.rst` and `results/` (short reports of named runs) |
