@@ -285,8 +285,8 @@ proc epcrit::command::expected_figures {kind} {
     set devices [lmap geometry [epcrit::extract::geometry_set $ctx $readable] {
         string cat [dict get $geometry flavour]/[epcrit::extract::token $geometry]
     }]
-    set domains [dict create circuit $circuits corner [dict keys [dict get $ctx corners]] \
-        upset [epcrit::config::upsets] device $devices]
+    set domains [dict create circuit $circuits circuit:magic [epcrit::magic::circuits $ctx $circuits] \
+        corner [dict keys [dict get $ctx corners]] upset [epcrit::config::upsets] device $devices role {node complement}]
     return [epcrit::figures::expected [epcrit::figures::of_results $kind] $domains]
 }
 

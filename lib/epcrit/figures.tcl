@@ -2,7 +2,8 @@ namespace eval epcrit::figures {
     # KINDS OF FIGURE
     # unit; tolerance of the regression gate {share of the baseline, floor in the unit};
     # the fields of the key after the kind; the results file and baseline that hold it;
-    # what a run must cover to measure it, with the key field it is taken per
+    # what a run must cover to measure it, with the key field it is taken per; and, where
+    # not every circuit gives one, the circuits that do (magic: those Magic extracts)
     variable kinds {
         qcrit {
             unit fC tolerance {0.02 0.05} key {circuit corner upset} results qcrit covers qcrit
@@ -33,15 +34,15 @@ namespace eval epcrit::figures {
             about "Monte Carlo sigma of critical charge"
         }
         devices {
-            unit 1 tolerance {0 0} key {circuit} results magic covers magic
+            unit 1 tolerance {0 0} key {circuit} results magic covers magic circuits magic
             about "devices of a cell extracted with Magic"
         }
         cap_ground {
-            unit fF tolerance {0.01 0.001} key {circuit role} results magic covers magic
+            unit fF tolerance {0.01 0.001} key {circuit role} results magic covers magic circuits magic
             about "extracted capacitance of a storage node to the supply rails"
         }
         cap_coupling {
-            unit fF tolerance {0.01 0.001} key {circuit role} results magic covers magic
+            unit fF tolerance {0.01 0.001} key {circuit role} results magic covers magic circuits magic
             about "extracted capacitance of a storage node to other nets"
         }
     }
@@ -195,13 +196,16 @@ proc epcrit::figures::tolerance_text {} {
 }
 
 # Every figure of KINDS that a complete run gives, from the domain of each key field:
-# DOMAINS maps circuit, corner, upset and device to their values
+# DOMAINS maps circuit, circuit:magic, corner, upset, device and role to their values
 proc epcrit::figures::expected {chosen domains} {
     variable kinds
     set expected {}
     foreach kind $chosen {
         set names [list $kind]
         foreach field [dict get $kinds $kind key] {
+            if {$field eq "circuit" && [dict exists $kinds $kind circuits]} {
+                set field circuit:[dict get $kinds $kind circuits]
+            }
             set names [concat {*}[lmap name $names {
                 lmap value [dict get $domains $field] {string cat $name / $value}
             }]]
