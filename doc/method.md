@@ -759,3 +759,61 @@ kit cell's sensitivity deck 5 to 7. From these, CI (the same with only the minim
 pairs' Monte Carlo and CI's configuration) needs about 3,400 core-seconds, 28 minutes
 on two cores.
 
+
+## Extracted netlists
+
+The kit's SPICE netlists of the standard cells give each transistor its W and L only,
+so their junction areas default to zero and no wiring is modelled. The magic stage
+therefore extracts dlxtp_1 and dfxtp_2 from the kit's layout (`libs.ref/sky130_fd_sc_hd/mag`)
+with Magic and the kit's `sky130A.magicrc`, capacitance only, and runs first in the
+campaign so that every later stage finds the netlists in `build/epcrit/extracted/`.
+The Magic script is `templates/extract.tcl`. It sets `extract path` to the run folder
+and `extract do local`, because Magic runs as root here and otherwise writes its `.ext`
+files beside the layout, inside the kit. It writes one netlist with capacitors for the
+decks (`cthresh 0`) and one without for the match. netgen with the kit's
+`sky130A_setup.tcl` must match the second uniquely against the kit's subcircuit, and
+the storage node and its complement must touch the same device terminals (flavour,
+W/L, and gate, bulk or drain-source, since an extraction may swap drain and source)
+as in the kit's netlist. A cell that fails either gives no figure and no netlist, and
+its extracted circuit stays out of the later stages. The job is a ledger run whose key
+covers the script, the layout, Magic's technology and start-up files, netgen's set-up,
+the kit's subcircuit and both tools' versions, and its record keeps both netlists and
+netgen's verdict. The decks of the extracted circuits carry the layout and those kit
+files in their provenance, so a regression report names a changed `.mag` or
+technology file.
+
+The extracted subcircuit keeps the kit cell's name and its port names, but not always
+their order, so the instance line of an extracted circuit is written again by port
+name. The geometries of the extracted devices are those of the plain cells; their
+junction areas and perimeters leave the mismatch as it is.
+
+Capacitance on a storage node counts each capacitor that touches it, to the supply
+rails (VGND, VNB, VPWR, VPB) as ground and to any other net as coupling. In the release
+run of 2026-12-20 15:40 UTC at 7dc24e7 (doc/results holds no report of it yet) the
+latch node a_560_47# of dlxtp_1 held 0.477 fF to ground and 0.513 fF of coupling, 0.990
+fF in all, and its complement 0.676 and 0.456 fF; the master node a_466_413# of dfxtp_2
+held 0.447 and 0.649 fF, and its complement 0.414 and 0.550 fF. signoff's own extraction
+of dlxtp_1 gives the latch node the same figures within 1% (tests/magic.test). With
+these the critical charge at CI's three corners rose against the plain netlist's by:
+
+| circuit | upset | tt_27 fC (plain) | ss_125 fC (plain) | ff_m40 fC (plain) |
+| --- | --- | --- | --- | --- |
+| dlxtp_1_magic | 1to0 | 8.633 (6.445), +33.9% | 8.055 (5.863), +37.4% | 9.070 (6.961), +30.3% |
+| dlxtp_1_magic | 0to1 | 15.078 (12.609), +19.6% | 11.039 (8.742), +26.3% | 19.203 (16.703), +15.0% |
+| dfxtp_2_magic | 1to0 | 9.242 (6.586), +40.3% | 8.586 (5.957), +44.1% | 9.695 (7.102), +36.5% |
+| dfxtp_2_magic | 0to1 | 14.391 (11.695), +23.1% | 11.180 (8.570), +30.5% | 17.516 (14.891), +17.6% |
+
+CI takes the extracted circuits at these three corners and leaves their sigma of charge
+to the release run, which takes every corner. In that run their sensitivity sums came
+to 0.1184 and 0.3918 fC for dlxtp_1_magic (1 to 0, 0 to 1) against Monte Carlo sigmas of
+0.1146 and 0.3607 fC, ratios 1.033 and 1.086, and to 0.1336 and 0.5115 fC for
+dfxtp_2_magic against 0.1393 and 0.5339 fC, ratios 0.959 and 0.958.
+
+The extracted cells bear the kit cells' names, so a configuration that lists the plain
+kit cell would hand the plain netlist to their decks. They have their own configuration,
+`signoff/epcrit-extracted.toml`, whose cells name the campaign's netlist files; signoff
+hands the benches a netlist that includes those files, which the bench reads through its
+includes, and a bench of the extracted circuits refuses a netlist other than the magic
+stage's own extraction. The fault magic_capacitance_dropped raises the script's `cthresh`
+above every capacitor; its build step extracts the cells again, and it is caught by the
+regression of the extracted critical charges and by the moved node capacitances.
