@@ -789,7 +789,7 @@ junction areas and perimeters leave the mismatch as it is.
 
 Capacitance on a storage node counts each capacitor that touches it, to the supply
 rails (VGND, VNB, VPWR, VPB) as ground and to any other net as coupling. In the release
-run of 2026-12-20 15:40 UTC at 7dc24e7 (doc/results holds no report of it yet) the
+run of 2026-12-20 15:40 UTC at 7dc24e7 (doc/results/magic.txt is its magic report) the
 latch node a_560_47# of dlxtp_1 held 0.477 fF to ground and 0.513 fF of coupling, 0.990
 fF in all, and its complement 0.676 and 0.456 fF; the master node a_466_413# of dfxtp_2
 held 0.447 and 0.649 fF, and its complement 0.414 and 0.550 fF. signoff's own extraction
