@@ -31,7 +31,7 @@ test circuit-all {every circuit of spec/circuits.spec passes the check, the extr
     lmap circuit [epcrit::config::built $ctx] {
         failure {epcrit::deck::check_circuit $ctx $circuit}
     }
-} -result [lrepeat 10 "no error"]
+} -result [lrepeat 12 "no error"]
 
 test circuit-pair-node {a node that is not on the instance line names its spec line} -body {
     check pair_svt_min node nonexistent
@@ -77,5 +77,26 @@ test circuit-nets {ports and inner nets of a subcircuit with continuation and pa
 test circuit-nets-unknown {an element the reader does not know is an error} -body {
     failure {epcrit::deck::nets ".subckt cell a\nZ1 a 0 mesfet\n.ends"}
 } -result {cannot read the nodes of: Z1 a 0 mesfet}
+
+# THE HOLD BIAS
+# The GPIO hold latch's write path must stay off: HLD_H_N high opens it, and a missing
+# reset line leaves RST_H floating
+
+test circuit-hold-open {the latch with HLD_H_N held high is refused before any deck is staged} -body {
+    lassign [edited_circuits com_ctl_ls bias {vhld hld 0 {vdd}}] ctx path line
+    set before [llength [glob -nocomplain -directory [file join [epcrit::build_dir] runs] *]]
+    set message [failure {epcrit::qcrit::campaign $ctx {circuits com_ctl_ls corners tt_27}}]
+    list [regsub {^[^:]+:\d+: } $message {SPEC:LINE: }] \
+        [expr {[llength [glob -nocomplain -directory [file join [epcrit::build_dir] runs] *]] == $before}]
+} -result {{SPEC:LINE: com_ctl_ls: no bias line holds hld at 0 V for both stored values (as vNAME hld 0 0), so the deck is not searched} 1}
+
+test circuit-hold-dc {a hold line written with dc is held; one held only for one stored value is not} -body {
+    set ctx [epcrit::qcrit::context]
+    dict set ctx circuits com_ctl_ls bias [list {vhld hld 0 dc 0} {vrst rst 0 0} {vset set 0 0} {vpw vpwr 0 {vdd}}]
+    set held [failure {epcrit::deck::check_held $ctx com_ctl_ls}]
+    dict set ctx circuits com_ctl_ls bias [list {vrst rst 0 0} {vset set 0 0} {vpw vpwr 0 {vdd}}]
+    dict set ctx circuits com_ctl_ls bias_at_1 [list {vin in 0 0} {vhld hld 0 0}]
+    list $held [regexp {no bias line holds hld at 0 V} [failure {epcrit::deck::check_held $ctx com_ctl_ls}]]
+} -result {{no error} 1}
 
 cleanupTests

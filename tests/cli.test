@@ -21,7 +21,7 @@ test cli-help {--help on each subcommand lists its options with their defaults} 
         lassign [epcrit_command {*}$command --help] status output
         list $status [regexp -all {\(default: [^)]+\)} $output]
     }
-} -result {{0 3} {0 3} {0 4}}
+} -result {{0 3} {0 3} {0 5}}
 
 test cli-help-campaign {campaign --help names every stage and every baseline} -body {
     lassign [epcrit_command campaign --help] status output

@@ -137,7 +137,7 @@ proc case_circuits {ctx} {
     return $ctx
 }
 
-test extract-geometry-set {the ten circuits give 18 circuit geometries and 24 law geometries, seeds distinct} -body {
+test extract-geometry-set {the twelve built circuits give 27 circuit geometries and 28 law geometries, seeds distinct} -body {
     set ctx [epcrit::extract::context jobs 2]
     epcrit::command::netlists $ctx [epcrit::config::built $ctx]
     set geometries [epcrit::extract::geometry_set $ctx [epcrit::config::built $ctx]]
@@ -146,12 +146,13 @@ test extract-geometry-set {the ten circuits give 18 circuit geometries and 24 la
         [llength [lmap geometry $geometries {expr {[dict get $geometry role] eq "law" ? 1 : [continue]}}]] \
         [llength $seeds] [llength [lsort -unique $seeds]]
 } -match list -result {
-    {nfet_01v8 0.42/0.15} {nfet_01v8 0.64/0.15} {nfet_01v8 0.65/0.15} {nfet_01v8 0.84/0.15}
-    {pfet_01v8 0.42/0.15} {pfet_01v8 0.84/0.15} {nfet_01v8_lvt 0.42/0.15} {nfet_01v8_lvt 0.84/0.15}
+    {nfet_01v8 0.42/0.15} {nfet_01v8 0.64/0.15} {nfet_01v8 0.65/0.15} {nfet_01v8 0.84/0.15} {nfet_01v8 1.00/0.25}
+    {pfet_01v8 0.42/0.15} {pfet_01v8 0.84/0.15} {nfet_01v8_lvt 0.42/0.15} {nfet_01v8_lvt 0.84/0.15} {nfet_01v8_lvt 1.00/0.15}
     {pfet_01v8_hvt 0.42/0.15} {pfet_01v8_hvt 0.64/0.15} {pfet_01v8_hvt 0.75/0.15} {pfet_01v8_hvt 0.84/0.15}
-    {pfet_01v8_hvt 1.00/0.15} {nfet_g5v0d10v5 0.42/0.50} {nfet_g5v0d10v5 0.84/0.50} {pfet_g5v0d10v5 0.42/0.50}
-    {pfet_g5v0d10v5 0.84/0.50} {special_nfet_01v8 0.36/0.15}
-    24 204 204
+    {pfet_01v8_hvt 1.00/0.15} {pfet_01v8_hvt 1.00/0.25}
+    {nfet_g5v0d10v5 0.42/0.50} {nfet_g5v0d10v5 0.84/0.50} {nfet_g5v0d10v5 1.00/0.60} {nfet_g5v0d10v5 0.75/1.00}
+    {nfet_g5v0d10v5 3.00/0.60} {pfet_g5v0d10v5 0.42/0.50} {pfet_g5v0d10v5 0.75/0.50} {pfet_g5v0d10v5 0.84/0.50}
+    {pfet_g5v0d10v5 3.00/0.60} {special_nfet_01v8 0.36/0.15} {nfet_05v0_nvt 1.00/0.90} 28 298 298
 }
 
 test extract-seed-rule {deck seeds follow from the flavour's seed and the geometry} -body {
@@ -164,6 +165,32 @@ test extract-kit-units {kit W and L in u and continuation lines are read in um} 
     set ctx [case_circuits [geometry_context geometries_small.spec]]
     epcrit::extract::devices $ctx kit_units
 } -result {{x1 nfet_01v8 1.0 0.15} {x2 nfet_01v8 0.42 0.15}}
+
+proc finger_context {} {
+    set ctx [geometry_context geometries_native.spec]
+    dict set ctx circuits_file [case_path extract_fingers.spec]
+    dict set ctx circuits [epcrit::spec::circuits [case_path extract_fingers.spec]]
+    return $ctx
+}
+
+test extract-fingers {kit cards with m=4, mult=1 and layout parameters are read as one finger's W/L} -body {
+    set ctx [finger_context]
+    set geometry [lindex [epcrit::extract::geometry_set $ctx {hold_fingers}] 0]
+    list [epcrit::extract::devices $ctx hold_fingers] \
+        [lmap key {label role users seeds} {dict get $geometry $key}]
+} -result {{{XI58 nfet_05v0_nvt 1.0 0.9} {XI59 nfet_05v0_nvt 1.0 0.9}} {1.00/0.90 circuit {{hold_fingers XI58} {hold_fingers XI59}} 808001800}}
+
+test extract-mult {an instance with mult=2 is refused by name} -body {
+    failure {epcrit::extract::devices [finger_context] multiplied}
+} -result "[case_path extract_fingers.spec]:12: multiplied: XI2 has mult = 2, which scales its mismatch and is not read"
+
+test extract-split-fingers {an instance with m=0.5 is refused by name} -body {
+    failure {epcrit::extract::devices [finger_context] split_fingers}
+} -result "[case_path extract_fingers.spec]:22: split_fingers: XI1 has m = 0.5, not a whole number of fingers"
+
+test extract-unknown-parameter {a parameter the reader does not know is still refused, beside m and mult} -body {
+    failure {epcrit::extract::devices [finger_context] folded}
+} -result "[case_path extract_fingers.spec]:32: folded: XI2 has nf, which change its mismatch and are not read"
 
 test extract-spice-number {SPICE numbers with scale suffixes} -body {
     lmap text {0.42 420000u 1e+06u 150n 2.5} {format %.6g [epcrit::deck::spice_number $text]}
@@ -254,9 +281,9 @@ proc run_decks {decks} {
     return $results
 }
 
-# The flavour's geometry of pair_svt_min with its VT and sweep
-proc swept_geometry {ctx flavour} {
-    set geometry [lindex [epcrit::extract::geometry_set $ctx {pair_svt_min} [list $flavour]] 0]
+# The flavour's first geometry of the circuit with its VT and sweep
+proc swept_geometry {ctx flavour {circuit pair_svt_min}} {
+    set geometry [lindex [epcrit::extract::geometry_set $ctx [list $circuit] [list $flavour]] 0]
     set deck [epcrit::extract::stage $ctx threshold $geometry]
     set figures [lindex [dict get [run_decks [list $deck]] [dict get $deck key]] 1]
     lassign [epcrit::fit::sweep_table $deck $figures] voltages currents
@@ -544,6 +571,66 @@ test extract-run-hand-sigma {the kit's single-device sigma(VT0) of nfet_01v8 0.4
     list $constant $card_terms [format %.2f [expr {1e3 * $hand}]] [dict get $stats pairs] $inside
 } -result {3.356e-03 {1 1} 55.45 200 {1 0 0}}
 
+# A NATIVE 5 V DEVICE OF FOUR FINGERS
+# nfet_05v0_nvt 1.00/0.90 as the GPIO hold latch uses it, one test chip of 20 pairs
+
+proc native_run {} {
+    memo native {
+        set ctx [finger_context]
+        dict set ctx jobs 2
+        fitted_run $ctx [swept_geometry $ctx nfet_05v0_nvt hold_fingers] {}
+    }
+}
+
+test extract-native-sweep {VT of nfet_05v0_nvt 1.00/0.90 lies near 0.1 V and its sweep runs 0.2 V above it to 5 V} -body {
+    set geometry [dict get [native_run] geometry]
+    set vt [dict get $geometry vt]
+    lassign [dict get $geometry sweep] start stop step
+    list [expr {$vt > 0.05 && $vt < 0.2}] [near $start [expr {$vt + 0.2}] 0.0005] $stop \
+        [near [expr {$start + 25 * $step}] 5.0 1e-5]
+} -result {1 1 5.0 1}
+
+# An nfet's current falls as delvto rises, so its s_VT is negative
+test extract-native-table {s_VT of nfet_05v0_nvt is negative, and its magnitude within 0.8 to 1.4 times gm/ID of the nominal table row at both ends of the sweep} -body {
+    set run [native_run]
+    set table [dict get $run geometry table]
+    set centre [epcrit::fit::centre]
+    set figures [deck_figures $run table]
+    lassign [epcrit::fit::sweep_table [dict get $run decks table] $figures] voltages currents
+    set ratio [epcrit::fit::gm_over_id $voltages [dict get $currents r$centre]]
+    set first [expr {-[dict get $table s_vt_first] / [lindex $ratio 0]}]
+    set last [expr {-[dict get $table s_vt_last] / [lindex $ratio end]}]
+    list [expr {[dict get $table s_vt_first] < 0 && [dict get $table s_vt_last] < 0}] \
+        [expr {$first > 0.8 && $first < 1.4}] [expr {$last > 0.8 && $last < 1.4}] \
+        [near [dict get $table nominal_delvto] [dict get $figures delvto_r$centre] 1e-12]
+} -result {1 1 1 1}
+
+test extract-native-known-shift {each known shift on nfet_05v0_nvt comes back within 5% with the sign of the device that carries it} -body {
+    lmap result [dict get [native_run] geometry shifts] {
+        set row [list [dict get $result shift] [dict get $result device]]
+        foreach quantity {dvt0 dlnbeta} {
+            set error [dict get $result error_$quantity]
+            if {$error ne ""} {
+                lappend row [expr {abs($error) < 5}] [expr {[dict get $result $quantity] > 0 ? "+" : "-"}]
+            }
+        }
+        set row
+    }
+} -result {{delvto b 1 +} {delvto a 1 -} {mulu0 b 1 +} {mulu0 a 1 -} {both b 1 + 1 +} {both a 1 - 1 -}}
+
+# 20 pairs leave the single readback to sampling, so only the pair figures are gated here
+test extract-native-readback {the chip of nfet_05v0_nvt reads back its draw, meets the pair readback gates and gives three result rows} -body {
+    set run [native_run]
+    set ctx [dict get $run ctx]
+    set geometry [dict get $run geometry]
+    set readback [dict get $geometry stats readback]
+    set rows [epcrit::extract::rows $ctx [dict create geometries [list $geometry]]]
+    list [epcrit::extract::reads_back $ctx nfet_05v0_nvt] [dict get $geometry stats pairs] \
+        [lsearch -all -inline -not [lmap miss [epcrit::extract::misses $ctx $geometry] {lindex $miss 0}] single_readback] \
+        [expr {[dict get $readback applied_sigma] > 0}] \
+        [lmap row $rows {dict get $row figure}] [lsort -unique [lmap row $rows {dict get $row corner}]]
+} -result {1 20 {} 1 {sigma_vt0/nfet_05v0_nvt/1p00_0p90 sigma_lnbeta/nfet_05v0_nvt/1p00_0p90 rho/nfet_05v0_nvt/1p00_0p90} tt_27}
+
 # DAMAGED RECORDS
 
 # The fitter only reads the ledger: a record that misses its hash fails the fit, names
@@ -714,11 +801,11 @@ test extract-cli-help {extract and bench extract list their options with default
         set output [exec [file join $::repo_root bin epcrit] {*}$command --help]
         regexp -all {\(default: [^)]+\)} $output
     }
-} -result {2 4}
+} -result {2 5}
 
 test extract-cli-flavour {an unknown flavour in --flavours is named before any deck runs} -body {
     catch {exec [file join $repo_root bin epcrit] extract --flavours nokit_nfet --jobs 1 2>@1} output
     lindex [split $output \n] 0
-} -result {epcrit: unknown entry 'nokit_nfet' in --flavours (known: nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_hvt, nfet_g5v0d10v5, pfet_g5v0d10v5, special_nfet_01v8)}
+} -result {epcrit: unknown entry 'nokit_nfet' in --flavours (known: nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_hvt, nfet_g5v0d10v5, pfet_g5v0d10v5, special_nfet_01v8, nfet_05v0_nvt)}
 
 cleanupTests

@@ -296,7 +296,7 @@ test regress-baseline-incomplete {a baseline is not written from a run that lack
     set path [file join [scratch bad] results.tsv]
     epcrit::write_atomic $path [good_text]
     string map [list $path FILE] [failure {epcrit::command::baseline_write $path}]
-} -match glob -result {FILE is not a complete run; it lacks 318 figures: *}
+} -match glob -result {FILE is not a complete run; it lacks 352 figures: *}
 
 # RUNS, THEIR FOLDERS AND THEIR VERDICTS
 

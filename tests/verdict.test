@@ -88,9 +88,12 @@ test verdict-middle {nodes halfway are undecided after three longer windows} -bo
 # 6 windows they are decided in the last run, after 12 they are still between the
 # decision levels at its end.
 
-proc settle_after {windows} {
+proc settle_after {windows {window ""}} {
     set ctx [epcrit::qcrit::context]
-    expr {[dict get $ctx pulse delay] + $windows * [epcrit::deck::window $ctx]}
+    if {$window eq ""} {
+        set window [epcrit::deck::window $ctx pair_svt_min]
+    }
+    expr {[dict get $ctx pulse delay] + $windows * $window}
 }
 
 test verdict-last-window-flip {a flip reached within the last extended window is decided in the fourth run} -body {
@@ -107,6 +110,33 @@ test verdict-last-window-hold {a dip that recovers within the last extended wind
 
 test verdict-past-last-window {a flip reached only after the last window is undecided} -body {
     verdict 1to0 0.0 1.0 0.5 [settle_after 12]
+} -match glob -result {failed {deck error: undecided at 10 fC*}}
+
+# A CIRCUIT'S OWN WINDOW
+# A circuit whose nodes recover slowly starts at its own window of 2 ns and doubles it
+# by the same count: nodes that settle 3 windows after the pulse start are undecided in
+# the first run and decided in the third; nodes that settle after 12 are undecided in
+# the last run and fail, never read as a hold.
+
+proc window_verdict {settle} {
+    set ctx [level_context 1to0 0.0 1.0 0.5 $settle]
+    dict set ctx circuits levels window 2e-9
+    set deck [epcrit::deck::stage $ctx pulse levels tt_27 1to0 {Q_PULSE 10}]
+    set result [resolve_one $deck]
+    if {[lindex $result 0] ne "ok"} {
+        return $result
+    }
+    list [figure $result verdict] [regexp -all {No. of Data Rows} [epcrit::read_file [file join [dict get $deck dir] run.log]]]
+}
+
+test verdict-own-window {a circuit's own window of 2 ns is the first run's, and doubling decides a slow flip in the third run} -body {
+    set ctx [level_context 1to0 0 1]
+    dict set ctx circuits levels window 2e-9
+    list [epcrit::deck::window $ctx levels] [window_verdict [settle_after 3 2e-9]]
+} -result {2e-9 {1.0 3}}
+
+test verdict-own-window-undecided {a flip past the circuit's last doubled window fails as undecided} -body {
+    window_verdict [settle_after 12 2e-9]
 } -match glob -result {failed {deck error: undecided at 10 fC*}}
 
 cleanupTests

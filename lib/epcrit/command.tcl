@@ -287,7 +287,9 @@ proc epcrit::command::expected_figures {kind} {
     }]
     set domains [dict create circuit $circuits circuit:magic [epcrit::magic::circuits $ctx $circuits] \
         corner [dict keys [dict get $ctx corners]] upset [epcrit::config::upsets] device $devices role {node complement}]
-    return [epcrit::figures::expected [epcrit::figures::of_results $kind] $domains]
+    return [lmap figure [epcrit::figures::expected [epcrit::figures::of_results $kind] $domains] {
+        expr {[epcrit::figures::taken $ctx $figure] ? $figure : [continue]}
+    }]
 }
 
 proc epcrit::command::baseline_write {results_path} {
@@ -344,9 +346,9 @@ proc epcrit::command::regress {baseline_path results_path} {
 }
 
 # BENCHES UNDER SIGNOFF
-proc epcrit::command::bench {name circuit montecarlo netlists jobs} {
+proc epcrit::command::bench {name circuit montecarlo netlists scope jobs} {
     switch -- $name {
-        qcrit - worst {return [epcrit::qcrit::signoff_$name $netlists $jobs]}
+        qcrit - worst {return [epcrit::qcrit::signoff_$name $netlists $scope $jobs]}
         pulse {return [epcrit::qcrit::signoff_pulse $jobs]}
         extract {return [epcrit::extract::signoff $jobs]}
         sigma {return [epcrit::sigma::signoff $circuit $montecarlo $netlists $jobs]}

@@ -107,9 +107,11 @@ proc epcrit::config::context {args} {
     }
     dict set ctx pulse_hash [epcrit::sha256 [epcrit::read_file [dict get $ctx pulse_file]]]
     dict for {name spec} [dict get $ctx circuits] {
-        foreach corner [expr {[dict exists $spec ci_corners] ? [dict get $spec ci_corners] : {}}] {
-            if {![dict exists $ctx corners $corner]} {
-                epcrit::fail "[dict get $ctx circuits_file]:[dict get $spec lines ci_corners]: $name: unknown corner $corner in ci_corners"
+        foreach key {corners ci_corners} {
+            foreach corner [expr {[dict exists $spec $key] ? [dict get $spec $key] : {}}] {
+                if {![dict exists $ctx corners $corner]} {
+                    epcrit::fail "[dict get $ctx circuits_file]:[dict get $spec lines $key]: $name: unknown corner $corner in $key"
+                }
             }
         }
     }
@@ -128,13 +130,16 @@ proc epcrit::config::built {ctx} {
 proc epcrit::config::corners_of {ctx circuit scope} {
     set spec [dict get $ctx circuits $circuit]
     set corners [dict keys [dict get $ctx corners]]
-    if {$scope eq "release" || ![dict exists $spec ci_corners]} {
-        return $corners
+    foreach key [expr {$scope eq "release" ? {corners} : {corners ci_corners}}] {
+        if {[dict exists $spec $key]} {
+            set corners [lmap corner $corners {expr {$corner in [dict get $spec $key] ? $corner : [continue]}}]
+        }
     }
-    return [lmap corner $corners {expr {$corner in [dict get $spec ci_corners] ? $corner : [continue]}}]
+    return $corners
 }
 
 # Whether a run of SCOPE takes the circuit's sigma of charge
 proc epcrit::config::sigma_of {ctx circuit scope} {
-    return [expr {$scope eq "release" || [dict get $ctx circuits $circuit ci_sigma] eq "yes"}]
+    set spec [dict get $ctx circuits $circuit]
+    return [expr {[dict get $spec sigma] eq "yes" && ($scope eq "release" || [dict get $spec ci_sigma] eq "yes")}]
 }

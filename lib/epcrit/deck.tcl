@@ -192,7 +192,9 @@ proc epcrit::deck::subckts {path {follow 1}} {
     return $subckts
 }
 
-# {subckts {NAME TEXT ...} includes {FILE ...}} of one netlist file
+# {subckts {NAME TEXT ...} includes {FILE ...}} of one netlist file. A subcircuit's text
+# is kept as signoff writes it into a bench's netlist: continuation lines joined, comment
+# lines dropped, .subckt and .ends in lower case.
 proc epcrit::deck::parse_netlist {path} {
     set subckts [dict create]
     set includes {}
@@ -201,16 +203,20 @@ proc epcrit::deck::parse_netlist {path} {
         if {$name eq ""} {
             if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
                 set name [string tolower $name]
-                set lines [list $line]
+                set lines [list [regsub -nocase {^\s*\.subckt} $line .subckt]]
             } elseif {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> file]} {
                 lappend includes $file
             }
             continue
         }
-        lappend lines $line
         if {[regexp -nocase {^\s*\.ends\M} $line]} {
+            lappend lines [regsub -nocase {^\s*\.ends} $line .ends]
             dict set subckts $name "[join $lines \n]\n"
             set name ""
+        } elseif {[regexp {^\s*\+(.*)$} $line -> rest]} {
+            lset lines end "[string trimright [lindex $lines end]] [string trim $rest]"
+        } elseif {![regexp {^\s*\*} $line]} {
+            lappend lines $line
         }
     }
     if {$name ne ""} {
@@ -321,6 +327,23 @@ proc epcrit::deck::check_circuit {ctx circuit} {
             epcrit::fail "$where:[dict get $lines $role]: $circuit: $role $net is not a net of the deck (instance [lindex $instance 0] of [dict get $spec subckt])"
         }
     }
+    check_held $ctx $circuit
+}
+
+# Each net of held_low must be held at 0 V by a bias line for both stored values, such as
+# the hold, set and reset of a latch whose write path must stay off while it is struck
+proc epcrit::deck::check_held {ctx circuit} {
+    set spec [dict get $ctx circuits $circuit]
+    if {![dict exists $spec held_low]} {
+        return
+    }
+    set cards [lmap card [dict get $spec bias] {string tolower [regsub -all {\s+} [string trim $card] " "]}]
+    foreach net [dict get $spec held_low] {
+        set net [string tolower $net]
+        if {[lsearch -regexp $cards "^v\\S* [regsub -all {\W} $net {\\&}] 0 (dc )?0\$"] < 0} {
+            epcrit::fail "[dict get $ctx circuits_file]:[dict get $spec lines held_low]: $circuit: no bias line holds $net at 0 V for both stored values (as vNAME $net 0 0), so the deck is not searched"
+        }
+    }
 }
 
 # DECK TEXT
@@ -396,8 +419,13 @@ proc epcrit::deck::spice_number {text} {
     epcrit::fail "unknown scale suffix in $text"
 }
 
+# The corner's vdd or vdd_hv, or the circuit's own supply in volts
 proc epcrit::deck::supply_value {ctx circuit corner} {
-    return [dict get $ctx corners $corner [dict get $ctx circuits $circuit supply]]
+    set supply [dict get $ctx circuits $circuit supply]
+    if {[epcrit::is_number $supply]} {
+        return $supply
+    }
+    return [dict get $ctx corners $corner $supply]
 }
 
 # Placeholder values of the bisection loop, each limit from the configuration
@@ -410,9 +438,13 @@ proc epcrit::deck::bisection_values {} {
         ABS_BOUND [epcrit::config::bisection abs_bound]]
 }
 
-# At least a least length and a number of tau_fall after the pulse start
-proc epcrit::deck::window {ctx} {
+# At least a least length, or the circuit's own window where it gives one, and a number
+# of tau_fall after the pulse start
+proc epcrit::deck::window {ctx circuit} {
     lassign [dict get $ctx window] least taus
+    if {[dict exists $ctx circuits $circuit window]} {
+        set least [dict get $ctx circuits $circuit window]
+    }
     return [expr {max($least, $taus * [dict get $ctx pulse tau_fall])}]
 }
 
@@ -513,7 +545,7 @@ proc epcrit::deck::frame {ctx kind circuit corner about netlist control} {
         TAU_FALL [dict get $pulse tau_fall] \
         DRIVE [dict get $netlist drive] \
         NODE [dict get $ctx circuits $circuit node] \
-        WINDOW [window $ctx] \
+        WINDOW [window $ctx $circuit] \
         TSTEP [dict get $options max_step] \
         TMAX [dict get $options max_step] \
         VSUPPLY [supply_value $ctx $circuit $corner] \

@@ -136,6 +136,29 @@ proc epcrit::figures::cover {figure {ctx ""}} {
     return $cover
 }
 
+# Whether a release run takes the figure at all: a circuit's charge at a corner it is
+# taken at, its worst case where it is taken at every corner, its sigma where it has one
+proc epcrit::figures::taken {ctx figure} {
+    set parts [parts $figure]
+    if {![dict exists $parts circuit] || ![dict exists $ctx circuits [dict get $parts circuit]]} {
+        return 1
+    }
+    set circuit [dict get $parts circuit]
+    switch -- [lindex [get $figure covers] 0] {
+        qcrit {
+            set corners [epcrit::config::corners_of $ctx $circuit release]
+            if {[dict exists $parts corner]} {
+                return [expr {[dict get $parts corner] in $corners}]
+            }
+            return [expr {[llength $corners] == [dict size [dict get $ctx corners]]}]
+        }
+        sensitivity - montecarlo {
+            return [epcrit::config::sigma_of $ctx $circuit release]
+        }
+    }
+    return 1
+}
+
 proc epcrit::figures::release_only {ctx figure} {
     set parts [parts $figure]
     if {![dict exists $parts circuit] || ![dict exists $ctx circuits [dict get $parts circuit]]} {

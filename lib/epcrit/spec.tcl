@@ -226,11 +226,16 @@ proc epcrit::spec::corners {path} {
     return $table
 }
 
-# A circuit may name the corners and the sigma that CI's campaign runs (ci_corners,
-# ci_sigma; the release runs every corner and every sigma) and its plain twin (plain),
-# beside which its critical charge is reported
+# A circuit may name the only corners it is taken at (corners), whether its sigma of
+# charge is taken (sigma), the corners and the sigma that CI's campaign runs (ci_corners,
+# ci_sigma; the release runs the rest), its plain twin (plain), beside which its critical charge is reported, its own
+# first window in seconds (window), and nets that its bias must hold at 0 V (held_low).
+# Its supply is vdd, vdd_hv or a number of volts.
 proc epcrit::spec::circuits {path} {
-    set keys {built netlist subckt instance node complement supply bias bias_at_1 bias_at_0 devices ci_corners ci_sigma plain}
+    set keys {
+        built netlist subckt instance node complement supply bias bias_at_1 bias_at_0 devices
+        corners ci_corners sigma ci_sigma plain window held_low
+    }
     set required {built netlist subckt instance node complement supply devices}
     lassign [sections $path {} $keys $required {bias bias_at_1 bias_at_0}] top table
     dict for {name fields} $table {
@@ -238,13 +243,22 @@ proc epcrit::spec::circuits {path} {
         if {[dict get $fields built] ni {yes no}} {
             epcrit::fail "$path:$line: built must be yes or no"
         }
-        if {[dict get $fields supply] ni {vdd vdd_hv}} {
-            epcrit::fail "$path:$line: supply must be vdd or vdd_hv"
+        set supply [dict get $fields supply]
+        if {$supply ni {vdd vdd_hv} && ([catch {number $path $line supply $supply}] || $supply <= 0)} {
+            epcrit::fail "$path:$line: supply must be vdd, vdd_hv or a number of volts above zero"
         }
-        if {![dict exists $fields ci_sigma]} {
-            dict set table $name ci_sigma yes
-        } elseif {[dict get $fields ci_sigma] ni {yes no}} {
-            epcrit::fail "$path:[dict get $fields lines ci_sigma]: ci_sigma must be yes or no"
+        if {[dict exists $fields window]} {
+            set key_line [dict get $fields lines window]
+            if {[number $path $key_line window [dict get $fields window]] <= 0} {
+                epcrit::fail "$path:$key_line: window must be above zero"
+            }
+        }
+        foreach key {sigma ci_sigma} {
+            if {![dict exists $fields $key]} {
+                dict set table $name $key yes
+            } elseif {[dict get $fields $key] ni {yes no}} {
+                epcrit::fail "$path:[dict get $fields lines $key]: $key must be yes or no"
+            }
         }
         if {[dict exists $fields plain] && ![dict exists $table [dict get $fields plain]]} {
             epcrit::fail "$path:[dict get $fields lines plain]: plain names no circuit of the file: [dict get $fields plain]"

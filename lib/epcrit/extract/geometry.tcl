@@ -85,10 +85,25 @@ proc epcrit::extract::devices {ctx circuit} {
             lassign [split $word =] name value
             dict set parameters [string tolower $name] $value
         }
-        # An extracted netlist adds junction areas and perimeters, which the mismatch does not see
-        set extra [lsearch -all -inline -not -regexp [dict keys $parameters] {^(w|l|ad|as|pd|ps|nrd|nrs)$}]
+        # Junction, stress and layout parameters leave the drawn mismatch alone, and so does
+        # m: the card draws one delvto for all fingers of an instance, with the sigma of one
+        set extra [lsearch -all -inline -not -regexp [dict keys $parameters] \
+            {^(w|l|ad|as|pd|ps|nrd|nrs|sa|sb|sd|topography|area|perim|m|mult)$}]
         if {[llength $extra] > 0} {
             epcrit::fail "$where: $circuit: $instance has [join $extra {, }], which change its mismatch and are not read"
+        }
+        if {[dict exists $parameters m]} {
+            set fingers [dict get $parameters m]
+            if {[catch {epcrit::deck::spice_number $fingers} value] || $value < 1 || $value != round($value)} {
+                epcrit::fail "$where: $circuit: $instance has m = $fingers, not a whole number of fingers"
+            }
+        }
+        # The card divides the drawn sigma by sqrt(l w mult)
+        if {[dict exists $parameters mult]} {
+            set mult [dict get $parameters mult]
+            if {[catch {epcrit::deck::spice_number $mult} value] || $value != 1} {
+                epcrit::fail "$where: $circuit: $instance has mult = $mult, which scales its mismatch and is not read"
+            }
         }
         set size {}
         foreach name {w l} {

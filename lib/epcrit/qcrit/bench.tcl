@@ -1,9 +1,23 @@
 # BENCHES UNDER SIGNOFF
 
+# The circuits that a bench of SCOPE takes at CORNER: ci, those whose CI campaign takes
+# it; rest, those that only the release campaign takes there
+proc epcrit::qcrit::scoped {ctx circuits corner scope} {
+    lmap circuit $circuits {
+        set ci [expr {$corner in [epcrit::config::corners_of $ctx $circuit ci]}]
+        set release [expr {$corner in [epcrit::config::corners_of $ctx $circuit release]}]
+        expr {($scope eq "ci" ? $ci : $release && !$ci) ? $circuit : [continue]}
+    }
+}
+
 # Critical charges at signoff's corner, the counts and this corner's regression
-proc epcrit::qcrit::signoff_qcrit {netlists jobs} {
+proc epcrit::qcrit::signoff_qcrit {netlists scope jobs} {
     lassign [epcrit::signoff::context $jobs] ctx corner
-    set found [campaign $ctx [dict create circuits [epcrit::signoff::circuits $ctx $netlists] corners [list $corner]]]
+    set circuits [scoped $ctx [epcrit::signoff::circuits $ctx $netlists] $corner $scope]
+    if {[llength $circuits] == 0} {
+        epcrit::fail "no circuit of $::env(SIGNOFF_NETLIST) is taken at $corner by a $scope bench"
+    }
+    set found [campaign $ctx [dict create circuits $circuits corners [list $corner]]]
     set points [dict get $found points]
     epcrit::signoff::report qcrit [lindex [qcrit_report $ctx [epcrit::report::heading [epcrit::signoff::run $ctx] qcrit] \
         $points [dict get $found failures]] 0]
@@ -59,9 +73,17 @@ proc epcrit::qcrit::corner_regression {ctx corner baseline results} {
 
 # Worst case over every corner of the circuits signoff gave; its own corner takes
 # signoff's header and the others ours, which the qcrit bench compares at each corner
-proc epcrit::qcrit::signoff_worst {netlists jobs} {
+proc epcrit::qcrit::signoff_worst {netlists scope jobs} {
     lassign [epcrit::signoff::context $jobs] ctx corner
-    set circuits [epcrit::signoff::circuits $ctx $netlists]
+    set every [dict size [dict get $ctx corners]]
+    set circuits [lmap circuit [epcrit::signoff::circuits $ctx $netlists] {
+        set ci [expr {[llength [epcrit::config::corners_of $ctx $circuit ci]] == $every}]
+        set release [expr {[llength [epcrit::config::corners_of $ctx $circuit release]] == $every}]
+        expr {($scope eq "ci" ? $ci : $release && !$ci) ? $circuit : [continue]}
+    }]
+    if {[llength $circuits] == 0} {
+        epcrit::fail "no circuit of $::env(SIGNOFF_NETLIST) has its worst case in a $scope bench"
+    }
     set found [campaign $ctx [dict create circuits $circuits corners [dict keys [dict get $ctx corners]]]]
     epcrit::signoff::report worst [lindex [qcrit_report $ctx [epcrit::report::heading [epcrit::signoff::run $ctx ", every corner"] worst] \
         [dict get $found points] [dict get $found failures]] 0]

@@ -20,7 +20,10 @@ netlists and again on netlists that the bench extracts from the kit's layout wit
 (`dlxtp_1_magic`, `dfxtp_2_magic`). The kit's netlists give each transistor its W and L
 only, while the extracted ones hold the junction areas and about 1 fF of wiring on each
 storage node, so their critical charge is the figure for sign-off. The extraction's
-device counts and node capacitances are compared with `baselines/magic.tsv`.
+device counts and node capacitances are compared with `baselines/magic.tsv`. The 5 V
+storage cell is the kit's GPIO hold latch `sky130_fd_io__com_ctl_ls`, held with HLD_H_N,
+SET_H and RST_H low, at VCC_IO 5.0 V at every corner (`com_ctl_ls`) and at the I/O's
+typical 3.3 V at tt_27 (`com_ctl_ls_3v3`).
 `signoff/pending` lists every unmet item. The method is
 described in `doc/method.md`, and `doc/regression.md` says how a model drop or a
 simulator upgrade is taken.
@@ -37,8 +40,10 @@ The kit must be reachable first:
 | `make test` | installs what is missing, then runs the tests (`tclsh tests/all.tcl`) |
 
 CI's campaign takes a circuit at the corners its `ci_corners` key names (the extracted
-cells at tt_27, ss_125 and ff_m40) and leaves out the sigma of a circuit whose `ci_sigma`
-is `no` (the extracted cells). `make release` runs the release configuration: the
+cells at tt_27, ss_125 and ff_m40, the GPIO hold latch at tt_27) and leaves out the
+sigma of a circuit whose `ci_sigma` is `no` (the extracted cells and the latch). A
+circuit's `corners` key limits it in every run (the latch at 3.3 V to tt_27), and
+`sigma = no` takes no sigma of it at all. `make release` runs the release configuration: the
 campaign at every corner with every sigma and every Monte Carlo
 (`bin/epcrit campaign --scope release --montecarlo all`), then
 `signoff run signoff/epcrit-release.toml` and

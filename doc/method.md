@@ -62,6 +62,9 @@ source and `.ic` of a kit cell are tied to the flattened node name
 | pair_5v_double | nfet_g5v0d10v5, pfet_g5v0d10v5 | 0.84/0.50 | 5.0 V | q | qb |
 | dlxtp_1 | kit cell sky130_fd_sc_hd__dlxtp_1 | kit | 1.8 V | xdut.a_560_47# | xdut.a_713_21# |
 | dfxtp_2 | kit cell sky130_fd_sc_hd__dfxtp_2 | kit | 1.8 V | xdut.a_466_413# | xdut.a_634_159# |
+| dlxtp_1_magic, dfxtp_2_magic | the kit cells extracted with Magic | as drawn | 1.8 V | as above | as above |
+| com_ctl_ls | kit cell sky130_fd_io__com_ctl_ls | kit | VCC_IO 5.0 V, VPWR 1.8 V | xdut.fbk | xdut.fbk_n |
+| com_ctl_ls_3v3 | the same, at tt_27 alone | kit | VCC_IO 3.3 V, VPWR 1.8 V | xdut.fbk | xdut.fbk_n |
 
 The pairs are our cross-coupled inverters in `cells/`, and doubled area doubles the
 width of every device. The kit cells are used unedited. A kit cell's latch is held
@@ -72,6 +75,19 @@ latch were open, to keep the input path from helping the stored state.
 | --- | --- | --- | --- | --- |
 | dlxtp_1 | GATE low | two inversions | low | high |
 | dfxtp_2 | CLK high (master) | the inverter X5/X23 | high | low |
+| com_ctl_ls | HLD_H_N, SET_H and RST_H low | IN through two inverters to XI8, which pulls fbk_n low through XI59 and XI6 | low | high |
+
+The GPIO hold latch holds a pad's drive mode, input disable and trip select while the
+core may be powered down. In hold only XI1 to XI4 (pfet_g5v0d10v5 0.75/0.5 to VCC_IO,
+nfet_g5v0d10v5 0.75/1.0 to ground) drive fbk and fbk_n: the write path XI5/XI6, gated
+by HLD_H_N, and the set and reset devices are off. The circuit's `held_low` key names
+the nets its bias must hold at 0 V for both stored values (hld, rst and set), and the
+bench refuses the circuit before any deck is written when a line is missing or holds
+one of them elsewhere. VCC_IO is the deck's net `vdd` at the circuit's supply and VPWR
+is 1.8 V. Its nodes recover slowly, so its first window is its own 2 ns (`window` in
+`spec/circuits.spec`), doubled by the usual count while a run is undecided. The circuit
+at 3.3 V gives that supply as a number, so the header's `vdd_hv` of 5.0 V is left as
+signoff's.
 
 ## Initial state and the decision
 
