@@ -139,7 +139,7 @@ twin's at every corner where both ran.
 | SINGLE-DEVICE SIGMAS | the pair sigmas divided by sqrt(2), and the single readback: sigma(VT0) over the sigma of the delvto that the kit applied to the same devices |
 | LEFT OUT | geometries that miss a gate, each with its measured figure; they are in no published table and each must have its row in `signoff/pending` |
 | AREA LAW, PELGROM TABLE | A_VT0 and A_beta per flavour and each geometry's residual against the law |
-| READBACK | per geometry of a card that draws its mismatch in `delvto`: the spread of the applied values, the per-pair error of the fitted dVT0 (mean, sigma, worst), the worst fitted dlnbeta, the ratio against the same pairs and the single readback, with a histogram of the per-pair error of every geometry |
+| READBACK | per geometry of a card that draws its mismatch on `delvto` and `mulu0` alone, as its text says: the spread of the applied delvto, the per-pair error of the fitted dVT0 (mean, sigma, worst), the sigma of the applied ln mulu0, the worst error of the fitted dlnbeta against the applied ln(mulu0_b / mulu0_a), the ratio against the same pairs and the single readback, with a histogram of the per-pair error of every geometry |
 | FITS PER DEVICE | how many devices settled after one to four fits about the table points |
 | GATES | the seven gated figures of `signoff/epcrit.limits.toml`: `known_shift_worst_pct` (at most 5) over every fitted geometry; `readback_ratio_min` and `readback_ratio_max` (0.98 to 1.02), `readback_pair_error_worst_mv` (0.5) and `readback_beta_error_worst_pct` (0.1) over the published geometries and every left-out one without its row in `signoff/pending`; `single_readback_min` and `single_readback_max` (0.95 to 1.05) over those of them with 2,000 pairs; and the left-out geometries with no row in `signoff/pending` (must be none) |
 | Pelgrom plot | `pelgrom.png` in the run's report folder, pair sigma(dVT0) against 1/sqrt(W L) with the fitted law; the PELGROM TABLE holds the same numbers |
@@ -173,14 +173,17 @@ says that no plot was written and keeps the table.
 | `signoff` | the project's sign-off, `signoff run signoff/epcrit.toml` |
 
 `signoff run` runs the benches `qcrit`, `worst`, `extract`, `pulse` and one
-`sigma_CIRCUIT` a pair through
+`sigma_CIRCUIT` a circuit through
 `bin/epcrit bench`, holds their figures to the specification's limits in the locked
 `signoff/epcrit.limits.toml` and to the rows of `signoff/epcrit.toml`, and plants
 the faults listed in
 `signoff/epcrit.toml`. The extracted cells bear the kit cells' names, so they have a
 configuration of their own, `signoff/epcrit-extracted.toml`, whose `[[cell]]` entries
 name the campaign's netlists `build/epcrit/extracted/CELL.spice` and whose benches
-`qcrit` and `magic` take `--netlists magic`. Only a last line of `SIGNOFF PASS` is
+`qcrit` and `magic` take `--netlists magic`. The `qcrit` and `worst` benches take the
+points of CI's campaign (`--scope ci`, the default); the release configurations add
+benches with `--scope rest` for the corners and worst cases that only the release
+campaign takes. Only a last line of `SIGNOFF PASS` is
 signed off. CI (`.ci/run`) runs the tests, then the campaign, whose ledger the benches
 find their decks in, then both whole configurations, and prints `signoff/pending`.
 

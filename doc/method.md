@@ -391,21 +391,36 @@ unparsed figure.
 ### Geometry set
 
 `spec/geometries.spec` gives, per flavour, the supply, the span of the kit's model
-bins, whether `delvto` can be read back, a seed and the area-law geometries. Every
-(W, L) of a device in the eight circuits is read from their netlists (`cells/` and
-the kit's `sky130_fd_sc_hd` library), so a new circuit brings its geometries with
-it. The kit writes `w=420000u`, which under the models' `scale=1u` is 0.42 um like
-our own `w=0.42`.
+bins, a seed and the area-law geometries. Every (W, L) of a device in the built
+circuits is read from their netlists (`cells/`, the kit's `sky130_fd_sc_hd` and
+`sky130_fd_io` libraries and the extracted netlists), so a new circuit brings its
+geometries with it. The kit writes `w=420000u`, which under the models' `scale=1u` is
+0.42 um like our own `w=0.42`. A device card may also carry the junction areas and
+perimeters of an extraction, the stress and layout parameters of the I/O library
+(sa, sb, sd, topography, area, perim) and its fingers `m`, none of which changes the
+draw: the kit's mismatch expression divides by sqrt(l w mult) and ignores `m`, so an
+instance with m=4 draws one value for all its fingers with the sigma of one finger,
+and its geometry is the finger's. A `mult` other than 1 is refused with the instance
+named.
 
 | geometries | decks | pairs each |
 | --- | --- | --- |
-| 18 circuit geometries of 7 flavours | 10 test chips of 200 pairs | 2,000 |
+| 27 circuit geometries of 8 flavours | 10 test chips of 200 pairs | 2,000 |
 | 4 larger geometries for each flavour but special_nfet_01v8, a decade of area above the minimum | 1 test chip | 200 |
 
-special_nfet_01v8 has bins only for 0.36 <= W < 0.42 um and 0.15 <= L < 0.18 um.
-It is characterised at 0.36/0.15, its one geometry in the kit cells, and has no
-area law. Its mismatch is drawn on vth0, toxe and voff in a model card copied per
-instance, and `delvto` reads back as 0, so it has no readback.
+Whether the test chips read back a flavour's draw is read from its card: the
+parameters of its BSIM instance and model cards whose value holds an AGAUSS term
+under MC_MM_SWITCH, directly or through a parameter of its subcircuit. A card that
+draws on `delvto` and `mulu0` alone is read back, both parameters of every instance;
+the beta readback is then the fitted dlnbeta less the applied ln(mulu0_b / mulu0_a),
+so a model drop that adds a current-factor draw is held to it instead of to zero.
+Every continuous card draws on `delvto` alone today. special_nfet_01v8 has bins only
+for 0.36 <= W < 0.42 um and 0.15 <= L < 0.18 um. It is characterised at 0.36/0.15, its
+one geometry in the kit cells, and has no area law. Its card draws on vth0, toxe and
+voff, in a model card copied per instance, and `delvto` reads back as 0, so it has no
+readback. nfet_05v0_nvt, the native device of the GPIO hold latch, has bins for W
+0.42 to 101 um and L 0.9 to 25.25 um; its VT is about 0.10 V at tt_27, so the sweep from
+VT + 0.2 V stays in saturation at 5 V.
 
 A deck's seed is the flavour's seed + 10 (4000 W/5 nm + L/5 nm) + the deck number,
 so a new geometry moves no other deck's seed. The kit draws the same normalised
