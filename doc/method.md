@@ -89,6 +89,13 @@ is 1.8 V. Its nodes recover slowly, so its first window is its own 2 ns (`window
 at 3.3 V gives that supply as a number, so the header's `vdd_hv` of 5.0 V is left as
 signoff's.
 
+OUT_H and OUT_H_N each carry 1 fF (bias lines of `spec/circuits.spec`). Unloaded, the
+release campaign of 16:10 UTC at c108d55 lost ff_125's 0-to-1 search to ngspice's
+"Timestep too small" at OUT_H_N. The load lowers the charges at tt_27 (qcrit run of
+16:15 UTC on the loaded spec, beside that campaign): 89.19 to 89.06 fC (1to0) and
+96.94 to 96.56 fC (0to1) at 5.0 V, 55.81 to 55.56 fC and 60.19 to 59.94 fC at 3.3 V, at
+most 0.45%.
+
 ## Initial state and the decision
 
 `.ic` sets the stored value and its opposite. Each run measures the node and its
