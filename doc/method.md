@@ -798,6 +798,36 @@ pairs' Monte Carlo and CI's configuration) needs about 3,400 core-seconds, 28 mi
 on two cores.
 
 
+## The GPIO hold latch: results
+
+From the release campaign of 2026-12-20 16:19 UTC at 4a5389a (`bin/epcrit campaign
+--scope release --montecarlo all --jobs 6`, 504 s wall and 2,687 core-seconds on a
+ledger that held every other circuit's decks; qcrit 278, sigma 2,392 core-seconds),
+whose reports are in `doc/results/release-1619/`. Its qcrit regression found all 320
+earlier figures unchanged and its sigma regression all 166, and the 34 charges and 43
+sigma figures that it added (com_ctl_ls, com_ctl_ls_3v3 and the new geometries) were
+written into the baselines.
+
+| circuit | corner | 1 to 0 (fC) | 0 to 1 (fC) |
+| --- | --- | --- | --- |
+| com_ctl_ls | tt_27 | 89.0625 | 96.5625 |
+| com_ctl_ls | ss_m40 | 87.1875 | 96.8125 |
+| com_ctl_ls | ff_125 | 90.6875 | 95.5625 |
+| com_ctl_ls | worst (ss_125) | 86.0625 | 90.3125 |
+| com_ctl_ls_3v3 | tt_27 | 55.5625 | 59.9375 |
+
+The brackets are 0.125 fC, and 0.25 fC at ff_m40 and sf_m40 in the 0 to 1 upset.
+Every playback held and flipped, no run failed, and the last search run's pulse ratio
+was 1.00025 at every point. At tt_27 the sum of the sensitivities gives 0.5243 fC
+(1 to 0, xi2 55% and xi1 42% of the variance: the pfet_g5v0d10v5 0.75/0.50 pull-ups)
+and 0.3044 fC (0 to 1, xi3 52% and xi4 27%: the nfet_g5v0d10v5 0.75/1.00 pull-downs),
+against Monte Carlo sigmas of 0.5082 fC (95%: 0.4628 to 0.5635) and 0.3060 fC
+(0.2786 to 0.3393): ratios 1.032 and 0.995, same-draw ratios 1.007 and 0.992. The
+write path, the set and reset devices and the input stage read a sensitivity below
+the search's resolution, as they are off in hold. No sigma is taken at 3.3 V
+(`sigma = no`), and the latch on Magic's extraction is not built (see
+`signoff/pending`).
+
 ## Extracted netlists
 
 The kit's SPICE netlists of the standard cells give each transistor its W and L only,

@@ -1,20 +1,27 @@
 # Taking a model drop or a simulator upgrade
 
-The committed baseline `baselines/qcrit.tsv` holds the 240 critical charges of the
-eight circuits at fifteen corners and the 16 worst cases, and `baselines/sigma.tsv`
-the single-device sigmas and correlations of the 42 extraction geometries. Each
-figure carries the deck key that produced it and the provenance of that deck. After
-a model drop, a simulator upgrade or an edit to a cell we run the campaign, read the
-regression reports, and only then write and commit new baselines.
+The committed baselines come from the release campaign of 2026-12-20 16:19 UTC at
+4a5389a (`baselines/magic.tsv` from that of 15:40 UTC at 7dc24e7, whose figures the
+later run left unchanged). `baselines/qcrit.tsv` holds 332 critical charges (the
+first eight circuits, dlxtp_1_magic, dfxtp_2_magic and com_ctl_ls at fifteen corners,
+com_ctl_ls_3v3 at tt_27) and the 22 worst cases; `baselines/sigma.tsv` the
+single-device sigmas and correlations of the 55 extraction geometries and the sum and
+Monte Carlo sigmas of charge of the eleven circuits that take a sigma;
+`baselines/magic.tsv` the device and capacitor counts and the node capacitances of
+the two extracted standard cells. Each figure carries the deck key that produced it
+and the provenance of that deck. After a model drop, a simulator upgrade or an edit
+to a cell we run the campaign, read the regression reports, and only then write and
+commit new baselines.
 
 ## Steps
 
 1. Run `make campaign` (or `bin/epcrit campaign --jobs N`). It runs every deck
    whose key is not in the ledger, writes the qcrit and extract reports with their
-   results files (`qcrit.tsv`, `sigma.tsv`), runs the pulse check, and compares both
-   results files with their baselines. It exits with status 1 when a figure moved
-   or is missing on either side.
-2. Read the two regression reports, `regress-qcrit.txt` and `regress-sigma.txt`, in
+   results files (`qcrit.tsv`, `sigma.tsv`, and `magic.tsv` of the magic stage), runs
+   the pulse check, and compares each results file with its baseline. It exits with
+   status 1 when a figure moved or is missing on either side.
+2. Read the three regression reports, `regress-magic.txt`, `regress-qcrit.txt` and
+   `regress-sigma.txt`, in
    the run's report folder (`build/epcrit/reports/TIME-COMMIT-PID/`; the campaign
    prints both). Every figure
    falls in one of the classes below, and the section "What changed" groups the
@@ -22,8 +29,8 @@ regression reports, and only then write and commit new baselines.
 3. When every move is explained and wanted, and the run was complete and passed
    (its results files say so in their `[run]` line, and `baseline write` refuses
    any other), write the new baselines from that run
-   with `bin/epcrit baseline write FOLDER/qcrit.tsv` and
-   `bin/epcrit baseline write FOLDER/sigma.tsv`, regenerate the corner-drift fault
+   with `bin/epcrit baseline write FOLDER/NAME.tsv` for each of the three results
+   files, regenerate the corner-drift fault
    with `tclsh tests/faults/corner_drift.tcl`, and commit them together with the
    regression reports under `doc/results/`. A geometry that now misses its readback
    band needs its row in `signoff/pending` before the extract bench passes.
