@@ -3,7 +3,7 @@
 
 JOBS ?= $(shell nproc)
 
-.PHONY: campaign release magic qcrit extract sigma test setup
+.PHONY: campaign release magic qcrit extract sigma liberty test setup
 
 campaign: setup
 	bin/epcrit campaign --jobs $(JOBS)
@@ -14,6 +14,7 @@ release: setup
 	bin/epcrit campaign --scope release --montecarlo all --jobs $(JOBS)
 	signoff run signoff/epcrit-release.toml
 	signoff run signoff/epcrit-extracted-release.toml
+	signoff run signoff/epcrit-timing.toml
 
 magic: setup
 	bin/epcrit magic --jobs $(JOBS)
@@ -26,6 +27,9 @@ extract: setup
 
 sigma: setup
 	bin/epcrit sigma --jobs $(JOBS)
+
+liberty: setup
+	bin/epcrit liberty --jobs $(JOBS)
 
 test: setup
 	tclsh tests/all.tcl

@@ -32,17 +32,17 @@ proc small_project {name} {
 
 # CAMPAIGN
 
-test stages-campaign-once {a campaign runs magic, qcrit, extract and sigma once each, and sigma reports the extraction's time from extract's own run} -body {
+test stages-campaign-once {a campaign runs magic, qcrit, extract, sigma and liberty once each, and sigma reports the extraction's time from extract's own run} -body {
     set dir [small_project campaign]
     catch {exec [info nameofexecutable] [file join $dir bin epcrit] campaign --montecarlo none --jobs 2 2>@1} output
-    set runs [lmap stage {magic qcrit extract sigma} {
+    set runs [lmap stage {magic qcrit extract sigma liberty} {
         regexp -line "^  $stage +(\\d+) run " $output -> count
         set count
     }]
     regexp -line {^Wall time (\d+) s, (\d+) core-seconds} $output -> wall core
     list $runs [regexp -line "^extraction: wall time $wall s, $core core-seconds" $output] \
         [regexp -line {^pair_svt_min +1to0 +7\.\d+ } $output]
-} -result {{1 1 1 1} 1 1}
+} -result {{1 1 1 1 1} 1 1}
 
 # FIGURE KINDS
 

@@ -132,6 +132,19 @@ proc epcrit::command::extract_run {ctx circuits chosen} {
     return [dict get $found ok]
 }
 
+# The library of the chosen cells alone, with the Magic netlists it takes
+proc epcrit::command::liberty {cells jobs} {
+    set ctx [epcrit::liberty::context jobs $jobs]
+    set known [epcrit::liberty::cells_of $ctx release]
+    set cells [pick cells $cells $known]
+    netlists $ctx [lmap cell $cells {dict get $ctx liberty cells $cell circuit}]
+    set run [plain_run "cells [join $cells ,]" $jobs]
+    dict set ctx run_title [epcrit::report::heading $run liberty]
+    set found [stage liberty $ctx [dict create cells $cells] $run]
+    epcrit::report::publish
+    return [dict get $found ok]
+}
+
 # MONTECARLO as the option gives it: names, minimum, all or none
 proc epcrit::command::montecarlo_circuits {ctx montecarlo circuits} {
     switch -- $montecarlo {
@@ -211,6 +224,20 @@ proc epcrit::command::campaign {montecarlo jobs release} {
         [concat [epcrit::extract::rows $ctx $extract] [epcrit::sigma::rows $ctx $sigma]] \
         [list extraction {*}[epcrit::sigma::covers $sigma] {*}[expr {$release ? {sensitivity:release} : {}}]]
     set ok [expr {[dict get $magic ok] && [dict get $qcrit ok] && $passed}]
+
+    # the library of the cells whose extracted netlists the Magic stage wrote
+    set start [epcrit::now]
+    set cells [lmap cell [epcrit::liberty::cells_of $ctx $scope] {
+        expr {[dict get $ctx liberty cells $cell circuit] in $circuits ? $cell : [continue]}
+    }]
+    set missing [lmap cell [epcrit::liberty::cells_of $ctx $scope] {expr {$cell in $cells ? [continue] : $cell}}]
+    dict set ctx run_title [epcrit::report::heading $run liberty]
+    set liberty [stage liberty $ctx [dict create cells $cells] $run]
+    lappend lines [stage_line liberty $start]
+    if {[llength $missing]} {
+        puts "liberty: no extracted netlist of [join $missing {, }], so the library leaves it out"
+    }
+    set ok [expr {$ok && [dict get $liberty ok] && [llength $missing] == 0}]
 
     foreach kind {magic qcrit sigma} {
         set start [epcrit::now]

@@ -20,7 +20,7 @@ namespace eval epcrit::config {
     # the spec files a context reads, each under its key
     variable spec_files {
         corners corners circuits circuits options options pulse pulse
-        geometries geometries montecarlo montecarlo
+        geometries geometries montecarlo montecarlo liberty liberty
     }
 }
 

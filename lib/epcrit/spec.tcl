@@ -532,3 +532,118 @@ proc epcrit::spec::size {path line text} {
     }
     return [list $w $l]
 }
+
+# LIBERTY
+# The library's corner, thresholds, grids and search limits, and per cell its circuit, kind,
+# pins, largest load, first estimates and whether CI takes it. Cells keep spec order.
+namespace eval epcrit::spec {
+    variable liberty_numbers {
+        temp any voltage positive delay_threshold share slew_lower share slew_upper share
+        slew_first positive slew_last positive slew_points count load_first positive load_points count
+        arcs_share positive arcs_floor positive max_refinements whole capacitance_slew positive
+        push_out positive resolution positive bracket_share positive bracket_least positive
+        max_widenings whole max_steps count phase_least positive phase_per_pf positive
+        settle_share share
+    }
+    variable liberty_kinds {ff {clock data output} latch {enable data output}}
+}
+
+proc epcrit::spec::liberty {path} {
+    variable liberty_numbers
+    variable liberty_kinds
+    set globals [list source library corner process constraint_slews {*}[dict keys $liberty_numbers]]
+    set keys {circuit kind clock enable data output max_load setup hold pulse ci}
+    lassign [sections $path $globals $keys {circuit kind data output max_load setup hold pulse ci} {}] top table lines
+    set spec [dict create file $path lines $lines]
+    dict for {key value} $top {
+        set line [dict get $lines $key]
+        if {$value eq ""} {
+            epcrit::fail "$path:$line: $key has no value"
+        }
+        if {[dict exists $liberty_numbers $key]} {
+            set sort [dict get $liberty_numbers $key]
+            if {$sort in {count whole}} {
+                if {![regexp {^(0|[1-9][0-9]*)$} $value] || ($sort eq "count" && $value < 2)} {
+                    epcrit::fail "$path:$line: $key must be a whole number[expr {$sort eq "count" ? " of at least 2" : ""}], not $value"
+                }
+            } else {
+                number $path $line $key $value
+                if {($sort eq "positive" && $value <= 0) || ($sort eq "share" && ($value <= 0 || $value >= 1))} {
+                    epcrit::fail "$path:$line: $key must be [expr {$sort eq "share" ? "above 0 and below 1" : "above zero"}], not $value"
+                }
+            }
+        }
+        dict set spec $key $value
+    }
+    if {[dict get $spec process] ni {tt ss ff sf fs}} {
+        epcrit::fail "$path:[dict get $lines process]: process must be tt, ss, ff, sf or fs"
+    }
+    if {[dict get $spec slew_lower] >= [dict get $spec slew_upper]} {
+        epcrit::fail "$path:[dict get $lines slew_upper]: slew_upper must be above slew_lower"
+    }
+    if {[dict get $spec slew_last] <= [dict get $spec slew_first]} {
+        epcrit::fail "$path:[dict get $lines slew_last]: slew_last must be above slew_first"
+    }
+    set previous 0
+    foreach value [dict get $spec constraint_slews] {
+        number $path [dict get $lines constraint_slews] constraint_slews $value
+        if {$value <= $previous} {
+            epcrit::fail "$path:[dict get $lines constraint_slews]: constraint_slews must rise from above zero"
+        }
+        set previous $value
+    }
+    if {[llength [dict get $spec constraint_slews]] < 2} {
+        epcrit::fail "$path:[dict get $lines constraint_slews]: constraint_slews needs at least two slews"
+    }
+
+    set cells [dict create]
+    dict for {name fields} $table {
+        set key_lines [dict get $fields lines]
+        set kind [dict get $fields kind]
+        if {![dict exists $liberty_kinds $kind]} {
+            epcrit::fail "$path:[dict get $key_lines kind]: kind must be [join [dict keys $liberty_kinds] { or }], not $kind"
+        }
+        foreach pin [dict get $liberty_kinds $kind] {
+            if {![dict exists $fields $pin]} {
+                epcrit::fail "$path:[dict get $fields line]: \[$name\] of kind $kind has no $pin"
+            }
+            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $fields $pin]]} {
+                epcrit::fail "$path:[dict get $key_lines $pin]: $pin must be a pin name, not [dict get $fields $pin]"
+            }
+        }
+        foreach pin {clock enable} {
+            if {[dict exists $fields $pin] && $pin ni [dict get $liberty_kinds $kind]} {
+                epcrit::fail "$path:[dict get $key_lines $pin]: a cell of kind $kind has no $pin"
+            }
+        }
+        foreach key {max_load setup hold pulse} {
+            number $path [dict get $key_lines $key] $key [dict get $fields $key]
+        }
+        foreach key {max_load pulse} {
+            if {[dict get $fields $key] <= 0} {
+                epcrit::fail "$path:[dict get $key_lines $key]: $key must be above zero"
+            }
+        }
+        if {[dict get $fields max_load] <= [dict get $spec load_first]} {
+            epcrit::fail "$path:[dict get $key_lines max_load]: max_load must be above load_first"
+        }
+        if {[dict get $fields ci] ni {yes no}} {
+            epcrit::fail "$path:[dict get $key_lines ci]: ci must be yes or no"
+        }
+        dict set cells $name [dict remove $fields value_lines]
+    }
+    if {[dict size $cells] == 0} {
+        epcrit::fail "$path: no cell"
+    }
+    dict set spec cells $cells
+    return $spec
+}
+
+# N points from FIRST to LAST, each the last times a constant ratio
+proc epcrit::spec::geometric {first last points} {
+    set values {}
+    for {set i 0} {$i < $points} {incr i} {
+        lappend values [expr {$i == $points - 1 ? double($last) : $first * pow(double($last) / $first, double($i) / ($points - 1))}]
+    }
+    return $values
+}

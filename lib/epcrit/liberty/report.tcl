@@ -1,0 +1,95 @@
+# REPORT
+# liberty.txt, {TEXT OK REASON}
+proc epcrit::liberty::report {ctx found run} {
+    return [dict create liberty.txt [liberty_report $ctx [epcrit::report::heading $run liberty] $found]]
+}
+
+proc epcrit::liberty::liberty_report {ctx title found} {
+    set spec [dict get $ctx liberty]
+    set text [list $title ""]
+    lappend text "LIBRARY [dict get $spec library] at [dict get $spec corner] (process [dict get $spec process],\
+        [dict get $spec temp] C, [dict get $spec voltage] V): delays at [expr {100 * [dict get $spec delay_threshold]}]%,\
+        slews from [expr {100 * [dict get $spec slew_lower]}]% to [expr {100 * [dict get $spec slew_upper]}]%, linear input\
+        ramps; times in ns, capacitances in pF"
+    dict for {cell data} [dict get $found cells] {
+        set refined [dict get $found refined $cell]
+        lappend text "" "$cell ([dict get $data kind], area [format %.4f [dict get $data area]] um2):\
+            [dict get $refined slews] slews by [dict get $refined loads] loads after [dict get $refined rounds] refinements"
+        foreach group [dict get $data arcs] {
+            lassign $group pin related type tables
+            dict for {name table} $tables {
+                lappend text "" "$related to $pin $type $name, rows by input slew, columns by load"
+                lappend text {*}[table_text $table]
+            }
+        }
+        foreach group [concat [dict get $data constraints] [dict get $data pulses]] {
+            lassign $group pin related type tables
+            dict for {name table} $tables {
+                lappend text "" "$pin to $related $type $name, rows by [expr {[dict exists $table index_2] ? "clock slew, columns by data slew" : "clock slew"}]"
+                lappend text {*}[table_text $table]
+            }
+        }
+        lappend text ""
+        dict for {pin edges} [dict get $data capacitance] {
+            lappend text [format "pin %s capacitance: rise %.6f pF, fall %.6f pF" $pin \
+                [lindex [dict get $edges rise] 0] [lindex [dict get $edges fall] 0]]
+        }
+    }
+
+    set centres [expr {[dict exists $found centres] ? [dict get $found centres] : {}}]
+    if {[llength $centres]} {
+        lappend text "" "CELL CENTRES: each delay and slew simulated at the centre of a cell of its table against the\
+            table's bilinear interpolation, error in ns (last round of each cell)"
+        lappend text [epcrit::report::histogram "Table less simulated at the cell centres, ns ([llength $centres] values)" \
+            [lmap centre $centres {expr {[lindex $centre 5] - [lindex $centre 4]}}]]
+    }
+    set rows {}
+    foreach line [dict get $found searches] {
+        lassign $line name status
+        if {$status eq "ok"} {
+            lassign $line - - t_hi d_far d_hi steps widenings at_floor
+            lappend rows [list $name [format %.4f [expr {1e9 * $t_hi}]] [format %.4f [expr {1e9 * $d_far}]] \
+                [format %.4f [expr {1e9 * $d_hi}]] [format %.3f [expr {$d_hi / $d_far}]] [expr {int($steps)}] [expr {int($widenings)}] \
+                [expr {$at_floor ? "yes" : "no"}]]
+        }
+    }
+    if {[llength $rows]} {
+        lappend text "" "SEARCHES: the least passing time, the clock-to-output delay with the data far and at that time,\
+            their ratio (at most 1 + push_out = [expr {1 + [dict get $spec push_out]}]), bisection steps, widenings and whether\
+            a pulse width ends at its floor, the clock ramp"
+        lappend text [epcrit::report::table {search {time ns} {far delay ns} {delay ns} ratio steps widenings floor} $rows]
+    }
+    lappend text "" "decks of the stage: [dict get $found decks]"
+    set misfits [dict get $found misfits]
+    lappend text "misfits after the last refinement = [llength $misfits]"
+    foreach line $misfits {
+        lappend text "  $line"
+    }
+    set misses {}
+    if {[llength $misfits]} {
+        lappend misses "[llength $misfits] table values depart from their interpolation"
+    }
+    if {[dict get $found library] ne ""} {
+        lappend text "library: [dict get $found library]"
+    } elseif {[dict size [dict get $found cells]] == 0 && [llength [dict get $found failures]] == 0} {
+        lappend text "library: not written, this run takes no cell"
+    } else {
+        lappend text "library: not written"
+    }
+    lassign [epcrit::report::verdict [dict get $found failures] $misses "failed cells"] lines ok reason
+    lappend text {*}$lines
+    return [list [join $text \n] $ok $reason]
+}
+
+# A table's rows, each value to 4 decimals
+proc epcrit::liberty::table_text {table} {
+    set lines {}
+    set rows [dict get $table values]
+    if {![dict exists $table index_2]} {
+        set rows [lmap entry $rows {list $entry}]
+    }
+    foreach index [dict get $table index_1] row $rows {
+        lappend lines [format "  %9.4f | %s" $index [join [lmap entry $row {format %9.4f [lindex $entry 0]}] " "]]
+    }
+    return $lines
+}

@@ -24,6 +24,11 @@ device counts and node capacitances are compared with `baselines/magic.tsv`. The
 storage cell is the kit's GPIO hold latch `sky130_fd_io__com_ctl_ls`, held with HLD_H_N,
 SET_H and RST_H low, at VCC_IO 5.0 V at every corner (`com_ctl_ls`) and at the I/O's
 typical 3.3 V at tt_27 (`com_ctl_ls_3v3`).
+The liberty stage writes a Liberty library of the kit's storage cells at
+`tt_025C_1v80` (tt models, 25 C, 1.8 V) from its own ngspice runs on the extracted
+netlists: clock-to-output delay and slew tables, setup, hold and minimum pulse width,
+and pin capacitances. It holds `sky130_fd_sc_hd__dfxtp_2`; `sky130_fd_sc_hd__dlxtp_1`,
+the sigma tables and power are not built yet.
 `signoff/pending` lists every unmet item. The method is
 described in `doc/method.md`, and `doc/regression.md` says how a model drop or a
 simulator upgrade is taken.
@@ -36,7 +41,7 @@ The kit must be reachable first:
 
 | command | what it does |
 | --- | --- |
-| `make campaign` | installs what is missing, then runs every built stage once (`bin/epcrit campaign`): the Magic extraction of the kit cells, critical charge of every circuit at its corners with the pulse check, the mismatch extraction, the sigma of charge with the Monte Carlo of the three minimum pairs, and the comparison of each results file with its baseline; `make campaign JOBS=4` limits it to four ngspice processes |
+| `make campaign` | installs what is missing, then runs every built stage once (`bin/epcrit campaign`): the Magic extraction of the kit cells, critical charge of every circuit at its corners with the pulse check, the mismatch extraction, the sigma of charge with the Monte Carlo of the three minimum pairs, the Liberty library, and the comparison of each results file with its baseline; `make campaign JOBS=4` limits it to four ngspice processes |
 | `make test` | installs what is missing, then runs the tests (`tclsh tests/all.tcl`) |
 
 CI's campaign takes a circuit at the corners its `ci_corners` key names (the extracted
@@ -47,7 +52,8 @@ circuit's `corners` key limits it in every run (the latch at 3.3 V to tt_27), an
 campaign at every corner with every sigma and every Monte Carlo
 (`bin/epcrit campaign --scope release --montecarlo all`), then
 `signoff run signoff/epcrit-release.toml` and
-`signoff run signoff/epcrit-extracted-release.toml`, which add their rows to CI's.
+`signoff run signoff/epcrit-extracted-release.toml`, which add their rows to CI's, and
+`signoff run signoff/epcrit-timing.toml` on the library.
 Baselines are written from a release run.
 
 The stages can be run alone:
@@ -59,12 +65,16 @@ The stages can be run alone:
 | `bin/epcrit pulse` | the pulse check |
 | `bin/epcrit extract` | mismatch extraction with `--flavours A,B` and `--jobs N`, its report, Pelgrom plot and results file |
 | `bin/epcrit sigma` | sigma of critical charge of `--circuits A,B` (default: every built circuit) with the Monte Carlo of `--montecarlo A,B`, `minimum` (the default), `all` or `none`; it first finds the nominal charges at tt_27 and extracts the geometries those circuits use, and no others; its report gives the time of the extraction, the sensitivity decks and the Monte Carlo, and its results file holds the extracted sigmas beside the sigmas of charge (a partial run) |
+| `bin/epcrit liberty` | the Liberty library of `--cells A,B` (default: every cell of `spec/liberty.spec`), its report `liberty.txt`, and the library `build/epcrit/liberty/epcrit__tt_025C_1v80.lib`, written only when every cell of the run is whole; it first runs the magic stage, without a report, for the cells' netlists |
 | `bin/epcrit regress BASELINE ?RESULTS?` | compares a results file with a baseline; without RESULTS it takes the newest results of the baseline's kind, which must come from a complete run that passed |
 | `bin/epcrit baseline write ?RESULTS?` | writes `baselines/magic.tsv`, `baselines/qcrit.tsv` or `baselines/sigma.tsv`, by the figures it holds, from the results of a complete run that passed (default: the newest critical-charge results) |
 
-The campaign runs each stage once, in order: qcrit (every circuit and corner, with the
-pulse check), extract, then sigma, which takes its nominal charges and extracted sigmas
-from the two stages before it. It prints each stage's runs, wall time and core-seconds.
+The campaign runs each stage once, in order: magic, qcrit (every circuit and corner,
+with the pulse check), extract, sigma, which takes its nominal charges and extracted
+sigmas from the two stages before it, then liberty, on the cells whose netlists the
+magic stage wrote. CI's campaign takes the cells whose `ci` key in `spec/liberty.spec`
+is `yes` (dfxtp_2), the release campaign every cell. It prints each stage's runs, wall
+time and core-seconds.
 
 Each subcommand lists its options and defaults with `--help`. A command exits with
 status 1 when a run failed, a count or an accuracy figure is outside its limit, or a
@@ -144,6 +154,18 @@ twin's at every corner where both ran.
 | GATES | the seven gated figures of `signoff/epcrit.limits.toml`: `known_shift_worst_pct` (at most 5) over every fitted geometry; `readback_ratio_min` and `readback_ratio_max` (0.98 to 1.02), `readback_pair_error_worst_mv` (0.5) and `readback_beta_error_worst_pct` (0.1) over the published geometries and every left-out one without its row in `signoff/pending`; `single_readback_min` and `single_readback_max` (0.95 to 1.05) over those of them with 2,000 pairs; and the left-out geometries with no row in `signoff/pending` (must be none) |
 | Pelgrom plot | `pelgrom.png` in the run's report folder, pair sigma(dVT0) against 1/sqrt(W L) with the fitted law; the PELGROM TABLE holds the same numbers |
 
+## Reading the liberty report
+
+| section or line | meaning |
+| --- | --- |
+| LIBRARY | the library corner, thresholds and units |
+| CELL (kind, area) | per cell the grid after refinement, then every table: clock-to-output `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` by input slew (rows) and load (columns); `setup_rising` and `hold_rising` by clock slew (rows) and data slew (columns), `rise_constraint` for a rising data edge; `min_pulse_width` by clock slew, `rise_constraint` the high pulse and `fall_constraint` the low one; and the pins' rise and fall capacitance |
+| CELL CENTRES | each delay and slew simulated at the centre of every cell of its table, less the table's bilinear interpolation there, in ns |
+| SEARCHES | per setup, hold and pulse-width search: the least passing time, the clock-to-output delay with the data far from the clock and at that time, their ratio (at most 1.1), bisection steps, widenings of the bracket, and whether a pulse width ends at its floor, the clock ramp |
+| misfits after the last refinement | table values that still depart from their interpolation by more than max(5%, 2 ps) after two refinements; any fails the run and leaves the library unwritten |
+| library | the path of the written library, or why it was not written |
+| failed runs | cells with a deck that gave no figure, each with the deck and its reason |
+
 ## Reading the sigma report
 
 | section or line | meaning |
@@ -170,7 +192,7 @@ says that no plot was written and keeps the table.
 | tcl 8.6, tcllib and tcllib-critcl (Debian packages) | the bench and its tests; tcllib-critcl gives the compiled SHA-256 of the deck keys |
 | flock (util-linux) | claims on decks and the shared ngspice slots |
 | gnuplot (Debian package gnuplot-nox) | the Pelgrom plot of the extract report |
-| `signoff` | the project's sign-off, `signoff run signoff/epcrit.toml` |
+| `signoff` | the project's sign-off, `signoff run signoff/epcrit.toml`; on the library it runs OpenSTA 3.1 and Yosys to read it |
 
 `signoff run` runs the benches `qcrit`, `worst`, `extract`, `pulse` and one
 `sigma_CIRCUIT` a circuit through
@@ -184,8 +206,14 @@ name the campaign's netlists `build/epcrit/extracted/CELL.spice` and whose bench
 points of CI's campaign (`--scope ci`, the default); the release configurations add
 benches with `--scope rest` for the corners and worst cases that only the release
 campaign takes. Only a last line of `SIGNOFF PASS` is
-signed off. CI (`.ci/run`) runs the tests, then the campaign, whose ledger the benches
-find their decks in, then both whole configurations, and prints `signoff/pending`.
+signed off. `signoff/epcrit-timing.toml` is the library's configuration (kind `models`,
+its own corner `tt_025C_1v80`): signoff reads the library with OpenSTA and Yosys, checks
+its logic, simulates its delays and slews again on and off the grid (within 5% or 2 ps)
+and its setup, hold, pulse widths and pin capacitances, each on its own Magic extraction
+of the kit's layout (`parasitics = "c"`), and compares the delays and slews with the
+kit's tables of that corner (median at most 10%). CI (`.ci/run`) runs the tests, then
+the campaign, whose ledger the benches find their decks in and which writes the library,
+then the three whole configurations, and prints `signoff/pending`.
 
 ## Layout
 
@@ -193,11 +221,11 @@ find their decks in, then both whole configurations, and prints `signoff/pending
 | --- | --- |
 | `bin/epcrit` | command line |
 | `lib/epcrit/` | Tcl package, the core: `config.tcl` (what every stage reads: spec paths, upsets, limit rows, bisection limits), `figures.tcl` (the table of figure kinds: unit, tolerance, key shape, results file), spec files, headers, decks and keys, run logs, ledger, pool and its run wrapper, results, regression, statistics, reports; `signoff.tcl` the environment of a bench under signoff; `command.tcl` the commands, which run the stages |
-| `lib/epcrit/STAGE/` | one folder per stage (`magic`, `qcrit`, `extract`, `sigma`): `STAGE.tcl` with the entry points `context`, `campaign`, `rows` and `report`, `report.tcl` its report writer, `bench.tcl` its benches under signoff, and the helpers it alone uses (`magicrun.tcl`, the runner of a Magic job; `geometry.tcl` and `fit.tcl` with the fitter's runner `fitrun.tcl` for extract; `sensitivity.tcl` and `montecarlo.tcl` for sigma) |
-| `templates/` | SPICE deck templates with `@NAME@` placeholders, `bisect.sp` the one bisection loop of the search, sensitivity and Monte Carlo decks, and `extract.tcl` the Magic script |
+| `lib/epcrit/STAGE/` | one folder per stage (`magic`, `qcrit`, `extract`, `sigma`, `liberty`): `STAGE.tcl` with the entry points `context`, `campaign`, `rows` and `report`, `report.tcl` its report writer, `bench.tcl` its benches under signoff, and the helpers it alone uses (`magicrun.tcl`, the runner of a Magic job; `geometry.tcl` and `fit.tcl` with the fitter's runner `fitrun.tcl` for extract; `sensitivity.tcl` and `montecarlo.tcl` for sigma; `decks.tcl`, `flipflop.tcl` and `writer.tcl`, the Liberty writer, for liberty) |
+| `templates/` | SPICE deck templates with `@NAME@` placeholders, `bisect.sp` the one bisection loop of the search, sensitivity and Monte Carlo decks, `extract.tcl` the Magic script, and the timing decks `timing*.sp` with `timing_search.sp`, the one search loop of setup, hold and pulse width |
 | `cells/` | our pair subcircuits |
-| `spec/` | pulse, corners, circuits, extraction geometries, simulator options and the Monte Carlo |
+| `spec/` | pulse, corners, circuits, extraction geometries, simulator options, the Monte Carlo and the library (`liberty.spec`: corner, thresholds, grids, search limits and cells) |
 | `baselines/` | `magic.tsv`, `qcrit.tsv` and `sigma.tsv`, the committed baselines, written by `bin/epcrit baseline write` |
-| `signoff/` | `epcrit.toml` (CI), `epcrit-release.toml` (includes it and adds the Monte Carlo of the double pairs and the kit cells), `epcrit-extracted.toml` (CI's rows of the extracted cells) and `epcrit-extracted-release.toml` (their other corners, worst case and sigma), the locked `epcrit.limits.toml` and `pending` |
+| `signoff/` | `epcrit.toml` (CI), `epcrit-release.toml` (includes it and adds the Monte Carlo of the double pairs and the kit cells), `epcrit-extracted.toml` (CI's rows of the extracted cells), `epcrit-extracted-release.toml` (their other corners, worst case and sigma), `epcrit-timing.toml` (the library), the locked `epcrit.limits.toml` and `pending` |
 | `tests/` | tcltest files, `cases/` (inputs we wrote), `fixtures/` (files from signoff), `faults/` (patches) |
 | `doc/` | `method.md`, `regression.md`, `design_review.rst` and `results/` (short reports of named runs) |
