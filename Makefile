@@ -14,7 +14,7 @@ release: setup
 	bin/epcrit campaign --scope release --montecarlo all --jobs $(JOBS)
 	signoff run signoff/epcrit-release.toml
 	signoff run signoff/epcrit-extracted-release.toml
-	signoff run signoff/epcrit-timing.toml
+	signoff run signoff/epcrit-timing-release.toml
 
 magic: setup
 	bin/epcrit magic --jobs $(JOBS)

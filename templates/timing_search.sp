@@ -26,6 +26,7 @@ let v_to = 0
 let share_from = 0
 let share_to = 0
 let t_mid = 0
+let v_peak = 0
 let settled = 0
 let lo = 0
 let hi = 0

@@ -22,6 +22,6 @@ let delay = sentinel
 if share_to >= 1 - settle_share
   let settled = 1
   meas tran t_mid when v(@OUTPUT@)=@V_MID@ @SENSE@=1 td=@T_FROM@
-  let delay = t_mid - @T_IN@
+  let delay = t_mid - (@T_IN@)
 end
 destroy all

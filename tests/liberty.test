@@ -82,6 +82,32 @@ test liberty-search-span {a searched time outside the deck's span fails the deck
     list [lindex $result 0] [regexp {leaves the deck's span} [lindex $result 1]]
 } -result {failed 1}
 
+# THE LATCH'S HOLD
+# The hold search of a latch on a stand-in whose output glitches by a known share once the
+# data rises 50 ps or more after the closing edge: 9.9% keeps the stored level, 10.1% not,
+# so the far edge itself fails.
+
+proc keep_search {name glitch} {
+    set ctx [epcrit::liberty::context jobs 1]
+    set dir [scratch $name]
+    set text [epcrit::read_file [case_path liberty_keep.spice]]
+    epcrit::write_atomic [file join $dir keep.spice] [string map [list @GLITCH@ $glitch] $text]
+    dict set ctx circuits dlxtp_1_magic netlist [file join $dir keep.spice]
+    set deck [epcrit::liberty::latch_search $ctx sky130_fd_sc_hd__dlxtp_1 hold rise 0.01 0.01]
+    return [dict get [epcrit::pool::resolve [list $deck] 1] [dict get $deck key]]
+}
+
+test liberty-keep-under {a latch whose output moves by 9.9% of the supply keeps its level, so the hold time is where the larger glitch ends} -body {
+    lassign [keep_search under 0.099] status figures
+    set t [dict get $figures t_hi]
+    list $status [expr {$t >= 50e-12 && $t <= 51e-12}]
+} -result {ok 1}
+
+test liberty-keep-over {a latch whose output moves by 10.1% of the supply does not keep its level, even with the data far} -body {
+    lassign [keep_search over 0.101] status reason
+    list $status [regexp {does not settle at its new rail with the searched time far} $reason]
+} -result {failed 1}
+
 # INTERPOLATION AND GRIDS
 # A table whose four corners all differ: v = 1 + 2x + 3y + 5xy on x {0 1 3}, y {0 2 6}
 
@@ -301,6 +327,36 @@ test liberty-writer-missing-table {a clock-to-output group without its fall tran
     dict set data arcs [list [lreplace [lindex [dict get $data arcs] 0] 3 3 $tables]]
     failure {epcrit::liberty::library_text [writer_library $data]}
 } -result "$cell: the rising_edge group of pin Q has no fall_transition"
+
+proc latch_cell {} {
+    set data [writer_cell]
+    set arcs [dict get $data arcs]
+    set tables [lindex $arcs 0 3]
+    dict set data kind latch
+    dict unset data clock
+    dict set data enable GATE
+    dict set data arcs [list [list Q D combinational $tables positive_unate] [list Q GATE rising_edge $tables]]
+    dict set data constraints [list [list D GATE setup_falling [lindex [dict get $data constraints] 0 3]] \
+        [list D GATE hold_falling [lindex [dict get $data constraints] 1 3]]]
+    set pulse [dict remove [lindex [dict get $data pulses] 0 3] fall_constraint]
+    dict set data pulses [list [list GATE GATE min_pulse_width $pulse]]
+    dict set data capacitance [dict create GATE [dict get $data capacitance CLK] D [dict get $data capacitance D]]
+    return $data
+}
+
+test liberty-writer-latch {a latch has its latch group, a positive-unate D to Q arc, a GATE to Q arc and a high pulse width} -body {
+    set text [epcrit::liberty::library_text [writer_library [latch_cell]]]
+    list [regexp {latch \("IQ","IQ_N"\) \{\s+enable : "GATE";\s+data_in : "D";} $text] \
+        [regexp {related_pin : "D";\s+timing_type : "combinational";\s+timing_sense : "positive_unate";} $text] \
+        [regexp {related_pin : "GATE";\s+timing_type : "rising_edge";} $text] [regexp {timing_type : "hold_falling";} $text] \
+        [regexp {pin \("GATE"\) \{\s+direction : "input";\s+clock : "true";} $text]
+} -result {1 1 1 1 1}
+
+test liberty-writer-latch-missing-arc {a latch without its D to Q arc fails the writer} -body {
+    set data [latch_cell]
+    dict set data arcs [lrange [dict get $data arcs] 1 1]
+    failure {epcrit::liberty::library_text [writer_library $data]}
+} -result "$cell: no combinational group of pin Q related to D"
 
 # THE SPEC
 

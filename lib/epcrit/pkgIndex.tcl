@@ -5,7 +5,7 @@ package ifneeded epcrit 0.1 [list apply {dir {
         qcrit/qcrit qcrit/report qcrit/bench
         extract/geometry extract/fit extract/extract extract/report extract/bench
         sigma/sensitivity sigma/montecarlo sigma/sigma sigma/report sigma/bench
-        liberty/decks liberty/flipflop liberty/writer liberty/liberty liberty/report
+        liberty/decks liberty/flipflop liberty/latch liberty/writer liberty/liberty liberty/report
         command
     } {
         source [file join $dir $name.tcl]

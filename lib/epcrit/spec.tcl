@@ -552,7 +552,7 @@ proc epcrit::spec::liberty {path} {
     variable liberty_numbers
     variable liberty_kinds
     set globals [list source library corner process constraint_slews {*}[dict keys $liberty_numbers]]
-    set keys {circuit kind clock enable data output max_load setup hold pulse ci}
+    set keys {circuit kind clock enable data output max_load setup hold pulse ci phase_per_pf}
     lassign [sections $path $globals $keys {circuit kind data output max_load setup hold pulse ci} {}] top table lines
     set spec [dict create file $path lines $lines]
     dict for {key value} $top {
@@ -616,10 +616,15 @@ proc epcrit::spec::liberty {path} {
                 epcrit::fail "$path:[dict get $key_lines $pin]: a cell of kind $kind has no $pin"
             }
         }
-        foreach key {max_load setup hold pulse} {
-            number $path [dict get $key_lines $key] $key [dict get $fields $key]
+        foreach key {max_load setup hold pulse phase_per_pf} {
+            if {[dict exists $fields $key]} {
+                number $path [dict get $key_lines $key] $key [dict get $fields $key]
+            }
         }
-        foreach key {max_load pulse} {
+        foreach key {max_load pulse phase_per_pf} {
+            if {![dict exists $fields $key]} {
+                continue
+            }
             if {[dict get $fields $key] <= 0} {
                 epcrit::fail "$path:[dict get $key_lines $key]: $key must be above zero"
             }

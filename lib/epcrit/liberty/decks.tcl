@@ -75,14 +75,18 @@ proc epcrit::liberty::ramp {ctx slew} {
 }
 
 # Half a clock period, long enough for the clock ramp, two data ramps and the output's
-# settling at LOAD pF. It carries 0.37 ps more: with a gap of 5506.5 ps between the clock's
+# settling at LOAD pF, at the cell's own phase_per_pf where it gives one. It carries 0.37 ps more: with a gap of 5506.5 ps between the clock's
 # falling ramp and its next rising ramp (hold rise at 1.5 ns slews), ngspice stopped with
 # "Timestep too small" at the rising ramp's start, and the data edges' nudge did not help;
 # with that gap 0.37 ps longer, or with any other max step than 1 ps, the deck ran.
-proc epcrit::liberty::phase {ctx clock_slew data_slew load} {
+proc epcrit::liberty::phase {ctx cell clock_slew data_slew load} {
     set spec [dict get $ctx liberty]
+    set per_pf [dict get $spec phase_per_pf]
+    if {[dict exists $spec cells $cell phase_per_pf]} {
+        set per_pf [dict get $spec cells $cell phase_per_pf]
+    }
     return [expr {[dict get $spec phase_least] * 1e-9 + [ramp $ctx $clock_slew] + 2 * [ramp $ctx $data_slew]
-        + [dict get $spec phase_per_pf] * 1e-9 * $load + 0.37e-12}]
+        + $per_pf * 1e-9 * $load + 0.37e-12}]
 }
 
 # A time as the deck writes it: a number, or where MOVE is +1 or -1 an expression of the
@@ -143,12 +147,13 @@ proc epcrit::liberty::edge_text {ctx name output sense t_in t_from t_to} {
         SLEW [expr {$sense eq "rise" ? "t_high - t_low" : "t_low - t_high"}]]]]
 }
 
-# The trial of a search deck, measuring the output edge after T_IN
+# The trial of a search deck, measuring the output edge after T_IN, the text of a time in s
+# that may take the searched time t_try
 proc epcrit::liberty::trial_text {ctx output sense t_in t_from t_to} {
     return [epcrit::deck::fill [string trimright [epcrit::deck::template timing_trial.sp] \n] [dict merge \
         [dict remove [levels $ctx] V_LOW V_HIGH] [shares $sense] [dict create \
         OUTPUT $output SENSE $sense \
-        T_IN [format %.6e $t_in] T_FROM [format %.6e $t_from] T_TO [format %.6e $t_to]]]]
+        T_IN $t_in T_FROM [format %.6e $t_from] T_TO [format %.6e $t_to]]]]
 }
 
 # A whole deck: the frame around the cell, its load, its sources and its control

@@ -24,7 +24,7 @@ proc epcrit::liberty::ff_arc {ctx cell slew load {nudge 0}} {
     set rc [ramp $ctx $slew]
     set first [dict get $spec slew_first]
     set dr [ramp $ctx $first]
-    set h [phase $ctx $slew $first $load]
+    set h [phase $ctx $cell $slew $first $load]
     set c1 [expr {$lead + $rc / 2}]
     set c2 [expr {$c1 + 2 * $h}]
     set c3 [expr {$c2 + 2 * $h}]
@@ -61,7 +61,7 @@ proc epcrit::liberty::ff_search {ctx cell constraint sense clock_slew data_slew 
     }
     set rc [ramp $ctx $clock_slew]
     set dr [ramp $ctx $data_slew]
-    set h [phase $ctx $clock_slew $data_slew $load]
+    set h [phase $ctx $cell $clock_slew $data_slew $load]
     set c1 [expr {$lead + $rc / 2}]
     set c2 [expr {$c1 + 2 * $h}]
     set t_end [expr {$c2 + $h}]
@@ -115,13 +115,8 @@ proc epcrit::liberty::ff_search {ctx cell constraint sense clock_slew data_slew 
     set output [net $ctx $cell output]
     set sources [list [pwl $ctx vclk [net $ctx $cell clock] $rc 0 $clock] [pwl $ctx vdata [net $ctx $cell data] $dr $initial $data]]
     set tstop [expr {$t_end + $tail}]
-    set trial [trial_text $ctx $output $output_sense $c2 [expr {$c2 - $rc / 2}] $t_end]
-    set control [epcrit::deck::fill [search_control $trial] [dict create \
-        T_FAR [format %.6e $far] ESTIMATE [format %.6e $estimate] WIDTH [format %.6e $width] \
-        FLOOR [format %.6e $floor] SPAN_LOW [format %.6e [lindex $span 0]] SPAN_HIGH [format %.6e [lindex $span 1]] \
-        RESOLUTION [format %.6e [expr {[dict get $spec resolution] * 1e-9}]] \
-        PUSH_OUT [dict get $spec push_out] \
-        MAX_WIDENINGS [dict get $spec max_widenings] MAX_STEPS [dict get $spec max_steps]]]
+    set trial [trial_text $ctx $output $output_sense [format %.6e $c2] [expr {$c2 - $rc / 2}] $t_end]
+    set control [epcrit::deck::fill [search_control $trial] [search_values $ctx $far $estimate $width $floor $span]]
     set about "$constraint $sense, clock slew $clock_slew ns, data slew $data_slew ns[nudge_text $nudge]"
     set text [deck_text $ctx search $cell $about $load ".param t_move=[format %.6e $far]" $sources $control $tstop]
     set deck [stage_deck $ctx search $cell "$constraint $sense $clock_slew/$data_slew ns" $text \
@@ -138,7 +133,7 @@ proc epcrit::liberty::capacitance_deck {ctx cell role {nudge 0}} {
     set slew [dict get $spec capacitance_slew]
     set load [dict get $spec load_first]
     set r [ramp $ctx $slew]
-    set p [phase $ctx $slew [dict get $spec slew_first] $load]
+    set p [phase $ctx $cell $slew [dict get $spec slew_first] $load]
     set t1 [expr {$lead + $nudge + $r / 2}]
     set t2 [expr {$t1 + 2 * $p}]
     set tstop [expr {$t2 + 2 * $p}]
@@ -166,4 +161,15 @@ proc epcrit::liberty::search_control {trial} {
 
 proc epcrit::liberty::nudge_text {nudge} {
     return [expr {$nudge == 0 ? "" : ", nudged by [format %g $nudge] s"}]
+}
+
+# The limits of a search deck, times in s
+proc epcrit::liberty::search_values {ctx far estimate width floor span} {
+    set spec [dict get $ctx liberty]
+    return [dict create \
+        T_FAR [format %.6e $far] ESTIMATE [format %.6e $estimate] WIDTH [format %.6e $width] \
+        FLOOR [format %.6e $floor] SPAN_LOW [format %.6e [lindex $span 0]] SPAN_HIGH [format %.6e [lindex $span 1]] \
+        RESOLUTION [format %.6e [expr {[dict get $spec resolution] * 1e-9}]] \
+        PUSH_OUT [dict get $spec push_out] \
+        MAX_WIDENINGS [dict get $spec max_widenings] MAX_STEPS [dict get $spec max_steps]]
 }

@@ -13,6 +13,36 @@ namespace eval epcrit::liberty {
     variable constraint_senses {rise_constraint rise fall_constraint fall}
     # a deck that ngspice aborts runs again once nudged by this much
     variable nudge 0.1e-12
+    # per kind of cell: its arcs to the output, each {ROLE TIMING_TYPE TIMING_SENSE} by
+    # the role of the related pin; the timing types of its setup and hold; its pulse-width
+    # searches with the table each gives; the role of the pin they relate to; its deck makers
+    variable kinds {
+        ff {
+            arcs {{clock rising_edge ""}}
+            setup setup_rising hold hold_rising
+            pulses {pulse_high rise_constraint pulse_low fall_constraint}
+            related clock search ff_search
+        }
+        latch {
+            arcs {{data combinational positive_unate} {enable rising_edge ""}}
+            setup setup_falling hold hold_falling
+            pulses {pulse_high rise_constraint}
+            related enable search latch_search
+        }
+    }
+}
+
+proc epcrit::liberty::kind_of {ctx cell key} {
+    variable kinds
+    return [dict get $kinds [dict get $ctx liberty cells $cell kind] $key]
+}
+
+# An arc deck of the cell from the pin of ROLE
+proc epcrit::liberty::arc_deck {ctx cell role slew load} {
+    if {[dict get $ctx liberty cells $cell kind] eq "ff"} {
+        return [ff_arc $ctx $cell $slew $load]
+    }
+    return [latch_arc $ctx $cell $role $slew $load]
 }
 
 proc epcrit::liberty::context {args} {
@@ -158,46 +188,56 @@ proc epcrit::liberty::cell_campaign {ctx cell found_var} {
         }
     }
 
-    # delay and slew tables on a grid that gains points where a cell centre misfits
-    lassign [grid $ctx $cell] slews loads
-    for {set round 0} {1} {incr round} {
-        set tables [arc_tables $ctx $cell $slews $loads found]
-        set misfit [misfits $ctx $cell $slews $loads $tables found]
-        if {[llength [dict get $misfit lines]] == 0} {
-            break
+    # delay and slew tables of each arc on a grid that gains points where a cell centre misfits
+    set output [dict get $cell_spec output]
+    set arcs {}
+    set max_load 0
+    foreach arc [kind_of $ctx $cell arcs] {
+        lassign $arc role type sense
+        lassign [grid $ctx $cell] slews loads
+        for {set round 0} {1} {incr round} {
+            set tables [arc_tables $ctx $cell $role $slews $loads found]
+            set misfit [misfits $ctx $cell $role $slews $loads $tables found]
+            if {[llength [dict get $misfit lines]] == 0} {
+                break
+            }
+            if {$round >= [dict get $spec max_refinements]} {
+                dict lappend found misfits {*}[dict get $misfit lines]
+                break
+            }
+            set slews [refined $slews [dict get $misfit slew_intervals]]
+            set loads [refined $loads [dict get $misfit load_intervals]]
         }
-        if {$round >= [dict get $spec max_refinements]} {
-            dict lappend found misfits {*}[dict get $misfit lines]
-            break
-        }
-        set slews [refined $slews [dict get $misfit slew_intervals]]
-        set loads [refined $loads [dict get $misfit load_intervals]]
+        set related [dict get $cell_spec $role]
+        dict set found refined "$cell $related" [dict create slews [llength $slews] loads [llength $loads] rounds $round]
+        set max_load [lindex $loads end]
+        lappend arcs [list $output $related $type $tables $sense]
     }
-    dict set found refined $cell [dict create slews [llength $slews] loads [llength $loads] rounds $round]
-    dict set data max_load [lindex $loads end]
-    set clock [dict get $cell_spec clock]
-    dict set data arcs [list [list [dict get $cell_spec output] $clock rising_edge $tables]]
+    dict set data max_load $max_load
+    dict set data arcs $arcs
 
     # setup, hold and pulse widths
+    set maker [kind_of $ctx $cell search]
     set decks {}
     set slews [dict get $spec constraint_slews]
     foreach constraint {setup hold} {
         foreach sense {rise fall} {
             foreach clock_slew $slews {
                 foreach data_slew $slews {
-                    lappend decks [ff_search $ctx $cell $constraint $sense $clock_slew $data_slew]
+                    lappend decks [$maker $ctx $cell $constraint $sense $clock_slew $data_slew]
                 }
             }
         }
     }
-    foreach constraint {pulse_high pulse_low} {
+    foreach {constraint table} [kind_of $ctx $cell pulses] {
         foreach sense {rise fall} {
             foreach clock_slew $slews {
-                lappend decks [ff_search $ctx $cell $constraint $sense $clock_slew [dict get $spec slew_first]]
+                lappend decks [$maker $ctx $cell $constraint $sense $clock_slew [dict get $spec slew_first]]
             }
         }
     }
-    set caps [list [capacitance_deck $ctx $cell clock] [capacitance_deck $ctx $cell data]]
+    set related [kind_of $ctx $cell related]
+    set caps [list [capacitance_deck $ctx $cell $related] [capacitance_deck $ctx $cell data]]
     set results [resolve $ctx [concat $decks $caps]]
     dict incr found decks [llength [concat $decks $caps]]
     foreach deck $decks {
@@ -215,15 +255,15 @@ proc epcrit::liberty::cell_campaign {ctx cell found_var} {
     dict set found cells $cell $data
 }
 
-# The four delay and slew tables of the clock-to-output arc on a grid, {TABLE {index_1
-# index_2 values}}, values in ns as {VALUE DECK}
-proc epcrit::liberty::arc_tables {ctx cell slews loads found_var} {
+# The four delay and slew tables of the arc from the pin of ROLE to the output on a grid,
+# {TABLE {index_1 index_2 values}}, values in ns as {VALUE DECK}
+proc epcrit::liberty::arc_tables {ctx cell role slews loads found_var} {
     variable arc_tables
     upvar 1 $found_var found
     set decks {}
     foreach slew $slews {
         foreach load $loads {
-            lappend decks [ff_arc $ctx $cell $slew $load]
+            lappend decks [arc_deck $ctx $cell $role $slew $load]
         }
     }
     set results [resolve $ctx $decks]
@@ -248,7 +288,7 @@ proc epcrit::liberty::arc_tables {ctx cell slews loads found_var} {
 
 # Each cell centre of the grid simulated and compared with the tables' bilinear
 # interpolation. Returns {lines LINES slew_intervals I load_intervals J}.
-proc epcrit::liberty::misfits {ctx cell slews loads tables found_var} {
+proc epcrit::liberty::misfits {ctx cell role slews loads tables found_var} {
     variable arc_tables
     upvar 1 $found_var found
     set spec [dict get $ctx liberty]
@@ -258,7 +298,7 @@ proc epcrit::liberty::misfits {ctx cell slews loads tables found_var} {
         for {set j 0} {$j < [llength $loads] - 1} {incr j} {
             set slew [expr {([lindex $slews $i] + [lindex $slews $i+1]) / 2.0}]
             set load [expr {([lindex $loads $j] + [lindex $loads $j+1]) / 2.0}]
-            lappend decks [ff_arc $ctx $cell [format %.7g $slew] [format %.7g $load]]
+            lappend decks [arc_deck $ctx $cell $role [format %.7g $slew] [format %.7g $load]]
             lappend points [list $i $j]
         }
     }
@@ -276,7 +316,8 @@ proc epcrit::liberty::misfits {ctx cell slews loads tables found_var} {
             set bound [expr {max([dict get $spec arcs_share] * abs($simulated), [dict get $spec arcs_floor])}]
             dict lappend found centres [list $cell $table [dict get $deck slew] [dict get $deck load] $simulated $table_value]
             if {abs($table_value - $simulated) > $bound} {
-                lappend lines [format "%s %s at %s ns, %s pF: table %.4f ns, simulated %.4f ns" $cell $table \
+                lappend lines [format "%s %s %s at %s ns, %s pF: table %.4f ns, simulated %.4f ns" $cell \
+                    [dict get $ctx liberty cells $cell $role] $table \
                     [dict get $deck slew] [dict get $deck load] $table_value $simulated]
                 lappend slew_intervals $i
                 lappend load_intervals $j
@@ -306,7 +347,7 @@ proc epcrit::liberty::constraint_groups {ctx cell decks results} {
     set spec [dict get $ctx liberty]
     set cell_spec [dict get $spec cells $cell]
     set slews [dict get $spec constraint_slews]
-    set clock [dict get $cell_spec clock]
+    set related [dict get $cell_spec [kind_of $ctx $cell related]]
     set data [dict get $cell_spec data]
     set values [dict create]
     foreach deck $decks {
@@ -319,17 +360,17 @@ proc epcrit::liberty::constraint_groups {ctx cell decks results} {
         dict set values [dict get $deck constraint] [dict get $deck sense] [dict get $deck clock_slew] [dict get $deck data_slew] $time
     }
     set constraints {}
-    foreach {constraint type} {setup setup_rising hold hold_rising} {
+    foreach constraint {setup hold} {
         set tables [dict create]
         foreach {table sense} $constraint_senses {
             set rows [lmap clock_slew $slews {lmap data_slew $slews {dict get $values $constraint $sense $clock_slew $data_slew}}]
             dict set tables $table [dict create index_1 $slews index_2 $slews values $rows]
         }
-        lappend constraints [list $data $clock $type $tables]
+        lappend constraints [list $data $related [kind_of $ctx $cell $constraint] $tables]
     }
     # a pulse width is the larger of the searches for both output edges
     set tables [dict create]
-    foreach {table constraint} {rise_constraint pulse_high fall_constraint pulse_low} {
+    foreach {constraint table} [kind_of $ctx $cell pulses] {
         set row {}
         foreach clock_slew $slews {
             set first [dict get $values $constraint rise $clock_slew [dict get $spec slew_first]]
@@ -338,7 +379,7 @@ proc epcrit::liberty::constraint_groups {ctx cell decks results} {
         }
         dict set tables $table [dict create index_1 $slews values $row]
     }
-    return [dict create constraints $constraints pulses [list [list $clock $clock min_pulse_width $tables]]]
+    return [dict create constraints $constraints pulses [list [list $related $related min_pulse_width $tables]]]
 }
 
 # One line of the report per search deck

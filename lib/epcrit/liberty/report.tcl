@@ -12,11 +12,12 @@ proc epcrit::liberty::liberty_report {ctx title found} {
         slews from [expr {100 * [dict get $spec slew_lower]}]% to [expr {100 * [dict get $spec slew_upper]}]%, linear input\
         ramps; times in ns, capacitances in pF"
     dict for {cell data} [dict get $found cells] {
-        set refined [dict get $found refined $cell]
-        lappend text "" "$cell ([dict get $data kind], area [format %.4f [dict get $data area]] um2):\
-            [dict get $refined slews] slews by [dict get $refined loads] loads after [dict get $refined rounds] refinements"
+        lappend text "" "$cell ([dict get $data kind], area [format %.4f [dict get $data area]] um2)"
         foreach group [dict get $data arcs] {
             lassign $group pin related type tables
+            set refined [dict get $found refined "$cell $related"]
+            lappend text "$related to $pin: [dict get $refined slews] slews by [dict get $refined loads] loads after\
+                [dict get $refined rounds] refinements"
             dict for {name table} $tables {
                 lappend text "" "$related to $pin $type $name, rows by input slew, columns by load"
                 lappend text {*}[table_text $table]
@@ -49,14 +50,16 @@ proc epcrit::liberty::liberty_report {ctx title found} {
         if {$status eq "ok"} {
             lassign $line - - t_hi d_far d_hi steps widenings at_floor
             lappend rows [list $name [format %.4f [expr {1e9 * $t_hi}]] [format %.4f [expr {1e9 * $d_far}]] \
-                [format %.4f [expr {1e9 * $d_hi}]] [format %.3f [expr {$d_hi / $d_far}]] [expr {int($steps)}] [expr {int($widenings)}] \
+                [format %.4f [expr {1e9 * $d_hi}]] [expr {$d_far > 0 ? [format %.3f [expr {$d_hi / $d_far}]] : "-"}] \
+                [expr {int($steps)}] [expr {int($widenings)}] \
                 [expr {$at_floor ? "yes" : "no"}]]
         }
     }
     if {[llength $rows]} {
-        lappend text "" "SEARCHES: the least passing time, the clock-to-output delay with the data far and at that time,\
-            their ratio (at most 1 + push_out = [expr {1 + [dict get $spec push_out]}]), bisection steps, widenings and whether\
-            a pulse width ends at its floor, the clock ramp"
+        lappend text "" "SEARCHES: the least passing time, the delay to the output with the data far and at that time,\
+            their ratio (at most 1 + push_out = [expr {1 + [dict get $spec push_out]}]; a latch's hold takes whether the output\
+            keeps its stored level within [expr {100 * [dict get $spec push_out]}]% of the supply, and reads - here),\
+            bisection steps, widenings and whether a pulse width ends at its floor, the clock ramp"
         lappend text [epcrit::report::table {search {time ns} {far delay ns} {delay ns} ratio steps widenings floor} $rows]
     }
     lappend text "" "decks of the stage: [dict get $found decks]"

@@ -17,6 +17,18 @@ namespace eval epcrit::liberty {
             pulses {{clock clock min_pulse_width} {rise_constraint fall_constraint}}
             inputs {clock data}
         }
+        latch {
+            arcs {
+                {output data combinational} {cell_rise cell_fall rise_transition fall_transition}
+                {output enable rising_edge} {cell_rise cell_fall rise_transition fall_transition}
+            }
+            constraints {
+                {data enable setup_falling} {rise_constraint fall_constraint}
+                {data enable hold_falling} {rise_constraint fall_constraint}
+            }
+            pulses {{enable enable min_pulse_width} {rise_constraint}}
+            inputs {enable data}
+        }
     }
 }
 
@@ -111,11 +123,15 @@ proc epcrit::liberty::template_lines {name sort} {
     return $lines
 }
 
-# The timing group of GROUP, {pin related timing_type tables}, with its tables of SORT
+# The timing group of GROUP, {pin related timing_type tables ?timing_sense?}, with its
+# tables of SORT
 proc epcrit::liberty::timing_lines {cell group sort templates_var} {
     upvar 1 $templates_var templates
-    lassign $group pin related type tables
+    lassign $group pin related type tables sense
     set lines [list "            timing () \{" "                related_pin : \"$related\";" "                timing_type : \"$type\";"]
+    if {$sense ne ""} {
+        lappend lines "                timing_sense : \"$sense\";"
+    }
     dict for {name table} $tables {
         set template [template_name $sort $table]
         dict set templates $template $sort
@@ -173,6 +189,9 @@ proc epcrit::liberty::library_text {library} {
         if {$kind eq "ff"} {
             lappend body "        ff (\"IQ\",\"IQ_N\") \{" "            clocked_on : \"[dict get $cell clock]\";" \
                 "            next_state : \"[dict get $cell data]\";" "        \}"
+        } else {
+            lappend body "        latch (\"IQ\",\"IQ_N\") \{" "            enable : \"[dict get $cell enable]\";" \
+                "            data_in : \"[dict get $cell data]\";" "        \}"
         }
         foreach {pg type} [dict get $cell pg_pins] {
             lappend body "        pg_pin (\"$pg\") \{" "            pg_type : \"$type\";" "            voltage_name : \"$pg\";" "        \}"
@@ -188,7 +207,7 @@ proc epcrit::liberty::library_text {library} {
             set rise [value_text [dict get $cell capacitance $pin rise] "$name $pin rise_capacitance"]
             set fall [value_text [dict get $cell capacitance $pin fall] "$name $pin fall_capacitance"]
             lappend body "        pin (\"$pin\") \{" "            direction : \"input\";" \
-                "            clock : \"[expr {$role eq "clock" ? "true" : "false"}]\";" \
+                "            clock : \"[expr {$role in {clock enable} ? "true" : "false"}]\";" \
                 "            capacitance : [format %.7f [expr {($rise + $fall) / 2.0}]];" \
                 "            rise_capacitance : $rise;" "            fall_capacitance : $fall;" \
                 "            max_transition : [format %.7f [dict get $cell max_transition]];" \

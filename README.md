@@ -27,8 +27,8 @@ typical 3.3 V at tt_27 (`com_ctl_ls_3v3`).
 The liberty stage writes a Liberty library of the kit's storage cells at
 `tt_025C_1v80` (tt models, 25 C, 1.8 V) from its own ngspice runs on the extracted
 netlists: clock-to-output delay and slew tables, setup, hold and minimum pulse width,
-and pin capacitances. It holds `sky130_fd_sc_hd__dfxtp_2`; `sky130_fd_sc_hd__dlxtp_1`,
-the sigma tables and power are not built yet.
+and pin capacitances. CI's library holds `sky130_fd_sc_hd__dfxtp_2`, and the release
+library adds `sky130_fd_sc_hd__dlxtp_1`; the sigma tables and power are not built yet.
 `signoff/pending` lists every unmet item. The method is
 described in `doc/method.md`, and `doc/regression.md` says how a model drop or a
 simulator upgrade is taken.
@@ -53,7 +53,7 @@ campaign at every corner with every sigma and every Monte Carlo
 (`bin/epcrit campaign --scope release --montecarlo all`), then
 `signoff run signoff/epcrit-release.toml` and
 `signoff run signoff/epcrit-extracted-release.toml`, which add their rows to CI's, and
-`signoff run signoff/epcrit-timing.toml` on the library.
+`signoff run signoff/epcrit-timing-release.toml` on the release library.
 Baselines are written from a release run.
 
 The stages can be run alone:
@@ -73,8 +73,8 @@ The campaign runs each stage once, in order: magic, qcrit (every circuit and cor
 with the pulse check), extract, sigma, which takes its nominal charges and extracted
 sigmas from the two stages before it, then liberty, on the cells whose netlists the
 magic stage wrote. CI's campaign takes the cells whose `ci` key in `spec/liberty.spec`
-is `yes` (dfxtp_2), the release campaign every cell. It prints each stage's runs, wall
-time and core-seconds.
+is `yes` (dfxtp_2), the release campaign every cell (dfxtp_2 and dlxtp_1). It prints each
+stage's runs, wall time and core-seconds.
 
 Each subcommand lists its options and defaults with `--help`. A command exits with
 status 1 when a run failed, a count or an accuracy figure is outside its limit, or a
@@ -159,7 +159,7 @@ twin's at every corner where both ran.
 | section or line | meaning |
 | --- | --- |
 | LIBRARY | the library corner, thresholds and units |
-| CELL (kind, area) | per cell the grid after refinement, then every table: clock-to-output `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` by input slew (rows) and load (columns); `setup_rising` and `hold_rising` by clock slew (rows) and data slew (columns), `rise_constraint` for a rising data edge; `min_pulse_width` by clock slew, `rise_constraint` the high pulse and `fall_constraint` the low one; and the pins' rise and fall capacitance |
+| CELL (kind, area) | per cell and arc the grid after refinement, then every table: `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` by input slew (rows) and load (columns), of the flip-flop's CLK to Q and of the latch's D to Q (transparent) and GATE to Q; `setup_rising` and `hold_rising` (flip-flop) or `setup_falling` and `hold_falling` (latch) by clock or enable slew (rows) and data slew (columns), `rise_constraint` for a rising data edge; `min_pulse_width` by clock slew, `rise_constraint` the high pulse and `fall_constraint` the low one (the latch has only the high one); and the pins' rise and fall capacitance |
 | CELL CENTRES | each delay and slew simulated at the centre of every cell of its table, less the table's bilinear interpolation there, in ns |
 | SEARCHES | per setup, hold and pulse-width search: the least passing time, the clock-to-output delay with the data far from the clock and at that time, their ratio (at most 1.1), bisection steps, widenings of the bracket, and whether a pulse width ends at its floor, the clock ramp |
 | misfits after the last refinement | table values that still depart from their interpolation by more than max(5%, 2 ps) after two refinements; any fails the run and leaves the library unwritten |
@@ -221,11 +221,11 @@ then the three whole configurations, and prints `signoff/pending`.
 | --- | --- |
 | `bin/epcrit` | command line |
 | `lib/epcrit/` | Tcl package, the core: `config.tcl` (what every stage reads: spec paths, upsets, limit rows, bisection limits), `figures.tcl` (the table of figure kinds: unit, tolerance, key shape, results file), spec files, headers, decks and keys, run logs, ledger, pool and its run wrapper, results, regression, statistics, reports; `signoff.tcl` the environment of a bench under signoff; `command.tcl` the commands, which run the stages |
-| `lib/epcrit/STAGE/` | one folder per stage (`magic`, `qcrit`, `extract`, `sigma`, `liberty`): `STAGE.tcl` with the entry points `context`, `campaign`, `rows` and `report`, `report.tcl` its report writer, `bench.tcl` its benches under signoff, and the helpers it alone uses (`magicrun.tcl`, the runner of a Magic job; `geometry.tcl` and `fit.tcl` with the fitter's runner `fitrun.tcl` for extract; `sensitivity.tcl` and `montecarlo.tcl` for sigma; `decks.tcl`, `flipflop.tcl` and `writer.tcl`, the Liberty writer, for liberty) |
+| `lib/epcrit/STAGE/` | one folder per stage (`magic`, `qcrit`, `extract`, `sigma`, `liberty`): `STAGE.tcl` with the entry points `context`, `campaign`, `rows` and `report`, `report.tcl` its report writer, `bench.tcl` its benches under signoff, and the helpers it alone uses (`magicrun.tcl`, the runner of a Magic job; `geometry.tcl` and `fit.tcl` with the fitter's runner `fitrun.tcl` for extract; `sensitivity.tcl` and `montecarlo.tcl` for sigma; `decks.tcl`, `flipflop.tcl`, `latch.tcl` and `writer.tcl`, the Liberty writer, for liberty) |
 | `templates/` | SPICE deck templates with `@NAME@` placeholders, `bisect.sp` the one bisection loop of the search, sensitivity and Monte Carlo decks, `extract.tcl` the Magic script, and the timing decks `timing*.sp` with `timing_search.sp`, the one search loop of setup, hold and pulse width |
 | `cells/` | our pair subcircuits |
 | `spec/` | pulse, corners, circuits, extraction geometries, simulator options, the Monte Carlo and the library (`liberty.spec`: corner, thresholds, grids, search limits and cells) |
 | `baselines/` | `magic.tsv`, `qcrit.tsv` and `sigma.tsv`, the committed baselines, written by `bin/epcrit baseline write` |
-| `signoff/` | `epcrit.toml` (CI), `epcrit-release.toml` (includes it and adds the Monte Carlo of the double pairs and the kit cells), `epcrit-extracted.toml` (CI's rows of the extracted cells), `epcrit-extracted-release.toml` (their other corners, worst case and sigma), `epcrit-timing.toml` (the library), the locked `epcrit.limits.toml` and `pending` |
+| `signoff/` | `epcrit.toml` (CI), `epcrit-release.toml` (includes it and adds the Monte Carlo of the double pairs and the kit cells), `epcrit-extracted.toml` (CI's rows of the extracted cells), `epcrit-extracted-release.toml` (their other corners, worst case and sigma), `epcrit-timing.toml` (CI's library) and `epcrit-timing-release.toml` (the release library), the locked `epcrit.limits.toml` and `pending` |
 | `tests/` | tcltest files, `cases/` (inputs we wrote), `fixtures/` (files from signoff), `faults/` (patches) |
 | `doc/` | `method.md`, `regression.md`, `design_review.rst` and `results/` (short reports of named runs) |
