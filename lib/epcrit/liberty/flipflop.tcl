@@ -52,7 +52,6 @@ proc epcrit::liberty::ff_arc {ctx cell slew load {nudge 0}} {
 # moves.
 proc epcrit::liberty::ff_search {ctx cell constraint sense clock_slew data_slew {nudge 0}} {
     variable lead
-    variable tail
     set spec [dict get $ctx liberty]
     set cells [dict get $spec cells $cell]
     set load [dict get $spec load_first]
@@ -109,20 +108,12 @@ proc epcrit::liberty::ff_search {ctx cell constraint sense clock_slew data_slew 
             epcrit::fail "unknown constraint $constraint"
         }
     }
-    # a bracket about an estimate below the floor would lie outside the deck's span
-    set estimate [expr {max($estimate * 1e-9, $floor)}]
-    set width [expr {max([dict get $spec bracket_share] * abs($estimate), [dict get $spec bracket_least] * 1e-9)}]
-    set output [net $ctx $cell output]
     set sources [list [pwl $ctx vclk [net $ctx $cell clock] $rc 0 $clock] [pwl $ctx vdata [net $ctx $cell data] $dr $initial $data]]
-    set tstop [expr {$t_end + $tail}]
-    set trial [trial_text $ctx $output $output_sense [format %.6e $c2] [expr {$c2 - $rc / 2}] $t_end]
-    set control [epcrit::deck::fill [search_control $trial] [search_values $ctx $far $estimate $width $floor $span]]
-    set about "$constraint $sense, clock slew $clock_slew ns, data slew $data_slew ns[nudge_text $nudge]"
-    set text [deck_text $ctx search $cell $about $load ".param t_move=[format %.6e $far]" $sources $control $tstop]
-    set deck [stage_deck $ctx search $cell "$constraint $sense $clock_slew/$data_slew ns" $text \
-        {t_lo t_hi d_far d_hi steps widenings at_floor}]
-    return [dict merge $deck [dict create constraint $constraint sense $sense clock_slew $clock_slew \
-        data_slew $data_slew nudge $nudge floor $floor make [list ff_search $cell $constraint $sense $clock_slew $data_slew]]]
+    set trial [trial_text $ctx [net $ctx $cell output] $output_sense [format %.6e $c2] [expr {$c2 - $rc / 2}] $t_end]
+    return [search_deck $ctx $cell [dict create constraint $constraint sense $sense clock_slew $clock_slew \
+        data_slew $data_slew nudge $nudge far $far estimate $estimate floor $floor span $span t_end $t_end \
+        load $load sources $sources trial $trial related clock \
+        make [list ff_search $cell $constraint $sense $clock_slew $data_slew]]]
 }
 
 # The charge over the second rising and falling ramp of input PIN, the other input low.
@@ -172,4 +163,24 @@ proc epcrit::liberty::search_values {ctx far estimate width floor span} {
         RESOLUTION [format %.6e [expr {[dict get $spec resolution] * 1e-9}]] \
         PUSH_OUT [dict get $spec push_out] \
         MAX_WIDENINGS [dict get $spec max_widenings] MAX_STEPS [dict get $spec max_steps]]
+}
+
+# The deck of a search from SEARCH: constraint, sense, clock_slew, data_slew, nudge, far,
+# estimate (ns), floor and span (s), t_end, load, sources, trial, related (the word for
+# the clock's slew in the deck's title) and make
+proc epcrit::liberty::search_deck {ctx cell search} {
+    variable tail
+    set spec [dict get $ctx liberty]
+    dict with search {}
+    # a bracket about an estimate below the floor would lie outside the deck's span
+    set estimate [expr {max($estimate * 1e-9, $floor)}]
+    set width [expr {max([dict get $spec bracket_share] * abs($estimate), [dict get $spec bracket_least] * 1e-9)}]
+    set tstop [expr {$t_end + $tail}]
+    set control [epcrit::deck::fill [search_control $trial] [search_values $ctx $far $estimate $width $floor $span]]
+    set about "$constraint $sense, $related slew $clock_slew ns, data slew $data_slew ns[nudge_text $nudge]"
+    set text [deck_text $ctx search $cell $about $load ".param t_move=[format %.6e $far]" $sources $control $tstop]
+    set deck [stage_deck $ctx search $cell "$constraint $sense $clock_slew/$data_slew ns" $text \
+        {t_lo t_hi d_far d_hi steps widenings at_floor}]
+    return [dict merge $deck [dict create constraint $constraint sense $sense clock_slew $clock_slew \
+        data_slew $data_slew nudge $nudge floor $floor make $make]]
 }

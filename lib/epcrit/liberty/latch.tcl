@@ -61,7 +61,6 @@ proc epcrit::liberty::latch_arc {ctx cell role slew load {nudge 0}} {
 # (s) moves the edge that the search moves.
 proc epcrit::liberty::latch_search {ctx cell constraint sense enable_slew data_slew {nudge 0}} {
     variable lead
-    variable tail
     set spec [dict get $ctx liberty]
     set cells [dict get $spec cells $cell]
     set load [dict get $spec load_first]
@@ -124,16 +123,9 @@ proc epcrit::liberty::latch_search {ctx cell constraint sense enable_slew data_s
             epcrit::fail "a latch has no constraint $constraint"
         }
     }
-    # a bracket about an estimate below the floor would lie outside the deck's span
-    set estimate [expr {max($estimate * 1e-9, $floor)}]
-    set width [expr {max([dict get $spec bracket_share] * abs($estimate), [dict get $spec bracket_least] * 1e-9)}]
-    set tstop [expr {$t_end + $tail}]
     set sources [list [pwl $ctx venable [net $ctx $cell enable] $rg 1 $enable] [pwl $ctx vdata [net $ctx $cell data] $dr $initial $data]]
-    set control [epcrit::deck::fill [search_control $trial] [search_values $ctx $far $estimate $width $floor $span]]
-    set about "$constraint $sense, enable slew $enable_slew ns, data slew $data_slew ns[nudge_text $nudge]"
-    set text [deck_text $ctx search $cell $about $load ".param t_move=[format %.6e $far]" $sources $control $tstop]
-    set deck [stage_deck $ctx search $cell "$constraint $sense $enable_slew/$data_slew ns" $text \
-        {t_lo t_hi d_far d_hi steps widenings at_floor}]
-    return [dict merge $deck [dict create constraint $constraint sense $sense clock_slew $enable_slew \
-        data_slew $data_slew nudge $nudge floor $floor make [list latch_search $cell $constraint $sense $enable_slew $data_slew]]]
+    return [search_deck $ctx $cell [dict create constraint $constraint sense $sense clock_slew $enable_slew \
+        data_slew $data_slew nudge $nudge far $far estimate $estimate floor $floor span $span t_end $t_end \
+        load $load sources $sources trial $trial related enable \
+        make [list latch_search $cell $constraint $sense $enable_slew $data_slew]]]
 }

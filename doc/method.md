@@ -885,3 +885,87 @@ includes, and a bench of the extracted circuits refuses a netlist other than the
 stage's own extraction. The fault magic_capacitance_dropped raises the script's `cthresh`
 above every capacitor; its build step extracts the cells again, and it is caught by the
 regression of the extracted critical charges and by the moved node capacitances.
+
+## Timing library
+
+The liberty stage (`lib/epcrit/liberty/`, `spec/liberty.spec`) writes
+`build/epcrit/liberty/epcrit__tt_025C_1v80.lib`, a Liberty library of the kit's storage
+cells at `tt_025C_1v80`: the tt models at 25 C and 1.8 V, with the header lines of the
+other decks. Its decks take the netlists that the magic stage extracts, the same
+extraction, capacitance only, that `signoff/epcrit-timing.toml` asks signoff to make of
+the kit's layout (`parasitics = "c"`). CI's library holds sky130_fd_sc_hd__dfxtp_2; the
+release library adds sky130_fd_sc_hd__dlxtp_1, and `signoff/epcrit-timing-release.toml`
+judges it. Every table is from our own runs; the kit's Liberty is read by signoff alone,
+as the reference of its median check. Two numbers come from the kit's typical library:
+each cell's largest load, the `max_capacitance` of its output, which ends the load grid,
+and its area, which is read from the kit's LEF.
+
+Thresholds are 50% for delay and 20% to 80% for slew. An input edge is a straight ramp
+whose 20% to 80% time is the index value, so its full swing takes the index over 0.6.
+Input slews run from 0.01 to 1.5 ns and loads from 0.5 fF to the cell's largest, seven
+points each, each the last times a constant ratio; constraints take the slews 0.01, 0.5
+and 1.5 ns.
+
+### Decks
+
+A deck starts with its inputs at their first levels. In a flip-flop's deck the first
+rising clock edge stores the data whatever state the DC solution left; in a latch's
+deck the enable starts high, so the DC solution passes the data to the output. The
+measured edges follow, half a clock period H apart. H is 0.5 ns plus the clock ramp,
+twice the data ramp, 13 ns per pF of load (26 for dlxtp_1, whose output is weaker) and
+0.37 ps. The 0.37 ps is there because one search (hold rise at 1.5 ns slews) stopped with
+ngspice's "Timestep too small" at the start of a clock ramp 5506.5 ps after the end of
+the previous one, at every nudge of its data edges, and ran with that gap 0.37 ps longer
+or with any max step but 1 ps. Each measured output must lie within 2% of its old rail
+before its edge and within 2% of its new rail at the end of its phase, or the deck
+stops with an error that names the levels; no figure comes from a deck that has not
+settled.
+
+- An arc deck gives both output edges in one transient: the flip-flop's clock rises at
+  C1 (storing 0), C2 (Q rises) and C3 (Q falls), with the data changing halfway through
+  each high phase; the latch's D to Q deck holds the enable high and moves the data;
+  its enable-to-output deck closes the enable, changes the data and opens the enable
+  again, twice. Delay runs from the input's 50% point to the output's, slew from 20% to
+  80% of the output's swing.
+- Setup and hold are the least data-to-clock times (to the rising clock edge of the
+  flip-flop, to the closing edge of the latch) at which the delay to the output is
+  pushed out by no more than 10% over its value with the data edge far from the clock,
+  and the output settles at its new level. A latch's hold instead takes whether the
+  output keeps its stored level, off its rail by no more than 10% of the supply from the
+  closing edge to the end. `rise_constraint` is a rising data edge.
+- A minimum pulse width is the least width of the clock's high (rise_constraint) or low
+  (fall_constraint) pulse, or of the latch enable's high pulse, at which the delay to
+  the output passes the same push-out criterion, over both output edges, the larger of
+  the two. A pulse is never narrower than its clock ramp, so at 0.5 and 1.5 ns slews the
+  width is the ramp itself, 0.833 and 2.5 ns, as in the kit's tables.
+- A pin's capacitance is the charge that its source delivers over its second rising and
+  falling ramp at 0.1225 ns slew and the settling after each, over the swing, with the
+  other input low; `capacitance` is the mean of the rise and fall figures.
+
+Constraint and capacitance decks load the output with the first load, 0.5 fF.
+
+### Searches
+
+`templates/timing_search.sp` is the one search loop of setup, hold and pulse width. It
+runs inside ngspice: `alterparam` moves the searched edge and `reset` takes it, one
+transient a trial. The first trial puts the edge far from the clock (half a period for
+setup and hold, a whole one for a pulse) and gives the reference delay. The bracket
+starts at the cell's first estimate of `spec/liberty.spec` +- 30%, never narrower than
++- 20 ps, never below a pulse's floor nor beyond the deck's span, and is widened by
+doubling at most six times until its ends pass and fail; it is then bisected to 1 ps.
+The passing end is the published value. A search that ends at the span of its deck, or
+a bracket that does not hold after six widenings, fails the cell with the deck named. A
+deck that ngspice aborts with "Timestep too small" runs again once with the edge it
+moves (the data edges of an arc deck, every edge of a capacitance deck) moved by 0.1 ps;
+a second abort fails it with ngspice's line. Setup decks put the far data edge halfway
+through the clock's low phase, because at the clock's own falling ramp the far trial of
+setup rise at 1.5 ns slews stopped with "Timestep too small".
+
+### Grids
+
+After the grid's delays and slews are simulated, each of the four tables is simulated
+again at the centre of every cell of the grid and compared with its bilinear
+interpolation there. Where a centre departs by more than
+max(5%, 2 ps), signoff's bound on its arcs check, both intervals of that cell gain their
+midpoint, at most twice; a table that still departs fails the run. The report gives the
+error at every centre of the last round.
