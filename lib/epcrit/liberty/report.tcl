@@ -62,7 +62,19 @@ proc epcrit::liberty::liberty_report {ctx title found} {
             bisection steps, widenings and whether a pulse width ends at its floor, the clock ramp"
         lappend text [epcrit::report::table {search {time ns} {far delay ns} {delay ns} ratio steps widenings floor} $rows]
     }
-    lappend text "" "decks of the stage: [dict get $found decks]"
+    # a search runs its far edge, both ends of its bracket, one transient a widening and
+    # one a bisection step
+    set searches 0
+    set trials 0
+    foreach line [dict get $found searches] {
+        lassign $line - status t_hi d_far d_hi steps widenings
+        if {$status eq "ok"} {
+            incr searches
+            incr trials [expr {3 + int($steps) + int($widenings)}]
+        }
+    }
+    lappend text "" "decks of the stage: [dict get $found decks]; transients: [expr {[dict get $found decks] - $searches + $trials}]\
+        (one an arc or capacitance deck, [format %.1f [expr {$searches ? double($trials) / $searches : 0}]] a search on average)"
     set misfits [dict get $found misfits]
     lappend text "misfits after the last refinement = [llength $misfits]"
     foreach line $misfits {

@@ -969,3 +969,60 @@ interpolation there. Where a centre departs by more than
 max(5%, 2 ps), signoff's bound on its arcs check, both intervals of that cell gain their
 midpoint, at most twice; a table that still departs fails the run. The report gives the
 error at every centre of the last round.
+
+### Results
+
+From the release campaign of 2026-12-20 17:49 UTC at 94ff98d (`bin/epcrit campaign
+--scope release --montecarlo all --jobs 6`; every stage passed, and the liberty stage
+took 376 s and 1,920 core-seconds for both cells, 349 decks). Its report is
+`doc/results/release-1749/liberty.txt` and its library
+`doc/results/epcrit__tt_025C_1v80.lib`; CI's library holds the same dfxtp_2 from the
+same decks. No grid needed a refinement: every cell centre of the seven by seven grids
+lay within max(5%, 2 ps) of its interpolation. Three decks were aborted once and ran
+when nudged.
+
+Clock to Q of dfxtp_2, cell_rise in ns, by clock slew (rows) and load (columns, 0.5 to
+303 fF):
+
+| slew ns | 0.5 fF | 1.45 fF | 4.23 fF | 12.3 fF | 35.8 fF | 104 fF | 303 fF |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 0.01 | 0.2795 | 0.2848 | 0.2977 | 0.3298 | 0.4180 | 0.6709 | 1.4032 |
+| 0.1225 | 0.3207 | 0.3260 | 0.3389 | 0.3710 | 0.4591 | 0.7119 | 1.4442 |
+| 1.5 | 0.5020 | 0.5073 | 0.5202 | 0.5522 | 0.6403 | 0.8930 | 1.6252 |
+
+Setup and hold of D to CLK (dfxtp_2, rising data edge), ns, by clock slew (rows) and
+data slew (columns):
+
+| clock slew ns | setup 0.01 | setup 0.5 | setup 1.5 | hold 0.01 | hold 0.5 | hold 1.5 |
+| --- | --- | --- | --- | --- | --- | --- |
+| 0.01 | 0.0728 | 0.1834 | 0.2547 | -0.0281 | -0.1263 | -0.1644 |
+| 0.5 | 0.0006 | 0.0981 | 0.1544 | 0.0244 | -0.0644 | -0.1019 |
+| 1.5 | -0.0059 | 0.0859 | 0.1356 | 0.0256 | -0.0612 | -0.0987 |
+
+The high and low clock pulses of dfxtp_2 at 10 ps are 0.1672 and 0.2347 ns, the high
+GATE pulse of dlxtp_1 0.1784 ns; at 0.5 and 1.5 ns every pulse width is its ramp. Pin
+capacitances: dfxtp_2 CLK 2.037 fF and D 1.827 fF, dlxtp_1 GATE 1.983 and 1.982 fF (rise
+and fall) and D 2.045 and 2.044 fF.
+
+`signoff run signoff/epcrit-timing-release.toml` on that library ended in SIGNOFF PASS:
+OpenSTA read it with no complaint and Yosys read it; the logic of both cells agreed with
+their functions; all 39 arcs items passed. Its re-simulation of each delay and slew
+table at one grid point and one point between points, on its own extraction, lay within
+0.9% and 3.1 ps of the table (the largest, dfxtp_2 CLK to Q rise between points, 355.3
+against 358.4 ps); its pin capacitances agreed to 0.002 fF, and each setup, hold and
+pulse width worked at its value and was disturbed 30% short of it. Against the kit's
+tables of the corner, the median error of the 588 delays and slews is 5.23% (at most
+10%); per table, median and worst of the 49 entries:
+
+| cell | arc | cell_rise | cell_fall | rise_transition | fall_transition |
+| --- | --- | --- | --- | --- | --- |
+| dfxtp_2 | CLK to Q | 1.90%, 6.06% | 4.21%, 7.45% | 6.24%, 7.24% | 2.75%, 10.32% |
+| dlxtp_1 | D to Q | 7.06%, 12.47% | 6.47%, 11.54% | 13.32%, 14.29% | 3.61%, 7.01% |
+| dlxtp_1 | GATE to Q | 4.36%, 11.90% | 3.42%, 7.61% | 13.32%, 14.08% | 3.84%, 7.09% |
+
+These were worked out with Python's statistics module from signoff's
+`models/reference.tt_025C_1v80.csv` of that run. signoff reports the constraints, whose
+definitions vary between characterisers, at a median of 11.6% from the kit's and does
+not judge them. The library writes no power, no sigma tables and no baseline: a model
+drop that moves a delay shows in signoff's checks of the tables, not in a regression
+report of the library.
