@@ -1009,8 +1009,9 @@ OpenSTA read it with no complaint and Yosys read it; the logic of both cells agr
 their functions; all 39 arcs items passed. Its re-simulation of each delay and slew
 table at one grid point and one point between points, on its own extraction, lay within
 0.9% and 3.1 ps of the table (the largest, dfxtp_2 CLK to Q rise between points, 355.3
-against 358.4 ps); its pin capacitances agreed to 0.002 fF, and each setup, hold and
-pulse width worked at its value and was disturbed 30% short of it. Against the kit's
+against 358.4 ps); its pin capacitances agreed to 0.002 fF, and at the one point of each
+setup, hold and pulse-width table it checks, the cell worked 5% past the table's value
+and was disturbed 30% short of it. Against the kit's
 tables of the corner, the median error of the 588 delays and slews is 5.23% (at most
 10%); per table, median and worst of the 49 entries:
 
