@@ -85,7 +85,7 @@ proc epcrit::liberty::liberty_report {ctx title found} {
         lappend misses "[llength $misfits] table values depart from their interpolation"
     }
     if {[dict get $found library] ne ""} {
-        lappend text "library: [dict get $found library]"
+        lappend text "library: [file join liberty [file tail [dict get $found library]]] in the build folder"
     } elseif {[dict size [dict get $found cells]] == 0 && [llength [dict get $found failures]] == 0} {
         lappend text "library: not written, this run takes no cell"
     } else {
