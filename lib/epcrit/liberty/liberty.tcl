@@ -157,7 +157,8 @@ proc epcrit::liberty::figure {deck result name scale} {
 
 # CAMPAIGN
 # SCOPE holds cells. Returns {cells {CELL DATA ...} failures LINES misfits LINES refined
-# {CELL {slews N loads M}} decks N library PATH}: a cell whose decks all gave their
+# {"CELL PIN" {slews N loads M rounds R}} searches LINES centres LINES decks N library
+# PATH}: a cell whose decks all gave their
 # figures is whole and holds the groups of the writer; the library is written when every
 # cell is whole.
 proc epcrit::liberty::campaign {ctx scope} {
@@ -188,10 +189,36 @@ proc epcrit::liberty::cell_campaign {ctx cell found_var} {
         }
     }
 
-    # delay and slew tables of each arc on a grid that gains points where a cell centre misfits
-    set output [dict get $cell_spec output]
+    lassign [arc_groups $ctx $cell found] arcs max_load
+    dict set data max_load $max_load
+    dict set data arcs $arcs
+    set decks [constraint_decks $ctx $cell]
+    set related [kind_of $ctx $cell related]
+    set caps [list [capacitance_deck $ctx $cell $related] [capacitance_deck $ctx $cell data]]
+    set results [resolve $ctx [concat $decks $caps]]
+    dict incr found decks [llength [concat $decks $caps]]
+    foreach deck $decks {
+        dict lappend found searches [search_line $deck [dict get $results [dict get $deck key]]]
+    }
+    set data [dict merge $data [constraint_groups $ctx $cell $decks $results]]
+    foreach deck $caps {
+        set result [dict get $results [dict get $deck key]]
+        foreach edge {rise fall} {
+            set charge [figure $deck $result charge_$edge 1e12]
+            dict set data capacitance [dict get $deck pin] $edge \
+                [list [expr {[lindex $charge 0] / [dict get $spec voltage]}] [lindex $charge 1]]
+        }
+    }
+    dict set found cells $cell $data
+}
+
+# The timing groups of the cell's arcs to its output, each with its four tables on a grid
+# that gains points where a cell centre misfits, and the grid's largest load
+proc epcrit::liberty::arc_groups {ctx cell found_var} {
+    upvar 1 $found_var found
+    set spec [dict get $ctx liberty]
+    set cell_spec [dict get $spec cells $cell]
     set arcs {}
-    set max_load 0
     foreach arc [kind_of $ctx $cell arcs] {
         lassign $arc role type sense
         lassign [grid $ctx $cell] slews loads
@@ -210,16 +237,18 @@ proc epcrit::liberty::cell_campaign {ctx cell found_var} {
         }
         set related [dict get $cell_spec $role]
         dict set found refined "$cell $related" [dict create slews [llength $slews] loads [llength $loads] rounds $round]
-        set max_load [lindex $loads end]
-        lappend arcs [list $output $related $type $tables $sense]
+        lappend arcs [list [dict get $cell_spec output] $related $type $tables $sense]
     }
-    dict set data max_load $max_load
-    dict set data arcs $arcs
+    return [list $arcs [lindex $loads end]]
+}
 
-    # setup, hold and pulse widths
+# The search decks of the cell's setup and hold at every pair of constraint slews and of
+# its pulse widths at every clock slew, for both edges
+proc epcrit::liberty::constraint_decks {ctx cell} {
+    set spec [dict get $ctx liberty]
     set maker [kind_of $ctx $cell search]
-    set decks {}
     set slews [dict get $spec constraint_slews]
+    set decks {}
     foreach constraint {setup hold} {
         foreach sense {rise fall} {
             foreach clock_slew $slews {
@@ -236,23 +265,7 @@ proc epcrit::liberty::cell_campaign {ctx cell found_var} {
             }
         }
     }
-    set related [kind_of $ctx $cell related]
-    set caps [list [capacitance_deck $ctx $cell $related] [capacitance_deck $ctx $cell data]]
-    set results [resolve $ctx [concat $decks $caps]]
-    dict incr found decks [llength [concat $decks $caps]]
-    foreach deck $decks {
-        dict lappend found searches [search_line $deck [dict get $results [dict get $deck key]]]
-    }
-    set data [dict merge $data [constraint_groups $ctx $cell $decks $results]]
-    foreach deck $caps {
-        set result [dict get $results [dict get $deck key]]
-        foreach edge {rise fall} {
-            set charge [figure $deck $result charge_$edge 1e12]
-            dict set data capacitance [dict get $deck pin] $edge \
-                [list [expr {[lindex $charge 0] / [dict get $spec voltage]}] [lindex $charge 1]]
-        }
-    }
-    dict set found cells $cell $data
+    return $decks
 }
 
 # The four delay and slew tables of the arc from the pin of ROLE to the output on a grid,
