@@ -598,50 +598,56 @@ proc epcrit::spec::liberty {path} {
 
     set cells [dict create]
     dict for {name fields} $table {
-        set key_lines [dict get $fields lines]
-        set kind [dict get $fields kind]
-        if {![dict exists $liberty_kinds $kind]} {
-            epcrit::fail "$path:[dict get $key_lines kind]: kind must be [join [dict keys $liberty_kinds] { or }], not $kind"
-        }
-        foreach pin [dict get $liberty_kinds $kind] {
-            if {![dict exists $fields $pin]} {
-                epcrit::fail "$path:[dict get $fields line]: \[$name\] of kind $kind has no $pin"
-            }
-            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $fields $pin]]} {
-                epcrit::fail "$path:[dict get $key_lines $pin]: $pin must be a pin name, not [dict get $fields $pin]"
-            }
-        }
-        foreach pin {clock enable} {
-            if {[dict exists $fields $pin] && $pin ni [dict get $liberty_kinds $kind]} {
-                epcrit::fail "$path:[dict get $key_lines $pin]: a cell of kind $kind has no $pin"
-            }
-        }
-        foreach key {max_load setup hold pulse phase_per_pf} {
-            if {[dict exists $fields $key]} {
-                number $path [dict get $key_lines $key] $key [dict get $fields $key]
-            }
-        }
-        foreach key {max_load pulse phase_per_pf} {
-            if {![dict exists $fields $key]} {
-                continue
-            }
-            if {[dict get $fields $key] <= 0} {
-                epcrit::fail "$path:[dict get $key_lines $key]: $key must be above zero"
-            }
-        }
-        if {[dict get $fields max_load] <= [dict get $spec load_first]} {
-            epcrit::fail "$path:[dict get $key_lines max_load]: max_load must be above load_first"
-        }
-        if {[dict get $fields ci] ni {yes no}} {
-            epcrit::fail "$path:[dict get $key_lines ci]: ci must be yes or no"
-        }
-        dict set cells $name [dict remove $fields value_lines]
+        dict set cells $name [liberty_cell $path $spec $name $fields]
     }
     if {[dict size $cells] == 0} {
         epcrit::fail "$path: no cell"
     }
     dict set spec cells $cells
     return $spec
+}
+
+# One cell of the library spec: its pins by role, numbers and ci key checked
+proc epcrit::spec::liberty_cell {path spec name fields} {
+    variable liberty_kinds
+    set key_lines [dict get $fields lines]
+    set kind [dict get $fields kind]
+    if {![dict exists $liberty_kinds $kind]} {
+        epcrit::fail "$path:[dict get $key_lines kind]: kind must be [join [dict keys $liberty_kinds] { or }], not $kind"
+    }
+    foreach pin [dict get $liberty_kinds $kind] {
+        if {![dict exists $fields $pin]} {
+            epcrit::fail "$path:[dict get $fields line]: \[$name\] of kind $kind has no $pin"
+        }
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $fields $pin]]} {
+            epcrit::fail "$path:[dict get $key_lines $pin]: $pin must be a pin name, not [dict get $fields $pin]"
+        }
+    }
+    foreach pin {clock enable} {
+        if {[dict exists $fields $pin] && $pin ni [dict get $liberty_kinds $kind]} {
+            epcrit::fail "$path:[dict get $key_lines $pin]: a cell of kind $kind has no $pin"
+        }
+    }
+    foreach key {max_load setup hold pulse phase_per_pf} {
+        if {[dict exists $fields $key]} {
+            number $path [dict get $key_lines $key] $key [dict get $fields $key]
+        }
+    }
+    foreach key {max_load pulse phase_per_pf} {
+        if {![dict exists $fields $key]} {
+            continue
+        }
+        if {[dict get $fields $key] <= 0} {
+            epcrit::fail "$path:[dict get $key_lines $key]: $key must be above zero"
+        }
+    }
+    if {[dict get $fields max_load] <= [dict get $spec load_first]} {
+        epcrit::fail "$path:[dict get $key_lines max_load]: max_load must be above load_first"
+    }
+    if {[dict get $fields ci] ni {yes no}} {
+        epcrit::fail "$path:[dict get $key_lines ci]: ci must be yes or no"
+    }
+    return [dict remove $fields value_lines]
 }
 
 # N points from FIRST to LAST, each the last times a constant ratio
