@@ -75,10 +75,11 @@ proc epcrit::liberty::ramp {ctx slew} {
 }
 
 # Half a clock period, long enough for the clock ramp, two data ramps and the output's
-# settling at LOAD pF, at the cell's own phase_per_pf where it gives one. It carries 0.37 ps more: with a gap of 5506.5 ps between the clock's
-# falling ramp and its next rising ramp (hold rise at 1.5 ns slews), ngspice stopped with
-# "Timestep too small" at the rising ramp's start, and the data edges' nudge did not help;
-# with that gap 0.37 ps longer, or with any other max step than 1 ps, the deck ran.
+# settling at LOAD pF, at the cell's own phase_per_pf where it gives one. It carries 0.37
+# ps more: with a gap of 5506.5 ps between the clock's falling ramp and its next rising
+# ramp (hold rise at 1.5 ns slews), ngspice stopped with "Timestep too small" at the
+# rising ramp's start, and the data edges' nudge did not help; with that gap 0.37 ps
+# longer, or with a max step of 0.9, 1.1 or 1.5 ps, the deck ran.
 proc epcrit::liberty::phase {ctx cell clock_slew data_slew load} {
     set spec [dict get $ctx liberty]
     set per_pf [dict get $spec phase_per_pf]

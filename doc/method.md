@@ -916,10 +916,10 @@ twice the data ramp, 13 ns per pF of load (26 for dlxtp_1, whose output is weake
 0.37 ps. The 0.37 ps is there because one search (hold rise at 1.5 ns slews) stopped with
 ngspice's "Timestep too small" at the start of a clock ramp 5506.5 ps after the end of
 the previous one, at every nudge of its data edges, and ran with that gap 0.37 ps longer
-or with any max step but 1 ps. Each measured output must lie within 2% of its old rail
-before its edge and within 2% of its new rail at the end of its phase, or the deck
-stops with an error that names the levels; no figure comes from a deck that has not
-settled.
+or with a max step of 0.9, 1.1 or 1.5 ps in place of 1 ps. Each measured output must lie
+within 2% of its old rail before its edge and within 2% of its new rail at the end of its
+phase, or the deck stops with an error that names the levels; no figure comes from a
+deck that has not settled.
 
 - An arc deck gives both output edges in one transient: the flip-flop's clock rises at
   C1 (storing 0), C2 (Q rises) and C3 (Q falls), with the data changing halfway through
