@@ -407,9 +407,10 @@ eight faults, ended in SIGNOFF PASS.
        supported" in every CI run.
      - A design is chosen from the cells its library holds: flip-flops only
        in CI, flip-flops and latches in the release run.
-     - Not built: the timing library and its downstream checks stand in
-       signoff/pending (``architecture:liberty``,
-       ``architecture:liberty:downstream``).
+     - The library follows the rule: CI's holds dfxtp_2 alone
+       (``ci = yes`` in spec/liberty.spec) and the release library adds
+       dlxtp_1. The Yosys mapping and the timed paths are not built and stand
+       in signoff/pending (``architecture:liberty:downstream``).
    * - V2
      - high
      - Magic names the extracted subcircuit after the kit cell, so signoff
@@ -445,8 +446,12 @@ eight faults, ended in SIGNOFF PASS.
        release run; CI's timing Monte Carlo is a 20-sample same-draw check.
      - The extracted cells at three corners in CI and every corner in the
        release campaign: spec/circuits.spec (``ci_corners``, ``ci_sigma``),
-       tests/stages.test (stages-campaign-once). The timing parts are not
-       built (``architecture:liberty``). No CI run on two cores is committed.
+       tests/stages.test (stages-campaign-once). Each timing deck's window is
+       sized for its point (spec/liberty.spec, ``phase_least`` and
+       ``phase_per_pf``), and the liberty report counts its transients. The
+       clean-clone CI of 3af0950, pinned to two cores and before the liberty
+       stage, took 35 min 0 s and 3,908 core-seconds (run started at 16:32 UTC). The
+       timing sigma tables and their Monte Carlo are not built.
    * - V5
      - medium
      - The beta readback compared the fitted dlnbeta with 0, so a model drop
@@ -469,11 +474,13 @@ at fifteen corners, the run reading, the circuit check, the header and netlist
 handling under signoff, the ledger with its claims and slots, the baselines,
 regression report and worst case, the mismatch extraction with the fit about each
 device's own table point, the sensitivity sum and Monte Carlo of all eight
-circuits, and the Magic extraction of the two kit cells with their extracted
-circuits. No finding of the first three rounds waits on a pending part or on a
-missed figure; V1 and V3 wait on the timing library, and the rows of
-signoff/pending stand for the parts of the fourth round's chapters that are not
-built yet (the 5 V cell and the timing library).
+circuits, the Magic extraction of the two kit cells with their extracted
+circuits, the GPIO hold latch at 5.0 V and 3.3 V, and the nominal timing library of
+dfxtp_2 and dlxtp_1. No finding of the first three rounds waits on a pending part or
+on a missed figure; V1 waits on the downstream checks and V3 on the constraint sigma,
+and the rows of signoff/pending stand for the parts of the fourth round's chapters
+that are not built yet (the extraction of the hold latch, and the timing library's
+downstream checks, sigma tables, Monte Carlo and power).
 
 doc/results/qcrit.txt and doc/results/extract.txt are earlier runs (qcrit at
 commit a081171, extract at commit 492fd0c). The release run repeated both, and
