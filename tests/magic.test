@@ -30,6 +30,31 @@ test magic-capacitance-parts {capacitance to a rail or to 0 is to ground, to any
     epcrit::magic::node_capacitance $text n
 } -result {ground 3.5 coupling 0.25}
 
+# A matched cell's netlist is replaced, never deleted first: signoff's qcrit benches of
+# other corners read it while its magic bench runs the stage again
+
+test magic-netlist-never-absent {a second extraction of a matched cell deletes no netlist and leaves the same text} -body {
+    set ctx [epcrit::magic::context jobs 2]
+    magic_found $ctx dlxtp_1_magic
+    set path [epcrit::deck::extracted_file $cell]
+    set before [epcrit::read_file $path]
+    set ::deleted {}
+    rename ::file ::real_file
+    proc ::file {args} {
+        if {[lindex $args 0] eq "delete"} {
+            lappend ::deleted {*}[lrange $args 1 end]
+        }
+        uplevel 1 [list ::real_file {*}$args]
+    }
+    try {
+        magic_found $ctx dlxtp_1_magic
+    } finally {
+        rename ::file {}
+        rename ::real_file ::file
+    }
+    list [lsearch -all -inline $::deleted *extracted*] [expr {[epcrit::read_file $path] eq $before}]
+} -result {{} 1}
+
 # MATCH AND NODES
 
 test magic-match-removed {a kit netlist with one device less fails the match with netgen's line, and leaves no netlist} -body {

@@ -80,37 +80,51 @@ proc epcrit::magic::campaign {ctx scope} {
     set results [epcrit::pool::resolve $jobs [dict get $ctx jobs]]
     set found [dict create cells {} mismatched {} misses {} errors {} failures {}]
     foreach job $jobs {
-        set circuit [dict get $job circuit]
-        lassign [dict get $results [dict get $job key]] status figures
         set cell [dict get $job record cell]
-        file delete -- [epcrit::deck::extracted_file $cell]
-        if {$status ne "ok"} {
-            dict lappend found errors "[dict get $job name]: $figures"
-            dict lappend found failures "[dict get $job name]: $figures"
+        set figures [cell_result $ctx $job [dict get $results [dict get $job key]] found]
+        # A netlist is replaced in one rename, never deleted first: signoff's benches of
+        # other corners read it while the magic bench runs this stage again
+        if {$figures eq ""} {
+            file delete -- [epcrit::deck::extracted_file $cell]
             continue
         }
-        set record [epcrit::ledger::get [dict get $job key] [dict get $job record expects]]
-        if {$record eq ""} {
-            dict lappend found errors "[dict get $job name]: the ledger holds no record of it"
-            dict lappend found failures "[dict get $job name]: the ledger holds no record of it"
-            continue
-        }
-        if {![dict get $record figures match]} {
-            dict lappend found mismatched $circuit
-            dict lappend found failures "[dict get $job name]: netgen: [string trim [dict get $record files verdict.txt]]"
-            continue
-        }
-        set figures [cell_figures $ctx $circuit $job $record]
-        if {[llength [dict get $figures misses]] > 0} {
-            set lines [lmap miss [dict get $figures misses] {string cat "[dict get $job name]: " $miss}]
-            dict lappend found misses {*}$lines
-            dict lappend found failures {*}$lines
-            continue
-        }
-        epcrit::write_atomic [epcrit::deck::extracted_file $cell] [dict get $record files $cell.spice]
-        dict set found cells $circuit $figures
+        epcrit::write_atomic [epcrit::deck::extracted_file $cell] [dict get $figures netlist]
+        dict set found cells [dict get $job circuit] [dict remove $figures netlist]
     }
     return $found
+}
+
+# One cell's figures with its netlist, or "" where the job failed, netgen did not match or
+# the node check missed, each noted in FOUND
+proc epcrit::magic::cell_result {ctx job result found_var} {
+    upvar 1 $found_var found
+    set circuit [dict get $job circuit]
+    set cell [dict get $job record cell]
+    lassign $result status figures
+    if {$status ne "ok"} {
+        dict lappend found errors "[dict get $job name]: $figures"
+        dict lappend found failures "[dict get $job name]: $figures"
+        return ""
+    }
+    set record [epcrit::ledger::get [dict get $job key] [dict get $job record expects]]
+    if {$record eq ""} {
+        dict lappend found errors "[dict get $job name]: the ledger holds no record of it"
+        dict lappend found failures "[dict get $job name]: the ledger holds no record of it"
+        return ""
+    }
+    if {![dict get $record figures match]} {
+        dict lappend found mismatched $circuit
+        dict lappend found failures "[dict get $job name]: netgen: [string trim [dict get $record files verdict.txt]]"
+        return ""
+    }
+    set figures [cell_figures $ctx $circuit $job $record]
+    if {[llength [dict get $figures misses]] > 0} {
+        set lines [lmap miss [dict get $figures misses] {string cat "[dict get $job name]: " $miss}]
+        dict lappend found misses {*}$lines
+        dict lappend found failures {*}$lines
+        return ""
+    }
+    return [dict replace $figures netlist [dict get $record files $cell.spice]]
 }
 
 # The node check and the node capacitances of one extracted cell, from its record
