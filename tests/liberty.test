@@ -85,7 +85,8 @@ test liberty-search-span {a searched time outside the deck's span fails the deck
 # THE LATCH'S HOLD
 # The hold search of a latch on a stand-in whose output glitches by a known share once the
 # data rises 50 ps or more after the closing edge: 9.9% keeps the stored level, 10.1% not,
-# so the far edge itself fails.
+# so the far edge itself fails. The stand-in's output switches only at the simulator's
+# time points, so the hold time is known to one time step.
 
 proc keep_search {name glitch} {
     set ctx [epcrit::liberty::context jobs 1]
@@ -97,10 +98,10 @@ proc keep_search {name glitch} {
     return [dict get [epcrit::pool::resolve [list $deck] 1] [dict get $deck key]]
 }
 
-test liberty-keep-under {a latch whose output moves by 9.9% of the supply keeps its level, so the hold time is where the larger glitch ends} -body {
+test liberty-keep-under {a latch whose output moves by 9.9% of the supply keeps its level, so the hold time is where the larger glitch ends, to one 1 ps time step} -body {
     lassign [keep_search under 0.099] status figures
     set t [dict get $figures t_hi]
-    list $status [expr {$t >= 50e-12 && $t <= 51e-12}]
+    list $status [expr {$t >= 49e-12 && $t <= 51e-12}]
 } -result {ok 1}
 
 test liberty-keep-over {a latch whose output moves by 10.1% of the supply does not keep its level, even with the data far} -body {
@@ -140,41 +141,228 @@ test liberty-refined {a grid gains the midpoint of each interval named} -body {
     epcrit::liberty::refined {0.01 0.05 0.2 1.5} {0 2}
 } -result {0.01 0.03 0.05 0.2 0.85 1.5}
 
-# THE PULSE WIDTH PICKS THE LARGER SEARCH
+# CONSTRAINT TABLES AT THE CELL CENTRES
+# The bound is max(5%, 2 ps) of the search at the centre. On x {0.01 0.5 1.5} and
+# y {0.01 0.5 1.5} a flat table of V ns interpolates to V at every centre.
 
-proc pulse_groups {rise fall} {
-    set ctx [epcrit::liberty::context jobs 1]
-    dict set ctx liberty constraint_slews {0.01}
-    set decks {}
-    set results [dict create]
-    foreach constraint {setup hold pulse_high pulse_low} {
-        foreach sense {rise fall} {
-            set key $constraint-$sense
-            set value [expr {$constraint eq "pulse_high" ? ($sense eq "rise" ? $rise : $fall) : 1e-10}]
-            lappend decks [dict create key $key name $key constraint $constraint sense $sense clock_slew 0.01 data_slew 0.01]
-            dict set results $key [list ok [dict create t_hi $value at_floor 0]]
-        }
-    }
-    set groups [epcrit::liberty::constraint_groups $ctx $::cell $decks $results]
-    set tables [lindex [dict get $groups pulses] 0 3]
-    set entry [lindex [dict get $tables rise_constraint values] 0]
-    return [list [format %.6f [lindex $entry 0]] [lindex $entry 1]]
+proc flat_centres {value searched} {
+    set spec [dict get [epcrit::liberty::context jobs 1] liberty]
+    set xs {0.01 0.5 1.5}
+    set values [lrepeat 3 [lrepeat 3 $value]]
+    set centres [list [list 1 1 1 1 $searched]]
+    return [epcrit::liberty::centre_misfits $spec $xs $xs $values $centres]
 }
 
-test liberty-pulse-larger-rise {the high pulse width is the larger of the searches for both output edges, the rise here} -body {
-    pulse_groups 3e-10 2e-10
-} -result {0.300000 pulse_high-rise}
+test liberty-centre-share-under {an error of 4.9% of a 0.2 ns search holds} -body {
+    llength [dict get [flat_centres 0.2098 0.2] misses]
+} -result 0
 
-test liberty-pulse-larger-fall {the high pulse width is the larger of the searches for both output edges, the fall here} -body {
-    pulse_groups 2e-10 3e-10
-} -result {0.300000 pulse_high-fall}
+test liberty-centre-share-over {an error of 5.1% of a 0.2 ns search departs, and names its point and error} -body {
+    dict get [flat_centres 0.1898 0.2] misses
+} -result {{at 1 / 1 ns: table 0.1898 ns, searched 0.2000 ns, error -10.2 ps, bound 10.0 ps}}
 
-test liberty-setup-at-span {a setup search that ends at its deck's span fails the cell} -body {
+test liberty-centre-floor-under {an error of 1.9 ps against a 10 ps search holds by the 2 ps floor} -body {
+    llength [dict get [flat_centres 0.0119 0.01] misses]
+} -result 0
+
+test liberty-centre-floor-over {an error of 2.1 ps against a 10 ps search departs} -body {
+    dict get [flat_centres 0.0121 0.01] misses
+} -result {{at 1 / 1 ns: table 0.0121 ns, searched 0.0100 ns, error +2.1 ps, bound 2.0 ps}}
+
+test liberty-centre-cells {the departing cells are named by their intervals, here the first of x with the last of y and the last of x with the first of y} -body {
+    lassign [plane_table] xs ys values
+    set spec [dict get [epcrit::liberty::context jobs 1] liberty]
+    set centres [list [list 0 1 0.5 4 [expr {1 + 1 + 12 + 10 + 5}]] [list 1 1 2 4 [expr {1 + 4 + 12 + 40}]] \
+        [list 1 0 2 1 [expr {1 + 4 + 3 + 10 + 1}]]]
+    set check [epcrit::liberty::centre_misfits $spec $xs $ys $values $centres]
+    list [dict get $check cells] [llength [dict get $check misses]]
+} -result {{{0 1} {1 0}} 2}
+
+test liberty-edge-points {a cell's edge midpoints lie across its x interval at both its y points and across its y interval at both its x points} -body {
+    epcrit::liberty::edge_points {0.01 0.5 1.5} {0.01 0.5 1.5} {{1 0}}
+} -result {{x 1 0 1 0.01} {x 1 0 1 0.5} {y 1 0 0.5 0.255} {y 1 0 1.5 0.255}}
+
+# the edges of cell {1 0} of the plane table, exact but for the errors given: across x
+# at y 0 and 2, across y at x 1 and 3
+proc plane_edges {x_errors y_errors} {
+    set edges {}
+    foreach y {0 2} error $x_errors {
+        lappend edges [list x 1 0 2 $y [expr {1 + 4 + 3 * $y + 10 * $y + $error}]]
+    }
+    foreach x {1 3} error $y_errors {
+        lappend edges [list y 1 0 $x 1 [expr {1 + 2 * $x + 3 + 5 * $x + $error}]]
+    }
+    return $edges
+}
+
+test liberty-split-axes-x {edges bent across x refine x alone, the larger x error second} -body {
+    lassign [plane_table] xs ys values
+    epcrit::liberty::split_axes $xs $ys $values [plane_edges {0.1 -2} {0.9 0.3}]
+} -result {1 {}}
+
+test liberty-split-axes-x-first {edges bent across x refine x alone, the larger x error first} -body {
+    lassign [plane_table] xs ys values
+    epcrit::liberty::split_axes $xs $ys $values [plane_edges {-2 0.1} {0.3 0.9}]
+} -result {1 {}}
+
+test liberty-split-axes-y {edges bent across y refine y alone} -body {
+    lassign [plane_table] xs ys values
+    epcrit::liberty::split_axes $xs $ys $values [plane_edges {0.9 0.3} {0.1 -2}]
+} -result {{} 0}
+
+test liberty-split-axes-both {edges bent across both axes, the smaller just over half the larger, refine both} -body {
+    lassign [plane_table] xs ys values
+    epcrit::liberty::split_axes $xs $ys $values [plane_edges {1.01 0} {0 -2}]
+} -result {1 0}
+
+test liberty-split-axes-half {an axis whose edges depart by just under half the other's stays} -body {
+    lassign [plane_table] xs ys values
+    epcrit::liberty::split_axes $xs $ys $values [plane_edges {0.99 0} {0 -2}]
+} -result {{} 0}
+
+test liberty-split-axes-missing {a departing cell without its edges across y fails} -body {
+    lassign [plane_table] xs ys values
+    failure {epcrit::liberty::split_axes $xs $ys $values [lrange [plane_edges {1 0} {0 2}] 0 1]}
+} -result {cell 1 0 of the grid has no edge midpoint across its y interval}
+
+test liberty-table-value-one-axis {a pulse-width table is linear between its points, off the grid and in its last interval} -body {
+    list [epcrit::liberty::table_value {0.01 0.5 1.5} {} {0.2 0.8 2.5} 1.25 ""] \
+        [epcrit::liberty::table_value {0.01 0.5 1.5} {} {0.2 0.8 2.5} 0.255 ""]
+} -result {2.075 0.5}
+
+test liberty-nearest-bound-first {the centre nearest its bound is found when it comes first} -body {
+    lrange [epcrit::liberty::nearest_bound {{0.2 0.2 0.108 0.1 0.01} {0.7 0.7 0.301 0.3 0.015}}] 0 1
+} -result {0.2 0.2}
+
+test liberty-nearest-bound-last {the centre nearest its bound is found when it comes last} -body {
+    lrange [epcrit::liberty::nearest_bound {{0.7 0.7 0.301 0.3 0.015} {0.2 0.2 0.108 0.1 0.01}}] 0 1
+} -result {0.2 0.2}
+
+test liberty-nearest-bound-empty {a table without a centre fails} -body {
+    failure {epcrit::liberty::nearest_bound {}}
+} -result {a constraint table without a cell centre}
+
+# The refinement loop with a stand-in for the searches: each search's passing time is a
+# known function of the clock and data slews, in ns.
+# setup and hold: 0.1 + 0.2 sqrt(y) - 0.05 sqrt(x) (rise) or twice that (fall); pulse
+# widths: the larger of 0.17 ns and the clock ramp x / 0.6, with the fall 10 ps less.
+
+proc synthetic_time {constraint sense x y} {
+    switch -- $constraint {
+        setup - hold {
+            set value [expr {0.1 + 0.2 * sqrt($y) - 0.05 * sqrt($x)}]
+            return [expr {$sense eq "rise" ? $value : 2 * $value}]
+        }
+        default {
+            return [expr {max(0.17 - ($sense eq "fall" ? 0.01 : 0), $x / 0.6)}]
+        }
+    }
+}
+
+proc with_searches {function script} {
+    rename ::epcrit::liberty::resolve ::epcrit::liberty::real_resolve
+    proc ::epcrit::liberty::resolve {ctx decks} [string map [list @FUNCTION@ $function] {
+        set results [dict create]
+        foreach deck $decks {
+            set t [@FUNCTION@ [dict get $deck constraint] [dict get $deck sense] [dict get $deck clock_slew] [dict get $deck data_slew]]
+            set at_floor [expr {abs($t - [dict get $deck floor] * 1e9) < 1e-12}]
+            dict set results [dict get $deck key] [list ok [dict create t_lo [expr {($t - 0.00025) * 1e-9}] t_hi [expr {$t * 1e-9}] \
+                d_far 3e-10 d_hi 3.2e-10 steps 7 widenings 0 at_floor $at_floor]]
+        }
+        return $results
+    }]
+    try {
+        uplevel 1 $script
+    } finally {
+        rename ::epcrit::liberty::resolve {}
+        rename ::epcrit::liberty::real_resolve ::epcrit::liberty::resolve
+    }
+}
+
+proc synthetic_groups {function rounds} {
     set ctx [epcrit::liberty::context jobs 1]
-    dict set ctx liberty constraint_slews {0.01}
-    set deck [dict create key k name "setup rise" constraint setup sense rise clock_slew 0.01 data_slew 0.01]
-    failure {epcrit::liberty::constraint_groups $ctx $::cell [list $deck] [dict create k {ok {t_hi -1e-9 at_floor 1}}]}
-} -result {setup rise: the search ends at its deck's span, -1.0 ns}
+    epcrit::command::netlists $ctx dfxtp_2_magic
+    dict set ctx liberty max_constraint_refinements $rounds
+    set found [dict create decks 0 searches {} constraint_fits {} left_out {}]
+    with_searches $function {
+        set groups [epcrit::liberty::constraint_groups $ctx $::cell found]
+    }
+    return [list $groups $found]
+}
+
+proc group_table {groups sort type table} {
+    foreach group [dict get $groups $sort] {
+        if {[lindex $group 2] eq $type} {
+            return [dict get [lindex $group 3] $table]
+        }
+    }
+    return ""
+}
+
+test liberty-constraint-refined {setup gains points in data slew alone, where the square root bends, and the pulse width gains points about its bend at 0.102 ns, until every centre holds} -body {
+    lassign [synthetic_groups synthetic_time 5] groups found
+    set setup [group_table $groups constraints setup_rising rise_constraint]
+    set pulse [group_table $groups pulses min_pulse_width rise_constraint]
+    set x [lindex [dict get $setup index_1] 1]
+    set y [lindex [dict get $setup index_2] 1]
+    list [dict get $setup index_1] [dict get $setup index_2] \
+        [expr {abs([lindex [dict get $setup values] 1 1 0] - [synthetic_time setup rise $x $y]) < 1e-12}] \
+        [dict get $pulse index_1] [llength [dict get $found left_out]] [llength [dict get $groups left_out]] \
+        [lsort -unique [lmap fit [dict get $found constraint_fits] {llength [lindex $fit 5]}]]
+} -result {{0.01 0.5 1.5} {0.01 0.07125 0.1325 0.255 0.5 1.5} 1 {0.01 0.07125 0.101875 0.1325 0.255 0.5 1.5} 0 0 0}
+
+test liberty-constraint-pulse-max {a pulse width is the larger of its two searches, the rise here, and its deck is the rise's} -body {
+    lassign [synthetic_groups synthetic_time 5] groups found
+    set pulse [group_table $groups pulses min_pulse_width fall_constraint]
+    lassign [lindex [dict get $pulse values] 0] value deck
+    list [format %.4f $value] [string match "*pulse_low rise*" [lindex [lsearch -inline -index 0 -glob [dict get $found searches] "*pulse_low rise 0.01/*"] 0]]
+} -result {0.1700 1}
+
+proc synthetic_fall_larger {constraint sense x y} {
+    set value [synthetic_time $constraint $sense $x $y]
+    if {$constraint in {pulse_high pulse_low}} {
+        return [expr {$sense eq "fall" ? $value + 0.02 : $value}]
+    }
+    return $value
+}
+
+test liberty-constraint-pulse-max-fall {a pulse width is the larger of its two searches, the fall here} -body {
+    lassign [synthetic_groups synthetic_fall_larger 5] groups found
+    format %.4f [lindex [dict get [group_table $groups pulses min_pulse_width fall_constraint] values] 0 0]
+} -result 0.1800
+
+test liberty-constraint-left-out {with no refinement, a table whose centres depart is left out of the groups with its errors, and the others stay} -body {
+    lassign [synthetic_groups synthetic_time 0] groups found
+    set left [lmap entry [dict get $found left_out] {lrange $entry 1 2}]
+    list $left [dict get $groups left_out] [llength [dict get $groups constraints]] [llength [dict get $groups pulses]] \
+        [lindex [dict get $found left_out] 0 3 0]
+} -result {{{setup_rising rise_constraint} {setup_rising fall_constraint} {hold_rising rise_constraint} {hold_rising fall_constraint} {min_pulse_width rise_constraint} {min_pulse_width fall_constraint}} {{setup_rising rise_constraint} {setup_rising fall_constraint} {hold_rising rise_constraint} {hold_rising fall_constraint} {min_pulse_width rise_constraint} {min_pulse_width fall_constraint}} 0 0 {at 0.255 / 0.255 ns: table 0.1605 ns, searched 0.1757 ns, error -15.2 ps, bound 8.8 ps}}
+
+proc synthetic_setup_at_span {constraint sense x y} {
+    return [expr {$constraint eq "setup" && $x == 0.5 ? -1.0 : [synthetic_time $constraint $sense $x $y]}]
+}
+
+test liberty-constraint-at-span {a setup search that ends at its deck's span fails the cell with the deck named} -body {
+    set ctx [epcrit::liberty::context jobs 1]
+    set table [dict create searches {{setup rise}}]
+    set known [dict create [epcrit::liberty::point_key setup rise 0.5 0.01] {-1.0 k1 1 {dfxtp_2 setup rise 0.5/0.01 ns}}]
+    failure {epcrit::liberty::point_value $table $known 0.5 0.01}
+} -result {dfxtp_2 setup rise 0.5/0.01 ns: the search ends at its deck's span, -1.0 ns}
+
+test liberty-unlisted {a table left out needs its own row in signoff/pending: the listed one passes, the other is named} -body {
+    set left_out [list [list $cell setup_rising rise_constraint {}] [list $cell hold_rising fall_constraint {}]]
+    epcrit::liberty::unlisted $left_out [list "architecture:liberty:$cell:setup_rising:rise_constraint" architecture:liberty:lvf]
+} -result "architecture:liberty:$cell:hold_rising:fall_constraint"
+
+test liberty-seeded-bracket {a search between grid points brackets the interpolation by 5%, at least 2 ps, and a first search the first estimate by 30%, at least 20 ps} -body {
+    set ctx [epcrit::liberty::context jobs 1]
+    epcrit::command::netlists $ctx dfxtp_2_magic
+    lmap estimate {0.2 0.01 ""} {
+        set text [epcrit::read_file [file join [dict get [epcrit::liberty::ff_search $ctx $cell setup rise 0.255 0.255 $estimate] dir] deck.sp]]
+        regexp {let estimate = (\S+)\nlet width = (\S+)} $text -> centre width
+        format "%.4g %.4g" [expr {$centre * 1e9}] [expr {$width * 1e12}]
+    }
+} -result {{0.2 10} {0.01 2} {0.1 30}}
 
 # THE ABORT RULE
 # A search that ngspice aborts with "Timestep too small" runs again once with the edge it

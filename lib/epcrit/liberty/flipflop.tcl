@@ -48,9 +48,10 @@ proc epcrit::liberty::ff_arc {ctx cell slew load {nudge 0}} {
 
 # The least setup or hold time of data edge SENSE (rise_constraint or fall_constraint),
 # or the least high or low clock pulse for output edge SENSE, at clock slew CLOCK_SLEW
-# and data slew DATA_SLEW, by one search deck. NUDGE (s) moves the edge that the search
-# moves.
-proc epcrit::liberty::ff_search {ctx cell constraint sense clock_slew data_slew {nudge 0}} {
+# and data slew DATA_SLEW, by one search deck. ESTIMATE (ns), where given, is the table's
+# interpolation there and replaces the cell's first estimate. NUDGE (s) moves the edge
+# that the search moves.
+proc epcrit::liberty::ff_search {ctx cell constraint sense clock_slew data_slew {estimate ""} {nudge 0}} {
     variable lead
     set spec [dict get $ctx liberty]
     set cells [dict get $spec cells $cell]
@@ -75,7 +76,6 @@ proc epcrit::liberty::ff_search {ctx cell constraint sense clock_slew data_slew 
             set span [list [expr {-$h / 2}] $h]
             set far [expr {$h / 2}]
             set floor [lindex $span 0]
-            set estimate [dict get $cells setup]
         }
         hold {
             # C2 stores the other level, and the data edge SENSE comes back at C2 + t
@@ -85,7 +85,6 @@ proc epcrit::liberty::ff_search {ctx cell constraint sense clock_slew data_slew 
             set span [list [expr {-$h / 2}] [expr {$h / 2}]]
             set far [expr {$h / 2}]
             set floor [lindex $span 0]
-            set estimate [dict get $cells hold]
         }
         pulse_high - pulse_low {
             # the data changes in the first high phase; the clock is high from C2 to C2 + t,
@@ -102,18 +101,18 @@ proc epcrit::liberty::ff_search {ctx cell constraint sense clock_slew data_slew 
             set span [list $rc $h]
             set far $h
             set floor $rc
-            set estimate [dict get $cells pulse]
         }
         default {
             epcrit::fail "unknown constraint $constraint"
         }
     }
     set sources [list [pwl $ctx vclk [net $ctx $cell clock] $rc 0 $clock] [pwl $ctx vdata [net $ctx $cell data] $dr $initial $data]]
+    set first [dict get $cells [dict get {setup setup hold hold pulse_high pulse pulse_low pulse} $constraint]]
     set trial [trial_text $ctx [net $ctx $cell output] $output_sense [format %.6e $c2] [expr {$c2 - $rc / 2}] $t_end]
     return [search_deck $ctx $cell [dict create constraint $constraint sense $sense clock_slew $clock_slew \
-        data_slew $data_slew nudge $nudge far $far estimate $estimate floor $floor span $span t_end $t_end \
-        load $load sources $sources trial $trial related clock \
-        make [list ff_search $cell $constraint $sense $clock_slew $data_slew]]]
+        data_slew $data_slew nudge $nudge far $far first $first estimate $estimate floor $floor span $span \
+        t_end $t_end load $load sources $sources trial $trial related clock \
+        make [list ff_search $cell $constraint $sense $clock_slew $data_slew $estimate]]]
 }
 
 # The charge over the second rising and falling ramp of input PIN, the other input low.
@@ -166,17 +165,28 @@ proc epcrit::liberty::search_values {ctx far estimate width floor span} {
 }
 
 # The deck of a search from SEARCH: constraint, sense, clock_slew, data_slew, nudge, far,
-# estimate (ns), floor and span (s), t_end, load, sources, trial, related (the word for
-# the clock's slew in the deck's title) and make
+# first and estimate (ns), floor and span (s), t_end, load, sources, trial, related (the
+# word for the clock's slew in the deck's title) and make. The bracket lies about the
+# cell's first estimate, +-bracket_share of it, or where an interpolated estimate is given
+# about that, +-max(arcs_share, arcs_floor), the bound that the table is held to there.
 proc epcrit::liberty::search_deck {ctx cell search} {
     variable tail
     set spec [dict get $ctx liberty]
     dict with search {}
+    if {$estimate eq ""} {
+        set share [dict get $spec bracket_share]
+        set least [dict get $spec bracket_least]
+        set centre [expr {$first * 1e-9}]
+    } else {
+        set share [dict get $spec arcs_share]
+        set least [dict get $spec arcs_floor]
+        set centre [expr {$estimate * 1e-9}]
+    }
     # a bracket about an estimate below the floor would lie outside the deck's span
-    set estimate [expr {max($estimate * 1e-9, $floor)}]
-    set width [expr {max([dict get $spec bracket_share] * abs($estimate), [dict get $spec bracket_least] * 1e-9)}]
+    set centre [expr {max($centre, $floor)}]
+    set width [expr {max($share * abs($centre), $least * 1e-9)}]
     set tstop [expr {$t_end + $tail}]
-    set control [epcrit::deck::fill [search_control $trial] [search_values $ctx $far $estimate $width $floor $span]]
+    set control [epcrit::deck::fill [search_control $trial] [search_values $ctx $far $centre $width $floor $span]]
     set about "$constraint $sense, $related slew $clock_slew ns, data slew $data_slew ns[nudge_text $nudge]"
     set text [deck_text $ctx search $cell $about $load ".param t_move=[format %.6e $far]" $sources $control $tstop]
     set deck [stage_deck $ctx search $cell "$constraint $sense $clock_slew/$data_slew ns" $text \

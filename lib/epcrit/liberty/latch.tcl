@@ -57,9 +57,9 @@ proc epcrit::liberty::latch_arc {ctx cell role slew load {nudge 0}} {
 # The least setup or hold time of data edge SENSE to the enable's closing edge, or the least
 # high enable pulse for output edge SENSE, at enable slew ENABLE_SLEW and data slew
 # DATA_SLEW, by one search deck. Setup takes the data-to-output delay, a pulse the
-# enable-to-output delay; hold takes whether the output keeps its stored value. NUDGE
-# (s) moves the edge that the search moves.
-proc epcrit::liberty::latch_search {ctx cell constraint sense enable_slew data_slew {nudge 0}} {
+# enable-to-output delay; hold takes whether the output keeps its stored value. ESTIMATE
+# and NUDGE as for a flip-flop's search.
+proc epcrit::liberty::latch_search {ctx cell constraint sense enable_slew data_slew {estimate ""} {nudge 0}} {
     variable lead
     set spec [dict get $ctx liberty]
     set cells [dict get $spec cells $cell]
@@ -84,7 +84,6 @@ proc epcrit::liberty::latch_search {ctx cell constraint sense enable_slew data_s
             set span [list [expr {-$h / 2}] [expr {$h / 2}]]
             set far [expr {$h / 2}]
             set floor [lindex $span 0]
-            set estimate [dict get $cells setup]
             set t_from [expr {$gf - $far - $dr}]
             set trial [trial_text $ctx $output $sense "[format %.6e [expr {$gf - $nudge}]]-t_try" $t_from $t_end]
         }
@@ -99,7 +98,6 @@ proc epcrit::liberty::latch_search {ctx cell constraint sense enable_slew data_s
             set span [list [expr {-$h / 2}] [expr {$h / 2}]]
             set far [expr {$h / 2}]
             set floor [lindex $span 0]
-            set estimate [dict get $cells hold]
             set trial [epcrit::deck::fill [string trimright [epcrit::deck::template timing_keep.sp] \n] [dict create \
                 OUTPUT $output T_FROM [format %.6e [expr {$gf - $rg / 2}]] T_TO [format %.6e $t_end] \
                 EXTREME [expr {$initial ? "min" : "max"}] \
@@ -116,7 +114,6 @@ proc epcrit::liberty::latch_search {ctx cell constraint sense enable_slew data_s
             set span [list $rg $h]
             set far $h
             set floor $rg
-            set estimate [dict get $cells pulse]
             set trial [trial_text $ctx $output $sense [format %.6e $r2] [expr {$r2 - $rg / 2}] $t_end]
         }
         default {
@@ -124,8 +121,9 @@ proc epcrit::liberty::latch_search {ctx cell constraint sense enable_slew data_s
         }
     }
     set sources [list [pwl $ctx venable [net $ctx $cell enable] $rg 1 $enable] [pwl $ctx vdata [net $ctx $cell data] $dr $initial $data]]
+    set first [dict get $cells [dict get {setup setup hold hold pulse_high pulse} $constraint]]
     return [search_deck $ctx $cell [dict create constraint $constraint sense $sense clock_slew $enable_slew \
-        data_slew $data_slew nudge $nudge far $far estimate $estimate floor $floor span $span t_end $t_end \
-        load $load sources $sources trial $trial related enable \
-        make [list latch_search $cell $constraint $sense $enable_slew $data_slew]]]
+        data_slew $data_slew nudge $nudge far $far first $first estimate $estimate floor $floor span $span \
+        t_end $t_end load $load sources $sources trial $trial related enable \
+        make [list latch_search $cell $constraint $sense $enable_slew $data_slew $estimate]]]
 }

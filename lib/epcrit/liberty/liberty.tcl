@@ -157,12 +157,14 @@ proc epcrit::liberty::figure {deck result name scale} {
 
 # CAMPAIGN
 # SCOPE holds cells. Returns {cells {CELL DATA ...} failures LINES misfits LINES refined
-# {"CELL PIN" {slews N loads M rounds R}} searches LINES centres LINES decks N library
-# PATH}: a cell whose decks all gave their
-# figures is whole and holds the groups of the writer; the library is written when every
-# cell is whole.
+# {"CELL PIN" {slews N loads M rounds R}} searches LINES centres LINES constraint_fits
+# {{NAME POINTS_1 POINTS_2 ROUNDS FITS MISSES} ...} left_out {{CELL TYPE TABLE MISSES} ...}
+# unlisted KEYS decks N library PATH}: a cell whose decks all gave their figures is whole
+# and holds the groups of the writer; the library is written when every cell is whole,
+# no delay or slew table departs and every constraint table left out has its pending row.
 proc epcrit::liberty::campaign {ctx scope} {
-    set found [dict create cells {} failures {} misfits {} refined {} searches {} decks 0 library ""]
+    set found [dict create cells {} failures {} misfits {} refined {} searches {} constraint_fits {} left_out {} \
+        decks 0 library ""]
     foreach cell [dict get $scope cells] {
         if {[catch {cell_campaign $ctx $cell found} message options]} {
             if {[dict get $options -errorcode] ne "EPCRIT"} {
@@ -171,10 +173,28 @@ proc epcrit::liberty::campaign {ctx scope} {
             dict lappend found failures "$cell: $message"
         }
     }
-    if {[dict size [dict get $found cells]] > 0 && [llength [dict get $found failures]] == 0 && [llength [dict get $found misfits]] == 0} {
+    dict set found unlisted [unlisted [dict get $found left_out] [epcrit::config::pending_keys]]
+    if {[dict size [dict get $found cells]] > 0 && [llength [dict get $found failures]] == 0
+            && [llength [dict get $found misfits]] == 0 && [llength [dict get $found unlisted]] == 0} {
         dict set found library [write_library $ctx $found]
     }
     return $found
+}
+
+# The pending row that must name a constraint table left out of the library
+proc epcrit::liberty::pending_key {cell type table} {
+    return "architecture:liberty:$cell:$type:$table"
+}
+
+# The pending rows of the tables LEFT_OUT, {CELL TYPE TABLE MISSES} each, that KEYS lacks
+proc epcrit::liberty::unlisted {left_out keys} {
+    return [lmap entry $left_out {
+        set key [pending_key {*}[lrange $entry 0 2]]
+        if {$key in $keys} {
+            continue
+        }
+        set key
+    }]
 }
 
 proc epcrit::liberty::cell_campaign {ctx cell found_var} {
@@ -192,15 +212,11 @@ proc epcrit::liberty::cell_campaign {ctx cell found_var} {
     lassign [arc_groups $ctx $cell found] arcs max_load
     dict set data max_load $max_load
     dict set data arcs $arcs
-    set decks [constraint_decks $ctx $cell]
+    set data [dict merge $data [constraint_groups $ctx $cell found]]
     set related [kind_of $ctx $cell related]
     set caps [list [capacitance_deck $ctx $cell $related] [capacitance_deck $ctx $cell data]]
-    set results [resolve $ctx [concat $decks $caps]]
-    dict incr found decks [llength [concat $decks $caps]]
-    foreach deck $decks {
-        dict lappend found searches [search_line $deck [dict get $results [dict get $deck key]]]
-    }
-    set data [dict merge $data [constraint_groups $ctx $cell $decks $results]]
+    set results [resolve $ctx $caps]
+    dict incr found decks [llength $caps]
     foreach deck $caps {
         set result [dict get $results [dict get $deck key]]
         foreach edge {rise fall} {
@@ -240,32 +256,6 @@ proc epcrit::liberty::arc_groups {ctx cell found_var} {
         lappend arcs [list [dict get $cell_spec output] $related $type $tables $sense]
     }
     return [list $arcs [lindex $loads end]]
-}
-
-# The search decks of the cell's setup and hold at every pair of constraint slews and of
-# its pulse widths at every clock slew, for both edges
-proc epcrit::liberty::constraint_decks {ctx cell} {
-    set spec [dict get $ctx liberty]
-    set maker [kind_of $ctx $cell search]
-    set slews [dict get $spec constraint_slews]
-    set decks {}
-    foreach constraint {setup hold} {
-        foreach sense {rise fall} {
-            foreach clock_slew $slews {
-                foreach data_slew $slews {
-                    lappend decks [$maker $ctx $cell $constraint $sense $clock_slew $data_slew]
-                }
-            }
-        }
-    }
-    foreach {constraint table} [kind_of $ctx $cell pulses] {
-        foreach sense {rise fall} {
-            foreach clock_slew $slews {
-                lappend decks [$maker $ctx $cell $constraint $sense $clock_slew [dict get $spec slew_first]]
-            }
-        }
-    }
-    return $decks
 }
 
 # The four delay and slew tables of the arc from the pin of ROLE to the output on a grid,
@@ -353,46 +343,360 @@ proc epcrit::liberty::refined {grid intervals} {
     return $result
 }
 
-# The setup, hold and pulse-width groups from the search decks. A setup or hold search
-# that ends at its deck's span fails; a pulse width may end at its floor, the clock ramp.
-proc epcrit::liberty::constraint_groups {ctx cell decks results} {
+# CONSTRAINT TABLES
+# Each setup, hold and pulse-width table starts on the constraint slews, in both axes for
+# setup and hold. Every round searches the table's new grid points, then the centre of
+# every cell of its grid, and compares the table's interpolation there with the search.
+# A cell that departs by more than max(arcs_share, arcs_floor) refines, at most
+# max_constraint_refinements times: a pulse width's interval gains its midpoint, and a
+# setup or hold cell searches the midpoints of its four edges and gains the midpoint of
+# the interval that they show bent (split_axes). A grid point's search starts about the
+# cell's first estimate in the first round and about the previous grid's interpolation
+# later, a centre's or an edge's about the interpolation that it checks. The tables of a
+# cell refine together, so each round's searches run at once.
+
+# The tables of a cell's kind, each {group TIMING_TYPE table TABLE searches {{CONSTRAINT
+# SENSE} ...} axes 1|2}; a pulse width is the larger of its two searches
+proc epcrit::liberty::constraint_specs {ctx cell} {
     variable constraint_senses
+    set specs {}
+    foreach constraint {setup hold} {
+        foreach {table sense} $constraint_senses {
+            lappend specs [dict create group [kind_of $ctx $cell $constraint] constraint $constraint table $table \
+                searches [list [list $constraint $sense]] axes 2]
+        }
+    }
+    foreach {constraint table} [kind_of $ctx $cell pulses] {
+        lappend specs [dict create group min_pulse_width constraint $constraint table $table \
+            searches [list [list $constraint rise] [list $constraint fall]] axes 1]
+    }
+    return $specs
+}
+
+# The key of one search's value: constraint, sense and both slews; a pulse takes no data slew
+proc epcrit::liberty::point_key {constraint sense x y} {
+    return [list $constraint $sense [format %.7g $x] [expr {$y eq "" ? "-" : [format %.7g $y]}]]
+}
+
+# The grid points of a table, {X Y}, Y empty for one axis
+proc epcrit::liberty::grid_points {xs ys} {
+    set points {}
+    foreach x $xs {
+        if {[llength $ys] == 0} {
+            lappend points [list $x ""]
+        } else {
+            foreach y $ys {
+                lappend points [list $x $y]
+            }
+        }
+    }
+    return $points
+}
+
+# The centres of the cells of a grid, each {I J X Y}; J is 0 and Y empty for one axis
+proc epcrit::liberty::cell_centres {xs ys} {
+    set centres {}
+    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
+        set x [format %.7g [expr {([lindex $xs $i] + [lindex $xs $i+1]) / 2.0}]]
+        if {[llength $ys] == 0} {
+            lappend centres [list $i 0 $x ""]
+            continue
+        }
+        for {set j 0} {$j < [llength $ys] - 1} {incr j} {
+            lappend centres [list $i $j $x [format %.7g [expr {([lindex $ys $j] + [lindex $ys $j+1]) / 2.0}]]]
+        }
+    }
+    return $centres
+}
+
+# A table's value at X, Y: bilinear in two axes, linear in one
+proc epcrit::liberty::table_value {xs ys values x y} {
+    if {[llength $ys] == 0} {
+        return [interpolate $xs {0 1} [lmap value $values {list $value $value}] $x 0]
+    }
+    return [interpolate $xs $ys $values $x $y]
+}
+
+# The value of a table at a point from the searches known there, {VALUE DECK}: the larger
+# for a pulse width. A setup or hold search that ends at its deck's span fails.
+proc epcrit::liberty::point_value {table known x y} {
+    set best ""
+    foreach search [dict get $table searches] {
+        lassign $search constraint sense
+        lassign [dict get $known [point_key $constraint $sense $x $y]] value deck at_floor name
+        if {$at_floor && $constraint in {setup hold}} {
+            epcrit::fail "$name: the search ends at its deck's span, $value ns"
+        }
+        if {$best eq "" || $value > [lindex $best 0]} {
+            set best [list $value $deck]
+        }
+    }
+    return $best
+}
+
+# The search decks that TABLES still need at POINTS_OF (grid or centres), each with its
+# estimate: none in the first round's grid, else the interpolation of the values known on
+# the grid GRID_OF (grid or previous) of each table
+proc epcrit::liberty::point_decks {ctx cell tables points_of grid_of known} {
+    set maker [kind_of $ctx $cell search]
+    set data_first [dict get $ctx liberty slew_first]
+    set decks {}
+    set queued {}
+    foreach table $tables {
+        set points [expr {$points_of eq "grid" ? [grid_points [dict get $table xs] [dict get $table ys]] :
+            [lmap centre [cell_centres [dict get $table xs] [dict get $table ys]] {lrange $centre 2 3}]}]
+        lassign [dict get $table $grid_of] xs ys
+        foreach point $points {
+            lassign $point x y
+            foreach search [dict get $table searches] {
+                lassign $search constraint sense
+                set key [point_key $constraint $sense $x $y]
+                if {[dict exists $known $key] || [dict exists $queued $key]} {
+                    continue
+                }
+                set estimate ""
+                if {$xs ne ""} {
+                    set values [lmap x0 $xs {
+                        if {[llength $ys] == 0} {
+                            lindex [dict get $known [point_key $constraint $sense $x0 ""]] 0
+                        } else {
+                            lmap y0 $ys {lindex [dict get $known [point_key $constraint $sense $x0 $y0]] 0}
+                        }
+                    }]
+                    set estimate [format %.6g [table_value $xs $ys $values $x $y]]
+                }
+                dict set queued $key 1
+                lappend decks [$maker $ctx $cell $constraint $sense $x [expr {$y eq "" ? $data_first : $y}] $estimate]
+            }
+        }
+    }
+    return $decks
+}
+
+# The search decks of the edge midpoints of the departing cells of the two-axis TABLES,
+# each about the table's interpolation there
+proc epcrit::liberty::edge_decks {ctx cell tables known} {
+    set maker [kind_of $ctx $cell search]
+    set decks {}
+    set queued {}
+    foreach table $tables {
+        if {[llength [dict get $table ys]] == 0} {
+            continue
+        }
+        lassign [dict get $table searches] search
+        lassign $search constraint sense
+        foreach edge [edge_points [dict get $table xs] [dict get $table ys] [dict get $table cells]] {
+            lassign $edge - - - x y
+            set key [point_key $constraint $sense $x $y]
+            if {[dict exists $known $key] || [dict exists $queued $key]} {
+                continue
+            }
+            dict set queued $key 1
+            set estimate [format %.6g [table_value [dict get $table xs] [dict get $table ys] [dict get $table numbers] $x $y]]
+            lappend decks [$maker $ctx $cell $constraint $sense $x $y $estimate]
+        }
+    }
+    return $decks
+}
+
+# Runs DECKS and files each value under its point in KNOWN, {VALUE DECK AT_FLOOR NAME}
+proc epcrit::liberty::search_points {ctx decks found_var known_var} {
+    upvar 1 $found_var found
+    upvar 1 $known_var known
+    set results [resolve $ctx $decks]
+    dict incr found decks [llength $decks]
+    foreach deck $decks {
+        set result [dict get $results [dict get $deck key]]
+        dict lappend found searches [search_line $deck $result]
+        lassign [figure $deck $result t_hi 1e9] value key
+        set at_floor [lindex [figure $deck $result at_floor 1] 0]
+        set y [expr {[dict get $deck constraint] in {setup hold} ? [dict get $deck data_slew] : ""}]
+        dict set known [point_key [dict get $deck constraint] [dict get $deck sense] [dict get $deck clock_slew] $y] \
+            [list $value $key $at_floor [dict get $deck name]]
+    }
+}
+
+# The centres of a table that depart from its interpolation, from the values VALUES on its
+# grid and CENTRES {I J X Y SEARCHED}. Returns {fits {{X Y TABLE SEARCHED BOUND} ...}
+# misses LINES cells {{I J} ...}}.
+proc epcrit::liberty::centre_misfits {spec xs ys values centres} {
+    set fits {}
+    set misses {}
+    set cells {}
+    foreach centre $centres {
+        lassign $centre i j x y searched
+        set table_value [table_value $xs $ys $values $x $y]
+        set bound [expr {max([dict get $spec arcs_share] * abs($searched), [dict get $spec arcs_floor])}]
+        lappend fits [list $x $y $table_value $searched $bound]
+        if {abs($table_value - $searched) > $bound} {
+            lappend misses [format "at %s: table %.4f ns, searched %.4f ns, error %+.1f ps, bound %.1f ps" \
+                [expr {$y eq "" ? "$x ns" : "$x / $y ns"}] $table_value $searched \
+                [expr {1e3 * ($table_value - $searched)}] [expr {1e3 * $bound}]]
+            lappend cells [list $i $j]
+        }
+    }
+    return [dict create fits $fits misses $misses cells $cells]
+}
+
+# The midpoints of the edges of the cells CELLS of a grid, each {AXIS I J X Y}: two across
+# the x interval I at the cell's two y points, two across the y interval J
+proc epcrit::liberty::edge_points {xs ys cells} {
+    set points {}
+    foreach cell $cells {
+        lassign $cell i j
+        set x [format %.7g [expr {([lindex $xs $i] + [lindex $xs $i+1]) / 2.0}]]
+        set y [format %.7g [expr {([lindex $ys $j] + [lindex $ys $j+1]) / 2.0}]]
+        foreach edge [list [lindex $ys $j] [lindex $ys $j+1]] {
+            lappend points [list x $i $j $x $edge]
+        }
+        foreach edge [list [lindex $xs $i] [lindex $xs $i+1]] {
+            lappend points [list y $i $j $edge $y]
+        }
+    }
+    return $points
+}
+
+# The intervals that the departing cells of a two-axis table refine. Each cell refines
+# the axis whose edge midpoints depart the more from the table, and the other axis too
+# where its largest departure is at least half of that. EDGES holds {AXIS I J X Y
+# SEARCHED} of edge_points. Returns {X_INTERVALS Y_INTERVALS}.
+proc epcrit::liberty::split_axes {xs ys values edges} {
+    set largest [dict create]
+    foreach edge $edges {
+        lassign $edge axis i j x y searched
+        set error [expr {abs([table_value $xs $ys $values $x $y] - $searched)}]
+        set key [list $i $j $axis]
+        if {![dict exists $largest $key] || $error > [dict get $largest $key]} {
+            dict set largest $key $error
+        }
+    }
+    set x_intervals {}
+    set y_intervals {}
+    foreach key [lsort -unique [lmap key [dict keys $largest] {lrange $key 0 1}]] {
+        lassign $key i j
+        foreach axis {x y} {
+            if {![dict exists $largest [list $i $j $axis]]} {
+                epcrit::fail "cell $i $j of the grid has no edge midpoint across its $axis interval"
+            }
+        }
+        set across_x [dict get $largest [list $i $j x]]
+        set across_y [dict get $largest [list $i $j y]]
+        if {$across_x >= $across_y / 2} {
+            lappend x_intervals $i
+        }
+        if {$across_y >= $across_x / 2} {
+            lappend y_intervals $j
+        }
+    }
+    return [list [lsort -unique -integer $x_intervals] [lsort -unique -integer $y_intervals]]
+}
+
+# The setup, hold and pulse-width groups of the cell. A table that still departs after
+# the last refinement is left out of the groups and named in found's left_out.
+proc epcrit::liberty::constraint_groups {ctx cell found_var} {
+    upvar 1 $found_var found
     set spec [dict get $ctx liberty]
     set cell_spec [dict get $spec cells $cell]
     set slews [dict get $spec constraint_slews]
+    set tables {}
+    foreach table [constraint_specs $ctx $cell] {
+        set ys [expr {[dict get $table axes] == 2 ? $slews : {}}]
+        lappend tables [dict merge $table [dict create xs $slews ys $ys previous {} rounds 0]]
+    }
+    set known [dict create]
+    set open $tables
+    set closed {}
+    for {set round 0} {[llength $open]} {incr round} {
+        search_points $ctx [point_decks $ctx $cell $open grid previous $known] found known
+        set open [lmap table $open {dict set table grid [list [dict get $table xs] [dict get $table ys]]}]
+        search_points $ctx [point_decks $ctx $cell $open centres grid $known] found known
+
+        set checked {}
+        foreach table $open {
+            set xs [dict get $table xs]
+            set ys [dict get $table ys]
+            set values [lmap point [grid_points $xs $ys] {point_value $table $known {*}$point}]
+            if {[llength $ys]} {
+                set rows {}
+                for {set i 0} {$i < [llength $xs]} {incr i} {
+                    lappend rows [lrange $values [expr {$i * [llength $ys]}] [expr {($i + 1) * [llength $ys] - 1}]]
+                }
+                set values $rows
+                set numbers [lmap row $values {lmap entry $row {lindex $entry 0}}]
+            } else {
+                set numbers [lmap entry $values {lindex $entry 0}]
+            }
+            set centres [lmap centre [cell_centres $xs $ys] {
+                concat $centre [lindex [point_value $table $known {*}[lrange $centre 2 3]] 0]
+            }]
+            set check [centre_misfits $spec $xs $ys $numbers $centres]
+            dict set table values $values
+            dict set table numbers $numbers
+            dict set table fits [dict get $check fits]
+            dict set table misses [dict get $check misses]
+            dict set table cells [dict get $check cells]
+            dict set table rounds $round
+            if {[llength [dict get $check misses]] == 0 || $round >= [dict get $spec max_constraint_refinements]} {
+                lappend closed $table
+            } else {
+                lappend checked $table
+            }
+        }
+
+        # a two-axis table searches the edge midpoints of its departing cells to learn
+        # which axis to refine
+        search_points $ctx [edge_decks $ctx $cell $checked $known] found known
+        set open {}
+        foreach table $checked {
+            set xs [dict get $table xs]
+            set ys [dict get $table ys]
+            dict set table previous [list $xs $ys]
+            if {[llength $ys] == 0} {
+                dict set table xs [refined $xs [lsort -unique -integer [lmap departing [dict get $table cells] {lindex $departing 0}]]]
+            } else {
+                set edges [lmap edge [edge_points $xs $ys [dict get $table cells]] {
+                    concat $edge [lindex [point_value $table $known {*}[lrange $edge 3 4]] 0]
+                }]
+                lassign [split_axes $xs $ys [dict get $table numbers] $edges] x_intervals y_intervals
+                dict set table xs [refined $xs $x_intervals]
+                dict set table ys [refined $ys $y_intervals]
+            }
+            lappend open $table
+        }
+    }
+
+    # the groups, without the tables that still depart
     set related [dict get $cell_spec [kind_of $ctx $cell related]]
     set data [dict get $cell_spec data]
-    set values [dict create]
-    foreach deck $decks {
-        set result [dict get $results [dict get $deck key]]
-        set time [figure $deck $result t_hi 1e9]
-        set at_floor [lindex [figure $deck $result at_floor 1] 0]
-        if {$at_floor && [dict get $deck constraint] in {setup hold}} {
-            epcrit::fail "[dict get $deck name]: the search ends at its deck's span, [lindex $time 0] ns"
+    set groups [dict create]
+    set left_out {}
+    foreach table $closed {
+        set name "$cell [dict get $table group] [dict get $table table]"
+        dict lappend found constraint_fits [list $name [llength [dict get $table xs]] [llength [dict get $table ys]] \
+            [dict get $table rounds] [dict get $table fits] [dict get $table misses]]
+        if {[llength [dict get $table misses]]} {
+            lappend left_out [list [dict get $table group] [dict get $table table]]
+            dict lappend found left_out [list $cell [dict get $table group] [dict get $table table] [dict get $table misses]]
+            continue
         }
-        dict set values [dict get $deck constraint] [dict get $deck sense] [dict get $deck clock_slew] [dict get $deck data_slew] $time
+        set entry [dict create index_1 [dict get $table xs] values [dict get $table values]]
+        if {[llength [dict get $table ys]]} {
+            dict set entry index_2 [dict get $table ys]
+        }
+        dict set groups [dict get $table group] [dict get $table table] $entry
     }
     set constraints {}
+    set pulses {}
     foreach constraint {setup hold} {
-        set tables [dict create]
-        foreach {table sense} $constraint_senses {
-            set rows [lmap clock_slew $slews {lmap data_slew $slews {dict get $values $constraint $sense $clock_slew $data_slew}}]
-            dict set tables $table [dict create index_1 $slews index_2 $slews values $rows]
+        set type [kind_of $ctx $cell $constraint]
+        if {[dict exists $groups $type]} {
+            lappend constraints [list $data $related $type [dict get $groups $type]]
         }
-        lappend constraints [list $data $related [kind_of $ctx $cell $constraint] $tables]
     }
-    # a pulse width is the larger of the searches for both output edges
-    set tables [dict create]
-    foreach {constraint table} [kind_of $ctx $cell pulses] {
-        set row {}
-        foreach clock_slew $slews {
-            set first [dict get $values $constraint rise $clock_slew [dict get $spec slew_first]]
-            set second [dict get $values $constraint fall $clock_slew [dict get $spec slew_first]]
-            lappend row [expr {[lindex $first 0] >= [lindex $second 0] ? $first : $second}]
-        }
-        dict set tables $table [dict create index_1 $slews values $row]
+    if {[dict exists $groups min_pulse_width]} {
+        lappend pulses [list $related $related min_pulse_width [dict get $groups min_pulse_width]]
     }
-    return [dict create constraints $constraints pulses [list [list $related $related min_pulse_width $tables]]]
+    return [dict create constraints $constraints pulses $pulses left_out $left_out]
 }
 
 # One line of the report per search deck

@@ -44,6 +44,34 @@ proc epcrit::liberty::liberty_report {ctx title found} {
         lappend text [epcrit::report::histogram "Table less simulated at the cell centres, ns ([llength $centres] values)" \
             [lmap centre $centres {expr {[lindex $centre 5] - [lindex $centre 4]}}]]
     }
+    set fits [dict get $found constraint_fits]
+    if {[llength $fits]} {
+        lappend text "" "CONSTRAINT TABLES: each setup, hold and pulse-width table searched at the centre of every cell of its\
+            grid against the table's interpolation there, bound max([expr {100 * [dict get $spec arcs_share]}]%,\
+            [expr {1e3 * [dict get $spec arcs_floor]}] ps) of the search; its grid after its refinements, and the centre\
+            that comes nearest its bound"
+        set rows {}
+        foreach fit $fits {
+            lassign $fit name xs ys rounds centres misses
+            lassign [nearest_bound $centres] x y table_value searched bound
+            lappend rows [list $name [expr {$ys ? "${xs}x$ys" : $xs}] $rounds [llength $centres] \
+                [expr {$y eq "" ? $x : "$x/$y"}] [format %+.2f [expr {1e3 * ($table_value - $searched)}]] \
+                [format %.2f [expr {1e3 * $bound}]] [expr {[llength $misses] ? "departs" : "holds"}]]
+        }
+        lappend text [epcrit::report::table {table grid refinements centres {nearest at ns} {error ps} {bound ps} verdict} $rows]
+    }
+    set left_out [dict get $found left_out]
+    lappend text "left out of the library = [llength $left_out]"
+    foreach entry $left_out {
+        lassign $entry cell type table misses
+        lappend text "  $cell $type $table, pending row [pending_key $cell $type $table]"
+        foreach line $misses {
+            lappend text "    $line"
+        }
+    }
+    set unlisted [dict get $found unlisted]
+    lappend text "left out with no row in signoff/pending = [llength $unlisted]"
+
     set rows {}
     foreach line [dict get $found searches] {
         lassign $line name status
@@ -84,6 +112,9 @@ proc epcrit::liberty::liberty_report {ctx title found} {
     if {[llength $misfits]} {
         lappend misses "[llength $misfits] table values depart from their interpolation"
     }
+    if {[llength $unlisted]} {
+        lappend misses "constraint tables left out with no row in signoff/pending: [join $unlisted {, }]"
+    }
     if {[dict get $found library] ne ""} {
         lappend text "library: [file join liberty [file tail [dict get $found library]]] in the build folder"
     } elseif {[dict size [dict get $found cells]] == 0 && [llength [dict get $found failures]] == 0} {
@@ -107,4 +138,21 @@ proc epcrit::liberty::table_text {table} {
         lappend lines [format "  %9.4f | %s" $index [join [lmap entry $row {format %9.4f [lindex $entry 0]}] " "]]
     }
     return $lines
+}
+
+# The centre {X Y TABLE SEARCHED BOUND} whose error takes the largest share of its bound
+proc epcrit::liberty::nearest_bound {centres} {
+    set nearest ""
+    foreach centre $centres {
+        lassign $centre x y table_value searched bound
+        set share [expr {abs($table_value - $searched) / $bound}]
+        if {$nearest eq "" || $share > $largest} {
+            set nearest $centre
+            set largest $share
+        }
+    }
+    if {$nearest eq ""} {
+        epcrit::fail "a constraint table without a cell centre"
+    }
+    return $nearest
 }

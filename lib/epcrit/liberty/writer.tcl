@@ -142,13 +142,25 @@ proc epcrit::liberty::timing_lines {cell group sort templates_var} {
 }
 
 # The groups of CELL of one sort that the kind requires, each found once with every table
+# but those that the cell's left_out names, {TIMING_TYPE TABLE} each; a group whose every
+# table is left out must be absent
 proc epcrit::liberty::checked_groups {name cell sort} {
     variable required
     set kind [dict get $cell kind]
     set found [dict get $cell $sort]
+    set left_out [expr {[dict exists $cell left_out] ? [dict get $cell left_out] : {}}]
     set groups {}
     foreach {want tables} [dict get $required $kind $sort] {
         lassign $want pin_role related_role type
+        set tables [lmap table $tables {
+            if {[list $type $table] in $left_out} {
+                continue
+            }
+            set table
+        }]
+        if {[llength $tables] == 0} {
+            continue
+        }
         set pin [dict get $cell $pin_role]
         set related [dict get $cell $related_role]
         set matches [lsearch -all -inline -index 2 -exact [lsearch -all -inline -index 1 -exact \
@@ -160,6 +172,11 @@ proc epcrit::liberty::checked_groups {name cell sort} {
         foreach table $tables {
             if {![dict exists [lindex $group 3] $table]} {
                 epcrit::fail "$name: the $type group of pin $pin has no $table"
+            }
+        }
+        foreach table [dict keys [lindex $group 3]] {
+            if {[list $type $table] in $left_out} {
+                epcrit::fail "$name: the $type group of pin $pin holds $table, which is left out"
             }
         }
         lappend groups $group
