@@ -86,10 +86,11 @@ test liberty-search-span {a searched time outside the deck's span fails the deck
 # The hold search of a latch on a stand-in whose output glitches by a known share once the
 # data rises 50 ps or more after the closing edge: 9.9% keeps the stored level, 10.1% not,
 # so the far edge itself fails. The stand-in's output switches only at the simulator's
-# time points, so the hold time is known to one time step.
+# time points, so its decks step at 1 ps and the hold time is known to one step.
 
 proc keep_search {name glitch} {
     set ctx [epcrit::liberty::context jobs 1]
+    dict set ctx liberty search_max_step 0.001
     set dir [scratch $name]
     set text [epcrit::read_file [case_path liberty_keep.spice]]
     epcrit::write_atomic [file join $dir keep.spice] [string map [list @GLITCH@ $glitch] $text]
@@ -428,6 +429,30 @@ test liberty-capacitance-hand {the pin capacitance of a cell made of known capac
     }
     set found
 } -result {1 1 1 1}
+
+test liberty-search-step {a search deck steps at most search_max_step, 5 ps, and an arc deck at the simulator's 1 ps} -body {
+    set ctx [epcrit::liberty::context jobs 1]
+    epcrit::command::netlists $ctx dfxtp_2_magic
+    lmap deck [list [epcrit::liberty::ff_search $ctx $cell setup rise 0.01 0.01] [epcrit::liberty::ff_arc $ctx $cell 0.01 0.0005]] {
+        set text [epcrit::read_file [file join [dict get $deck dir] deck.sp]]
+        regexp {let tmax = (\S+)} $text -> tmax
+        set tmax
+    }
+} -result {5.000000e-12 1e-12}
+
+test liberty-search-step-second-simulation {setup rise of dfxtp_2 at 10 ps slews searched at a 5 ps step agrees with the same search at 1 ps to the resolution, 0.25 ps} -body {
+    set ctx [epcrit::liberty::context jobs 2]
+    epcrit::command::netlists $ctx dfxtp_2_magic
+    set times {}
+    set decks {}
+    foreach step {0.005 0.001} {
+        dict set ctx liberty search_max_step $step
+        lappend decks [epcrit::liberty::ff_search $ctx $cell setup rise 0.01 0.01]
+    }
+    set results [epcrit::liberty::resolve $ctx $decks]
+    lassign [lmap deck $decks {lindex [epcrit::liberty::figure $deck [dict get $results [dict get $deck key]] t_hi 1e12] 0}] coarse fine
+    list [expr {abs($coarse - $fine) <= 0.25}] [expr {$fine > 20 && $fine < 200}]
+} -result {1 1}
 
 test liberty-delay-second-simulation {clock-to-output at 10 ps and 0.5 fF agrees with a deck written apart, both edges, to 0.5 ps} -body {
     set ctx [epcrit::liberty::context jobs 2]

@@ -542,7 +542,7 @@ namespace eval epcrit::spec {
         slew_first positive slew_last positive slew_points count load_first positive load_points count
         arcs_share positive arcs_floor positive max_refinements whole max_constraint_refinements whole
         capacitance_slew positive
-        push_out positive resolution positive bracket_share positive bracket_least positive
+        push_out positive resolution positive search_max_step positive bracket_share positive bracket_least positive
         max_widenings whole max_steps count phase_least positive phase_per_pf positive
         settle_share share
     }

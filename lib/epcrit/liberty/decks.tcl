@@ -157,9 +157,14 @@ proc epcrit::liberty::trial_text {ctx output sense t_in t_from t_to} {
         T_IN $t_in T_FROM [format %.6e $t_from] T_TO [format %.6e $t_to]]]]
 }
 
-# A whole deck: the frame around the cell, its load, its sources and its control
+# A whole deck: the frame around the cell, its load, its sources and its control. A search
+# deck steps at most search_max_step, every other deck at the simulator's max_step.
 proc epcrit::liberty::deck_text {ctx kind cell about load params sources control tstop} {
     set spec [dict get $ctx liberty]
+    set step [dict get $ctx options max_step]
+    if {$kind eq "search"} {
+        set step [format %.6e [expr {[dict get $spec search_max_step] * 1e-9}]]
+    }
     set text [epcrit::deck::insert [epcrit::deck::template timing.sp] PARAMS $params]
     return [epcrit::deck::fill $text [dict create \
         KIND $kind CELL $cell CORNER [dict get $spec corner] ABOUT $about \
@@ -168,8 +173,8 @@ proc epcrit::liberty::deck_text {ctx kind cell about load params sources control
         LOAD [format %.6e [expr {$load * 1e-12}]] \
         SOURCES [join $sources \n] \
         VSUPPLY [dict get $spec voltage] \
-        TSTEP [dict get $ctx options max_step] \
-        TMAX [dict get $ctx options max_step] \
+        TSTEP $step \
+        TMAX $step \
         TSTOP [format %.6e $tstop] \
         SETTLE_SHARE [dict get $spec settle_share] \
         CONTROL $control]]

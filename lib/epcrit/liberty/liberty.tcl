@@ -599,9 +599,10 @@ proc epcrit::liberty::constraint_groups {ctx cell found_var} {
     set cell_spec [dict get $spec cells $cell]
     set slews [dict get $spec constraint_slews]
     set tables {}
+    set order 0
     foreach table [constraint_specs $ctx $cell] {
         set ys [expr {[dict get $table axes] == 2 ? $slews : {}}]
-        lappend tables [dict merge $table [dict create xs $slews ys $ys previous {} rounds 0]]
+        lappend tables [dict merge $table [dict create xs $slews ys $ys previous {} rounds 0 order [incr order]]]
     }
     set known [dict create]
     set open $tables
@@ -665,7 +666,8 @@ proc epcrit::liberty::constraint_groups {ctx cell found_var} {
         }
     }
 
-    # the groups, without the tables that still depart
+    # the groups, without the tables that still depart, in the kind's order
+    set closed [lsort -command {apply {{a b} {expr {[dict get $a order] - [dict get $b order]}}}} $closed]
     set related [dict get $cell_spec [kind_of $ctx $cell related]]
     set data [dict get $cell_spec data]
     set groups [dict create]

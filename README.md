@@ -161,6 +161,9 @@ twin's at every corner where both ran.
 | LIBRARY | the library corner, thresholds and units |
 | CELL (kind, area) | per cell and arc the grid after refinement, then every table: `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` by input slew (rows) and load (columns), of the flip-flop's CLK to Q and of the latch's D to Q (transparent) and GATE to Q; `setup_rising` and `hold_rising` (flip-flop) or `setup_falling` and `hold_falling` (latch) by clock or enable slew (rows) and data slew (columns), `rise_constraint` for a rising data edge; `min_pulse_width` by clock slew, `rise_constraint` the high pulse and `fall_constraint` the low one (the latch has only the high one); and the pins' rise and fall capacitance |
 | CELL CENTRES | each delay and slew simulated at the centre of every cell of its table, less the table's bilinear interpolation there, in ns |
+| CONSTRAINT TABLES | per setup, hold and pulse-width table: its grid after refinement (clock slews by data slews), its refinements, the cell centres searched in the last round, and the centre whose error (table less search) takes the largest share of its bound, max(5%, 2 ps) of the search; `holds` or `departs` |
+| left out of the library | constraint tables that still depart after five refinements, each with its pending row and every departing centre; the library is written without them |
+| left out with no row in signoff/pending | left-out tables whose pending row is missing; any fails the run and leaves the library unwritten |
 | SEARCHES | per setup, hold and pulse-width search: the least passing time, the clock-to-output delay with the data far from the clock and at that time, their ratio (at most 1.1), bisection steps, widenings of the bracket, and whether a pulse width ends at its floor, the clock ramp |
 | decks of the stage, transients | the stage's decks and the transients they ran: one an arc or capacitance deck, and for a search its far edge, both ends of its bracket, its widenings and its bisection steps |
 | misfits after the last refinement | table values that still depart from their interpolation by more than max(5%, 2 ps) after two refinements; any fails the run and leaves the library unwritten |

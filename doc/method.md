@@ -952,8 +952,12 @@ transient a trial. The first trial puts the edge far from the clock (half a peri
 setup and hold, a whole one for a pulse) and gives the reference delay. The bracket
 starts at the cell's first estimate of `spec/liberty.spec` +- 30%, never narrower than
 +- 20 ps, never below a pulse's floor nor beyond the deck's span, and is widened by
-doubling at most six times until its ends pass and fail; it is then bisected to 1 ps.
-The passing end is the published value. A search that ends at the span of its deck, or
+doubling at most six times until its ends pass and fail; it is then bisected to 0.25 ps.
+The passing end is the published value. Search decks step at most 5 ps, where every
+other timing deck steps at most 1 ps. Over the 134 searches of both cells on the first
+grid and its centres, the 5 ps step moved the least passing time by at most 0.5 ps from
+the same searches at 1 ps, and a 10 ps step by up to 1.5 ps; the 5 ps step costs 3.4 to
+3.7 times less. tests/liberty.test compares one search at both steps. A search that ends at the span of its deck, or
 a bracket that does not hold after six widenings, fails the cell with the deck named. A
 deck that ngspice aborts with "Timestep too small" runs again once with the edge it
 moves (the data edges of an arc deck, every edge of a capacitance deck) moved by 0.1 ps;
@@ -969,6 +973,25 @@ interpolation there. Where a centre departs by more than
 max(5%, 2 ps), signoff's bound on its arcs check, both intervals of that cell gain their
 midpoint, at most twice; a table that still departs fails the run. The report gives the
 error at every centre of the last round.
+
+Setup, hold and pulse-width tables start on the slews 0.01, 0.5 and 1.5 ns and are held
+to the same bound by searches. Each round searches the table's new grid points and then
+the centre of every cell of its grid, and compares the search with the table's
+interpolation there; the bound is taken on the search. A departing cell of a pulse-width
+table gains the midpoint of its interval. A departing cell of a setup or hold table also
+searches the midpoints of its four edges, and the axis whose edges depart the more gains
+its midpoint, with the other axis too where its edges depart by at least half as much,
+so that a table that bends only in data slew does not gain clock slews as well. A table
+refines at most five times; one that still departs is left out of the library and must
+have its own row in `signoff/pending`, or the run fails. A search between grid points
+starts its bracket at the table's interpolation +- the bound there, so a centre that
+fits settles in a few steps, and every search is bisected to 0.25 ps, an eighth of the
+2 ps floor.
+
+The pulse widths need the most points. A pulse is never narrower than its clock ramp,
+so the width follows the cell's own limit at small slews and the ramp beyond, with a
+bend where the two meet, and a straight line across the bend overstates the width by up
+to a quarter of the ramp across the interval.
 
 ### Results
 
