@@ -611,4 +611,13 @@ test liberty-context-wrong-circuit {a cell whose circuit is built on another cel
         [failure {epcrit::liberty::context liberty [epcrit::spec::liberty $path] liberty_file $path}]
 } -result 1
 
+# THE REPORT
+
+test liberty-report-table-index {a table of the report heads its columns with its index_2, and a pulse width has one column} -body {
+    set two [dict create index_1 {0.01 1.5} index_2 {0.01 0.255 1.5} values [list [list [entry 0.1] [entry 0.2] [entry 0.3]] [list [entry 0.4] [entry 0.5] [entry -0.6]]]]
+    set one [dict create index_1 {0.01 1.5} values [list [entry 0.17] [entry 2.5]]]
+    concat [epcrit::liberty::table_text $two] [epcrit::liberty::table_text $one]
+} -result [list "            |    0.0100    0.2550    1.5000" "     0.0100 |    0.1000    0.2000    0.3000" \
+    "     1.5000 |    0.4000    0.5000   -0.6000" "     0.0100 |    0.1700" "     1.5000 |    2.5000"]
+
 cleanupTests

@@ -19,14 +19,14 @@ proc epcrit::liberty::liberty_report {ctx title found} {
             lappend text "$related to $pin: [dict get $refined slews] slews by [dict get $refined loads] loads after\
                 [dict get $refined rounds] refinements"
             dict for {name table} $tables {
-                lappend text "" "$related to $pin $type $name, rows by input slew, columns by load"
+                lappend text "" "$related to $pin $type $name, rows by input slew, columns by load (first line)"
                 lappend text {*}[table_text $table]
             }
         }
         foreach group [concat [dict get $data constraints] [dict get $data pulses]] {
             lassign $group pin related type tables
             dict for {name table} $tables {
-                lappend text "" "$pin to $related $type $name, rows by [expr {[dict exists $table index_2] ? "clock slew, columns by data slew" : "clock slew"}]"
+                lappend text "" "$pin to $related $type $name, rows by [expr {[dict exists $table index_2] ? "clock slew, columns by data slew (first line)" : "clock slew"}]"
                 lappend text {*}[table_text $table]
             }
         }
@@ -127,11 +127,13 @@ proc epcrit::liberty::liberty_report {ctx title found} {
     return [list [join $text \n] $ok $reason]
 }
 
-# A table's rows, each value to 4 decimals
+# A table's rows, each value to 4 decimals, under its index_2 where it has one
 proc epcrit::liberty::table_text {table} {
     set lines {}
     set rows [dict get $table values]
-    if {![dict exists $table index_2]} {
+    if {[dict exists $table index_2]} {
+        lappend lines [format "  %9s | %s" "" [join [lmap index [dict get $table index_2] {format %9.4f $index}] " "]]
+    } else {
         set rows [lmap entry $rows {list $entry}]
     }
     foreach index [dict get $table index_1] row $rows {

@@ -159,7 +159,7 @@ twin's at every corner where both ran.
 | section or line | meaning |
 | --- | --- |
 | LIBRARY | the library corner, thresholds and units |
-| CELL (kind, area) | per cell and arc the grid after refinement, then every table: `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` by input slew (rows) and load (columns), of the flip-flop's CLK to Q and of the latch's D to Q (transparent) and GATE to Q; `setup_rising` and `hold_rising` (flip-flop) or `setup_falling` and `hold_falling` (latch) by clock or enable slew (rows) and data slew (columns), `rise_constraint` for a rising data edge; `min_pulse_width` by clock slew, `rise_constraint` the high pulse and `fall_constraint` the low one (the latch has only the high one); and the pins' rise and fall capacitance |
+| CELL (kind, area) | per cell and arc the grid after refinement, then every table: `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` by input slew (rows) and load (columns), of the flip-flop's CLK to Q and of the latch's D to Q (transparent) and GATE to Q; `setup_rising` and `hold_rising` (flip-flop) or `setup_falling` and `hold_falling` (latch) by clock or enable slew (rows) and data slew (columns), `rise_constraint` for a rising data edge; `min_pulse_width` by clock slew, `rise_constraint` the high pulse and `fall_constraint` the low one (the latch has only the high one); the first line of a two-axis table gives its columns; and the pins' rise and fall capacitance |
 | CELL CENTRES | each delay and slew simulated at the centre of every cell of its table, less the table's bilinear interpolation there, in ns |
 | CONSTRAINT TABLES | per setup, hold and pulse-width table: its grid after refinement (clock slews by data slews), its refinements, the cell centres searched in the last round, and the centre whose error (table less search) takes the largest share of its bound, max(5%, 2 ps) of the search; `holds` or `departs` |
 | left out of the library | constraint tables that still depart after five refinements, each with its pending row and every departing centre; the library is written without them |
