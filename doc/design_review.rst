@@ -465,6 +465,13 @@ eight faults, ended in SIGNOFF PASS.
        mulu0 with a sigma of 1% passes the readback rows and gives the drawn
        sigma of ln beta; extract-readback-no-mulu0), tests/fit.test
        (fit-beta-error-applied).
+   * - A1
+     - high
+     - Constraint tables missed max(5%, 2 ps) between their 3 x 3 grid
+       points, by up to 13.8 ps (pulse widths 109 ps).
+     - Every table is searched at its cell centres and refined until all
+       hold.
+     - tests/liberty.test; doc/results/liberty.txt.
 
 The findings come from the first round (O1 to O5, L1 to L5, B1 to B5), the second
 round (R1 to R3 and S1 to S5), the third round (T1 to T5) and the fourth round

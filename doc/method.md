@@ -995,14 +995,36 @@ to a quarter of the ramp across the interval.
 
 ### Results
 
-From the release campaign of 2026-12-20 17:49 UTC at 94ff98d (`bin/epcrit campaign
---scope release --montecarlo all --jobs 6`; every stage passed, and the liberty stage
-took 376 s and 1,920 core-seconds for both cells, 349 decks). Its report is
-`doc/results/release-1749/liberty.txt` and its library
-`doc/results/epcrit__tt_025C_1v80.lib`; CI's library holds the same dfxtp_2 from the
-same decks. No grid needed a refinement: every cell centre of the seven by seven grids
-lay within max(5%, 2 ps) of its interpolation. Three decks were aborted once and ran
-when nudged.
+From `bin/epcrit liberty --jobs 6` at 62af6fc (run of 2026-12-21 01:10 UTC), whose
+every deck came from the ledger of the run at b3d85c9 (01:07 UTC), which took them from
+the runs that simulated them: the arc and capacitance decks from 2026-12-21 00:01 UTC at
+d49c777, the searches from 00:41 UTC at the code of b3d85c9 (544 search decks, 12 min
+36 s on 6 jobs, 3,450 core-seconds). Its report is `doc/results/liberty.txt` and its
+library `doc/results/epcrit__tt_025C_1v80.lib`; CI's library holds the same dfxtp_2 from
+the same decks. No delay or slew grid needed a refinement: every cell centre of the
+seven by seven grids lay within max(5%, 2 ps) of its interpolation. The constraint
+tables needed one to four refinements each, and every cell centre of every table holds:
+
+| cell | table | grid | refinements | centres | nearest its bound (ns) | error, bound (ps) |
+| --- | --- | --- | --- | --- | --- | --- |
+| dfxtp_2 | setup_rising rise_constraint | 6 x 6 | 2 | 25 | 0.07125 / 0.07125 | +2.51, 3.52 |
+| dfxtp_2 | setup_rising fall_constraint | 7 x 4 | 2 | 18 | 1.25 / 0.1325 | +1.75, 2.00 |
+| dfxtp_2 | hold_rising rise_constraint | 6 x 6 | 2 | 25 | 0.19375 / 0.07125 | +1.50, 2.00 |
+| dfxtp_2 | hold_rising fall_constraint | 7 x 4 | 2 | 18 | 0.875 / 1.0 | +12.55, 13.17 |
+| dfxtp_2 | min_pulse_width rise_constraint | 7 | 4 | 6 | 0.1171875 | +5.97, 9.77 |
+| dfxtp_2 | min_pulse_width fall_constraint | 6 | 3 | 5 | 0.07125 | +7.70, 12.25 |
+| dlxtp_1 | setup_falling rise_constraint | 4 x 4 | 1 | 9 | 0.3775 / 0.1325 | -5.33, 7.37 |
+| dlxtp_1 | setup_falling fall_constraint | 5 x 6 | 2 | 20 | 0.3775 / 0.07125 | +4.40, 4.62 |
+| dlxtp_1 | hold_falling rise_constraint | 5 x 6 | 3 | 20 | 1.25 / 0.07125 | +1.75, 2.00 |
+| dlxtp_1 | hold_falling fall_constraint | 5 x 6 | 2 | 20 | 0.3775 / 0.07125 | -4.22, 5.04 |
+| dlxtp_1 | min_pulse_width rise_constraint | 7 | 4 | 6 | 0.1171875 | +5.24, 9.77 |
+
+Grids are clock (or enable) slews by data slews; the error is the table less the search.
+On the first 3 x 3 grid the same check found every table departing, by up to 13.8 ps
+against 3.0 ps (dlxtp_1 hold_falling rise_constraint at 1.0 / 0.255 ns) and, for the
+pulse widths at 0.255 ns, 75 to 109 ps against 21 ps (run of 00:21 UTC at 63f0d01's
+code, 1 ps step). The stage simulated 803 decks with 5,402 transients, 9.5 a search on
+average.
 
 Clock to Q of dfxtp_2, cell_rise in ns, by clock slew (rows) and load (columns, 0.5 to
 303 fF):
@@ -1014,20 +1036,24 @@ Clock to Q of dfxtp_2, cell_rise in ns, by clock slew (rows) and load (columns, 
 | 1.5 | 0.5020 | 0.5073 | 0.5202 | 0.5522 | 0.6403 | 0.8930 | 1.6252 |
 
 Setup and hold of D to CLK (dfxtp_2, rising data edge), ns, by clock slew (rows) and
-data slew (columns):
+data slew (columns), at the three slews of the first grid, which both tables keep among
+their six by six:
 
 | clock slew ns | setup 0.01 | setup 0.5 | setup 1.5 | hold 0.01 | hold 0.5 | hold 1.5 |
 | --- | --- | --- | --- | --- | --- | --- |
-| 0.01 | 0.0728 | 0.1834 | 0.2547 | -0.0281 | -0.1263 | -0.1644 |
-| 0.5 | 0.0006 | 0.0981 | 0.1544 | 0.0244 | -0.0644 | -0.1019 |
-| 1.5 | -0.0059 | 0.0859 | 0.1356 | 0.0256 | -0.0612 | -0.0987 |
+| 0.01 | 0.0728 | 0.1832 | 0.2542 | -0.0284 | -0.1266 | -0.1650 |
+| 0.5 | 0.0002 | 0.0981 | 0.1537 | 0.0247 | -0.0644 | -0.1019 |
+| 1.5 | -0.0064 | 0.0859 | 0.1352 | 0.0253 | -0.0614 | -0.0991 |
 
-The high and low clock pulses of dfxtp_2 at 10 ps are 0.1672 and 0.2347 ns, the high
-GATE pulse of dlxtp_1 0.1784 ns; at 0.5 and 1.5 ns every pulse width is its ramp. Pin
+The high and low clock pulses of dfxtp_2 at 10 ps are 0.1667 and 0.2340 ns, the high
+GATE pulse of dlxtp_1 0.1777 ns. Each pulse width meets its ramp between 0.1 and
+0.2 ns of slew (dfxtp_2's high pulse between 0.1019 and 0.1325 ns), and from there on
+every pulse width is its ramp, 0.425 ns at 0.255 ns. Pin
 capacitances: dfxtp_2 CLK 2.037 fF and D 1.827 fF, dlxtp_1 GATE 1.983 and 1.982 fF (rise
 and fall) and D 2.045 and 2.044 fF.
 
-`signoff run signoff/epcrit-timing-release.toml` on that library ended in SIGNOFF PASS:
+`signoff run signoff/epcrit-timing-release.toml` on that library (run of 01:11 UTC at
+62af6fc) ended in SIGNOFF PASS:
 OpenSTA read it with no complaint and Yosys read it; the logic of both cells agreed with
 their functions; all 39 arcs items passed. Its re-simulation of each delay and slew
 table at one grid point and one point between points, on its own extraction, lay within
@@ -1046,7 +1072,7 @@ tables of the corner, the median error of the 588 delays and slews is 5.23% (at 
 
 These were worked out with Python's statistics module from signoff's
 `models/reference.tt_025C_1v80.csv` of that run. signoff reports the constraints, whose
-definitions vary between characterisers, at a median of 11.6% from the kit's and does
+definitions vary between characterisers, at a median of 14% from the kit's and does
 not judge them. The library writes no power, no sigma tables and no baseline: a model
 drop that moves a delay shows in signoff's checks of the tables, not in a regression
 report of the library.
