@@ -434,18 +434,17 @@ proc epcrit::liberty::point_value {table known x y} {
     return $best
 }
 
-# The search decks that TABLES still need at POINTS_OF (grid or centres), each with its
-# estimate: none in the first round's grid, else the interpolation of the values known on
-# the grid GRID_OF (grid or previous) of each table
-proc epcrit::liberty::point_decks {ctx cell tables points_of grid_of known} {
+# The search decks that REQUESTS still need, each request {TABLE POINTS GRID}: the
+# table's searches at POINTS, {X Y} each, about the interpolation of the values known on
+# GRID {XS YS}, or about the cell's first estimate where GRID is empty
+proc epcrit::liberty::point_decks {ctx cell requests known} {
     set maker [kind_of $ctx $cell search]
     set data_first [dict get $ctx liberty slew_first]
     set decks {}
     set queued {}
-    foreach table $tables {
-        set points [expr {$points_of eq "grid" ? [grid_points [dict get $table xs] [dict get $table ys]] :
-            [lmap centre [cell_centres [dict get $table xs] [dict get $table ys]] {lrange $centre 2 3}]}]
-        lassign [dict get $table $grid_of] xs ys
+    foreach request $requests {
+        lassign $request table points grid
+        lassign $grid xs ys
         foreach point $points {
             lassign $point x y
             foreach search [dict get $table searches] {
@@ -468,32 +467,6 @@ proc epcrit::liberty::point_decks {ctx cell tables points_of grid_of known} {
                 dict set queued $key 1
                 lappend decks [$maker $ctx $cell $constraint $sense $x [expr {$y eq "" ? $data_first : $y}] $estimate]
             }
-        }
-    }
-    return $decks
-}
-
-# The search decks of the edge midpoints of the departing cells of the two-axis TABLES,
-# each about the table's interpolation there
-proc epcrit::liberty::edge_decks {ctx cell tables known} {
-    set maker [kind_of $ctx $cell search]
-    set decks {}
-    set queued {}
-    foreach table $tables {
-        if {[llength [dict get $table ys]] == 0} {
-            continue
-        }
-        lassign [dict get $table searches] search
-        lassign $search constraint sense
-        foreach edge [edge_points [dict get $table xs] [dict get $table ys] [dict get $table cells]] {
-            lassign $edge - - - x y
-            set key [point_key $constraint $sense $x $y]
-            if {[dict exists $known $key] || [dict exists $queued $key]} {
-                continue
-            }
-            dict set queued $key 1
-            set estimate [format %.6g [table_value [dict get $table xs] [dict get $table ys] [dict get $table numbers] $x $y]]
-            lappend decks [$maker $ctx $cell $constraint $sense $x $y $estimate]
         }
     }
     return $decks
@@ -608,9 +581,13 @@ proc epcrit::liberty::constraint_groups {ctx cell found_var} {
     set open $tables
     set closed {}
     for {set round 0} {[llength $open]} {incr round} {
-        search_points $ctx [point_decks $ctx $cell $open grid previous $known] found known
-        set open [lmap table $open {dict set table grid [list [dict get $table xs] [dict get $table ys]]}]
-        search_points $ctx [point_decks $ctx $cell $open centres grid $known] found known
+        search_points $ctx [point_decks $ctx $cell [lmap table $open {
+            list $table [grid_points [dict get $table xs] [dict get $table ys]] [dict get $table previous]
+        }] $known] found known
+        search_points $ctx [point_decks $ctx $cell [lmap table $open {
+            set grid [list [dict get $table xs] [dict get $table ys]]
+            list $table [lmap centre [cell_centres {*}$grid] {lrange $centre 2 3}] $grid
+        }] $known] found known
 
         set checked {}
         foreach table $open {
@@ -646,7 +623,13 @@ proc epcrit::liberty::constraint_groups {ctx cell found_var} {
 
         # a two-axis table searches the edge midpoints of its departing cells to learn
         # which axis to refine
-        search_points $ctx [edge_decks $ctx $cell $checked $known] found known
+        search_points $ctx [point_decks $ctx $cell [lmap table $checked {
+            set grid [list [dict get $table xs] [dict get $table ys]]
+            if {[llength [dict get $table ys]] == 0} {
+                continue
+            }
+            list $table [lmap edge [edge_points {*}$grid [dict get $table cells]] {lrange $edge 3 4}] $grid
+        }] $known] found known
         set open {}
         foreach table $checked {
             set xs [dict get $table xs]
