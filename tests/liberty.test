@@ -620,4 +620,27 @@ test liberty-report-table-index {a table of the report heads its columns with it
 } -result [list "            |    0.0100    0.2550    1.5000" "     0.0100 |    0.1000    0.2000    0.3000" \
     "     1.5000 |    0.4000    0.5000   -0.6000" "     0.0100 |    0.1700" "     1.5000 |    2.5000"]
 
+proc report_found {unlisted} {
+    set name "$::cell setup_rising rise_constraint"
+    set fits [list {0.255 0.255 0.0885 0.0824 0.0041} {1 0.255 0.0445 0.0526 0.0026}]
+    set misses [list "at 1 / 0.255 ns: table 0.0445 ns, searched 0.0526 ns, error -8.1 ps, bound 2.6 ps"]
+    return [dict create cells {} failures {} misfits {} searches {} decks 0 library "" \
+        constraint_fits [list [list $name 3 3 5 $fits $misses] [list "$::cell hold_rising rise_constraint" 6 6 2 \
+            {{0.19375 0.07125 -0.0401 -0.0416 0.002}} {}]] \
+        left_out [list [list $::cell setup_rising rise_constraint $misses]] unlisted $unlisted]
+}
+
+test liberty-report-left-out-unlisted {a constraint table left out with no pending row fails the report, which names its row and its departing centre} -body {
+    set ctx [epcrit::liberty::context jobs 1]
+    lassign [epcrit::liberty::liberty_report $ctx title [report_found [list "architecture:liberty:$cell:setup_rising:rise_constraint"]]] text ok reason
+    list $ok $reason [regexp {setup_rising rise_constraint\s+3x3\s+5\s+2\s+1/0.255\s+-8.10\s+2.60\s+departs} $text] \
+        [regexp {hold_rising rise_constraint\s+6x6\s+2\s+1\s+0.19375/0.07125\s+\+1.50\s+2.00\s+holds} $text] \
+        [regexp {left out of the library = 1\n  \S+ setup_rising rise_constraint, pending row \S+\n    at 1 / 0.255 ns} $text]
+} -result [list 0 "constraint tables left out with no row in signoff/pending: architecture:liberty:$cell:setup_rising:rise_constraint" 1 1 1]
+
+test liberty-report-left-out-listed {a constraint table left out with its pending row leaves the report passing} -body {
+    set ctx [epcrit::liberty::context jobs 1]
+    lrange [epcrit::liberty::liberty_report $ctx title [report_found {}]] 1 2
+} -result {1 {}}
+
 cleanupTests
