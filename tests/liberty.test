@@ -280,7 +280,11 @@ proc with_searches {function script} {
     }
 }
 
+# The tests that share a function and a count of refinements share one run of the loop
 proc synthetic_groups {function rounds} {
+    if {[info exists ::synthetic_runs($function,$rounds)]} {
+        return $::synthetic_runs($function,$rounds)
+    }
     set ctx [epcrit::liberty::context jobs 1]
     epcrit::command::netlists $ctx dfxtp_2_magic
     dict set ctx liberty max_constraint_refinements $rounds
@@ -288,6 +292,7 @@ proc synthetic_groups {function rounds} {
     with_searches $function {
         set groups [epcrit::liberty::constraint_groups $ctx $::cell found]
     }
+    set ::synthetic_runs($function,$rounds) [list $groups $found]
     return [list $groups $found]
 }
 
@@ -364,6 +369,12 @@ test liberty-seeded-bracket {a search between grid points brackets the interpola
         format "%.4g %.4g" [expr {$centre * 1e9}] [expr {$width * 1e12}]
     }
 } -result {{0.2 10} {0.01 2} {0.1 30}}
+
+test liberty-longest-first {decks run longest transient first, and decks of one length keep their order} -body {
+    lmap deck [epcrit::liberty::longest_first [list {key a tstop 2e-9} {key b tstop 9e-9} {key c tstop 2e-9} {key d tstop 1.5e-8}]] {
+        dict get $deck key
+    }
+} -result {d b a c}
 
 # THE ABORT RULE
 # A search that ngspice aborts with "Timestep too small" runs again once with the edge it

@@ -74,19 +74,21 @@ proc epcrit::liberty::ramp {ctx slew} {
     return [expr {$slew * 1e-9 / ([dict get $spec slew_upper] - [dict get $spec slew_lower])}]
 }
 
-# Half a clock period, long enough for the clock ramp, two data ramps and the output's
-# settling at LOAD pF, at the cell's own phase_per_pf where it gives one. It carries 0.37
-# ps more: with a gap of 5506.5 ps between the clock's falling ramp and its next rising
-# ramp (hold rise at 1.5 ns slews), ngspice stopped with "Timestep too small" at the
-# rising ramp's start, and the data edges' nudge did not help; with that gap 0.37 ps
-# longer, or with a max step of 0.9, 1.1 or 1.5 ps, the deck ran.
-proc epcrit::liberty::phase {ctx cell clock_slew data_slew load} {
+# Half a clock period, long enough for the clock ramp, DATA_RAMPS data ramps and the
+# output's settling at LOAD pF, at the cell's own phase_per_pf where it gives one. Arc and
+# capacitance decks take two data ramps; a search deck places its far data edge in the
+# middle of a phase, 0.25 ns clear of both clock ramps with one. It carries 0.37 ps more:
+# with a gap of 5506.5 ps between the clock's falling ramp and its next rising ramp (hold
+# rise at 1.5 ns slews), ngspice stopped with "Timestep too small" at the rising ramp's
+# start, and the data edges' nudge did not help; with that gap 0.37 ps longer, or with a
+# max step of 0.9, 1.1 or 1.5 ps, the deck ran.
+proc epcrit::liberty::phase {ctx cell clock_slew data_slew load {data_ramps 2}} {
     set spec [dict get $ctx liberty]
     set per_pf [dict get $spec phase_per_pf]
     if {[dict exists $spec cells $cell phase_per_pf]} {
         set per_pf [dict get $spec cells $cell phase_per_pf]
     }
-    return [expr {[dict get $spec phase_least] * 1e-9 + [ramp $ctx $clock_slew] + 2 * [ramp $ctx $data_slew]
+    return [expr {[dict get $spec phase_least] * 1e-9 + [ramp $ctx $clock_slew] + $data_ramps * [ramp $ctx $data_slew]
         + $per_pf * 1e-9 * $load + 0.37e-12}]
 }
 

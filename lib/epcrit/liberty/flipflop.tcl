@@ -43,7 +43,7 @@ proc epcrit::liberty::ff_arc {ctx cell slew load {nudge 0}} {
     set text [deck_text $ctx arc $cell $about $load "" $sources $control $tstop]
     set deck [stage_deck $ctx arc $cell "arc [dict get $spec cells $cell clock] $slew ns $load pF" $text \
         {delay_rise slew_rise delay_fall slew_fall}]
-    return [dict merge $deck [dict create arc clock slew $slew load $load nudge $nudge make [list ff_arc $cell $slew $load]]]
+    return [dict merge $deck [dict create arc clock slew $slew load $load nudge $nudge tstop $tstop make [list ff_arc $cell $slew $load]]]
 }
 
 # The least setup or hold time of data edge SENSE (rise_constraint or fall_constraint),
@@ -61,7 +61,7 @@ proc epcrit::liberty::ff_search {ctx cell constraint sense clock_slew data_slew 
     }
     set rc [ramp $ctx $clock_slew]
     set dr [ramp $ctx $data_slew]
-    set h [phase $ctx $cell $clock_slew $data_slew $load]
+    set h [phase $ctx $cell $clock_slew $data_slew $load 1]
     set c1 [expr {$lead + $rc / 2}]
     set c2 [expr {$c1 + 2 * $h}]
     set t_end [expr {$c2 + $h}]
@@ -140,7 +140,7 @@ proc epcrit::liberty::capacitance_deck {ctx cell role {nudge 0}} {
     set pin [dict get $spec cells $cell $role]
     set text [deck_text $ctx capacitance $cell "pin $pin, slew $slew ns[nudge_text $nudge]" $load "" $sources $control $tstop]
     set deck [stage_deck $ctx capacitance $cell "capacitance $pin" $text {charge_rise charge_fall}]
-    return [dict merge $deck [dict create pin $pin role $role nudge $nudge make [list capacitance_deck $cell $role]]]
+    return [dict merge $deck [dict create pin $pin role $role nudge $nudge tstop $tstop make [list capacitance_deck $cell $role]]]
 }
 
 # The search loop with TRIAL, the text that runs one trial, and the verdict in their places
@@ -192,5 +192,5 @@ proc epcrit::liberty::search_deck {ctx cell search} {
     set deck [stage_deck $ctx search $cell "$constraint $sense $clock_slew/$data_slew ns" $text \
         {t_lo t_hi d_far d_hi steps widenings at_floor}]
     return [dict merge $deck [dict create constraint $constraint sense $sense clock_slew $clock_slew \
-        data_slew $data_slew nudge $nudge floor $floor make $make]]
+        data_slew $data_slew nudge $nudge floor $floor tstop $tstop make $make]]
 }

@@ -51,7 +51,7 @@ proc epcrit::liberty::latch_arc {ctx cell role slew load {nudge 0}} {
     set about "$pin to output, slew $slew ns, load $load pF[nudge_text $nudge]"
     set text [deck_text $ctx arc $cell $about $load "" $sources $control $tstop]
     set deck [stage_deck $ctx arc $cell "arc $pin $slew ns $load pF" $text {delay_rise slew_rise delay_fall slew_fall}]
-    return [dict merge $deck [dict create arc $role slew $slew load $load nudge $nudge make [list latch_arc $cell $role $slew $load]]]
+    return [dict merge $deck [dict create arc $role slew $slew load $load nudge $nudge tstop $tstop make [list latch_arc $cell $role $slew $load]]]
 }
 
 # The least setup or hold time of data edge SENSE to the enable's closing edge, or the least
@@ -69,7 +69,7 @@ proc epcrit::liberty::latch_search {ctx cell constraint sense enable_slew data_s
     }
     set rg [ramp $ctx $enable_slew]
     set dr [ramp $ctx $data_slew]
-    set h [phase $ctx $cell $enable_slew $data_slew $load]
+    set h [phase $ctx $cell $enable_slew $data_slew $load 1]
     set output [net $ctx $cell output]
     set vdd [dict get $spec voltage]
     switch -- $constraint {
@@ -84,7 +84,7 @@ proc epcrit::liberty::latch_search {ctx cell constraint sense enable_slew data_s
             set span [list [expr {-$h / 2}] [expr {$h / 2}]]
             set far [expr {$h / 2}]
             set floor [lindex $span 0]
-            set t_from [expr {$gf - $far - $dr}]
+            set t_from [expr {$gf - $far - $dr / 2}]
             set trial [trial_text $ctx $output $sense "[format %.6e [expr {$gf - $nudge}]]-t_try" $t_from $t_end]
         }
         hold {

@@ -119,7 +119,7 @@ proc epcrit::liberty::interval {grid x} {
 # -> {ok FIGURES} or {failed REASON}} by the first deck's key.
 proc epcrit::liberty::resolve {ctx decks} {
     variable nudge
-    set results [epcrit::pool::resolve $decks [dict get $ctx jobs]]
+    set results [epcrit::pool::resolve [longest_first $decks] [dict get $ctx jobs]]
     set again {}
     foreach deck $decks {
         lassign [dict get $results [dict get $deck key]] status reason
@@ -131,7 +131,7 @@ proc epcrit::liberty::resolve {ctx decks} {
         }
     }
     if {[llength $again]} {
-        set retried [epcrit::pool::resolve $again [dict get $ctx jobs]]
+        set retried [epcrit::pool::resolve [longest_first $again] [dict get $ctx jobs]]
         foreach retry $again {
             lassign [dict get $retried [dict get $retry key]] status reason
             if {$status ne "ok"} {
@@ -141,6 +141,13 @@ proc epcrit::liberty::resolve {ctx decks} {
         }
     }
     return $results
+}
+
+# DECKS with the longest transient first, so that the last decks of a batch are short
+# and no job waits long for the others at its end
+proc epcrit::liberty::longest_first {decks} {
+    set order [lsort -real -decreasing -indices [lmap deck $decks {dict get $deck tstop}]]
+    return [lmap index $order {lindex $decks $index}]
 }
 
 # A figure of a deck's result in the library's unit (SCALE), or an error naming the deck

@@ -913,7 +913,13 @@ rising clock edge stores the data whatever state the DC solution left; in a latc
 deck the enable starts high, so the DC solution passes the data to the output. The
 measured edges follow, half a clock period H apart. H is 0.5 ns plus the clock ramp,
 twice the data ramp, 13 ns per pF of load (26 for dlxtp_1, whose output is weaker) and
-0.37 ps. The 0.37 ps is there because one search (hold rise at 1.5 ns slews) stopped with
+0.37 ps. A search deck takes the data ramp once: its far data edge lies in the middle of
+a phase, 0.25 ns clear of both clock ramps, and most of the stage's search time lies at
+1 and 1.5 ns data slew, where the second ramp added 1.7 and 2.5 ns to each of the three
+phases. Against the same searches with two data ramps (both cells, 544 searches on the
+same grids) the least passing times moved by at most 1.1 ps (dfxtp_2 hold rise at 10 ps
+clock slew, whose push-out rises within one 0.25 ps step), and the searches took 30%
+less time. The 0.37 ps is there because one search (hold rise at 1.5 ns slews) stopped with
 ngspice's "Timestep too small" at the start of a clock ramp 5506.5 ps after the end of
 the previous one, at every nudge of its data edges, and ran with that gap 0.37 ps longer
 or with a max step of 0.9, 1.1 or 1.5 ps in place of 1 ps. Each measured output must lie
