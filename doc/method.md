@@ -961,7 +961,7 @@ starts at the cell's first estimate of `spec/liberty.spec` +- 30%, never narrowe
 doubling at most six times until its ends pass and fail; it is then bisected to 0.25 ps.
 The passing end is the published value. Search decks step at most 5 ps, where every
 other timing deck steps at most 1 ps. Over the 134 searches of both cells on the first
-grid and its centres, the 5 ps step moved the least passing time by at most 0.5 ps from
+grid and its centres, in decks of two data ramps, the 5 ps step moved the least passing time by at most 0.5 ps from
 the same searches at 1 ps, and a 10 ps step by up to 1.5 ps; the 5 ps step costs 3.4 to
 3.7 times less. tests/liberty.test compares one search at both steps. A search that ends at the span of its deck, or
 a bracket that does not hold after six widenings, fails the cell with the deck named. A
@@ -1001,13 +1001,12 @@ to a quarter of the ramp across the interval.
 
 ### Results
 
-From `bin/epcrit liberty --jobs 6` at 62af6fc (run of 2026-12-21 01:10 UTC), whose
-every deck came from the ledger of the run at b3d85c9 (01:07 UTC), which took them from
-the runs that simulated them: the arc and capacitance decks from 2026-12-21 00:01 UTC at
-d49c777, the searches from 00:41 UTC at the code of b3d85c9 (544 search decks, 12 min
-36 s on 6 jobs, 3,450 core-seconds). Its report is `doc/results/liberty.txt` and its
-library `doc/results/epcrit__tt_025C_1v80.lib`; CI's library holds the same dfxtp_2 from
-the same decks. No delay or slew grid needed a refinement: every cell centre of the
+From `bin/epcrit liberty --jobs 6` at a9df5cf (run of 2026-12-21 01:53 UTC), whose
+every deck came from the ledger: the arc and capacitance decks from the run of 00:01 UTC
+at d49c777, the searches from the run of 01:37 UTC at a9df5cf's code (544 search decks,
+7 min 47 s on 6 jobs, 2,426 core-seconds). Its report is `doc/results/liberty.txt` and
+its library `doc/results/epcrit__tt_025C_1v80.lib`; CI's library holds the same dfxtp_2
+from the same decks. No delay or slew grid needed a refinement: every cell centre of the
 seven by seven grids lay within max(5%, 2 ps) of its interpolation. The constraint
 tables needed one to four refinements each, and every cell centre of every table holds:
 
@@ -1016,9 +1015,9 @@ tables needed one to four refinements each, and every cell centre of every table
 | dfxtp_2 | setup_rising rise_constraint | 6 x 6 | 2 | 25 | 0.07125 / 0.07125 | +2.51, 3.52 |
 | dfxtp_2 | setup_rising fall_constraint | 7 x 4 | 2 | 18 | 1.25 / 0.1325 | +1.75, 2.00 |
 | dfxtp_2 | hold_rising rise_constraint | 6 x 6 | 2 | 25 | 0.19375 / 0.07125 | +1.50, 2.00 |
-| dfxtp_2 | hold_rising fall_constraint | 7 x 4 | 2 | 18 | 0.875 / 1.0 | +12.55, 13.17 |
+| dfxtp_2 | hold_rising fall_constraint | 7 x 4 | 2 | 18 | 1.25 / 1.0 | +11.57, 12.14 |
 | dfxtp_2 | min_pulse_width rise_constraint | 7 | 4 | 6 | 0.1171875 | +5.97, 9.77 |
-| dfxtp_2 | min_pulse_width fall_constraint | 6 | 3 | 5 | 0.07125 | +7.70, 12.25 |
+| dfxtp_2 | min_pulse_width fall_constraint | 6 | 3 | 5 | 0.07125 | +7.90, 12.24 |
 | dlxtp_1 | setup_falling rise_constraint | 4 x 4 | 1 | 9 | 0.3775 / 0.1325 | -5.33, 7.37 |
 | dlxtp_1 | setup_falling fall_constraint | 5 x 6 | 2 | 20 | 0.3775 / 0.07125 | +4.40, 4.62 |
 | dlxtp_1 | hold_falling rise_constraint | 5 x 6 | 3 | 20 | 1.25 / 0.07125 | +1.75, 2.00 |
@@ -1029,8 +1028,8 @@ Grids are clock (or enable) slews by data slews; the error is the table less the
 On the first 3 x 3 grid the same check found every table departing, by up to 13.8 ps
 against 3.0 ps (dlxtp_1 hold_falling rise_constraint at 1.0 / 0.255 ns) and, for the
 pulse widths at 0.255 ns, 75 to 109 ps against 21 ps (run of 00:21 UTC at 63f0d01's
-code, 1 ps step). The stage simulated 803 decks with 5,402 transients, 9.5 a search on
-average.
+code, 1 ps step, two data ramps). The stage's 803 decks ran 5,404 transients, 9.5 a
+search on average.
 
 Clock to Q of dfxtp_2, cell_rise in ns, by clock slew (rows) and load (columns, 0.5 to
 303 fF):
@@ -1047,8 +1046,8 @@ their six by six:
 
 | clock slew ns | setup 0.01 | setup 0.5 | setup 1.5 | hold 0.01 | hold 0.5 | hold 1.5 |
 | --- | --- | --- | --- | --- | --- | --- |
-| 0.01 | 0.0728 | 0.1832 | 0.2542 | -0.0284 | -0.1266 | -0.1650 |
-| 0.5 | 0.0002 | 0.0981 | 0.1537 | 0.0247 | -0.0644 | -0.1019 |
+| 0.01 | 0.0728 | 0.1832 | 0.2542 | -0.0278 | -0.1264 | -0.1650 |
+| 0.5 | 0.0002 | 0.0981 | 0.1539 | 0.0247 | -0.0644 | -0.1019 |
 | 1.5 | -0.0064 | 0.0859 | 0.1352 | 0.0253 | -0.0614 | -0.0991 |
 
 The high and low clock pulses of dfxtp_2 at 10 ps are 0.1667 and 0.2340 ns, the high
@@ -1058,8 +1057,8 @@ every pulse width is its ramp, 0.425 ns at 0.255 ns. Pin
 capacitances: dfxtp_2 CLK 2.037 fF and D 1.827 fF, dlxtp_1 GATE 1.983 and 1.982 fF (rise
 and fall) and D 2.045 and 2.044 fF.
 
-`signoff run signoff/epcrit-timing-release.toml` on that library (run of 01:11 UTC at
-62af6fc) ended in SIGNOFF PASS:
+`signoff run signoff/epcrit-timing-release.toml` on that library (run of 01:53 UTC at
+a9df5cf) ended in SIGNOFF PASS:
 OpenSTA read it with no complaint and Yosys read it; the logic of both cells agreed with
 their functions; all 39 arcs items passed. Its re-simulation of each delay and slew
 table at one grid point and one point between points, on its own extraction, lay within
