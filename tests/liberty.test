@@ -568,6 +568,22 @@ proc latch_cell {} {
     return $data
 }
 
+test liberty-writer-left-out {a table that the cell leaves out is not written, and a group whose every table is left out is absent} -body {
+    set data [writer_cell]
+    dict set data left_out {{setup_rising rise_constraint} {hold_rising rise_constraint} {hold_rising fall_constraint}}
+    set constraints [dict get $data constraints]
+    dict set data constraints [list [lreplace [lindex $constraints 0] 3 3 [dict remove [lindex $constraints 0 3] rise_constraint]]]
+    set text [epcrit::liberty::library_text [writer_library $data]]
+    list [regexp {setup_rising} $text] [regexp {hold_rising} $text] [regexp -all {rise_constraint \("vio} $text] \
+        [regexp -all {fall_constraint \("vio} $text]
+} -result {1 0 0 1}
+
+test liberty-writer-left-out-present {a table that the cell leaves out but still holds fails the writer} -body {
+    set data [writer_cell]
+    dict set data left_out {{setup_rising rise_constraint}}
+    failure {epcrit::liberty::library_text [writer_library $data]}
+} -result "$cell: the setup_rising group of pin D holds rise_constraint, which is left out"
+
 test liberty-writer-latch {a latch has its latch group, a positive-unate D to Q arc, a GATE to Q arc and a high pulse width} -body {
     set text [epcrit::liberty::library_text [writer_library [latch_cell]]]
     list [regexp {latch \("IQ","IQ_N"\) \{\s+enable : "GATE";\s+data_in : "D";} $text] \
