@@ -623,19 +623,21 @@ proc epcrit::liberty::constraint_groups {ctx cell found_var} {
             dict set table rounds $round
             if {[llength [dict get $check misses]] == 0 || $round >= [dict get $spec max_constraint_refinements]} {
                 lappend closed $table
-            } else {
-                lappend checked $table
+                continue
             }
+            if {[llength $ys]} {
+                dict set table edges [edge_points $xs $ys [dict get $check cells]]
+            }
+            lappend checked $table
         }
 
         # a two-axis table searches the edge midpoints of its departing cells to learn
         # which axis to refine
         search_points $ctx [point_decks $ctx $cell [lmap table $checked {
-            set grid [list [dict get $table xs] [dict get $table ys]]
-            if {[llength [dict get $table ys]] == 0} {
+            if {![dict exists $table edges]} {
                 continue
             }
-            list $table [lmap edge [edge_points {*}$grid [dict get $table cells]] {lrange $edge 3 4}] $grid
+            list $table [lmap edge [dict get $table edges] {lrange $edge 3 4}] [list [dict get $table xs] [dict get $table ys]]
         }] $known] found known
         set open {}
         foreach table $checked {
@@ -645,7 +647,7 @@ proc epcrit::liberty::constraint_groups {ctx cell found_var} {
             if {[llength $ys] == 0} {
                 dict set table xs [refined $xs [lsort -unique -integer [lmap departing [dict get $table cells] {lindex $departing 0}]]]
             } else {
-                set edges [lmap edge [edge_points $xs $ys [dict get $table cells]] {
+                set edges [lmap edge [dict get $table edges] {
                     concat $edge [lindex [point_value $table $known {*}[lrange $edge 3 4]] 0]
                 }]
                 lassign [split_axes $xs $ys [dict get $table numbers] $edges] x_intervals y_intervals
