@@ -82,6 +82,46 @@ test liberty-search-span {a searched time outside the deck's span fails the deck
     list [lindex $result 0] [regexp {leaves the deck's span} [lindex $result 1]]
 } -result {failed 1}
 
+# THE CHECK
+# The check deck with the same made-up trial: the least passing time is 100 ps
+
+proc run_check {name low high {values {}}} {
+    set control [epcrit::deck::fill [epcrit::liberty::search_control [synthetic_trial [push_steps 0.099]] timing_check.sp] \
+        [dict merge [dict create T_FAR 1e-9 T_LOW $low T_HIGH $high FLOOR -1e-9 SPAN_LOW -1e-9 SPAN_HIGH 1e-9 \
+        PUSH_OUT 0.1] $values]]
+    set dir [scratch check-$name]
+    epcrit::write_atomic [file join $dir deck.sp] "* check test\nr1 a 0 1\n.control\nlet sentinel = -1e30\n$control\n.endc\n.end\n"
+    catch {exec sh -c {cd "$1" && ngspice -b deck.sp > run.log 2>&1} sh $dir}
+    set result [epcrit::runlog::read [file join $dir run.log]]
+    return [lmap name {outside at_floor} {expr {int([search_figure $result $name])}}]
+}
+
+test liberty-check-inside {a range from 99 to 101 ps holds a least passing time of 100 ps} -body {
+    run_check inside 0.99e-10 1.01e-10
+} -result {0 0}
+
+test liberty-check-above {a range that ends at 99 ps lies below the least passing time, which is above it} -body {
+    run_check above 0.9e-10 0.99e-10
+} -result {1 0}
+
+test liberty-check-below {a range that starts at 101 ps lies above the least passing time, which is below it} -body {
+    run_check below 1.01e-10 1.1e-10
+} -result {-1 0}
+
+test liberty-check-floor {a range that starts below the floor, where the trial passes, holds the least passing time at the floor} -body {
+    run_check floor 0.9e-10 1.3e-10 {FLOOR 1.2e-10 SPAN_LOW 1.2e-10}
+} -result {0 1}
+
+test liberty-check-far-fails {a far edge whose output does not settle fails the deck} -body {
+    set control [epcrit::deck::fill [epcrit::liberty::search_control "let settled = 0\nlet delay = 1e-10" timing_check.sp] \
+        [dict create T_FAR 1e-9 T_LOW 0.9e-10 T_HIGH 1.1e-10 FLOOR -1e-9 SPAN_LOW -1e-9 SPAN_HIGH 1e-9 PUSH_OUT 0.1]]
+    set dir [scratch check-far]
+    epcrit::write_atomic [file join $dir deck.sp] "* check test\nr1 a 0 1\n.control\nlet sentinel = -1e30\n$control\n.endc\n.end\n"
+    catch {exec sh -c {cd "$1" && ngspice -b deck.sp > run.log 2>&1} sh $dir}
+    set result [epcrit::runlog::read [file join $dir run.log]]
+    list [lindex $result 0] [regexp {does not settle} [lindex $result 1]]
+} -result {failed 1}
+
 # THE LATCH'S HOLD
 # The hold search of a latch on a stand-in whose output glitches by a known share once the
 # data rises 50 ps or more after the closing edge: 9.9% keeps the stored level, 10.1% not,
@@ -150,8 +190,7 @@ proc flat_centres {value searched} {
     set spec [dict get [epcrit::liberty::context jobs 1] liberty]
     set xs {0.01 0.5 1.5}
     set values [lrepeat 3 [lrepeat 3 $value]]
-    set centres [list [list 1 1 1 1 $searched]]
-    return [epcrit::liberty::centre_misfits $spec $xs $xs $values $centres]
+    return [epcrit::liberty::held_points $spec $xs $xs $values [list [list 1 1 {{1 1}} $searched ""]]]
 }
 
 test liberty-centre-share-under {an error of 4.9% of a 0.2 ns search holds} -body {
@@ -173,11 +212,35 @@ test liberty-centre-floor-over {an error of 2.1 ps against a 10 ps search depart
 test liberty-centre-cells {the departing cells are named by their intervals, here the first of x with the last of y and the last of x with the first of y} -body {
     lassign [plane_table] xs ys values
     set spec [dict get [epcrit::liberty::context jobs 1] liberty]
-    set centres [list [list 0 1 0.5 4 [expr {1 + 1 + 12 + 10 + 5}]] [list 1 1 2 4 [expr {1 + 4 + 12 + 40}]] \
-        [list 1 0 2 1 [expr {1 + 4 + 3 + 10 + 1}]]]
-    set check [epcrit::liberty::centre_misfits $spec $xs $ys $values $centres]
+    set centres [list [list 0.5 4 {{0 1}} [expr {1 + 1 + 12 + 10 + 5}] ""] [list 2 4 {{1 1}} [expr {1 + 4 + 12 + 40}] ""] \
+        [list 2 1 {{1 0}} [expr {1 + 4 + 3 + 10 + 1}] ""]]
+    set check [epcrit::liberty::held_points $spec $xs $ys $values $centres]
     list [dict get $check cells] [llength [dict get $check misses]]
 } -result {{{0 1} {1 0}} 2}
+
+# dfxtp_2's hold_rising fall_constraint in the release library of 25d319c, 7 x 4, with
+# searches at its centre 1.25 / 1 ns and at three other points of that cell, from the
+# liberty run of that commit's library with the check at more points (2026-12-21 06:56 UTC)
+proc hold_fall_7x4 {} {
+    set xs {0.01 0.1325 0.255 0.5 0.75 1 1.5}
+    set ys {0.01 0.255 0.5 1.5}
+    set values {
+        {-0.0334375 -0.1439358 -0.2375000 -0.4989063} {0.0022578 -0.1065168 -0.2017549 -0.4749265}
+        {0.0299531 -0.0803093 -0.1756943 -0.4550457} {0.0673438 -0.0449687 -0.1407812 -0.4245313}
+        {0.0920907 -0.0208320 -0.1166328 -0.4021772} {0.1091175 -0.0031953 -0.0992344 -0.3855192}
+        {0.1293750 0.0188281 -0.0767188 -0.3637500}
+    }
+    set points {{1.25 1 {{5 2}} -0.2429 ""} {1 1 {{4 2} {5 2}} -0.2556 ""} {1.5 1 {{5 2}} -0.2333 ""}
+        {1.25 0.75 {{5 2}} -0.1691 ""}}
+    return [list $xs $ys $values $points]
+}
+
+test liberty-hold-fall-7x4 {dfxtp_2's hold_rising fall_constraint on its 7 x 4 grid holds at the cell centre 1.25 / 1 ns, 11.6 ps off against 12.1 ps, but departs at the edge midpoints 1 / 1 and 1.5 / 1 ns and at the quarter point 1.25 / 0.75 ns} -body {
+    lassign [hold_fall_7x4] xs ys values points
+    set spec [dict get [epcrit::liberty::context jobs 1] liberty]
+    set check [epcrit::liberty::held_points $spec $xs $ys $values $points]
+    list [dict get $check departing] [dict get $check cells] [lindex [dict get $check misses] 2]
+} -result {{{1 1} {1.5 1} {1.25 0.75}} {{4 2} {5 2}} {at 1.25 / 0.75 ns: table -0.1596 ns, searched -0.1691 ns, error +9.5 ps, bound 8.5 ps}}
 
 test liberty-edge-points {a cell's edge midpoints lie across its x interval at both its y points and across its y interval at both its x points} -body {
     epcrit::liberty::edge_points {0.01 0.5 1.5} {0.01 0.5 1.5} {{1 0}}
@@ -267,6 +330,15 @@ proc with_searches {function script} {
         foreach deck $decks {
             set t [@FUNCTION@ [dict get $deck constraint] [dict get $deck sense] [dict get $deck clock_slew] [dict get $deck data_slew]]
             set at_floor [expr {abs($t - [dict get $deck floor] * 1e9) < 1e-12}]
+            if {[dict exists $deck range]} {
+                lassign [dict get $deck range] low high
+                set floor [expr {[dict get $deck floor] * 1e9}]
+                set outside [expr {$t > $high ? 1 : ($t <= max($low, $floor) && $low > $floor ? -1 : 0)}]
+                set at_floor [expr {$t <= $floor && $low <= $floor}]
+                dict set results [dict get $deck key] [list ok [dict create outside $outside d_far 3e-10 d_high 3.2e-10 \
+                    at_floor $at_floor]]
+                continue
+            }
             dict set results [dict get $deck key] [list ok [dict create t_lo [expr {($t - 0.00025) * 1e-9}] t_hi [expr {$t * 1e-9}] \
                 d_far 3e-10 d_hi 3.2e-10 steps 7 widenings 0 at_floor $at_floor]]
         }
@@ -288,7 +360,7 @@ proc synthetic_groups {function rounds} {
     set ctx [epcrit::liberty::context jobs 1]
     epcrit::command::netlists $ctx dfxtp_2_magic
     dict set ctx liberty max_constraint_refinements $rounds
-    set found [dict create decks 0 searches {} constraint_fits {} left_out {}]
+    set found [dict create decks 0 searches {} checks {} constraint_fits {} left_out {}]
     with_searches $function {
         set groups [epcrit::liberty::constraint_groups $ctx $::cell found]
     }
@@ -305,17 +377,12 @@ proc group_table {groups sort type table} {
     return ""
 }
 
-test liberty-constraint-refined {setup gains points in data slew alone, where the square root bends, and the pulse width gains points about its bend at 0.102 ns, until every centre holds} -body {
+test liberty-constraint-refined {the pulse width gains points about its bend at 0.102 ns until every point holds; setup, whose centres hold once it has gained points in data slew, departs at the edge midpoint 0.255 / 0.01 ns, 5.1 ps off against 4.7 ps, and is left out} -body {
     lassign [synthetic_groups synthetic_time 5] groups found
-    set setup [group_table $groups constraints setup_rising rise_constraint]
     set pulse [group_table $groups pulses min_pulse_width rise_constraint]
-    set x [lindex [dict get $setup index_1] 1]
-    set y [lindex [dict get $setup index_2] 1]
-    list [dict get $setup index_1] [dict get $setup index_2] \
-        [expr {abs([lindex [dict get $setup values] 1 1 0] - [synthetic_time setup rise $x $y]) < 1e-12}] \
-        [dict get $pulse index_1] [llength [dict get $found left_out]] [llength [dict get $groups left_out]] \
-        [lsort -unique [lmap fit [dict get $found constraint_fits] {llength [lindex $fit 5]}]]
-} -result {{0.01 0.5 1.5} {0.01 0.07125 0.1325 0.255 0.5 1.5} 1 {0.01 0.07125 0.101875 0.1325 0.255 0.5 1.5} 0 0 0}
+    set setup [lsearch -inline -index 0 [dict get $found constraint_fits] "$::cell setup_rising rise_constraint"]
+    list [lrange $setup 1 3] [lindex $setup 5] [dict get $pulse index_1] [llength [dict get $found left_out]]
+} -result {{3 6 3} {{at 0.255 / 0.01 ns: table 0.0998 ns, searched 0.0948 ns, error +5.1 ps, bound 4.7 ps}} {0.01 0.07125 0.101875 0.1325 0.255 0.5 1.5} 4}
 
 test liberty-constraint-pulse-max {a pulse width is the larger of its two searches, the rise here, and its deck is the rise's} -body {
     lassign [synthetic_groups synthetic_time 5] groups found
@@ -651,17 +718,17 @@ proc report_found {unlisted} {
     set name "$::cell setup_rising rise_constraint"
     set fits [list {0.255 0.255 0.0885 0.0824 0.0041} {1 0.255 0.0445 0.0526 0.0026}]
     set misses [list "at 1 / 0.255 ns: table 0.0445 ns, searched 0.0526 ns, error -8.1 ps, bound 2.6 ps"]
-    return [dict create cells {} failures {} misfits {} searches {} decks 0 library "" \
-        constraint_fits [list [list $name 3 3 5 $fits $misses] [list "$::cell hold_rising rise_constraint" 6 6 2 \
-            {{0.19375 0.07125 -0.0401 -0.0416 0.002}} {}]] \
+    return [dict create cells {} failures {} misfits {} searches {} checks {} decks 0 library "" \
+        constraint_fits [list [list $name 3 3 5 $fits $misses 4 28] [list "$::cell hold_rising rise_constraint" 6 6 2 \
+            {{0.19375 0.07125 -0.0401 -0.0416 0.002}} {} 25 160]] \
         left_out [list [list $::cell setup_rising rise_constraint $misses]] unlisted $unlisted]
 }
 
 test liberty-report-left-out-unlisted {a constraint table left out with no pending row fails the report, which names its row and its departing centre} -body {
     set ctx [epcrit::liberty::context jobs 1]
     lassign [epcrit::liberty::liberty_report $ctx title [report_found [list "architecture:liberty:$cell:setup_rising:rise_constraint"]]] text ok reason
-    list $ok $reason [regexp {setup_rising rise_constraint\s+3x3\s+5\s+2\s+1/0.255\s+-8.10\s+2.60\s+departs} $text] \
-        [regexp {hold_rising rise_constraint\s+6x6\s+2\s+1\s+0.19375/0.07125\s+\+1.50\s+2.00\s+holds} $text] \
+    list $ok $reason [regexp {setup_rising rise_constraint\s+3x3\s+5\s+4\s+28\s+1/0.255\s+-8.10\s+2.60\s+departs} $text] \
+        [regexp {hold_rising rise_constraint\s+6x6\s+2\s+25\s+160\s+0.19375/0.07125\s+\+1.50\s+2.00\s+holds} $text] \
         [regexp {left out of the library = 1\n  \S+ setup_rising rise_constraint, pending row \S+\n    at 1 / 0.255 ns} $text]
 } -result [list 0 "constraint tables left out with no row in signoff/pending: architecture:liberty:$cell:setup_rising:rise_constraint" 1 1 1]
 

@@ -49,8 +49,8 @@ proc epcrit::liberty::ff_arc {ctx cell slew load {nudge 0}} {
 # The least setup or hold time of data edge SENSE (rise_constraint or fall_constraint),
 # or the least high or low clock pulse for output edge SENSE, at clock slew CLOCK_SLEW
 # and data slew DATA_SLEW, by one search deck. ESTIMATE (ns), where given, is the table's
-# interpolation there and replaces the cell's first estimate. NUDGE (s) moves the edge
-# that the search moves.
+# interpolation there and replaces the cell's first estimate, or is the range {LOW HIGH}
+# of a check deck. NUDGE (s) moves the edge that the search moves.
 proc epcrit::liberty::ff_search {ctx cell constraint sense clock_slew data_slew {estimate ""} {nudge 0}} {
     variable lead
     set spec [dict get $ctx liberty]
@@ -143,9 +143,10 @@ proc epcrit::liberty::capacitance_deck {ctx cell role {nudge 0}} {
     return [dict merge $deck [dict create pin $pin role $role nudge $nudge tstop $tstop make [list capacitance_deck $cell $role]]]
 }
 
-# The search loop with TRIAL, the text that runs one trial, and the verdict in their places
-proc epcrit::liberty::search_control {trial} {
-    set text [epcrit::deck::insert [epcrit::deck::template timing_search.sp] TRIAL $trial]
+# The search loop, or the check of TEMPLATE, with TRIAL, the text that runs one trial, and
+# the verdict in their places
+proc epcrit::liberty::search_control {trial {template timing_search.sp}} {
+    set text [epcrit::deck::insert [epcrit::deck::template $template] TRIAL $trial]
     return [epcrit::deck::insert $text VERDICT [string trimright [epcrit::deck::template timing_verdict.sp] \n]]
 }
 
@@ -169,10 +170,28 @@ proc epcrit::liberty::search_values {ctx far estimate width floor span} {
 # word for the clock's slew in the deck's title) and make. The bracket lies about the
 # cell's first estimate, +-bracket_share of it, or where an interpolated estimate is given
 # about that, +-max(arcs_share, arcs_floor), the bound that the table is held to there.
+# An estimate of two values {LOW HIGH} makes a check deck instead, which tells only
+# whether the least passing time lies within that range (outside 0), above it (1) or
+# below it (-1).
 proc epcrit::liberty::search_deck {ctx cell search} {
     variable tail
     set spec [dict get $ctx liberty]
     dict with search {}
+    set tstop [expr {$t_end + $tail}]
+    set about "$constraint $sense, $related slew $clock_slew ns, data slew $data_slew ns[nudge_text $nudge]"
+    if {[llength $estimate] == 2} {
+        lassign $estimate low high
+        set control [epcrit::deck::fill [search_control $trial timing_check.sp] [dict create \
+            T_FAR [format %.6e $far] T_LOW [format %.6e [expr {$low * 1e-9}]] T_HIGH [format %.6e [expr {$high * 1e-9}]] \
+            FLOOR [format %.6e $floor] SPAN_LOW [format %.6e [lindex $span 0]] SPAN_HIGH [format %.6e [lindex $span 1]] \
+            PUSH_OUT [dict get $spec push_out]]]
+        set text [deck_text $ctx search $cell "check of $about, $low to $high ns" $load \
+            ".param t_move=[format %.6e $far]" $sources $control $tstop]
+        set deck [stage_deck $ctx search $cell "check $constraint $sense $clock_slew/$data_slew ns" $text \
+            {outside d_far d_high at_floor}]
+        return [dict merge $deck [dict create constraint $constraint sense $sense clock_slew $clock_slew \
+            data_slew $data_slew nudge $nudge floor $floor tstop $tstop make $make range $estimate]]
+    }
     if {$estimate eq ""} {
         set share [dict get $spec bracket_share]
         set least [dict get $spec bracket_least]
@@ -185,9 +204,7 @@ proc epcrit::liberty::search_deck {ctx cell search} {
     # a bracket about an estimate below the floor would lie outside the deck's span
     set centre [expr {max($centre, $floor)}]
     set width [expr {max($share * abs($centre), $least * 1e-9)}]
-    set tstop [expr {$t_end + $tail}]
     set control [epcrit::deck::fill [search_control $trial] [search_values $ctx $far $centre $width $floor $span]]
-    set about "$constraint $sense, $related slew $clock_slew ns, data slew $data_slew ns[nudge_text $nudge]"
     set text [deck_text $ctx search $cell $about $load ".param t_move=[format %.6e $far]" $sources $control $tstop]
     set deck [stage_deck $ctx search $cell "$constraint $sense $clock_slew/$data_slew ns" $text \
         {t_lo t_hi d_far d_hi steps widenings at_floor}]

@@ -164,13 +164,13 @@ proc epcrit::liberty::figure {deck result name scale} {
 
 # CAMPAIGN
 # SCOPE holds cells. Returns {cells {CELL DATA ...} failures LINES misfits LINES refined
-# {"CELL PIN" {slews N loads M rounds R}} searches LINES centres LINES constraint_fits
-# {{NAME POINTS_1 POINTS_2 ROUNDS FITS MISSES} ...} left_out {{CELL TYPE TABLE MISSES} ...}
-# unlisted KEYS decks N library PATH}: a cell whose decks all gave their figures is whole
+# {"CELL PIN" {slews N loads M rounds R}} searches LINES checks {{NAME OUTSIDE} ...} centres
+# LINES constraint_fits {{NAME POINTS_1 POINTS_2 ROUNDS FITS MISSES CENTRES CHECKED} ...}
+# left_out {{CELL TYPE TABLE MISSES} ...} unlisted KEYS decks N library PATH}: a cell whose decks all gave their figures is whole
 # and holds the groups of the writer; the library is written when every cell is whole,
 # no delay or slew table departs and every constraint table left out has its pending row.
 proc epcrit::liberty::campaign {ctx scope} {
-    set found [dict create cells {} failures {} misfits {} refined {} searches {} constraint_fits {} left_out {} \
+    set found [dict create cells {} failures {} misfits {} refined {} searches {} checks {} constraint_fits {} left_out {} \
         decks 0 library ""]
     foreach cell [dict get $scope cells] {
         if {[catch {cell_campaign $ctx $cell found} message options]} {
@@ -352,15 +352,18 @@ proc epcrit::liberty::refined {grid intervals} {
 
 # CONSTRAINT TABLES
 # Each setup, hold and pulse-width table starts on the constraint slews, in both axes for
-# setup and hold. Every round searches the table's new grid points, then the centre of
-# every cell of its grid, and compares the table's interpolation there with the search.
-# A cell that departs by more than max(arcs_share, arcs_floor) refines, at most
-# max_constraint_refinements times: a pulse width's interval gains its midpoint, and a
-# setup or hold cell searches the midpoints of its four edges and gains the midpoint of
-# the interval that they show bent (split_axes). A grid point's search starts about the
-# cell's first estimate in the first round and about the previous grid's interpolation
-# later, a centre's or an edge's about the interpolation that it checks. The tables of a
-# cell refine together, so each round's searches run at once.
+# setup and hold, and is held between its grid points to max(arcs_share, arcs_floor) of
+# the least passing time there. Every round searches the table's new grid points and the
+# centre of every cell of its grid. Once its centres hold, or after its last refinement,
+# a check deck tries each other point of check_points in the cells whose centre holds, at
+# both ends of the range that the table's interpolation holds there, and a point whose
+# check departs is searched for its error; the table then closes. A cell whose centre
+# departs refines, at most max_constraint_refinements times: a pulse width's
+# interval gains its midpoint, and a setup or hold cell searches the midpoints of its
+# four edges and gains the midpoint of the interval that they show bent (split_axes). A
+# grid point's search starts about the cell's first estimate in the first round and about
+# the previous grid's interpolation later, any other search about the interpolation that
+# it checks. The tables of a cell refine together, so each round's searches run at once.
 
 # The tables of a cell's kind, each {group TIMING_TYPE table TABLE searches {{CONSTRAINT
 # SENSE} ...} axes 1|2}; a pulse width is the larger of its two searches
@@ -416,6 +419,76 @@ proc epcrit::liberty::cell_centres {xs ys} {
     return $centres
 }
 
+# The points of a grid held besides its cell centres, each {X Y CELLS}: in every cell the
+# points a quarter of the way in from each side along each axis through its centre, and
+# the midpoint of every edge, which the cells on both sides share. CELLS holds the {I J}
+# of the cells that the point lies in or on. A one-axis grid has the quarter points
+# alone, J 0 and Y empty. The quarter points are the centres that a split cell will have.
+proc epcrit::liberty::check_points {xs ys} {
+    set points {}
+    set last_x [expr {[llength $xs] - 1}]
+    set last_y [expr {[llength $ys] - 1}]
+    for {set i 0} {$i < $last_x} {incr i} {
+        lassign [quarters [lindex $xs $i] [lindex $xs $i+1]] x_low x_mid x_high
+        if {[llength $ys] == 0} {
+            lappend points [list $x_low "" [list [list $i 0]]] [list $x_high "" [list [list $i 0]]]
+            continue
+        }
+        for {set j 0} {$j < $last_y} {incr j} {
+            lassign [quarters [lindex $ys $j] [lindex $ys $j+1]] y_low y_mid y_high
+            foreach point [list [list $x_low $y_mid] [list $x_high $y_mid] [list $x_mid $y_low] [list $x_mid $y_high]] {
+                lappend points [concat $point [list [list [list $i $j]]]]
+            }
+        }
+
+        # edges across the x interval, at every y point
+        for {set k 0} {$k <= $last_y} {incr k} {
+            set cells {}
+            if {$k > 0} {
+                lappend cells [list $i [expr {$k - 1}]]
+            }
+            if {$k < $last_y} {
+                lappend cells [list $i $k]
+            }
+            lappend points [list $x_mid [lindex $ys $k] $cells]
+        }
+    }
+
+    # edges across each y interval, at every x point
+    for {set j 0} {$j < $last_y} {incr j} {
+        set y_mid [lindex [quarters [lindex $ys $j] [lindex $ys $j+1]] 1]
+        for {set k 0} {$k <= $last_x} {incr k} {
+            set cells {}
+            if {$k > 0} {
+                lappend cells [list [expr {$k - 1}] $j]
+            }
+            if {$k < $last_x} {
+                lappend cells [list $k $j]
+            }
+            lappend points [list [lindex $xs $k] $y_mid $cells]
+        }
+    }
+    return $points
+}
+
+# The quarter point, the midpoint and the three-quarter point of an interval, as the
+# grid's refinement would place them
+proc epcrit::liberty::quarters {low high} {
+    set mid [format %.7g [expr {($low + $high) / 2.0}]]
+    return [list [format %.7g [expr {($low + $mid) / 2.0}]] $mid [format %.7g [expr {($mid + $high) / 2.0}]]]
+}
+
+# The range of least passing times that a table's VALUE holds, {LOW HIGH}: every time t
+# with |VALUE - t| <= max(arcs_share |t|, arcs_floor)
+proc epcrit::liberty::holding_range {spec value} {
+    set share [dict get $spec arcs_share]
+    set least [dict get $spec arcs_floor]
+    if {$value >= 0} {
+        return [list [expr {min($value / (1 + $share), $value - $least)}] [expr {max($value / (1 - $share), $value + $least)}]]
+    }
+    return [list [expr {min($value / (1 - $share), $value - $least)}] [expr {max($value / (1 + $share), $value + $least)}]]
+}
+
 # A table's value at X, Y: bilinear in two axes, linear in one
 proc epcrit::liberty::table_value {xs ys values x y} {
     if {[llength $ys] == 0} {
@@ -439,6 +512,40 @@ proc epcrit::liberty::point_value {table known x y} {
         }
     }
     return $best
+}
+
+# Whether KNOWN holds every search of the table at X, Y
+proc epcrit::liberty::searched_at {table known x y} {
+    foreach search [dict get $table searches] {
+        if {![dict exists $known [point_key {*}$search $x $y]]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# The key of one check's outcome: its point's key and its range
+proc epcrit::liberty::check_key {constraint sense x y low high} {
+    return [concat [point_key $constraint $sense $x $y] [list $low $high]]
+}
+
+# The outcome of a table's check at X, Y against the range LOW to HIGH: the largest of its
+# searches' outcomes, so that a pulse width, the larger of two, lies inside when neither
+# lies above the range and one lies within it. A setup or hold check that passes at its
+# deck's span fails.
+proc epcrit::liberty::point_outcome {table checked x y low high} {
+    set outcome ""
+    foreach search [dict get $table searches] {
+        lassign $search constraint sense
+        lassign [dict get $checked [check_key $constraint $sense $x $y $low $high]] outside at_floor name
+        if {$at_floor && $constraint in {setup hold}} {
+            epcrit::fail "$name: the check passes at its deck's span"
+        }
+        if {$outcome eq "" || $outside > $outcome} {
+            set outcome $outside
+        }
+    }
+    return [expr {int($outcome)}]
 }
 
 # The search decks that REQUESTS still need, each request {TABLE POINTS GRID}: the
@@ -479,6 +586,49 @@ proc epcrit::liberty::point_decks {ctx cell requests known} {
     return $decks
 }
 
+# The check decks that REQUESTS still need, each request {TABLE POINTS}: the table's
+# searches checked at POINTS, {X Y LOW HIGH} each, against the range LOW to HIGH
+proc epcrit::liberty::check_decks {ctx cell requests checked} {
+    set maker [kind_of $ctx $cell search]
+    set data_first [dict get $ctx liberty slew_first]
+    set decks {}
+    set queued {}
+    foreach request $requests {
+        lassign $request table points
+        foreach point $points {
+            lassign $point x y low high
+            foreach search [dict get $table searches] {
+                lassign $search constraint sense
+                set key [check_key $constraint $sense $x $y $low $high]
+                if {[dict exists $checked $key] || [dict exists $queued $key]} {
+                    continue
+                }
+                dict set queued $key 1
+                lappend decks [$maker $ctx $cell $constraint $sense $x [expr {$y eq "" ? $data_first : $y}] [list $low $high]]
+            }
+        }
+    }
+    return $decks
+}
+
+# Runs the check DECKS and files each outcome under its point and range in CHECKED,
+# {OUTSIDE AT_FLOOR NAME}
+proc epcrit::liberty::check_outcomes {ctx decks found_var checked_var} {
+    upvar 1 $found_var found
+    upvar 1 $checked_var checked
+    set results [resolve $ctx $decks]
+    dict incr found decks [llength $decks]
+    foreach deck $decks {
+        set result [dict get $results [dict get $deck key]]
+        set outside [expr {int([lindex [figure $deck $result outside 1] 0])}]
+        set at_floor [lindex [figure $deck $result at_floor 1] 0]
+        dict lappend found checks [list [dict get $deck name] $outside]
+        set y [expr {[dict get $deck constraint] in {setup hold} ? [dict get $deck data_slew] : ""}]
+        dict set checked [check_key [dict get $deck constraint] [dict get $deck sense] [dict get $deck clock_slew] $y \
+            {*}[dict get $deck range]] [list $outside $at_floor [dict get $deck name]]
+    }
+}
+
 # Runs DECKS and files each value under its point in KNOWN, {VALUE DECK AT_FLOOR NAME}
 proc epcrit::liberty::search_points {ctx decks found_var known_var} {
     upvar 1 $found_var found
@@ -496,26 +646,39 @@ proc epcrit::liberty::search_points {ctx decks found_var known_var} {
     }
 }
 
-# The centres of a table that depart from its interpolation, from the values VALUES on its
-# grid and CENTRES {I J X Y SEARCHED}. Returns {fits {{X Y TABLE SEARCHED BOUND} ...}
-# misses LINES cells {{I J} ...}}.
-proc epcrit::liberty::centre_misfits {spec xs ys values centres} {
+# The points of a table that depart from its interpolation, from the values NUMBERS on
+# its grid. POINTS holds {X Y CELLS SEARCHED OUTSIDE}: a point with its own search is held
+# to max(arcs_share, arcs_floor) of that search, any other by OUTSIDE, its check's
+# outcome. Returns {fits {{X Y TABLE SEARCHED BOUND} ...} misses LINES departing {{X Y}
+# ...} cells {{I J} ...}}, the cells those that hold a departing point.
+proc epcrit::liberty::held_points {spec xs ys numbers points} {
     set fits {}
     set misses {}
+    set departing {}
     set cells {}
-    foreach centre $centres {
-        lassign $centre i j x y searched
-        set table_value [table_value $xs $ys $values $x $y]
-        set bound [expr {max([dict get $spec arcs_share] * abs($searched), [dict get $spec arcs_floor])}]
-        lappend fits [list $x $y $table_value $searched $bound]
-        if {abs($table_value - $searched) > $bound} {
+    foreach point $points {
+        lassign $point x y point_cells searched outside
+        set table_value [table_value $xs $ys $numbers $x $y]
+        set at [expr {$y eq "" ? "$x ns" : "$x / $y ns"}]
+        if {$searched ne ""} {
+            set bound [expr {max([dict get $spec arcs_share] * abs($searched), [dict get $spec arcs_floor])}]
+            lappend fits [list $x $y $table_value $searched $bound]
+            if {abs($table_value - $searched) <= $bound} {
+                continue
+            }
             lappend misses [format "at %s: table %.4f ns, searched %.4f ns, error %+.1f ps, bound %.1f ps" \
-                [expr {$y eq "" ? "$x ns" : "$x / $y ns"}] $table_value $searched \
-                [expr {1e3 * ($table_value - $searched)}] [expr {1e3 * $bound}]]
-            lappend cells [list $i $j]
+                $at $table_value $searched [expr {1e3 * ($table_value - $searched)}] [expr {1e3 * $bound}]]
+        } elseif {$outside == 0} {
+            continue
+        } else {
+            lassign [holding_range $spec $table_value] low high
+            lappend misses [format "at %s: table %.4f ns, the least passing time lies %s %.4f to %.4f ns" \
+                $at $table_value [expr {$outside > 0 ? "above" : "below"}] $low $high]
         }
+        lappend departing [list $x $y]
+        lappend cells {*}$point_cells
     }
-    return [dict create fits $fits misses $misses cells $cells]
+    return [dict create fits $fits misses $misses departing $departing cells [lsort -unique $cells]]
 }
 
 # The midpoints of the edges of the cells CELLS of a grid, each {AXIS I J X Y}: two across
@@ -585,9 +748,11 @@ proc epcrit::liberty::constraint_groups {ctx cell found_var} {
         lappend tables [dict merge $table [dict create xs $slews ys $ys previous {} rounds 0 order [incr order]]]
     }
     set known [dict create]
+    set checked [dict create]
     set open $tables
     set closed {}
     for {set round 0} {[llength $open]} {incr round} {
+        set last [expr {$round >= [dict get $spec max_constraint_refinements]}]
         search_points $ctx [point_decks $ctx $cell [lmap table $open {
             list $table [grid_points [dict get $table xs] [dict get $table ys]] [dict get $table previous]
         }] $known] found known
@@ -596,7 +761,9 @@ proc epcrit::liberty::constraint_groups {ctx cell found_var} {
             list $table [lmap centre [cell_centres {*}$grid] {lrange $centre 2 3}] $grid
         }] $known] found known
 
-        set checked {}
+        # the values on the grid, the centres, and the other points of the cells whose
+        # centre holds, each {X Y CELLS LOW HIGH}
+        set held {}
         foreach table $open {
             set xs [dict get $table xs]
             set ys [dict get $table ys]
@@ -612,42 +779,91 @@ proc epcrit::liberty::constraint_groups {ctx cell found_var} {
                 set numbers [lmap entry $values {lindex $entry 0}]
             }
             set centres [lmap centre [cell_centres $xs $ys] {
-                concat $centre [lindex [point_value $table $known {*}[lrange $centre 2 3]] 0]
+                lassign $centre i j x y
+                list $x $y [list [list $i $j]] [lindex [point_value $table $known $x $y] 0] ""
             }]
-            set check [centre_misfits $spec $xs $ys $numbers $centres]
+            set departing [dict get [held_points $spec $xs $ys $numbers $centres] cells]
+            set others {}
+            foreach point [expr {[llength $departing] && !$last ? {} : [check_points $xs $ys]}] {
+                lassign $point x y cells
+                set holding 0
+                foreach member $cells {
+                    if {$member ni $departing} {
+                        set holding 1
+                    }
+                }
+                if {$holding} {
+                    lappend others [concat $point [lmap value [holding_range $spec [table_value $xs $ys $numbers $x $y]] {
+                        format %.7g $value
+                    }]]
+                }
+            }
             dict set table values $values
             dict set table numbers $numbers
+            dict set table centres $centres
+            dict set table departing $departing
+            dict set table others $others
+            lappend held $table
+        }
+
+        # checks where no search is known
+        check_outcomes $ctx [check_decks $ctx $cell [lmap table $held {
+            list $table [lmap point [dict get $table others] {
+                lassign $point x y cells low high
+                if {[searched_at $table $known $x $y]} {
+                    continue
+                }
+                list $x $y $low $high
+            }]
+        }] $checked] found checked
+
+        # searches at the points whose check departs, for their errors, and at the edges of
+        # every departing cell of a two-axis table, to choose the axes that it splits
+        search_points $ctx [point_decks $ctx $cell [lmap table $held {
+            set xs [dict get $table xs]
+            set ys [dict get $table ys]
+            set points {}
+            set cells [dict get $table departing]
+            foreach point [dict get $table others] {
+                lassign $point x y point_cells low high
+                if {![searched_at $table $known $x $y] && [point_outcome $table $checked $x $y $low $high] != 0} {
+                    lappend points [list $x $y]
+                }
+            }
+            if {!$last && [llength $ys]} {
+                lappend points {*}[lmap edge [edge_points $xs $ys [lsort -unique $cells]] {lrange $edge 3 4}]
+            }
+            list $table $points [list $xs $ys]
+        }] $known] found known
+
+        # every point held; a table whose points all hold, or that has refined its last
+        # time, closes, and the rest split their departing cells
+        set open {}
+        foreach table $held {
+            set xs [dict get $table xs]
+            set ys [dict get $table ys]
+            set others [lmap point [dict get $table others] {
+                lassign $point x y cells low high
+                if {[searched_at $table $known $x $y]} {
+                    list $x $y $cells [lindex [point_value $table $known $x $y] 0] ""
+                } else {
+                    list $x $y $cells "" [point_outcome $table $checked $x $y $low $high]
+                }
+            }]
+            set check [held_points $spec $xs $ys [dict get $table numbers] [concat [dict get $table centres] $others]]
             dict set table fits [dict get $check fits]
             dict set table misses [dict get $check misses]
-            dict set table cells [dict get $check cells]
+            dict set table checked [llength $others]
             dict set table rounds $round
-            if {[llength [dict get $check misses]] == 0 || $round >= [dict get $spec max_constraint_refinements]} {
+            if {[llength [dict get $check misses]] == 0 || $last || [llength [dict get $table departing]] == 0} {
                 lappend closed $table
                 continue
             }
-            if {[llength $ys]} {
-                dict set table edges [edge_points $xs $ys [dict get $check cells]]
-            }
-            lappend checked $table
-        }
-
-        # a two-axis table searches the edge midpoints of its departing cells to learn
-        # which axis to refine
-        search_points $ctx [point_decks $ctx $cell [lmap table $checked {
-            if {![dict exists $table edges]} {
-                continue
-            }
-            list $table [lmap edge [dict get $table edges] {lrange $edge 3 4}] [list [dict get $table xs] [dict get $table ys]]
-        }] $known] found known
-        set open {}
-        foreach table $checked {
-            set xs [dict get $table xs]
-            set ys [dict get $table ys]
             dict set table previous [list $xs $ys]
             if {[llength $ys] == 0} {
-                dict set table xs [refined $xs [lsort -unique -integer [lmap departing [dict get $table cells] {lindex $departing 0}]]]
+                dict set table xs [refined $xs [lsort -unique -integer [lmap departing [dict get $check cells] {lindex $departing 0}]]]
             } else {
-                set edges [lmap edge [dict get $table edges] {
+                set edges [lmap edge [edge_points $xs $ys [dict get $check cells]] {
                     concat $edge [lindex [point_value $table $known {*}[lrange $edge 3 4]] 0]
                 }]
                 lassign [split_axes $xs $ys [dict get $table numbers] $edges] x_intervals y_intervals
@@ -667,7 +883,8 @@ proc epcrit::liberty::constraint_groups {ctx cell found_var} {
     foreach table $closed {
         set name "$cell [dict get $table group] [dict get $table table]"
         dict lappend found constraint_fits [list $name [llength [dict get $table xs]] [llength [dict get $table ys]] \
-            [dict get $table rounds] [dict get $table fits] [dict get $table misses]]
+            [dict get $table rounds] [dict get $table fits] [dict get $table misses] [llength [dict get $table centres]] \
+            [dict get $table checked]]
         if {[llength [dict get $table misses]]} {
             lappend left_out [list [dict get $table group] [dict get $table table]]
             dict lappend found left_out [list $cell [dict get $table group] [dict get $table table] [dict get $table misses]]

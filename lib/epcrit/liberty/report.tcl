@@ -46,19 +46,22 @@ proc epcrit::liberty::liberty_report {ctx title found} {
     }
     set fits [dict get $found constraint_fits]
     if {[llength $fits]} {
-        lappend text "" "CONSTRAINT TABLES: each setup, hold and pulse-width table searched at the centre of every cell of its\
-            grid against the table's interpolation there, bound max([expr {100 * [dict get $spec arcs_share]}]%,\
-            [expr {1e3 * [dict get $spec arcs_floor]}] ps) of the search; its grid after its refinements, and the centre\
-            that comes nearest its bound"
+        lappend text "" "CONSTRAINT TABLES: each setup, hold and pulse-width table held between its grid points to\
+            max([expr {100 * [dict get $spec arcs_share]}]%, [expr {1e3 * [dict get $spec arcs_floor]}] ps) of the least\
+            passing time there: searched at the centre of every cell of its grid, and checked at the other points of the\
+            cells whose centre holds (a quarter of the way in from each side along each axis through the centre, and the\
+            midpoint of every edge), each point that departs searched; its grid after its refinements, and of the points\
+            searched, the one that comes nearest its bound"
         set rows {}
         foreach fit $fits {
-            lassign $fit name xs ys rounds centres misses
-            lassign [nearest_bound $centres] x y table_value searched bound
-            lappend rows [list $name [expr {$ys ? "${xs}x$ys" : $xs}] $rounds [llength $centres] \
+            lassign $fit name xs ys rounds points misses centres checked
+            lassign [nearest_bound $points] x y table_value searched bound
+            lappend rows [list $name [expr {$ys ? "${xs}x$ys" : $xs}] $rounds $centres $checked \
                 [expr {$y eq "" ? $x : "$x/$y"}] [format %+.2f [expr {1e3 * ($table_value - $searched)}]] \
                 [format %.2f [expr {1e3 * $bound}]] [expr {[llength $misses] ? "departs" : "holds"}]]
         }
-        lappend text [epcrit::report::table {table grid refinements centres {nearest at ns} {error ps} {bound ps} verdict} $rows]
+        lappend text [epcrit::report::table {table grid refinements centres {other points} {nearest at ns} {error ps} \
+            {bound ps} verdict} $rows]
     }
     set left_out [dict get $found left_out]
     lappend text "left out of the library = [llength $left_out]"
@@ -91,7 +94,8 @@ proc epcrit::liberty::liberty_report {ctx title found} {
         lappend text [epcrit::report::table {search {time ns} {far delay ns} {delay ns} ratio steps widenings floor} $rows]
     }
     # a search runs its far edge, both ends of its bracket, one transient a widening and
-    # one a bisection step
+    # one a bisection step; a check its far edge and the high end of its range, and the
+    # low end where the high end passes
     set searches 0
     set trials 0
     foreach line [dict get $found searches] {
@@ -101,8 +105,15 @@ proc epcrit::liberty::liberty_report {ctx title found} {
             incr trials [expr {3 + int($steps) + int($widenings)}]
         }
     }
-    lappend text "" "decks of the stage: [dict get $found decks]; transients: [expr {[dict get $found decks] - $searches + $trials}]\
-        (one an arc or capacitance deck, [format %.1f [expr {$searches ? double($trials) / $searches : 0}]] a search on average)"
+    set checks [llength [dict get $found checks]]
+    set check_trials 0
+    foreach line [dict get $found checks] {
+        incr check_trials [expr {[lindex $line 1] > 0 ? 2 : 3}]
+    }
+    lappend text "" "decks of the stage: [dict get $found decks], of them [llength [dict get $found searches]] searches\
+        and $checks checks; transients: [expr {[dict get $found decks] - $searches - $checks + $trials + $check_trials}]\
+        (one an arc or capacitance deck, [format %.1f [expr {$searches ? double($trials) / $searches : 0}]] a search and\
+        [format %.1f [expr {$checks ? double($check_trials) / $checks : 0}]] a check on average)"
     set misfits [dict get $found misfits]
     lappend text "misfits after the last refinement = [llength $misfits]"
     foreach line $misfits {
@@ -142,7 +153,7 @@ proc epcrit::liberty::table_text {table} {
     return $lines
 }
 
-# The centre {X Y TABLE SEARCHED BOUND} whose error takes the largest share of its bound
+# The point {X Y TABLE SEARCHED BOUND} whose error takes the largest share of its bound
 proc epcrit::liberty::nearest_bound {centres} {
     set nearest ""
     foreach centre $centres {
