@@ -472,6 +472,13 @@ eight faults, ended in SIGNOFF PASS.
      - Every table is searched at its cell centres and refined until all
        hold.
      - tests/liberty.test; doc/results/liberty.txt.
+   * - A2
+     - high
+     - Tables held at cell centres alone missed between them (dfxtp_2 hold_rising
+       fall_constraint 13.2 ps against 12.8).
+     - Each cell is also held at its quarter points and edge midpoints, and
+       refined until all hold.
+     - tests/liberty.test; doc/results/liberty.txt.
 
 The findings come from the first round (O1 to O5, L1 to L5, B1 to B5), the second
 round (R1 to R3 and S1 to S5), the third round (T1 to T5) and the fourth round

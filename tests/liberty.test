@@ -218,6 +218,50 @@ test liberty-centre-cells {the departing cells are named by their intervals, her
     list [dict get $check cells] [llength [dict get $check misses]]
 } -result {{{0 1} {1 0}} 2}
 
+test liberty-holding-range {a table value holds the least passing times within 5% of themselves, 2 ps at least: above zero, below it and near it} -body {
+    set spec [dict get [epcrit::liberty::context jobs 1] liberty]
+    lmap value {0.2 -0.2 0.01} {
+        lmap bound [epcrit::liberty::holding_range $spec $value] {format %.6f $bound}
+    }
+} -result {{0.190476 0.210526} {-0.210526 -0.190476} {0.008000 0.012000}}
+
+test liberty-check-points {the other points of a 3 x 3 grid: four quarter points in each cell, and edge midpoints that the cells on both sides share} -body {
+    set points [epcrit::liberty::check_points {0.01 0.5 1.5} {0.01 0.5 1.5}]
+    list [llength $points] [lrange $points 0 3] [lsearch -inline -index 0 -all [lsearch -inline -index 1 -all $points 0.5] 0.255] \
+        [lsearch -inline -index 0 -all [lsearch -inline -index 1 -all $points 1] 1.5]
+} -result {28 {{0.1325 0.255 {{0 0}}} {0.3775 0.255 {{0 0}}} {0.255 0.1325 {{0 0}}} {0.255 0.3775 {{0 0}}}} {{0.255 0.5 {{0 0} {0 1}}}} {{1.5 1 {{1 1}}}}}
+
+test liberty-check-points-one-axis {a pulse width's other points are the quarter points of each interval} -body {
+    epcrit::liberty::check_points {0.01 0.5 1.5} {}
+} -result {{0.1325 {} {{0 0}}} {0.3775 {} {{0 0}}} {0.75 {} {{1 0}}} {1.25 {} {{1 0}}}}
+
+proc pulse_outcome {rise fall} {
+    set table [dict create searches {{pulse_high rise} {pulse_high fall}}]
+    set checked [dict create]
+    foreach sense {rise fall} outside [list $rise $fall] {
+        dict set checked [epcrit::liberty::check_key pulse_high $sense 0.5 "" 0.1 0.2] [list $outside 0 "pulse_high $sense"]
+    }
+    epcrit::liberty::point_outcome $table $checked 0.5 "" 0.1 0.2
+}
+
+test liberty-point-outcome-pulse {a pulse width, the larger of two searches, is inside when one is inside and the other below, in both orders, below when both are, above when either is} -body {
+    list [pulse_outcome -1 0] [pulse_outcome 0 -1] [pulse_outcome -1 -1] [pulse_outcome 1 -1] [pulse_outcome -1 1]
+} -result {0 0 -1 1 1}
+
+test liberty-point-outcome-span {a setup check that passes at its deck's span fails with the deck named} -body {
+    set table [dict create searches {{setup rise}}]
+    set checked [dict create [epcrit::liberty::check_key setup rise 0.5 0.01 0.1 0.2] {0 1 {check setup rise 0.5/0.01 ns}}]
+    failure {epcrit::liberty::point_outcome $table $checked 0.5 0.01 0.1 0.2}
+} -result {check setup rise 0.5/0.01 ns: the check passes at its deck's span}
+
+test liberty-held-checks {a point held by its check alone departs when the least passing time lies above or below its range and holds inside it} -body {
+    set spec [dict get [epcrit::liberty::context jobs 1] liberty]
+    set values [lrepeat 3 [lrepeat 3 0.2]]
+    set check [epcrit::liberty::held_points $spec {0.01 0.5 1.5} {0.01 0.5 1.5} $values \
+        {{0.255 0.255 {{0 0}} "" 1} {1 1 {{1 1}} "" 0} {1 0.255 {{1 0}} "" -1}}]
+    list [dict get $check departing] [dict get $check cells] [lindex [dict get $check misses] 0]
+} -result {{{0.255 0.255} {1 0.255}} {{0 0} {1 0}} {at 0.255 / 0.255 ns: table 0.2000 ns, the least passing time lies above 0.1905 to 0.2105 ns}}
+
 # dfxtp_2's hold_rising fall_constraint in the release library of 25d319c, 7 x 4, with
 # searches at its centre 1.25 / 1 ns and at three other points of that cell, from the
 # liberty run of that commit's library with the check at more points (2026-12-21 06:56 UTC)
@@ -360,7 +404,7 @@ proc synthetic_groups {function rounds} {
     set ctx [epcrit::liberty::context jobs 1]
     epcrit::command::netlists $ctx dfxtp_2_magic
     dict set ctx liberty max_constraint_refinements $rounds
-    set found [dict create decks 0 searches {} checks {} constraint_fits {} left_out {}]
+    set found [dict create decks 0 searches {} checks {} constraint_fits {} left_out {} recorded_rows {}]
     with_searches $function {
         set groups [epcrit::liberty::constraint_groups $ctx $::cell found]
     }
@@ -377,12 +421,17 @@ proc group_table {groups sort type table} {
     return ""
 }
 
-test liberty-constraint-refined {the pulse width gains points about its bend at 0.102 ns until every point holds; setup, whose centres hold once it has gained points in data slew, departs at the edge midpoint 0.255 / 0.01 ns, 5.1 ps off against 4.7 ps, and is left out} -body {
+test liberty-constraint-refined {setup gains points in data slew, where the square root bends, and at clock slew 0.255 ns, where the edge midpoint at 10 ps data slew is 5.1 ps off against 4.7 ps; the pulse width gains points about its bend at 0.102 ns; then every point holds} -body {
     lassign [synthetic_groups synthetic_time 5] groups found
+    set setup [group_table $groups constraints setup_rising rise_constraint]
     set pulse [group_table $groups pulses min_pulse_width rise_constraint]
-    set setup [lsearch -inline -index 0 [dict get $found constraint_fits] "$::cell setup_rising rise_constraint"]
-    list [lrange $setup 1 3] [lindex $setup 5] [dict get $pulse index_1] [llength [dict get $found left_out]]
-} -result {{3 6 3} {{at 0.255 / 0.01 ns: table 0.0998 ns, searched 0.0948 ns, error +5.1 ps, bound 4.7 ps}} {0.01 0.07125 0.101875 0.1325 0.255 0.5 1.5} 4}
+    set x [lindex [dict get $setup index_1] 1]
+    set y [lindex [dict get $setup index_2] 1]
+    list [dict get $setup index_1] [dict get $setup index_2] \
+        [expr {abs([lindex [dict get $setup values] 1 1 0] - [synthetic_time setup rise $x $y]) < 1e-12}] \
+        [dict get $pulse index_1] [llength [dict get $found left_out]] [llength [dict get $groups left_out]] \
+        [lsort -unique [lmap fit [dict get $found constraint_fits] {llength [lindex $fit 5]}]]
+} -result {{0.01 0.255 0.5 1.5} {0.01 0.07125 0.1325 0.255 0.5 1.5} 1 {0.01 0.07125 0.101875 0.1325 0.255 0.5 1.5} 0 0 0}
 
 test liberty-constraint-pulse-max {a pulse width is the larger of its two searches, the rise here, and its deck is the rise's} -body {
     lassign [synthetic_groups synthetic_time 5] groups found
@@ -421,6 +470,83 @@ test liberty-constraint-at-span {a setup search that ends at its deck's span fai
     set known [dict create [epcrit::liberty::point_key setup rise 0.5 0.01] {-1.0 k1 1 {dfxtp_2 setup rise 0.5/0.01 ns}}]
     failure {epcrit::liberty::point_value $table $known 0.5 0.01}
 } -result {dfxtp_2 setup rise 0.5/0.01 ns: the search ends at its deck's span, -1.0 ns}
+
+# RECORDED SEARCHES
+# A run on the searches that a run of the stand-in recorded, as CI's run takes the release's
+
+proc recorded_file {name rows} {
+    set path [file join [scratch recorded-$name] liberty_searches.tsv]
+    epcrit::write_atomic $path [epcrit::liberty::searches_text "test run" $rows]
+    return $path
+}
+
+proc recorded_groups {path function} {
+    set ctx [epcrit::liberty::context jobs 1]
+    epcrit::command::netlists $ctx dfxtp_2_magic
+    dict set ctx recorded_file $path
+    dict set ctx recorded [epcrit::liberty::recorded_searches $path]
+    set found [dict create decks 0 searches {} checks {} constraint_fits {} left_out {} recorded_rows {}]
+    with_searches $function {
+        set groups [epcrit::liberty::constraint_groups $ctx $::cell found]
+    }
+    return [list $groups $found]
+}
+
+test liberty-recorded-same {a run on the recorded searches makes the same decks at the same grid points, so its tables are the recording run's; it searches no centre and checks every one} -body {
+    lassign [synthetic_groups synthetic_time 5] groups found
+    lassign [recorded_groups [recorded_file same [dict get $found recorded_rows]] synthetic_time] replayed replayed_found
+    list [expr {$groups eq $replayed}] [llength [dict get $replayed_found searches]] [llength [dict get $found recorded_rows]] \
+        [lmap fit [dict get $replayed_found constraint_fits] {list [lindex $fit 3] [lindex $fit 6] [lindex $fit 7]}]
+} -result {1 124 124 {{0 0 15} {0 0 15} {0 0 15} {0 0 15} {0 0 6} {0 0 6}}}
+
+test liberty-recorded-coarse {a recorded grid whose centres depart refines as the recording run would: setup gains data slews} -body {
+    lassign [synthetic_groups synthetic_time 0] groups found
+    lassign [recorded_groups [recorded_file coarse [dict get $found recorded_rows]] synthetic_time] replayed replayed_found
+    set setup [group_table $replayed constraints setup_rising rise_constraint]
+    list [dict get $setup index_1] [dict get $setup index_2] [llength [dict get $replayed_found left_out]]
+} -result {{0.01 0.5 1.5} {0.01 0.07125 0.1325 0.255 0.5 1.5} 0}
+
+proc recorded_lines {} {
+    lassign [synthetic_groups synthetic_time 0] groups found
+    return [split [string trimright [epcrit::liberty::searches_text "test run" [dict get $found recorded_rows]] \n] \n]
+}
+
+proc recorded_failure {name lines} {
+    set path [file join [scratch recorded-$name] liberty_searches.tsv]
+    epcrit::write_atomic $path "[join $lines \n]\n"
+    set ctx [epcrit::liberty::context jobs 1]
+    dict set ctx recorded_file $path
+    return [failure {
+        dict set ctx recorded [epcrit::liberty::recorded_searches $path]
+        epcrit::liberty::recorded_table $ctx $::cell [lindex [epcrit::liberty::constraint_specs $ctx $::cell] 0]
+    }]
+}
+
+test liberty-recorded-missing {a missing file of recorded searches fails} -body {
+    set ctx [epcrit::liberty::context jobs 1]
+    regexp {no such file} [failure {epcrit::liberty::recorded_searches [file join [scratch recorded-none] liberty_searches.tsv]}]
+} -result 1
+
+test liberty-recorded-garbled {an estimate that is not a number fails with its line} -body {
+    set lines [recorded_lines]
+    lset lines 2 [join [lreplace [split [lindex $lines 2] \t] 7 7 0.1x] \t]
+    regexp {liberty_searches.tsv:3: 0.1x is not a number} [recorded_failure garbled $lines]
+} -result 1
+
+test liberty-recorded-header {a file without its header fails} -body {
+    regexp {:2: the header is not cell} [recorded_failure header [lreplace [recorded_lines] 1 1]]
+} -result 1
+
+test liberty-recorded-lacking {a table that lacks one search of its grid fails, naming it} -body {
+    regexp {lacks the search setup rise 0.01 0.01} [recorded_failure lacking [lreplace [recorded_lines] 2 2]]
+} -result 1
+
+test liberty-recorded-extra {a table with a search off its grid fails} -body {
+    set lines [recorded_lines]
+    set extra [split [lindex $lines 2] \t]
+    lappend lines [join [lreplace $extra 5 6 0.01 0.03] \t]
+    regexp {holds searches that are not of its grid|lacks the search} [recorded_failure extra $lines]
+} -result 1
 
 test liberty-unlisted {a table left out needs its own row in signoff/pending: the listed one passes, the other is named} -body {
     set left_out [list [list $cell setup_rising rise_constraint {}] [list $cell hold_rising fall_constraint {}]]
@@ -718,7 +844,7 @@ proc report_found {unlisted} {
     set name "$::cell setup_rising rise_constraint"
     set fits [list {0.255 0.255 0.0885 0.0824 0.0041} {1 0.255 0.0445 0.0526 0.0026}]
     set misses [list "at 1 / 0.255 ns: table 0.0445 ns, searched 0.0526 ns, error -8.1 ps, bound 2.6 ps"]
-    return [dict create cells {} failures {} misfits {} searches {} checks {} decks 0 library "" \
+    return [dict create cells {} failures {} misfits {} searches {} checks {} recorded "" decks 0 library "" \
         constraint_fits [list [list $name 3 3 5 $fits $misses 4 28] [list "$::cell hold_rising rise_constraint" 6 6 2 \
             {{0.19375 0.07125 -0.0401 -0.0416 0.002}} {} 25 160]] \
         left_out [list [list $::cell setup_rising rise_constraint $misses]] unlisted $unlisted]
@@ -736,5 +862,16 @@ test liberty-report-left-out-listed {a constraint table left out with its pendin
     set ctx [epcrit::liberty::context jobs 1]
     lrange [epcrit::liberty::liberty_report $ctx title [report_found {}]] 1 2
 } -result {1 {}}
+
+test liberty-report-recorded {on recorded searches a table whose checked centres all hold has no nearest point, and the report names the recording} -body {
+    set ctx [epcrit::liberty::context jobs 1]
+    set found [report_found {}]
+    dict set found recorded baselines/liberty_searches.tsv
+    dict set found left_out {}
+    dict set found constraint_fits [list [list "$::cell hold_rising rise_constraint" 6 6 0 {} {} 0 25]]
+    lassign [epcrit::liberty::liberty_report $ctx title $found] text ok reason
+    list $ok [regexp {hold_rising rise_constraint\s+6x6\s+0\s+0\s+25\s+-\s+-\s+-\s+holds} $text] \
+        [regexp {searches of baselines/liberty_searches.tsv, checked at the centre} $text]
+} -result {1 1 1}
 
 cleanupTests

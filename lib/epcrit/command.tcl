@@ -132,15 +132,20 @@ proc epcrit::command::extract_run {ctx circuits chosen} {
     return [dict get $found ok]
 }
 
-# The library of the chosen cells alone, with the Magic netlists it takes
-proc epcrit::command::liberty {cells jobs} {
+# The library of the chosen cells alone, with the Magic netlists it takes; SEARCHES, where
+# given, is the file of recorded searches that its constraint tables take
+proc epcrit::command::liberty {cells searches jobs} {
     set ctx [epcrit::liberty::context jobs $jobs]
     set known [epcrit::liberty::cells_of $ctx release]
     set cells [pick cells $cells $known]
     netlists $ctx [lmap cell $cells {dict get $ctx liberty cells $cell circuit}]
     set run [plain_run "cells [join $cells ,]" $jobs]
     dict set ctx run_title [epcrit::report::heading $run liberty]
-    set found [stage liberty $ctx [dict create cells $cells] $run]
+    set scope [dict create cells $cells]
+    if {$searches ne ""} {
+        dict set scope recorded $searches
+    }
+    set found [stage liberty $ctx $scope $run]
     epcrit::report::publish
     return [dict get $found ok]
 }
@@ -232,7 +237,11 @@ proc epcrit::command::campaign {montecarlo jobs release} {
     }]
     set missing [lmap cell [epcrit::liberty::cells_of $ctx $scope] {expr {$cell in $cells ? [continue] : $cell}}]
     dict set ctx run_title [epcrit::report::heading $run liberty]
-    set liberty [stage liberty $ctx [dict create cells $cells] $run]
+    set liberty_scope [dict create cells $cells]
+    if {$scope eq "ci"} {
+        dict set liberty_scope recorded [baseline_path liberty_searches]
+    }
+    set liberty [stage liberty $ctx $liberty_scope $run]
     lappend lines [stage_line liberty $start]
     if {[llength $missing]} {
         puts "liberty: no extracted netlist of [join $missing {, }], so the library leaves it out"

@@ -163,15 +163,22 @@ proc epcrit::liberty::figure {deck result name scale} {
 }
 
 # CAMPAIGN
-# SCOPE holds cells. Returns {cells {CELL DATA ...} failures LINES misfits LINES refined
+# SCOPE holds cells, and recorded, the path of the recorded searches, where the constraint
+# tables take them. Returns {cells {CELL DATA ...} failures LINES misfits LINES refined
 # {"CELL PIN" {slews N loads M rounds R}} searches LINES checks {{NAME OUTSIDE} ...} centres
 # LINES constraint_fits {{NAME POINTS_1 POINTS_2 ROUNDS FITS MISSES CENTRES CHECKED} ...}
-# left_out {{CELL TYPE TABLE MISSES} ...} unlisted KEYS decks N library PATH}: a cell whose decks all gave their figures is whole
+# left_out {{CELL TYPE TABLE MISSES} ...} unlisted KEYS recorded PATH recorded_rows ROWS
+# decks N library PATH}: a cell whose decks all gave their figures is whole
 # and holds the groups of the writer; the library is written when every cell is whole,
 # no delay or slew table departs and every constraint table left out has its pending row.
 proc epcrit::liberty::campaign {ctx scope} {
     set found [dict create cells {} failures {} misfits {} refined {} searches {} checks {} constraint_fits {} left_out {} \
-        decks 0 library ""]
+        recorded_rows {} recorded "" decks 0 library ""]
+    if {[dict exists $scope recorded]} {
+        dict set found recorded [dict get $scope recorded]
+        dict set ctx recorded_file [dict get $scope recorded]
+        dict set ctx recorded [recorded_searches [dict get $scope recorded]]
+    }
     foreach cell [dict get $scope cells] {
         if {[catch {cell_campaign $ctx $cell found} message options]} {
             if {[dict get $options -errorcode] ne "EPCRIT"} {
@@ -184,6 +191,9 @@ proc epcrit::liberty::campaign {ctx scope} {
     if {[dict size [dict get $found cells]] > 0 && [llength [dict get $found failures]] == 0
             && [llength [dict get $found misfits]] == 0 && [llength [dict get $found unlisted]] == 0} {
         dict set found library [write_library $ctx $found]
+        epcrit::write_atomic [file join [file dirname [dict get $found library]] liberty_searches.tsv] \
+            [searches_text [expr {[dict exists $ctx run_title] ? [string trim [dict get $ctx run_title]] : "a run of bin/epcrit"}] \
+            [dict get $found recorded_rows]]
     }
     return $found
 }
@@ -354,11 +364,10 @@ proc epcrit::liberty::refined {grid intervals} {
 # Each setup, hold and pulse-width table starts on the constraint slews, in both axes for
 # setup and hold, and is held between its grid points to max(arcs_share, arcs_floor) of
 # the least passing time there. Every round searches the table's new grid points and the
-# centre of every cell of its grid. Once its centres hold, or after its last refinement,
-# a check deck tries each other point of check_points in the cells whose centre holds, at
-# both ends of the range that the table's interpolation holds there, and a point whose
-# check departs is searched for its error; the table then closes. A cell whose centre
-# departs refines, at most max_constraint_refinements times: a pulse width's
+# centre of every cell of its grid. In the cells whose centre holds, a check deck then
+# tries each other point of check_points at both ends of the range that the table's
+# interpolation holds there, and a point whose check departs is searched for its error.
+# A cell that departs refines, at most max_constraint_refinements times: a pulse width's
 # interval gains its midpoint, and a setup or hold cell searches the midpoints of its
 # four edges and gains the midpoint of the interval that they show bent (split_axes). A
 # grid point's search starts about the cell's first estimate in the first round and about
@@ -548,10 +557,24 @@ proc epcrit::liberty::point_outcome {table checked x y low high} {
     return [expr {int($outcome)}]
 }
 
-# The search decks that REQUESTS still need, each request {TABLE POINTS GRID}: the
-# table's searches at POINTS, {X Y} each, about the interpolation of the values known on
-# GRID {XS YS}, or about the cell's first estimate where GRID is empty
-proc epcrit::liberty::point_decks {ctx cell requests known} {
+# The centres and other points of a table for held_points, each {X Y CELLS SEARCHED
+# OUTSIDE}: a point's own search where KNOWN holds it, else its check's outcome
+proc epcrit::liberty::table_points {table known checked} {
+    return [concat [dict get $table centres] [lmap point [dict get $table others] {
+        lassign $point x y cells low high
+        if {[searched_at $table $known $x $y]} {
+            list $x $y $cells [lindex [point_value $table $known $x $y] 0] ""
+        } else {
+            list $x $y $cells "" [point_outcome $table $checked $x $y $low $high]
+        }
+    }]]
+}
+
+# The search and check decks that REQUESTS still need, each request {TABLE POINTS GRID}:
+# at a point {X Y} the table's searches about the estimate that its seeds give, else about
+# the interpolation of the values known on GRID {XS YS}, or about the cell's first
+# estimate where GRID is empty; at a point {X Y LOW HIGH} its checks against that range
+proc epcrit::liberty::point_decks {ctx cell requests known checked} {
     set maker [kind_of $ctx $cell search]
     set data_first [dict get $ctx liberty slew_first]
     set decks {}
@@ -560,23 +583,32 @@ proc epcrit::liberty::point_decks {ctx cell requests known} {
         lassign $request table points grid
         lassign $grid xs ys
         foreach point $points {
-            lassign $point x y
+            lassign $point x y low high
             foreach search [dict get $table searches] {
                 lassign $search constraint sense
-                set key [point_key $constraint $sense $x $y]
-                if {[dict exists $known $key] || [dict exists $queued $key]} {
-                    continue
+                if {[llength $point] == 4} {
+                    set key [check_key $constraint $sense $x $y $low $high]
+                    set done [dict exists $checked $key]
+                    set estimate [list $low $high]
+                } else {
+                    set key [point_key $constraint $sense $x $y]
+                    set done [dict exists $known $key]
+                    set estimate ""
+                    if {[dict exists $table seeds $key]} {
+                        set estimate [dict get $table seeds $key]
+                    } elseif {$xs ne "" && !$done} {
+                        set values [lmap x0 $xs {
+                            if {[llength $ys] == 0} {
+                                lindex [dict get $known [point_key $constraint $sense $x0 ""]] 0
+                            } else {
+                                lmap y0 $ys {lindex [dict get $known [point_key $constraint $sense $x0 $y0]] 0}
+                            }
+                        }]
+                        set estimate [format %.6g [table_value $xs $ys $values $x $y]]
+                    }
                 }
-                set estimate ""
-                if {$xs ne ""} {
-                    set values [lmap x0 $xs {
-                        if {[llength $ys] == 0} {
-                            lindex [dict get $known [point_key $constraint $sense $x0 ""]] 0
-                        } else {
-                            lmap y0 $ys {lindex [dict get $known [point_key $constraint $sense $x0 $y0]] 0}
-                        }
-                    }]
-                    set estimate [format %.6g [table_value $xs $ys $values $x $y]]
+                if {$done || [dict exists $queued $key]} {
+                    continue
                 }
                 dict set queued $key 1
                 lappend decks [$maker $ctx $cell $constraint $sense $x [expr {$y eq "" ? $data_first : $y}] $estimate]
@@ -586,63 +618,29 @@ proc epcrit::liberty::point_decks {ctx cell requests known} {
     return $decks
 }
 
-# The check decks that REQUESTS still need, each request {TABLE POINTS}: the table's
-# searches checked at POINTS, {X Y LOW HIGH} each, against the range LOW to HIGH
-proc epcrit::liberty::check_decks {ctx cell requests checked} {
-    set maker [kind_of $ctx $cell search]
-    set data_first [dict get $ctx liberty slew_first]
-    set decks {}
-    set queued {}
-    foreach request $requests {
-        lassign $request table points
-        foreach point $points {
-            lassign $point x y low high
-            foreach search [dict get $table searches] {
-                lassign $search constraint sense
-                set key [check_key $constraint $sense $x $y $low $high]
-                if {[dict exists $checked $key] || [dict exists $queued $key]} {
-                    continue
-                }
-                dict set queued $key 1
-                lappend decks [$maker $ctx $cell $constraint $sense $x [expr {$y eq "" ? $data_first : $y}] [list $low $high]]
-            }
-        }
-    }
-    return $decks
-}
-
-# Runs the check DECKS and files each outcome under its point and range in CHECKED,
-# {OUTSIDE AT_FLOOR NAME}
-proc epcrit::liberty::check_outcomes {ctx decks found_var checked_var} {
+# Runs DECKS and files each search's value under its point in KNOWN, {VALUE DECK AT_FLOOR
+# NAME ESTIMATE}, ESTIMATE the one that its bracket lay about, empty for the first, and each
+# check's outcome under its point and range in CHECKED, {OUTSIDE AT_FLOOR NAME}
+proc epcrit::liberty::search_points {ctx decks found_var known_var checked_var} {
     upvar 1 $found_var found
+    upvar 1 $known_var known
     upvar 1 $checked_var checked
     set results [resolve $ctx $decks]
     dict incr found decks [llength $decks]
     foreach deck $decks {
         set result [dict get $results [dict get $deck key]]
-        set outside [expr {int([lindex [figure $deck $result outside 1] 0])}]
-        set at_floor [lindex [figure $deck $result at_floor 1] 0]
-        dict lappend found checks [list [dict get $deck name] $outside]
-        set y [expr {[dict get $deck constraint] in {setup hold} ? [dict get $deck data_slew] : ""}]
-        dict set checked [check_key [dict get $deck constraint] [dict get $deck sense] [dict get $deck clock_slew] $y \
-            {*}[dict get $deck range]] [list $outside $at_floor [dict get $deck name]]
-    }
-}
-
-# Runs DECKS and files each value under its point in KNOWN, {VALUE DECK AT_FLOOR NAME}
-proc epcrit::liberty::search_points {ctx decks found_var known_var} {
-    upvar 1 $found_var found
-    upvar 1 $known_var known
-    set results [resolve $ctx $decks]
-    dict incr found decks [llength $decks]
-    foreach deck $decks {
-        set result [dict get $results [dict get $deck key]]
-        dict lappend found searches [search_line $deck $result]
-        lassign [figure $deck $result t_hi 1e9] value key
         set at_floor [lindex [figure $deck $result at_floor 1] 0]
         set y [expr {[dict get $deck constraint] in {setup hold} ? [dict get $deck data_slew] : ""}]
-        dict set known [point_key [dict get $deck constraint] [dict get $deck sense] [dict get $deck clock_slew] $y] \
-            [list $value $key $at_floor [dict get $deck name]]
+        set point [list [dict get $deck constraint] [dict get $deck sense] [dict get $deck clock_slew] $y]
+        if {[dict exists $deck range]} {
+            set outside [expr {int([lindex [figure $deck $result outside 1] 0])}]
+            dict lappend found checks [list [dict get $deck name] $outside]
+            dict set checked [check_key {*}$point {*}[dict get $deck range]] [list $outside $at_floor [dict get $deck name]]
+        } else {
+            dict lappend found searches [search_line $deck $result]
+            lassign [figure $deck $result t_hi 1e9] value key
+            dict set known [point_key {*}$point] [list $value $key $at_floor [dict get $deck name] [lindex [dict get $deck make] 6]]
+        }
     }
 }
 
@@ -741,11 +739,16 @@ proc epcrit::liberty::constraint_groups {ctx cell found_var} {
     set spec [dict get $ctx liberty]
     set cell_spec [dict get $spec cells $cell]
     set slews [dict get $spec constraint_slews]
+    set recorded [expr {[dict exists $ctx recorded] ? [dict get $ctx recorded] : ""}]
     set tables {}
     set order 0
     foreach table [constraint_specs $ctx $cell] {
         set ys [expr {[dict get $table axes] == 2 ? $slews : {}}]
-        lappend tables [dict merge $table [dict create xs $slews ys $ys previous {} rounds 0 order [incr order]]]
+        set table [dict merge $table [dict create xs $slews ys $ys previous {} rounds 0 order [incr order] seeds {}]]
+        if {$recorded ne ""} {
+            set table [dict merge $table [recorded_table $ctx $cell $table]]
+        }
+        lappend tables $table
     }
     set known [dict create]
     set checked [dict create]
@@ -755,14 +758,17 @@ proc epcrit::liberty::constraint_groups {ctx cell found_var} {
         set last [expr {$round >= [dict get $spec max_constraint_refinements]}]
         search_points $ctx [point_decks $ctx $cell [lmap table $open {
             list $table [grid_points [dict get $table xs] [dict get $table ys]] [dict get $table previous]
-        }] $known] found known
-        search_points $ctx [point_decks $ctx $cell [lmap table $open {
-            set grid [list [dict get $table xs] [dict get $table ys]]
-            list $table [lmap centre [cell_centres {*}$grid] {lrange $centre 2 3}] $grid
-        }] $known] found known
+        }] $known $checked] found known checked
+        if {$recorded eq ""} {
+            search_points $ctx [point_decks $ctx $cell [lmap table $open {
+                set grid [list [dict get $table xs] [dict get $table ys]]
+                list $table [lmap centre [cell_centres {*}$grid] {lrange $centre 2 3}] $grid
+            }] $known $checked] found known checked
+        }
 
         # the values on the grid, the centres, and the other points of the cells whose
-        # centre holds, each {X Y CELLS LOW HIGH}
+        # centre holds, each {X Y CELLS LOW HIGH}; on recorded searches the centres are
+        # the other points, each checked like them
         set held {}
         foreach table $open {
             set xs [dict get $table xs]
@@ -778,13 +784,23 @@ proc epcrit::liberty::constraint_groups {ctx cell found_var} {
             } else {
                 set numbers [lmap entry $values {lindex $entry 0}]
             }
-            set centres [lmap centre [cell_centres $xs $ys] {
-                lassign $centre i j x y
-                list $x $y [list [list $i $j]] [lindex [point_value $table $known $x $y] 0] ""
-            }]
-            set departing [dict get [held_points $spec $xs $ys $numbers $centres] cells]
+            if {$recorded eq ""} {
+                set centres [lmap centre [cell_centres $xs $ys] {
+                    lassign $centre i j x y
+                    list $x $y [list [list $i $j]] [lindex [point_value $table $known $x $y] 0] ""
+                }]
+                set departing [dict get [held_points $spec $xs $ys $numbers $centres] cells]
+                set candidates [check_points $xs $ys]
+            } else {
+                set centres {}
+                set departing {}
+                set candidates [lmap centre [cell_centres $xs $ys] {
+                    lassign $centre i j x y
+                    list $x $y [list [list $i $j]]
+                }]
+            }
             set others {}
-            foreach point [expr {[llength $departing] && !$last ? {} : [check_points $xs $ys]}] {
+            foreach point $candidates {
                 lassign $point x y cells
                 set holding 0
                 foreach member $cells {
@@ -807,7 +823,7 @@ proc epcrit::liberty::constraint_groups {ctx cell found_var} {
         }
 
         # checks where no search is known
-        check_outcomes $ctx [check_decks $ctx $cell [lmap table $held {
+        search_points $ctx [point_decks $ctx $cell [lmap table $held {
             list $table [lmap point [dict get $table others] {
                 lassign $point x y cells low high
                 if {[searched_at $table $known $x $y]} {
@@ -815,55 +831,57 @@ proc epcrit::liberty::constraint_groups {ctx cell found_var} {
                 }
                 list $x $y $low $high
             }]
-        }] $checked] found checked
+        }] $known $checked] found known checked
 
-        # searches at the points whose check departs, for their errors, and at the edges of
-        # every departing cell of a two-axis table, to choose the axes that it splits
+        # searches at the points whose check departs, for their errors
         search_points $ctx [point_decks $ctx $cell [lmap table $held {
-            set xs [dict get $table xs]
-            set ys [dict get $table ys]
+            set grid [list [dict get $table xs] [dict get $table ys]]
+            set check [held_points $spec {*}$grid [dict get $table numbers] [table_points $table $known $checked]]
             set points {}
-            set cells [dict get $table departing]
-            foreach point [dict get $table others] {
-                lassign $point x y point_cells low high
-                if {![searched_at $table $known $x $y] && [point_outcome $table $checked $x $y $low $high] != 0} {
-                    lappend points [list $x $y]
+            foreach point [dict get $check departing] {
+                if {![searched_at $table $known {*}$point]} {
+                    lappend points $point
                 }
             }
-            if {!$last && [llength $ys]} {
-                lappend points {*}[lmap edge [edge_points $xs $ys [lsort -unique $cells]] {lrange $edge 3 4}]
-            }
-            list $table $points [list $xs $ys]
-        }] $known] found known
+            list $table $points $grid
+        }] $known $checked] found known checked
 
         # every point held; a table whose points all hold, or that has refined its last
         # time, closes, and the rest split their departing cells
-        set open {}
+        set refining {}
         foreach table $held {
-            set xs [dict get $table xs]
-            set ys [dict get $table ys]
-            set others [lmap point [dict get $table others] {
-                lassign $point x y cells low high
-                if {[searched_at $table $known $x $y]} {
-                    list $x $y $cells [lindex [point_value $table $known $x $y] 0] ""
-                } else {
-                    list $x $y $cells "" [point_outcome $table $checked $x $y $low $high]
-                }
-            }]
-            set check [held_points $spec $xs $ys [dict get $table numbers] [concat [dict get $table centres] $others]]
+            set check [held_points $spec [dict get $table xs] [dict get $table ys] [dict get $table numbers] \
+                [table_points $table $known $checked]]
             dict set table fits [dict get $check fits]
             dict set table misses [dict get $check misses]
-            dict set table checked [llength $others]
+            dict set table checked [llength [dict get $table others]]
             dict set table rounds $round
-            if {[llength [dict get $check misses]] == 0 || $last || [llength [dict get $table departing]] == 0} {
+            if {[llength [dict get $check misses]] == 0 || $last} {
                 lappend closed $table
                 continue
             }
+            dict set table cells [dict get $check cells]
+            lappend refining $table
+        }
+
+        # the edge midpoints of the departing cells of a two-axis table, to choose the axes
+        # that it splits
+        search_points $ctx [point_decks $ctx $cell [lmap table $refining {
+            set grid [list [dict get $table xs] [dict get $table ys]]
+            if {[llength [dict get $table ys]] == 0} {
+                continue
+            }
+            list $table [lmap edge [edge_points {*}$grid [dict get $table cells]] {lrange $edge 3 4}] $grid
+        }] $known $checked] found known checked
+        set open {}
+        foreach table $refining {
+            set xs [dict get $table xs]
+            set ys [dict get $table ys]
             dict set table previous [list $xs $ys]
             if {[llength $ys] == 0} {
-                dict set table xs [refined $xs [lsort -unique -integer [lmap departing [dict get $check cells] {lindex $departing 0}]]]
+                dict set table xs [refined $xs [lsort -unique -integer [lmap departing [dict get $table cells] {lindex $departing 0}]]]
             } else {
-                set edges [lmap edge [edge_points $xs $ys [dict get $check cells]] {
+                set edges [lmap edge [edge_points $xs $ys [dict get $table cells]] {
                     concat $edge [lindex [point_value $table $known {*}[lrange $edge 3 4]] 0]
                 }]
                 lassign [split_axes $xs $ys [dict get $table numbers] $edges] x_intervals y_intervals
@@ -874,8 +892,18 @@ proc epcrit::liberty::constraint_groups {ctx cell found_var} {
         }
     }
 
-    # the groups, without the tables that still depart, in the kind's order
+    # the groups, without the tables that still depart, in the kind's order, and the
+    # searches of every grid point
     set closed [lsort -command {apply {{a b} {expr {[dict get $a order] - [dict get $b order]}}}} $closed]
+    foreach table $closed {
+        foreach point [grid_points [dict get $table xs] [dict get $table ys]] {
+            foreach search [dict get $table searches] {
+                set estimate [lindex [dict get $known [point_key {*}$search {*}$point]] 4]
+                dict lappend found recorded_rows [list $cell [dict get $table group] [dict get $table table] {*}$search \
+                    {*}[lmap value $point {expr {$value eq "" ? "-" : $value}}] [expr {$estimate eq "" ? "-" : $estimate}]]
+            }
+        }
+    }
     set related [dict get $cell_spec [kind_of $ctx $cell related]]
     set data [dict get $cell_spec data]
     set groups [dict create]
@@ -908,6 +936,105 @@ proc epcrit::liberty::constraint_groups {ctx cell found_var} {
         lappend pulses [list $related $related min_pulse_width [dict get $groups min_pulse_width]]
     }
     return [dict create constraints $constraints pulses $pulses left_out $left_out]
+}
+
+# RECORDED SEARCHES
+# The release run writes liberty_searches.tsv beside its library: every search that gives
+# a constraint table its values, with the estimate that its bracket lay about. A run on
+# recorded searches (CI's) makes those same decks, so its tables are the release's, and
+# checks each table at its cell centres alone; a table that departs there refines as in
+# the release run.
+
+proc epcrit::liberty::searches_header {} {
+    return [join {cell group table constraint sense clock_slew data_slew estimate} \t]
+}
+
+# The text of liberty_searches.tsv from the rows of the campaign
+proc epcrit::liberty::searches_text {title rows} {
+    set lines [list "# searches of the constraint tables of the $title" [searches_header]]
+    foreach row $rows {
+        lappend lines [join $row \t]
+    }
+    return "[join $lines \n]\n"
+}
+
+# The recorded searches of PATH, {{CELL GROUP TABLE} {xs XS ys YS seeds {KEY ESTIMATE
+# ...}} ...}, each estimate empty where the search took the cell's first estimate
+proc epcrit::liberty::recorded_searches {path} {
+    if {![file isfile $path]} {
+        epcrit::fail "$path: no such file"
+    }
+    set tables [dict create]
+    set header 0
+    set number 0
+    foreach line [split [epcrit::read_file $path] \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {!$header} {
+            if {$line ne [searches_header]} {
+                epcrit::fail "$path:$number: the header is not [searches_header]"
+            }
+            set header 1
+            continue
+        }
+        set fields [split $line \t]
+        if {[llength $fields] != 8} {
+            epcrit::fail "$path:$number: [llength $fields] fields, not 8"
+        }
+        lassign $fields cell group table constraint sense x y estimate
+        foreach value [list $x $y $estimate] {
+            if {$value ne "-" && ![epcrit::is_number $value]} {
+                epcrit::fail "$path:$number: $value is not a number"
+            }
+        }
+        if {$x eq "-"} {
+            epcrit::fail "$path:$number: no clock slew"
+        }
+        set name [list $cell $group $table]
+        set y [expr {$y eq "-" ? "" : $y}]
+        dict update tables $name entry {
+            dict lappend entry xs [format %.7g $x]
+            if {$y ne ""} {
+                dict lappend entry ys [format %.7g $y]
+            }
+            dict set entry seeds [point_key $constraint $sense $x $y] [expr {$estimate eq "-" ? "" : $estimate}]
+        }
+    }
+    if {!$header} {
+        epcrit::fail "$path: no header"
+    }
+    dict for {name entry} $tables {
+        dict set tables $name xs [lsort -real -unique [dict get $entry xs]]
+        dict set tables $name ys [expr {[dict exists $entry ys] ? [lsort -real -unique [dict get $entry ys]] : {}}]
+    }
+    return $tables
+}
+
+# The grid and seeds of TABLE from the recorded searches of ctx, which must hold every
+# search of every point of its grid
+proc epcrit::liberty::recorded_table {ctx cell table} {
+    set path [dict get $ctx recorded_file]
+    set name [list $cell [dict get $table group] [dict get $table table]]
+    if {![dict exists $ctx recorded $name]} {
+        epcrit::fail "$path: no searches of $name"
+    }
+    set entry [dict get $ctx recorded $name]
+    if {[dict get $table axes] == 2 && [llength [dict get $entry ys]] == 0} {
+        epcrit::fail "$path: $name has no data slews"
+    }
+    foreach point [grid_points [dict get $entry xs] [dict get $entry ys]] {
+        foreach search [dict get $table searches] {
+            if {![dict exists $entry seeds [point_key {*}$search {*}$point]]} {
+                epcrit::fail "$path: $name lacks the search [point_key {*}$search {*}$point]"
+            }
+        }
+    }
+    if {[dict size [dict get $entry seeds]] != [llength [grid_points [dict get $entry xs] [dict get $entry ys]]] * [llength [dict get $table searches]]} {
+        epcrit::fail "$path: $name holds searches that are not of its grid"
+    }
+    return $entry
 }
 
 # One line of the report per search deck

@@ -46,19 +46,31 @@ proc epcrit::liberty::liberty_report {ctx title found} {
     }
     set fits [dict get $found constraint_fits]
     if {[llength $fits]} {
-        lappend text "" "CONSTRAINT TABLES: each setup, hold and pulse-width table held between its grid points to\
-            max([expr {100 * [dict get $spec arcs_share]}]%, [expr {1e3 * [dict get $spec arcs_floor]}] ps) of the least\
-            passing time there: searched at the centre of every cell of its grid, and checked at the other points of the\
-            cells whose centre holds (a quarter of the way in from each side along each axis through the centre, and the\
-            midpoint of every edge), each point that departs searched; its grid after its refinements, and of the points\
-            searched, the one that comes nearest its bound"
+        set limit "max([expr {100 * [dict get $spec arcs_share]}]%, [expr {1e3 * [dict get $spec arcs_floor]}] ps) of the least\
+            passing time there"
+        if {[dict get $found recorded] eq ""} {
+            lappend text "" "CONSTRAINT TABLES: each setup, hold and pulse-width table held between its grid points to $limit:\
+                searched at the centre of every cell of its grid, and checked at the other points of the cells whose centre\
+                holds (a quarter of the way in from each side along each axis through the centre, and the midpoint of every\
+                edge), each point that departs searched; its grid after its refinements, and of the points searched, the one\
+                that comes nearest its bound"
+        } else {
+            lappend text "" "CONSTRAINT TABLES: each setup, hold and pulse-width table on the grid and searches of\
+                [dict get $found recorded], checked at the centre of every cell of its grid against $limit, a centre that\
+                departs searched and its table refined; the other points are held in the release run alone. Its grid after\
+                its refinements, and of the points searched, the one that comes nearest its bound"
+        }
         set rows {}
         foreach fit $fits {
             lassign $fit name xs ys rounds points misses centres checked
-            lassign [nearest_bound $points] x y table_value searched bound
-            lappend rows [list $name [expr {$ys ? "${xs}x$ys" : $xs}] $rounds $centres $checked \
-                [expr {$y eq "" ? $x : "$x/$y"}] [format %+.2f [expr {1e3 * ($table_value - $searched)}]] \
-                [format %.2f [expr {1e3 * $bound}]] [expr {[llength $misses] ? "departs" : "holds"}]]
+            set nearest {- - -}
+            if {[llength $points]} {
+                lassign [nearest_bound $points] x y table_value searched bound
+                set nearest [list [expr {$y eq "" ? $x : "$x/$y"}] [format %+.2f [expr {1e3 * ($table_value - $searched)}]] \
+                    [format %.2f [expr {1e3 * $bound}]]]
+            }
+            lappend rows [list $name [expr {$ys ? "${xs}x$ys" : $xs}] $rounds $centres $checked {*}$nearest \
+                [expr {[llength $misses] ? "departs" : "holds"}]]
         }
         lappend text [epcrit::report::table {table grid refinements centres {other points} {nearest at ns} {error ps} \
             {bound ps} verdict} $rows]

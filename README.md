@@ -65,7 +65,7 @@ The stages can be run alone:
 | `bin/epcrit pulse` | the pulse check |
 | `bin/epcrit extract` | mismatch extraction with `--flavours A,B` and `--jobs N`, its report, Pelgrom plot and results file |
 | `bin/epcrit sigma` | sigma of critical charge of `--circuits A,B` (default: every built circuit) with the Monte Carlo of `--montecarlo A,B`, `minimum` (the default), `all` or `none`; it first finds the nominal charges at tt_27 and extracts the geometries those circuits use, and no others; its report gives the time of the extraction, the sensitivity decks and the Monte Carlo, and its results file holds the extracted sigmas beside the sigmas of charge (a partial run) |
-| `bin/epcrit liberty` | the Liberty library of `--cells A,B` (default: every cell of `spec/liberty.spec`), its report `liberty.txt`, and the library `build/epcrit/liberty/epcrit__tt_025C_1v80.lib`, written only when every cell of the run is whole; it first runs the magic stage, without a report, for the cells' netlists |
+| `bin/epcrit liberty` | the Liberty library of `--cells A,B` (default: every cell of `spec/liberty.spec`), its report `liberty.txt`, and the library `build/epcrit/liberty/epcrit__tt_025C_1v80.lib` with `liberty_searches.tsv` beside it, written only when every cell of the run is whole; `--searches PATH` takes the constraint tables' grids and searches from a file like that one, as CI does; it first runs the magic stage, without a report, for the cells' netlists |
 | `bin/epcrit regress BASELINE ?RESULTS?` | compares a results file with a baseline; without RESULTS it takes the newest results of the baseline's kind, which must come from a complete run that passed |
 | `bin/epcrit baseline write ?RESULTS?` | writes `baselines/magic.tsv`, `baselines/qcrit.tsv` or `baselines/sigma.tsv`, by the figures it holds, from the results of a complete run that passed (default: the newest critical-charge results) |
 
@@ -73,8 +73,11 @@ The campaign runs each stage once, in order: magic, qcrit (every circuit and cor
 with the pulse check), extract, sigma, which takes its nominal charges and extracted
 sigmas from the two stages before it, then liberty, on the cells whose netlists the
 magic stage wrote. CI's campaign takes the cells whose `ci` key in `spec/liberty.spec`
-is `yes` (dfxtp_2), the release campaign every cell (dfxtp_2 and dlxtp_1). It prints each
-stage's runs, wall time and core-seconds.
+is `yes` (dfxtp_2), the release campaign every cell (dfxtp_2 and dlxtp_1). CI's
+constraint tables take their grids and searches from `baselines/liberty_searches.tsv`,
+which a release run writes beside its library, and CI checks them at their cell centres;
+every other run derives them and holds them at every point (`doc/method.md`, "Grids").
+It prints each stage's runs, wall time and core-seconds.
 
 Each subcommand lists its options and defaults with `--help`. A command exits with
 status 1 when a run failed, a count or an accuracy figure is outside its limit, or a
@@ -161,11 +164,11 @@ twin's at every corner where both ran.
 | LIBRARY | the library corner, thresholds and units |
 | CELL (kind, area) | per cell and arc the grid after refinement, then every table: `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` by input slew (rows) and load (columns), of the flip-flop's CLK to Q and of the latch's D to Q (transparent) and GATE to Q; `setup_rising` and `hold_rising` (flip-flop) or `setup_falling` and `hold_falling` (latch) by clock or enable slew (rows) and data slew (columns), `rise_constraint` for a rising data edge; `min_pulse_width` by clock slew, `rise_constraint` the high pulse and `fall_constraint` the low one (the latch has only the high one); the first line of a two-axis table gives its columns; and the pins' rise and fall capacitance |
 | CELL CENTRES | each delay and slew simulated at the centre of every cell of its table, less the table's bilinear interpolation there, in ns |
-| CONSTRAINT TABLES | per setup, hold and pulse-width table: its grid after refinement (clock slews by data slews), its refinements, the cell centres searched in the last round, and the centre whose error (table less search) takes the largest share of its bound, max(5%, 2 ps) of the search; `holds` or `departs` |
-| left out of the library | constraint tables that still depart after five refinements, each with its pending row and every departing centre; the library is written without them |
+| CONSTRAINT TABLES | per setup, hold and pulse-width table: its grid after refinement (clock slews by data slews), its refinements, the cell centres searched and the other points held in the last round (a quarter of the way in from each side of a cell along each axis through its centre, and every edge midpoint), and of the points searched the one whose error (table less search) takes the largest share of its bound, max(5%, 2 ps) of the search; `holds` or `departs`. On recorded searches (CI) every centre is checked and none searched, so no point is nearest (`-`) unless one departs |
+| left out of the library | constraint tables that still depart after five refinements, each with its pending row and every departing point; the library is written without them |
 | left out with no row in signoff/pending | left-out tables whose pending row is missing; any fails the run and leaves the library unwritten |
 | SEARCHES | per setup, hold and pulse-width search: the least passing time, the clock-to-output delay with the data far from the clock and at that time, their ratio (at most 1.1), bisection steps, widenings of the bracket, and whether a pulse width ends at its floor, the clock ramp |
-| decks of the stage, transients | the stage's decks and the transients they ran: one an arc or capacitance deck, and for a search its far edge, both ends of its bracket, its widenings and its bisection steps |
+| decks of the stage, transients | the stage's decks, searches and checks, and the transients they ran: one an arc or capacitance deck, for a search its far edge, both ends of its bracket, its widenings and its bisection steps, and for a check its far edge and the high end of its range, then the low end where the high end passes |
 | misfits after the last refinement | table values that still depart from their interpolation by more than max(5%, 2 ps) after two refinements; any fails the run and leaves the library unwritten |
 | library | the path of the written library, or why it was not written |
 | failed runs | cells with a deck that gave no figure, each with the deck and its reason |
@@ -229,7 +232,7 @@ then the three whole configurations, and prints `signoff/pending`.
 | `templates/` | SPICE deck templates with `@NAME@` placeholders, `bisect.sp` the one bisection loop of the search, sensitivity and Monte Carlo decks, `extract.tcl` the Magic script, and the timing decks `timing*.sp` with `timing_search.sp`, the one search loop of setup, hold and pulse width |
 | `cells/` | our pair subcircuits |
 | `spec/` | pulse, corners, circuits, extraction geometries, simulator options, the Monte Carlo and the library (`liberty.spec`: corner, thresholds, grids, search limits and cells) |
-| `baselines/` | `magic.tsv`, `qcrit.tsv` and `sigma.tsv`, the committed baselines, written by `bin/epcrit baseline write` |
+| `baselines/` | `magic.tsv`, `qcrit.tsv` and `sigma.tsv`, the committed baselines, written by `bin/epcrit baseline write`; `liberty_searches.tsv`, the searches of the release library's constraint tables, copied from beside the library of a release run |
 | `signoff/` | `epcrit.toml` (CI), `epcrit-release.toml` (includes it and adds the Monte Carlo of the double pairs and the kit cells), `epcrit-extracted.toml` (CI's rows of the extracted cells), `epcrit-extracted-release.toml` (their other corners, worst case and sigma), `epcrit-timing.toml` (CI's library) and `epcrit-timing-release.toml` (the release library), the locked `epcrit.limits.toml` and `pending` |
 | `tests/` | tcltest files, `cases/` (inputs we wrote), `fixtures/` (files from signoff), `faults/` (patches) |
 | `doc/` | `method.md`, `regression.md`, `design_review.rst` and `results/` (short reports of named runs) |

@@ -981,18 +981,38 @@ midpoint, at most twice; a table that still departs fails the run. The report gi
 error at every centre of the last round.
 
 Setup, hold and pulse-width tables start on the slews 0.01, 0.5 and 1.5 ns and are held
-to the same bound by searches. Each round searches the table's new grid points and then
-the centre of every cell of its grid, and compares the search with the table's
-interpolation there; the bound is taken on the search. A departing cell of a pulse-width
-table gains the midpoint of its interval. A departing cell of a setup or hold table also
-searches the midpoints of its four edges, and the axis whose edges depart the more gains
-its midpoint, with the other axis too where its edges depart by at least half as much,
-so that a table that bends only in data slew does not gain clock slews as well. A table
-refines at most five times; one that still departs is left out of the library and must
-have its own row in `signoff/pending`, or the run fails. A search between grid points
-starts its bracket at the table's interpolation +- the bound there, so a centre that
-fits settles in a few steps, and every search is bisected to 0.25 ps, an eighth of the
-2 ps floor.
+to the same bound between their grid points, max(5%, 2 ps) of the least passing time at
+the point. Each round searches the table's new grid points and the centre of every cell
+of its grid. In each cell whose centre holds, a check deck then tries the points a
+quarter of the way in from each side along each axis through the centre and the
+midpoint of every edge, which the cells on both sides share; a pulse-width table has
+the quarter points alone. A check (`templates/timing_check.sp`) runs the far edge and
+then the searched time at the high end and at the low end of the range that the
+table's value holds there, every t with |table - t| <= max(5% |t|, 2 ps), so it holds the
+point against its own least passing time in two or three transients where a search
+takes about nine. A point whose check departs is searched for its error, and where a
+point has a search, the search decides; it can depart by up to the 0.25 ps resolution
+where the check held. A departing cell of a pulse-width table gains the midpoint of its
+interval. A departing cell of a setup or hold table searches the midpoints of its four
+edges, and the axis whose edges depart the more gains its midpoint, with the other axis
+too where its edges depart by at least half as much, so that a table that bends only
+in data slew does not gain clock slews as well. A table refines at most five times;
+one that still departs is left out of the library and must have its own row in
+`signoff/pending`, or the run fails. A search between grid points starts its bracket at
+the table's interpolation +- the bound there, so a point that fits settles in a few
+steps, and every search is bisected to 0.25 ps, an eighth of the 2 ps floor. The
+quarter points are the centres that a split cell will have, and the edge midpoints its
+new grid points, so a refinement reuses their searches where they have one.
+
+A run writes `liberty_searches.tsv` beside its library: each constraint table's grid
+points with the estimate that each search's bracket lay about. CI's campaign takes its
+constraint tables from the copy of a release run's file in
+`baselines/liberty_searches.tsv` (`bin/epcrit liberty --searches PATH` does the same):
+it makes the same decks at the same grid points, so its tables are the release
+library's, and it checks every cell centre, searching none; a table whose centre
+departs refines as above. The quarter points and edge midpoints are held in the release
+run alone: there they took 3,299 check decks and about 9,900 of the stage's 20,527
+transients, more than CI's 60 minutes on two cores can hold beside the other stages.
 
 The pulse widths need the most points. A pulse is never narrower than its clock ramp,
 so the width follows the cell's own limit at small slews and the ramp beyond, with a
