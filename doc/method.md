@@ -1021,35 +1021,46 @@ to a quarter of the ramp across the interval.
 
 ### Results
 
-From `bin/epcrit liberty --jobs 6` at a9df5cf (run of 2026-12-21 01:53 UTC), whose
-every deck came from the ledger: the arc and capacitance decks from the run of 00:01 UTC
-at d49c777, the searches from the run of 01:37 UTC at a9df5cf's code (544 search decks,
-7 min 47 s on 6 jobs, 2,426 core-seconds). Its report is `doc/results/liberty.txt` and
-its library `doc/results/epcrit__tt_025C_1v80.lib`; CI's library holds the same dfxtp_2
-from the same decks. No delay or slew grid needed a refinement: every cell centre of the
-seven by seven grids lay within max(5%, 2 ps) of its interpolation. The constraint
-tables needed one to four refinements each, and every cell centre of every table holds:
+From `bin/epcrit liberty --jobs 4` at 476943d (run of 2026-12-21 08:29 UTC), whose
+every deck came from the ledger: the arc and capacitance decks and the first searches
+from the run of 06:27 UTC at 25d319c, and the checks and later searches from the runs
+of 06:56 to 08:02 UTC at 769b291 and 476943d's code (3,239 decks in the last, 18 min
+on 8 jobs). Its report is `doc/results/liberty.txt` and its library
+`doc/results/epcrit__tt_025C_1v80.lib`, with `liberty_searches.tsv` beside it, copied to
+`baselines/`; CI's library holds the same dfxtp_2 from the same decks. No delay or slew
+grid needed a refinement: every cell centre of the seven by seven grids lay within
+max(5%, 2 ps) of its interpolation. The constraint tables needed two to four
+refinements each, and every centre and every other point of every table holds:
 
-| cell | table | grid | refinements | centres | nearest its bound (ns) | error, bound (ps) |
-| --- | --- | --- | --- | --- | --- | --- |
-| dfxtp_2 | setup_rising rise_constraint | 6 x 6 | 2 | 25 | 0.07125 / 0.07125 | +2.51, 3.52 |
-| dfxtp_2 | setup_rising fall_constraint | 7 x 4 | 2 | 18 | 1.25 / 0.1325 | +1.75, 2.00 |
-| dfxtp_2 | hold_rising rise_constraint | 6 x 6 | 2 | 25 | 0.19375 / 0.07125 | +1.50, 2.00 |
-| dfxtp_2 | hold_rising fall_constraint | 7 x 4 | 2 | 18 | 1.25 / 1.0 | +11.57, 12.14 |
-| dfxtp_2 | min_pulse_width rise_constraint | 7 | 4 | 6 | 0.1171875 | +5.97, 9.77 |
-| dfxtp_2 | min_pulse_width fall_constraint | 6 | 3 | 5 | 0.07125 | +7.90, 12.24 |
-| dlxtp_1 | setup_falling rise_constraint | 4 x 4 | 1 | 9 | 0.3775 / 0.1325 | -5.33, 7.37 |
-| dlxtp_1 | setup_falling fall_constraint | 5 x 6 | 2 | 20 | 0.3775 / 0.07125 | +4.40, 4.62 |
-| dlxtp_1 | hold_falling rise_constraint | 5 x 6 | 3 | 20 | 1.25 / 0.07125 | +1.75, 2.00 |
-| dlxtp_1 | hold_falling fall_constraint | 5 x 6 | 2 | 20 | 0.3775 / 0.07125 | -4.22, 5.04 |
-| dlxtp_1 | min_pulse_width rise_constraint | 7 | 4 | 6 | 0.1171875 | +5.24, 9.77 |
+| cell | table | grid | refinements | centres | other points | nearest its bound (ns) | error, bound (ps) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| dfxtp_2 | setup_rising rise_constraint | 8 x 7 | 3 | 42 | 265 | 0.3775 / 0.07125 | +1.75, 2.00 |
+| dfxtp_2 | setup_rising fall_constraint | 9 x 6 | 2 | 40 | 253 | 0.625 / 0.07125 | +1.75, 2.00 |
+| dfxtp_2 | hold_rising rise_constraint | 10 x 8 | 3 | 63 | 394 | 0.75 / 0.75 | +3.23, 3.75 |
+| dfxtp_2 | hold_rising fall_constraint | 9 x 6 | 3 | 40 | 253 | 0.5 / 0.1325 | +1.25, 2.00 |
+| dfxtp_2 | min_pulse_width rise_constraint | 7 | 4 | 6 | 12 | 0.1171875 | +5.97, 9.77 |
+| dfxtp_2 | min_pulse_width fall_constraint | 6 | 3 | 5 | 10 | 0.07125 | +7.90, 12.24 |
+| dlxtp_1 | setup_falling rise_constraint | 6 x 6 | 2 | 25 | 160 | 1.25 / 0.07125 | -1.43, 3.35 |
+| dlxtp_1 | setup_falling fall_constraint | 8 x 10 | 3 | 63 | 394 | 0.19375 / 0.040625 | +2.00, 2.00 |
+| dlxtp_1 | hold_falling rise_constraint | 7 x 8 | 3 | 42 | 265 | 1.5 / 0.3775 | +2.00, 2.00 |
+| dlxtp_1 | hold_falling fall_constraint | 9 x 10 | 3 | 72 | 449 | 0.19375 / 0.040625 | -2.01, 2.25 |
+| dlxtp_1 | min_pulse_width rise_constraint | 7 | 4 | 6 | 12 | 0.1171875 | +5.24, 9.77 |
 
-Grids are clock (or enable) slews by data slews; the error is the table less the search.
-On the first 3 x 3 grid the same check found every table departing, by up to 13.8 ps
-against 3.0 ps (dlxtp_1 hold_falling rise_constraint at 1.0 / 0.255 ns) and, for the
-pulse widths at 0.255 ns, 75 to 109 ps against 21 ps (run of 00:21 UTC at 63f0d01's
-code, 1 ps step, two data ramps). The stage's 803 decks ran 5,404 transients, 9.5 a
-search on average.
+Grids are clock (or enable) slews by data slews; the error is the table less the search,
+and the nearest point is the one of the points searched (every centre, and every other
+point whose check departed) whose error takes the largest share of its bound; the
+other points hold by their checks. dfxtp_2 hold_rising fall_constraint gained the data
+slews 0.3775 and 1.0 ns and the clock slews 0.07125 and 1.25 ns. On the grids of the
+previous library, which held at every centre, the same check found 8 of the 11 tables
+departing (run of 06:56 UTC at 769b291's code): dfxtp_2 hold_rising fall_constraint at
+seven points, by up to +13.2 ps against 12.8 (1.0 / 1.0 ns) and +9.5 against 8.5 at
+the quarter point 1.25 / 0.75 ns, and the other seven by 2.0 to 6.3 ps against bounds
+of 2.0 to 3.3 ps; the pulse widths held. On the first 3 x 3 grid the centres
+alone found every table departing, by up to 13.8 ps against 3.0 ps (dlxtp_1
+hold_falling rise_constraint at 1.0 / 0.255 ns) and, for the pulse widths at 0.255 ns,
+75 to 109 ps against 21 ps (run of 00:21 UTC at 63f0d01's code, 1 ps step, two data
+ramps). The stage's 4,696 decks, 1,138 searches and 3,299 checks among them, ran 20,527
+transients, 9.2 a search and 3.0 a check on average.
 
 Clock to Q of dfxtp_2, cell_rise in ns, by clock slew (rows) and load (columns, 0.5 to
 303 fF):
@@ -1062,7 +1073,7 @@ Clock to Q of dfxtp_2, cell_rise in ns, by clock slew (rows) and load (columns, 
 
 Setup and hold of D to CLK (dfxtp_2, rising data edge), ns, by clock slew (rows) and
 data slew (columns), at the three slews of the first grid, which both tables keep among
-their six by six:
+their eight by seven and ten by eight:
 
 | clock slew ns | setup 0.01 | setup 0.5 | setup 1.5 | hold 0.01 | hold 0.5 | hold 1.5 |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -1077,8 +1088,8 @@ every pulse width is its ramp, 0.425 ns at 0.255 ns. Pin
 capacitances: dfxtp_2 CLK 2.037 fF and D 1.827 fF, dlxtp_1 GATE 1.983 and 1.982 fF (rise
 and fall) and D 2.045 and 2.044 fF.
 
-`signoff run signoff/epcrit-timing-release.toml` on that library (run of 01:53 UTC at
-a9df5cf) ended in SIGNOFF PASS:
+`signoff run signoff/epcrit-timing-release.toml` on that library (run of 08:35 UTC at
+476943d) ended in SIGNOFF PASS:
 OpenSTA read it with no complaint and Yosys read it; the logic of both cells agreed with
 their functions; all 39 arcs items passed. Its re-simulation of each delay and slew
 table at one grid point and one point between points, on its own extraction, lay within
@@ -1097,7 +1108,7 @@ tables of the corner, the median error of the 588 delays and slews is 5.23% (at 
 
 These were worked out with Python's statistics module from signoff's
 `models/reference.tt_025C_1v80.csv` of that run. signoff reports the constraints, whose
-definitions vary between characterisers, at a median of 14% from the kit's and does
+definitions vary between characterisers, at a median of 15% from the kit's and does
 not judge them. The library writes no power, no sigma tables and no baseline: a model
 drop that moves a delay shows in signoff's checks of the tables, not in a regression
 report of the library.
