@@ -817,7 +817,6 @@ proc epcrit::liberty::constraint_groups {ctx cell found_var} {
             dict set table values $values
             dict set table numbers $numbers
             dict set table centres $centres
-            dict set table departing $departing
             dict set table others $others
             lappend held $table
         }
