@@ -1011,8 +1011,10 @@ constraint tables from the copy of a release run's file in
 it makes the same decks at the same grid points, so its tables are the release
 library's, and it checks every cell centre, searching none; a table whose centre
 departs refines as above. The quarter points and edge midpoints are held in the release
-run alone: there they took 3,299 check decks and about 9,900 of the stage's 20,527
-transients, more than CI's 60 minutes on two cores can hold beside the other stages.
+run alone. On dfxtp_2 the whole check ran 10,281 transients, three times the 3,314 of
+the stage on recorded searches, which took 1,222 of the 3,807 core-seconds of CI's
+clean-clone run of 476943d on two cores (08:29 UTC, 33 min 20 s); with the whole check
+that CI would have come to about 6,400 core-seconds, over the 6,000 that it is held to.
 
 The pulse widths need the most points. A pulse is never narrower than its clock ramp,
 so the width follows the cell's own limit at small slews and the ramp beyond, with a
