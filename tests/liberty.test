@@ -85,14 +85,18 @@ test liberty-search-span {a searched time outside the deck's span fails the deck
 # THE CHECK
 # The check deck with the same made-up trial: the least passing time is 100 ps
 
-proc run_check {name low high {values {}}} {
-    set control [epcrit::deck::fill [epcrit::liberty::search_control [synthetic_trial [push_steps 0.099]] timing_check.sp] \
+proc check_result {name trial low high values} {
+    set control [epcrit::deck::fill [epcrit::liberty::search_control $trial timing_check.sp] \
         [dict merge [dict create T_FAR 1e-9 T_LOW $low T_HIGH $high FLOOR -1e-9 SPAN_LOW -1e-9 SPAN_HIGH 1e-9 \
         PUSH_OUT 0.1] $values]]
     set dir [scratch check-$name]
     epcrit::write_atomic [file join $dir deck.sp] "* check test\nr1 a 0 1\n.control\nlet sentinel = -1e30\n$control\n.endc\n.end\n"
     catch {exec sh -c {cd "$1" && ngspice -b deck.sp > run.log 2>&1} sh $dir}
-    set result [epcrit::runlog::read [file join $dir run.log]]
+    return [epcrit::runlog::read [file join $dir run.log]]
+}
+
+proc run_check {name low high {values {}}} {
+    set result [check_result $name [synthetic_trial [push_steps 0.099]] $low $high $values]
     return [lmap name {outside at_floor} {expr {int([search_figure $result $name])}}]
 }
 
@@ -113,12 +117,7 @@ test liberty-check-floor {a range that starts below the floor, where the trial p
 } -result {0 1}
 
 test liberty-check-far-fails {a far edge whose output does not settle fails the deck} -body {
-    set control [epcrit::deck::fill [epcrit::liberty::search_control "let settled = 0\nlet delay = 1e-10" timing_check.sp] \
-        [dict create T_FAR 1e-9 T_LOW 0.9e-10 T_HIGH 1.1e-10 FLOOR -1e-9 SPAN_LOW -1e-9 SPAN_HIGH 1e-9 PUSH_OUT 0.1]]
-    set dir [scratch check-far]
-    epcrit::write_atomic [file join $dir deck.sp] "* check test\nr1 a 0 1\n.control\nlet sentinel = -1e30\n$control\n.endc\n.end\n"
-    catch {exec sh -c {cd "$1" && ngspice -b deck.sp > run.log 2>&1} sh $dir}
-    set result [epcrit::runlog::read [file join $dir run.log]]
+    set result [check_result far "let settled = 0\nlet delay = 1e-10" 0.9e-10 1.1e-10 {}]
     list [lindex $result 0] [regexp {does not settle} [lindex $result 1]]
 } -result {failed 1}
 
@@ -523,7 +522,6 @@ proc recorded_failure {name lines} {
 }
 
 test liberty-recorded-missing {a missing file of recorded searches fails} -body {
-    set ctx [epcrit::liberty::context jobs 1]
     regexp {no such file} [failure {epcrit::liberty::recorded_searches [file join [scratch recorded-none] liberty_searches.tsv]}]
 } -result 1
 
@@ -541,11 +539,11 @@ test liberty-recorded-lacking {a table that lacks one search of its grid fails, 
     regexp {lacks the search setup rise 0.01 0.01} [recorded_failure lacking [lreplace [recorded_lines] 2 2]]
 } -result 1
 
-test liberty-recorded-extra {a table with a search off its grid fails} -body {
+test liberty-recorded-extra {a table that holds a search of another sense at one of its grid points fails} -body {
     set lines [recorded_lines]
     set extra [split [lindex $lines 2] \t]
-    lappend lines [join [lreplace $extra 5 6 0.01 0.03] \t]
-    regexp {holds searches that are not of its grid|lacks the search} [recorded_failure extra $lines]
+    lappend lines [join [lreplace $extra 4 4 fall] \t]
+    regexp {holds searches that are not of its grid} [recorded_failure extra $lines]
 } -result 1
 
 test liberty-unlisted {a table left out needs its own row in signoff/pending: the listed one passes, the other is named} -body {
